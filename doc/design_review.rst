@@ -1,0 +1,166 @@
+Review table of sweep-flop
+==========================
+
+1. Scope
+--------
+
+sweep-flop is a library of 5 V static D flip-flop slices for SKY130, one slice per display scan electrode at a pitch of 15.36 um. This table follows each finding against the plan, the sweep-flop architecture, to the fix it led to and to the test or run that covers it.
+
+Build step 1 of the plan is in place. It holds the slice frame in numbers with its tests, circuit R as hand-written CDL, the generator that draws R from a given placement plan with klayout.db, the Magic step for .mag and LEF, and the three-slice array sweep5v_shift3_r. CI runs ``signoff run signoff/sweep5v.toml``, which judges drc (Magic and KLayout), lvs, pex, lef and original on sweep5v_flop_r and sweep5v_shift3_r. Steps 2 to 10 are not built, so there are no benches, harness, placer, router, circuits I and II, Liberty, sizing loop or macros yet. A finding whose cover belongs to a later step names that step and the row of signoff/pending that keeps it open.
+
+Section 2 carries the fifteen findings of the sweep-flop design review. Section 3 carries the four cases of a second review of the plan, filed as an issue against the project. Those cases were found by reading the plan and the specification and were not simulated, and no run named in this document simulates them.
+
+2. Findings of the design review
+--------------------------------
+
+The table below gives each finding of the sweep-flop design review, Section 2, with its severity, the case that fails, the fix now in the plan and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - DR-1
+     - high
+     - Reading A of circuit I switches its master at 1.38 V for D low, where the study gives 4.73 V. A chain of three slices at tt, 5 V and 10 MHz loses a one-cycle 1 in its second slice with 25 ns edges, and with keepers of 1.68 um it no longer writes.
+     - No reading of I or II is drawn before step 2 has compared the readings on schematics. The shift row stays binding, and every miss against the study is listed with its numbers.
+     - The level, chain and retention benches of step 2, run on each reading at every CI corner, then spec row shift_i. Open under ``plan:sweep5v_flop_i`` and ``sweep5v:spec:shift_i``.
+   * - DR-2
+     - high
+     - With a single clock inverter, both slave levels of circuit II follow the trip point of CKB near 2.0 V, which puts the seed dead band near -0.7 V.
+     - Step 2 measures II with one clock inverter per slice and with one per latch. The clock inverter is a group of its own in the sizing loop.
+     - The step 2 runs for II and the level bench of step 7. Open under ``plan:sweep5v_flop_ii`` and ``sweep5v:spec:shift_ii``.
+   * - DR-3
+     - medium
+     - A macro that gives the last slice's Q both the name Q and the name OUT[15] has two pins on one net, and its LVS fails.
+     - Each net has one pin. OUT[15] has a second port shape on met2 at the right edge for chaining macros.
+     - signoff lvs on the 16-slice macros at step 10. Open under ``plan:sweep5v_shift16_r``, ``plan:sweep5v_shift16_i`` and ``plan:sweep5v_shift16_ii``.
+   * - DR-4
+     - medium
+     - A 25 ns dead band compared with nothing is flattered by any fast edge, so a swapped edge would pass unseen. A fixed limit of 0.3 V would fail even a sound R, whose stages each lag about 0.2 V at 25 ns edges.
+     - The agreement row compares the 25 ns dead band with the quasi-static one as a share of VPWR, at most 0.16. The floor uses the quasi-static dead band. The level measurement has a sense and bound test and a planted edge swap.
+     - Spec rows agreement_r, agreement_i and agreement_ii, the unit test of the level measurement and the edge-swap fault, at step 6. Open under ``sweep5v:spec:agreement_r``, ``plan:study_benches`` and ``fault:edge_swapped``.
+   * - DR-5
+     - high
+     - Reading A sticks at 0 in its first slice at tt, 3.3 V and near 3 V at ss, 3.0 V. The level measurement then finds no crossing, the seed floor has no value and an edge search would return its lower bound.
+     - A stage that never switches yields a failing value, which every worst-case aggregator ranks as the worst. The edge search tries both ends before it bisects.
+     - A harness unit test with a deck that never switches at step 5 (``plan:harness``), and a search test whose shortest edge fails at step 6 (``plan:edges``).
+   * - DR-6
+     - high
+     - A .dc sweep of a latch lands on either stable state through the solver's gmin fallback. One such sweep read 0.09 V where a transient gives 3.94 V.
+     - No latch is swept with .dc. Levels come from a slow ramp after a released preset, and a gmin fallback or a second crossing of mid-supply fails the job.
+     - A harness unit test with a deck that jumps between states, which must fail, at step 5 (``plan:harness``).
+   * - DR-7
+     - medium
+     - Close to a fold the slave's level still moves by 0.11 V between ramps of 2.5 us and 25 us.
+     - The ramp grows tenfold until no level moves by more than 0.02 V, up to 2.5 ms. A level still moving then is a failed measurement.
+     - A unit test of the convergence rule with one case just past 0.02 V at step 6 (``plan:study_benches``).
+   * - DR-8
+     - medium
+     - The fault that leaves out the ss corner passes, because the project's copy still holds the ss Liberty of the clean build.
+     - Every writer empties its output folder before writing, and a second fault entry runs the harness's corner test.
+     - Both fault entries, tried once on a copy with stale outputs, at step 5. Open under ``fault:ss_left_out`` and ``plan:characteriser``.
+   * - DR-9
+     - high
+     - CI within 45 minutes holds on 8 cores only. On 2 cores it needs 79 to 154 minutes against a limit of 60.
+     - The budget is counted in CPU-minutes for the whole library of release 2. Each stage's time is printed, and one run is timed on 2 cores.
+     - The run under ``taskset -c 0,1`` at step 5 (``plan:ci_two_core_timing``).
+   * - DR-10
+     - high
+     - The spec benches need 68 runs per cell, of which 11.3 CPU-minutes are model loads, and a 10 ns time step at 10 kHz alone costs 84 CPU-minutes.
+     - One sampled bench deck per circuit loads the models once per corner and sample. CI uses 4 samples, and the time step is at most a thousandth of the period.
+     - CI stage times once the benches land at step 6. Open under ``plan:study_benches`` and ``plan:edges``.
+   * - DR-11
+     - medium
+     - Every planted fault repeats whole characterisation and bench stages inside signoff.
+     - The harness caches results under the netlist's hash, the deck's text, the corner and the sample. Retention is one row per circuit.
+     - The time of the fault stage in CI from step 5 on (``plan:harness``).
+   * - DR-12
+     - high
+     - Three multipliers on four device groups give 81 candidates per circuit and 821 CPU-minutes.
+     - A fixed list of 12 candidates per circuit, of which CI runs 3, and the loop is split over steps 8 and 9.
+     - The run time of ``make sizing`` and the CI stage times at steps 8 and 9 (``plan:sizing_loop``).
+   * - DR-13
+     - medium
+     - No stage budget counted the chosen sizings or the macros.
+     - At most two chosen sizings per circuit become cells, and the budget covers 7 slices and 3 macros.
+     - The CI stage times at release 2. Open under ``plan:chosen_sizings`` and ``plan:ci_two_core_timing``.
+   * - DR-14
+     - low
+     - A diffusion break charged as one grid column of 0.48 um leaves a diffusion gap of 0.19 um against the 0.30 um rule.
+     - A break costs a whole gate column of 0.96 um, which leaves 0.67 um.
+     - The geometry re-check and signoff drc on every placed slice at step 3 (``plan:placer``, ``plan:recheck``). Until then signoff drc in CI judges R as drawn from its given column order.
+   * - DR-15
+     - high
+     - A schematic chain of R at tt, 5 V and 10 MHz loses bits from 10 ns clock edges, and reading A of I from 15 ns. A binding chain row at 25 ns would therefore fail every seed and block every release.
+     - The binding chain uses 2 ns edges. The chain at 25 ns and the longest tolerated edge are reported figures.
+     - The locked limits hold shift_r, shift_i and shift_ii at 2 ns and the slow_shift rows as stretch rows. Their bench decks follow the chain bench of step 2, and the edges bench comes with step 6. Open under ``sweep5v:spec:shift_r`` and ``plan:edges``.
+
+3. Cases of the second review
+-----------------------------
+
+The second review of the plan raised four cases, here called SR-1 to SR-4. Each held for the plan as written, and each guards a part that is not built yet, so each stands in signoff/pending under its own key until its covering test lands. The table below gives each case, the rule it adds to the description of the part concerned, and the test that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 14 26 12 20
+
+   * - Id
+     - Case in brief
+     - Holds for the plan
+     - Rule added
+     - Disposition
+     - Covering test to come
+   * - SR-1
+     - A chosen sizing of I or II becomes a library cell with no shift, retention or agreement row, because the locked rows name only the three seed cells and the sizing loop screens on DRC, LVS and dead band alone. A candidate with thin forward inverters keeps a positive dead band, may lose its state to 10 fC at ss_100C_3v00, and would still ship in release 2.
+     - Yes. Section 9 of the plan binds these rows on every slice, but neither Section 8 nor Section 9 writes them for the chosen cells.
+     - Every library cell carries shift, retention and agreement rows at the locked limits, the chosen sizings through the project's own signoff file. The sizing loop drops a candidate that misses any of the three at any CI corner or sample before it forms the Pareto set. The circuit's bench deck already prints these figures, so the screen costs no extra run.
+     - Not built yet, ``case:chosen_sizing_rows`` (with ``plan:sizing_loop`` and ``plan:chosen_sizings``).
+     - A unit test of the sizing loop in which a candidate with a good dead band and held = 0 stays out of the Pareto set, and the spec rows of every chosen cell judged by signoff at step 9.
+   * - SR-2
+     - Step 2 takes the reading closest to the study and keeps the study's sizing whatever it measures. If that is reading A, which the plan itself reports stuck at 0 at tt, 3.3 V, then shift_i fails at a binding corner for good. The row is locked and the sizing is frozen, so release 1 can never be signed off.
+     - Yes. The plan chooses the reading by likeness to the study alone, and Section 9 keeps a missed binding row open, which blocks a release.
+     - Step 2 chooses the reading closest to the study among those that meet shift, retention and agreement on the schematic at all four CI corners. If none meets them, the seed departs from the study's sizing before layout starts, and the study-sized reading stays in doc/ as a schematic result with its misses and numbers.
+     - Not built yet, ``case:reading_choice`` (with ``plan:sweep5v_flop_i`` and ``plan:sweep5v_flop_ii``).
+     - The chain and retention benches of step 2 on every reading at every CI corner, then signoff's rows shift_i, retention_i and agreement_i, and those of II, held to the schematic until the layout exists.
+   * - SR-3
+     - The retention row names no parked time and no shape for the 10 fC disturbance. In the reading with P2 on b and N1 on a, a stored 0 with CLK_N parked low and D high leaves a held at 0 V by N1, but b reaches a only through P1, which stops conducting below its threshold. A leakage of 1 pA into about 5 fF then lifts b by 1 V in 5 ms. N2 then conducts against P3, yet a bench that parks for microseconds prints held = 1. Spread over 10 ns, 10 fC is only 1 uA, which any keeper absorbs.
+     - Yes. Section 9 defines retention by parking and by the charge alone, so a drifting node or a slow disturbance passes.
+     - The retention bench holds each state with CLK_N parked at each level while 10 nA pulls each storage node towards the opposite rail, until every node has settled. It then puts 10 fC within 0.1 ns on each storage node, towards the opposite rail. held = 1 needs Q at its full level and no static path from VPWR to VGND after each step. The locked row's wording leaves these terms to the bench, so the locked limits stay as they are.
+     - Not built yet, ``case:retention_definition`` (with ``sweep5v:spec:retention_r``).
+     - The retention bench of step 2 on every reading, which must print held = 0 for the planted fault that cuts I's feedback node (``fault:feedback_cut``) and for a test latch with a floating node.
+   * - SR-4
+     - The plan reports that a chain of R at tt, 5 V loses bits from 10 ns edges. With 12 ns edges the master opens before the slave closes on the rising edge, and the new bit can reach Q half a cycle early. The planned Liberty has setup and hold against the falling edge only and no max_transition on CLK_N, so timing analysis passes the design and it loses data.
+     - Yes. Section 6 of the plan names no limit on the CLK_N transition and no end for the clock slew axis, and no planned arc describes a race through both stages during one slow edge.
+     - The Liberty file of each cell and corner sets max_transition on CLK_N to the longest edge at which a three-slice chain of that cell shifts every bit at that corner, least over the three clock rates and less a margin for mismatch, in the file's own slew thresholds. The CLK_N slew axis ends at that value.
+     - Not built yet, ``case:clock_max_transition`` (with ``plan:liberty_views``, ``plan:characteriser`` and ``plan:edges``).
+     - A test that reads every Liberty file and compares the max_transition and last slew index of CLK_N with the edges bench of that corner, and a chain run at the written limit that must shift every bit.
+
+4. Checked and held
+-------------------
+
+The table below lists what was run or read for this document, and what it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - Item
+     - Run or source
+     - Result
+   * - Frame figures from the design review, Section 3
+     - ``python3 -c "from sweepflop import frame; print(frame.relations(frame.build(1.68, 1.68, 5)))"`` from the project's root. These three relations do not depend on the slice height.
+     - Gate spacing 0.46 um against 0.21 (poly.2), contact to gate 0.145 um against 0.055 (licon.11) and diffusion across a seam 0.48 um against 0.30 (difftap.15a), as the design review states.
+   * - Rows for chosen cells outside the lock (SR-1)
+     - ``signoff validate`` on a scratch configuration outside the project that includes signoff/sweep5v.limits.toml and adds one [[spec]] row for a chosen cell.
+     - The configuration is valid, so the rows of SR-1 need no change to the locked limits.
+   * - Cells that the locked rows name (SR-1)
+     - The binding rows of signoff/sweep5v.limits.toml, read in full.
+     - shift, retention and agreement rows exist for sweep5v_flop_r, sweep5v_flop_i and sweep5v_flop_ii only.
+   * - Figures of SR-3
+     - Worked by hand.
+     - 1 pA for 5 ms on 5 fF gives 1 V, and 10 fC over 10 ns gives 1 uA.

@@ -1,0 +1,78 @@
+# sweep-flop
+
+## 1. Design
+
+sweep-flop is a library of 5 V static D flip-flop slices for SKY130, drawn on the kit's 5 V devices in sky130A. Each slice holds one flip-flop and drives one display scan electrode. Slices are 15.36 um wide, which is the electrode pitch, and they abut their neighbours so that a row of slices forms a shift register. Every flip-flop captures D on the falling edge of CLK_N.
+
+The project draws each slice with its own Python generator and checks it with the `signoff` command. The plan of record is the sweep-flop architecture, whose Section 12 gives the build order.
+
+## 2. Cells
+
+The library now builds the following cells.
+
+| Cell | Content |
+|------|---------|
+| sweep5v_flop_r | circuit R, the conventional master-slave flip-flop, with the seed sizing |
+| sweep5v_shift3_r | three sweep5v_flop_r slices abutted into a shift register |
+
+The flip-flop slice has these ports, in the order of its schematic.
+
+| Port | Direction | Function |
+|------|-----------|----------|
+| D | input | data, captured on the falling edge of CLK_N |
+| CLK_N | input | clock, with the master transparent while it is high and the slave while it is low |
+| Q | output | data out, to the electrode and to the next slice's D |
+| VPWR | supply | 5 V rail |
+| VGND | ground | ground rail |
+
+The three-slice array has the ports D, CLK_N, OUT[0], OUT[1], OUT[2], VPWR and VGND, where OUT[n] is the Q of slice n.
+
+Circuits I and II of the study, their chosen sizings and the 16-slice macros come in later steps of the plan. Until they are built they stand as open items (Section 6).
+
+## 3. Building and checking
+
+Two commands serve a fresh machine. Each of them first runs the `deps` target, which installs the Python packages pinned in requirements.txt with `python3 -m pip install -r requirements.txt`.
+
+| Command | Result |
+|---------|--------|
+| `make` | builds the library: GDS with klayout.db in build/gds/, Magic views in build/mag/, LEF in build/lef/ and the generated documents |
+| `make check` | runs the unit tests, rebuilds every cell from source, runs `signoff run signoff/sweep5v.toml` in full, then prints signoff/pending and the time of each stage |
+
+`make check` fails when the sign-off verdict is SIGNOFF FAIL or SIGNOFF ERROR. It passes on SIGNOFF OPEN, but only SIGNOFF PASS means the library is signed off.
+
+CI runs .ci/run. The script installs the Debian packages and Python packages that the build uses, checks that every tool and the kit below are present, then runs `make check` and reports the time of each of its stages. It fails when `make check` fails.
+
+## 4. Tools
+
+The build needs the tools below. The EDA tools and `signoff` belong to the machine image in /usr/local/bin and are not installed by the project.
+
+| Tool | Use |
+|------|-----|
+| python3 3.11 | the generator and the unit tests, with klayout, ortools and pytest from requirements.txt |
+| klayout | GDS writing through klayout.db, and the kit's KLayout DRC deck inside sign-off |
+| magic | .mag views, LEF, extraction and Magic DRC |
+| netgen | LVS |
+| ngspice | simulation of the benches on the extracted netlists |
+| sky130A | the process kit, under $PDK_ROOT |
+| signoff | the project's sign-off |
+
+The last line that `signoff` prints is its verdict. SIGNOFF PASS is the only verdict that signs the library off. SIGNOFF OPEN means that every check that fails is listed in signoff/pending with its reason.
+
+## 5. Repository layout
+
+The repository is organised as follows. Built files go to build/ and are never committed.
+
+| Folder | Content |
+|--------|---------|
+| cells/ | hand-written CDL schematics, one subcircuit per circuit |
+| layouts/ | the column order and track plan of each drawn slice |
+| sweepflop/ | the Python package: slice frame, netlist reading, generator |
+| lef/ | committed LEF views, compared by sign-off with the ones just built |
+| doc/ | documentation, including the tables generated from the frame module |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests with their cases and fixtures |
+| benches/ | ngspice benches |
+
+## 6. Open items
+
+Everything that is not met yet has a row in signoff/pending, with its reason. This includes each cell, part and planted fault of the plan that is not built yet. `make check` prints the list at the end of every run.
