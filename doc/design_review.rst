@@ -6,9 +6,9 @@ Review table of sweep-flop
 
 sweep-flop is a library of 5 V static D flip-flop slices for SKY130, one slice per display scan electrode at a pitch of 15.36 um. This table follows each finding against the plan, the sweep-flop architecture, to the fix it led to and to the test or run that covers it.
 
-Build step 1 of the plan is in place. It holds the slice frame in numbers with its tests, circuit R as hand-written CDL, the generator that draws R from a given placement plan with klayout.db, the Magic step for .mag and LEF, and the three-slice array sweep5v_shift3_r. CI runs ``signoff run signoff/sweep5v.toml``, which judges drc (Magic and KLayout), lvs, pex, lef and original on sweep5v_flop_r and sweep5v_shift3_r. Steps 2 to 10 are not built, so there are no benches, harness, placer, router, circuits I and II, Liberty, sizing loop or macros yet. A finding whose cover belongs to a later step names that step and the row of signoff/pending that keeps it open.
+Build step 1 of the plan is in place. It holds the slice frame in numbers with its tests, circuit R as hand-written CDL, the generator that draws R from a given placement plan with klayout.db, the Magic step for .mag and LEF, and the three-slice array sweep5v_shift3_r. CI runs ``signoff run signoff/sweep5v.toml``, which judges drc (Magic and KLayout), lvs, pex, lef, original, and logic against functional Verilog models, on sweep5v_flop_r and sweep5v_shift3_r. Steps 2 to 10 are not built, so there are no benches, harness, placer, router, circuits I and II, Liberty, sizing loop or macros yet. A finding whose cover belongs to a later step names that step and the row of signoff/pending that keeps it open.
 
-Section 2 carries the fifteen findings of the sweep-flop design review. Section 3 carries the four cases of a second review of the plan, filed as an issue against the project. Those cases were found by reading the plan and the specification and were not simulated, and no run named in this document simulates them.
+Section 2 carries the fifteen findings of the sweep-flop design review. Section 3 carries the four cases of a second review of the plan, filed as an issue against the project. Those cases were found by reading the plan and the specification. SR-4 was then simulated on the schematic of R by the probe ``bash benches/probes/run_chain_r_edges.sh``, and SR-1 to SR-3 were not simulated, because the parts they concern are not built.
 
 2. Findings of the design review
 --------------------------------
@@ -135,7 +135,7 @@ The second review of the plan raised four cases, here called SR-1 to SR-4. Each 
      - The retention bench of step 2 on every reading, which must print held = 0 for the planted fault that cuts I's feedback node (``fault:feedback_cut``) and for a test latch with a floating node.
    * - SR-4
      - The plan reports that a chain of R at tt, 5 V loses bits from 10 ns edges. With 12 ns edges the master opens before the slave closes on the rising edge, and the new bit can reach Q half a cycle early. The planned Liberty has setup and hold against the falling edge only and no max_transition on CLK_N, so timing analysis passes the design and it loses data.
-     - Yes. Section 6 of the plan names no limit on the CLK_N transition and no end for the clock slew axis, and no planned arc describes a race through both stages during one slow edge.
+     - Yes. Section 6 of the plan names no limit on the CLK_N transition and no end for the clock slew axis, and no planned arc describes a race through both stages during one slow edge. The probe of the schematic chain of R at tt_025C_5v00 shifts every bit with edges up to 10 ns and loses 6 of 45 bits with 11 ns and 12 ns edges. At 12 ns slice 1's Q takes the next bit at the rising edge, half a cycle early, and the isolated 1 never reaches slice 2.
      - The Liberty file of each cell and corner sets max_transition on CLK_N to the longest edge at which a three-slice chain of that cell shifts every bit at that corner, least over the three clock rates and less a margin for mismatch, in the file's own slew thresholds. The CLK_N slew axis ends at that value.
      - Not built yet, ``case:clock_max_transition`` (with ``plan:liberty_views``, ``plan:characteriser`` and ``plan:edges``).
      - A test that reads every Liberty file and compares the max_transition and last slew index of CLK_N with the edges bench of that corner, and a chain run at the written limit that must shift every bit.
@@ -153,7 +153,7 @@ The table below lists what was run or read for this document, and what it showed
      - Run or source
      - Result
    * - Frame figures from the design review, Section 3
-     - ``python3 -c "from sweepflop import frame; print(frame.relations(frame.build(1.68, 1.68, 5)))"`` from the project's root. These three relations do not depend on the slice height.
+     - ``python3 -c "from sweepflop import frame; print(frame.relations(frame.build(1.68, 1.68, 6)))"`` from the project's root. These three relations do not depend on the slice height.
      - Gate spacing 0.46 um against 0.21 (poly.2), contact to gate 0.145 um against 0.055 (licon.11) and diffusion across a seam 0.48 um against 0.30 (difftap.15a), as the design review states.
    * - Rows for chosen cells outside the lock (SR-1)
      - ``signoff validate`` on a scratch configuration outside the project that includes signoff/sweep5v.limits.toml and adds one [[spec]] row for a chosen cell.
@@ -164,3 +164,6 @@ The table below lists what was run or read for this document, and what it showed
    * - Figures of SR-3
      - Worked by hand.
      - 1 pA for 5 ms on 5 fF gives 1 V, and 10 fC over 10 ns gives 1 uA.
+   * - Chain of R under slow clock edges (SR-4)
+     - ``bash benches/probes/run_chain_r_edges.sh``, a three-slice chain of the schematic of R at tt, 5 V, 25 C and 10 MHz with 0.1 pF on each Q, edges given as the full ramp of the clock source. The waveforms of the 12 ns run and the readings of the 2 ns run were printed and read against the counts.
+     - Wrong bits out of 45 are 0 at 2, 5, 8 and 10 ns, 6 at 11 and 12 ns and 14 at 15 and 25 ns. The first wrong bit is in slice 1 at cycle 3 in every failing run.

@@ -364,7 +364,7 @@ def main(argv=None):
         layout_plan = plans.load(options.plan)
         circuit = netlist.read(layout_plan.schematic, layout_plan.cell)
         sketch, frame = slice_sketch(circuit, layout_plan)
-    except (plans.PlanError, netlist.NetlistError, DrawError) as error:
+    except (plans.PlanError, netlist.NetlistError, DrawError, OSError) as error:
         sys.exit(f"draw: {error}")
     layout = db.Layout()
     layout.dbu = 0.001

@@ -341,7 +341,7 @@ def main():
     import argparse
     import sys
     parser = argparse.ArgumentParser(prog="python3 -m sweepflop.frame")
-    parser.add_argument("--plan", required=True, help="placement plan of the cell (JSON)")
+    parser.add_argument("--plan", required=True, help="placement plan of the cell (TOML)")
     parser.add_argument("--cdl", required=True)
     parser.add_argument("--rst", required=True)
     options = parser.parse_args()

@@ -28,6 +28,8 @@ def outputs(count):
 
 def schematic(slice_cdl, slice_name, name, count):
     """The array's CDL: the slice's subcircuit, then one instance of it per slice."""
+    if count < 1:
+        raise MacroError(f"an array needs at least one slice, not {count}")
     text = Path(slice_cdl).read_text()
     if f".subckt {slice_name} " not in text:
         raise MacroError(f"{slice_cdl} has no subcircuit {slice_name}")

@@ -33,7 +33,8 @@ def outline(gds, cell):
 
 
 def lef_size(text, cell):
-    match = re.search(rf"MACRO {re.escape(cell)}\n(?:.*\n)*?\s*SIZE ([\d.]+) BY ([\d.]+) ;", text)
+    body = re.search(rf"^MACRO {re.escape(cell)}\n(.*?)^END {re.escape(cell)}\b", text, re.M | re.S)
+    match = body and re.search(r"^\s*SIZE ([\d.]+) BY ([\d.]+) ;", body[1], re.M)
     if not match:
         raise ViewError(f"the LEF of {cell} has no SIZE")
     return float(match[1]), float(match[2])

@@ -1,0 +1,6 @@
+* ======================================================================
+* no_ends.cdl  a slice subcircuit that never ends
+* ======================================================================
+
+.subckt sweep5v_flop_r D CLK_N Q VPWR VGND wclk=0.42 lgate=0.5
+XNCK   CKB   CLK_N VGND  VGND sky130_fd_pr__nfet_g5v0d10v5 w={wclk}  l={lgate}

@@ -1,0 +1,14 @@
+# ======================================================================
+# plan_missing_key.toml  a plan without its channel row count
+# ======================================================================
+
+cell         = "sweep5v_flop_r"
+schematic    = "cells/flop_r.cdl"
+
+[[column]]
+gate      = 10
+n         = "XNCK"
+n_left    = "CKB"
+p         = "XPCK"
+p_left    = "CKB"
+contacts  = [0, 4]

@@ -48,7 +48,7 @@ The build needs the tools below. The EDA tools and `signoff` belong to the machi
 
 | Tool | Use |
 |------|-----|
-| python3 3.11 | the generator and the unit tests, with klayout, ortools and pytest from requirements.txt |
+| python3 3.11 | the generator and the unit tests, with klayout and pytest from requirements.txt |
 | klayout | GDS writing through klayout.db, and the kit's KLayout DRC deck inside sign-off |
 | magic | .mag views, LEF, extraction and Magic DRC |
 | netgen | LVS |
@@ -71,7 +71,10 @@ The repository is organised as follows. Built files go to build/ and are never c
 | doc/ | documentation, including the tables generated from the frame module |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests with their cases and fixtures |
-| benches/ | ngspice benches |
+| benches/ | ngspice benches, and probes of single questions in benches/probes/ |
+| verilog/ | functional Verilog models, one per cell |
+| magic/ | the Magic script that writes .mag and LEF |
+| tools/ | small build helpers |
 
 ## 6. Open items
 
