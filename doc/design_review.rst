@@ -154,7 +154,7 @@ The table below lists what was run or read for this document, and what it showed
      - Result
    * - Frame figures from the design review, Section 3
      - ``python3 -c "from sweepflop import frame; print(frame.relations(frame.build(1.68, 1.68, 6)))"`` from the project's root. These three relations do not depend on the slice height.
-     - Gate spacing 0.46 um against 0.21 (poly.2), contact to gate 0.145 um against 0.055 (licon.11) and diffusion across a seam 0.48 um against 0.30 (difftap.15a), as the design review states.
+     - Gate spacing 0.46 um against 0.21 (poly.2), contact to gate 0.145 um against 0.055 (licon.11) and diffusion across a seam 0.48 um against 0.30 (hvdifftap.15a), as the design review states.
    * - Rows for chosen cells outside the lock (SR-1)
      - ``signoff validate`` on a scratch configuration outside the project that includes signoff/sweep5v.limits.toml and adds one [[spec]] row for a chosen cell.
      - The configuration is valid, so the rows of SR-1 need no change to the locked limits.

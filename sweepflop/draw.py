@@ -27,10 +27,10 @@ SPACING = {"li1": rule("li.3"), "met1": rule("met1.2"), "met2": rule("met2.2"), 
 
 CONTACT   = rule("licon.1")
 HALF      = CONTACT / 2
-GATE_HALF = rule("poly.13") / 2
+GATE_HALF = frames.GATE_LENGTH / 2
 GAP_HALF  = GRID - GATE_HALF                           # half the diffusion between two gates
-END_REACH = HALF + rule("licon.5c")                    # end diffusion past its contact column
-STEP_REACH = HALF + rule("licon.5a")                  # wide diffusion past the contact column centre
+END_REACH  = frames.END_REACH
+STEP_REACH = frames.STEP_REACH
 PAD_HALF_X, PAD_HALF_Y = 0.16, 0.145                   # met1 under a via1, via.5a and via.4a
 TRACK_HALF = frames.TRACK_WIDTH / 2
 LI_PAD_HALF = 0.17                                     # poly contact li1 pad, li.6 area

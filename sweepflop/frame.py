@@ -10,67 +10,54 @@ import math
 # ----------------------------------------------------------------------
 
 RULES = {
-    "x.1":          (0.005, "manufacturing grid"),
-    "poly.13":      (0.50,  "5 V gate length"),
-    "poly.2":       (0.21,  "poly spacing"),
-    "poly.4":       (0.075, "poly to diffusion spacing"),
-    "poly.7":       (0.25,  "diffusion extension beyond gate"),
-    "poly.8":       (0.13,  "poly extension beyond diffusion"),
-    "difftap.14":   (0.29,  "5 V diffusion width"),
-    "difftap.15a":  (0.30,  "5 V diffusion spacing"),
-    "difftap.15b":  (0.37,  "5 V N diffusion to P tap spacing"),
-    "difftap.3":    (0.27,  "5 V diffusion to 5 V tap spacing"),
-    "difftap.9":    (0.34,  "5 V N diffusion to n-well spacing"),
-    "difftap.17":   (0.33,  "n-well enclosure of 5 V P diffusion"),
-    "difftap.19":   (0.33,  "n-well enclosure of 5 V N tap"),
-    "nwell.8":      (2.00,  "5 V n-well spacing unless merged"),
-    "hvi.1":        (0.60,  "HVI width"),
-    "hvi.2a":       (0.70,  "HVI spacing"),
-    "hvi.4":        (0.185, "HVI enclosure of 5 V diffusion and tap"),
-    "hvntm.1":      (0.70,  "HVNTM width"),
-    "hvntm.2":      (0.70,  "HVNTM spacing"),
-    "hvntm.4":      (0.185, "HVNTM enclosure of 5 V N diffusion"),
-    "hvntm.6":      (0.185, "HVNTM spacing to P tap"),
-    "nsd.5a":       (0.125, "NSDM enclosure of N diffusion and tap"),
-    "psd.5a":       (0.125, "PSDM enclosure of P diffusion and tap"),
-    "nsd.1":        (0.38,  "implant width and spacing"),
-    "licon.1":      (0.17,  "contact size"),
-    "licon.2":      (0.17,  "contact spacing"),
-    "licon.5a":     (0.04,  "diffusion enclosure of contact"),
-    "licon.5c":     (0.06,  "diffusion enclosure of contact, one direction"),
-    "licon.7":      (0.12,  "tap enclosure of contact, one direction"),
-    "licon.8":      (0.05,  "poly enclosure of poly contact"),
-    "licon.8a":     (0.08,  "poly enclosure of poly contact, one direction"),
-    "licon.11":     (0.055, "diffusion contact to gate spacing"),
-    "licon.14":     (0.19,  "poly contact to diffusion spacing"),
-    "licon.9":      (0.235, "poly contact to P diffusion spacing, with PSDM"),
-    "licon.15":     (0.10,  "NPC enclosure of poly contact"),
-    "npc.1":        (0.27,  "NPC width"),
-    "li.1":         (0.17,  "li1 width"),
-    "li.3":         (0.17,  "li1 spacing"),
-    "li.5":         (0.08,  "li1 enclosure of contact, one direction"),
-    "li.6":         (0.0561, "li1 area"),
-    "mcon.1":       (0.17,  "mcon size"),
-    "mcon.2":       (0.19,  "mcon spacing"),
-    "met1.1":       (0.14,  "met1 width"),
-    "met1.2":       (0.14,  "met1 spacing"),
-    "met1.4":       (0.03,  "met1 enclosure of mcon"),
-    "met1.5":       (0.06,  "met1 enclosure of mcon, one direction"),
-    "met1.6":       (0.083, "met1 area"),
-    "via.1a":       (0.15,  "via size"),
-    "via.4a":       (0.055, "met1 enclosure of via"),
-    "via.5a":       (0.085, "met1 enclosure of via, one direction"),
-    "met2.1":       (0.14,  "met2 width"),
-    "met2.2":       (0.14,  "met2 spacing"),
-    "met2.4":       (0.055, "met2 enclosure of via"),
-    "met2.5":       (0.085, "met2 enclosure of via, one direction"),
-    "met2.6":       (0.0676, "met2 area"),
-    "via2.1a":      (0.20,  "via2 size"),
-    "via2.4":       (0.04,  "met2 enclosure of via2"),
-    "via2.4a":      (0.085, "met2 enclosure of via2, one direction"),
-    "met3.1":       (0.30,  "met3 width"),
-    "met3.2":       (0.30,  "met3 spacing"),
-    "met3.4":       (0.065, "met3 enclosure of via2"),
+    "x.1":           (0.005, "manufacturing grid"),
+    "hvpoly.13":     (0.50,  "5 V gate length"),
+    "poly.2":        (0.21,  "poly spacing"),
+    "poly.4":        (0.075, "poly to diffusion spacing"),
+    "poly.7":        (0.25,  "diffusion extension beyond gate"),
+    "poly.8":        (0.13,  "poly extension beyond diffusion"),
+    "difftap.3":     (0.27,  "diffusion to non-abutting tap spacing"),
+    "hvdifftap.15a": (0.30,  "5 V diffusion spacing"),
+    "hvdifftap.15b": (0.37,  "5 V N diffusion to non-abutting P tap spacing"),
+    "hvdifftap.17":  (0.33,  "n-well enclosure of 5 V P diffusion"),
+    "hvdifftap.18":  (0.43,  "N diffusion to 5 V n-well spacing"),
+    "hvdifftap.19":  (0.33,  "n-well enclosure of 5 V N tap"),
+    "hvdifftap.20":  (0.43,  "P tap to 5 V n-well spacing"),
+    "hvdifftap.22":  (0.18,  "HVI enclosure of 5 V diffusion and tap"),
+    "hvntm.1":       (0.70,  "HVNTM width"),
+    "hvntm.3":       (0.185, "HVNTM enclosure of 5 V N diffusion"),
+    "hvntm.5":       (0.185, "HVNTM spacing to P diffusion"),
+    "hvntm.6a":      (0.185, "HVNTM spacing to P tap"),
+    "nsd.5a":        (0.125, "NSDM enclosure of N diffusion"),
+    "psd.5a":        (0.125, "PSDM enclosure of P diffusion"),
+    "psd.5b":        (0.125, "PSDM enclosure of P tap"),
+    "nsd.5b":        (0.125, "NSDM enclosure of N tap"),
+    "psd.7":         (0.13,  "PSDM spacing to N diffusion or tap"),
+    "nsd.7":         (0.13,  "NSDM spacing to P diffusion or tap"),
+    "licon.1":       (0.17,  "contact size"),
+    "licon.2":       (0.17,  "contact spacing"),
+    "licon.5a":      (0.04,  "diffusion enclosure of contact"),
+    "licon.5c":      (0.06,  "diffusion enclosure of contact, one direction"),
+    "licon.7":       (0.12,  "tap enclosure of contact, one direction"),
+    "licon.8":       (0.05,  "poly enclosure of poly contact"),
+    "licon.8a":      (0.08,  "poly enclosure of poly contact, one direction"),
+    "licon.9":       (0.11,  "poly contact to PSDM spacing"),
+    "licon.11":      (0.055, "diffusion contact to gate spacing"),
+    "licon.14":      (0.19,  "poly contact to diffusion spacing"),
+    "licon.15":      (0.10,  "NPC enclosure of poly contact"),
+    "npc.4":         (0.09,  "NPC to gate spacing"),
+    "li.3":          (0.17,  "li1 spacing"),
+    "li.5":          (0.08,  "li1 enclosure of contact, one direction"),
+    "met1.2":        (0.14,  "met1 spacing"),
+    "met1.5":        (0.06,  "met1 enclosure of mcon, one direction"),
+    "via.1a":        (0.15,  "via size"),
+    "met2.2":        (0.14,  "met2 spacing"),
+    "met2.4":        (0.055, "met2 enclosure of via"),
+    "via2.1a":       (0.20,  "via2 size"),
+    "via2.4":        (0.04,  "met2 enclosure of via2"),
+    "via2.4a":       (0.085, "met2 enclosure of via2, one direction"),
+    "met3.2":        (0.30,  "met3 spacing"),
+    "met3.4":        (0.065, "met3 enclosure of via2"),
 }
 
 
@@ -87,12 +74,14 @@ PITCH       = 32 * GRID # slice width, 15.36
 RAIL        = GRID      # VGND and VPWR rails, met1
 KEEPOUT     = 0.24      # device diffusion from the side edges
 GATE_PITCH  = 2 * GRID  # gate columns at x = 0.48 (2k + 1)
+GATE_LENGTH = rule("hvpoly.13")
 CLOCK_WIDTH = 0.28      # CLK_N track, met2
 DATA_WIDTH  = 0.28      # D and Q stubs, met2
 TRACK_WIDTH = 0.23      # met1 channel tracks, mcon plus met1.4 each side
-LI_WIDTH    = 0.17      # li1 stubs
 TAP_HEIGHT  = 0.33      # tap strips, contact plus li.5 each side
 ELECTRODE_X = PITCH / 2 # Q reaches met3 here
+STEP_REACH  = rule("licon.1") / 2 + rule("licon.5a")   # wide diffusion past a contact column
+END_REACH   = rule("licon.1") / 2 + rule("licon.5c")   # row-end diffusion past its contact column
 CLOCK_ROW   = 0         # channel row of the CLK_N track
 DATA_ROW    = 2         # channel row of the D and Q stubs
 
@@ -170,36 +159,37 @@ def build(n_width, p_width, channel_rows):
     contact = rule("licon.1")
 
     # VGND side
-    frame.ptap_bottom = rule("psd.5a")
+    frame.ptap_bottom = rule("psd.5b")
     frame.ptap_top = round(frame.ptap_bottom + TAP_HEIGHT, 4)
-    frame.hvntm_bottom = round(frame.ptap_top + rule("hvntm.6"), 4)
-    frame.n_bottom = snap(max(frame.ptap_top + rule("difftap.15b"), frame.hvntm_bottom + rule("hvntm.4")))
+    frame.hvntm_bottom = round(frame.ptap_top + rule("hvntm.6a"), 4)
+    frame.n_bottom = snap(max(frame.ptap_top + rule("hvdifftap.15b"), frame.hvntm_bottom + rule("hvntm.3"),
+                              frame.hvntm_bottom + rule("psd.7")))
     frame.n_top = round(frame.n_bottom + n_width, 4)
-    frame.hvntm_top = round(frame.n_top + rule("hvntm.4"), 4)
+    frame.hvntm_top = round(frame.n_top + rule("hvntm.3"), 4)
     frame.psdm_top = frame.hvntm_bottom
     frame.nsdm_top = frame.hvntm_top
 
     # Channel rows on the routing grid
-    lowest = frame.n_top + rule("licon.14") + contact / 2
+    lowest = max(frame.n_top + rule("licon.14"), frame.n_top + rule("npc.4") + rule("licon.15")) + contact / 2
     frame.first_row = round(math.ceil(lowest / GRID - 1e-6) * GRID, 4)
     frame.last_row = round(frame.first_row + GRID * (channel_rows - 1), 4)
     frame.npc_bottom = round(frame.first_row - contact / 2 - rule("licon.15"), 4)
     frame.npc_top = round(frame.last_row + contact / 2 + rule("licon.15"), 4)
 
     # VPWR side
-    frame.p_bottom = snap(frame.last_row + contact / 2 + rule("licon.9"))
+    frame.psdm_p_bottom = snap(frame.last_row + contact / 2 + max(rule("licon.9"), rule("licon.15") + rule("npc.4") - rule("psd.5a")))
+    frame.p_bottom = round(frame.psdm_p_bottom + rule("psd.5a"), 4)
     frame.p_top = round(frame.p_bottom + p_width, 4)
-    frame.nwell_bottom = round(frame.p_bottom - rule("difftap.17"), 4)
-    top = frame.p_top + rule("difftap.3") + TAP_HEIGHT + rule("difftap.19")
+    frame.nwell_bottom = round(frame.p_bottom - rule("hvdifftap.17"), 4)
+    top = frame.p_top + max(rule("difftap.3"), rule("nsd.7") + rule("nsd.5b")) + TAP_HEIGHT + rule("hvdifftap.19")
     frame.height = round(math.ceil(top / GRID - 1e-6) * GRID, 4)
-    frame.ntap_top = round(frame.height - rule("difftap.19"), 4)
+    frame.ntap_top = round(frame.height - rule("hvdifftap.19"), 4)
     frame.ntap_bottom = round(frame.ntap_top - TAP_HEIGHT, 4)
-    frame.nsdm_tap_bottom = round(frame.ntap_bottom - rule("nsd.5a"), 4)
-    frame.psdm_p_bottom = round(frame.p_bottom - rule("psd.5a"), 4)
+    frame.nsdm_tap_bottom = round(frame.ntap_bottom - rule("nsd.5b"), 4)
 
     # Taps stop short of the side edges, so that an array's end slices are clean too.
-    frame.ptap_inset = max(rule("hvi.4"), rule("psd.5a"))
-    frame.ntap_inset = rule("difftap.19")
+    frame.ptap_inset = max(rule("hvdifftap.22"), rule("psd.5b"))
+    frame.ntap_inset = max(rule("hvdifftap.19"), rule("hvdifftap.22"), rule("nsd.5b"))
     return frame
 
 
@@ -211,38 +201,48 @@ def relations(frame):
     """(item, measured, limit, sense, rule): sense '>=' means measured >= limit."""
     contact = rule("licon.1")
     return [
-        ("pitch is whole grid columns",       PITCH / GRID % 1,                        0.0,  "==", "routing grid"),
-        ("height is whole grid rows",         round(frame.height / GRID % 1, 6) % 1,   0.0,  "==", "routing grid"),
-        ("P tap inside PSDM",                 frame.ptap_bottom,                       rule("psd.5a"), ">=", "psd.5a"),
-        ("P tap holds its contact",           frame.ptap_top - frame.ptap_bottom,      contact, ">=", "licon.1"),
-        ("N diffusion to P tap",              frame.n_bottom - frame.ptap_top,         rule("difftap.15b"), ">=", "difftap.15b"),
-        ("HVNTM to P tap",                    frame.hvntm_bottom - frame.ptap_top,     rule("hvntm.6"), ">=", "hvntm.6"),
-        ("HVNTM below N diffusion",           frame.n_bottom - frame.hvntm_bottom,     rule("hvntm.4"), ">=", "hvntm.4"),
-        ("HVNTM above N diffusion",           frame.hvntm_top - frame.n_top,           rule("hvntm.4"), ">=", "hvntm.4"),
-        ("HVNTM band width",                  frame.hvntm_top - frame.hvntm_bottom,    rule("hvntm.1"), ">=", "hvntm.1"),
-        ("NSDM below N diffusion",            frame.n_bottom - frame.psdm_top,         rule("nsd.5a"), ">=", "nsd.5a"),
-        ("PSDM above P tap",                  frame.psdm_top - frame.ptap_top,         rule("psd.5a"), ">=", "psd.5a"),
+        ("pitch is whole grid columns",       PITCH / GRID % 1,                           0.0, "==", "routing grid"),
+        ("height is whole grid rows",         round(frame.height / GRID % 1, 6) % 1,      0.0, "==", "routing grid"),
+        ("P tap inside PSDM",                 frame.ptap_bottom,                          rule("psd.5b"), ">=", "psd.5b"),
+        ("P tap holds its contact",           frame.ptap_top - frame.ptap_bottom,         contact, ">=", "licon.1"),
+        ("PSDM above P tap",                  frame.psdm_top - frame.ptap_top,            rule("psd.5b"), ">=", "psd.5b"),
+        ("N diffusion to P tap",              frame.n_bottom - frame.ptap_top,            rule("hvdifftap.15b"), ">=", "hvdifftap.15b"),
+        ("HVNTM to P tap",                    frame.hvntm_bottom - frame.ptap_top,        rule("hvntm.6a"), ">=", "hvntm.6a"),
+        ("HVNTM below N diffusion",           frame.n_bottom - frame.hvntm_bottom,        rule("hvntm.3"), ">=", "hvntm.3"),
+        ("HVNTM above N diffusion",           frame.hvntm_top - frame.n_top,              rule("hvntm.3"), ">=", "hvntm.3"),
+        ("HVNTM band width",                  frame.hvntm_top - frame.hvntm_bottom,       rule("hvntm.1"), ">=", "hvntm.1"),
+        ("NSDM below N diffusion",            frame.n_bottom - frame.psdm_top,            rule("nsd.5a"), ">=", "nsd.5a"),
+        ("PSDM band to N diffusion",          frame.n_bottom - frame.psdm_top,            rule("psd.7"), ">=", "psd.7"),
+        ("NSDM band to P tap",                frame.psdm_top - frame.ptap_top,            rule("nsd.7"), ">=", "nsd.7"),
         ("first poly contact to N diffusion", frame.first_row - contact / 2 - frame.n_top, rule("licon.14"), ">=", "licon.14"),
-        ("last poly contact to P diffusion",  frame.p_bottom - frame.last_row - contact / 2, rule("licon.9"), ">=", "licon.9"),
-        ("NPC clear of N diffusion",          frame.npc_bottom - frame.n_top,          0.0, ">=", "licon.15"),
-        ("NPC clear of P diffusion",          frame.p_bottom - frame.npc_top,          0.0, ">=", "licon.15"),
-        ("n-well to N diffusion",             frame.nwell_bottom - frame.n_top,        rule("difftap.9"), ">=", "difftap.9"),
-        ("n-well around P diffusion",         frame.p_bottom - frame.nwell_bottom,     rule("difftap.17"), ">=", "difftap.17"),
-        ("PSDM below P diffusion",            frame.p_bottom - frame.psdm_p_bottom,    rule("psd.5a"), ">=", "psd.5a"),
-        ("P diffusion to N tap",              frame.ntap_bottom - frame.p_top,         rule("difftap.3"), ">=", "difftap.3"),
-        ("PSDM above P diffusion",            frame.nsdm_tap_bottom - frame.p_top,     rule("psd.5a"), ">=", "psd.5a"),
-        ("n-well above N tap",                frame.height - frame.ntap_top,           rule("difftap.19"), ">=", "difftap.19"),
-        ("n-well beside N tap",               frame.ntap_inset,                        rule("difftap.19"), ">=", "difftap.19"),
-        ("HVI beside P tap",                  frame.ptap_inset,                        rule("hvi.4"), ">=", "hvi.4"),
-        ("PSDM beside P tap",                 frame.ptap_inset,                        rule("psd.5a"), ">=", "psd.5a"),
-        ("diffusion across a seam",           2 * KEEPOUT,                             rule("difftap.15a"), ">=", "difftap.15a"),
-        ("gate spacing",                      GATE_PITCH - rule("poly.13"),            rule("poly.2"), ">=", "poly.2"),
-        ("contact to gate",                   GRID - rule("poly.13") / 2 - contact / 2, rule("licon.11"), ">=", "licon.11"),
-        ("channel rows apart",                GRID - TRACK_WIDTH,                      rule("met1.2"), ">=", "met1.2"),
-        ("CLK_N track width",                 CLOCK_WIDTH,                             rule("via.1a") + 2 * rule("met2.4"), ">=", "met2.4"),
-        ("data track width",                  DATA_WIDTH,                              rule("via2.1a") + 2 * rule("via2.4"), ">=", "via2.4"),
+        ("NPC to N gates",                    frame.npc_bottom - frame.n_top,             rule("npc.4"), ">=", "npc.4"),
+        ("NPC to P gates",                    frame.p_bottom - frame.npc_top,             rule("npc.4"), ">=", "npc.4"),
+        ("last poly contact to PSDM",         frame.psdm_p_bottom - frame.last_row - contact / 2, rule("licon.9"), ">=", "licon.9"),
+        ("PSDM below P diffusion",            frame.p_bottom - frame.psdm_p_bottom,       rule("psd.5a"), ">=", "psd.5a"),
+        ("n-well to N diffusion",             frame.nwell_bottom - frame.n_top,           rule("hvdifftap.18"), ">=", "hvdifftap.18"),
+        ("n-well to P tap",                   frame.nwell_bottom - frame.ptap_top,        rule("hvdifftap.20"), ">=", "hvdifftap.20"),
+        ("n-well around P diffusion",         frame.p_bottom - frame.nwell_bottom,        rule("hvdifftap.17"), ">=", "hvdifftap.17"),
+        ("P diffusion to N tap",              frame.ntap_bottom - frame.p_top,            rule("difftap.3"), ">=", "difftap.3"),
+        ("NSDM band to P diffusion",          frame.nsdm_tap_bottom - frame.p_top,        rule("nsd.7"), ">=", "nsd.7"),
+        ("NSDM below N tap",                  frame.ntap_bottom - frame.nsdm_tap_bottom,  rule("nsd.5b"), ">=", "nsd.5b"),
+        ("n-well above N tap",                frame.height - frame.ntap_top,              rule("hvdifftap.19"), ">=", "hvdifftap.19"),
+        ("n-well beside N tap",               frame.ntap_inset,                           rule("hvdifftap.19"), ">=", "hvdifftap.19"),
+        ("HVI beside P tap",                  frame.ptap_inset,                           rule("hvdifftap.22"), ">=", "hvdifftap.22"),
+        ("PSDM beside P tap",                 frame.ptap_inset,                           rule("psd.5b"), ">=", "psd.5b"),
+        ("diffusion across a seam",           2 * KEEPOUT,                                rule("hvdifftap.15a"), ">=", "hvdifftap.15a"),
+        ("HVI beside diffusion",              KEEPOUT,                                    rule("hvdifftap.22"), ">=", "hvdifftap.22"),
+        ("gate spacing",                      GATE_PITCH - GATE_LENGTH,             rule("poly.2"), ">=", "poly.2"),
+        ("contact to gate",                   GRID - GATE_LENGTH / 2 - contact / 2, rule("licon.11"), ">=", "licon.11"),
+        ("channel rows apart",                GRID - TRACK_WIDTH,                         rule("met1.2"), ">=", "met1.2"),
+        ("CLK_N track width",                 CLOCK_WIDTH,                                rule("via.1a") + 2 * rule("met2.4"), ">=", "met2.4"),
+        ("data track width",                  DATA_WIDTH,                                 rule("via2.1a") + 2 * rule("via2.4"), ">=", "via2.4"),
         ("CLK_N track to data track",         (DATA_ROW - CLOCK_ROW) * GRID - (CLOCK_WIDTH + DATA_WIDTH) / 2, rule("met2.2"), ">=", "met2.2"),
-        ("poly contacts of adjacent rows",    GRID - contact - 2 * rule("licon.8"),    rule("poly.2"), ">=", "poly.2"),
+        ("poly contacts of adjacent rows",    GRID - contact - 2 * rule("licon.8"),       rule("poly.2"), ">=", "poly.2"),
+        ("poly contact across its gate",      (GATE_LENGTH - contact) / 2,          rule("licon.8a"), ">=", "licon.8a"),
+        ("HVNTM to P diffusion",              frame.p_bottom - frame.hvntm_top,           rule("hvntm.5"), ">=", "hvntm.5"),
+        ("diffusion past a gate at a step",   GRID - GATE_LENGTH / 2 + STEP_REACH,  rule("poly.7"), ">=", "poly.7"),
+        ("diffusion step to the next gate",   GRID - GATE_LENGTH / 2 - STEP_REACH,  rule("poly.4"), ">=", "poly.4"),
+        ("diffusion past a gate at a row end", GRID - GATE_LENGTH / 2 + END_REACH,  rule("poly.7"), ">=", "poly.7"),
         ("on manufacturing grid",             max(abs(value / 0.005 - round(value / 0.005)) for value in on_grid(frame)), 0.0, "<=", "x.1"),
     ]
 
@@ -270,24 +270,24 @@ def table(frame):
         ("Slice pitch (width)",            f"{PITCH:.2f}",                  "32 routing columns"),
         ("Slice height H",                 f"{frame.height:.2f}",           f"{round(frame.height / GRID)} routing rows, from the tallest devices"),
         ("VGND rail, met1",                f"0 to {RAIL:.2f}",              "full width"),
-        ("P tap strip",                    f"{frame.ptap_bottom:.3f} to {frame.ptap_top:.3f}", f"inset {frame.ptap_inset:.3f} from the side edges (hvi.4, psd.5a)"),
-        ("PSDM band at VGND",              f"0 to {frame.psdm_top:.3f}",    "full width (psd.5a)"),
-        ("HVNTM and NSDM band",            f"{frame.hvntm_bottom:.3f} to {frame.hvntm_top:.3f}", "full width (hvntm.4, hvntm.6)"),
-        ("N diffusion row",                f"{frame.n_bottom:.3f} to {frame.n_top:.3f}", "devices aligned to the top edge (difftap.15b)"),
+        ("P tap strip",                    f"{frame.ptap_bottom:.3f} to {frame.ptap_top:.3f}", f"inset {frame.ptap_inset:.3f} from the side edges (hvdifftap.22, psd.5b)"),
+        ("PSDM band at VGND",              f"0 to {frame.psdm_top:.3f}",    "full width (psd.5b)"),
+        ("HVNTM and NSDM band",            f"{frame.hvntm_bottom:.3f} to {frame.hvntm_top:.3f}", "full width (hvntm.3, hvntm.6a)"),
+        ("N diffusion row",                f"{frame.n_bottom:.3f} to {frame.n_top:.3f}", "devices aligned to the top edge (hvdifftap.15b)"),
         ("Channel rows",                   ", ".join(f"{row:.2f}" for row in frame.rows), "poly contacts, met1 tracks (licon.14)"),
         ("CLK_N track, met2",              f"{frame.clock_y:.2f}",          f"{CLOCK_WIDTH:.2f} wide, full width"),
         ("Data track, met2",               f"{frame.data_y:.2f}",           "D stub at the left edge, Q stub at the right edge"),
-        ("NPC band",                       f"{frame.npc_bottom:.3f} to {frame.npc_top:.3f}", "full width (licon.15)"),
-        ("n-well band",                    f"{frame.nwell_bottom:.3f} to {frame.height:.2f}", "full width (difftap.9, difftap.17)"),
-        ("P diffusion row",                f"{frame.p_bottom:.3f} to {frame.p_top:.3f}", "devices aligned to the bottom edge (licon.9)"),
+        ("NPC band",                       f"{frame.npc_bottom:.3f} to {frame.npc_top:.3f}", "full width (licon.15, npc.4)"),
+        ("n-well band",                    f"{frame.nwell_bottom:.3f} to {frame.height:.2f}", "full width (hvdifftap.17, hvdifftap.18)"),
+        ("P diffusion row",                f"{frame.p_bottom:.3f} to {frame.p_top:.3f}", "devices aligned to the bottom edge (licon.9, psd.5a)"),
         ("PSDM band of the P row",         f"{frame.psdm_p_bottom:.3f} to {frame.nsdm_tap_bottom:.3f}", "full width (psd.5a)"),
-        ("N tap strip",                    f"{frame.ntap_bottom:.3f} to {frame.ntap_top:.3f}", f"inset {frame.ntap_inset:.2f} from the side edges (difftap.19)"),
-        ("NSDM band at VPWR",              f"{frame.nsdm_tap_bottom:.3f} to {frame.height:.2f}", "full width (nsd.5a)"),
+        ("N tap strip",                    f"{frame.ntap_bottom:.3f} to {frame.ntap_top:.3f}", f"inset {frame.ntap_inset:.2f} from the side edges (hvdifftap.19)"),
+        ("NSDM band at VPWR",              f"{frame.nsdm_tap_bottom:.3f} to {frame.height:.2f}", "full width (nsd.5b)"),
         ("VPWR rail, met1",                f"{frame.height - RAIL:.2f} to {frame.height:.2f}", "full width"),
         ("HVI",                            "whole outline",                 "merges across seams (hvi.2a)"),
-        ("Gate columns",                   "x = 0.48 (2k + 1)",             f"gate spacing {GATE_PITCH - rule('poly.13'):.2f} (poly.2)"),
-        ("Diffusion contacts",             "x = 0.96 k",                    f"contact to gate {GRID - rule('poly.13') / 2 - rule('licon.1') / 2:.3f} (licon.11)"),
-        ("Diffusion keep-out",             f"{KEEPOUT:.2f} from each side", f"{2 * KEEPOUT:.2f} across a seam (difftap.15a)"),
+        ("Gate columns",                   "x = 0.48 (2k + 1)",             f"gate spacing {GATE_PITCH - GATE_LENGTH:.2f} (poly.2)"),
+        ("Diffusion contacts",             "x = 0.96 k",                    f"contact to gate {GRID - GATE_LENGTH / 2 - rule('licon.1') / 2:.3f} (licon.11)"),
+        ("Diffusion keep-out",             f"{KEEPOUT:.2f} from each side", f"{2 * KEEPOUT:.2f} across a seam (hvdifftap.15a)"),
         ("Electrode output, met3",         f"x = {ELECTRODE_X:.2f}",        "from the data track to the top edge"),
         ("Slice area",                     f"{frame.area:.2f} um2",         "outline"),
     ]
