@@ -162,7 +162,7 @@ The table below lists what was run or read for this document, and what it showed
      - The binding rows of signoff/sweep5v.limits.toml, read in full.
      - shift, retention and agreement rows exist for sweep5v_flop_r, sweep5v_flop_i and sweep5v_flop_ii only.
    * - Figures of SR-3
-     - Worked by hand.
+     - Arithmetic on the figures that the case states.
      - 1 pA for 5 ms on 5 fF gives 1 V, and 10 fC over 10 ns gives 1 uA.
    * - Chain of R under slow clock edges (SR-4)
      - ``bash benches/probes/run_chain_r_edges.sh``, a three-slice chain of the schematic of R at tt, 5 V, 25 C and 10 MHz with 0.1 pF on each Q, edges given as the full ramp of the clock source. The waveforms of the 12 ns run and the readings of the 2 ns run were printed and read against the counts.

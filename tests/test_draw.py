@@ -101,3 +101,55 @@ def test_pieces_on_two_layers_never_clash():
 def test_empty_box_fails():
     with pytest.raises(draw.DrawError, match="empty met1 box"):
         draw.Sketch().box("met1", 0, 0, 0, 1, "A")
+
+
+# ----------------------------------------------------------------------
+# Drawn bands against the frame table
+# ----------------------------------------------------------------------
+
+def extent(sketch, layer, low=None, high=None):
+    """(bottom, top) in um of the merged pieces of a layer, within an optional band of y."""
+    pieces = [box for box in sketch.shapes[layer]
+              if (low is None or box.bottom >= draw.um(low)) and (high is None or box.top <= draw.um(high))]
+    assert pieces, f"no {layer} between {low} and {high}"
+    return min(box.bottom for box in pieces) / 1000, max(box.top for box in pieces) / 1000
+
+
+def test_drawn_bands_sit_where_the_frame_puts_them(circuit, layout):
+    sketch, frame = draw.slice_sketch(circuit, layout)
+    middle = frame.height / 2
+    assert extent(sketch, "nwell") == pytest.approx((frame.nwell_bottom, frame.height))
+    assert extent(sketch, "hvntm") == pytest.approx((frame.hvntm_bottom, frame.hvntm_top))
+    assert extent(sketch, "npc") == pytest.approx((frame.npc_bottom, frame.npc_top))
+    assert extent(sketch, "psdm", high=middle) == pytest.approx((0, frame.psdm_top))
+    assert extent(sketch, "psdm", low=middle) == pytest.approx((frame.psdm_p_bottom, frame.nsdm_tap_bottom))
+    assert extent(sketch, "nsdm", low=middle) == pytest.approx((frame.nsdm_tap_bottom, frame.height))
+    assert extent(sketch, "tap", high=middle) == pytest.approx((frame.ptap_bottom, frame.ptap_top))
+    assert extent(sketch, "tap", low=middle) == pytest.approx((frame.ntap_bottom, frame.ntap_top))
+    assert extent(sketch, "diff", high=middle) == pytest.approx((frame.n_bottom, frame.n_top))
+    assert extent(sketch, "diff", low=middle) == pytest.approx((frame.p_bottom, frame.p_top))
+    assert extent(sketch, "hvi") == pytest.approx((0, frame.height))
+
+
+def test_drawn_diffusion_keeps_out_of_the_side_edges(circuit, layout):
+    sketch, _ = draw.slice_sketch(circuit, layout)
+    keepout = draw.um(draw.frames.KEEPOUT)
+    assert min(box.left for box in sketch.shapes["diff"]) >= keepout
+    assert max(box.right for box in sketch.shapes["diff"]) <= draw.um(draw.PITCH) - keepout
+
+
+def test_tap_strips_stop_at_their_insets(circuit, layout):
+    sketch, frame = draw.slice_sketch(circuit, layout)
+    lower, upper = sorted(sketch.shapes["tap"], key=lambda box: box.bottom)
+    assert (lower.left, lower.right) == (draw.um(frame.ptap_inset), draw.um(draw.PITCH - frame.ptap_inset))
+    assert (upper.left, upper.right) == (draw.um(frame.ntap_inset), draw.um(draw.PITCH - frame.ntap_inset))
+
+
+def test_tracks_and_electrode_sit_on_the_frame_rows(circuit, layout):
+    sketch, frame = draw.slice_sketch(circuit, layout)
+    clock = [box for box, net in sketch.nets["met2"] if net == "CLK_N"]
+    data = [box for box, net in sketch.nets["met2"] if net in ("D", "Q")]
+    electrode = [box for box, net in sketch.nets["met3"] if net == "Q"]
+    assert [(box.center().y, box.left, box.right) for box in clock] == [(draw.um(frame.clock_y), 0, draw.um(draw.PITCH))]
+    assert {box.center().y for box in data} == {draw.um(frame.data_y)}
+    assert [(box.center().x, box.top) for box in electrode] == [(draw.um(draw.frames.ELECTRODE_X), draw.um(frame.height))]
