@@ -162,11 +162,11 @@ def build(n_width, p_width, channel_rows):
     frame.ptap_bottom = rule("psd.5b")
     frame.ptap_top = round(frame.ptap_bottom + TAP_HEIGHT, 4)
     frame.hvntm_bottom = round(frame.ptap_top + rule("hvntm.6a"), 4)
+    frame.psdm_top = frame.hvntm_bottom
     frame.n_bottom = snap(max(frame.ptap_top + rule("hvdifftap.15b"), frame.hvntm_bottom + rule("hvntm.3"),
-                              frame.hvntm_bottom + rule("psd.7")))
+                              frame.psdm_top + rule("psd.7")))
     frame.n_top = round(frame.n_bottom + n_width, 4)
     frame.hvntm_top = round(frame.n_top + rule("hvntm.3"), 4)
-    frame.psdm_top = frame.hvntm_bottom
     frame.nsdm_top = frame.hvntm_top
 
     # Channel rows on the routing grid
@@ -177,8 +177,9 @@ def build(n_width, p_width, channel_rows):
     frame.npc_top = round(frame.last_row + contact / 2 + rule("licon.15"), 4)
 
     # VPWR side
-    frame.psdm_p_bottom = snap(frame.last_row + contact / 2 + max(rule("licon.9"), rule("licon.15") + rule("npc.4") - rule("psd.5a")))
-    frame.p_bottom = round(frame.psdm_p_bottom + rule("psd.5a"), 4)
+    frame.p_bottom = snap(max(frame.last_row + contact / 2 + rule("licon.9") + rule("psd.5a"),
+                              frame.npc_top + rule("npc.4")))
+    frame.psdm_p_bottom = round(frame.p_bottom - rule("psd.5a"), 4)
     frame.p_top = round(frame.p_bottom + p_width, 4)
     frame.nwell_bottom = round(frame.p_bottom - rule("hvdifftap.17"), 4)
     top = frame.p_top + max(rule("difftap.3"), rule("nsd.7") + rule("nsd.5b")) + TAP_HEIGHT + rule("hvdifftap.19")
@@ -201,49 +202,49 @@ def relations(frame):
     """(item, measured, limit, sense, rule): sense '>=' means measured >= limit."""
     contact = rule("licon.1")
     return [
-        ("pitch is whole grid columns",       PITCH / GRID % 1,                           0.0, "==", "routing grid"),
-        ("height is whole grid rows",         round(frame.height / GRID % 1, 6) % 1,      0.0, "==", "routing grid"),
-        ("P tap inside PSDM",                 frame.ptap_bottom,                          rule("psd.5b"), ">=", "psd.5b"),
-        ("P tap holds its contact",           frame.ptap_top - frame.ptap_bottom,         contact, ">=", "licon.1"),
-        ("PSDM above P tap",                  frame.psdm_top - frame.ptap_top,            rule("psd.5b"), ">=", "psd.5b"),
-        ("N diffusion to P tap",              frame.n_bottom - frame.ptap_top,            rule("hvdifftap.15b"), ">=", "hvdifftap.15b"),
-        ("HVNTM to P tap",                    frame.hvntm_bottom - frame.ptap_top,        rule("hvntm.6a"), ">=", "hvntm.6a"),
-        ("HVNTM below N diffusion",           frame.n_bottom - frame.hvntm_bottom,        rule("hvntm.3"), ">=", "hvntm.3"),
-        ("HVNTM above N diffusion",           frame.hvntm_top - frame.n_top,              rule("hvntm.3"), ">=", "hvntm.3"),
-        ("HVNTM band width",                  frame.hvntm_top - frame.hvntm_bottom,       rule("hvntm.1"), ">=", "hvntm.1"),
-        ("NSDM below N diffusion",            frame.n_bottom - frame.psdm_top,            rule("nsd.5a"), ">=", "nsd.5a"),
-        ("PSDM band to N diffusion",          frame.n_bottom - frame.psdm_top,            rule("psd.7"), ">=", "psd.7"),
-        ("NSDM band to P tap",                frame.psdm_top - frame.ptap_top,            rule("nsd.7"), ">=", "nsd.7"),
-        ("first poly contact to N diffusion", frame.first_row - contact / 2 - frame.n_top, rule("licon.14"), ">=", "licon.14"),
-        ("NPC to N gates",                    frame.npc_bottom - frame.n_top,             rule("npc.4"), ">=", "npc.4"),
-        ("NPC to P gates",                    frame.p_bottom - frame.npc_top,             rule("npc.4"), ">=", "npc.4"),
-        ("last poly contact to PSDM",         frame.psdm_p_bottom - frame.last_row - contact / 2, rule("licon.9"), ">=", "licon.9"),
-        ("PSDM below P diffusion",            frame.p_bottom - frame.psdm_p_bottom,       rule("psd.5a"), ">=", "psd.5a"),
-        ("n-well to N diffusion",             frame.nwell_bottom - frame.n_top,           rule("hvdifftap.18"), ">=", "hvdifftap.18"),
-        ("n-well to P tap",                   frame.nwell_bottom - frame.ptap_top,        rule("hvdifftap.20"), ">=", "hvdifftap.20"),
-        ("n-well around P diffusion",         frame.p_bottom - frame.nwell_bottom,        rule("hvdifftap.17"), ">=", "hvdifftap.17"),
-        ("P diffusion to N tap",              frame.ntap_bottom - frame.p_top,            rule("difftap.3"), ">=", "difftap.3"),
-        ("NSDM band to P diffusion",          frame.nsdm_tap_bottom - frame.p_top,        rule("nsd.7"), ">=", "nsd.7"),
-        ("NSDM below N tap",                  frame.ntap_bottom - frame.nsdm_tap_bottom,  rule("nsd.5b"), ">=", "nsd.5b"),
-        ("n-well above N tap",                frame.height - frame.ntap_top,              rule("hvdifftap.19"), ">=", "hvdifftap.19"),
-        ("n-well beside N tap",               frame.ntap_inset,                           rule("hvdifftap.19"), ">=", "hvdifftap.19"),
-        ("HVI beside P tap",                  frame.ptap_inset,                           rule("hvdifftap.22"), ">=", "hvdifftap.22"),
-        ("PSDM beside P tap",                 frame.ptap_inset,                           rule("psd.5b"), ">=", "psd.5b"),
-        ("diffusion across a seam",           2 * KEEPOUT,                                rule("hvdifftap.15a"), ">=", "hvdifftap.15a"),
-        ("HVI beside diffusion",              KEEPOUT,                                    rule("hvdifftap.22"), ">=", "hvdifftap.22"),
-        ("gate spacing",                      GATE_PITCH - GATE_LENGTH,             rule("poly.2"), ">=", "poly.2"),
-        ("contact to gate",                   GRID - GATE_LENGTH / 2 - contact / 2, rule("licon.11"), ">=", "licon.11"),
-        ("channel rows apart",                GRID - TRACK_WIDTH,                         rule("met1.2"), ">=", "met1.2"),
-        ("CLK_N track width",                 CLOCK_WIDTH,                                rule("via.1a") + 2 * rule("met2.4"), ">=", "met2.4"),
-        ("data track width",                  DATA_WIDTH,                                 rule("via2.1a") + 2 * rule("via2.4"), ">=", "via2.4"),
-        ("CLK_N track to data track",         (DATA_ROW - CLOCK_ROW) * GRID - (CLOCK_WIDTH + DATA_WIDTH) / 2, rule("met2.2"), ">=", "met2.2"),
-        ("poly contacts of adjacent rows",    GRID - contact - 2 * rule("licon.8"),       rule("poly.2"), ">=", "poly.2"),
-        ("poly contact across its gate",      (GATE_LENGTH - contact) / 2,          rule("licon.8a"), ">=", "licon.8a"),
-        ("HVNTM to P diffusion",              frame.p_bottom - frame.hvntm_top,           rule("hvntm.5"), ">=", "hvntm.5"),
-        ("diffusion past a gate at a step",   GRID - GATE_LENGTH / 2 + STEP_REACH,  rule("poly.7"), ">=", "poly.7"),
-        ("diffusion step to the next gate",   GRID - GATE_LENGTH / 2 - STEP_REACH,  rule("poly.4"), ">=", "poly.4"),
-        ("diffusion past a gate at a row end", GRID - GATE_LENGTH / 2 + END_REACH,  rule("poly.7"), ">=", "poly.7"),
-        ("on manufacturing grid",             max(abs(value / 0.005 - round(value / 0.005)) for value in on_grid(frame)), 0.0, "<=", "x.1"),
+        ("pitch is whole grid columns",        PITCH / GRID % 1,                                   0.0, "==", "routing grid"),
+        ("height is whole grid rows",          round(frame.height / GRID % 1, 6) % 1,              0.0, "==", "routing grid"),
+        ("P tap inside PSDM",                  frame.ptap_bottom,                                  rule("psd.5b"), ">=", "psd.5b"),
+        ("P tap holds its contact",            frame.ptap_top - frame.ptap_bottom,                 contact, ">=", "licon.1"),
+        ("PSDM above P tap",                   frame.psdm_top - frame.ptap_top,                    rule("psd.5b"), ">=", "psd.5b"),
+        ("N diffusion to P tap",               frame.n_bottom - frame.ptap_top,                    rule("hvdifftap.15b"), ">=", "hvdifftap.15b"),
+        ("HVNTM to P tap",                     frame.hvntm_bottom - frame.ptap_top,                rule("hvntm.6a"), ">=", "hvntm.6a"),
+        ("HVNTM below N diffusion",            frame.n_bottom - frame.hvntm_bottom,                rule("hvntm.3"), ">=", "hvntm.3"),
+        ("HVNTM above N diffusion",            frame.hvntm_top - frame.n_top,                      rule("hvntm.3"), ">=", "hvntm.3"),
+        ("HVNTM band width",                   frame.hvntm_top - frame.hvntm_bottom,               rule("hvntm.1"), ">=", "hvntm.1"),
+        ("NSDM below N diffusion",             frame.n_bottom - frame.psdm_top,                    rule("nsd.5a"), ">=", "nsd.5a"),
+        ("PSDM band to N diffusion",           frame.n_bottom - frame.psdm_top,                    rule("psd.7"), ">=", "psd.7"),
+        ("NSDM band to P tap",                 frame.psdm_top - frame.ptap_top,                    rule("nsd.7"), ">=", "nsd.7"),
+        ("first poly contact to N diffusion",  frame.first_row - contact / 2 - frame.n_top,        rule("licon.14"), ">=", "licon.14"),
+        ("NPC to N gates",                     frame.npc_bottom - frame.n_top,                     rule("npc.4"), ">=", "npc.4"),
+        ("NPC to P gates",                     frame.p_bottom - frame.npc_top,                     rule("npc.4"), ">=", "npc.4"),
+        ("last poly contact to PSDM",          frame.psdm_p_bottom - frame.last_row - contact / 2, rule("licon.9"), ">=", "licon.9"),
+        ("PSDM below P diffusion",             frame.p_bottom - frame.psdm_p_bottom,               rule("psd.5a"), ">=", "psd.5a"),
+        ("n-well to N diffusion",              frame.nwell_bottom - frame.n_top,                   rule("hvdifftap.18"), ">=", "hvdifftap.18"),
+        ("n-well to P tap",                    frame.nwell_bottom - frame.ptap_top,                rule("hvdifftap.20"), ">=", "hvdifftap.20"),
+        ("n-well around P diffusion",          frame.p_bottom - frame.nwell_bottom,                rule("hvdifftap.17"), ">=", "hvdifftap.17"),
+        ("P diffusion to N tap",               frame.ntap_bottom - frame.p_top,                    rule("difftap.3"), ">=", "difftap.3"),
+        ("NSDM band to P diffusion",           frame.nsdm_tap_bottom - frame.p_top,                rule("nsd.7"), ">=", "nsd.7"),
+        ("NSDM below N tap",                   frame.ntap_bottom - frame.nsdm_tap_bottom,          rule("nsd.5b"), ">=", "nsd.5b"),
+        ("n-well above N tap",                 frame.height - frame.ntap_top,                      rule("hvdifftap.19"), ">=", "hvdifftap.19"),
+        ("n-well beside N tap",                frame.ntap_inset,                                   rule("hvdifftap.19"), ">=", "hvdifftap.19"),
+        ("HVI beside P tap",                   frame.ptap_inset,                                   rule("hvdifftap.22"), ">=", "hvdifftap.22"),
+        ("PSDM beside P tap",                  frame.ptap_inset,                                   rule("psd.5b"), ">=", "psd.5b"),
+        ("diffusion across a seam",            2 * KEEPOUT,                                        rule("hvdifftap.15a"), ">=", "hvdifftap.15a"),
+        ("HVI beside diffusion",               KEEPOUT,                                            rule("hvdifftap.22"), ">=", "hvdifftap.22"),
+        ("gate spacing",                       GATE_PITCH - GATE_LENGTH,                           rule("poly.2"), ">=", "poly.2"),
+        ("contact to gate",                    GRID - GATE_LENGTH / 2 - contact / 2,               rule("licon.11"), ">=", "licon.11"),
+        ("channel rows apart",                 GRID - TRACK_WIDTH,                                 rule("met1.2"), ">=", "met1.2"),
+        ("CLK_N track width",                  CLOCK_WIDTH,                                        rule("via.1a") + 2 * rule("met2.4"), ">=", "met2.4"),
+        ("data track width",                   DATA_WIDTH,                                         rule("via2.1a") + 2 * rule("via2.4"), ">=", "via2.4"),
+        ("CLK_N track to data track",          (DATA_ROW - CLOCK_ROW) * GRID - (CLOCK_WIDTH + DATA_WIDTH) / 2,rule("met2.2"), ">=", "met2.2"),
+        ("poly contacts of adjacent rows",     GRID - contact - 2 * rule("licon.8"),               rule("poly.2"), ">=", "poly.2"),
+        ("poly contact across its gate",       (GATE_LENGTH - contact) / 2,                        rule("licon.8a"), ">=", "licon.8a"),
+        ("HVNTM to P diffusion",               frame.p_bottom - frame.hvntm_top,                   rule("hvntm.5"), ">=", "hvntm.5"),
+        ("diffusion past a gate at a step",    GRID - GATE_LENGTH / 2 + STEP_REACH,                rule("poly.7"), ">=", "poly.7"),
+        ("diffusion step to the next gate",    GRID - GATE_LENGTH / 2 - STEP_REACH,                rule("poly.4"), ">=", "poly.4"),
+        ("diffusion past a gate at a row end", GRID - GATE_LENGTH / 2 + END_REACH,                 rule("poly.7"), ">=", "poly.7"),
+        ("on manufacturing grid",              max(abs(value / 0.005 - round(value / 0.005)) for value in on_grid(frame)),0.0, "<=", "x.1"),
     ]
 
 

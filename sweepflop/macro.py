@@ -19,6 +19,8 @@ class MacroError(ValueError):
 
 
 def outputs(count):
+    if count < 1:
+        raise MacroError(f"an array needs at least one slice, not {count}")
     return [f"OUT[{index}]" for index in range(count)]
 
 
@@ -28,12 +30,10 @@ def outputs(count):
 
 def schematic(slice_cdl, slice_name, name, count):
     """The array's CDL: the slice's subcircuit, then one instance of it per slice."""
-    if count < 1:
-        raise MacroError(f"an array needs at least one slice, not {count}")
+    chain = ["D", *outputs(count)]
     text = Path(slice_cdl).read_text()
     if f".subckt {slice_name} " not in text:
         raise MacroError(f"{slice_cdl} has no subcircuit {slice_name}")
-    chain = ["D", *outputs(count)]
     lines = [
         f"* {name}: {count} slices of {slice_name}, written by python3 -m sweepflop.macro from {slice_cdl}",
         "",
@@ -57,8 +57,7 @@ def pin(cell, layout, layer, net, box, x, y):
 
 
 def array(slice_gds, slice_name, name, count):
-    if count < 1:
-        raise MacroError(f"an array needs at least one slice, not {count}")
+    names = outputs(count)
     layout = db.Layout()
     layout.read(str(slice_gds))
     unit = layout.cell(slice_name)
@@ -104,12 +103,12 @@ def array(slice_gds, slice_name, name, count):
 
     # Electrode outputs on met3 at the top edge, the last one also at the right edge
     half, x = um(0.2), um(frames.ELECTRODE_X)
-    for index, net in enumerate(outputs(count)):
+    for index, net in enumerate(names):
         centre = index * pitch + x
         pin(top, layout, "met3", net, db.Box(centre - half, height - 2 * half, centre + half, height), centre, height - half)
     layer, point = found["Q"]
     box = pin_boxes["Q"].moved(db.Vector((count - 1) * pitch, 0))
-    pin(top, layout, layer, outputs(count)[-1], box, point.x + (count - 1) * pitch, point.y)
+    pin(top, layout, layer, names[-1], box, point.x + (count - 1) * pitch, point.y)
     return layout, top
 
 

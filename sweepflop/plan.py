@@ -86,10 +86,17 @@ def load(path):
     known = {"cell", "schematic", "channel_rows", "column", "track"}
     if set(data) - known:
         raise PlanError(f"{path}: unknown keys {sorted(set(data) - known)}")
-    try:
-        columns = [Column(**{key: tuple(value) if key == "contacts" else value for key, value in entry.items()})
-                   for entry in data["column"]]
-        tracks = [(entry["net"], entry["row"]) for entry in data.get("track", [])]
-        return Plan(data["cell"], data["schematic"], data["channel_rows"], columns, tracks)
-    except (KeyError, TypeError) as error:
-        raise PlanError(f"{path}: {error}") from None
+    missing = sorted({"cell", "schematic", "channel_rows", "column"} - set(data))
+    if missing:
+        raise PlanError(f"{path}: missing keys {missing}")
+    fields = {field.name for field in dataclasses.fields(Column)}
+    for kind, entries, needed in (("column", data["column"], {"gate"}), ("track", data.get("track", []), {"net", "row"})):
+        allowed = fields if kind == "column" else needed
+        for entry in entries:
+            if set(entry) - allowed or needed - set(entry):
+                raise PlanError(f"{path}: {kind} {entry} has unknown keys {sorted(set(entry) - allowed)} "
+                                f"and lacks {sorted(needed - set(entry))}")
+    columns = [Column(**{key: tuple(value) if key == "contacts" else value for key, value in entry.items()})
+               for entry in data["column"]]
+    tracks = [(entry["net"], entry["row"]) for entry in data.get("track", [])]
+    return Plan(data["cell"], data["schematic"], data["channel_rows"], columns, tracks)

@@ -152,9 +152,9 @@ def test_frame_follows_the_widest_device_in_the_first_or_last_column(layout, par
 
 @pytest.mark.parametrize("case, message", [
     ("plan_unknown_key.toml", "unknown keys"),
-    ("plan_missing_key.toml", "channel_rows"),
-    ("plan_column_key.toml",  "unexpected keyword argument 'contact'"),
-    ("plan_track_key.toml",   "'row'"),
+    ("plan_missing_key.toml", r"missing keys \['channel_rows'\]"),
+    ("plan_column_key.toml",  r"unknown keys \['contact'\]"),
+    ("plan_track_key.toml",   r"lacks \['row'\]"),
 ])
 def test_garbled_plan_fails(case, message):
     with pytest.raises(plans.PlanError, match=message):
