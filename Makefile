@@ -2,6 +2,7 @@
 # Makefile  sweep5v library build and checks
 # ======================================================================
 
+SHELL   := /bin/bash
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 STAGE   := tools/stage
@@ -13,8 +14,11 @@ CELLS   := $(SLICES) $(ARRAYS)
 GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef)
 DOCS    := doc/frame.rst
+CIRCUITS := r i ii
+BENCHES := $(CIRCUITS:%=benches/slice_%.sp)
+JOBS    ?= $(shell nproc)
 
-.PHONY: all deps views docs lef test signoff check clean
+.PHONY: all deps views docs lef benches readings schematics test signoff check clean
 .DELETE_ON_ERROR:
 
 all: deps views docs
@@ -60,6 +64,28 @@ doc/frame.rst: layouts/sweep5v_flop_r.toml cells/flop_r.cdl sweepflop/frame.py |
 	$(PYTHON) -m sweepflop.frame --plan layouts/sweep5v_flop_r.toml --cdl cells/flop_r.cdl --rst $@
 
 # ----------------------------------------------------------------------
+# Benches and the readings study
+# ----------------------------------------------------------------------
+
+# The decks are committed; a unit test holds them equal to the generator's.
+benches: $(BENCHES)
+
+benches/slice_%.sp: sweepflop/bench.py | deps
+	$(PYTHON) -m sweepflop.bench write --circuit $* --deck $@
+
+# Every reading of I and II at the four CI corners, with width sweeps of
+# the chosen readings at tt_025C_5v00. CI does not run it.
+readings: deps
+	$(PYTHON) -m sweepflop.readings --jobs $(JOBS) --rst doc/readings_figures.rst --sweep i_a ii_two
+
+# Bench figures of R, I and II on their schematics at every CI corner,
+# for the log; signoff run judges the rows.
+schematics: deps
+	@mkdir -p build/log
+	set -o pipefail; $(PYTHON) -m sweepflop.readings --jobs $(JOBS) --readings r i_a ii_two \
+	    --out build/schematics --text | tee build/log/schematics.txt
+
+# ----------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------
 
@@ -77,6 +103,7 @@ check: deps
 	@$(STAGE) "unit tests" $(MAKE) --no-print-directory test
 	@rm -rf build/gds build/mag build/lef build/cdl
 	@$(STAGE) "layout, .mag and LEF" $(MAKE) --no-print-directory views
+	@$(STAGE) "schematic benches" $(MAKE) --no-print-directory schematics
 	@$(STAGE) "signoff run" $(MAKE) --no-print-directory signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending

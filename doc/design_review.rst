@@ -6,9 +6,9 @@ Review table of sweep-flop
 
 sweep-flop is a library of 5 V static D flip-flop slices for SKY130, one slice per display scan electrode at a pitch of 15.36 um. This table follows each finding against the plan, the sweep-flop architecture, to the fix it led to and to the test or run that covers it.
 
-Build step 1 of the plan is in place. It holds the slice frame in numbers with its tests, circuit R as hand-written CDL, the generator that draws R from a given placement plan with klayout.db, the Magic step for .mag and LEF, and the three-slice array sweep5v_shift3_r. CI runs ``signoff run signoff/sweep5v.toml``, which judges drc (Magic and KLayout), lvs, pex, lef, original, and logic against functional Verilog models, on sweep5v_flop_r and sweep5v_shift3_r. Steps 2 to 10 are not built, so there are no benches, harness, placer, router, circuits I and II, Liberty, sizing loop or macros yet. A finding whose cover belongs to a later step names that step and the row of signoff/pending that keeps it open.
+Build steps 1 and 2 of the plan are in place. Step 1 holds the slice frame in numbers with its tests, circuit R as hand-written CDL, the generator that draws R from a given placement plan with klayout.db, the Magic step for .mag and LEF, and the three-slice array sweep5v_shift3_r. Step 2 holds the slice benches of R, I and II with their measurement code, the readings of I and II as hand-written CDL, and the schematic study of doc/readings.rst. CI runs the slice benches on the three schematics at every CI corner and ``signoff run signoff/sweep5v.toml``, which judges drc (Magic and KLayout), lvs, pex, lef, original, logic against functional Verilog models and the spec rows. The later steps are not built, so there is no harness, placer, router, layout of I or II, Liberty, sizing loop or macro yet. Step numbers below are those of the plan's current build order. A finding whose cover belongs to a later step names that step and the row of signoff/pending that keeps it open.
 
-Section 2 carries the fifteen findings of the sweep-flop design review. Section 3 carries the four cases of a second review of the plan, filed as an issue against the project. Those cases were found by reading the plan and the specification. SR-4 was then simulated on the schematic of R by the probe ``bash benches/probes/run_chain_r_edges.sh``, and SR-1 to SR-3 were not simulated, because the parts they concern are not built.
+Section 2 carries the fifteen findings of the sweep-flop design review. Section 3 carries the four cases of a second review of the plan, filed as an issue against the project. Those cases were found by reading the plan and the specification. SR-4 was then simulated on the schematic of R by the probe ``bash benches/probes/run_chain_r_edges.sh``. SR-2 and SR-3 are now covered by the step 2 benches and study, and SR-1 was not simulated, because the sizing loop it concerns is not built.
 
 2. Findings of the design review
 --------------------------------
@@ -28,12 +28,12 @@ The table below gives each finding of the sweep-flop design review, Section 2, w
      - high
      - Reading A of circuit I switches its master at 1.38 V for D low, where the study gives 4.73 V. A chain of three slices at tt, 5 V and 10 MHz loses a one-cycle 1 in its second slice with 25 ns edges, and with keepers of 1.68 um it no longer writes.
      - No reading of I or II is drawn before step 2 has compared the readings on schematics. The shift row stays binding, and every miss against the study is listed with its numbers.
-     - The level, chain and retention benches of step 2, run on each reading at every CI corner, then spec row shift_i. Open under ``plan:sweep5v_flop_i`` and ``sweep5v:spec:shift_i``.
+     - The slice benches of step 2 (benches/slice_i.sp), run on readings i_a, i_b and i_c at every CI corner by ``make readings`` (doc/readings.rst). Reading A shifts every bit with 2 ns edges at the 5 V corners, loses 6 of 45 bits with 25 ns edges there and cannot write a 1 at the 3 V corners. No reading of I meets the binding rows at all four corners. Open under ``sweep5v:spec:shift_i/schematic``, ``case:reading_choice`` and ``plan:sweep5v_flop_i``.
    * - DR-2
      - high
      - With a single clock inverter, both slave levels of circuit II follow the trip point of CKB near 2.0 V, which puts the seed dead band near -0.7 V.
      - Step 2 measures II with one clock inverter per slice and with one per latch. The clock inverter is a group of its own in the sizing loop.
-     - The step 2 runs for II and the level bench of step 7. Open under ``plan:sweep5v_flop_ii`` and ``sweep5v:spec:shift_ii``.
+     - The step 2 runs of benches/slice_ii.sp on both readings (doc/readings.rst). The one-inverter reading's quasi-static slave level for Q rising is 1.99 V at tt_025C_5v00, near the trip point of CKB as the case says, but its dead band at 25 ns edges is 0.25 V to 0.48 V over the CI corners, not negative. Both readings shift every bit with 25 ns edges, and neither meets the agreement row at all four corners. Open under ``sweep5v:spec:agreement_ii/schematic`` and ``plan:sweep5v_flop_ii``.
    * - DR-3
      - medium
      - A macro that gives the last slice's Q both the name Q and the name OUT[15] has two pins on one net, and its LVS fails.
@@ -43,42 +43,42 @@ The table below gives each finding of the sweep-flop design review, Section 2, w
      - medium
      - A 25 ns dead band compared with nothing is flattered by any fast edge, so a swapped edge would pass unseen. A fixed limit of 0.3 V would fail even a sound R, whose stages each lag about 0.2 V at 25 ns edges.
      - The agreement row compares the 25 ns dead band with the quasi-static one as a share of VPWR, at most 0.16. The floor uses the quasi-static dead band. The level measurement has a sense and bound test and a planted edge swap.
-     - Spec rows agreement_r, agreement_i and agreement_ii, the unit test of the level measurement and the edge-swap fault, at step 6. Open under ``sweep5v:spec:agreement_r``, ``plan:study_benches`` and ``fault:edge_swapped``.
+     - Spec rows agreement_r, agreement_i and agreement_ii, printed by the slice benches. agreement_r passes on R's extracted netlist in CI. The sense and bound of the level reading are tested in tests/test_measure.py on a synthetic stage, and tests/test_bench_checks.py compares R's master level at 25 ns and 25 us ramps with a second simulation, the separate deck tests/cases/level_r.sp with its own integration and measure. The edge-swap fault lands at step 6 (``fault:edge_swapped``).
    * - DR-5
      - high
      - Reading A sticks at 0 in its first slice at tt, 3.3 V and near 3 V at ss, 3.0 V. The level measurement then finds no crossing, the seed floor has no value and an edge search would return its lower bound.
      - A stage that never switches yields a failing value, which every worst-case aggregator ranks as the worst. The edge search tries both ends before it bisects.
-     - A harness unit test with a deck that never switches at step 5 (``plan:harness``), and a search test whose shortest edge fails at step 6 (``plan:edges``).
+     - The level measurement's unit tests (tests/test_measure.py), in which a stage that never switches gives the failing level and the worst dead band, and reading i_a at the 3 V corners in doc/readings.rst. The harness test lands at step 3 (``plan:harness``) and the search test whose shortest edge fails at step 6 (``plan:edges``).
    * - DR-6
      - high
      - A .dc sweep of a latch lands on either stable state through the solver's gmin fallback. One such sweep read 0.09 V where a transient gives 3.94 V.
      - No latch is swept with .dc. Levels come from a slow ramp after a released preset, and a gmin fallback or a second crossing of mid-supply fails the job.
-     - A harness unit test with a deck that jumps between states, which must fail, at step 5 (``plan:harness``).
+     - The slice benches start every run without an operating point and preset the state in the transient. A gmin or source stepping note in the run log and a second crossing in a window each fail the measurement (tests/test_measure.py, tests/test_bench.py). The harness test with a deck that jumps between states lands at step 3 (``plan:harness``).
    * - DR-7
      - medium
      - Close to a fold the slave's level still moves by 0.11 V between ramps of 2.5 us and 25 us.
      - The ramp grows tenfold until no level moves by more than 0.02 V, up to 2.5 ms. A level still moving then is a failed measurement.
-     - A unit test of the convergence rule with one case just past 0.02 V at step 6 (``plan:study_benches``).
+     - The convergence rule in sweepflop/measure.py, with cases at 0.019 V and 0.021 V in tests/test_measure.py. The readings of I and the one-inverter reading of II do not settle by 2.5 ms (doc/readings.rst).
    * - DR-8
      - medium
      - The fault that leaves out the ss corner passes, because the project's copy still holds the ss Liberty of the clean build.
      - Every writer empties its output folder before writing, and a second fault entry runs the harness's corner test.
-     - Both fault entries, tried once on a copy with stale outputs, at step 5. Open under ``fault:ss_left_out`` and ``plan:characteriser``.
+     - Both fault entries, tried once on a copy with stale outputs, at step 3. Open under ``fault:ss_left_out`` and ``plan:characteriser``.
    * - DR-9
      - high
      - CI within 45 minutes holds on 8 cores only. On 2 cores it needs 79 to 154 minutes against a limit of 60.
      - The budget is counted in CPU-minutes for the whole library of release 2. Each stage's time is printed, and one run is timed on 2 cores.
-     - The run under ``taskset -c 0,1`` at step 5 (``plan:ci_two_core_timing``).
+     - The runs under ``taskset -c 0,1`` at steps 3, 5, 7, 9 and 10 (``plan:ci_two_core_timing``).
    * - DR-10
      - high
      - The spec benches need 68 runs per cell, of which 11.3 CPU-minutes are model loads, and a 10 ns time step at 10 kHz alone costs 84 CPU-minutes.
      - One sampled bench deck per circuit loads the models once per corner and sample. CI uses 4 samples, and the time step is at most a thousandth of the period.
-     - CI stage times once the benches land at step 6. Open under ``plan:study_benches`` and ``plan:edges``.
+     - The slice benches of step 2 are one deck per circuit, run once per corner and mismatch sample, and CI prints their stage times. The edges bench comes with step 6. Open under ``plan:edges`` and ``plan:ci_two_core_timing``.
    * - DR-11
      - medium
      - Every planted fault repeats whole characterisation and bench stages inside signoff.
      - The harness caches results under the netlist's hash, the deck's text, the corner and the sample. Retention is one row per circuit.
-     - The time of the fault stage in CI from step 5 on (``plan:harness``).
+     - The time of the fault stage in CI from step 3 on (``plan:harness``).
    * - DR-12
      - high
      - Three multipliers on four device groups give 81 candidates per circuit and 821 CPU-minutes.
@@ -93,12 +93,12 @@ The table below gives each finding of the sweep-flop design review, Section 2, w
      - low
      - A diffusion break charged as one grid column of 0.48 um leaves a diffusion gap of 0.19 um against the 0.30 um rule.
      - A break costs a whole gate column of 0.96 um, which leaves 0.67 um.
-     - The geometry re-check and signoff drc on every placed slice at step 3 (``plan:placer``, ``plan:recheck``). Until then signoff drc in CI judges R as drawn from its given column order.
+     - The own grid check and signoff drc on every placed slice at step 4 (``plan:placer``, ``plan:recheck``). Until then signoff drc in CI judges R as drawn from its given column order.
    * - DR-15
      - high
      - A schematic chain of R at tt, 5 V and 10 MHz loses bits from 10 ns clock edges, and reading A of I from 15 ns. A binding chain row at 25 ns would therefore fail every seed and block every release.
      - The binding chain uses 2 ns edges. The chain at 25 ns and the longest tolerated edge are reported figures.
-     - The locked limits hold shift_r, shift_i and shift_ii at 2 ns and the slow_shift rows as stretch rows. Their bench decks follow the chain bench of step 2, and the edges bench comes with step 6. Open under ``sweep5v:spec:shift_r`` and ``plan:edges``.
+     - The locked limits hold shift_r, shift_i and shift_ii at 2 ns and the slow_shift rows as stretch rows, printed by the slice benches. shift_r passes on R's extracted netlist in CI, and slow_shift_r reads 14 wrong bits at tt_025C_5v00. The edges bench comes with step 6 (``plan:edges``).
 
 3. Cases of the second review
 -----------------------------
@@ -125,14 +125,14 @@ The second review of the plan raised four cases, here called SR-1 to SR-4. Each 
      - Step 2 takes the reading closest to the study and keeps the study's sizing whatever it measures. If that is reading A, which the plan itself reports stuck at 0 at tt, 3.3 V, then shift_i fails at a binding corner for good. The row is locked and the sizing is frozen, so release 1 can never be signed off.
      - Yes. The plan chooses the reading by likeness to the study alone, and Section 9 keeps a missed binding row open, which blocks a release.
      - Step 2 chooses the reading closest to the study among those that meet shift, retention and agreement on the schematic at all four CI corners. If none meets them, the seed departs from the study's sizing before layout starts, and the study-sized reading stays in doc/ as a schematic result with its misses and numbers.
-     - Not built yet, ``case:reading_choice`` (with ``plan:sweep5v_flop_i`` and ``plan:sweep5v_flop_ii``).
-     - The chain and retention benches of step 2 on every reading at every CI corner, then signoff's rows shift_i, retention_i and agreement_i, and those of II, held to the schematic until the layout exists.
+     - Built in part, ``case:reading_choice``. The study of doc/readings.rst measured every reading at every CI corner, and none of I or II meets the three rows at all four corners. The least change of sizing that would has not been searched, so i_a and ii_two are working choices.
+     - The slice benches on every reading by ``make readings``, and signoff's rows shift_i, retention_i and agreement_i, and those of II, held to the schematic until the layout exists (``sweep5v:spec:*_i/schematic`` and ``*_ii/schematic``).
    * - SR-3
      - The retention row names no parked time and no shape for the 10 fC disturbance. In the reading with P2 on b and N1 on a, a stored 0 with CLK_N parked low and D high leaves a held at 0 V by N1, but b reaches a only through P1, which stops conducting below its threshold. A leakage of 1 pA into about 5 fF then lifts b by 1 V in 5 ms. N2 then conducts against P3, yet a bench that parks for microseconds prints held = 1. Spread over 10 ns, 10 fC is only 1 uA, which any keeper absorbs.
      - Yes. Section 9 defines retention by parking and by the charge alone, so a drifting node or a slow disturbance passes.
      - The retention bench holds each state with CLK_N parked at each level while 10 nA pulls each storage node towards the opposite rail, until every node has settled. It then puts 10 fC within 0.1 ns on each storage node, towards the opposite rail. held = 1 needs Q at its full level and no static path from VPWR to VGND after each step. The locked row's wording leaves these terms to the bench, so the locked limits stay as they are.
-     - Not built yet, ``case:retention_definition`` (with ``sweep5v:spec:retention_r``).
-     - The retention bench of step 2 on every reading, which must print held = 0 for the planted fault that cuts I's feedback node (``fault:feedback_cut``) and for a test latch with a floating node.
+     - Built. The retention runs of the slice benches follow the rule, and retention_r passes on R's extracted netlist in CI.
+     - tests/test_bench_checks.py runs the retention case of reading i_c, whose MA is held low by charge alone, and it must not hold. The planted fault that cuts I's feedback node comes with step 5 (``fault:feedback_cut``).
    * - SR-4
      - The plan reports that a chain of R at tt, 5 V loses bits from 10 ns edges. With 12 ns edges the master opens before the slave closes on the rising edge, and the new bit can reach Q half a cycle early. The planned Liberty has setup and hold against the falling edge only and no max_transition on CLK_N, so timing analysis passes the design and it loses data.
      - Yes. Section 6 of the plan names no limit on the CLK_N transition and no end for the clock slew axis, and no planned arc describes a race through both stages during one slow edge. The probe of the schematic chain of R at tt_025C_5v00 shifts every bit with edges up to 10 ns and loses 6 of 45 bits with 11 ns and 12 ns edges. At 12 ns slice 1's Q takes the next bit at the rising edge, half a cycle early, and the isolated 1 never reaches slice 2.
@@ -167,3 +167,9 @@ The table below lists what was run or read for this document, and what it showed
    * - Chain of R under slow clock edges (SR-4)
      - ``bash benches/probes/run_chain_r_edges.sh``, a three-slice chain of the schematic of R at tt, 5 V, 25 C and 10 MHz with 0.1 pF on each Q, edges given as the full ramp of the clock source. The waveforms of the 12 ns run and the readings of the 2 ns run were printed and read against the counts.
      - Wrong bits out of 45 are 0 at 2, 5, 8 and 10 ns, 6 at 11 and 12 ns and 14 at 15 and 25 ns. The first wrong bit is in slice 1 at cycle 3 in every failing run.
+   * - Readings of I and II (DR-1, DR-2, SR-2)
+     - ``make readings``, the slice benches on every reading and on R at the four CI corners without mismatch, with width sweeps of i_a and ii_two at tt_025C_5v00. The tables are in doc/readings_figures.rst.
+     - No reading of I or II meets shift, retention and agreement at all four corners. Circuit II shifts every bit with 25 ns edges at every corner, circuit R loses 14 of 45 at the 5 V corners, and every reading of I loses bits.
+   * - Integration method of the slice benches
+     - Level runs of R, i_a, ii_one and ii_two at the corners and ramps where a first run had crossed mid-supply more than once, repeated with the trapezoidal rule, with Gear at default tolerances and with Gear at reltol = 1e-4 and trtol = 1, each with 250, 1000 and 2000 points per ramp. The waveforms around each crossing were printed and read.
+     - The extra crossings with the trapezoidal rule were ringing after a flip, and those with Gear at default tolerances were jumps between states within one step. Gear at reltol = 1e-4 and trtol = 1 with 1000 points per ramp crossed once in every repeated case, and the benches use it.

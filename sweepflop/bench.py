@@ -1,0 +1,463 @@
+# ======================================================================
+# bench.py  slice bench decks and their measurement
+# ======================================================================
+
+import argparse
+import dataclasses
+import os
+import sys
+
+from sweepflop import measure
+
+# ----------------------------------------------------------------------
+# Circuits
+# ----------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Circuit:
+    letter:  str
+    cell:    str
+    about:   str
+    storage: tuple      # (net, stage, follows): the net is high when its stage holds a 1 and follows is True
+
+
+STAGE_NETS_I = (("ma", "master", True), ("mb", "master", True), ("m", "master", False),
+                ("sa", "slave", False), ("sb", "slave", False))
+
+CIRCUITS = {
+    "r":  Circuit("r", "sweep5v_flop_r", "circuit R",
+                  (("ma", "master", True), ("m", "master", False), ("mf", "master", True),
+                   ("sa", "slave", False), ("sf", "slave", False))),
+    "i":  Circuit("i", "sweep5v_flop_i", "circuit I", STAGE_NETS_I),
+    "ii": Circuit("ii", "sweep5v_flop_ii", "circuit II", STAGE_NETS_I),
+}
+
+# ----------------------------------------------------------------------
+# Bench conditions
+# ----------------------------------------------------------------------
+
+PERIOD      = 100e-9                # 10 MHz
+FAST_EDGE   = 2e-9
+SLOW_EDGE   = 25e-9
+DATA_EDGE   = 1e-9
+LOAD        = 0.1e-12
+SLICES      = 3
+BITS        = (0, 1, 0, 0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0)
+CHAIN_STOP  = 18.5 * PERIOD
+CHAIN_STEP  = 500e-12               # largest time step; ngspice refines it at each edge
+
+LEVEL_HOLD  = 25e-9                 # flat clock time beside each 25 ns edge, so the period is 100 ns
+LEVEL_STEP  = 100e-12
+RAMP_HOLD   = 200e-9                # flat clock time beside each quasi-static ramp
+RAMPS       = (2.5e-6, 25e-6, 250e-6, 2.5e-3)
+RAMP_POINTS = 1000                  # least points per ramp
+
+KICK_CHARGE   = 10e-15
+KICK_FLAT     = 80e-12
+KICK_SLOPE    = 10e-12              # the kick lasts 0.1 ns in all
+OPPOSE        = 10e-9
+OPPOSE_START  = 500e-9
+OPPOSE_SETTLE = 5e-6
+KICK_SPACING  = 50e-9
+QUIET         = (400e-9, 500e-9)
+STATIC_LIMIT  = 0.1e-6              # supply current per slice in a held state
+HOLD_STEP     = 5e-9
+
+# ----------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------
+# Every clock and data waveform is a list of (time, share of VPWR)
+# points, scaled to the corner's supply by the deck's E sources.
+
+def chain_clock(edge):
+    """Falling edge n centred on n periods, rising edges half a period later."""
+    points = [(0.0, 1.0)]
+    for number in range(1, int(CHAIN_STOP / PERIOD) + 1):
+        fall = number * PERIOD
+        rise = fall + PERIOD / 2
+        points += [(fall - edge / 2, 1.0), (fall + edge / 2, 0.0),
+                   (rise - edge / 2, 0.0), (rise + edge / 2, 1.0)]
+    return [point for point in points if point[0] <= CHAIN_STOP]
+
+
+def chain_data():
+    """Bit n is set a quarter period after falling edge n - 1 and captured by edge n."""
+    points = [(0.0, float(BITS[0]))]
+    level = BITS[0]
+    for number, bit in enumerate(BITS[1:] + (0,), start=2):
+        if bit == level:
+            continue
+        change = (number - 1) * PERIOD + PERIOD / 4
+        points += [(change, float(level)), (change + DATA_EDGE, float(bit))]
+        level = bit
+    return points
+
+
+@dataclasses.dataclass(frozen=True)
+class Windows:
+    master: tuple       # (start, stop) for D rising, then for D falling
+    slave:  tuple
+
+
+def level_timing(ramp, hold):
+    """Clock, data and the D-rising and D-falling windows of a level run.
+
+    The clock starts high with D low, so the first falling edge presets
+    both stages to 0. D rises in the next low phase and falls in the
+    low phase after that, and each change is followed by a rising and
+    a falling ramp.
+    """
+    clock = [(0.0, 1.0)]
+    time = hold
+    for _ in range(2):
+        clock += [(time, 1.0), (time + ramp, 0.0), (time + ramp + hold, 0.0), (time + 2 * ramp + hold, 1.0)]
+        time += 2 * (ramp + hold)
+    clock += [(time, 1.0), (time + ramp, 0.0)]
+    stop = time + ramp + hold
+
+    rise_at = hold + ramp + hold / 2
+    fall_at = rise_at + 2 * (ramp + hold)
+    data = [(0.0, 0.0), (rise_at, 0.0), (rise_at + DATA_EDGE, 1.0),
+            (fall_at, 1.0), (fall_at + DATA_EDGE, 0.0)]
+
+    # The slave's first window runs on to the rising ramp after D falls,
+    # because a slow slave may cross after D has already moved, and it
+    # can't take the falling D before that ramp opens the master.
+    opens = fall_at + hold / 2
+    windows = Windows(master=((rise_at, fall_at), (fall_at, stop)),
+                      slave=((rise_at, opens), (opens, stop)))
+    return clock, data, windows, stop
+
+
+@dataclasses.dataclass
+class HoldCase:
+    name:   str
+    stored: int         # the value that the slice holds
+    parked: int         # the level at which CLK_N is parked
+
+
+HOLD_CASES = [HoldCase(f"hold_{stored}{'high' if parked else 'low'}", stored, parked)
+              for stored in (0, 1) for parked in (0, 1)]
+
+
+def hold_timing(case, nets):
+    """Clock, data, opposing currents, kicks and check times of one retention case.
+
+    Two clock cycles write the stored value, CLK_N is parked, and D then
+    moves to the other value so that the open stage carries the
+    opposite data.
+    """
+    clock = [(0.0, 1.0), (50e-9, 1.0), (52e-9, 0.0), (100e-9, 0.0), (102e-9, 1.0),
+             (150e-9, 1.0), (152e-9, 0.0)]
+    if case.parked:
+        clock += [(200e-9, 0.0), (202e-9, 1.0)]
+    data = [(0.0, float(case.stored)), (250e-9, float(case.stored)), (250e-9 + DATA_EDGE, float(1 - case.stored))]
+
+    levels = {}
+    for net, stage, follows in nets:
+        value = case.stored if stage == "slave" or not case.parked else 1 - case.stored
+        levels[net] = bool(value) == follows
+    levels["q1"] = bool(case.stored)
+
+    opposing = {}
+    kicks = {}
+    current = KICK_CHARGE / (KICK_FLAT + KICK_SLOPE)
+    first_check = OPPOSE_START + OPPOSE_SETTLE
+    checks = [first_check]
+    for number, net in enumerate(levels):
+        sign = 1.0 if levels[net] else -1.0
+        opposing[net] = [(0.0, 0.0), (OPPOSE_START, 0.0), (OPPOSE_START + 1e-9, sign * OPPOSE)]
+        start = first_check + number * KICK_SPACING + 5e-9
+        kicks[net] = [(0.0, 0.0), (start, 0.0), (start + KICK_SLOPE, sign * current),
+                      (start + KICK_SLOPE + KICK_FLAT, sign * current),
+                      (start + 2 * KICK_SLOPE + KICK_FLAT, 0.0)]
+        checks.append(first_check + (number + 1) * KICK_SPACING)
+    stop = checks[-1] + 5e-9
+    return clock, data, levels, opposing, kicks, checks, stop
+
+
+def node(net):
+    return "q1" if net == "q1" else f"x1.{net}"
+
+
+def column_name(net):
+    return f"v({node(net)})"
+
+
+# ----------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------
+
+def _number(value):
+    return f"{value:.12g}"
+
+
+def _vector(points):
+    return " ".join(f"{_number(time)} {_number(value)}" for time, value in points)
+
+
+def _alter(source, points):
+    return f"alter @{source}[pwl] = [ {_vector(points)} ]"
+
+
+def deck(circuit):
+    nets = [net for net, _, _ in circuit.storage] + ["q1"]
+    probes = " ".join(column_name(net) for net in nets)
+    lines = [
+        f"slice_{circuit.letter}: three-slice chain, switching levels and retention of {circuit.about}",
+        "* " + "=" * 70,
+        f"* slice_{circuit.letter}.sp  chain, levels and retention of {circuit.about}",
+        "* " + "=" * 70,
+        "",
+        "* Written by python3 -m sweepflop.bench; change the generator, not this file.",
+        "",
+        "* " + "-" * 70,
+        "* Supplies and sources",
+        "* " + "-" * 70,
+        "* The clock and data sources run from 0 to 1 and are scaled to the",
+        "* corner's supply, so that each run below only replaces their points.",
+        "VPWR        vpwr        0  {vdd}",
+        "VGND        vgnd        0  0",
+        "Vclock      clock_unit  0  PWL(0 0)",
+        "Vdata       data_unit   0  PWL(0 0)",
+        "Eclock      clk_n       0  clock_unit 0 {vdd}",
+        "Edata       d           0  data_unit  0 {vdd}",
+        "",
+        "* " + "-" * 70,
+        "* Three-slice chain",
+        "* " + "-" * 70,
+    ]
+    for number in range(1, SLICES + 1):
+        data = "d" if number == 1 else f"q{number - 1}"
+        lines.append(f"X{number}          {data:<11} clk_n  q{number}  vpwr  vgnd  {circuit.cell}")
+    for number in range(1, SLICES + 1):
+        lines.append(f"C{number}          q{number}          0      {_number(LOAD)}")
+
+    lines += [
+        "",
+        "* " + "-" * 70,
+        "* Retention sources on slice 1",
+        "* " + "-" * 70,
+        "* Each stored net gets an opposing current and a charge kick, both",
+        "* zero until a retention run gives them their points.",
+    ]
+    for net in nets:
+        lines.append(f"{'Ioppose_' + net:<12}{node(net):<12}0  PWL(0 0)")
+        lines.append(f"{'Ikick_' + net:<12}{node(net):<12}0  PWL(0 0)")
+
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=15",
+        "",
+        "* Gear integration with tight error control in every run. The",
+        "* trapezoidal rule rings after a latch flips and on the supply current",
+        "* of a held slice, and looser Gear steps jump a latch between states",
+        "* within one step of a slow ramp. Either would cross mid-supply twice.",
+        "option method=gear reltol=1e-4 trtol=1",
+        "",
+        "* Every run starts from its sources' first values without an operating",
+        "* point, which on a latch would land on either state, and its preset",
+        "* phase then writes the state.",
+    ]
+
+    # chain runs
+    for name, edge in (("chain_2ns", FAST_EDGE), ("chain_25ns", SLOW_EDGE)):
+        lines += [
+            "",
+            f"* {name.replace('_', ' at ').replace('ns', ' ns edges')}",
+            _alter("vclock", chain_clock(edge)),
+            _alter("vdata", chain_data()),
+            f"tran {_number(CHAIN_STEP)} {_number(CHAIN_STOP)} 0 {_number(CHAIN_STEP)} uic",
+            f"wrdata {name}.txt v(vpwr) v(clk_n) v(d) v(q1) v(q2) v(q3)",
+        ]
+
+    # level runs
+    for name, ramp, hold in [("levels_25ns", SLOW_EDGE, LEVEL_HOLD)] + [
+            (f"levels_{ramp_name(ramp)}", ramp, RAMP_HOLD) for ramp in RAMPS]:
+        clock, data, _, stop = level_timing(ramp, hold)
+        step = LEVEL_STEP if ramp == SLOW_EDGE else ramp / RAMP_POINTS
+        lines += [
+            "",
+            f"* levels with {ramp_words(ramp)} clock ramps",
+            _alter("vclock", clock),
+            _alter("vdata", data),
+            f"tran {_number(step)} {_number(stop)} 0 {_number(step)} uic",
+            f"wrdata {name}.txt v(vpwr) v(clk_n) v(d) v(x1.m) v(q1)",
+        ]
+
+    # retention runs
+    for case in HOLD_CASES:
+        clock, data, _, opposing, kicks, _, stop = hold_timing(case, circuit.storage)
+        lines += ["", f"* retention, {case.stored} stored, CLK_N parked {'high' if case.parked else 'low'}",
+                  _alter("vclock", clock), _alter("vdata", data)]
+        for net in nets:
+            lines.append(_alter(f"ioppose_{net}", opposing[net]))
+            lines.append(_alter(f"ikick_{net}", kicks[net]))
+        lines += [
+            f"tran 1n {_number(stop)} 0 {_number(HOLD_STEP)} uic",
+            f"wrdata {case.name}.txt v(vpwr) v(clk_n) i(vpwr) {probes}",
+        ]
+
+    lines += [".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+def ramp_name(ramp):
+    return f"{ramp * 1e6:g}us".replace(".", "p")
+
+
+def ramp_words(ramp):
+    return f"{ramp * 1e9:g} ns" if ramp < 1e-6 else f"{ramp * 1e6:g} us"
+
+
+# ----------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------
+
+def supply(table, path):
+    volts = measure.column(table, "v(vpwr)", path)[0]
+    if volts <= 0:
+        raise measure.MeasureError(f"{path}: VPWR is {volts} V")
+    return volts
+
+
+def chain_figures(folder):
+    figures = {}
+    for name, edge, figure in (("chain_2ns", FAST_EDGE, "shift_errors"),
+                               ("chain_25ns", SLOW_EDGE, "shift_errors_25ns")):
+        path = os.path.join(folder, f"{name}.txt")
+        table = measure.read_table(path)
+        errors, checked = measure.shift_errors(table, supply(table, path), BITS, PERIOD, edge, SLICES, path)
+        if checked != len(BITS) * SLICES:
+            raise measure.MeasureError(f"{path}: {checked} bits checked, not {len(BITS) * SLICES}")
+        figures[figure] = errors
+    return figures
+
+
+def run_levels(folder, name, ramp, hold):
+    path = os.path.join(folder, f"{name}.txt")
+    table = measure.read_table(path)
+    vdd = supply(table, path)
+    _, _, windows, _ = level_timing(ramp, hold)
+    return vdd, measure.stage_levels(table, vdd, windows, path=path)
+
+
+def fast_level_figures(folder):
+    vdd, fast = run_levels(folder, "levels_25ns", SLOW_EDGE, LEVEL_HOLD)
+    figures = {f"{name}_v": fast[name].volts for name in measure.LEVEL_NAMES}
+    figures["deadband_v"] = measure.dead_band(fast)
+    return vdd, fast, figures
+
+
+def level_figures(folder):
+    """Levels at 25 ns edges, then the quasi-static ones and the agreement."""
+    vdd, fast, figures = fast_level_figures(folder)
+    ramp, static = measure.settled(
+        RAMPS, lambda ramp: run_levels(folder, f"levels_{ramp_name(ramp)}", ramp, RAMP_HOLD)[1])
+    figures["static_deadband_v"] = measure.dead_band(static)
+    figures["agreement_frac"] = measure.agreement(fast, static, vdd)
+    figures.update({f"static_{name}_v": static[name].volts for name in measure.LEVEL_NAMES})
+    figures["static_ramp_us"] = ramp * 1e6
+    figures["levels_unswitched"] = sum(not level.switched for levels in (fast, static) for level in levels.values())
+    return figures
+
+
+def hold_figures(folder, circuit):
+    results = []
+    for case in HOLD_CASES:
+        _, _, levels, _, _, checks, _ = hold_timing(case, circuit.storage)
+        path = os.path.join(folder, f"{case.name}.txt")
+        table = measure.read_table(path)
+        vdd = supply(table, path)
+        expected = {column_name(net): high for net, high in levels.items()}
+        results.append(measure.held(table, vdd, expected, checks, QUIET, output="v(q1)",
+                                    current_limit=STATIC_LIMIT * SLICES, path=path))
+    figures = {
+        "held": int(all(result.held for result in results)),
+        "held_cases": sum(result.held for result in results),
+        "static_current_na": measure.greatest(result.current_a for result in results) * 1e9,
+    }
+    reasons = [f"{case.name}: {result.reason}" for case, result in zip(HOLD_CASES, results) if not result.held]
+    return figures, reasons
+
+
+def figures(folder, circuit):
+    """Every figure of a slice bench run, and the measurements that failed."""
+    log = os.path.join(folder, "run.log")
+    try:
+        with open(log) as handle:
+            line = measure.fallback(handle.read())
+    except OSError as error:
+        return {}, [f"can't read {log}: {error.strerror}"], []
+    if line:
+        return {}, [f"ngspice fell back from a direct operating point: {line}"], []
+
+    found, failed, notes = {}, [], []
+    try:
+        found.update(chain_figures(folder))
+    except measure.MeasureError as error:
+        failed.append(str(error))
+
+    # A failed quasi-static run still leaves the 25 ns levels printed.
+    try:
+        found.update(level_figures(folder))
+    except measure.MeasureError as error:
+        failed.append(str(error))
+        try:
+            found.update(fast_level_figures(folder)[2])
+        except measure.MeasureError:
+            pass
+    try:
+        held, reasons = hold_figures(folder, circuit)
+        found.update(held)
+        notes += reasons
+    except measure.MeasureError as error:
+        failed.append(str(error))
+    return found, failed, notes
+
+
+def format_figure(name, value):
+    if isinstance(value, int):
+        return f"{name} = {value}"
+    return f"{name} = {value:.4f}"
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sweepflop.bench")
+    commands = parser.add_subparsers(dest="command", required=True)
+    write = commands.add_parser("write", help="write the bench deck of a circuit")
+    write.add_argument("--circuit", choices=sorted(CIRCUITS), required=True)
+    write.add_argument("--deck", required=True)
+    post = commands.add_parser("measure", help="print the figures of a finished run")
+    post.add_argument("--circuit", choices=sorted(CIRCUITS), required=True)
+    post.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+
+    circuit = CIRCUITS[args.circuit]
+    if args.command == "write":
+        with open(args.deck, "w") as handle:
+            handle.write(deck(circuit))
+        return 0
+
+    if not args.folder:
+        parser.error("no run folder: give --folder or set SIGNOFF_DIR")
+    found, failed, notes = figures(args.folder, circuit)
+    for name, value in found.items():
+        print(format_figure(name, value))
+    for note in notes:
+        print(f"slice_{circuit.letter}: not held, {note}", file=sys.stderr)
+    for message in failed:
+        print(f"slice_{circuit.letter}: measurement failed, {message}", file=sys.stderr)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

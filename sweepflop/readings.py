@@ -1,0 +1,332 @@
+# ======================================================================
+# readings.py  schematic study of the readings of circuits I and II
+# ======================================================================
+
+import argparse
+import concurrent.futures
+import dataclasses
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+from sweepflop import bench
+
+CORNERS = ("tt_025C_5v00", "ss_100C_4v50", "tt_025C_3v30", "ss_100C_3v00")
+OUT     = "build/readings"
+CONFIG  = "signoff/sweep5v.toml"
+
+
+@dataclasses.dataclass(frozen=True)
+class Reading:
+    name:        str
+    circuit:     str        # key of bench.CIRCUITS
+    schematic:   str        # under cells/, without .cdl
+    transistors: int
+
+
+READINGS = (
+    Reading("r",      "r",  "flop_r",               18),
+    Reading("i_a",    "i",  "flop_i",               14),
+    Reading("i_b",    "i",  "readings/flop_i_b",    14),
+    Reading("i_c",    "i",  "readings/flop_i_c",    14),
+    Reading("ii_one", "ii", "readings/flop_ii_one", 16),
+    Reading("ii_two", "ii", "flop_ii",              18),
+)
+
+# Table 1 of the study, 2 um CMOS at 5 V, 10 MHz and 25 ns edges.
+STUDY = {
+    "r":  {"master_high_v": 2.70, "master_low_v": 2.80, "slave_high_v": 2.06, "slave_low_v": 2.13},
+    "i":  {"master_high_v": 4.06, "master_low_v": 4.73, "slave_high_v": 1.00, "slave_low_v": 0.70},
+    "ii": {"master_high_v": 4.50, "master_low_v": 4.76, "slave_high_v": 0.30, "slave_low_v": 0.00},
+}
+
+COLUMNS = (
+    ("shift_errors",      "Shift, 2 ns",   "{:d}"),
+    ("shift_errors_25ns", "Shift, 25 ns",  "{:d}"),
+    ("held",              "Held",          "{:d}"),
+    ("master_high_v",     "Master, D up",  "{:.2f}"),
+    ("master_low_v",      "Master, D down", "{:.2f}"),
+    ("slave_high_v",      "Slave, Q up",   "{:.2f}"),
+    ("slave_low_v",       "Slave, Q down", "{:.2f}"),
+    ("deadband_v",        "Dead band",     "{:.2f}"),
+    ("static_deadband_v", "Static band",   "{:.2f}"),
+    ("agreement_frac",    "Agreement",     "{:.3f}"),
+)
+
+BINDING = {"shift_errors": ("max", 0), "held": ("min", 1), "agreement_frac": ("max", 0.16)}
+
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+
+def sim_command(reading, out, corner=None, jobs=1):
+    bench_name = f"slice_{reading.circuit}"
+    command = ["signoff", "sim", CONFIG, bench_name, "--schematic", "--samples", "0",
+               "-j", str(jobs), "--out", out]
+    if reading.circuit != "r":
+        command += ["-D", f"reading_{reading.circuit}={reading.schematic}"]
+    if corner:
+        command += ["--corner", corner]
+    return command
+
+
+def run_all(readings, out, jobs, corner=None):
+    """Run every reading's bench, spreading the cores over the readings."""
+    per_run = max(1, jobs // max(1, len(readings)))
+    shutil.rmtree(out, ignore_errors=True)
+    os.makedirs(out)
+
+    def one(reading):
+        folder = os.path.join(out, reading.name)
+        with open(folder + ".txt", "w") as log:
+            return subprocess.run(sim_command(reading, folder, corner, per_run), stdout=log,
+                                  stderr=subprocess.STDOUT).returncode
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        list(pool.map(one, readings))
+
+
+# ----------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------
+
+FIGURE = re.compile(r"^([a-z_0-9]+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
+
+
+@dataclasses.dataclass
+class Result:
+    figures:  dict
+    failures: list      # measurements that failed
+    notes:    list      # reasons a retention case did not hold
+
+
+def read_post(path):
+    """Figures and messages of one post.log of the slice bench."""
+    result = Result({}, [], [])
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError:
+        result.failures.append("the run left no measurement")
+        return result
+    for line in lines:
+        match = FIGURE.match(line.strip())
+        if match:
+            value = float(match.group(2))
+            result.figures[match.group(1)] = int(value) if value.is_integer() and "." not in match.group(2) else value
+        elif "measurement failed, " in line:
+            result.failures.append(line.split("measurement failed, ", 1)[1])
+        elif "not held, " in line:
+            result.notes.append(line.split("not held, ", 1)[1])
+        elif line.strip():
+            result.failures.append(f"unread line in {path}: {line.strip()}")
+    return result
+
+
+def collect(reading, out, corners=CORNERS):
+    folder = os.path.join(out, reading.name, "spec", f"slice_{reading.circuit}")
+    return {corner: read_post(os.path.join(folder, corner, "post.log")) for corner in corners}
+
+
+def meets(result, figure):
+    """Whether a binding figure is met; a figure not measured is not met."""
+    if figure not in result.figures:
+        return False
+    sense, limit = BINDING[figure]
+    value = result.figures[figure]
+    return value <= limit if sense == "max" else value >= limit
+
+
+def binding_misses(results):
+    """(figure, corner) of every binding miss."""
+    return [(figure, corner) for corner, result in results.items() for figure in BINDING
+            if not meets(result, figure)]
+
+
+# ----------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------
+
+def shorten(message):
+    message = re.sub(r"\S*/(levels_[0-9p]+(?:ns|us)\.txt)", r"\1", message)
+    return message
+
+
+def table(reading, results):
+    lines = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Corner",
+    ]
+    lines += [f"     - {title}" for _, title, _ in COLUMNS]
+    for corner, result in results.items():
+        lines.append(f"   * - {corner}")
+        for figure, _, form in COLUMNS:
+            value = result.figures.get(figure)
+            lines.append(f"     - {'n/m' if value is None else form.format(value)}")
+    study = STUDY[reading.circuit]
+    lines.append("   * - Study, 2 um")
+    for figure, _, _ in COLUMNS:
+        lines.append(f"     - {study[figure]:.2f}" if figure in study else "     -")
+    return lines
+
+
+def rst(readings, out):
+    lines = [
+        ".. Written by python3 -m sweepflop.readings from the runs under build/readings;",
+        ".. change the generator or rerun make readings, not this file.",
+        "",
+    ]
+    for reading in readings:
+        results = collect(reading, out)
+        title = f"Reading {reading.name}, {reading.schematic}.cdl, {reading.transistors} transistors"
+        lines += [title, "^" * len(title), ""]
+        lines += [f"The table gives every figure of bench slice_{reading.circuit} for this reading "
+                  "at each CI corner, with the study's levels at 5 V below it as 2 um context.", ""]
+        lines += table(reading, results)
+        lines.append("")
+        misses = binding_misses(results)
+        if misses:
+            rows = ", ".join(f"{figure} at {corner}" for figure, corner in misses)
+            lines += [f"Binding misses: {rows}.", ""]
+        else:
+            lines += ["Every binding figure is met at every CI corner.", ""]
+        messages = [(corner, text) for corner, result in results.items()
+                    for text in result.failures + result.notes]
+        if messages:
+            lines += ["The runs reported the following.", ""]
+            lines += [f"- {corner}: {shorten(text)}" for corner, text in messages]
+            lines.append("")
+    return "\n".join(lines)
+
+
+def text(readings, out):
+    """The same figures as plain columns, for a build log."""
+    lines = []
+    names = [title for _, title, _ in COLUMNS]
+    widths = [max(8, len(name)) for name in names]
+    for reading in readings:
+        results = collect(reading, out)
+        lines += ["", f"slice_{reading.circuit} on {reading.schematic}.cdl (reading {reading.name})",
+                  f"{'corner':<14}" + "".join(f"{name:>{width + 2}}" for name, width in zip(names, widths))]
+        for corner, result in results.items():
+            cells = []
+            for (figure, _, form), width in zip(COLUMNS, widths):
+                value = result.figures.get(figure)
+                cells.append(f"{'n/m' if value is None else form.format(value):>{width + 2}}")
+            lines.append(f"{corner:<14}" + "".join(cells))
+        for corner, result in results.items():
+            lines += [f"  {corner}: {shorten(message)}" for message in result.failures + result.notes]
+        misses = binding_misses(results)
+        lines.append("  binding misses: " + (", ".join(f"{figure} at {corner}" for figure, corner in misses)
+                                             if misses else "none"))
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------
+# Width sweep
+# ----------------------------------------------------------------------
+
+SWEEP_CORNER = "tt_025C_5v00"
+SWEEP_WIDTHS = (0.42, 0.5, 0.6, 0.7, 0.84, 1.26, 1.68, 2.52, 3.36)
+SWEEP_GROUPS = ("wkeep", "wpass")
+
+
+def sized(schematic, parameter, width, folder):
+    """A copy of a reading with one default width changed, under folder."""
+    with open(os.path.join("cells", schematic + ".cdl")) as handle:
+        text = handle.read()
+    text, count = re.subn(rf"(\.subckt .*\b{parameter}=)[0-9.]+", rf"\g<1>{width:g}", text)
+    if count != 1:
+        raise SystemExit(f"{schematic}.cdl has no default {parameter} on its .subckt line")
+    name = f"{os.path.basename(schematic)}_{parameter}_{width:g}".replace(".", "p")
+    with open(os.path.join(folder, name + ".cdl"), "w") as handle:
+        handle.write(text)
+    return Reading(name, "", os.path.relpath(os.path.join(folder, name), "cells"), 0)
+
+
+def sweep(reading, out, jobs):
+    folder = os.path.join(out, "sweep_" + reading.name)
+    shutil.rmtree(folder, ignore_errors=True)
+    os.makedirs(folder)
+    cases = []
+    for parameter in SWEEP_GROUPS:
+        for width in SWEEP_WIDTHS:
+            copy = sized(reading.schematic, parameter, width, folder)
+            cases.append((parameter, width, dataclasses.replace(copy, circuit=reading.circuit)))
+
+    def one(case):
+        _, _, copy = case
+        runs = os.path.join(folder, copy.name)
+        with open(runs + ".txt", "w") as log:
+            subprocess.run(sim_command(copy, runs, SWEEP_CORNER, 1), stdout=log, stderr=subprocess.STDOUT)
+        return collect(copy, folder, (SWEEP_CORNER,))[SWEEP_CORNER]
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(one, cases))
+    return [(parameter, width, result) for (parameter, width, _), result in zip(cases, results)]
+
+
+def sweep_rst(reading, rows):
+    title = f"Width sweep of reading {reading.name} at {SWEEP_CORNER}"
+    lines = [title, "^" * len(title), "",
+             "The table gives the chain errors and retention with one device group's width "
+             "changed from the seed and every other width at the seed.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Group", "     - W (um)", "     - Shift, 2 ns", "     - Shift, 25 ns", "     - Held"]
+    for parameter, width, result in rows:
+        lines += [f"   * - {parameter}", f"     - {width:.2f}"]
+        for figure in ("shift_errors", "shift_errors_25ns", "held"):
+            value = result.figures.get(figure)
+            lines.append(f"     - {'n/m' if value is None else value}")
+    lines.append("")
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sweepflop.readings")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--out", default=OUT)
+    parser.add_argument("--rst", help="write the figure tables here")
+    parser.add_argument("--readings", nargs="+", metavar="READING", help="run these readings only")
+    parser.add_argument("--text", action="store_true", help="print plain tables for a build log")
+    parser.add_argument("--no-run", action="store_true", help="tabulate the runs already in --out")
+    parser.add_argument("--sweep", nargs="*", default=[], metavar="READING",
+                        help="also sweep keeper and pass widths of these readings")
+    args = parser.parse_args(argv)
+
+    names = {reading.name: reading for reading in READINGS}
+    unknown = [name for name in args.sweep + (args.readings or []) if name not in names]
+    if unknown:
+        parser.error(f"no reading {', '.join(unknown)}")
+    chosen = [names[name] for name in args.readings] if args.readings else list(READINGS)
+
+    if not args.no_run:
+        run_all(chosen, args.out, args.jobs)
+    output = text(chosen, args.out) if args.text else rst(chosen, args.out)
+    for name in args.sweep:
+        output += "\n" + sweep_rst(names[name], sweep(names[name], args.out, args.jobs))
+
+    missing = [(reading.name, corner) for reading in chosen
+               for corner, result in collect(reading, args.out).items() if not result.figures]
+    if args.rst:
+        with open(args.rst, "w") as handle:
+            handle.write(output)
+    else:
+        print(output)
+    if missing:
+        print("no figures from " + ", ".join(f"{name} at {corner}" for name, corner in missing), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

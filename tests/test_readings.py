@@ -1,0 +1,73 @@
+# ======================================================================
+# test_readings.py  reading study results and binding misses
+# ======================================================================
+
+import pytest
+
+from sweepflop import readings
+
+GOOD = """shift_errors = 0
+shift_errors_25ns = 14
+held = 1
+agreement_frac = 0.0256
+static_ramp_us = 25.0000
+"""
+
+
+def post(tmp_path, text):
+    path = tmp_path / "post.log"
+    path.write_text(text)
+    return readings.read_post(path)
+
+
+def test_post_figures_read_with_their_kind(tmp_path):
+    result = post(tmp_path, GOOD)
+    assert result.figures["shift_errors_25ns"] == 14 and isinstance(result.figures["held"], int)
+    assert result.figures["static_ramp_us"] == 25.0 and isinstance(result.figures["static_ramp_us"], float)
+    assert result.failures == [] and result.notes == []
+
+
+def test_post_messages_are_kept(tmp_path):
+    result = post(tmp_path, GOOD + "slice_i: measurement failed, v(q1) crosses mid-supply 3 times\n"
+                                   "slice_i: not held, hold_0low: v(x1.ma) is 3.30 V at 5600.0 ns\n")
+    assert result.failures == ["v(q1) crosses mid-supply 3 times"]
+    assert result.notes == ["hold_0low: v(x1.ma) is 3.30 V at 5600.0 ns"]
+
+
+def test_post_unread_line_is_a_failure(tmp_path):
+    result = post(tmp_path, GOOD + "agreement_frac = about 0.1\n")
+    assert result.failures and "unread line" in result.failures[0]
+
+
+def test_missing_post_is_a_failure(tmp_path):
+    assert readings.read_post(tmp_path / "post.log").failures == ["the run left no measurement"]
+
+
+@pytest.mark.parametrize("figure,value,met", [
+    ("shift_errors",   0,      True),
+    ("shift_errors",   1,      False),
+    ("held",           1,      True),
+    ("held",           0,      False),
+    ("agreement_frac", 0.16,   True),
+    ("agreement_frac", 0.1601, False),
+])
+def test_binding_limit_and_one_step_past(figure, value, met):
+    result = readings.Result({figure: value}, [], [])
+    assert readings.meets(result, figure) is met
+
+
+def test_unmeasured_binding_figure_is_a_miss():
+    result = readings.Result({"shift_errors": 0, "held": 1}, ["levels did not settle"], [])
+    assert readings.binding_misses({"tt_025C_5v00": result}) == [("agreement_frac", "tt_025C_5v00")]
+
+
+def test_sized_copy_changes_one_default(tmp_path):
+    copy = readings.sized("flop_i", "wkeep", 1.68, tmp_path)
+    text = (tmp_path / f"{copy.name}.cdl").read_text()
+    header = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    assert "wkeep=1.68" in header and "wpass=0.84" in header
+
+
+def test_sized_copy_of_a_missing_parameter_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        readings.sized("flop_i", "wclk", 0.84, tmp_path)

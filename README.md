@@ -15,6 +15,8 @@ The library now builds the following cells.
 | sweep5v_flop_r | circuit R, the conventional master-slave flip-flop, with the seed sizing |
 | sweep5v_shift3_r | three sweep5v_flop_r slices abutted into a shift register |
 
+Circuits I and II exist as schematics only, cells/flop_i.cdl and cells/flop_ii.cdl, with the port order below. They hold the readings of the study that doc/readings.rst chose, and they are not drawn yet.
+
 The flip-flop slice has these ports, in the order of its schematic.
 
 | Port | Direction | Function |
@@ -27,7 +29,7 @@ The flip-flop slice has these ports, in the order of its schematic.
 
 The three-slice array has the ports D, CLK_N, OUT[0], OUT[1], OUT[2], VPWR and VGND, where OUT[n] is the Q of slice n.
 
-Circuits I and II of the study, their chosen sizings and the 16-slice macros come in later steps of the plan. Until they are built they stand as open items (Section 6).
+The layouts of circuits I and II, their chosen sizings and the 16-slice macros come in later steps of the plan. Until they are built they stand as open items (Section 6).
 
 ## 3. Building and checking
 
@@ -36,7 +38,16 @@ Two commands serve a fresh machine. Each of them first runs the `deps` target, w
 | Command | Result |
 |---------|--------|
 | `make` | builds the library: GDS with klayout.db in build/gds/, Magic views in build/mag/, LEF in build/lef/ and the generated documents |
-| `make check` | runs the unit tests, rebuilds every cell from source, runs `signoff run signoff/sweep5v.toml` in full, then prints signoff/pending and the time of each stage |
+| `make check` | runs the unit tests, rebuilds every cell from source, prints the slice bench figures of R, I and II on their schematics at every CI corner, runs `signoff run signoff/sweep5v.toml` in full, then prints signoff/pending and the time of each stage |
+
+Two more targets serve the study of the circuits, and CI runs neither of them.
+
+| Command | Result |
+|---------|--------|
+| `make benches` | writes the slice bench decks benches/slice_r.sp, slice_i.sp and slice_ii.sp from sweepflop/bench.py |
+| `make readings` | runs every reading of circuits I and II and circuit R at the four CI corners, with width sweeps of the chosen readings, and writes doc/readings_figures.rst, in about 7 minutes on 8 cores |
+
+One bench runs on a schematic with `signoff sim signoff/sweep5v.toml slice_i --schematic`, and another reading is swapped in with `-D reading_i=readings/flop_i_b`.
 
 `make check` fails when the sign-off verdict is SIGNOFF FAIL or SIGNOFF ERROR. It passes on SIGNOFF OPEN, but only SIGNOFF PASS means the library is signed off.
 
@@ -52,7 +63,7 @@ The build needs the tools below. The EDA tools and `signoff` belong to the machi
 | klayout | GDS writing through klayout.db, and the kit's KLayout DRC deck inside sign-off |
 | magic | .mag views, LEF, extraction and Magic DRC |
 | netgen | LVS |
-| ngspice | simulation of the benches on the extracted netlists |
+| ngspice | simulation of the benches, on the extracted netlists and on the schematics |
 | sky130A | the process kit, under $PDK_ROOT |
 | signoff | the project's sign-off |
 
@@ -64,14 +75,14 @@ The repository is organised as follows. Built files go to build/ and are never c
 
 | Folder | Content |
 |--------|---------|
-| cells/ | hand-written CDL schematics, one subcircuit per circuit |
+| cells/ | hand-written CDL schematics, one subcircuit per circuit, with the readings that were not chosen in cells/readings/ |
 | layouts/ | the column order and track plan of each drawn slice |
-| sweepflop/ | the Python package: slice frame, netlist reading, generator |
+| sweepflop/ | the Python package with the slice frame, netlist reading, generator, bench decks with their measurement, and the readings study |
 | lef/ | committed LEF views, compared by sign-off with the ones just built |
-| doc/ | documentation, including the tables generated from the frame module |
+| doc/ | documentation, including the tables generated from the frame module and the readings study |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests with their cases and fixtures |
-| benches/ | ngspice benches, and probes of single questions in benches/probes/ |
+| benches/ | the slice bench decks that signoff runs, and probes of single questions in benches/probes/ |
 | verilog/ | functional Verilog models, one per cell |
 | magic/ | the Magic script that writes .mag and LEF |
 | tools/ | small build helpers |
