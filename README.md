@@ -45,7 +45,7 @@ Two more targets serve the study of the circuits, and CI runs neither of them.
 | Command | Result |
 |---------|--------|
 | `make benches` | writes the slice bench decks benches/slice_r.sp, slice_i.sp and slice_ii.sp from sweepflop/bench.py |
-| `make readings` | runs every reading of circuits I and II and circuit R at the four CI corners, with width sweeps of the chosen readings, and writes doc/readings_figures.rst, in about 7 minutes on 8 cores |
+| `make readings` | runs every reading of circuits I and II and circuit R at the four CI corners, with width sweeps of the chosen readings, and writes doc/readings_figures.rst, in 5 to 7 minutes on this 8-core machine |
 
 One bench runs on a schematic with `signoff sim signoff/sweep5v.toml slice_i --schematic`, and another reading is swapped in with `-D reading_i=readings/flop_i_b`.
 
