@@ -10,12 +10,33 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
+from pathlib import Path
 
 from sweepflop import bench
 
-CORNERS = ("tt_025C_5v00", "ss_100C_4v50", "tt_025C_3v30", "ss_100C_3v00")
+ROOT    = Path(__file__).resolve().parent.parent
+LIMITS  = ROOT / "signoff" / "sweep5v.limits.toml"
 OUT     = "build/readings"
 CONFIG  = "signoff/sweep5v.toml"
+
+
+def specification(path=LIMITS):
+    """The CI corners, and each circuit's binding limits on its slice bench, from the locked limits."""
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    corners = tuple(corner["name"] for corner in data["corner"])
+    binding = {}
+    for row in data["spec"]:
+        bench_name, figure = row["figure"].split(".", 1)
+        if row.get("stretch") or not bench_name.startswith("slice_"):
+            continue
+        limit = ("max", row["max"]) if "max" in row else ("min", row["min"])
+        binding.setdefault(bench_name.removeprefix("slice_"), {})[figure] = limit
+    return corners, binding
+
+
+CORNERS, BINDING = specification()
 
 
 @dataclasses.dataclass(frozen=True)
@@ -55,9 +76,6 @@ COLUMNS = (
     ("agreement_frac",    "Agreement",     "{:.3f}"),
 )
 
-BINDING = {"shift_errors": ("max", 0), "held": ("min", 1), "agreement_frac": ("max", 0.16)}
-
-
 # ----------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------
@@ -73,20 +91,20 @@ def sim_command(reading, out, corner=None, jobs=1):
     return command
 
 
-def run_all(readings, out, jobs, corner=None):
+def simulate(reading, out, corner=None, jobs=1):
+    """One reading's bench into out/NAME, with signoff's output in out/NAME.txt."""
+    folder = os.path.join(out, reading.name)
+    with open(folder + ".txt", "w") as log:
+        subprocess.run(sim_command(reading, folder, corner, jobs), stdout=log, stderr=subprocess.STDOUT)
+
+
+def run_all(readings, out, jobs):
     """Run every reading's bench, spreading the cores over the readings."""
     per_run = max(1, jobs // max(1, len(readings)))
     shutil.rmtree(out, ignore_errors=True)
     os.makedirs(out)
-
-    def one(reading):
-        folder = os.path.join(out, reading.name)
-        with open(folder + ".txt", "w") as log:
-            return subprocess.run(sim_command(reading, folder, corner, per_run), stdout=log,
-                                  stderr=subprocess.STDOUT).returncode
-
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        list(pool.map(one, readings))
+        list(pool.map(lambda reading: simulate(reading, out, jobs=per_run), readings))
 
 
 # ----------------------------------------------------------------------
@@ -131,19 +149,19 @@ def collect(reading, out, corners=CORNERS):
     return {corner: read_post(os.path.join(folder, corner, "post.log")) for corner in corners}
 
 
-def meets(result, figure):
+def meets(result, figure, limits):
     """Whether a binding figure is met; a figure not measured is not met."""
     if figure not in result.figures:
         return False
-    sense, limit = BINDING[figure]
+    sense, limit = limits[figure]
     value = result.figures[figure]
     return value <= limit if sense == "max" else value >= limit
 
 
-def binding_misses(results):
+def binding_misses(results, limits):
     """(figure, corner) of every binding miss."""
-    return [(figure, corner) for corner, result in results.items() for figure in BINDING
-            if not meets(result, figure)]
+    return [(figure, corner) for corner, result in results.items() for figure in limits
+            if not meets(result, figure, limits)]
 
 
 # ----------------------------------------------------------------------
@@ -151,8 +169,7 @@ def binding_misses(results):
 # ----------------------------------------------------------------------
 
 def shorten(message):
-    message = re.sub(r"\S*/(levels_[0-9p]+(?:ns|us)\.txt)", r"\1", message)
-    return message
+    return re.sub(r"\S*/(levels_[0-9p]+(?:ns|us)\.txt)", r"\1", message)
 
 
 def table(reading, results):
@@ -189,7 +206,7 @@ def rst(readings, out):
                   "at each CI corner, with the study's levels at 5 V below it as 2 um context.", ""]
         lines += table(reading, results)
         lines.append("")
-        misses = binding_misses(results)
+        misses = binding_misses(results, BINDING[reading.circuit])
         if misses:
             rows = ", ".join(f"{figure} at {corner}" for figure, corner in misses)
             lines += [f"Binding misses: {rows}.", ""]
@@ -221,7 +238,7 @@ def text(readings, out):
             lines.append(f"{corner:<14}" + "".join(cells))
         for corner, result in results.items():
             lines += [f"  {corner}: {shorten(message)}" for message in result.failures + result.notes]
-        misses = binding_misses(results)
+        misses = binding_misses(results, BINDING[reading.circuit])
         lines.append("  binding misses: " + (", ".join(f"{figure} at {corner}" for figure, corner in misses)
                                              if misses else "none"))
     return "\n".join(lines)
@@ -261,9 +278,7 @@ def sweep(reading, out, jobs):
 
     def one(case):
         _, _, copy = case
-        runs = os.path.join(folder, copy.name)
-        with open(runs + ".txt", "w") as log:
-            subprocess.run(sim_command(copy, runs, SWEEP_CORNER, 1), stdout=log, stderr=subprocess.STDOUT)
+        simulate(copy, folder, SWEEP_CORNER)
         return collect(copy, folder, (SWEEP_CORNER,))[SWEEP_CORNER]
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:

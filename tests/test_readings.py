@@ -53,12 +53,25 @@ def test_missing_post_is_a_failure(tmp_path):
 ])
 def test_binding_limit_and_one_step_past(figure, value, met):
     result = readings.Result({figure: value}, [], [])
-    assert readings.meets(result, figure) is met
+    assert readings.meets(result, figure, readings.BINDING["i"]) is met
 
 
 def test_unmeasured_binding_figure_is_a_miss():
     result = readings.Result({"shift_errors": 0, "held": 1}, ["levels did not settle"], [])
-    assert readings.binding_misses({"tt_025C_5v00": result}) == [("agreement_frac", "tt_025C_5v00")]
+    misses = readings.binding_misses({"tt_025C_5v00": result}, readings.BINDING["i"])
+    assert misses == [("agreement_frac", "tt_025C_5v00")]
+
+
+def test_binding_limits_come_from_the_locked_rows():
+    assert readings.CORNERS == ("tt_025C_5v00", "ss_100C_4v50", "tt_025C_3v30", "ss_100C_3v00")
+    for circuit in ("r", "i", "ii"):
+        assert readings.BINDING[circuit] == {
+            "shift_errors": ("max", 0), "held": ("min", 1), "agreement_frac": ("max", 0.16)}
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        readings.specification(tmp_path / "nokit.limits.toml")
 
 
 def test_sized_copy_changes_one_default(tmp_path):
