@@ -10,6 +10,8 @@ SOURCES := $(wildcard sweepflop/*.py)
 
 SLICES  := sweep5v_flop_r
 ARRAYS  := sweep5v_shift3_r
+CI_CORNERS    := tt_025C_5v00 ss_100C_4v50 tt_025C_3v30 ss_100C_3v00
+OTHER_CORNERS := ff_n40C_5v50 ff_n40C_3v60 sf_025C_5v00 fs_025C_5v00
 CELLS   := $(SLICES) $(ARRAYS)
 GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef)
@@ -18,10 +20,16 @@ CIRCUITS := r i ii
 BENCHES := $(CIRCUITS:%=benches/slice_%.sp)
 JOBS    ?= $(shell nproc)
 
-.PHONY: all deps views docs lef benches readings schematics test signoff check clean
+# The Verilog specify block is read from the typical corner's Liberty.
+TIMING_CORNER := tt_025C_5v00
+LIBS    := $(CI_CORNERS:%=build/lib/sweep5v__%.lib)
+VERILOG := $(SLICES:%=build/verilog/%.v)
+
+.PHONY: all deps views docs lef liberty lib corners benches readings schematics test built-test \
+        signoff check clean
 .DELETE_ON_ERROR:
 
-all: deps views docs
+all: deps views liberty docs
 
 # ----------------------------------------------------------------------
 # Python packages
@@ -53,6 +61,44 @@ views: $(GDS) $(LEF) build/cdl/sweep5v_shift3_r.cdl
 # Committed LEF is renewed only on request; signoff's rebuilt check holds it equal to build/lef.
 lef: views
 	cp $(LEF) lef/
+
+# ----------------------------------------------------------------------
+# Extraction, characterisation and timing views
+# ----------------------------------------------------------------------
+
+# signoff extract writes the very netlist that its own checks simulate.
+build/extracted/%.spice: build/gds/%.gds
+	$(SIGNOFF) extract signoff/sweep5v.toml $* --out build/extract/$*
+
+# The characteriser empties build/lib and build/characterise, so a corner
+# that it leaves out has no stale Liberty there.
+build/characterise/ci.done: build/extracted/sweep5v_flop_r.spice build/lef/sweep5v_flop_r.lef \
+                            $(SOURCES) signoff/sweep5v.limits.toml
+	$(PYTHON) -m sweepflop.characterise --netlist build/extracted/sweep5v_flop_r.spice \
+	    --lef build/lef/sweep5v_flop_r.lef --corners ci --jobs $(JOBS) \
+	    --lib build/lib --report build/characterise --rst build/characterise/figures.rst
+	@touch $@
+
+build/verilog/%.v: build/characterise/ci.done
+	@mkdir -p $(@D)
+	$(PYTHON) -m sweepflop.verilog --lib build/lib/sweep5v__$(TIMING_CORNER).lib --cell $* --out $@
+
+liberty: build/characterise/ci.done $(VERILOG)
+
+# Committed Liberty and Verilog are renewed only on request, as LEF is.
+lib: liberty
+	rm -f lib/*.lib
+	cp build/lib/*.lib lib/
+	cp $(VERILOG) verilog/
+	cp build/characterise/figures.rst doc/characterisation_figures.rst
+
+# The four corners that CI leaves out, checked by a second configuration.
+corners: build/extracted/sweep5v_flop_r.spice build/lef/sweep5v_flop_r.lef | deps
+	$(PYTHON) -m sweepflop.characterise --netlist build/extracted/sweep5v_flop_r.spice \
+	    --lef build/lef/sweep5v_flop_r.lef --corners other --jobs $(JOBS) \
+	    --lib build/lib_other --report build/characterise_other
+	$(SIGNOFF) run signoff/sweep5v_corners.toml --only liberty,arcs | tee build/log/corners.txt
+	@tail -n 1 build/log/corners.txt | grep -Eq '^SIGNOFF (PASS|PARTIAL)'
 
 # ----------------------------------------------------------------------
 # Generated documents
@@ -90,19 +136,27 @@ schematics: deps
 # ----------------------------------------------------------------------
 
 test: deps
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests --ignore=tests/built
+
+# Tests that read the built library: the max_transition chain and the
+# figures that signoff does not simulate again.
+built-test: liberty
+	$(PYTHON) -m pytest -q tests/built
 
 # The whole run's last line is its verdict; SIGNOFF OPEN passes here,
 # since every item that fails stands in signoff/pending with its reason.
-signoff: views
+signoff: views liberty
 	@mkdir -p build/log
 	$(SIGNOFF) run signoff/sweep5v.toml | tee build/log/signoff.txt
 	@tail -n 1 build/log/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 check: deps
 	@$(STAGE) "unit tests" $(MAKE) --no-print-directory test
-	@rm -rf build/gds build/mag build/lef build/cdl
+	@rm -rf build/gds build/mag build/lef build/cdl build/extracted build/lib build/verilog build/characterise
 	@$(STAGE) "layout, .mag and LEF" $(MAKE) --no-print-directory views
+	@$(STAGE) "extraction" $(MAKE) --no-print-directory build/extracted/sweep5v_flop_r.spice
+	@$(STAGE) "characterisation" $(MAKE) --no-print-directory liberty
+	@$(STAGE) "characterisation tests" $(MAKE) --no-print-directory built-test
 	@$(STAGE) "schematic benches" $(MAKE) --no-print-directory schematics
 	@$(STAGE) "signoff run" $(MAKE) --no-print-directory signoff
 	@echo "signoff/pending:"

@@ -5,7 +5,8 @@
 import bisect
 import dataclasses
 import math
-import re
+
+from sweepflop.harness import fallback
 
 # A stage that never switches gets these levels. Either one puts the
 # dead band below -2 VPWR, past the worst measured set (0 less VPWR), so
@@ -280,18 +281,3 @@ def held(table, vdd, expected, checks, quiet, output="v(q1)", current_limit=0.0,
     if current > current_limit:
         return Hold(False, current, f"static supply current {current * 1e9:.1f} nA")
     return Hold(True, current, "")
-
-
-# ----------------------------------------------------------------------
-# Run log
-# ----------------------------------------------------------------------
-
-FALLBACK = re.compile(r"gmin stepping|source stepping|trying gmin|trying source", re.I)
-
-
-def fallback(log_text):
-    """The first line where ngspice fell back from a direct operating point."""
-    for line in log_text.splitlines():
-        if FALLBACK.search(line):
-            return line.strip()
-    return None

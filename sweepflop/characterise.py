@@ -1,0 +1,855 @@
+# ======================================================================
+# characterise.py  Liberty tables of a slice from its extracted netlist
+# ======================================================================
+
+import argparse
+import dataclasses
+import json
+import math
+import shutil
+import sys
+from pathlib import Path
+
+from sweepflop import harness
+
+# ----------------------------------------------------------------------
+# Conditions
+# ----------------------------------------------------------------------
+
+SLEW_LOW      = 0.2             # the kit's Liberty thresholds
+SLEW_HIGH     = 0.8
+RAMP_SHARE    = SLEW_HIGH - SLEW_LOW
+LIMIT_SHARE   = 0.75            # of the longest good ramp, architecture section 6
+
+FIRST_SLEW    = 0.1e-9
+SLEW_COUNT    = 4
+CONSTRAINT_AT = (0, 2, 3)       # slew indices of the setup and hold tables
+LOADS         = (0.005e-12, 0.02e-12, 0.05e-12, 0.1e-12, 0.15e-12)
+ELECTRODE     = 0.1e-12
+
+SETTLE        = 20e-9           # after each edge of a timing run
+DATA_RAMP     = 0.1e-9
+STEP          = 10e-12
+LARGEST_STEP  = 200e-12
+
+PUSH_OUT          = 0.10        # setup and hold: clock-to-Q grows by this share
+CONSTRAINT_LOAD   = 0.1e-12
+CONSTRAINT_STEPS  = 11
+CONSTRAINT_MARGIN = 5e-9        # beyond the clock ramp, at either end of the search
+
+LEAKAGE_START = 150e-9
+LEAKAGE_STOP  = 200e-9
+LEAKAGE_GMIN  = 1e-15
+LEAKAGE_ABSTOL = 1e-15
+
+CHAIN_SHORTEST = 2e-9
+CHAIN_LONGEST  = 49e-9          # leaves the clock 1 ns flat at 10 MHz
+CHAIN_STEPS    = 6              # after both ends, so 8 runs
+CHAIN_PERIOD   = 100e-9
+CHAIN_LOAD     = 0.1e-12
+CHAIN_SLICES   = 3
+CHAIN_BITS     = (0, 1, 0, 0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0)
+CHAIN_STEP     = 500e-12
+CHAIN_DATA_RAMP = 1e-9
+
+SAMPLES = 4                     # mismatch samples at each typical corner
+
+# A stage that never switches is given this delay, which every maximum
+# then ranks as the worst.
+FAILED = 1.0
+
+CELL = "sweep5v_flop_r"
+PORTS = ("D", "CLK_N", "Q", "VPWR", "VGND")
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+def corners(kind="ci"):
+    """The corners that the characteriser writes Liberty for."""
+    if kind == "ci":
+        return harness.ci_corners()
+    if kind == "other":
+        return harness.OTHER_CORNERS
+    raise CharacteriseError(f"no corner set {kind!r}; use ci or other")
+
+
+def ramp(slew):
+    """Full 0 to 100% ramp of a 20 to 80% slew."""
+    return slew / RAMP_SHARE
+
+
+def max_transition(longest_ramp):
+    """The CLK_N limit, in Liberty's 20 to 80% measure, of the longest good ramp.
+
+    It is rounded down to the picosecond, so that the written limit never
+    lies above the figure.
+    """
+    return math.floor(LIMIT_SHARE * RAMP_SHARE * longest_ramp * 1e12) / 1e12
+
+
+def slews(limit):
+    """The CLK_N slew axis, geometric from FIRST_SLEW to the limit."""
+    if limit <= FIRST_SLEW:
+        raise CharacteriseError(f"max_transition {limit * 1e9:.3f} ns is below the first slew")
+    ratio = (limit / FIRST_SLEW) ** (1 / (SLEW_COUNT - 1))
+    axis = [FIRST_SLEW * ratio ** index for index in range(SLEW_COUNT - 1)]
+    return tuple(axis + [limit])
+
+
+def _n(value):
+    return f"{value:.6g}"
+
+
+def _pwl(points):
+    return "[ " + " ".join(f"{_n(time)} {_n(level)}" for time, level in points) + " ]"
+
+
+# ----------------------------------------------------------------------
+# One slice
+# ----------------------------------------------------------------------
+
+CELL_CIRCUIT = """\
+VPWR        vpwr        0  {{vdd}}
+VGND        vgnd        0  0
+Vclock      clock_unit  0  PWL(0 1)
+Vdata       data_unit   0  PWL(0 0)
+Eclock      clk_n       0  clock_unit 0 {{vdd}}
+Edata       d           0  data_unit  0 {{vdd}}
+Xcell       d  clk_n  q  vpwr  vgnd  {cell}
+Cload       q           0  1e-15
+"""
+
+CONTROL_HEAD = [
+    "option numdgt=12",
+    "",
+    "* Gear integration with tight error control, as in the slice benches.",
+    "option method=gear reltol=1e-4 trtol=1",
+]
+
+
+@dataclasses.dataclass(frozen=True)
+class Edge:
+    tag:    str
+    start:  float       # the clock or data ramp starts
+    middle: float       # it crosses mid-supply
+    stop:   float       # the window ends
+    output: str         # "rise", "fall" or "" where Q must stay
+
+
+def timing_run(limit_slews, slew_index, load_index):
+    """Clock, data and windows of one run at one CLK_N slew and Q load.
+
+    The run writes 1, then captures 0 (Q falls), then 1 (Q rises), then
+    clocks with D equal to Q, then moves D with the clock low.
+    """
+    full = ramp(limit_slews[slew_index])
+    gap = full + SETTLE
+    clock = [(0.0, 1.0)]
+    data = [(0.0, 1.0)]
+    edges = []
+    tag = f"s{slew_index}_l{load_index}"
+
+    def clock_edge(start, level):
+        clock.extend([(start, 1.0 - level), (start + full, level)])
+
+    def data_edge(start, level):
+        data.extend([(start, 1.0 - level), (start + DATA_RAMP, level)])
+
+    time = 1e-9
+    clock_edge(time, 0.0)                                   # write 1
+    time += gap
+    clock_edge(time, 1.0)
+    data_edge(time + full + 1e-9, 0.0)
+    edges.append(Edge(f"{tag}_data_fall_open", time + full + 1e-9, time + full + 1e-9 + DATA_RAMP / 2,
+                      time + gap, ""))
+    time += gap
+    clock_edge(time, 0.0)                                   # Q falls
+    edges.append(Edge(f"{tag}_fall", time, time + full / 2, time + gap, "fall"))
+    time += gap
+    clock_edge(time, 1.0)
+    data_edge(time + full + 1e-9, 1.0)
+    edges.append(Edge(f"{tag}_data_rise_open", time + full + 1e-9, time + full + 1e-9 + DATA_RAMP / 2,
+                      time + gap, ""))
+    time += gap
+    clock_edge(time, 0.0)                                   # Q rises
+    edges.append(Edge(f"{tag}_rise", time, time + full / 2, time + gap, "rise"))
+    time += gap
+    clock_edge(time, 1.0)                                   # D equals Q
+    edges.append(Edge(f"{tag}_clock_rise", time, time + full / 2, time + gap, ""))
+    time += gap
+    clock_edge(time, 0.0)
+    edges.append(Edge(f"{tag}_clock_fall", time, time + full / 2, time + gap, ""))
+    time += gap
+    data_edge(time, 0.0)                                    # D moves, clock low
+    edges.append(Edge(f"{tag}_data_fall_shut", time, time + DATA_RAMP / 2, time + gap, ""))
+    time += gap
+    data_edge(time, 1.0)
+    edges.append(Edge(f"{tag}_data_rise_shut", time, time + DATA_RAMP / 2, time + gap, ""))
+    time += gap
+
+    # The run goes on past the last window, which ngspice's measures need.
+    return clock, data, edges, time + 1e-9
+
+
+def edge_measures(edge, vdd):
+    """Control lines that print one window's figures."""
+    half, low, high = vdd / 2, SLEW_LOW * vdd, SLEW_HIGH * vdd
+    t = edge.tag
+    window = f"from={_n(edge.start)} to={_n(edge.stop)}"
+    lines = [f"meas tran supply integ i(vpwr) {window}",
+             f"meas tran clock_charge integ i(eclock) {window}",
+             f"meas tran data_charge integ i(edata) {window}",
+             f"let {t}_energy = -{_n(vdd)} * supply",
+             f"let {t}_clock_charge = -clock_charge",
+             f"let {t}_data_charge = -data_charge",
+             f"print {t}_energy {t}_clock_charge {t}_data_charge",
+             f"meas tran before find v(q) at={_n(edge.start)}",
+             f"meas tran after find v(q) at={_n(edge.stop)}"]
+    if not edge.output:
+        # Q must stay where it was.
+        lines += [f"let {t}_crossings = 2 * ((before gt {_n(half)}) ne (after gt {_n(half)}))",
+                  f"print {t}_crossings"]
+        return lines
+    rising = edge.output == "rise"
+    switched = (f"(before lt {_n(half)}) * (after gt {_n(half)})" if rising
+                else f"(before gt {_n(half)}) * (after lt {_n(half)})")
+    lines += [
+        f"let switched = {switched}",
+        "if switched",
+        f"  meas tran first when v(q)={_n(half)} cross=1 {window}",
+        f"  meas tran last when v(q)={_n(half)} cross=last {window}",
+        f"  meas tran lower when v(q)={_n(low)} cross=last {window}",
+        f"  meas tran upper when v(q)={_n(high)} cross=last {window}",
+        f"  let {t}_delay = last - {_n(edge.middle)}",
+        f"  let {t}_slew = abs(upper - lower)",
+        f"  let {t}_crossings = 1 + (last gt first)",
+        "else",
+        f"  let {t}_delay = {_n(FAILED)}",
+        f"  let {t}_slew = {_n(FAILED)}",
+        f"  let {t}_crossings = 0",
+        "end",
+        f"print {t}_delay {t}_slew {t}_crossings",
+    ]
+    return lines
+
+
+def edge_results(edge):
+    names = [f"{edge.tag}_energy", f"{edge.tag}_clock_charge", f"{edge.tag}_data_charge"]
+    if edge.output:
+        names += [f"{edge.tag}_delay", f"{edge.tag}_slew"]
+    return names + [f"{edge.tag}_crossings"]
+
+
+def timing_job(netlist, corner, limit_slews, cell=CELL):
+    """Clock-to-Q, output slew, pin charge and switching energy over the table."""
+    control = list(CONTROL_HEAD)
+    results = []
+    for slew_index in range(len(limit_slews)):
+        for load_index, load in enumerate(LOADS):
+            clock, data, edges, stop = timing_run(limit_slews, slew_index, load_index)
+            control += ["",
+                        f"* CLK_N slew {limit_slews[slew_index] * 1e9:.4g} ns, load {load * 1e12:g} pF",
+                        f"alter @cload[capacitance] = {_n(load)}",
+                        f"alter @vclock[pwl] = {_pwl(clock)}",
+                        f"alter @vdata[pwl] = {_pwl(data)}",
+                        f"tran {_n(STEP)} {_n(stop)} 0 {_n(LARGEST_STEP)} uic"]
+            for edge in edges:
+                control += edge_measures(edge, corner.vdd)
+                results += edge_results(edge)
+            control.append("destroy")
+    return harness.Job(f"{cell}_timing_{corner.name}", str(netlist), corner, 0,
+                       CELL_CIRCUIT.format(cell=cell), "\n".join(control), tuple(results))
+
+
+# ----------------------------------------------------------------------
+# Setup and hold
+# ----------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Constraint:
+    kind:     str       # setup or hold
+    slew:     float
+    data:     str       # the constrained edge of D, as Liberty names it
+    tag:      str
+
+    @property
+    def captured(self):
+        """The value that the clock edge must capture.
+
+        D's constrained edge comes before the clock for setup, into the
+        captured value, and after it for hold, out of the captured value.
+        """
+        rising = self.data == "rise"
+        return float(rising if self.kind == "setup" else not rising)
+
+    @property
+    def full(self):
+        return ramp(self.slew)
+
+    def bounds(self):
+        """Times from the clock's middle that must fail (first) and pass (second)."""
+        reach = self.full + CONSTRAINT_MARGIN
+        return -reach, reach
+
+    def timing(self):
+        """Preset start, clock rise, capture middle and end of the capture window."""
+        full = self.full
+        rise = 1e-9 + full + 10e-9
+        capture = rise + full + 3.5 * full + 12e-9 + CONSTRAINT_MARGIN
+        stop = capture + 2 * full + 20e-9 + CONSTRAINT_MARGIN
+        return rise, capture, stop
+
+
+def constraint_trial(item, vdd, value):
+    """Control lines of one run at the offset held in the vector `value`."""
+    full = item.full
+    new = item.captured
+    old = 1.0 - new
+    rise, capture, stop = item.timing()
+    clock = [(0.0, 1.0), (1e-9, 1.0), (1e-9 + full, 0.0), (rise, 0.0), (rise + full, 1.0),
+             (capture - full / 2, 1.0), (capture + full / 2, 0.0)]
+    half = vdd / 2
+    lines = [f"alter @vclock[pwl] = {_pwl(clock)}"]
+    if item.kind == "setup":
+        lines += [f"let edge_start = {_n(capture - full / 2)} - {value}",
+                  f"let edge_stop = {_n(capture + full / 2)} - {value}",
+                  f"alter @vdata[pwl] = [ 0 {old:g} $&edge_start {old:g} $&edge_stop {new:g} ]"]
+    else:
+        early = capture - 2 * full - 10e-9 - CONSTRAINT_MARGIN
+        lines += [f"let edge_start = {_n(capture - full / 2)} + {value}",
+                  f"let edge_stop = {_n(capture + full / 2)} + {value}",
+                  f"alter @vdata[pwl] = [ 0 {old:g} {_n(early - full / 2)} {old:g} "
+                  f"{_n(early + full / 2)} {new:g} $&edge_start {new:g} $&edge_stop {old:g} ]"]
+    window = f"from={_n(capture - full / 2)} to={_n(stop)}"
+    settled = f"(after gt {_n(half)})" if new else f"(after lt {_n(half)})"
+    lines += [
+        f"tran {_n(STEP)} {_n(stop)} 0 {_n(LARGEST_STEP)} uic",
+        f"meas tran after find v(q) at={_n(stop - 1e-9)}",
+        f"let settled = {settled}",
+        "if settled",
+        f"  meas tran last when v(q)={_n(half)} cross=last {window}",
+        f"  let trial_delay = last - {_n(capture)}",
+        "else",
+        f"  let trial_delay = {_n(FAILED)}",
+        "end",
+        'set trial = "$&trial_delay"',
+        "destroy",
+        "setplot const",
+        "let trial_delay = $trial",
+    ]
+    return lines
+
+
+def constraint_measures(item, vdd):
+    """Both ends, then a bisection between them; prints the passing end."""
+    fail, good = item.bounds()
+    t = item.tag
+    lines = ["", f"* {item.kind} of D {item.data} at CLK_N slew {item.slew * 1e9:.4g} ns",
+             "setplot const", f"let value = {_n(good)}"]
+    lines += constraint_trial(item, vdd, "value")
+    lines += ["let reference = trial_delay",
+              f"let limit = reference * {_n(1 + PUSH_OUT)}",
+              f"let {t}_reference = reference",
+              f"let value = {_n(fail)}"]
+    lines += constraint_trial(item, vdd, "value")
+    lines += [f"let {t}_bracketed = (reference lt {_n(FAILED / 2)}) * (trial_delay gt limit)",
+              f"let fail = {_n(fail)}",
+              f"let good = {_n(good)}",
+              f"repeat {CONSTRAINT_STEPS}",
+              "  setplot const",
+              "  let value = (fail + good) / 2"]
+    lines += ["  " + line for line in constraint_trial(item, vdd, "value")]
+    lines += ["  if trial_delay le limit",
+              "    let good = value",
+              "  else",
+              "    let fail = value",
+              "  end",
+              "end",
+              f"let {t}_value = good",
+              f"let {t}_step = good - fail",
+              f"print {t}_value {t}_reference {t}_bracketed {t}_step"]
+    return lines
+
+
+def constraint_items(limit_slews, kind):
+    items = []
+    for index in CONSTRAINT_AT:
+        for data in ("rise", "fall"):
+            items.append(Constraint(kind, limit_slews[index], data, f"{kind}_s{index}_{data}"))
+    return items
+
+
+def constraint_job(netlist, corner, limit_slews, kind, cell=CELL):
+    control = list(CONTROL_HEAD) + [f"alter @cload[capacitance] = {_n(CONSTRAINT_LOAD)}"]
+    results = []
+    for item in constraint_items(limit_slews, kind):
+        control += constraint_measures(item, corner.vdd)
+        results += [f"{item.tag}_{name}" for name in ("value", "reference", "bracketed", "step")]
+    return harness.Job(f"{cell}_{kind}_{corner.name}", str(netlist), corner, 0,
+                       CELL_CIRCUIT.format(cell=cell), "\n".join(control), tuple(results))
+
+
+# ----------------------------------------------------------------------
+# Leakage
+# ----------------------------------------------------------------------
+
+STATES = tuple((clock, data, stored) for clock in (0, 1) for data in (0, 1) for stored in (0, 1))
+
+
+def state_name(state):
+    clock, data, stored = state
+    return f"leakage_c{clock}_d{data}_q{stored}"
+
+
+def leakage_job(netlist, corner, cell=CELL):
+    """Power drawn from every source in each held state of CLK_N, D and Q."""
+    control = list(CONTROL_HEAD) + [
+        "",
+        "* Leakage is picoamperes, so the current tolerance and the",
+        "* conductance ngspice adds across each junction are both lowered.",
+        f"option gmin={_n(LEAKAGE_GMIN)} abstol={_n(LEAKAGE_ABSTOL)}",
+    ]
+    results = []
+    for state in STATES:
+        clock_level, data_level, stored = state
+        clock = [(0.0, 1.0), (1e-9, 1.0), (1.1e-9, 0.0)]
+        if clock_level:
+            clock += [(10e-9, 0.0), (10.1e-9, 1.0)]
+        data = [(0.0, float(stored)), (5e-9, float(stored)), (5.1e-9, float(data_level))]
+        name = state_name(state)
+        control += ["",
+                    f"* CLK_N {clock_level}, D {data_level}, Q {stored}",
+                    f"alter @vclock[pwl] = {_pwl(clock)}",
+                    f"alter @vdata[pwl] = {_pwl(data)}",
+                    f"tran {_n(STEP)} {_n(LEAKAGE_STOP)} 0 {_n(1e-9)} uic",
+                    "let drawn = -(v(vpwr) * i(vpwr) + v(clk_n) * i(eclock) + v(d) * i(edata))",
+                    f"meas tran power avg drawn from={_n(LEAKAGE_START)} to={_n(LEAKAGE_STOP)}",
+                    f"meas tran output find v(q) at={_n(LEAKAGE_STOP)}",
+                    f"let {name} = power",
+                    f"let {name}_q = output / {_n(corner.vdd)}",
+                    f"print {name} {name}_q",
+                    "destroy"]
+        results += [name, f"{name}_q"]
+    return harness.Job(f"{cell}_leakage_{corner.name}", str(netlist), corner, 0,
+                       CELL_CIRCUIT.format(cell=cell), "\n".join(control), tuple(results))
+
+
+# ----------------------------------------------------------------------
+# Three-slice chain
+# ----------------------------------------------------------------------
+
+def chain_circuit(cell=CELL):
+    lines = ["VPWR        vpwr        0  {vdd}",
+             "VGND        vgnd        0  0",
+             f"Vclock      clock_unit  0  PULSE(1 0 {_n(CHAIN_PERIOD)} 1n 1n 49n {_n(CHAIN_PERIOD)})",
+             f"Vdata       data_unit   0  PWL({_pwl(chain_data())[2:-2]})",
+             "Eclock      clk_n       0  clock_unit 0 {vdd}",
+             "Edata       d           0  data_unit  0 {vdd}"]
+    for number in range(1, CHAIN_SLICES + 1):
+        data = "d" if number == 1 else f"q{number - 1}"
+        lines.append(f"X{number}          {data:<11} clk_n  q{number}  vpwr  vgnd  {cell}")
+    for number in range(1, CHAIN_SLICES + 1):
+        lines.append(f"C{number}          q{number}          0      {_n(CHAIN_LOAD)}")
+    return "\n".join(lines) + "\n"
+
+
+def chain_data():
+    """Bit n is set a quarter period after falling edge n - 1 and captured by edge n."""
+    points = [(0.0, float(CHAIN_BITS[0]))]
+    level = CHAIN_BITS[0]
+    for number, bit in enumerate(CHAIN_BITS[1:] + (0,), start=2):
+        if bit == level:
+            continue
+        change = (number - 1) * CHAIN_PERIOD + CHAIN_PERIOD / 4
+        points += [(change, float(level)), (change + CHAIN_DATA_RAMP, float(bit))]
+        level = bit
+    return points
+
+
+def chain_stop():
+    return (len(CHAIN_BITS) + CHAIN_SLICES + 0.5) * CHAIN_PERIOD
+
+
+def chain_checks():
+    """(edge number, slice, expected bit): slice k holds bit m - k just before edge m."""
+    checks = []
+    for edge in range(2, len(CHAIN_BITS) + CHAIN_SLICES + 1):
+        for slice_number in range(1, CHAIN_SLICES + 1):
+            bit = edge - slice_number
+            if 1 <= bit <= len(CHAIN_BITS):
+                checks.append((edge, slice_number, CHAIN_BITS[bit - 1]))
+    return checks
+
+
+def chain_trial(vdd, ramp_vector):
+    """Control lines of one chain run at the ramp held in a const vector; sets `errors`."""
+    half = vdd / 2
+    lines = [f"let clock_delay = {_n(CHAIN_PERIOD)} - {ramp_vector} / 2",
+             f"let clock_width = {_n(CHAIN_PERIOD / 2)} - {ramp_vector}",
+             f"let trial_ramp = {ramp_vector}",
+             "alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width "
+             f"{_n(CHAIN_PERIOD)} ]",
+             f"let sample_shift = {ramp_vector} / 2 + 2e-9",
+             f"tran {_n(STEP)} {_n(chain_stop())} 0 {_n(CHAIN_STEP)} uic",
+             "let wrong = 0"]
+    for edge, slice_number, bit in chain_checks():
+        lines += [f"let sample_time = {_n(edge * CHAIN_PERIOD)} - sample_shift",
+                  f"meas tran bit find v(q{slice_number}) at=$&sample_time",
+                  f"let wrong = wrong + (bit {'lt' if bit else 'gt'} {_n(half)})"]
+    lines += ['set wrongs = "$&wrong"', "destroy", "setplot const", "let errors = $wrongs"]
+    return lines
+
+
+def chain_bisection_job(netlist, corner, cell=CELL):
+    """Both ends, then CHAIN_STEPS halvings of the longest ramp that shifts every bit."""
+    control = list(CONTROL_HEAD) + ["setplot const",
+                                    f"let good = {_n(CHAIN_SHORTEST)}",
+                                    f"let fail = {_n(CHAIN_LONGEST)}"]
+    results = []
+    trials = [("good", None), ("fail", None)] + [("middle", step) for step in range(CHAIN_STEPS)]
+    for number, (which, _) in enumerate(trials):
+        control += ["", f"* chain run {number}", "setplot const"]
+        if which == "middle":
+            control.append("let middle = (good + fail) / 2")
+        control += chain_trial(corner.vdd, which)
+        control += [f"let chain_ramp_{number} = {which}",
+                    f"let chain_errors_{number} = errors",
+                    f"print chain_ramp_{number} chain_errors_{number}"]
+        if which == "middle":
+            control += ["if errors eq 0", "  let good = middle", "else", "  let fail = middle", "end"]
+        results += [f"chain_ramp_{number}", f"chain_errors_{number}"]
+    return harness.Job(f"{cell}_chain_{corner.name}", str(netlist), corner, 0,
+                       chain_circuit(cell), "\n".join(control), tuple(results))
+
+
+def chain_check_job(netlist, corner, ramps, sample=0, cell=CELL):
+    """The chain at given ramps, for the test of max_transition."""
+    control = list(CONTROL_HEAD)
+    results = []
+    for number, value in enumerate(ramps):
+        control += ["", f"* chain at {value * 1e9:.4g} ns ramps", "setplot const",
+                    f"let ramp_{number} = {_n(value)}"]
+        control += chain_trial(corner.vdd, f"ramp_{number}")
+        control += [f"let check_errors_{number} = errors", f"print check_errors_{number}"]
+        results.append(f"check_errors_{number}")
+    return harness.Job(f"{cell}_check_{corner.name}_sample{sample}", str(netlist), corner, sample,
+                       chain_circuit(cell), "\n".join(control), tuple(results))
+
+
+@dataclasses.dataclass
+class Bisection:
+    ramps:    list
+    errors:   list
+    longest:  float     # longest ramp that shifted every bit, or None
+    failing:  float     # the ramp one step past it, or None when the longest end passed
+
+
+def read_bisection(results):
+    ramps = [results[f"chain_ramp_{number}"] for number in range(CHAIN_STEPS + 2)]
+    errors = [int(results[f"chain_errors_{number}"]) for number in range(CHAIN_STEPS + 2)]
+    if errors[0] > 0:
+        if any(count == 0 for count in errors[1:]):
+            raise CharacteriseError(f"the chain fails at the shortest ramp, {ramps[0] * 1e9:.3g} ns, "
+                                    "but shifts at a longer one, so its errors do not grow with the ramp")
+        return Bisection(ramps, errors, None, ramps[0])
+    if errors[1] == 0:
+        return Bisection(ramps, errors, ramps[1], None)
+    good = max(value for value, count in zip(ramps, errors) if count == 0)
+    failing = min(value for value, count in zip(ramps, errors) if count > 0)
+    if failing <= good:
+        raise CharacteriseError(f"the chain fails at {failing * 1e9:.3g} ns but shifts at "
+                                f"{good * 1e9:.3g} ns, so its errors do not grow with the ramp")
+    return Bisection(ramps, errors, good, failing)
+
+
+# ----------------------------------------------------------------------
+# Tables of one corner
+# ----------------------------------------------------------------------
+
+def _grid(results, limit_slews, figure, edge):
+    return [[results[f"s{slew}_l{load}_{edge}_{figure}"] for load in range(len(LOADS))]
+            for slew in range(len(limit_slews))]
+
+
+def leakage_states(results):
+    """Power in each held state, by its Liberty condition."""
+    states = {}
+    for state in STATES:
+        clock, data, stored = state
+        name = state_name(state)
+        read = results[f"{name}_q"]
+        if (read > 0.5) != bool(stored):
+            raise CharacteriseError(f"{name}: Q reads {read:.2f} of VPWR, so the state was not held")
+        condition = "&".join(("" if level else "!") + pin
+                             for pin, level in (("CLK_N", clock), ("D", data), ("Q", stored)))
+        states[condition] = results[name]
+    return states
+
+
+def tables(corner, bisection, limit_slews, timing, setup, hold, leakage):
+    """Every figure that the Liberty writer needs, in SI units."""
+    vdd = corner.vdd
+    for name, value in timing.items():
+        if name.endswith("_delay") and value >= FAILED / 2:
+            raise CharacteriseError(f"{corner.name}: Q never switches in {name.removesuffix('_delay')}")
+    for item in constraint_items(limit_slews, "setup") + constraint_items(limit_slews, "hold"):
+        found = setup if item.kind == "setup" else hold
+        if found[f"{item.tag}_bracketed"] != 1:
+            raise CharacteriseError(f"{corner.name}: {item.tag} is not bracketed: the cell fails with "
+                                    "D far from the clock edge, or works with D well past it")
+
+    states = leakage_states(leakage)
+    mean_leakage = sum(states.values()) / len(states)
+    gap = {index: ramp(slew) + SETTLE for index, slew in enumerate(limit_slews)}
+
+    def internal(name, slew_index, load=0.0):
+        return timing[name] - load * vdd ** 2 - mean_leakage * gap[slew_index]
+
+    slew_range = range(len(limit_slews))
+    output_energy = {
+        "rise": [[internal(f"s{slew}_l{load}_rise_energy", slew, LOADS[load]) for load in range(len(LOADS))]
+                 for slew in slew_range],
+        "fall": [[internal(f"s{slew}_l{load}_fall_energy", slew) for load in range(len(LOADS))]
+                 for slew in slew_range],
+    }
+    clock_energy = {edge: [internal(f"s{slew}_l0_clock_{edge}_energy", slew) for slew in slew_range]
+                    for edge in ("rise", "fall")}
+    data_energy = {edge: internal(f"s0_l0_data_{edge}_shut_energy", 0) for edge in ("rise", "fall")}
+
+    # Charge over swing, in every window of the fastest run where the pin moves.
+    def charge(pin, windows):
+        values = [abs(timing[f"s0_l0_{window}_{pin}_charge"]) / vdd for window in windows]
+        return sum(values) / len(values)
+
+    capacitance = {
+        "CLK_N": {"rise": charge("clock", ["clock_rise"]),
+                  "fall": charge("clock", ["clock_fall", "fall", "rise"])},
+        "D":     {"rise": charge("data", ["data_rise_open", "data_rise_shut"]),
+                  "fall": charge("data", ["data_fall_open", "data_fall_shut"])},
+    }
+
+    def constraint(found, kind, edge):
+        return [found[f"{kind}_s{index}_{edge}_value"] for index in CONSTRAINT_AT]
+
+    return {
+        "cell":             CELL,
+        "corner":           dataclasses.asdict(corner),
+        "chain":            dataclasses.asdict(bisection),
+        "max_transition":   limit_slews[-1],
+        "slews":            list(limit_slews),
+        "loads":            list(LOADS),
+        "constraint_slews": [limit_slews[index] for index in CONSTRAINT_AT],
+        "delay":            {edge: _grid(timing, limit_slews, "delay", edge) for edge in ("rise", "fall")},
+        "transition":       {edge: _grid(timing, limit_slews, "slew", edge) for edge in ("rise", "fall")},
+        "output_energy":    output_energy,
+        "clock_energy":     clock_energy,
+        "data_energy":      data_energy,
+        "capacitance":      capacitance,
+        "setup":            {edge: constraint(setup, "setup", edge) for edge in ("rise", "fall")},
+        "hold":             {edge: constraint(hold, "hold", edge) for edge in ("rise", "fall")},
+        "leakage":          states,
+    }
+
+
+# ----------------------------------------------------------------------
+# Whole run
+# ----------------------------------------------------------------------
+
+def check_ramps(bisection):
+    """The ramps of the max_transition test: the limit's ramp, and one step past the found one."""
+    return (max_transition(bisection.longest) / RAMP_SHARE, bisection.failing)
+
+
+def check_jobs(netlist, corner, bisection, cell=CELL):
+    """The chain at max_transition / 0.6 with mismatch at typical corners, and one step past."""
+    limit_ramp, failing = check_ramps(bisection)
+    nominal = [limit_ramp] + ([failing] if failing else [])
+    jobs = [chain_check_job(netlist, corner, nominal, 0, cell)]
+    if corner.process == "tt":
+        jobs += [chain_check_job(netlist, corner, [limit_ramp], sample, cell)
+                 for sample in range(1, SAMPLES + 1)]
+    return jobs
+
+
+@dataclasses.dataclass
+class Outcome:
+    corner:    harness.Corner
+    tables:    dict         # None where no Liberty is written
+    reason:    str          # why not
+
+
+def characterise(netlist, corner_list, workers, out=harness.OUT, cell=CELL, log=print):
+    """Chain bisection first, since it sets the slew axis, then every table."""
+    chain = harness.run([chain_bisection_job(netlist, corner, cell) for corner in corner_list],
+                        workers, out)
+    bisections, outcomes, jobs = {}, {}, []
+    for corner in corner_list:
+        bisection = read_bisection(chain[f"{cell}_chain_{corner.name}"])
+        bisections[corner.name] = bisection
+        tried = ", ".join(f"{value * 1e9:.3g} ns: {count}" for value, count in
+                          zip(bisection.ramps, bisection.errors))
+        if bisection.longest is None:
+            outcomes[corner.name] = Outcome(corner, None, "the chain loses bits at every ramp "
+                                            f"tried ({tried})")
+            continue
+        log(f"{corner.name}: longest good ramp {bisection.longest * 1e9:.3f} ns "
+            f"(wrong bits by ramp {tried})")
+        limit_slews = slews(max_transition(bisection.longest))
+        jobs += [timing_job(netlist, corner, limit_slews, cell),
+                 constraint_job(netlist, corner, limit_slews, "setup", cell),
+                 constraint_job(netlist, corner, limit_slews, "hold", cell),
+                 leakage_job(netlist, corner, cell)]
+        jobs += check_jobs(netlist, corner, bisection, cell)
+
+    results = harness.run(jobs, workers, out)
+    for corner in corner_list:
+        if corner.name in outcomes:
+            continue
+        bisection = bisections[corner.name]
+        limit_slews = slews(max_transition(bisection.longest))
+        found = tables(corner, bisection, limit_slews,
+                       results[f"{cell}_timing_{corner.name}"],
+                       results[f"{cell}_setup_{corner.name}"],
+                       results[f"{cell}_hold_{corner.name}"],
+                       results[f"{cell}_leakage_{corner.name}"])
+        checks = {name: values for name, values in results.items()
+                  if name.startswith(f"{cell}_check_{corner.name}_")}
+        found["checks"] = {name.rsplit("_", 1)[1]: [int(value) for value in values.values()]
+                           for name, values in checks.items()}
+        found["check_ramps"] = [value for value in check_ramps(bisection) if value]
+        outcomes[corner.name] = Outcome(corner, found, "")
+    return [outcomes[corner.name] for corner in corner_list]
+
+
+# ----------------------------------------------------------------------
+# Datasheet tables
+# ----------------------------------------------------------------------
+
+def figure_rows(found):
+    """(figure, value, unit) rows of one corner's datasheet table."""
+    load = LOADS.index(ELECTRODE)
+    chain = found["chain"]
+    leakage = list(found["leakage"].values())
+    tried = ", ".join(f"{value * 1e9:.2f}" for value, count in zip(chain["ramps"], chain["errors"])
+                      if count == 0)
+    past = f"{chain['failing'] * 1e9:.2f}" if chain["failing"] else "none tried"
+    return [
+        ("Clock-to-Q, Q rising, 0.1 pF, 0.1 ns CLK_N slew",  f"{found['delay']['rise'][0][load] * 1e9:.3f}", "ns"),
+        ("Clock-to-Q, Q falling, 0.1 pF, 0.1 ns CLK_N slew", f"{found['delay']['fall'][0][load] * 1e9:.3f}", "ns"),
+        ("Q slew, rising, 0.1 pF, 0.1 ns CLK_N slew",        f"{found['transition']['rise'][0][load] * 1e9:.3f}", "ns"),
+        ("Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew",       f"{found['transition']['fall'][0][load] * 1e9:.3f}", "ns"),
+        ("Setup, D rising / falling, 0.1 ns CLK_N slew",
+         f"{found['setup']['rise'][0] * 1e9:.3f} / {found['setup']['fall'][0] * 1e9:.3f}", "ns"),
+        ("Hold, D rising / falling, 0.1 ns CLK_N slew",
+         f"{found['hold']['rise'][0] * 1e9:.3f} / {found['hold']['fall'][0] * 1e9:.3f}", "ns"),
+        ("Pin capacitance of D, rising / falling",
+         f"{found['capacitance']['D']['rise'] * 1e15:.2f} / {found['capacitance']['D']['fall'] * 1e15:.2f}", "fF"),
+        ("Pin capacitance of CLK_N, rising / falling",
+         f"{found['capacitance']['CLK_N']['rise'] * 1e15:.2f} / "
+         f"{found['capacitance']['CLK_N']['fall'] * 1e15:.2f}", "fF"),
+        ("Internal energy of a Q rise / fall, 0.1 pF, 0.1 ns CLK_N slew",
+         f"{found['output_energy']['rise'][0][load] * 1e15:.1f} / "
+         f"{found['output_energy']['fall'][0][load] * 1e15:.1f}", "fJ"),
+        ("Internal energy of a CLK_N rise / fall with Q held, 0.1 ns slew",
+         f"{found['clock_energy']['rise'][0] * 1e15:.1f} / {found['clock_energy']['fall'][0] * 1e15:.1f}", "fJ"),
+        ("Leakage, least / mean / greatest of 8 states",
+         f"{min(leakage) * 1e12:.1f} / {sum(leakage) / len(leakage) * 1e12:.1f} / {max(leakage) * 1e12:.1f}", "pW"),
+        ("Longest good 0 to 100% CLK_N ramp of the chain",   f"{chain['longest'] * 1e9:.2f}", "ns"),
+        ("Ramp one bisection step past it",                  past, "ns"),
+        ("Ramps tried that shifted every bit",               tried, "ns"),
+        ("max_transition on CLK_N, 0.45 of the ramp",        f"{found['max_transition'] * 1e9:.3f}", "ns"),
+    ]
+
+
+def rst(outcomes, command):
+    lines = [f".. Written by {command} from the reports under build/characterise;",
+             ".. change the characteriser or rerun make liberty, not this file.", ""]
+    for outcome in outcomes:
+        title = outcome.corner.name
+        lines += [title, "^" * len(title), ""]
+        if outcome.tables is None:
+            lines += [f"No Liberty is written at this corner, because {outcome.reason}.", ""]
+            continue
+        lines += ["The table gives the figures of sweep5v_flop_r at this corner.", "",
+                  ".. list-table::", "   :header-rows: 1", "",
+                  "   * - Figure", "     - Value", "     - Unit"]
+        for figure, value, unit in figure_rows(outcome.tables):
+            lines += [f"   * - {figure}", f"     - {value}", f"     - {unit}"]
+        lines.append("")
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+def write_outputs(outcomes, lib_folder, report_folder, area, command):
+    """Liberty per corner and a JSON report per corner, into emptied folders."""
+    from sweepflop import liberty
+
+    for folder in (lib_folder, report_folder):
+        shutil.rmtree(folder, ignore_errors=True)
+        Path(folder).mkdir(parents=True)
+    for outcome in outcomes:
+        report = {"corner": dataclasses.asdict(outcome.corner), "reason": outcome.reason,
+                  "tables": outcome.tables}
+        (Path(report_folder) / f"{outcome.corner.name}.json").write_text(json.dumps(report, indent=1))
+        if outcome.tables is None:
+            continue
+        text = liberty.library(outcome.tables, area, command)
+        (Path(lib_folder) / liberty.file_name(outcome.corner.name)).write_text(text)
+
+
+def summary(outcome):
+    if outcome.tables is None:
+        return f"{outcome.corner.name:<14} no Liberty: {outcome.reason}"
+    found = outcome.tables
+    load = LOADS.index(ELECTRODE)
+    return (f"{outcome.corner.name:<14} max_transition {found['max_transition'] * 1e9:6.3f} ns "
+            f"(ramp {found['chain']['longest'] * 1e9:6.3f} ns), "
+            f"clock-to-Q at 0.1 pF rise {found['delay']['rise'][0][load] * 1e9:.3f} ns "
+            f"fall {found['delay']['fall'][0][load] * 1e9:.3f} ns, "
+            f"setup {max(found['setup']['rise'][0], found['setup']['fall'][0]) * 1e9:.3f} ns, "
+            f"hold {max(found['hold']['rise'][0], found['hold']['fall'][0]) * 1e9:.3f} ns")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sweepflop.characterise",
+                                     description="Liberty of a slice at a set of corners.")
+    parser.add_argument("--netlist", required=True, help="the netlist that signoff extract wrote")
+    parser.add_argument("--lef", required=True, help="the cell's LEF, for its area")
+    parser.add_argument("--corners", default="ci", choices=("ci", "other"))
+    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--lib", required=True, help="folder for the Liberty files, emptied first")
+    parser.add_argument("--report", required=True, help="folder for the JSON reports, emptied first")
+    parser.add_argument("--out", default=str(harness.OUT), help="harness run and cache folder")
+    parser.add_argument("--rst", help="datasheet tables of every corner, for doc/")
+    args = parser.parse_args(argv)
+
+    from sweepflop import liberty, views
+
+    try:
+        if not Path(args.netlist).is_file():
+            raise CharacteriseError(f"no netlist at {args.netlist}")
+        width, height = views.lef_size(Path(args.lef).read_text(), CELL)
+        outcomes = characterise(args.netlist, corners(args.corners), args.jobs, args.out)
+    except (CharacteriseError, harness.JobError, views.ViewError, OSError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    command = "python3 -m sweepflop.characterise --corners " + args.corners
+    try:
+        write_outputs(outcomes, args.lib, args.report, width * height, command)
+    except liberty.LibertyError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    if args.rst:
+        Path(args.rst).write_text(rst(outcomes, command))
+    for outcome in outcomes:
+        print(summary(outcome))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

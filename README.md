@@ -15,6 +15,8 @@ The library now builds the following cells.
 | sweep5v_flop_r | circuit R, the conventional master-slave flip-flop, with the seed sizing |
 | sweep5v_shift3_r | three sweep5v_flop_r slices abutted into a shift register |
 
+sweep5v_flop_r has Liberty at the four CI corners in lib/, named as the kit names its libraries (for example lib/sweep5v__tt_025C_5v00.lib), and a Verilog model with specify timing in verilog/. doc/characterisation.rst describes how they were made and gives their figures. The array has a functional Verilog model and no Liberty.
+
 Circuits I and II exist as schematics only, cells/flop_i.cdl and cells/flop_ii.cdl, with the port order below. They hold the readings of the study that doc/readings.rst chose, and they are not drawn yet.
 
 The flip-flop slice has these ports, in the order of its schematic.
@@ -37,17 +39,22 @@ Two commands serve a fresh machine. Each of them first runs the `deps` target, w
 
 | Command | Result |
 |---------|--------|
-| `make` | builds the library: GDS with klayout.db in build/gds/, Magic views in build/mag/, LEF in build/lef/ and the generated documents |
-| `make check` | runs the unit tests, rebuilds every cell from source, prints the slice bench figures of R, I and II on their schematics at every CI corner, runs `signoff run signoff/sweep5v.toml` in full, then prints signoff/pending and the time of each stage |
+| `make` | builds the library: GDS with klayout.db in build/gds/, Magic views in build/mag/, LEF in build/lef/, the extracted netlist in build/extracted/, Liberty in build/lib/, Verilog in build/verilog/ and the generated documents |
+| `make check` | runs the unit tests, rebuilds every cell from source, extracts and characterises R, runs the tests of the built Liberty, prints the slice bench figures of R, I and II on their schematics at every CI corner, runs `signoff run signoff/sweep5v.toml` in full, then prints signoff/pending and the time of each stage |
 
-Two more targets serve the study of the circuits, and CI runs neither of them.
+More targets renew committed views and serve the study of the circuits. CI runs none of them.
 
 | Command | Result |
 |---------|--------|
+| `make lef` | copies the LEF just built into lef/ |
+| `make lib` | copies the Liberty and Verilog just built into lib/ and verilog/, and the characterisation tables into doc/characterisation_figures.rst |
+| `make corners` | characterises R at ff_n40C_5v50, ff_n40C_3v60, sf_025C_5v00 and fs_025C_5v00 into build/lib_other/, and checks that Liberty with `signoff run signoff/sweep5v_corners.toml --only liberty,arcs` |
 | `make benches` | writes the slice bench decks benches/slice_r.sp, slice_i.sp and slice_ii.sp from sweepflop/bench.py |
 | `make readings` | runs every reading of circuits I and II and circuit R at the four CI corners, with width sweeps of the chosen readings, and writes doc/readings_figures.rst, in 5 to 7 minutes on this 8-core machine |
 
 One bench runs on a schematic with `signoff sim signoff/sweep5v.toml slice_i --schematic`, and another reading is swapped in with `-D reading_i=readings/flop_i_b`.
+
+The Verilog model's specify block comes from the Liberty of tt_025C_5v00. Its clock-to-Q rise and fall delays are the cell_rise and cell_fall entries at the smallest CLK_N transition, 0.1 ns, and the 0.1 pF load of one electrode. Its setup and hold are the entries at the smallest CLK_N transition, each the greater of rise_constraint and fall_constraint.
 
 `make check` fails when the sign-off verdict is SIGNOFF FAIL or SIGNOFF ERROR. It passes on SIGNOFF OPEN, but only SIGNOFF PASS means the library is signed off.
 
@@ -59,13 +66,15 @@ The build needs the tools below. The EDA tools and `signoff` belong to the machi
 
 | Tool | Use |
 |------|-----|
-| python3 3.11 | the generator and the unit tests, with klayout and pytest from requirements.txt |
+| python3 3.11 | the generator, the characteriser and the tests, with klayout, pytest and liberty-parser from requirements.txt |
 | klayout | GDS writing through klayout.db, and the kit's KLayout DRC deck inside sign-off |
 | magic | .mag views, LEF, extraction and Magic DRC |
 | netgen | LVS |
-| ngspice | simulation of the benches, on the extracted netlists and on the schematics |
+| ngspice | simulation of the benches and characterisation, on the extracted netlists and on the schematics |
 | sky130A | the process kit, under $PDK_ROOT |
 | signoff | the project's sign-off |
+
+The Verilog generator reads Liberty with liberty-parser 0.0.29 from PyPI, a maintained parser of the format, and the tests read the built Liberty with it too.
 
 The last line that `signoff` prints is its verdict. SIGNOFF PASS is the only verdict that signs the library off. SIGNOFF OPEN means that every check that fails is listed in signoff/pending with its reason.
 
@@ -77,13 +86,14 @@ The repository is organised as follows. Built files go to build/ and are never c
 |--------|---------|
 | cells/ | hand-written CDL schematics, one subcircuit per circuit, with the readings that were not chosen in cells/readings/ |
 | layouts/ | the column order and track plan of each drawn slice |
-| sweepflop/ | the Python package with the slice frame, netlist reading, generator, bench decks with their measurement, and the readings study |
+| sweepflop/ | the Python package with the slice frame, netlist reading, generator, bench decks with their measurement, the readings study, the ngspice harness, the characteriser and the Liberty and Verilog writers |
 | lef/ | committed LEF views, compared by sign-off with the ones just built |
+| lib/ | committed Liberty, one file per CI corner, compared by sign-off with the ones just built |
 | doc/ | documentation, including the tables generated from the frame module and the readings study |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests with their cases and fixtures |
+| tests/ | unit tests with their cases and fixtures, tests of the built Liberty in tests/built/ and planted faults in tests/faults/ |
 | benches/ | the slice bench decks that signoff runs, and probes of single questions in benches/probes/ |
-| verilog/ | functional Verilog models, one per cell |
+| verilog/ | Verilog models, one per cell: sweep5v_flop_r's generated from its Liberty, the array's functional |
 | magic/ | the Magic script that writes .mag and LEF |
 | tools/ | small build helpers |
 
