@@ -6,9 +6,9 @@ Review table of sweep-flop
 
 sweep-flop is a library of 5 V static D flip-flop slices for SKY130, one slice per display scan electrode at a pitch of 15.36 um. This table follows each finding against the plan, the sweep-flop architecture, to the fix it led to and to the test or run that covers it.
 
-Build steps 1 and 2 of the plan are in place. Step 1 holds the slice frame in numbers with its tests, circuit R as hand-written CDL, the generator that draws R from a given placement plan with klayout.db, the Magic step for .mag and LEF, and the three-slice array sweep5v_shift3_r. Step 2 holds the slice benches of R, I and II with their measurement code, the readings of I and II as hand-written CDL, and the schematic study of doc/readings.rst. CI runs the slice benches on the three schematics at every CI corner and ``signoff run signoff/sweep5v.toml``, which judges drc (Magic and KLayout), lvs, pex, lef, original, logic against functional Verilog models and the spec rows. The later steps are not built, so there is no harness, placer, router, layout of I or II, Liberty, sizing loop or macro yet. Step numbers below are those of the plan's current build order. A finding whose cover belongs to a later step names that step and the row of signoff/pending that keeps it open.
+Build steps 1 to 3 of the plan are in place. Step 1 holds the slice frame in numbers with its tests, circuit R as hand-written CDL, the generator that draws R from a given placement plan with klayout.db, the Magic step for .mag and LEF, and the three-slice array sweep5v_shift3_r. Step 2 holds the slice benches of R, I and II with their measurement code, the readings of I and II as hand-written CDL, and the schematic study of doc/readings.rst. Step 3 holds the ngspice harness, the characteriser with its chain bisection for max_transition, the Liberty of R at the four CI corners and its Verilog model generated from the Liberty (doc/characterisation.rst). CI characterises R on its extracted netlist, runs the slice benches on the three schematics at every CI corner and runs ``signoff run signoff/sweep5v.toml``, which judges drc (Magic and KLayout), lvs, pex, lef, original, logic, liberty, arcs, rebuilt, the spec rows and the planted faults. The later steps are not built, so there is no placer, router, layout of I or II, sizing loop or macro yet. Step numbers below are those of the plan's current build order. A finding whose cover belongs to a later step names that step and the row of signoff/pending that keeps it open.
 
-Section 2 carries the fifteen findings of the sweep-flop design review. Section 3 carries the four cases of a second review of the plan, filed as an issue against the project. Those cases were found by reading the plan and the specification. SR-4 was then simulated on the schematic of R by the probe ``bash benches/probes/run_chain_r_edges.sh``. SR-2 and SR-3 are now covered by the step 2 benches and study, and SR-1 was not simulated, because the sizing loop it concerns is not built.
+Section 2 carries the fifteen findings of the sweep-flop design review, and Section 3 the five findings of its review of the revised build order. Section 4 carries the four cases of a second review of the plan, filed as an issue against the project. Those cases were found by reading the plan and the specification. SR-4 was then simulated on the schematic of R by the probe ``bash benches/probes/run_chain_r_edges.sh``. SR-2 and SR-3 are now covered by the step 2 benches and study, SR-4 by the step 3 characterisation of R, and SR-1 was not simulated, because the sizing loop it concerns is not built.
 
 2. Findings of the design review
 --------------------------------
@@ -48,12 +48,12 @@ The table below gives each finding of the sweep-flop design review, Section 2, w
      - high
      - Reading A sticks at 0 in its first slice at tt, 3.3 V and near 3 V at ss, 3.0 V. The level measurement then finds no crossing, the seed floor has no value and an edge search would return its lower bound.
      - A stage that never switches yields a failing value, which every worst-case aggregator ranks as the worst. The edge search tries both ends before it bisects.
-     - The level measurement's unit tests (tests/test_measure.py), in which a stage that never switches gives the failing level and the worst dead band, and reading i_a at the 3 V corners in doc/readings.rst. The harness test lands at step 3 (``plan:harness``) and the search test whose shortest edge fails at step 6 (``plan:edges``).
+     - The level measurement's unit tests (tests/test_measure.py), in which a stage that never switches gives the failing level and the worst dead band, and reading i_a at the 3 V corners in doc/readings.rst. The characteriser gives a Q that never switches a delay of 1 s and refuses to write a table that holds it, and the max_transition bisection tries both ends first and writes no Liberty where the shortest ramp fails (tests/test_characterise.py). The search test of the longest tolerated edge whose shortest edge fails lands at step 6 (``plan:edges``).
    * - DR-6
      - high
      - A .dc sweep of a latch lands on either stable state through the solver's gmin fallback. One such sweep read 0.09 V where a transient gives 3.94 V.
      - No latch is swept with .dc. Levels come from a slow ramp after a released preset, and a gmin fallback or a second crossing of mid-supply fails the job.
-     - The slice benches start every run without an operating point and preset the state in the transient. A gmin or source stepping note in the run log and a second crossing in a window each fail the measurement (tests/test_measure.py, tests/test_bench.py). The harness test with a deck that jumps between states lands at step 3 (``plan:harness``).
+     - The slice benches and the characteriser start every run without an operating point and preset the state in the transient. A gmin or source stepping note in the run log and a second crossing in a window each fail the measurement (tests/test_measure.py, tests/test_bench.py) and the harness job (tests/test_harness.py, with real decks that ngspice is made to solve by gmin stepping and by source stepping).
    * - DR-7
      - medium
      - Close to a fold the slave's level still moves by 0.11 V between ramps of 2.5 us and 25 us.
@@ -63,7 +63,7 @@ The table below gives each finding of the sweep-flop design review, Section 2, w
      - medium
      - The fault that leaves out the ss corner passes, because the project's copy still holds the ss Liberty of the clean build.
      - Every writer empties its output folder before writing, and a second fault entry runs the harness's corner test.
-     - Both fault entries, tried once on a copy with stale outputs, at step 3. Open under ``fault:ss_left_out`` and ``plan:characteriser``.
+     - The fault entries ss_left_out_liberty and ss_left_out_corner_test in signoff/sweep5v.toml, which signoff's faults check runs in CI. They were tried once outside signoff, with ``patch -p1`` on a copy of the project holding the clean build's outputs. ``make liberty`` in the patched copy left only the two tt files in build/lib, ``signoff run --only liberty`` failed on the missing ss_100C_4v50 file, and the corner test of tests/test_characterise.py failed.
    * - DR-9
      - high
      - CI within 45 minutes holds on 8 cores only. On 2 cores it needs 79 to 154 minutes against a limit of 60.
@@ -78,7 +78,7 @@ The table below gives each finding of the sweep-flop design review, Section 2, w
      - medium
      - Every planted fault repeats whole characterisation and bench stages inside signoff.
      - The harness caches results under the netlist's hash, the deck's text, the corner and the sample. Retention is one row per circuit.
-     - The time of the fault stage in CI from step 3 on (``plan:harness``).
+     - The harness caches each job under a hash of the netlist's contents, the deck's text, the corner, the sample, the result names and the top models file (tests/test_harness.py). The fault that leaves out the ss corners reruns the characteriser in signoff's copy from that cache. Its time is inside the signoff stage of CI.
    * - DR-12
      - high
      - Three multipliers on four device groups give 81 candidates per circuit and 821 CPU-minutes.
@@ -100,10 +100,50 @@ The table below gives each finding of the sweep-flop design review, Section 2, w
      - The binding chain uses 2 ns edges. The chain at 25 ns and the longest tolerated edge are reported figures.
      - The locked limits hold shift_r, shift_i and shift_ii at 2 ns and the slow_shift rows as stretch rows, printed by the slice benches. shift_r passes on R's extracted netlist in CI, and slow_shift_r reads 14 wrong bits at tt_025C_5v00. The edges bench comes with step 6 (``plan:edges``).
 
-3. Cases of the second review
+3. Findings of the review of the revised build order
+----------------------------------------------------
+
+The table below gives each finding of the sweep-flop design review, Section 4, which followed the change of the plan after R was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - DR-16
+     - high
+     - With the slice height set per sizing by its tallest finger and the router's rows, every band edge becomes a solver output, and slices of different sizings cannot abut.
+     - One frozen frame for every slice at H = 7.20 with 0.84 um diffusion rows and six channel rows. Wider devices fold into fingers.
+     - The frame tests and signoff drc on each slice's three-slice array at step 4 for R and step 5 for I (``plan:frame_720``).
+   * - DR-17
+     - high
+     - A max_transition of 0.75 of the bisected 0 to 100% ramp, read at the kit's 20 to 80% thresholds, is a longer ramp than the one at which the chain already loses bits.
+     - The limit is 0.75 of the ramp in the 20 to 80% measure, 0.45 of the ramp. The chain runs at max_transition / 0.6 at every CI corner and sample and must shift every bit, and one step past the found ramp must lose one. A corner that fails at every ramp gets no Liberty.
+     - tests/built/test_clock_limit.py in CI, and the hand check of 0.45 against each Liberty file in tests/built/test_built_figures.py (doc/characterisation.rst, Section 3.2). Every case passes but the step past at ss_100C_3v00, where the chain shifts at the longest ramp tried (``miss:clock_step_past_ss_100C_3v00``).
+   * - DR-18
+     - high
+     - The spacing fault cannot fail signoff drc, because on the routing grid a dropped spacing puts two nets on one track, where they merge.
+     - The fault names signoff lvs on R, beside the router's own test.
+     - The fault entry of step 4 (``fault:spacing_dropped``).
+   * - DR-19
+     - medium
+     - The chain bisection for max_transition had no budget row, and the only 2-core timing was planned with R alone.
+     - The bisection has its own row of 10 CPU-minutes, the table sizes are stated, and CI is timed on 2 cores at steps 3, 5, 7, 9 and 10.
+     - The characteriser runs 8 chain runs per corner in one job, and the closing note of step 3 gives each CI stage's time under ``taskset -c 0,1``.
+   * - DR-20
+     - medium
+     - FEASIBLE at a conflict limit is a search stopped early, which could emit R 13% larger than the optimum.
+     - Only OPTIMAL is accepted, and the conflicts used are printed against the limit.
+     - The solver tests of step 4 (``plan:placer``, ``plan:router``).
+
+4. Cases of the second review
 -----------------------------
 
-The second review of the plan raised four cases, here called SR-1 to SR-4. Each held for the plan as written, and each guards a part that is not built yet, so each stands in signoff/pending under its own key until its covering test lands. The table below gives each case, the rule it adds to the description of the part concerned, and the test that will cover it.
+The second review of the plan raised four cases, here called SR-1 to SR-4. Each held for the plan as written, and each guarded a part that was not built yet, so each stands in signoff/pending under its own key until its covering test lands. The table below gives each case, the rule it adds to the description of the part concerned, and the test that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -136,11 +176,11 @@ The second review of the plan raised four cases, here called SR-1 to SR-4. Each 
    * - SR-4
      - The plan reports that a chain of R at tt, 5 V loses bits from 10 ns edges. With 12 ns edges the master opens before the slave closes on the rising edge, and the new bit can reach Q half a cycle early. The planned Liberty has setup and hold against the falling edge only and no max_transition on CLK_N, so timing analysis passes the design and it loses data.
      - Yes. Section 6 of the plan names no limit on the CLK_N transition and no end for the clock slew axis, and no planned arc describes a race through both stages during one slow edge. The probe of the schematic chain of R at tt_025C_5v00 shifts every bit with edges up to 10 ns and loses 6 of 45 bits with 11 ns and 12 ns edges. At 12 ns slice 1's Q takes the next bit at the rising edge, half a cycle early, and the isolated 1 never reaches slice 2.
-     - The Liberty file of each cell and corner sets max_transition on CLK_N to the longest edge at which a three-slice chain of that cell shifts every bit at that corner, least over the three clock rates and less a margin for mismatch, in the file's own slew thresholds. The CLK_N slew axis ends at that value.
-     - Not built yet, ``case:clock_max_transition`` (with ``plan:liberty_views``, ``plan:characteriser`` and ``plan:edges``).
-     - A test that reads every Liberty file and compares the max_transition and last slew index of CLK_N with the edges bench of that corner, and a chain run at the written limit that must shift every bit.
+     - The Liberty file of each cell and corner sets max_transition on CLK_N from the longest edge at which a three-slice chain of that cell shifts every bit at that corner, in the file's own slew thresholds. The CLK_N slew axis ends at that value. The plan's DR-17 fixed the rule as 0.45 of the longest good 0 to 100% ramp at 10 MHz, checked at every mismatch sample.
+     - Built. The Liberty of R sets max_transition on CLK_N to 6.517 ns at tt_025C_5v00, 8.500 ns at ss_100C_4v50, 18.084 ns at tt_025C_3v30 and 22.050 ns at ss_100C_3v00 (doc/characterisation.rst).
+     - tests/built/test_clock_limit.py runs the chain at max_transition / 0.6 at every CI corner and mismatch sample of the typical corners, and one step past the found ramp, in CI.
 
-4. Checked and held
+5. Checked and held
 -------------------
 
 The table below lists what was run or read for this document, and what it showed.
@@ -173,3 +213,13 @@ The table below lists what was run or read for this document, and what it showed
    * - Integration method of the slice benches
      - Level runs of R, i_a, ii_one and ii_two at the corners and ramps where a first run had crossed mid-supply more than once, repeated with the trapezoidal rule, with Gear at default tolerances and with Gear at reltol = 1e-4 and trtol = 1, each with 250, 1000 and 2000 points per ramp. The waveforms around each crossing were printed and read.
      - The extra crossings with the trapezoidal rule were ringing after a flip, and those with Gear at default tolerances were jumps between states within one step. Gear at reltol = 1e-4 and trtol = 1 with 1000 points per ramp crossed once in every repeated case, and the benches use it.
+   * - Characterisation of R (DR-17, SR-4)
+     - ``make liberty``, the characteriser on build/extracted/sweep5v_flop_r.spice at the four CI corners with 8 jobs, then ``signoff run signoff/sweep5v.toml --only liberty,arcs``.
+     - The longest good chain ramps are 14.48, 18.89, 40.19 and 49.00 ns at tt_025C_5v00, ss_100C_4v50, tt_025C_3v30 and ss_100C_3v00, and the liberty and arcs checks pass at every corner. Tables are in doc/characterisation_figures.rst.
+   * - The corners that CI leaves out
+     - ``make corners``, the characteriser at ff_n40C_5v50, ff_n40C_3v60, sf_025C_5v00 and fs_025C_5v00, checked by ``signoff run signoff/sweep5v_corners.toml --only liberty,arcs``.
+     - The longest good chain ramps are 11.55, 26.97, 15.22 and 13.02 ns, and liberty (73 items) and arcs (147 items) pass over all eight corners.
+   * - The ss-left-out fault (DR-8)
+     - tests/faults/ss_left_out.patch applied with ``patch -p1`` to a copy of the project with its built outputs, then ``make liberty``, ``signoff run --only liberty`` and the corner test in the copy.
+     - The copy's build/lib held only the two tt files, signoff liberty failed on the missing ss file, and the corner test failed.
+

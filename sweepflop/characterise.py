@@ -10,7 +10,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from sweepflop import harness
+from sweepflop import bench, harness
 
 # ----------------------------------------------------------------------
 # Conditions
@@ -45,12 +45,13 @@ LEAKAGE_ABSTOL = 1e-15
 CHAIN_SHORTEST = 2e-9
 CHAIN_LONGEST  = 49e-9          # leaves the clock 1 ns flat at 10 MHz
 CHAIN_STEPS    = 6              # after both ends, so 8 runs
-CHAIN_PERIOD   = 100e-9
-CHAIN_LOAD     = 0.1e-12
-CHAIN_SLICES   = 3
-CHAIN_BITS     = (0, 1, 0, 0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0)
-CHAIN_STEP     = 500e-12
-CHAIN_DATA_RAMP = 1e-9
+
+# The chain is the one of the slice benches' shift row.
+CHAIN_PERIOD   = bench.PERIOD
+CHAIN_LOAD     = bench.LOAD
+CHAIN_SLICES   = bench.SLICES
+CHAIN_BITS     = bench.BITS
+CHAIN_STEP     = bench.CHAIN_STEP
 
 SAMPLES = 4                     # mismatch samples at each typical corner
 
@@ -444,7 +445,7 @@ def chain_circuit(cell=CELL):
     lines = ["VPWR        vpwr        0  {vdd}",
              "VGND        vgnd        0  0",
              f"Vclock      clock_unit  0  PULSE(1 0 {_n(CHAIN_PERIOD)} 1n 1n 49n {_n(CHAIN_PERIOD)})",
-             f"Vdata       data_unit   0  PWL({_pwl(chain_data())[2:-2]})",
+             f"Vdata       data_unit   0  PWL({_pwl(bench.chain_data())[2:-2]})",
              "Eclock      clk_n       0  clock_unit 0 {vdd}",
              "Edata       d           0  data_unit  0 {vdd}"]
     for number in range(1, CHAIN_SLICES + 1):
@@ -453,23 +454,6 @@ def chain_circuit(cell=CELL):
     for number in range(1, CHAIN_SLICES + 1):
         lines.append(f"C{number}          q{number}          0      {_n(CHAIN_LOAD)}")
     return "\n".join(lines) + "\n"
-
-
-def chain_data():
-    """Bit n is set a quarter period after falling edge n - 1 and captured by edge n."""
-    points = [(0.0, float(CHAIN_BITS[0]))]
-    level = CHAIN_BITS[0]
-    for number, bit in enumerate(CHAIN_BITS[1:] + (0,), start=2):
-        if bit == level:
-            continue
-        change = (number - 1) * CHAIN_PERIOD + CHAIN_PERIOD / 4
-        points += [(change, float(level)), (change + CHAIN_DATA_RAMP, float(bit))]
-        level = bit
-    return points
-
-
-def chain_stop():
-    return (len(CHAIN_BITS) + CHAIN_SLICES + 0.5) * CHAIN_PERIOD
 
 
 def chain_checks():
@@ -492,7 +476,7 @@ def chain_trial(vdd, ramp_vector):
              "alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width "
              f"{_n(CHAIN_PERIOD)} ]",
              f"let sample_shift = {ramp_vector} / 2 + 2e-9",
-             f"tran {_n(STEP)} {_n(chain_stop())} 0 {_n(CHAIN_STEP)} uic",
+             f"tran {_n(STEP)} {_n(bench.CHAIN_STOP)} 0 {_n(CHAIN_STEP)} uic",
              "let wrong = 0"]
     for edge, slice_number, bit in chain_checks():
         lines += [f"let sample_time = {_n(edge * CHAIN_PERIOD)} - sample_shift",

@@ -218,18 +218,18 @@ def run(jobs, workers=1, out=OUT, models=None):
     cache = Path(out) / "cache"
     cache.mkdir(parents=True, exist_ok=True)
 
-    results, todo, keys = {}, [], {}
+    results, to_run, keys = {}, [], {}
     for job in jobs:
         keys[job.name] = key(job, models)
         stored = cache / f"{keys[job.name]}.json"
         if stored.is_file():
             results[job.name] = json.loads(stored.read_text())
         else:
-            todo.append(job)
+            to_run.append(job)
 
     errors = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = {pool.submit(execute, job, out, models): job for job in todo}
+        futures = {pool.submit(execute, job, out, models): job for job in to_run}
         for future in concurrent.futures.as_completed(futures):
             job = futures[future]
             try:

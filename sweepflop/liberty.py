@@ -145,6 +145,19 @@ def table(writer, kind, template, indices, rows, scale):
     writer.close()
 
 
+def input_pin(writer, name, capacitance, clock=False):
+    """Opens an input pin's group with its capacitance and supplies."""
+    writer.open(f'pin ("{name}")')
+    writer.attribute("direction", '"input"')
+    if clock:
+        writer.attribute("clock", '"true"')
+    writer.attribute("capacitance", _v((capacitance["rise"] + capacitance["fall"]) / 2 * PF))
+    writer.attribute("rise_capacitance", _v(capacitance["rise"] * PF))
+    writer.attribute("fall_capacitance", _v(capacitance["fall"] * PF))
+    writer.attribute("related_power_pin", '"VPWR"')
+    writer.attribute("related_ground_pin", '"VGND"')
+
+
 def cell(writer, figures, area):
     slews, loads = figures["slews"], figures["loads"]
     leakage = figures["leakage"]
@@ -167,16 +180,8 @@ def cell(writer, figures, area):
         writer.close()
 
     # clock
-    capacitance = figures["capacitance"]["CLK_N"]
-    writer.open('pin ("CLK_N")')
-    writer.attribute("direction", '"input"')
-    writer.attribute("clock", '"true"')
-    writer.attribute("capacitance", _v((capacitance["rise"] + capacitance["fall"]) / 2 * PF))
-    writer.attribute("rise_capacitance", _v(capacitance["rise"] * PF))
-    writer.attribute("fall_capacitance", _v(capacitance["fall"] * PF))
+    input_pin(writer, "CLK_N", figures["capacitance"]["CLK_N"], clock=True)
     writer.attribute("max_transition", _v(figures["max_transition"] * NS))
-    writer.attribute("related_power_pin", '"VPWR"')
-    writer.attribute("related_ground_pin", '"VGND"')
     writer.open("internal_power ()")
     for edge in ("rise", "fall"):
         table(writer, f"{edge}_power", "input_energy_template", [(slews, NS)],
@@ -185,14 +190,7 @@ def cell(writer, figures, area):
     writer.close()
 
     # data
-    capacitance = figures["capacitance"]["D"]
-    writer.open('pin ("D")')
-    writer.attribute("direction", '"input"')
-    writer.attribute("capacitance", _v((capacitance["rise"] + capacitance["fall"]) / 2 * PF))
-    writer.attribute("rise_capacitance", _v(capacitance["rise"] * PF))
-    writer.attribute("fall_capacitance", _v(capacitance["fall"] * PF))
-    writer.attribute("related_power_pin", '"VPWR"')
-    writer.attribute("related_ground_pin", '"VGND"')
+    input_pin(writer, "D", figures["capacitance"]["D"])
     writer.open("internal_power ()")
     for edge in ("rise", "fall"):
         writer.open(f'{edge}_power ("scalar")')

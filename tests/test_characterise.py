@@ -366,7 +366,7 @@ def level_at(points, time):
 
 
 def test_chain_data_holds_bit_n_across_edge_n():
-    points = characterise.chain_data()
+    points = characterise.bench.chain_data()
     reach = characterise.CHAIN_LONGEST / 2
     for number, bit in enumerate(characterise.CHAIN_BITS, start=1):
         for time in (number * PERIOD - reach, number * PERIOD, number * PERIOD + reach):

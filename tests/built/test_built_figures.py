@@ -58,7 +58,7 @@ def pwl(points):
 
 
 # ----------------------------------------------------------------------
-# max_transition, by hand
+# max_transition against a hand calculation
 # ----------------------------------------------------------------------
 
 @pytest.mark.parametrize("corner", CORNERS, ids=[corner.name for corner in CORNERS])
