@@ -63,7 +63,7 @@ The table below gives each finding of the sweep-flop design review, Section 2, w
      - medium
      - The fault that leaves out the ss corner passes, because the project's copy still holds the ss Liberty of the clean build.
      - Every writer empties its output folder before writing, and a second fault entry runs the harness's corner test.
-     - The fault entries ss_left_out_liberty and ss_left_out_corner_test in signoff/sweep5v.toml, which signoff's faults check runs in CI. They were tried once outside signoff, with ``patch -p1`` on a copy of the project holding the clean build's outputs. ``make liberty`` in the patched copy left only the two tt files in build/lib, ``signoff run --only liberty`` failed on the missing ss_100C_4v50 file, and the corner test of tests/test_characterise.py failed.
+     - The fault entries ss_left_out_liberty, ss_left_out_rebuilt and ss_left_out_corner_test in signoff/sweep5v.toml, which signoff's faults check runs in CI. They were tried once outside signoff, with ``patch -p1`` on a copy of the project holding the clean build's outputs. ``make liberty`` in the patched copy left only the two tt files in build/lib, ``signoff run --only liberty`` failed on the missing ss_100C_4v50 file, ``signoff run --only rebuilt`` failed on lib/*.lib, and the corner test of tests/test_characterise.py failed. In signoff's faults check the liberty check stops with an error on the missing file instead of failing its per-corner items, which the check does not count as a catch, so ss_left_out_liberty stays open under a 'tool:' row of signoff/pending and the other two entries catch the fault.
    * - DR-9
      - high
      - CI within 45 minutes holds on 8 cores only. On 2 cores it needs 79 to 154 minutes against a limit of 60.
@@ -220,6 +220,6 @@ The table below lists what was run or read for this document, and what it showed
      - ``make corners``, the characteriser at ff_n40C_5v50, ff_n40C_3v60, sf_025C_5v00 and fs_025C_5v00, checked by ``signoff run signoff/sweep5v_corners.toml --only liberty,arcs``.
      - The longest good chain ramps are 11.55, 26.97, 15.22 and 13.02 ns, and liberty (73 items) and arcs (147 items) pass over all eight corners.
    * - The ss-left-out fault (DR-8)
-     - tests/faults/ss_left_out.patch applied with ``patch -p1`` to a copy of the project with its built outputs, then ``make liberty``, ``signoff run --only liberty`` and the corner test in the copy.
-     - The copy's build/lib held only the two tt files, signoff liberty failed on the missing ss file, and the corner test failed.
+     - tests/faults/ss_left_out.patch applied with ``patch -p1`` to a copy of the project with its built outputs, then ``make liberty``, ``signoff run --only liberty``, ``signoff run --only rebuilt`` and the corner test in the copy.
+     - The copy's build/lib held only the two tt files, signoff liberty failed on the missing ss file, signoff rebuilt failed on lib/*.lib, and the corner test failed.
 

@@ -108,9 +108,9 @@ library ("sweep5v__ss_100C_3v00") {
             capacitance : 0.0119315;
             rise_capacitance : 0.0119324;
             fall_capacitance : 0.0119306;
-            max_transition : 22.05;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            max_transition : 22.05;
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");

@@ -108,9 +108,9 @@ library ("sweep5v__ss_100C_4v50") {
             capacitance : 0.0120334;
             rise_capacitance : 0.0120386;
             fall_capacitance : 0.0120283;
-            max_transition : 8.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            max_transition : 8.5;
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.1, 0.439683, 1.93321, 8.5");

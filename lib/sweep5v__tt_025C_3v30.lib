@@ -108,9 +108,9 @@ library ("sweep5v__tt_025C_3v30") {
             capacitance : 0.0120483;
             rise_capacitance : 0.0120515;
             fall_capacitance : 0.0120451;
-            max_transition : 18.084;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            max_transition : 18.084;
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.1, 0.565499, 3.19789, 18.084");

@@ -108,9 +108,9 @@ library ("sweep5v__tt_025C_5v00") {
             capacitance : 0.0121481;
             rise_capacitance : 0.0121491;
             fall_capacitance : 0.0121472;
-            max_transition : 6.517;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
+            max_transition : 6.517;
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.1, 0.402423, 1.61944, 6.517");

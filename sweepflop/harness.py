@@ -86,9 +86,10 @@ def pdk_root():
     return models
 
 
-def deck(job, models=None):
+def deck(job, models=None, netlist=None):
     """The whole deck of a job: models, corner, netlist, circuit and control block."""
     models = Path(models).resolve() if models else pdk_root()
+    netlist = netlist or Path(job.netlist).resolve()
     section = job.corner.process + ("_mm" if job.sample else "")
     lines = [
         f"{job.name} at {job.corner.name}, sample {job.sample}",
@@ -99,7 +100,7 @@ def deck(job, models=None):
     lines += [
         f".temp {job.corner.temp:g}",
         f".param vdd={job.corner.vdd:g}",
-        f".include {Path(job.netlist).resolve()}",
+        f".include {netlist}",
         "",
         job.circuit.rstrip(),
         "",
@@ -118,7 +119,8 @@ def key(job, models=None):
 
     The names of the results and the top models file's contents are in it
     too, so that a job asking for another result, or an edited kit, runs
-    again.
+    again. The netlist's place is left out, so that a copy of the project,
+    as signoff's faults check makes, finds the cache of the original.
     """
     models = Path(models).resolve() if models else pdk_root()
     try:
@@ -130,7 +132,8 @@ def key(job, models=None):
     except OSError as error:
         raise JobError(f"{job.name}: can't read models {models}: {error.strerror}") from None
     digest = hashlib.sha256()
-    for part in (netlist, deck(job, models).encode(), job.corner.name.encode(), str(job.sample).encode(),
+    text = deck(job, models, netlist="NETLIST")
+    for part in (netlist, text.encode(), job.corner.name.encode(), str(job.sample).encode(),
                  " ".join(job.results).encode(), library):
         digest.update(hashlib.sha256(part).digest())
     return digest.hexdigest()

@@ -183,6 +183,15 @@ def test_key_follows_sample_number():
     assert harness.key(divider(sample=1), MODELS) != harness.key(divider(sample=2), MODELS)
 
 
+# signoff's faults check runs the build in a copy of the project.
+def test_copied_netlist_keeps_its_key(tmp_path):
+    copy = tmp_path / "copy" / "divider.sp"
+    copy.parent.mkdir()
+    copy.write_text(DIVIDER.read_text())
+    assert harness.key(divider(netlist=copy), MODELS) == harness.key(divider(), MODELS)
+    assert str(copy) in harness.deck(divider(netlist=copy), MODELS)
+
+
 def test_changed_netlist_runs_again(tmp_path):
     netlist = tmp_path / "divider.sp"
     netlist.write_text(DIVIDER.read_text())
