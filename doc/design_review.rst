@@ -68,12 +68,12 @@ The table below gives each finding of the sweep-flop design review, Section 2, w
      - high
      - CI within 45 minutes holds on 8 cores only. On 2 cores it needs 79 to 154 minutes against a limit of 60.
      - The budget is counted in CPU-minutes for the whole library of release 2. Each stage's time is printed, and one run is timed on 2 cores.
-     - The runs under ``taskset -c 0,1`` at steps 3, 5, 7, 9 and 10 (``plan:ci_two_core_timing``).
+     - The runs under ``taskset -c 0,1`` at steps 3, 5, 7, 9 and 10. At step 3, with R alone characterised, ``.ci/run`` on a fresh clone under ``taskset -c 0,1`` passed in 996 s, of which characterisation took 370 s and ``signoff run`` 243 s.
    * - DR-10
      - high
      - The spec benches need 68 runs per cell, of which 11.3 CPU-minutes are model loads, and a 10 ns time step at 10 kHz alone costs 84 CPU-minutes.
      - One sampled bench deck per circuit loads the models once per corner and sample. CI uses 4 samples, and the time step is at most a thousandth of the period.
-     - The slice benches of step 2 are one deck per circuit, run once per corner and mismatch sample, and CI prints their stage times. The edges bench comes with step 6. Open under ``plan:edges`` and ``plan:ci_two_core_timing``.
+     - The slice benches of step 2 are one deck per circuit, run once per corner and mismatch sample, and CI prints their stage times. The edges bench comes with step 6. Open under ``plan:edges``.
    * - DR-11
      - medium
      - Every planted fault repeats whole characterisation and bench stages inside signoff.
@@ -88,7 +88,7 @@ The table below gives each finding of the sweep-flop design review, Section 2, w
      - medium
      - No stage budget counted the chosen sizings or the macros.
      - At most two chosen sizings per circuit become cells, and the budget covers 7 slices and 3 macros.
-     - The CI stage times at release 2. Open under ``plan:chosen_sizings`` and ``plan:ci_two_core_timing``.
+     - The CI stage times at release 2. Open under ``plan:chosen_sizings``.
    * - DR-14
      - low
      - A diffusion break charged as one grid column of 0.48 um leaves a diffusion gap of 0.19 um against the 0.30 um rule.
@@ -133,7 +133,7 @@ The table below gives each finding of the sweep-flop design review, Section 4, w
      - medium
      - The chain bisection for max_transition had no budget row, and the only 2-core timing was planned with R alone.
      - The bisection has its own row of 10 CPU-minutes, the table sizes are stated, and CI is timed on 2 cores at steps 3, 5, 7, 9 and 10.
-     - The characteriser runs 8 chain runs per corner in one job, and the closing note of step 3 gives each CI stage's time under ``taskset -c 0,1``.
+     - The characteriser runs the 8 chain runs of a corner in one job and prints the time of the bisection apart from the tables. The closing note of step 3 gives each CI stage's time under ``taskset -c 0,1`` against its row.
    * - DR-20
      - medium
      - FEASIBLE at a conflict limit is a search stopped early, which could emit R 13% larger than the optimum.

@@ -7,7 +7,7 @@ import dataclasses
 import os
 import sys
 
-from sweepflop import measure
+from sweepflop import harness, measure
 
 # ----------------------------------------------------------------------
 # Circuits
@@ -390,7 +390,7 @@ def figures(folder, circuit):
     log = os.path.join(folder, "run.log")
     try:
         with open(log) as handle:
-            line = measure.fallback(handle.read())
+            line = harness.fallback(handle.read())
     except OSError as error:
         return {}, [f"can't read {log}: {error.strerror}"], []
     if line:

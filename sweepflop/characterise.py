@@ -8,6 +8,7 @@ import json
 import math
 import shutil
 import sys
+import time
 from pathlib import Path
 
 from sweepflop import bench, harness
@@ -60,7 +61,6 @@ SAMPLES = 4                     # mismatch samples at each typical corner
 FAILED = 1.0
 
 CELL = "sweep5v_flop_r"
-PORTS = ("D", "CLK_N", "Q", "VPWR", "VGND")
 
 
 class CharacteriseError(RuntimeError):
@@ -666,8 +666,10 @@ class Outcome:
 
 def characterise(netlist, corner_list, workers, out=harness.OUT, cell=CELL, log=print):
     """Chain bisection first, since it sets the slew axis, then every table."""
+    started = time.monotonic()
     chain = harness.run([chain_bisection_job(netlist, corner, cell) for corner in corner_list],
                         workers, out)
+    log(f"chain bisection: {time.monotonic() - started:.0f} s")
     bisections, outcomes, jobs = {}, {}, []
     for corner in corner_list:
         bisection = read_bisection(chain[f"{cell}_chain_{corner.name}"])
@@ -687,7 +689,9 @@ def characterise(netlist, corner_list, workers, out=harness.OUT, cell=CELL, log=
                  leakage_job(netlist, corner, cell)]
         jobs += check_jobs(netlist, corner, bisection, cell)
 
+    started = time.monotonic()
     results = harness.run(jobs, workers, out)
+    log(f"tables and max_transition checks: {time.monotonic() - started:.0f} s")
     for corner in corner_list:
         if corner.name in outcomes:
             continue

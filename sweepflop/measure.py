@@ -6,8 +6,6 @@ import bisect
 import dataclasses
 import math
 
-from sweepflop.harness import fallback
-
 # A stage that never switches gets these levels. Either one puts the
 # dead band below -2 VPWR, past the worst measured set (0 less VPWR), so
 # that the set it joins ranks worst.

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from sweepflop import bench, measure
+from sweepflop import bench, harness, measure
 
 CASES     = Path(__file__).resolve().parent / "cases"
 VDD       = 5.0
@@ -388,11 +388,11 @@ def test_static_current_past_the_limit_is_not_held():
 @pytest.mark.parametrize("log, line", [("measure_gmin_log.txt", "Note: Starting dynamic gmin stepping"),
                                        ("measure_source_log.txt", "Note: Starting source stepping")])
 def test_fallback_is_found(log, line):
-    assert measure.fallback((CASES / log).read_text()) == line
+    assert harness.fallback((CASES / log).read_text()) == line
 
 
 def test_clean_log_has_no_fallback():
-    assert measure.fallback((CASES / "measure_clean_log.txt").read_text()) is None
+    assert harness.fallback((CASES / "measure_clean_log.txt").read_text()) is None
 
 
 # ----------------------------------------------------------------------
