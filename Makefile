@@ -10,8 +10,6 @@ SOURCES := $(wildcard sweepflop/*.py)
 
 SLICES  := sweep5v_flop_r
 ARRAYS  := sweep5v_shift3_r
-CI_CORNERS    := tt_025C_5v00 ss_100C_4v50 tt_025C_3v30 ss_100C_3v00
-OTHER_CORNERS := ff_n40C_5v50 ff_n40C_3v60 sf_025C_5v00 fs_025C_5v00
 CELLS   := $(SLICES) $(ARRAYS)
 GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef)
@@ -22,7 +20,6 @@ JOBS    ?= $(shell nproc)
 
 # The Verilog specify block is read from the typical corner's Liberty.
 TIMING_CORNER := tt_025C_5v00
-LIBS    := $(CI_CORNERS:%=build/lib/sweep5v__%.lib)
 VERILOG := $(SLICES:%=build/verilog/%.v)
 
 .PHONY: all deps views docs lef liberty lib corners benches readings schematics test built-test \
@@ -97,6 +94,7 @@ corners: build/extracted/sweep5v_flop_r.spice build/lef/sweep5v_flop_r.lef | dep
 	$(PYTHON) -m sweepflop.characterise --netlist build/extracted/sweep5v_flop_r.spice \
 	    --lef build/lef/sweep5v_flop_r.lef --corners other --jobs $(JOBS) \
 	    --lib build/lib_other --report build/characterise_other
+	@mkdir -p build/log
 	$(SIGNOFF) run signoff/sweep5v_corners.toml --only liberty,arcs | tee build/log/corners.txt
 	@tail -n 1 build/log/corners.txt | grep -Eq '^SIGNOFF (PASS|PARTIAL)'
 

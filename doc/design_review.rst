@@ -68,7 +68,7 @@ The table below gives each finding of the sweep-flop design review, Section 2, w
      - high
      - CI within 45 minutes holds on 8 cores only. On 2 cores it needs 79 to 154 minutes against a limit of 60.
      - The budget is counted in CPU-minutes for the whole library of release 2. Each stage's time is printed, and one run is timed on 2 cores.
-     - The runs under ``taskset -c 0,1`` at steps 3, 5, 7, 9 and 10. At step 3, with R alone characterised, ``.ci/run`` on a fresh clone under ``taskset -c 0,1`` passed in 996 s, of which characterisation took 370 s and ``signoff run`` 243 s.
+     - The runs under ``taskset -c 0,1`` at steps 3, 5, 7, 9 and 10. At step 3, with R alone characterised, ``.ci/run`` on a fresh clone under ``taskset -c 0,1`` passed in 1050 s, of which characterisation took 393 s and ``signoff run`` 261 s. Characterisation at that rate outgrows its row once seven slices are built (``budget:characterisation``).
    * - DR-10
      - high
      - The spec benches need 68 runs per cell, of which 11.3 CPU-minutes are model loads, and a 10 ns time step at 10 kHz alone costs 84 CPU-minutes.
