@@ -150,44 +150,41 @@ def timing_run(limit_slews, slew_index, load_index):
     clock = [(0.0, 1.0)]
     data = [(0.0, 1.0)]
     edges = []
-    tag = f"s{slew_index}_l{load_index}"
-
-    def clock_edge(start, level):
-        clock.extend([(start, 1.0 - level), (start + full, level)])
-
-    def data_edge(start, level):
-        data.extend([(start, 1.0 - level), (start + DATA_RAMP, level)])
-
     time = 1e-9
-    clock_edge(time, 0.0)                                   # write 1
+
+    def window(name, start, middle, output=""):
+        edges.append(Edge(f"s{slew_index}_l{load_index}_{name}", start, middle, time + gap, output))
+
+    def clock_edge(level, name=None, output=""):
+        clock.extend([(time, 1.0 - level), (time + full, level)])
+        if name:
+            window(name, time, time + full / 2, output)
+
+    def data_edge(start, level, name):
+        data.extend([(start, 1.0 - level), (start + DATA_RAMP, level)])
+        window(name, start, start + DATA_RAMP / 2)
+
+    # Each phase lasts one gap. D moves 1 ns after a clock rise, while the
+    # master is open, and later with the clock low.
+    clock_edge(0.0)                                             # write 1
     time += gap
-    clock_edge(time, 1.0)
-    data_edge(time + full + 1e-9, 0.0)
-    edges.append(Edge(f"{tag}_data_fall_open", time + full + 1e-9, time + full + 1e-9 + DATA_RAMP / 2,
-                      time + gap, ""))
+    clock_edge(1.0)
+    data_edge(time + full + 1e-9, 0.0, "data_fall_open")
     time += gap
-    clock_edge(time, 0.0)                                   # Q falls
-    edges.append(Edge(f"{tag}_fall", time, time + full / 2, time + gap, "fall"))
+    clock_edge(0.0, "fall", "fall")                             # Q falls
     time += gap
-    clock_edge(time, 1.0)
-    data_edge(time + full + 1e-9, 1.0)
-    edges.append(Edge(f"{tag}_data_rise_open", time + full + 1e-9, time + full + 1e-9 + DATA_RAMP / 2,
-                      time + gap, ""))
+    clock_edge(1.0)
+    data_edge(time + full + 1e-9, 1.0, "data_rise_open")
     time += gap
-    clock_edge(time, 0.0)                                   # Q rises
-    edges.append(Edge(f"{tag}_rise", time, time + full / 2, time + gap, "rise"))
+    clock_edge(0.0, "rise", "rise")                             # Q rises
     time += gap
-    clock_edge(time, 1.0)                                   # D equals Q
-    edges.append(Edge(f"{tag}_clock_rise", time, time + full / 2, time + gap, ""))
+    clock_edge(1.0, "clock_rise")                               # D equals Q
     time += gap
-    clock_edge(time, 0.0)
-    edges.append(Edge(f"{tag}_clock_fall", time, time + full / 2, time + gap, ""))
+    clock_edge(0.0, "clock_fall")
     time += gap
-    data_edge(time, 0.0)                                    # D moves, clock low
-    edges.append(Edge(f"{tag}_data_fall_shut", time, time + DATA_RAMP / 2, time + gap, ""))
+    data_edge(time, 0.0, "data_fall_shut")                      # D moves, clock low
     time += gap
-    data_edge(time, 1.0)
-    edges.append(Edge(f"{tag}_data_rise_shut", time, time + DATA_RAMP / 2, time + gap, ""))
+    data_edge(time, 1.0, "data_rise_shut")
     time += gap
 
     # The run goes on past the last window, which ngspice's measures need.

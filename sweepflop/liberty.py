@@ -108,26 +108,22 @@ def header(writer, figures, command):
     writer.line(f'voltage_map ("VPWR", {_v(corner["vdd"])});')
     writer.line('voltage_map ("VGND", 0);')
 
-    writer.open('lu_table_template ("delay_template")')
-    writer.attribute("variable_1", '"input_net_transition"')
-    writer.attribute("variable_2", '"total_output_net_capacitance"')
-    writer.line(f'index_1 ("{_list(slews, NS)}");')
-    writer.line(f'index_2 ("{_list(figures["loads"], PF)}");')
-    writer.close()
-    writer.open('lu_table_template ("constraint_template")')
-    writer.attribute("variable_1", '"related_pin_transition"')
-    writer.line(f'index_1 ("{_list(figures["constraint_slews"], NS)}");')
-    writer.close()
-    writer.open('power_lut_template ("output_energy_template")')
-    writer.attribute("variable_1", '"input_transition_time"')
-    writer.attribute("variable_2", '"total_output_net_capacitance"')
-    writer.line(f'index_1 ("{_list(slews, NS)}");')
-    writer.line(f'index_2 ("{_list(figures["loads"], PF)}");')
-    writer.close()
-    writer.open('power_lut_template ("input_energy_template")')
-    writer.attribute("variable_1", '"input_transition_time"')
-    writer.line(f'index_1 ("{_list(slews, NS)}");')
-    writer.close()
+    slew_axis = (slews, NS)
+    load_axis = (figures["loads"], PF)
+    for kind, name, axes in (
+            ("lu_table_template",  "delay_template",         [("input_net_transition", slew_axis),
+                                                               ("total_output_net_capacitance", load_axis)]),
+            ("lu_table_template",  "constraint_template",    [("related_pin_transition",
+                                                                (figures["constraint_slews"], NS))]),
+            ("power_lut_template", "output_energy_template", [("input_transition_time", slew_axis),
+                                                               ("total_output_net_capacitance", load_axis)]),
+            ("power_lut_template", "input_energy_template",  [("input_transition_time", slew_axis)])):
+        writer.open(f'{kind} ("{name}")')
+        for number, (variable, _) in enumerate(axes, start=1):
+            writer.attribute(f"variable_{number}", f'"{variable}"')
+        for number, (_, (values, scale)) in enumerate(axes, start=1):
+            writer.line(f'index_{number} ("{_list(values, scale)}");')
+        writer.close()
 
 
 # ----------------------------------------------------------------------

@@ -13,7 +13,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from sweepflop import bench
+from sweepflop import bench, harness
 
 ROOT    = Path(__file__).resolve().parent.parent
 LIMITS  = ROOT / "signoff" / "sweep5v.limits.toml"
@@ -25,7 +25,7 @@ def specification(path=LIMITS):
     """The CI corners, and each circuit's binding limits on its slice bench, from the locked limits."""
     with open(path, "rb") as handle:
         data = tomllib.load(handle)
-    corners = tuple(corner["name"] for corner in data["corner"])
+    corners = tuple(corner.name for corner in harness.ci_corners(path))
     binding = {}
     for row in data["spec"]:
         bench_name, figure = row["figure"].split(".", 1)

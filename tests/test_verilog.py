@@ -139,14 +139,22 @@ def test_cell_without_flip_flop_fails(tmp_path):
     assert "not a flip-flop" in fails(tmp_path, FLOP, "test_buffer")
 
 
-def test_garbled_liberty_fails(tmp_path):
-    lib = variant(tmp_path, ('timing_type : "hold_falling";', 'timing_type : "hold_falling" {', 1))
-    assert "not valid Liberty" in fails(tmp_path, lib)
-
-
-def test_liberty_without_the_electrode_load_fails(tmp_path):
-    lib = variant(tmp_path, ('"0.02, 0.1, 0.3"', '"0.02, 0.12, 0.3"', 5))
-    assert "no load index is 0.1 pF" in fails(tmp_path, lib)
+# Each case edits the test library's text in place and names the refusal.
+@pytest.mark.parametrize("changes, message", [
+    ([('timing_type : "hold_falling";', 'timing_type : "hold_falling" {', 1)], "not valid Liberty"),
+    ([('"0.02, 0.1, 0.3"', '"0.02, 0.12, 0.3"', 5)],                        "no load index is 0.1 pF"),
+    ([('"hold_falling"', '"hold_rising"', 1)],                               "0 hold_falling timing groups"),
+    ([("cell_fall (", "cell_fell (", 1)],                                    "0 cell_fall tables"),
+    ([('"0.522, 0.634, 0.915"', '"0.522, 0.634"', 1)],                       "not 2 by 3"),
+    ([('"0.41, 0.93"', '"0.41, n/a"', 1)],                                   "can't read"),
+    ([('"input_net_transition"', '"swapped"', 1),
+      ('"total_output_net_capacitance"', '"input_net_transition"', 1),
+      ('"swapped"', '"total_output_net_capacitance"', 1)],                   "template delay_2x3 has variables"),
+    ([('"0.23, 0.35"', '"-0.23, 0.35"', 1), ('"0.11, 0.39"', '"-0.11, 0.39"', 1)], "negative"),
+], ids=["garbled", "no-electrode-load", "no-hold-group", "no-delay-table", "short-row",
+        "unreadable-entry", "swapped-template", "negative-hold"])
+def test_broken_library_fails(tmp_path, changes, message):
+    assert message in fails(tmp_path, variant(tmp_path, *changes))
 
 
 @pytest.mark.parametrize("kind, table", [
@@ -162,35 +170,3 @@ def test_missing_constraint_table_fails(tmp_path, kind, table):
     path = tmp_path / "missing.lib"
     path.write_text(text[:line.start()] + text[line.end():])
     assert f"0 {table} tables" in fails(tmp_path, path)
-
-
-def test_missing_hold_group_fails(tmp_path):
-    lib = variant(tmp_path, ('"hold_falling"', '"hold_rising"', 1))
-    assert "0 hold_falling timing groups" in fails(tmp_path, lib)
-
-
-def test_missing_delay_table_fails(tmp_path):
-    lib = variant(tmp_path, ("cell_fall (", "cell_fell (", 1))
-    assert "0 cell_fall tables" in fails(tmp_path, lib)
-
-
-def test_short_row_fails(tmp_path):
-    lib = variant(tmp_path, ('"0.522, 0.634, 0.915"', '"0.522, 0.634"', 1))
-    assert "not 2 by 3" in fails(tmp_path, lib)
-
-
-def test_unreadable_entry_fails(tmp_path):
-    lib = variant(tmp_path, ('"0.41, 0.93"', '"0.41, n/a"', 1))
-    assert "can't read" in fails(tmp_path, lib)
-
-
-def test_swapped_template_variables_fail(tmp_path):
-    lib = variant(tmp_path, ('"input_net_transition"', '"swapped"', 1),
-                  ('"total_output_net_capacitance"', '"input_net_transition"', 1),
-                  ('"swapped"', '"total_output_net_capacitance"', 1))
-    assert "template delay_2x3 has variables" in fails(tmp_path, lib)
-
-
-def test_negative_hold_fails(tmp_path):
-    lib = variant(tmp_path, ('"0.23, 0.35"', '"-0.23, 0.35"', 1), ('"0.11, 0.39"', '"-0.11, 0.39"', 1))
-    assert "negative" in fails(tmp_path, lib)
