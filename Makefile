@@ -42,8 +42,17 @@ build/.deps: requirements.txt
 # Layout
 # ----------------------------------------------------------------------
 
-build/gds/sweep5v_flop_r.gds: layouts/sweep5v_flop_r.toml cells/flop_r.cdl $(SOURCES) | deps
+# The placer writes the column order, the router its track plan, and the
+# generator draws the slice from both; the grid check reads the frame only.
+build/place/sweep5v_flop_r.toml: cells/flop_r.cdl $(SOURCES) | deps
+	$(PYTHON) -m sweepflop.place --cell sweep5v_flop_r --cdl $< --out $@
+
+build/route/%.toml: build/place/%.toml $(SOURCES)
+	$(PYTHON) -m sweepflop.route $< --out $@
+
+build/gds/sweep5v_flop_r.gds: build/route/sweep5v_flop_r.toml cells/flop_r.cdl $(SOURCES)
 	$(PYTHON) -m sweepflop.draw $< --gds $@
+	$(PYTHON) -m sweepflop.gridcheck --gds $@ --cell sweep5v_flop_r
 
 build/gds/sweep5v_shift3_r.gds build/cdl/sweep5v_shift3_r.cdl &: build/gds/sweep5v_flop_r.gds cells/flop_r.cdl $(SOURCES)
 	$(PYTHON) -m sweepflop.macro --slice sweep5v_flop_r --slice-gds build/gds/sweep5v_flop_r.gds \
@@ -104,8 +113,8 @@ corners: build/extracted/sweep5v_flop_r.spice build/lef/sweep5v_flop_r.lef | dep
 
 docs: $(DOCS)
 
-doc/frame.rst: layouts/sweep5v_flop_r.toml cells/flop_r.cdl sweepflop/frame.py | deps
-	$(PYTHON) -m sweepflop.frame --plan layouts/sweep5v_flop_r.toml --cdl cells/flop_r.cdl --rst $@
+doc/frame.rst: sweepflop/frame.py | deps
+	$(PYTHON) -m sweepflop.frame --rst $@
 
 # ----------------------------------------------------------------------
 # Benches and the readings study
@@ -150,7 +159,7 @@ signoff: views liberty
 
 check: deps
 	@$(STAGE) "unit tests" $(MAKE) --no-print-directory test
-	@rm -rf build/gds build/mag build/lef build/cdl build/extracted build/lib build/verilog build/characterise
+	@rm -rf build/place build/route build/gds build/mag build/lef build/cdl build/extracted build/lib build/verilog build/characterise
 	@$(STAGE) "layout, .mag and LEF" $(MAKE) --no-print-directory views
 	@$(STAGE) "extraction" $(MAKE) --no-print-directory build/extracted/sweep5v_flop_r.spice
 	@$(STAGE) "characterisation" $(MAKE) --no-print-directory liberty

@@ -13,49 +13,49 @@ The table gives the figures of sweep5v_flop_r at this corner.
      - Value
      - Unit
    * - Clock-to-Q, Q rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 0.816
+     - 0.803
      - ns
    * - Clock-to-Q, Q falling, 0.1 pF, 0.1 ns CLK_N slew
-     - 0.481
+     - 0.497
      - ns
    * - Q slew, rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 0.738
+     - 0.732
      - ns
    * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
-     - 0.354
+     - 0.353
      - ns
    * - Setup, D rising / falling, 0.1 ns CLK_N slew
-     - -0.005 / 0.106
+     - 0.010 / 0.116
      - ns
    * - Hold, D rising / falling, 0.1 ns CLK_N slew
-     - 0.035 / -0.076
+     - 0.025 / -0.081
      - ns
    * - Pin capacitance of D, rising / falling
-     - 7.41 / 7.42
+     - 8.75 / 8.75
      - fF
    * - Pin capacitance of CLK_N, rising / falling
-     - 12.15 / 12.15
+     - 11.45 / 11.45
      - fF
    * - Internal energy of a Q rise / fall, 0.1 pF, 0.1 ns CLK_N slew
-     - 715.8 / 591.3
+     - 701.3 / 615.0
      - fJ
    * - Internal energy of a CLK_N rise / fall with Q held, 0.1 ns slew
-     - -23.5 / 254.2
+     - -29.0 / 254.3
      - fJ
    * - Leakage, least / mean / greatest of 8 states
-     - 66.4 / 97.5 / 129.1
+     - 98.0 / 129.2 / 161.3
      - pW
    * - Longest good 0 to 100% CLK_N ramp of the chain
-     - 14.48
-     - ns
-   * - Ramp one bisection step past it
      - 15.22
      - ns
+   * - Ramp one bisection step past it
+     - 15.95
+     - ns
    * - Ramps tried that shifted every bit
-     - 2.00, 13.75, 14.48
+     - 2.00, 13.75, 15.22
      - ns
    * - max_transition on CLK_N, 0.45 of the ramp
-     - 6.517
+     - 6.848
      - ns
 
 ss_100C_4v50
@@ -70,49 +70,49 @@ The table gives the figures of sweep5v_flop_r at this corner.
      - Value
      - Unit
    * - Clock-to-Q, Q rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 1.082
+     - 1.069
      - ns
    * - Clock-to-Q, Q falling, 0.1 pF, 0.1 ns CLK_N slew
-     - 0.622
+     - 0.657
      - ns
    * - Q slew, rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 0.965
+     - 0.977
      - ns
    * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
-     - 0.461
+     - 0.472
      - ns
    * - Setup, D rising / falling, 0.1 ns CLK_N slew
-     - -0.005 / 0.136
+     - 0.020 / 0.146
      - ns
    * - Hold, D rising / falling, 0.1 ns CLK_N slew
-     - 0.045 / -0.091
+     - 0.025 / -0.096
      - ns
    * - Pin capacitance of D, rising / falling
-     - 7.44 / 7.46
+     - 8.78 / 8.79
      - fF
    * - Pin capacitance of CLK_N, rising / falling
-     - 12.04 / 12.03
+     - 11.35 / 11.34
      - fF
    * - Internal energy of a Q rise / fall, 0.1 pF, 0.1 ns CLK_N slew
-     - 556.6 / 469.1
+     - 548.1 / 487.5
      - fJ
    * - Internal energy of a CLK_N rise / fall with Q held, 0.1 ns slew
-     - -17.8 / 205.0
+     - -22.7 / 204.2
      - fJ
    * - Leakage, least / mean / greatest of 8 states
-     - 775.4 / 1104.3 / 1432.8
+     - 972.9 / 1390.1 / 1924.6
      - pW
    * - Longest good 0 to 100% CLK_N ramp of the chain
-     - 18.89
+     - 20.36
      - ns
    * - Ramp one bisection step past it
-     - 19.62
+     - 21.09
      - ns
    * - Ramps tried that shifted every bit
-     - 2.00, 13.75, 16.69, 18.16, 18.89
+     - 2.00, 13.75, 19.62, 20.36
      - ns
    * - max_transition on CLK_N, 0.45 of the ramp
-     - 8.500
+     - 9.161
      - ns
 
 tt_025C_3v30
@@ -127,49 +127,49 @@ The table gives the figures of sweep5v_flop_r at this corner.
      - Value
      - Unit
    * - Clock-to-Q, Q rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 1.212
+     - 1.181
      - ns
    * - Clock-to-Q, Q falling, 0.1 pF, 0.1 ns CLK_N slew
-     - 0.641
+     - 0.673
      - ns
    * - Q slew, rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 1.036
+     - 1.030
      - ns
    * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
-     - 0.444
+     - 0.450
      - ns
    * - Setup, D rising / falling, 0.1 ns CLK_N slew
-     - -0.010 / 0.146
+     - 0.020 / 0.156
      - ns
    * - Hold, D rising / falling, 0.1 ns CLK_N slew
-     - 0.035 / -0.106
+     - 0.015 / -0.111
      - ns
    * - Pin capacitance of D, rising / falling
-     - 7.31 / 7.33
+     - 8.66 / 8.65
      - fF
    * - Pin capacitance of CLK_N, rising / falling
-     - 12.05 / 12.05
+     - 11.36 / 11.35
      - fF
    * - Internal energy of a Q rise / fall, 0.1 pF, 0.1 ns CLK_N slew
-     - 269.0 / 240.1
+     - 266.7 / 249.7
      - fJ
    * - Internal energy of a CLK_N rise / fall with Q held, 0.1 ns slew
-     - -8.8 / 108.7
+     - -11.6 / 108.3
      - fJ
    * - Leakage, least / mean / greatest of 8 states
-     - 24.1 / 36.1 / 48.1
+     - 36.1 / 48.3 / 61.0
      - pW
    * - Longest good 0 to 100% CLK_N ramp of the chain
-     - 40.19
+     - 43.12
      - ns
    * - Ramp one bisection step past it
-     - 40.92
+     - 43.86
      - ns
    * - Ramps tried that shifted every bit
-     - 2.00, 25.50, 37.25, 40.19
+     - 2.00, 25.50, 37.25, 43.12
      - ns
    * - max_transition on CLK_N, 0.45 of the ramp
-     - 18.084
+     - 19.406
      - ns
 
 ss_100C_3v00
@@ -184,37 +184,37 @@ The table gives the figures of sweep5v_flop_r at this corner.
      - Value
      - Unit
    * - Clock-to-Q, Q rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 1.675
+     - 1.654
      - ns
    * - Clock-to-Q, Q falling, 0.1 pF, 0.1 ns CLK_N slew
-     - 0.873
+     - 0.938
      - ns
    * - Q slew, rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 1.404
+     - 1.436
      - ns
    * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
-     - 0.609
+     - 0.634
      - ns
    * - Setup, D rising / falling, 0.1 ns CLK_N slew
-     - -0.010 / 0.197
+     - 0.030 / 0.222
      - ns
    * - Hold, D rising / falling, 0.1 ns CLK_N slew
-     - 0.050 / -0.126
+     - 0.020 / -0.136
      - ns
    * - Pin capacitance of D, rising / falling
-     - 7.37 / 7.37
+     - 8.68 / 8.69
      - fF
    * - Pin capacitance of CLK_N, rising / falling
-     - 11.93 / 11.93
+     - 11.25 / 11.23
      - fF
    * - Internal energy of a Q rise / fall, 0.1 pF, 0.1 ns CLK_N slew
-     - 220.2 / 198.4
+     - 218.1 / 205.9
      - fJ
    * - Internal energy of a CLK_N rise / fall with Q held, 0.1 ns slew
-     - -6.4 / 90.3
+     - -8.9 / 89.6
      - fJ
    * - Leakage, least / mean / greatest of 8 states
-     - 340.5 / 484.0 / 627.4
+     - 426.0 / 609.1 / 844.4
      - pW
    * - Longest good 0 to 100% CLK_N ramp of the chain
      - 49.00

@@ -6,7 +6,7 @@ Review table of sweep-flop
 
 sweep-flop is a library of 5 V static D flip-flop slices for SKY130, one slice per display scan electrode at a pitch of 15.36 um. This table follows each finding against the plan, the sweep-flop architecture, to the fix it led to and to the test or run that covers it.
 
-Build steps 1 to 3 of the plan are in place. Step 1 holds the slice frame in numbers with its tests, circuit R as hand-written CDL, the generator that draws R from a given placement plan with klayout.db, the Magic step for .mag and LEF, and the three-slice array sweep5v_shift3_r. Step 2 holds the slice benches of R, I and II with their measurement code, the readings of I and II as hand-written CDL, and the schematic study of doc/readings.rst. Step 3 holds the ngspice harness, the characteriser with its chain bisection for max_transition, the Liberty of R at the four CI corners and its Verilog model generated from the Liberty (doc/characterisation.rst). CI characterises R on its extracted netlist, runs the slice benches on the three schematics at every CI corner and runs ``signoff run signoff/sweep5v.toml``, which judges drc (Magic and KLayout), lvs, pex, lef, original, logic, liberty, arcs, rebuilt, the spec rows and the planted faults. The later steps are not built, so there is no placer, router, layout of I or II, sizing loop or macro yet. Step numbers below are those of the plan's current build order. A finding whose cover belongs to a later step names that step and the row of signoff/pending that keeps it open.
+Build steps 1 to 4 of the plan are in place. Step 1 holds the slice frame in numbers with its tests, circuit R as hand-written CDL, the generator that draws a slice with klayout.db, the Magic step for .mag and LEF, and the three-slice array sweep5v_shift3_r. Step 2 holds the slice benches of R, I and II with their measurement code, the readings of I and II as hand-written CDL, and the schematic study of doc/readings.rst. Step 3 holds the ngspice harness, the characteriser with its chain bisection for max_transition, the Liberty of R at the four CI corners and its Verilog model generated from the Liberty (doc/characterisation.rst). Step 4 holds the frame of H = 7.20 um for every slice, the CP-SAT placer and router, the own grid check, R redrawn by the solvers and the planted spacing fault (doc/layout.rst). CI places, routes, draws and characterises R on its extracted netlist, runs the slice benches on the three schematics at every CI corner and runs ``signoff run signoff/sweep5v.toml``, which judges drc (Magic and KLayout), lvs, pex, lef, original, logic, liberty, arcs, rebuilt, the spec rows and the planted faults. The later steps are not built, so there is no layout of I or II, sizing loop or macro yet. Step numbers below are those of the plan's current build order. A finding whose cover belongs to a later step names that step and the row of signoff/pending that keeps it open.
 
 Section 2 carries the fifteen findings of the sweep-flop design review, and Section 3 the five findings of its review of the revised build order. Section 4 carries the four cases of a second review of the plan, filed as an issue against the project. Those cases were found by reading the plan and the specification. SR-4 was then simulated on the schematic of R by the probe ``bash benches/probes/run_chain_r_edges.sh``. SR-2 and SR-3 are now covered by the step 2 benches and study, SR-4 by the step 3 characterisation of R, and SR-1 was not simulated, because the sizing loop it concerns is not built.
 
@@ -93,7 +93,7 @@ The table below gives each finding of the sweep-flop design review, Section 2, w
      - low
      - A diffusion break charged as one grid column of 0.48 um leaves a diffusion gap of 0.19 um against the 0.30 um rule.
      - A break costs a whole gate column of 0.96 um, which leaves 0.67 um.
-     - The own grid check and signoff drc on every placed slice at step 4 (``plan:placer``, ``plan:recheck``). Until then signoff drc in CI judges R as drawn from its given column order.
+     - The placer keeps any two fingers that do not meet on one net at least a gate column apart, and signoff drc passes on R as the placer and router give it and on its three-slice array in CI. tests/test_place.py checks R's placement, and sweepflop/gridcheck.py holds every contact on its column.
    * - DR-15
      - high
      - A schematic chain of R at tt, 5 V and 10 MHz loses bits from 10 ns clock edges, and reading A of I from 15 ns. A binding chain row at 25 ns would therefore fail every seed and block every release.
@@ -118,7 +118,7 @@ The table below gives each finding of the sweep-flop design review, Section 4, w
      - high
      - With the slice height set per sizing by its tallest finger and the router's rows, every band edge becomes a solver output, and slices of different sizings cannot abut.
      - One frozen frame for every slice at H = 7.20 with 0.84 um diffusion rows and six channel rows. Wider devices fold into fingers.
-     - The frame tests and signoff drc on each slice's three-slice array at step 4 for R and step 5 for I (``plan:frame_720``).
+     - tests/test_frame.py holds the frame at H = 7.20 um and moves every relation one grid step past its limit. signoff drc passes on R and on its three-slice array sweep5v_shift3_r in CI, and the grid check holds every band of R at its frame edge (doc/layout.rst). Circuit I follows at step 5 (``plan:sweep5v_flop_i``).
    * - DR-17
      - high
      - A max_transition of 0.75 of the bisected 0 to 100% ramp, read at the kit's 20 to 80% thresholds, is a longer ramp than the one at which the chain already loses bits.
@@ -128,7 +128,7 @@ The table below gives each finding of the sweep-flop design review, Section 4, w
      - high
      - The spacing fault cannot fail signoff drc, because on the routing grid a dropped spacing puts two nets on one track, where they merge.
      - The fault names signoff lvs on R, beside the router's own test.
-     - The fault entry of step 4 (``fault:spacing_dropped``).
+     - The fault entries spacing_dropped_lvs and spacing_dropped_router_test of signoff/sweep5v.toml. Both are caught in the faults check of every CI run. With the patch the router puts M, MA, Q and SA of R on one row and signoff lvs fails on sweep5v_flop_r, and the router's test on tests/cases/route_spacing.toml fails.
    * - DR-19
      - medium
      - The chain bisection for max_transition had no budget row, and the only 2-core timing was planned with R alone.
@@ -138,7 +138,7 @@ The table below gives each finding of the sweep-flop design review, Section 4, w
      - medium
      - FEASIBLE at a conflict limit is a search stopped early, which could emit R 13% larger than the optimum.
      - Only OPTIMAL is accepted, and the conflicts used are printed against the limit.
-     - The solver tests of step 4 (``plan:placer``, ``plan:router``).
+     - tests/test_place.py and tests/test_route.py run each solver with limits too small to prove its optimum, and both fail with FEASIBLE and with UNKNOWN. R's placement needs 2,878 conflicts and its routing 268, against limits of 400,000.
 
 4. Cases of the second review
 -----------------------------
@@ -177,7 +177,7 @@ The second review of the plan raised four cases, here called SR-1 to SR-4. Each 
      - The plan reports that a chain of R at tt, 5 V loses bits from 10 ns edges. With 12 ns edges the master opens before the slave closes on the rising edge, and the new bit can reach Q half a cycle early. The planned Liberty has setup and hold against the falling edge only and no max_transition on CLK_N, so timing analysis passes the design and it loses data.
      - Yes. Section 6 of the plan names no limit on the CLK_N transition and no end for the clock slew axis, and no planned arc describes a race through both stages during one slow edge. The probe of the schematic chain of R at tt_025C_5v00 shifts every bit with edges up to 10 ns and loses 6 of 45 bits with 11 ns and 12 ns edges. At 12 ns slice 1's Q takes the next bit at the rising edge, half a cycle early, and the isolated 1 never reaches slice 2.
      - The Liberty file of each cell and corner sets max_transition on CLK_N from the longest edge at which a three-slice chain of that cell shifts every bit at that corner, in the file's own slew thresholds. The CLK_N slew axis ends at that value. The plan's DR-17 fixed the rule as 0.45 of the longest good 0 to 100% ramp at 10 MHz, checked at every mismatch sample.
-     - Built. The Liberty of R sets max_transition on CLK_N to 6.517 ns at tt_025C_5v00, 8.500 ns at ss_100C_4v50, 18.084 ns at tt_025C_3v30 and 22.050 ns at ss_100C_3v00 (doc/characterisation.rst).
+     - Built. The Liberty of R sets max_transition on CLK_N to 6.848 ns at tt_025C_5v00, 9.161 ns at ss_100C_4v50, 19.406 ns at tt_025C_3v30 and 22.050 ns at ss_100C_3v00 (doc/characterisation.rst).
      - tests/built/test_clock_limit.py runs the chain at max_transition / 0.6 at every CI corner and mismatch sample of the typical corners, and one step past the found ramp, in CI.
 
 5. Checked and held
@@ -193,7 +193,7 @@ The table below lists what was run or read for this document, and what it showed
      - Run or source
      - Result
    * - Frame figures from the design review, Section 3
-     - ``python3 -c "from sweepflop import frame; print(frame.relations(frame.build(1.68, 1.68, 6)))"`` from the project's root. These three relations do not depend on the slice height.
+     - ``python3 -c "from sweepflop import frame; print(frame.relations(frame.build()))"`` from the project's root, on the frame of H = 7.20 um. These three relations do not depend on the slice height.
      - Gate spacing 0.46 um against 0.21 (poly.2), contact to gate 0.145 um against 0.055 (licon.11) and diffusion across a seam 0.48 um against 0.30 (hvdifftap.15a), as the design review states.
    * - Rows for chosen cells outside the lock (SR-1)
      - ``signoff validate`` on a scratch configuration outside the project that includes signoff/sweep5v.limits.toml and adds one [[spec]] row for a chosen cell.
@@ -215,10 +215,13 @@ The table below lists what was run or read for this document, and what it showed
      - The extra crossings with the trapezoidal rule were ringing after a flip, and those with Gear at default tolerances were jumps between states within one step. Gear at reltol = 1e-4 and trtol = 1 with 1000 points per ramp crossed once in every repeated case, and the benches use it.
    * - Characterisation of R (DR-17, SR-4)
      - ``make liberty``, the characteriser on build/extracted/sweep5v_flop_r.spice at the four CI corners with 8 jobs, then ``signoff run signoff/sweep5v.toml --only liberty,arcs``.
-     - The longest good chain ramps are 14.48, 18.89, 40.19 and 49.00 ns at tt_025C_5v00, ss_100C_4v50, tt_025C_3v30 and ss_100C_3v00, and the liberty and arcs checks pass at every corner. Tables are in doc/characterisation_figures.rst.
+     - On R as the solvers draw it, the longest good chain ramps are 15.22, 20.36, 43.13 and 49.00 ns at tt_025C_5v00, ss_100C_4v50, tt_025C_3v30 and ss_100C_3v00, and the liberty and arcs checks pass at every corner. Tables are in doc/characterisation_figures.rst.
+   * - Placement and routing of R (DR-16, DR-18, DR-20)
+     - ``make views``, then ``signoff run signoff/sweep5v.toml`` in full.
+     - The placer and router end OPTIMAL after 2,878 and 268 of 400,000 conflicts. R uses 12 of 14 gate columns at a channel density of 4, its forward devices fold into two fingers each, and the slice is 7.20 um tall with an area of 110.59 um2. drc, lvs, pex, lef, original and logic pass on R and its array, and both spacing fault entries are caught.
    * - The corners that CI leaves out
      - ``make corners``, the characteriser at ff_n40C_5v50, ff_n40C_3v60, sf_025C_5v00 and fs_025C_5v00, checked by ``signoff run signoff/sweep5v_corners.toml --only liberty,arcs``.
-     - The longest good chain ramps are 11.55, 26.97, 15.22 and 13.02 ns, and liberty (73 items) and arcs (147 items) pass over all eight corners.
+     - On R as the solvers draw it, the longest good chain ramps are 11.55, 28.44, 16.69 and 13.75 ns, and liberty (73 items) and arcs (147 items) pass over all eight corners.
    * - The ss-left-out fault (DR-8)
      - tests/faults/ss_left_out.patch applied with ``patch -p1`` to a copy of the project with its built outputs, then ``make liberty``, ``signoff run --only liberty``, ``signoff run --only rebuilt`` and the corner test in the copy.
      - The copy's build/lib held only the two tt files, signoff liberty failed on the missing ss file, signoff rebuilt failed on lib/*.lib, and the corner test failed.

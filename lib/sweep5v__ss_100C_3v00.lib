@@ -56,38 +56,38 @@ library ("sweep5v__ss_100C_3v00") {
         index_1 ("0.1, 0.604138, 3.64983, 22.05");
     }
     cell ("sweep5v_flop_r") {
-        area : 132.71;
-        cell_leakage_power : 0.484017;
+        area : 110.592;
+        cell_leakage_power : 0.609149;
         leakage_power () {
-            value : 0.456829;
+            value : 0.583111;
             when : "!CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 0.625457;
+            value : 0.749442;
             when : "!CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 0.627385;
+            value : 0.753667;
             when : "!CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 0.459125;
+            value : 0.583109;
             when : "!CLK_N&D&Q";
         }
         leakage_power () {
-            value : 0.340465;
+            value : 0.466743;
             when : "CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 0.600444;
+            value : 0.844409;
             when : "CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 0.419669;
+            value : 0.425968;
             when : "CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 0.342759;
+            value : 0.466744;
             when : "CLK_N&D&Q";
         }
         ff ("IQ", "IQ_N") {
@@ -105,36 +105,36 @@ library ("sweep5v__ss_100C_3v00") {
         pin ("CLK_N") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0119315;
-            rise_capacitance : 0.0119324;
-            fall_capacitance : 0.0119306;
+            capacitance : 0.0112399;
+            rise_capacitance : 0.0112498;
+            fall_capacitance : 0.0112299;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 22.05;
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
-                    values ("-0.00642666, -0.0093174, 0.0167749, 0.233263");
+                    values ("-0.00893394, -0.0107673, 0.0154172, 0.231867");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
-                    values ("0.0903088, 0.0900716, 0.121008, 0.336511");
+                    values ("0.0895724, 0.0906833, 0.121882, 0.33752");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.00736542;
-            rise_capacitance : 0.00736517;
-            fall_capacitance : 0.00736568;
+            capacitance : 0.00868891;
+            rise_capacitance : 0.008683;
+            fall_capacitance : 0.00869482;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.00717758");
+                    values ("-0.0101647");
                 }
                 fall_power ("scalar") {
-                    values ("0.00715389");
+                    values ("0.0101789");
                 }
             }
             timing () {
@@ -142,11 +142,11 @@ library ("sweep5v__ss_100C_3v00") {
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("-0.0100912, 0.140702, -0.407715");
+                    values ("0.0302735, 0.216465, -0.203857");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("0.196777, 2.25123, 11.946");
+                    values ("0.222005, 2.26206, 11.783");
                 }
             }
             timing () {
@@ -154,11 +154,11 @@ library ("sweep5v__ss_100C_3v00") {
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("0.0504558, 0.227288, 4.40332");
+                    values ("0.0201823, 0.173172, 3.83252");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("-0.126139, -2.19712, -11.783");
+                    values ("-0.136231, -2.18629, -11.416");
                 }
             }
         }
@@ -173,18 +173,18 @@ library ("sweep5v__ss_100C_3v00") {
                 rise_power ("output_energy_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.216499, 0.214817, 0.214857, 0.220172, 0.228722", \
-                            "0.216967, 0.215588, 0.215993, 0.221219, 0.229656", \
-                            "0.274584, 0.27352, 0.274627, 0.278979, 0.286656", \
-                            "0.635049, 0.632835, 0.634268, 0.643383, 0.656288");
+                    values ("0.214417, 0.212531, 0.212624, 0.218072, 0.226927", \
+                            "0.216883, 0.215386, 0.215817, 0.221349, 0.229807", \
+                            "0.276016, 0.274643, 0.275599, 0.279999, 0.28774", \
+                            "0.637628, 0.63497, 0.635623, 0.644583, 0.657598");
                 }
                 fall_power ("output_energy_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.196498, 0.19679, 0.197318, 0.198443, 0.200217", \
-                            "0.197423, 0.197016, 0.198007, 0.199506, 0.20129", \
-                            "0.284663, 0.27752, 0.274613, 0.274739, 0.275958", \
-                            "0.776261, 0.768592, 0.761825, 0.758529, 0.759775");
+                    values ("0.204169, 0.204127, 0.204745, 0.205865, 0.20751", \
+                            "0.205313, 0.204756, 0.205783, 0.207106, 0.208796", \
+                            "0.293804, 0.285535, 0.282029, 0.2821, 0.282913", \
+                            "0.790781, 0.782171, 0.77383, 0.769731, 0.77004");
                 }
             }
             timing () {
@@ -194,34 +194,34 @@ library ("sweep5v__ss_100C_3v00") {
                 cell_rise ("delay_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.81674, 0.95788, 1.22669, 1.67489, 2.12338", \
-                            "0.9816, 1.12282, 1.39228, 1.83994, 2.28847", \
-                            "1.8501, 1.9938, 2.264, 2.7117, 3.1586", \
-                            "5.0262, 5.1854, 5.4642, 5.9219, 6.3779");
+                    values ("0.78834, 0.93263, 1.20334, 1.65362, 2.10377", \
+                            "0.96299, 1.10748, 1.37857, 1.82925, 2.27874", \
+                            "1.838, 1.9847, 2.2564, 2.7053, 3.1538", \
+                            "5.0175, 5.1807, 5.4615, 5.9208, 6.3782");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.4313, 0.52314, 0.6664, 0.87343, 1.07026", \
-                            "0.5941, 0.68632, 0.83038, 1.03756, 1.23448", \
-                            "1.24169, 1.35403, 1.5194, 1.74191, 1.943", \
-                            "3.5885, 3.7642, 4.0184, 4.3368, 4.6014");
+                    values ("0.47041, 0.56936, 0.72138, 0.9376, 1.14113", \
+                            "0.63116, 0.7294, 0.88231, 1.09879, 1.30213", \
+                            "1.30386, 1.42129, 1.59509, 1.82603, 2.03462", \
+                            "3.7501, 3.9316, 4.1944, 4.5212, 4.7924");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.21011, 0.38748, 0.7626, 1.40404, 2.05133", \
-                            "0.20932, 0.3874, 0.76257, 1.40566, 2.05081", \
-                            "0.2169, 0.3924, 0.7654, 1.4073, 2.0515", \
-                            "0.2663, 0.4347, 0.7954, 1.4361, 2.0814");
+                    values ("0.21451, 0.39599, 0.77784, 1.43599, 2.09997", \
+                            "0.21369, 0.39536, 0.77847, 1.43574, 2.09998", \
+                            "0.2209, 0.4004, 0.781, 1.4387, 2.1006", \
+                            "0.2701, 0.4436, 0.8113, 1.465, 2.1288");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.13971, 0.21969, 0.366, 0.60857, 0.85676", \
-                            "0.14697, 0.22455, 0.36872, 0.6095, 0.85714", \
-                            "0.2416, 0.31211, 0.44258, 0.66409, 0.89677", \
-                            "0.4713, 0.5727, 0.7235, 0.9408, 1.1532");
+                    values ("0.14992, 0.23358, 0.38604, 0.6343, 0.887", \
+                            "0.15477, 0.23697, 0.38742, 0.63471, 0.88686", \
+                            "0.25423, 0.3277, 0.46388, 0.69128, 0.92918", \
+                            "0.4998, 0.6043, 0.7591, 0.9801, 1.1957");
                 }
             }
         }

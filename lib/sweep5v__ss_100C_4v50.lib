@@ -27,7 +27,7 @@ library ("sweep5v__ss_100C_4v50") {
     slew_upper_threshold_pct_rise : 80;
     slew_upper_threshold_pct_fall : 80;
     slew_derate_from_library : 1;
-    default_max_transition : 8.5;
+    default_max_transition : 9.161;
     operating_conditions ("ss_100C_4v50") {
         process : 1;
         temperature : 100;
@@ -38,56 +38,56 @@ library ("sweep5v__ss_100C_4v50") {
     lu_table_template ("delay_template") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("0.1, 0.439683, 1.93321, 8.5");
+        index_1 ("0.1, 0.450797, 2.03218, 9.161");
         index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
     }
     lu_table_template ("constraint_template") {
         variable_1 : "related_pin_transition";
-        index_1 ("0.1, 1.93321, 8.5");
+        index_1 ("0.1, 2.03218, 9.161");
     }
     power_lut_template ("output_energy_template") {
         variable_1 : "input_transition_time";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("0.1, 0.439683, 1.93321, 8.5");
+        index_1 ("0.1, 0.450797, 2.03218, 9.161");
         index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
     }
     power_lut_template ("input_energy_template") {
         variable_1 : "input_transition_time";
-        index_1 ("0.1, 0.439683, 1.93321, 8.5");
+        index_1 ("0.1, 0.450797, 2.03218, 9.161");
     }
     cell ("sweep5v_flop_r") {
-        area : 132.71;
-        cell_leakage_power : 1.10427;
+        area : 110.592;
+        cell_leakage_power : 1.39015;
         leakage_power () {
-            value : 1.04394;
+            value : 1.33154;
             when : "!CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 1.42994;
+            value : 1.71409;
             when : "!CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 1.4328;
+            value : 1.7204;
             when : "!CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 1.04738;
+            value : 1.33154;
             when : "!CLK_N&D&Q";
         }
         leakage_power () {
-            value : 0.775445;
+            value : 1.06305;
             when : "CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 1.3629;
+            value : 1.92464;
             when : "CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 0.962843;
+            value : 0.972869;
             when : "CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 0.778886;
+            value : 1.06304;
             when : "CLK_N&D&Q";
         }
         ff ("IQ", "IQ_N") {
@@ -105,60 +105,60 @@ library ("sweep5v__ss_100C_4v50") {
         pin ("CLK_N") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0120334;
-            rise_capacitance : 0.0120386;
-            fall_capacitance : 0.0120283;
+            capacitance : 0.0113423;
+            rise_capacitance : 0.0113481;
+            fall_capacitance : 0.0113366;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            max_transition : 8.5;
+            max_transition : 9.161;
             internal_power () {
                 rise_power ("input_energy_template") {
-                    index_1 ("0.1, 0.439683, 1.93321, 8.5");
-                    values ("-0.0177607, -0.0140003, 0.0789469, 0.568678");
+                    index_1 ("0.1, 0.450797, 2.03218, 9.161");
+                    values ("-0.0227297, -0.0167973, 0.0825391, 0.615997");
                 }
                 fall_power ("input_energy_template") {
-                    index_1 ("0.1, 0.439683, 1.93321, 8.5");
-                    values ("0.204966, 0.216198, 0.318029, 0.812666");
+                    index_1 ("0.1, 0.450797, 2.03218, 9.161");
+                    values ("0.204193, 0.218312, 0.327145, 0.865898");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.00744991;
-            rise_capacitance : 0.00744228;
-            fall_capacitance : 0.00745755;
+            capacitance : 0.0087848;
+            rise_capacitance : 0.00877662;
+            fall_capacitance : 0.00879298;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.0154532");
+                    values ("-0.0221584");
                 }
                 fall_power ("scalar") {
-                    values ("0.015513");
+                    values ("0.0222504");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 1.93321, 8.5");
-                    values ("-0.00504558, -0.136498, -1.0669");
+                    index_1 ("0.1, 2.03218, 9.161");
+                    values ("0.0201823, -0.0982847, -1.04904");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 1.93321, 8.5");
-                    values ("0.136231, 1.02775, 4.21143");
+                    index_1 ("0.1, 2.03218, 9.161");
+                    values ("0.146322, 1.08113, 4.49307");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 1.93321, 8.5");
-                    values ("0.0454102, 0.513876, 4.09913");
+                    index_1 ("0.1, 2.03218, 9.161");
+                    values ("0.0252279, 0.507804, 4.27534");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 1.93321, 8.5");
-                    values ("-0.0908204, -0.963518, -4.11785");
+                    index_1 ("0.1, 2.03218, 9.161");
+                    values ("-0.0958659, -1.00742, -4.37431");
                 }
             }
         }
@@ -171,20 +171,20 @@ library ("sweep5v__ss_100C_4v50") {
             internal_power () {
                 related_pin : "CLK_N";
                 rise_power ("output_energy_template") {
-                    index_1 ("0.1, 0.439683, 1.93321, 8.5");
+                    index_1 ("0.1, 0.450797, 2.03218, 9.161");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.547161, 0.539933, 0.540147, 0.55658, 0.583334", \
-                            "0.559338, 0.552968, 0.554119, 0.571711, 0.598914", \
-                            "0.752574, 0.745721, 0.745591, 0.759668, 0.783746", \
-                            "1.61163, 1.60118, 1.60164, 1.62579, 1.66224");
+                    values ("0.536532, 0.529151, 0.529536, 0.548067, 0.575625", \
+                            "0.555743, 0.549302, 0.551026, 0.569168, 0.597291", \
+                            "0.763838, 0.756415, 0.756772, 0.771276, 0.795454", \
+                            "1.69366, 1.68151, 1.68132, 1.70573, 1.74364");
                 }
                 fall_power ("output_energy_template") {
-                    index_1 ("0.1, 0.439683, 1.93321, 8.5");
+                    index_1 ("0.1, 0.450797, 2.03218, 9.161");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.470207, 0.461981, 0.46186, 0.469128, 0.480114", \
-                            "0.50906, 0.497323, 0.495781, 0.50197, 0.512378", \
-                            "0.816079, 0.790222, 0.773616, 0.769923, 0.774495", \
-                            "1.97107, 1.95751, 1.94254, 1.93693, 1.94127");
+                    values ("0.492803, 0.482874, 0.481268, 0.487528, 0.498284", \
+                            "0.532282, 0.519352, 0.516145, 0.52185, 0.531898", \
+                            "0.856881, 0.829669, 0.809806, 0.804947, 0.808659", \
+                            "2.10908, 2.0964, 2.07983, 2.07163, 2.0747");
                 }
             }
             timing () {
@@ -192,36 +192,36 @@ library ("sweep5v__ss_100C_4v50") {
                 timing_type : "falling_edge";
                 timing_sense : "non_unate";
                 cell_rise ("delay_template") {
-                    index_1 ("0.1, 0.439683, 1.93321, 8.5");
+                    index_1 ("0.1, 0.450797, 2.03218, 9.161");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.51656, 0.60806, 0.78432, 1.08165, 1.38083", \
-                            "0.62823, 0.72014, 0.89711, 1.19498, 1.49412", \
-                            "1.09803, 1.19037, 1.36662, 1.66272, 1.96041", \
-                            "2.5134, 2.6102, 2.7906, 3.0923, 3.3948");
+                    values ("0.50214, 0.59519, 0.77196, 1.06874, 1.36737", \
+                            "0.62264, 0.71609, 0.89381, 1.19065, 1.4891", \
+                            "1.11869, 1.2125, 1.38909, 1.68406, 1.98059", \
+                            "2.6351, 2.734, 2.9159, 3.2176, 3.5199");
                 }
                 cell_fall ("delay_template") {
-                    index_1 ("0.1, 0.439683, 1.93321, 8.5");
+                    index_1 ("0.1, 0.450797, 2.03218, 9.161");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.28908, 0.35571, 0.46316, 0.62219, 0.77508", \
-                            "0.39248, 0.45919, 0.56693, 0.72573, 0.87834", \
-                            "0.74145, 0.81859, 0.93661, 1.10227, 1.25616", \
-                            "1.73774, 1.84848, 2.01399, 2.22936, 2.4163");
+                    values ("0.31112, 0.38157, 0.49357, 0.65671, 0.81163", \
+                            "0.41786, 0.48811, 0.59979, 0.7627, 0.91748", \
+                            "0.79476, 0.87515, 0.99753, 1.16758, 1.32469", \
+                            "1.89872, 2.01484, 2.18711, 2.40906, 2.60062");
                 }
                 rise_transition ("delay_template") {
-                    index_1 ("0.1, 0.439683, 1.93321, 8.5");
+                    index_1 ("0.1, 0.450797, 2.03218, 9.161");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.14565, 0.26835, 0.52498, 0.96521, 1.40707", \
-                            "0.14484, 0.26791, 0.52384, 0.96354, 1.40568", \
-                            "0.14866, 0.27124, 0.52625, 0.96623, 1.40749", \
-                            "0.1741, 0.2925, 0.5474, 0.9855, 1.4329");
+                    values ("0.14705, 0.27126, 0.53028, 0.97719, 1.42589", \
+                            "0.14653, 0.27093, 0.52942, 0.97458, 1.42242", \
+                            "0.15064, 0.27434, 0.53118, 0.97542, 1.42654", \
+                            "0.179, 0.2977, 0.5532, 0.9983, 1.4509");
                 }
                 fall_transition ("delay_template") {
-                    index_1 ("0.1, 0.439683, 1.93321, 8.5");
+                    index_1 ("0.1, 0.450797, 2.03218, 9.161");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.104, 0.16207, 0.27342, 0.46052, 0.6523", \
-                            "0.11439, 0.16869, 0.2771, 0.4617, 0.65303", \
-                            "0.17617, 0.22713, 0.32419, 0.49491, 0.67565", \
-                            "0.31074, 0.37881, 0.48491, 0.64993, 0.81865");
+                    values ("0.1108, 0.17015, 0.28377, 0.47238, 0.66442", \
+                            "0.12039, 0.17635, 0.28662, 0.47362, 0.66506", \
+                            "0.18788, 0.24016, 0.3385, 0.50984, 0.69213", \
+                            "0.33768, 0.40896, 0.51559, 0.68164, 0.8497");
                 }
             }
         }

@@ -27,7 +27,7 @@ library ("sweep5v__tt_025C_3v30") {
     slew_upper_threshold_pct_rise : 80;
     slew_upper_threshold_pct_fall : 80;
     slew_derate_from_library : 1;
-    default_max_transition : 18.084;
+    default_max_transition : 19.406;
     operating_conditions ("tt_025C_3v30") {
         process : 1;
         temperature : 25;
@@ -38,56 +38,56 @@ library ("sweep5v__tt_025C_3v30") {
     lu_table_template ("delay_template") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("0.1, 0.565499, 3.19789, 18.084");
+        index_1 ("0.1, 0.578956, 3.3519, 19.406");
         index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
     }
     lu_table_template ("constraint_template") {
         variable_1 : "related_pin_transition";
-        index_1 ("0.1, 3.19789, 18.084");
+        index_1 ("0.1, 3.3519, 19.406");
     }
     power_lut_template ("output_energy_template") {
         variable_1 : "input_transition_time";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("0.1, 0.565499, 3.19789, 18.084");
+        index_1 ("0.1, 0.578956, 3.3519, 19.406");
         index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
     }
     power_lut_template ("input_energy_template") {
         variable_1 : "input_transition_time";
-        index_1 ("0.1, 0.565499, 3.19789, 18.084");
+        index_1 ("0.1, 0.578956, 3.3519, 19.406");
     }
     cell ("sweep5v_flop_r") {
-        area : 132.71;
-        cell_leakage_power : 0.0361182;
+        area : 110.592;
+        cell_leakage_power : 0.0483461;
         leakage_power () {
-            value : 0.0359165;
+            value : 0.0481448;
             when : "!CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 0.0480877;
+            value : 0.0603152;
             when : "!CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 0.0480877;
+            value : 0.0603173;
             when : "!CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 0.0359165;
+            value : 0.0481445;
             when : "!CLK_N&D&Q";
         }
         leakage_power () {
-            value : 0.0241491;
+            value : 0.0363782;
             when : "CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 0.0366453;
+            value : 0.0610015;
             when : "CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 0.0359934;
+            value : 0.0360922;
             when : "CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 0.0241497;
+            value : 0.0363754;
             when : "CLK_N&D&Q";
         }
         ff ("IQ", "IQ_N") {
@@ -105,60 +105,60 @@ library ("sweep5v__tt_025C_3v30") {
         pin ("CLK_N") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0120483;
-            rise_capacitance : 0.0120515;
-            fall_capacitance : 0.0120451;
+            capacitance : 0.0113558;
+            rise_capacitance : 0.0113624;
+            fall_capacitance : 0.0113493;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            max_transition : 18.084;
+            max_transition : 19.406;
             internal_power () {
                 rise_power ("input_energy_template") {
-                    index_1 ("0.1, 0.565499, 3.19789, 18.084");
-                    values ("-0.0087768, -0.00956428, 0.0440976, 0.409621");
+                    index_1 ("0.1, 0.578956, 3.3519, 19.406");
+                    values ("-0.0115584, -0.0111128, 0.0458326, 0.440966");
                 }
                 fall_power ("input_energy_template") {
-                    index_1 ("0.1, 0.565499, 3.19789, 18.084");
-                    values ("0.108683, 0.11284, 0.170727, 0.535905");
+                    index_1 ("0.1, 0.578956, 3.3519, 19.406");
+                    values ("0.108331, 0.114136, 0.175401, 0.570385");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.00732147;
-            rise_capacitance : 0.00731482;
-            fall_capacitance : 0.00732813;
+            capacitance : 0.00865445;
+            rise_capacitance : 0.00866169;
+            fall_capacitance : 0.00864722;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.00835706");
+                    values ("-0.0119632");
                 }
                 fall_power ("scalar") {
-                    values ("0.00833982");
+                    values ("0.0119181");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 3.19789, 18.084");
-                    values ("-0.0100912, 0, -0.995176");
+                    index_1 ("0.1, 3.3519, 19.406");
+                    values ("0.0201823, 0.0516919, -0.984638");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 3.19789, 18.084");
-                    values ("0.146322, 1.8864, 9.98607");
+                    index_1 ("0.1, 3.3519, 19.406");
+                    values ("0.156413, 1.96429, 10.5028");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 3.19789, 18.084");
-                    values ("0.035319, 0.332894, 4.08365");
+                    index_1 ("0.1, 3.3519, 19.406");
+                    values ("0.0151367, 0.32049, 4.12089");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 3.19789, 18.084");
-                    values ("-0.105957, -1.85614, -9.88312");
+                    index_1 ("0.1, 3.3519, 19.406");
+                    values ("-0.111003, -1.93328, -10.3934");
                 }
             }
         }
@@ -171,20 +171,20 @@ library ("sweep5v__tt_025C_3v30") {
             internal_power () {
                 related_pin : "CLK_N";
                 rise_power ("output_energy_template") {
-                    index_1 ("0.1, 0.565499, 3.19789, 18.084");
+                    index_1 ("0.1, 0.578956, 3.3519, 19.406");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.262351, 0.260503, 0.261655, 0.268958, 0.280343", \
-                            "0.269355, 0.268046, 0.269683, 0.277509, 0.288411", \
-                            "0.373139, 0.37177, 0.373734, 0.380645, 0.390274", \
-                            "0.967046, 0.964419, 0.967395, 0.981111, 0.999784");
+                    values ("0.261331, 0.259137, 0.259857, 0.266747, 0.278081", \
+                            "0.271067, 0.269604, 0.270807, 0.278181, 0.2889", \
+                            "0.382351, 0.380338, 0.381571, 0.388447, 0.397325", \
+                            "1.02409, 1.02042, 1.02203, 1.03475, 1.05287");
                 }
                 fall_power ("output_energy_template") {
-                    index_1 ("0.1, 0.565499, 3.19789, 18.084");
+                    index_1 ("0.1, 0.578956, 3.3519, 19.406");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.237036, 0.23705, 0.23795, 0.240139, 0.243216", \
-                            "0.24888, 0.247278, 0.248346, 0.250676, 0.25373", \
-                            "0.404511, 0.394011, 0.389255, 0.389172, 0.391224", \
-                            "1.19168, 1.18485, 1.1782, 1.17553, 1.1781");
+                    values ("0.247717, 0.246959, 0.247786, 0.249666, 0.252474", \
+                            "0.260639, 0.258088, 0.258933, 0.260956, 0.263515", \
+                            "0.427841, 0.415237, 0.408934, 0.407922, 0.409259", \
+                            "1.282, 1.27466, 1.26617, 1.2614, 1.26216");
                 }
             }
             timing () {
@@ -192,36 +192,36 @@ library ("sweep5v__tt_025C_3v30") {
                 timing_type : "falling_edge";
                 timing_sense : "non_unate";
                 cell_rise ("delay_template") {
-                    index_1 ("0.1, 0.565499, 3.19789, 18.084");
+                    index_1 ("0.1, 0.578956, 3.3519, 19.406");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.57467, 0.67765, 0.87749, 1.21189, 1.54694", \
-                            "0.73878, 0.84232, 1.04272, 1.37752, 1.71209", \
-                            "1.4755, 1.58, 1.7805, 2.1143, 2.4488", \
-                            "4.3426, 4.4583, 4.6649, 5.0067, 5.3477");
+                    values ("0.55483, 0.65736, 0.85374, 1.18126, 1.50946", \
+                            "0.72947, 0.83313, 1.02938, 1.35777, 1.68571", \
+                            "1.5032, 1.6078, 1.8042, 2.1314, 2.4584", \
+                            "4.5636, 4.6802, 4.8838, 5.2192, 5.5534");
                 }
                 cell_fall ("delay_template") {
-                    index_1 ("0.1, 0.565499, 3.19789, 18.084");
+                    index_1 ("0.1, 0.578956, 3.3519, 19.406");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.3119, 0.37955, 0.48597, 0.64115, 0.78962", \
-                            "0.46183, 0.53107, 0.63873, 0.79427, 0.9426", \
-                            "1.03741, 1.12229, 1.24744, 1.41463, 1.56602", \
-                            "3.2258, 3.3572, 3.55, 3.7917, 3.9938");
+                    values ("0.33468, 0.40549, 0.51548, 0.67314, 0.82198", \
+                            "0.48964, 0.56096, 0.67164, 0.82962, 0.9777", \
+                            "1.10492, 1.19282, 1.32074, 1.4919, 1.64451", \
+                            "3.4934, 3.6285, 3.8278, 4.076, 4.2834");
                 }
                 rise_transition ("delay_template") {
-                    index_1 ("0.1, 0.565499, 3.19789, 18.084");
+                    index_1 ("0.1, 0.578956, 3.3519, 19.406");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.14978, 0.28186, 0.5618, 1.03646, 1.51455", \
-                            "0.14917, 0.28155, 0.56131, 1.0372, 1.51739", \
-                            "0.1561, 0.2858, 0.563, 1.0383, 1.5183", \
-                            "0.1915, 0.3168, 0.5853, 1.0585, 1.5405");
+                    values ("0.1497, 0.28024, 0.55756, 1.02951, 1.50793", \
+                            "0.14899, 0.27972, 0.55718, 1.03183, 1.50807", \
+                            "0.1561, 0.2842, 0.5594, 1.0346, 1.5087", \
+                            "0.1936, 0.3181, 0.5825, 1.0555, 1.5327");
                 }
                 fall_transition ("delay_template") {
-                    index_1 ("0.1, 0.565499, 3.19789, 18.084");
+                    index_1 ("0.1, 0.578956, 3.3519, 19.406");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.09999, 0.15819, 0.26504, 0.44384, 0.62666", \
-                            "0.11213, 0.16651, 0.26965, 0.44578, 0.62804", \
-                            "0.1851, 0.23726, 0.33059, 0.48937, 0.65912", \
-                            "0.3556, 0.4335, 0.5484, 0.7092, 0.8664");
+                    values ("0.10545, 0.16422, 0.27222, 0.44966, 0.63045", \
+                            "0.11668, 0.17212, 0.27658, 0.45112, 0.6311", \
+                            "0.19721, 0.24981, 0.34378, 0.50196, 0.66824", \
+                            "0.3849, 0.4655, 0.5811, 0.7394, 0.8947");
                 }
             }
         }

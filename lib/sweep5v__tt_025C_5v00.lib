@@ -27,7 +27,7 @@ library ("sweep5v__tt_025C_5v00") {
     slew_upper_threshold_pct_rise : 80;
     slew_upper_threshold_pct_fall : 80;
     slew_derate_from_library : 1;
-    default_max_transition : 6.517;
+    default_max_transition : 6.848;
     operating_conditions ("tt_025C_5v00") {
         process : 1;
         temperature : 25;
@@ -38,56 +38,56 @@ library ("sweep5v__tt_025C_5v00") {
     lu_table_template ("delay_template") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("0.1, 0.402423, 1.61944, 6.517");
+        index_1 ("0.1, 0.409124, 1.67382, 6.848");
         index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
     }
     lu_table_template ("constraint_template") {
         variable_1 : "related_pin_transition";
-        index_1 ("0.1, 1.61944, 6.517");
+        index_1 ("0.1, 1.67382, 6.848");
     }
     power_lut_template ("output_energy_template") {
         variable_1 : "input_transition_time";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("0.1, 0.402423, 1.61944, 6.517");
+        index_1 ("0.1, 0.409124, 1.67382, 6.848");
         index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
     }
     power_lut_template ("input_energy_template") {
         variable_1 : "input_transition_time";
-        index_1 ("0.1, 0.402423, 1.61944, 6.517");
+        index_1 ("0.1, 0.409124, 1.67382, 6.848");
     }
     cell ("sweep5v_flop_r") {
-        area : 132.71;
-        cell_leakage_power : 0.0974967;
+        area : 110.592;
+        cell_leakage_power : 0.129215;
         leakage_power () {
-            value : 0.0970432;
+            value : 0.128763;
             when : "!CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 0.129072;
+            value : 0.16079;
             when : "!CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 0.128174;
+            value : 0.159895;
             when : "!CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 0.097042;
+            value : 0.128759;
             when : "!CLK_N&D&Q";
         }
         leakage_power () {
-            value : 0.0663698;
+            value : 0.0980865;
             when : "CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 0.098223;
+            value : 0.161295;
             when : "CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 0.0976793;
+            value : 0.0980421;
             when : "CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 0.0663708;
+            value : 0.0980867;
             when : "CLK_N&D&Q";
         }
         ff ("IQ", "IQ_N") {
@@ -105,60 +105,60 @@ library ("sweep5v__tt_025C_5v00") {
         pin ("CLK_N") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0121481;
-            rise_capacitance : 0.0121491;
-            fall_capacitance : 0.0121472;
+            capacitance : 0.0114519;
+            rise_capacitance : 0.0114549;
+            fall_capacitance : 0.011449;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            max_transition : 6.517;
+            max_transition : 6.848;
             internal_power () {
                 rise_power ("input_energy_template") {
-                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
-                    values ("-0.0234918, -0.0059281, 0.153084, 0.873928");
+                    index_1 ("0.1, 0.409124, 1.67382, 6.848");
+                    values ("-0.0289761, -0.00926955, 0.156346, 0.919478");
                 }
                 fall_power ("input_energy_template") {
-                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
-                    values ("0.254152, 0.282922, 0.452246, 1.17976");
+                    index_1 ("0.1, 0.409124, 1.67382, 6.848");
+                    values ("0.254335, 0.286282, 0.462996, 1.23279");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.00741444;
-            rise_capacitance : 0.00741197;
-            fall_capacitance : 0.0074169;
+            capacitance : 0.00874825;
+            rise_capacitance : 0.00874742;
+            fall_capacitance : 0.00874909;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.0184442");
+                    values ("-0.0267542");
                 }
                 fall_power ("scalar") {
-                    values ("0.0183901");
+                    values ("0.0266822");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 1.61944, 6.517");
-                    values ("-0.00504558, -0.187966, -1.0843");
+                    index_1 ("0.1, 1.67382, 6.848");
+                    values ("0.0100912, -0.167357, -1.08995");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 1.61944, 6.517");
-                    values ("0.105957, 0.804493, 3.0825");
+                    index_1 ("0.1, 1.67382, 6.848");
+                    values ("0.116048, 0.836784, 3.23778");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 1.61944, 6.517");
-                    values ("0.035319, 0.548859, 3.50073");
+                    index_1 ("0.1, 1.67382, 6.848");
+                    values ("0.0252279, 0.540106, 3.62247");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 1.61944, 6.517");
-                    values ("-0.0756836, -0.759381, -3.00505");
+                    index_1 ("0.1, 1.67382, 6.848");
+                    values ("-0.0807292, -0.791141, -3.14161");
                 }
             }
         }
@@ -171,20 +171,20 @@ library ("sweep5v__tt_025C_5v00") {
             internal_power () {
                 related_pin : "CLK_N";
                 rise_power ("output_energy_template") {
-                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
+                    index_1 ("0.1, 0.409124, 1.67382, 6.848");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.696277, 0.688368, 0.69028, 0.715768, 0.752222", \
-                            "0.736221, 0.728663, 0.731978, 0.758731, 0.794769", \
-                            "1.05893, 1.05038, 1.05159, 1.07094, 1.10275", \
-                            "2.31627, 2.30395, 2.30713, 2.34206, 2.39057");
+                    values ("0.67881, 0.67066, 0.673757, 0.701266, 0.738129", \
+                            "0.72759, 0.72026, 0.724238, 0.751755, 0.788311", \
+                            "1.06391, 1.05464, 1.05657, 1.07612, 1.108", \
+                            "2.38093, 2.36672, 2.36899, 2.40649, 2.45689");
                 }
                 fall_power ("output_energy_template") {
-                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
+                    index_1 ("0.1, 0.409124, 1.67382, 6.848");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.589256, 0.577082, 0.57833, 0.591281, 0.60932", \
-                            "0.678554, 0.659024, 0.655824, 0.66601, 0.682728", \
-                            "1.16263, 1.12768, 1.10498, 1.10069, 1.10895", \
-                            "2.80893, 2.79601, 2.77937, 2.77659, 2.78618");
+                    values ("0.620083, 0.605772, 0.604073, 0.614952, 0.631657", \
+                            "0.710793, 0.68975, 0.683507, 0.691531, 0.706658", \
+                            "1.21753, 1.18219, 1.15459, 1.14596, 1.15215", \
+                            "2.96433, 2.9542, 2.93649, 2.92783, 2.93307");
                 }
             }
             timing () {
@@ -192,36 +192,36 @@ library ("sweep5v__tt_025C_5v00") {
                 timing_type : "falling_edge";
                 timing_sense : "non_unate";
                 cell_rise ("delay_template") {
-                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
+                    index_1 ("0.1, 0.409124, 1.67382, 6.848");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.3827, 0.45153, 0.58641, 0.81566, 1.04731", \
-                            "0.48979, 0.5587, 0.69418, 0.92399, 1.15553", \
-                            "0.88251, 0.9515, 1.08571, 1.31341, 1.54316", \
-                            "2.0299, 2.1011, 2.2378, 2.4688, 2.701");
+                    values ("0.37352, 0.4427, 0.57682, 0.80326, 1.03128", \
+                            "0.4861, 0.55555, 0.68985, 0.91641, 1.14426", \
+                            "0.89403, 0.96341, 1.09669, 1.3211, 1.54716", \
+                            "2.0971, 2.1694, 2.3058, 2.5345, 2.7638");
                 }
                 cell_fall ("delay_template") {
-                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
+                    index_1 ("0.1, 0.409124, 1.67382, 6.848");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.22154, 0.27271, 0.35628, 0.48135, 0.60241", \
-                            "0.31506, 0.36671, 0.45041, 0.57505, 0.6957", \
-                            "0.6111, 0.67091, 0.76292, 0.89297, 1.01451", \
-                            "1.43771, 1.5225, 1.64867, 1.8144, 1.96035");
+                    values ("0.23468, 0.28772, 0.37259, 0.49741, 0.61681", \
+                            "0.33079, 0.38397, 0.46861, 0.59318, 0.7121", \
+                            "0.64321, 0.70445, 0.79722, 0.92716, 1.04784", \
+                            "1.52551, 1.61225, 1.73986, 1.90655, 2.05239");
                 }
                 rise_transition ("delay_template") {
-                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
+                    index_1 ("0.1, 0.409124, 1.67382, 6.848");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.10845, 0.2029, 0.40101, 0.73822, 1.08038", \
-                            "0.10827, 0.20276, 0.40068, 0.73865, 1.08064", \
-                            "0.11151, 0.20536, 0.40306, 0.74077, 1.08136", \
-                            "0.1292, 0.2199, 0.4163, 0.7562, 1.098");
+                    values ("0.10657, 0.20009, 0.39498, 0.73154, 1.06848", \
+                            "0.10652, 0.1998, 0.39474, 0.73123, 1.06801", \
+                            "0.11, 0.20255, 0.39669, 0.73197, 1.06803", \
+                            "0.1289, 0.2176, 0.4106, 0.745, 1.0864");
                 }
                 fall_transition ("delay_template") {
-                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
+                    index_1 ("0.1, 0.409124, 1.67382, 6.848");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.07873, 0.12295, 0.20882, 0.35401, 0.50308", \
-                            "0.08971, 0.13087, 0.21305, 0.35549, 0.50388", \
-                            "0.14003, 0.17888, 0.25246, 0.38289, 0.52262", \
-                            "0.24095, 0.29473, 0.37614, 0.50258, 0.63306");
+                    values ("0.08255, 0.12638, 0.21128, 0.35328, 0.49853", \
+                            "0.09334, 0.1347, 0.21549, 0.35508, 0.49927", \
+                            "0.14735, 0.18594, 0.25779, 0.38581, 0.52104", \
+                            "0.257, 0.31134, 0.39177, 0.51528, 0.6421");
                 }
             }
         }

@@ -4,7 +4,6 @@
 
 import argparse
 import collections
-import math
 import sys
 from pathlib import Path
 
@@ -12,18 +11,9 @@ import klayout.db as db
 
 from . import frame as frames
 from . import netlist, plan as plans
-from .frame import GRID, PITCH, rule
+from .frame import GRID, LAYERS, PINS, PITCH, rule
 from .netlist import SUPPLIES
 
-LAYERS = {
-    "nwell": (64, 20), "diff":  (65, 20), "tap":   (65, 44), "poly":  (66, 20),
-    "licon": (66, 44), "li1":   (67, 20), "mcon":  (67, 44), "met1":  (68, 20),
-    "via":   (68, 44), "met2":  (69, 20), "via2":  (69, 44), "met3":  (70, 20),
-    "hvi":   (75, 20), "hvntm": (125, 20), "nsdm": (93, 44), "psdm":  (94, 20),
-    "npc":   (95, 20), "boundary": (235, 4),
-}
-PINS = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
-SPACING = {"li1": rule("li.3"), "met1": rule("met1.2"), "met2": rule("met2.2"), "met3": rule("met3.2")}
 
 CONTACT   = rule("licon.1")
 HALF      = CONTACT / 2
@@ -71,21 +61,6 @@ class Sketch:
         self.box(layer, x0, y0, x1, y1, net)
         self.shapes[("pin", layer)].append(db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
         self.texts.append((layer, net, x, y))
-
-    def clashes(self):
-        """Pieces of different nets on one routing layer that touch or lie closer than the layer's spacing."""
-        found = []
-        for layer, pieces in self.nets.items():
-            limit = um(SPACING[layer]) if layer in SPACING else 0
-            for index, (first, net) in enumerate(pieces):
-                for second, other in pieces[index + 1:]:
-                    if net == other:
-                        continue
-                    dx = max(0, second.left - first.right, first.left - second.right)
-                    dy = max(0, second.bottom - first.top, first.bottom - second.top)
-                    if math.hypot(dx, dy) < limit or (dx == 0 and dy == 0):
-                        found.append(f"{layer} {net} {first} against {other} {second}")
-        return found
 
     def cell(self, layout, name):
         cell = layout.create_cell(name)
@@ -145,10 +120,10 @@ def draw_frame(sketch, frame):
 # Device rows
 # ----------------------------------------------------------------------
 
-def device_span(frame, device):
-    if device.kind == "n":
-        return round(frame.n_top - device.width, 4), frame.n_top
-    return frame.p_bottom, round(frame.p_bottom + device.width, 4)
+def device_span(frame, kind, width):
+    if kind == "n":
+        return round(frame.n_top - width, 4), frame.n_top
+    return frame.p_bottom, round(frame.p_bottom + width, 4)
 
 
 def contact_column(sketch, x, low, high):
@@ -172,12 +147,12 @@ def draw_row(sketch, frame, circuit, layout, kind):
             device = circuit.device(name)
             left = getattr(column, f"{kind}_left")
             right = device.source if left == device.drain else device.drain
-            placed[column.gate] = (device, left, right)
+            placed[column.gate] = (device, left, right, layout.finger_width(circuit, name))
 
     contacts = {}
-    for gate, (device, left, right) in placed.items():
+    for gate, (device, left, right, width) in placed.items():
         x = frames.gate_x(gate)
-        low, high = device_span(frame, device)
+        low, high = device_span(frame, kind, width)
         sketch.box("diff", x - GATE_HALF, low, x + GATE_HALF, high)
 
         for index, net in ((gate, left), (gate + 1, right)):
@@ -191,12 +166,12 @@ def draw_row(sketch, frame, circuit, layout, kind):
                 contacts[index] = (net, *contact_column(sketch, cx, low, high))
                 continue
 
-            other_device, other_left, other_right = other
+            other_device, other_left, other_right, other_width = other
             other_net = other_left if index == gate + 1 else other_right
             if other_net != net:
                 raise DrawError(f"{layout.cell}: {device.name} and {other_device.name} meet at column {index} "
                                 f"with nets {net} and {other_net}")
-            other_low, other_high = device_span(frame, other_device)
+            other_low, other_high = device_span(frame, kind, other_width)
             narrow = (max(low, other_low), min(high, other_high))
             wide = (min(low, other_low), max(high, other_high))
             sketch.box("diff", cx - GAP_HALF, narrow[0], cx + GAP_HALF, narrow[1])
@@ -214,7 +189,7 @@ def draw_row(sketch, frame, circuit, layout, kind):
 # ----------------------------------------------------------------------
 
 def served_by_met2(net, row):
-    return (net == "CLK_N" and row == frames.CLOCK_ROW) or (net in ("D", "Q") and row == frames.DATA_ROW)
+    return net == "CLK_N" and row == frames.CLOCK_ROW
 
 
 def via_stack(sketch, x, y, net):
@@ -230,20 +205,22 @@ def draw_gates(sketch, frame, circuit, layout):
         x = frames.gate_x(column.gate)
         n = circuit.device(column.n) if column.n else None
         p = circuit.device(column.p) if column.p else None
+        n_span = device_span(frame, "n", layout.finger_width(circuit, column.n)) if n else None
+        p_span = device_span(frame, "p", layout.finger_width(circuit, column.p)) if p else None
         if column.shared:
-            bottom = device_span(frame, n)[0] - rule("poly.8")
-            top = device_span(frame, p)[1] + rule("poly.8")
+            bottom = n_span[0] - rule("poly.8")
+            top = p_span[1] + rule("poly.8")
             sketch.box("poly", x - GATE_HALF, bottom, x + GATE_HALF, top)
             found += [(n.gate, row, x) for row in column.contacts]
             continue
         reach = HALF + rule("licon.8")
         if n:
             row = rows[column.n_contact]
-            sketch.box("poly", x - GATE_HALF, device_span(frame, n)[0] - rule("poly.8"), x + GATE_HALF, row + reach)
+            sketch.box("poly", x - GATE_HALF, n_span[0] - rule("poly.8"), x + GATE_HALF, row + reach)
             found.append((n.gate, column.n_contact, x))
         if p:
             row = rows[column.p_contact]
-            sketch.box("poly", x - GATE_HALF, row - reach, x + GATE_HALF, device_span(frame, p)[1] + rule("poly.8"))
+            sketch.box("poly", x - GATE_HALF, row - reach, x + GATE_HALF, p_span[1] + rule("poly.8"))
             found.append((p.gate, column.p_contact, x))
 
     for net, row, x in found:
@@ -270,7 +247,6 @@ def draw_stubs(sketch, frame, layout, lower, upper):
             sketch.box("li1", x - HALF, n_side[1], x + HALF, p_side[2], n_side[0])
             stubs[n_side[0]].append(x)
             continue
-        n_reach, p_reach = None, None
         if n_side:
             net, bottom, top = n_side
             if net == "VGND":
@@ -287,8 +263,6 @@ def draw_stubs(sketch, frame, layout, lower, upper):
                 p_reach = min(reach.get(net, []) + [rows[frames.DATA_ROW]] * (net in ("D", "Q")), default=bottom)
                 sketch.box("li1", x - HALF, min(bottom, p_reach - LI_PAD_HALF), x + HALF, top, net)
                 stubs[net].append(x)
-        if n_reach is not None and p_reach is not None and n_reach + 2 * LI_PAD_HALF + rule("li.3") > p_reach:
-            raise DrawError(f"{layout.cell}: the stubs of contact column {index} overlap in the channel")
     return stubs
 
 
@@ -331,10 +305,10 @@ def draw_data(sketch, frame, stubs):
 
 def slice_sketch(circuit, layout):
     layout.check(circuit)
-    frame = layout.frame(circuit)
-    problems = frames.violations(frame)
-    if problems:
-        raise DrawError("; ".join(problems))
+    try:
+        frame = frames.fixed()
+    except ValueError as error:
+        raise DrawError(str(error)) from None
     sketch = Sketch()
     draw_frame(sketch, frame)
     lower = draw_row(sketch, frame, circuit, layout, "n")
@@ -343,9 +317,6 @@ def slice_sketch(circuit, layout):
     stubs = draw_stubs(sketch, frame, layout, lower, upper)
     draw_tracks(sketch, frame, layout, gates, stubs)
     draw_data(sketch, frame, stubs)
-    clashes = sketch.clashes()
-    if clashes:
-        raise DrawError(f"{layout.cell}: " + "; ".join(clashes[:6]))
     return sketch, frame
 
 

@@ -66,6 +66,20 @@ def rule(name):
 
 
 # ----------------------------------------------------------------------
+# Kit layers, GDS layer and datatype
+# ----------------------------------------------------------------------
+
+LAYERS = {
+    "nwell": (64, 20), "diff":  (65, 20), "tap":   (65, 44), "poly":  (66, 20),
+    "licon": (66, 44), "li1":   (67, 20), "mcon":  (67, 44), "met1":  (68, 20),
+    "via":   (68, 44), "met2":  (69, 20), "via2":  (69, 44), "met3":  (70, 20),
+    "hvi":   (75, 20), "hvntm": (125, 20), "nsdm": (93, 44), "psdm":  (94, 20),
+    "npc":   (95, 20), "boundary": (235, 4),
+}
+PINS = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
+
+
+# ----------------------------------------------------------------------
 # Fixed numbers of every slice
 # ----------------------------------------------------------------------
 
@@ -84,6 +98,10 @@ STEP_REACH  = rule("licon.1") / 2 + rule("licon.5a")   # wide diffusion past a c
 END_REACH   = rule("licon.1") / 2 + rule("licon.5c")   # row-end diffusion past its contact column
 CLOCK_ROW   = 0         # channel row of the CLK_N track
 DATA_ROW    = 2         # channel row of the D and Q stubs
+ROW_WIDTH   = 0.84      # N and P diffusion rows; wider devices fold
+CHANNEL_ROWS = 6
+FIRST_GATE  = 1         # usable gate columns
+LAST_GATE   = 14
 
 
 def snap(value, step=0.005, up=True):
@@ -101,14 +119,14 @@ def contact_x(column):
 
 
 # ----------------------------------------------------------------------
-# Frame of one slice height
+# Frame of every slice
 # ----------------------------------------------------------------------
 
 @dataclasses.dataclass
 class Frame:
-    n_width:        float   # tallest N device
-    p_width:        float   # tallest P device
-    channel_rows:   int
+    n_width:        float = ROW_WIDTH
+    p_width:        float = ROW_WIDTH
+    channel_rows:   int = CHANNEL_ROWS
     height:         float = 0.0
     ptap_bottom:    float = 0.0
     ptap_top:       float = 0.0
@@ -153,9 +171,10 @@ class Frame:
         return round(self.width * self.height, 4)
 
 
-def build(n_width, p_width, channel_rows):
-    """The frame for the tallest devices of a sizing and its channel rows."""
-    frame = Frame(n_width, p_width, channel_rows)
+def build():
+    """The one frame of every slice, with each band edge taken from its kit rule."""
+    frame = Frame()
+    n_width, p_width, channel_rows = frame.n_width, frame.p_width, frame.channel_rows
     contact = rule("licon.1")
 
     # VGND side
@@ -262,6 +281,20 @@ def violations(frame):
     return found
 
 
+def fixed():
+    """The frame, refused if any relation fails."""
+    frame = build()
+    found = violations(frame)
+    if found:
+        raise ValueError("frame: " + "; ".join(found))
+    return frame
+
+
+def fold(width):
+    """Fingers of a device of this width in a diffusion row."""
+    return max(1, math.ceil(round(width / ROW_WIDTH, 6)))
+
+
 # ----------------------------------------------------------------------
 # Frame table for doc/
 # ----------------------------------------------------------------------
@@ -269,24 +302,24 @@ def violations(frame):
 def table(frame):
     rows = [
         ("Slice pitch (width)",            f"{PITCH:.2f}",                  "32 routing columns"),
-        ("Slice height H",                 f"{frame.height:.2f}",           f"{round(frame.height / GRID)} routing rows, from the tallest devices"),
+        ("Slice height H",                 f"{frame.height:.2f}",           f"{round(frame.height / GRID)} routing rows, the same for every slice"),
         ("VGND rail, met1",                f"0 to {RAIL:.2f}",              "full width"),
         ("P tap strip",                    f"{frame.ptap_bottom:.3f} to {frame.ptap_top:.3f}", f"inset {frame.ptap_inset:.3f} from the side edges (hvdifftap.22, psd.5b)"),
         ("PSDM band at VGND",              f"0 to {frame.psdm_top:.3f}",    "full width (psd.5b)"),
         ("HVNTM and NSDM band",            f"{frame.hvntm_bottom:.3f} to {frame.hvntm_top:.3f}", "full width (hvntm.3, hvntm.6a)"),
-        ("N diffusion row",                f"{frame.n_bottom:.3f} to {frame.n_top:.3f}", "devices aligned to the top edge (hvdifftap.15b)"),
+        ("N diffusion row",                f"{frame.n_bottom:.3f} to {frame.n_top:.3f}", f"devices aligned to the top edge, at most {frame.n_width:.2f} wide (hvdifftap.15b)"),
         ("Channel rows",                   ", ".join(f"{row:.2f}" for row in frame.rows), "poly contacts, met1 tracks (licon.14)"),
         ("CLK_N track, met2",              f"{frame.clock_y:.2f}",          f"{CLOCK_WIDTH:.2f} wide, full width"),
         ("Data track, met2",               f"{frame.data_y:.2f}",           "D stub at the left edge, Q stub at the right edge"),
         ("NPC band",                       f"{frame.npc_bottom:.3f} to {frame.npc_top:.3f}", "full width (licon.15, npc.4)"),
         ("n-well band",                    f"{frame.nwell_bottom:.3f} to {frame.height:.2f}", "full width (hvdifftap.17, hvdifftap.18)"),
-        ("P diffusion row",                f"{frame.p_bottom:.3f} to {frame.p_top:.3f}", "devices aligned to the bottom edge (licon.9, psd.5a)"),
+        ("P diffusion row",                f"{frame.p_bottom:.3f} to {frame.p_top:.3f}", f"devices aligned to the bottom edge, at most {frame.p_width:.2f} wide (licon.9, psd.5a)"),
         ("PSDM band of the P row",         f"{frame.psdm_p_bottom:.3f} to {frame.nsdm_tap_bottom:.3f}", "full width (psd.5a)"),
         ("N tap strip",                    f"{frame.ntap_bottom:.3f} to {frame.ntap_top:.3f}", f"inset {frame.ntap_inset:.2f} from the side edges (hvdifftap.19)"),
         ("NSDM band at VPWR",              f"{frame.nsdm_tap_bottom:.3f} to {frame.height:.2f}", "full width (nsd.5b)"),
         ("VPWR rail, met1",                f"{frame.height - RAIL:.2f} to {frame.height:.2f}", "full width"),
         ("HVI",                            "whole outline",                 "merges across seams (hvi.2a)"),
-        ("Gate columns",                   "x = 0.48 (2k + 1)",             f"gate spacing {GATE_PITCH - GATE_LENGTH:.2f} (poly.2)"),
+        ("Gate columns",                   "x = 0.48 (2k + 1)",             f"k = {FIRST_GATE} to {LAST_GATE} usable, gate spacing {GATE_PITCH - GATE_LENGTH:.2f} (poly.2)"),
         ("Diffusion contacts",             "x = 0.96 k",                    f"contact to gate {GRID - GATE_LENGTH / 2 - rule('licon.1') / 2:.3f} (licon.11)"),
         ("Diffusion keep-out",             f"{KEEPOUT:.2f} from each side", f"{2 * KEEPOUT:.2f} across a seam (hvdifftap.15a)"),
         ("Electrode output, met3",         f"x = {ELECTRODE_X:.2f}",        "from the data track to the top edge"),
@@ -295,8 +328,8 @@ def table(frame):
     return rows
 
 
-def rst(frame, name):
-    heading = f"Slice frame of {name}"
+def rst(frame):
+    heading = "Slice frame"
     lines = [
         ".. Generated by python3 -m sweepflop.frame from sweepflop/frame.py; do not edit.",
         "",
@@ -306,6 +339,7 @@ def rst(frame, name):
         "1. Frame",
         "--------",
         "",
+        "Every slice of every circuit and sizing is drawn in this one frame. "
         "Every coordinate below is in um from the lower left corner of the slice outline. "
         "The table gives each band of the frame and the kit rule that fixes its edge.",
         "",
@@ -342,20 +376,14 @@ def main():
     import argparse
     import sys
     parser = argparse.ArgumentParser(prog="python3 -m sweepflop.frame")
-    parser.add_argument("--plan", required=True, help="placement plan of the cell (TOML)")
-    parser.add_argument("--cdl", required=True)
     parser.add_argument("--rst", required=True)
     options = parser.parse_args()
-
-    from . import netlist, plan as plans
-    layout = plans.load(options.plan)
-    circuit = netlist.read(options.cdl, layout.cell)
-    frame = layout.frame(circuit)
-    found = violations(frame)
-    if found:
-        sys.exit("frame: " + "; ".join(found))
+    try:
+        frame = fixed()
+    except ValueError as error:
+        sys.exit(str(error))
     with open(options.rst, "w") as handle:
-        handle.write(rst(frame, layout.cell))
+        handle.write(rst(frame))
 
 
 if __name__ == "__main__":

@@ -9,7 +9,8 @@ from pathlib import Path
 import klayout.db as db
 
 from . import frame as frames
-from .draw import LAYERS, PINS, um
+from .draw import um
+from .frame import LAYERS, PINS
 
 PORTS = ("D", "CLK_N", "Q", "VPWR", "VGND")
 

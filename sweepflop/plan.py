@@ -28,65 +28,113 @@ class Column:
     def shared(self):
         return bool(self.contacts)
 
+    @property
+    def routed(self):
+        if self.shared:
+            return True
+        return all(getattr(self, f"{kind}_contact") >= 0 for kind in "np" if getattr(self, kind))
+
 
 @dataclasses.dataclass
 class Plan:
-    cell:         str
-    schematic:    str
-    channel_rows: int
-    columns:      list
-    tracks:       list      # (net, row)
+    cell:      str
+    schematic: str
+    columns:   list
+    tracks:    list = dataclasses.field(default_factory=list)    # (net, row)
 
-    def frame(self, circuit):
-        widths = {kind: max([circuit.device(name).width for name in self.devices(kind)] or [0.0]) for kind in "np"}
-        return frames.build(widths["n"], widths["p"], self.channel_rows)
+    @property
+    def routed(self):
+        return all(column.routed for column in self.columns)
 
     def devices(self, kind):
         return [getattr(column, kind) for column in self.columns if getattr(column, kind)]
 
-    def check(self, circuit):
-        """Every device placed once, each on its own row, with the nets that the schematic gives it."""
-        placed = [name for kind in "np" for name in self.devices(kind)]
-        missing = sorted(set(circuit.devices) - set(placed))
-        twice = sorted({name for name in placed if placed.count(name) > 1})
-        if missing or twice:
-            raise PlanError(f"{self.cell}: devices not placed {missing}, placed twice {twice}")
+    def finger_width(self, circuit, name):
+        """Width of each finger of a device, its width shared among its columns."""
+        device = circuit.device(name)
+        return round(device.width / self.devices(device.kind).count(name), 4)
+
+    def check(self, circuit, routed=True):
+        """Every device in its fold of adjacent columns, with the nets that the schematic gives it."""
+        placed = {kind: self.devices(kind) for kind in "np"}
+        missing = sorted(set(circuit.devices) - set(placed["n"]) - set(placed["p"]))
+        if missing:
+            raise PlanError(f"{self.cell}: devices not placed {missing}")
         gates = [column.gate for column in self.columns]
-        if gates != sorted(set(gates)) or gates[0] < 1 or gates[-1] > 14:
-            raise PlanError(f"{self.cell}: gate columns must rise from 1 to at most 14, not {gates}")
+        if gates != sorted(set(gates)) or gates[0] < frames.FIRST_GATE or gates[-1] > frames.LAST_GATE:
+            raise PlanError(f"{self.cell}: gate columns must rise from {frames.FIRST_GATE} "
+                            f"to at most {frames.LAST_GATE}, not {gates}")
+        for kind in "np":
+            self._check_row(circuit, kind)
+        if routed:
+            self._check_routes(circuit)
+
+    def _check_row(self, circuit, kind):
+        units = [(column.gate, getattr(column, kind), getattr(column, f"{kind}_left"))
+                 for column in self.columns if getattr(column, kind)]
+        for name in dict.fromkeys(name for _, name, _ in units):
+            device = circuit.device(name)
+            if device.kind != kind:
+                raise PlanError(f"{self.cell}: {name} is not an {kind}fet")
+            fingers = [gate for gate, other, _ in units if other == name]
+            wanted = frames.fold(device.width)
+            if len(fingers) != wanted:
+                raise PlanError(f"{self.cell}: {name} is placed in {len(fingers)} columns, "
+                                f"but its width {device.width:g} folds into {wanted}")
+            if fingers != list(range(fingers[0], fingers[0] + len(fingers))):
+                raise PlanError(f"{self.cell}: the fingers of {name} are not on adjacent columns {fingers}")
+            width = device.width / wanted
+            if abs(width / 0.005 - round(width / 0.005)) > 1e-6:
+                raise PlanError(f"{self.cell}: fingers of {name} would be {width:g} wide, off the 0.005 grid")
+
+        for _, name, left in units:
+            if left not in circuit.device(name).ends:
+                raise PlanError(f"{self.cell}: {name} has no terminal {left}")
+
+        for index, (gate, name, left) in enumerate(units):
+            device = circuit.device(name)
+            if index + 1 < len(units) and units[index + 1][0] == gate + 1:
+                right = device.source if left == device.drain else device.drain
+                _, other, other_left = units[index + 1]
+                if other_left != right:
+                    raise PlanError(f"{self.cell}: {name} and {other} meet at column {gate + 1} "
+                                    f"with nets {right} and {other_left}")
+
+    def _check_routes(self, circuit):
+        rows = range(frames.CHANNEL_ROWS)
         for column in self.columns:
-            for kind in "np":
-                name, left = getattr(column, kind), getattr(column, f"{kind}_left")
-                if not name:
-                    continue
-                device = circuit.device(name)
-                if device.kind != kind:
-                    raise PlanError(f"{self.cell}: {name} is not an {kind}fet")
-                if left not in device.ends:
-                    raise PlanError(f"{self.cell}: {name} has no terminal {left}")
+            if not column.routed:
+                raise PlanError(f"{self.cell}: gate {column.gate} has no contact row")
             if column.shared:
                 if not (column.n and column.p) or circuit.device(column.n).gate != circuit.device(column.p).gate:
                     raise PlanError(f"{self.cell}: gate {column.gate} is shared but its devices' gates differ")
-                rows = column.contacts
+                used = column.contacts
             else:
-                rows = [row for row, name in ((column.n_contact, column.n), (column.p_contact, column.p)) if name]
+                used = [getattr(column, f"{kind}_contact") for kind in "np" if getattr(column, kind)]
                 if column.n and column.p and column.n_contact >= column.p_contact:
                     raise PlanError(f"{self.cell}: gate {column.gate} has its N contact at or above its P contact")
-            for row in rows:
-                if not 0 <= row < self.channel_rows:
+            for row in used:
+                if row not in rows:
                     raise PlanError(f"{self.cell}: gate {column.gate} has a contact outside the channel (row {row})")
         for net, row in self.tracks:
-            if net in SUPPLIES or not 0 <= row < self.channel_rows:
+            if net in SUPPLIES or row not in rows:
                 raise PlanError(f"{self.cell}: track {net} on row {row} can't be drawn")
 
 
+# ----------------------------------------------------------------------
+# Plan files
+# ----------------------------------------------------------------------
+
 def load(path):
     with open(path, "rb") as handle:
-        data = tomllib.load(handle)
-    known = {"cell", "schematic", "channel_rows", "column", "track"}
+        try:
+            data = tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise PlanError(f"{path}: not TOML ({error})") from None
+    known = {"cell", "schematic", "column", "track"}
     if set(data) - known:
         raise PlanError(f"{path}: unknown keys {sorted(set(data) - known)}")
-    missing = sorted({"cell", "schematic", "channel_rows", "column"} - set(data))
+    missing = sorted({"cell", "schematic", "column"} - set(data))
     if missing:
         raise PlanError(f"{path}: missing keys {missing}")
     fields = {field.name for field in dataclasses.fields(Column)}
@@ -99,4 +147,34 @@ def load(path):
     columns = [Column(**{key: tuple(value) if key == "contacts" else value for key, value in entry.items()})
                for entry in data["column"]]
     tracks = [(entry["net"], entry["row"]) for entry in data.get("track", [])]
-    return Plan(data["cell"], data["schematic"], data["channel_rows"], columns, tracks)
+    return Plan(data["cell"], data["schematic"], columns, tracks)
+
+
+def text(plan, source):
+    """The plan in the form that load reads, naming the command that wrote it."""
+    title = f"{plan.cell}.toml  column order and track plan" if plan.routed else f"{plan.cell}.toml  column order"
+    lines = [
+        "# " + "=" * 70,
+        f"# {title}",
+        "# " + "=" * 70,
+        "",
+        f"# Generated by {source}; do not edit.",
+        "",
+        f'cell      = "{plan.cell}"',
+        f'schematic = "{plan.schematic}"',
+    ]
+    for column in plan.columns:
+        lines += ["", "[[column]]", f"gate      = {column.gate}"]
+        for kind in "np":
+            if getattr(column, kind):
+                lines += [f'{kind:<9} = "{getattr(column, kind)}"',
+                          f'{kind + "_left":<9} = "{getattr(column, kind + "_left")}"']
+        if column.shared:
+            lines.append(f"contacts  = [{', '.join(str(row) for row in column.contacts)}]")
+        else:
+            for kind in "np":
+                if getattr(column, kind) and getattr(column, f"{kind}_contact") >= 0:
+                    lines.append(f"{kind + '_contact':<9} = {getattr(column, kind + '_contact')}")
+    for net, row in plan.tracks:
+        lines += ["", "[[track]]", f'net = "{net}"', f"row = {row}"]
+    return "\n".join(lines) + "\n"

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .draw import LAYERS
+from .frame import LAYERS
 
 SCRIPT = Path(__file__).resolve().parent.parent / "magic" / "views.tcl"
 

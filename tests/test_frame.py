@@ -8,7 +8,6 @@ from pathlib import Path
 import pytest
 
 from sweepflop import frame as frames
-from sweepflop import netlist, plan as plans
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP = 0.005    # manufacturing grid, x.1
@@ -70,7 +69,7 @@ PAST = {">=": -STEP, "<=": STEP, "==": STEP}
 
 @pytest.fixture
 def built():
-    return frames.build(1.68, 1.68, 6)
+    return frames.build()
 
 
 def margin(frame, item):
@@ -110,23 +109,42 @@ def move_to(frame, item, target, monkeypatch):
 
 
 # ----------------------------------------------------------------------
-# Frame of circuit R
+# Frame of every slice
 # ----------------------------------------------------------------------
 
-def test_frame_of_r_keeps_every_relation(built):
+def test_frame_keeps_every_relation(built):
     assert frames.violations(built) == []
 
 
-def test_frame_of_r_is_8_64_high_and_132_71_in_area(built):
-    assert built.height == pytest.approx(8.64)
-    assert built.area == pytest.approx(132.71, abs=0.005)
+def test_frame_is_7_20_high_and_110_59_in_area(built):
+    assert built.height == pytest.approx(7.20)
+    assert built.area == pytest.approx(110.592, abs=1e-6)
 
 
-@pytest.mark.parametrize("n_width, p_width", [(3.0, 1.68), (1.68, 3.0)])
-def test_wider_devices_give_a_taller_frame(built, n_width, p_width):
-    wider = frames.build(n_width, p_width, 6)
-    assert wider.height > built.height
-    assert frames.violations(wider) == []
+def test_frame_has_the_plan_s_bands(built):
+    assert (built.n_bottom, built.n_top) == pytest.approx((0.825, 1.665))
+    assert built.p_top - built.p_bottom == pytest.approx(0.84)
+    assert built.rows == pytest.approx([2.40, 2.88, 3.36, 3.84, 4.32, 4.80])
+    assert (built.clock_y, built.data_y) == pytest.approx((2.40, 3.36))
+    assert built.nwell_bottom == pytest.approx(4.79)
+    assert (built.ntap_bottom, built.ntap_top) == pytest.approx((6.54, 6.87))
+
+
+def test_fixed_frame_is_the_built_one(built):
+    assert frames.fixed() == built
+
+
+def test_fixed_frame_with_a_broken_relation_fails(monkeypatch):
+    monkeypatch.setattr(frames, "KEEPOUT", 0.145)
+    with pytest.raises(ValueError, match="diffusion across a seam"):
+        frames.fixed()
+
+
+@pytest.mark.parametrize("width, fingers", [
+    (0.42, 1), (0.84, 1), (0.845, 2), (1.68, 2), (1.685, 3), (2.52, 3),
+])
+def test_a_device_folds_once_past_each_multiple_of_the_row(width, fingers):
+    assert frames.fold(width) == fingers
 
 
 # ----------------------------------------------------------------------
@@ -164,7 +182,4 @@ def test_an_off_grid_value_fails_in_the_first_or_last_field(built, field):
 # ----------------------------------------------------------------------
 
 def test_frame_document_is_current():
-    layout = plans.load(ROOT / "layouts" / "sweep5v_flop_r.toml")
-    circuit = netlist.read(ROOT / "cells" / "flop_r.cdl", layout.cell)
-    text = frames.rst(layout.frame(circuit), layout.cell)
-    assert (ROOT / "doc" / "frame.rst").read_text() == text
+    assert (ROOT / "doc" / "frame.rst").read_text() == frames.rst(frames.fixed())

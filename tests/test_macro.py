@@ -7,19 +7,19 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from sweepflop import draw, macro, netlist, plan as plans
+from sweepflop import draw, frame as frames, macro, netlist, plan as plans
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 R_CDL = ROOT / "cells" / "flop_r.cdl"
 SLICE = "sweep5v_flop_r"
 ARRAY = "sweep5v_shift3_r"
-WHOLE = (0, 0, 15360, 8640)     # slice outline in nm
+WHOLE = (0, 0, 15360, 7200)     # slice outline in nm
 
 
 @pytest.fixture(scope="module")
 def sketch():
-    layout = plans.load(ROOT / "layouts" / "sweep5v_flop_r.toml")
+    layout = plans.load(CASES / "plan_r_routed.toml")
     return draw.slice_sketch(netlist.read(R_CDL, SLICE), layout)[0]
 
 
@@ -28,12 +28,12 @@ def slice_gds(path, sketch, outline=WHOLE, drop=None):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = sketch.cell(layout, SLICE)
-    boundary = cell.shapes(layout.layer(*draw.LAYERS["boundary"]))
+    boundary = cell.shapes(layout.layer(*frames.LAYERS["boundary"]))
     boundary.clear()
     if outline:
         boundary.insert(db.Box(*outline))
     for layer in ("met1", "met2"):
-        labels = cell.shapes(layout.layer(*draw.PINS[layer]))
+        labels = cell.shapes(layout.layer(*frames.PINS[layer]))
         for shape in list(labels.each()):
             if shape.is_text() and shape.text.string == drop:
                 labels.erase(shape)
@@ -91,7 +91,7 @@ def test_array_pins_are_labelled(tmp_path, sketch):
     layout, top = macro.array(slice_gds(tmp_path / "slice.gds", sketch), SLICE, ARRAY, 3)
     labels = set()
     for layer in ("met1", "met2", "met3"):
-        labels |= {shape.text.string for shape in top.shapes(layout.layer(*draw.PINS[layer])).each() if shape.is_text()}
+        labels |= {shape.text.string for shape in top.shapes(layout.layer(*frames.PINS[layer])).each() if shape.is_text()}
     assert labels == {"D", "CLK_N", "OUT[0]", "OUT[1]", "OUT[2]", "VPWR", "VGND"}
 
 
@@ -103,10 +103,10 @@ def test_array_of_no_slices_fails(tmp_path, sketch, count):
 
 @pytest.mark.parametrize("outline", [
     None,
-    (0, 0, 15365, 8640),
-    (0, 0, 15355, 8640),
-    (5, 0, 15365, 8640),
-    (0, 5, 15360, 8645),
+    (0, 0, 15365, 7200),
+    (0, 0, 15355, 7200),
+    (5, 0, 15365, 7200),
+    (0, 5, 15360, 7205),
 ])
 def test_slice_without_its_outline_at_the_origin_fails(tmp_path, sketch, outline):
     with pytest.raises(macro.MacroError, match="no boundary of the slice pitch"):

@@ -3,7 +3,6 @@
 # ======================================================================
 
 import copy
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -12,11 +11,12 @@ from sweepflop import netlist, plan as plans
 
 ROOT   = Path(__file__).resolve().parent.parent
 CASES  = Path(__file__).resolve().parent / "cases"
-R_PLAN = ROOT / "layouts" / "sweep5v_flop_r.toml"
+R_PLAN = CASES / "plan_r_routed.toml"
 R_CDL  = ROOT / "cells" / "flop_r.cdl"
 
-SPLIT  = 0      # gate 1, XNT1 and XPT1, contacts on rows 0 and 5
-SHARED = 2      # gate 3, XNK1 and XPK1, contact on row 3
+FOLDED = 0      # gate 1, first fingers of XNF1 and XPF1
+SHARED = 2      # gate 3, XNK1 and XPK1, contact on row 4
+SPLIT  = 3      # gate 4, XNG1 and XPG1, contacts on rows 3 and 5
 
 
 @pytest.fixture(scope="module")
@@ -33,20 +33,64 @@ def test_r_plan_checks_clean(layout, circuit):
     layout.check(circuit)
 
 
+def test_r_plan_without_routes_checks_clean_as_a_placement(layout, circuit):
+    for column in layout.columns:
+        column.contacts, column.n_contact, column.p_contact = (), -1, -1
+    layout.tracks = []
+    layout.check(circuit, routed=False)
+    with pytest.raises(plans.PlanError, match="has no contact row"):
+        layout.check(circuit)
+
+
 # ----------------------------------------------------------------------
 # Devices and nets
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("kind, name", [("n", "XNT1"), ("p", "XPT1")])
+@pytest.mark.parametrize("kind, name", [("n", "XNG1"), ("p", "XPG1")])
 def test_device_left_out_fails(layout, circuit, kind, name):
     setattr(layout.columns[SPLIT], kind, "")
     with pytest.raises(plans.PlanError, match=rf"not placed \['{name}'\]"):
         layout.check(circuit)
 
 
-def test_device_placed_twice_fails(layout, circuit):
-    layout.columns[1].n = "XNT1"
-    with pytest.raises(plans.PlanError, match=r"placed twice \['XNT1'\]"):
+def test_device_placed_in_a_second_column_fails(layout, circuit):
+    layout.columns.append(plans.Column(13, n="XNG1", n_left="MA"))
+    with pytest.raises(plans.PlanError, match="XNG1 is placed in 2 columns, but its width 0.84 folds into 1"):
+        layout.check(circuit)
+
+
+def test_folded_device_in_one_column_fails(layout, circuit):
+    del layout.columns[FOLDED]
+    with pytest.raises(plans.PlanError, match="XNF1 is placed in 1 columns, but its width 1.68 folds into 2"):
+        layout.check(circuit)
+
+
+def test_fingers_on_columns_apart_fail(layout, circuit):
+    layout.columns[FOLDED + 1].gate = 6
+    layout.columns.sort(key=lambda column: column.gate)
+    with pytest.raises(plans.PlanError, match="not on adjacent columns"):
+        layout.check(circuit)
+
+
+@pytest.mark.parametrize("width, folds", [(1.68, True), (0.84, False)])
+def test_finger_width_is_the_device_width_over_its_fold(layout, circuit, width, folds):
+    wider = netlist.read(R_CDL, "sweep5v_flop_r", {"wfwd": width})
+    if not folds:
+        with pytest.raises(plans.PlanError, match="folds into 1"):
+            layout.check(wider)
+        return
+    assert layout.finger_width(wider, "XNF1") == pytest.approx(0.84)
+
+
+def test_finger_width_off_the_grid_fails(layout, circuit):
+    odd = netlist.read(R_CDL, "sweep5v_flop_r", {"wfwd": 1.675})
+    with pytest.raises(plans.PlanError, match="0.8375 wide, off the 0.005 grid"):
+        layout.check(odd)
+
+
+def test_neighbours_meeting_on_two_nets_fail(layout, circuit):
+    layout.columns[SHARED].n_left = "MF"
+    with pytest.raises(plans.PlanError, match="meet at column 3 with nets VGND and MF"):
         layout.check(circuit)
 
 
@@ -86,10 +130,13 @@ def test_split_gate_with_n_contact_one_row_below_p_contact_holds(layout, circuit
     layout.check(circuit)
 
 
-@pytest.mark.parametrize("field, row", [("n_contact", -1), ("p_contact", 6)])
-def test_split_gate_contact_outside_the_channel_fails(layout, circuit, field, row):
+@pytest.mark.parametrize("field, row, message", [
+    ("n_contact", -1, "gate 4 has no contact row"),
+    ("p_contact", 6,  r"outside the channel \(row 6\)"),
+])
+def test_split_gate_contact_missing_or_outside_the_channel_fails(layout, circuit, field, row, message):
     setattr(layout.columns[SPLIT], field, row)
-    with pytest.raises(plans.PlanError, match=rf"outside the channel \(row {row}\)"):
+    with pytest.raises(plans.PlanError, match=message):
         layout.check(circuit)
 
 
@@ -106,7 +153,7 @@ def test_shared_gate_contact_on_the_edge_rows_holds(layout, circuit, contacts):
     layout.check(circuit)
 
 
-@pytest.mark.parametrize("index, gate", [(0, 0), (-1, 15), (1, 1), (-1, 8)])
+@pytest.mark.parametrize("index, gate", [(0, 0), (-1, 15), (1, 1), (-1, 11)])
 def test_gate_columns_outside_1_to_14_or_not_rising_fail(layout, circuit, index, gate):
     layout.columns[index].gate = gate
     with pytest.raises(plans.PlanError, match="gate columns must rise"):
@@ -136,23 +183,12 @@ def test_track_on_the_edge_rows_holds(layout, circuit, track):
 
 
 # ----------------------------------------------------------------------
-# Frame from the widest devices
-# ----------------------------------------------------------------------
-
-@pytest.mark.parametrize("parameter", ["wpass", "wclk"])
-def test_frame_follows_the_widest_device_in_the_first_or_last_column(layout, parameter):
-    wider = netlist.read(R_CDL, "sweep5v_flop_r", {parameter: 2.0})
-    frame = layout.frame(wider)
-    assert (frame.n_width, frame.p_width) == (2.0, 2.0)
-
-
-# ----------------------------------------------------------------------
 # Faulty plan files
 # ----------------------------------------------------------------------
 
 @pytest.mark.parametrize("case, message", [
     ("plan_unknown_key.toml", "unknown keys"),
-    ("plan_missing_key.toml", r"missing keys \['channel_rows'\]"),
+    ("plan_missing_key.toml", r"missing keys \['schematic'\]"),
     ("plan_column_key.toml",  r"unknown keys \['contact'\]"),
     ("plan_track_key.toml",   r"lacks \['row'\]"),
 ])
@@ -162,10 +198,25 @@ def test_garbled_plan_fails(case, message):
 
 
 def test_plan_that_is_not_toml_fails():
-    with pytest.raises(tomllib.TOMLDecodeError):
+    with pytest.raises(plans.PlanError, match="not TOML"):
         plans.load(CASES / "plan_syntax.toml")
 
 
 def test_missing_plan_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         plans.load(tmp_path / "sweep5v_flop_r.toml")
+
+
+# ----------------------------------------------------------------------
+# Plan text
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("routed", [True, False])
+def test_written_plan_reads_back_equal(layout, tmp_path, routed):
+    if not routed:
+        for column in layout.columns:
+            column.contacts, column.n_contact, column.p_contact = (), -1, -1
+        layout.tracks = []
+    path = tmp_path / "plan.toml"
+    path.write_text(plans.text(layout, "a test"))
+    assert plans.load(path) == layout

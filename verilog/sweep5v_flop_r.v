@@ -30,8 +30,8 @@ module sweep5v_flop_r (D, CLK_N, Q, VPWR, VGND);
         Q <= D;
 
     specify
-        (negedge CLK_N => (Q +: D)) = (0.81566, 0.48135);
-        $setup(D, negedge CLK_N, 0.105957);
-        $hold(negedge CLK_N, D, 0.035319);
+        (negedge CLK_N => (Q +: D)) = (0.80326, 0.49741);
+        $setup(D, negedge CLK_N, 0.116048);
+        $hold(negedge CLK_N, D, 0.0252279);
     endspecify
 endmodule

@@ -1,9 +1,8 @@
 # ======================================================================
-# plan_missing_key.toml  a plan without its channel row count
+# plan_missing_key.toml  a plan without its schematic
 # ======================================================================
 
 cell         = "sweep5v_flop_r"
-schematic    = "cells/flop_r.cdl"
 
 [[column]]
 gate      = 10

@@ -4,4 +4,3 @@
 
 cell         = "sweep5v_flop_r"
 schematic    = cells/flop_r.cdl
-channel_rows = 6

@@ -4,7 +4,6 @@
 
 cell         = "sweep5v_flop_r"
 schematic    = "cells/flop_r.cdl"
-channel_rows = 6
 row_pitch    = 0.48
 
 [[column]]

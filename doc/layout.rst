@@ -1,0 +1,161 @@
+Layout generation of the sweep5v slices
+=======================================
+
+1. Design
+---------
+
+Every slice of the library is drawn by the project's own generator inside one fixed slice frame. Two OR-Tools CP-SAT models decide what the generator draws. The placer gives each transistor its gate column, and the router gives each gate its poly contact row and each net its met1 tracks. The generator, sweepflop/draw.py, then writes the GDS with klayout.db. The solvers' outputs are built files in build/place/ and build/route/, and no layout of a slice is committed.
+
+The flow of one slice is shown below, as ``make`` runs it for sweep5v_flop_r.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Step
+     - Command
+     - Output
+   * - Placement
+     - ``python3 -m sweepflop.place``
+     - build/place/CELL.toml, the column order
+   * - Routing
+     - ``python3 -m sweepflop.route``
+     - build/route/CELL.toml, the column order with its track plan
+   * - Drawing
+     - ``python3 -m sweepflop.draw``
+     - build/gds/CELL.gds
+   * - Grid check
+     - ``python3 -m sweepflop.gridcheck``
+     - a refusal of the build if any route or band is off its place
+   * - Views
+     - ``python3 -m sweepflop.views``
+     - build/mag/CELL.mag and build/lef/CELL.lef through Magic
+
+2. Frame
+--------
+
+The frame is the same for every slice of every circuit and sizing, so any two slices abut. Its numbers live in sweepflop/frame.py, which takes no input, and doc/frame.rst is generated from it with each band edge and the kit rule behind it. The slice is 15.36 um wide and 7.20 um tall, with an area of 110.59 um2. The N and P diffusion rows are each 0.84 um tall, and the six channel rows lie at y = 2.40 to 4.80 um in steps of 0.48 um. The CLK_N track runs on met2 along the first channel row, and the D and Q stubs run on met2 along the third. Gate columns lie at x = 0.48 (2k + 1) um, and columns 1 to 14 are usable.
+
+The first frame followed the widest device of R, so its diffusion rows were 1.68 um tall and the slice was 8.64 um tall with an area of 132.71 um2. Folding R's four 1.68 um forward devices into two 0.84 um fingers each lowers the slice to 7.20 um with the same six channel rows, which saves 16.7% of the area of every slice.
+
+3. Placer
+---------
+
+The placer, sweepflop/place.py, places the transistors of one schematic in the two diffusion rows. An nfet goes in the N row and a pfet in the P row. A device wider than 0.84 um is folded into k = ceil(W / 0.84) fingers of W / k on adjacent gate columns, whose inner diffusion they share. A fold whose finger width would leave the 0.005 um grid is refused.
+
+The model has these variables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Variable
+     - Meaning
+   * - column
+     - the gate column of each finger, 1 to 14, all different within a row, and consecutive for the fingers of one device
+   * - flip
+     - whether each device has its drain or its source on the left of its first finger; its fingers alternate
+   * - shared poly
+     - for each N and P finger on one gate net, whether they stand in one column and share one poly gate
+
+Two fingers on adjacent columns of one row must meet on the same net, so they share their diffusion. Any other pair keeps at least one gate column apart, which makes each diffusion break cost a whole gate pitch of 0.96 um. The leftmost D contact stays at least two grid steps left of the electrode at x = 7.68 um and of the rightmost Q contact, so that the met2 D and Q stubs keep their spacing.
+
+The objective is the channel density first and the width in columns second. The channel density is the largest number of nets whose spans cross any cut between two grid positions, counting every net but the supplies, and it bounds the number of rows the router needs. The width is the rightmost gate column used. A circuit whose fingers need more than 14 columns is refused before the solver runs, and one that needs more through its breaks is refused as infeasible.
+
+4. Router
+---------
+
+The router, sweepflop/route.py, takes a column order and writes the track plan that the generator reads. Each gate gets its poly contact row. A gate whose N and P fingers share a gate net gets one poly and one or more contact rows, and a split gate gets one contact on each half. Each in-slice net gets the channel rows of its met1 tracks, and a track joins all of the net's diffusion contacts and its gate contacts on that row. The model holds these rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Rule
+     - Reason
+   * - tracks of different nets on one row keep a grid step between their ends
+     - met1 spacing of 0.14 um (met1.2) with tracks 0.23 um wide and ends 0.145 um past their last contact
+   * - the via pads of CLK_N on the first row and of D and Q on the third stay outside other nets' tracks
+     - met1 spacing against the pads under the met2 tracks
+   * - li1 risers of different nets in one contact column end at least two rows apart
+     - li1 spacing of 0.17 um (li.3) between the 0.34 um pads over each end
+   * - the two contacts of a split gate are at least two rows apart, the N one lower
+     - the same li1 spacing, and poly spacing between the two halves
+   * - a track joins at least two points
+     - a single met1 pad is under the kit's minimum met1 area
+   * - a CLK_N track off the first row is tied to it by a shared gate with contacts on both rows
+     - CLK_N reaches its met2 track only through via stacks on the first row
+   * - at most the frame's six channel rows are used
+     - the frame fixes the rows
+
+The objective is the wire length in grid steps of 0.48 um. It adds the length of each met1 track, the length of each li1 riser from its diffusion row to the farthest track of its net, the length of each split gate's poly from its diffusion row to its contact, and one step for each poly contact. A column order that is given, such as tests/cases/plan_r_hand.toml, can be routed without the placer.
+
+5. Solver runs
+--------------
+
+Both solvers run with one worker, random seed 1 and a limit of 400,000 conflicts, never a time limit. A result other than OPTIMAL fails the build and names the solver's status. FEASIBLE at the limit means that the search stopped before it proved its answer, INFEASIBLE means that the circuit does not fit the frame, and UNKNOWN means that the limit came before any solution. Every run prints the conflicts used against the limit. The count that the solver reports at a stop can pass the limit, as in the tests where a limit of 100 conflicts stops the placer at 272.
+
+6. Checks of a drawn slice
+--------------------------
+
+Every emitted layout is judged by signoff's drc and lvs, which read only the GDS and the schematic and never see solver data. Every drawn slice is also listed as a three-slice array, so that drc judges its seams.
+
+The project's own check, sweepflop/gridcheck.py, judges only what drc and lvs do not. It reads the GDS and the frame module and nothing else, and it fails the build when any of the following is off its place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Group
+     - Items
+   * - bands
+     - the outline, HVI, n-well, HVNTM, NSDM, PSDM, NPC, the met1 rails and the two tap strips, each one rectangle at its frame edges
+   * - diffusion
+     - N pieces end at the top of the N row and P pieces start at the bottom of the P row, all clear of the side keep-out
+   * - contacts
+     - poly contacts on a gate column and a channel row, diffusion contacts on a contact column inside their row, tap contacts on the grid at the strip centre, mcon and via on the grid at a channel row or rail centre, via2 at the electrode
+   * - routes
+     - poly gates on gate columns, met1 tracks on channel rows, li1 on the 0.48 um grid, met2 on the clock or data row, the met3 electrode at x = 7.68 um up to the top edge
+   * - pins
+     - VGND and VPWR on the rails, CLK_N across the full width on the clock row, D from the left edge and Q to the right edge on the data row, each with one label on its shape
+
+The generator itself checks the plan against the schematic before it draws. It refuses a device left out, a fold of the wrong count, neighbours that meet on two nets, a gate contact without its track and a track with fewer than two points. It does not judge spacing between shapes of different nets, which is signoff's part, so a plan that breaks spacing is drawn as given and fails there.
+
+7. Result for sweep5v_flop_r
+----------------------------
+
+The table below gives R as the ``make views`` stage of .ci/run draws it on this step's closing commit. Both solvers run with one worker and a fixed seed, and the unit tests hold their output for R equal to tests/cases/plan_r_routed.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Value
+   * - Placer
+     - OPTIMAL, 2,878 conflicts of 400,000
+   * - Channel density
+     - 4 nets
+   * - Gate columns used
+     - 12 of 14, with column 6 left empty as the one diffusion break
+   * - Folded devices
+     - XNF1, XPF1, XNF2 and XPF2, two fingers of 0.84 um each, 22 drawn transistors for 18 in the schematic
+   * - Shared poly gates
+     - 7 of the 11 occupied columns
+   * - Router
+     - OPTIMAL, 268 conflicts of 400,000
+   * - Wire length
+     - 94 grid steps
+   * - Channel rows used
+     - 0, 1, 3, 4 and 5 for contacts and met1 tracks, and row 2 for the met2 D and Q stubs
+   * - Tracks
+     - MA and SA on row 1, CKB on row 3, M and Q on row 4, CLK_N on row 5
+   * - Height and area
+     - 7.20 um and 110.59 um2, against 8.64 um and 132.71 um2 in the first frame
+   * - signoff drc and lvs
+     - pass on sweep5v_flop_r and on the array sweep5v_shift3_r
+
+8. Planted fault
+----------------
+
+The patch tests/faults/spacing_dropped.patch removes the router's met1 spacing constraint between different nets on one row. Without it the router puts the tracks of M, MA, Q and SA of R on row 1 at the same wire length of 94 steps. On the routing grid they merge into one met1 shape, which DRC cannot see, and the grid check passes it too. Two fault entries of signoff/sweep5v.toml catch it. spacing_dropped_lvs redraws R with the patched router and fails signoff lvs on sweep5v_flop_r. spacing_dropped_router_test runs the router's test on tests/cases/route_spacing.toml, where two crossing nets are cheapest on one row (37 steps) and the spacing puts them on two (39 steps).

@@ -1,0 +1,266 @@
+# ======================================================================
+# place.py  CP-SAT column placement of a slice
+# ======================================================================
+
+import argparse
+import dataclasses
+import sys
+from pathlib import Path
+
+from ortools.sat.python import cp_model
+
+from . import frame as frames
+from . import netlist, plan as plans
+from .netlist import SUPPLIES
+
+SEED            = 1
+PLACE_CONFLICTS = 400_000
+
+# Density outweighs the widest row, so the objective is density first, then width.
+DENSITY_WEIGHT  = frames.LAST_GATE + 1
+
+
+class SolverError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Solver run shared with the router
+# ----------------------------------------------------------------------
+
+def solve(model, name, limit, seed=SEED, infeasible="no solution exists"):
+    """Solve with one worker, a fixed seed and a conflict limit; anything short of OPTIMAL fails."""
+    if limit < 1:
+        raise SolverError(f"{name}: a conflict limit must be at least 1, not {limit}")
+    solver = cp_model.CpSolver()
+    solver.parameters.num_workers = 1
+    solver.parameters.random_seed = seed
+    solver.parameters.max_number_of_conflicts = limit
+    status = solver.Solve(model)
+    conflicts = solver.NumConflicts()
+    print(f"{name}: {solver.StatusName(status)}, conflicts {conflicts} of {limit}")
+    if status == cp_model.OPTIMAL:
+        return solver
+    if status == cp_model.INFEASIBLE:
+        raise SolverError(f"{name}: INFEASIBLE, {infeasible}")
+    if status == cp_model.FEASIBLE:
+        raise SolverError(f"{name}: FEASIBLE, stopped at {conflicts} of {limit} conflicts before proving the optimum")
+    raise SolverError(f"{name}: {solver.StatusName(status)} after {conflicts} of {limit} conflicts")
+
+
+# ----------------------------------------------------------------------
+# Fingers
+# ----------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Finger:
+    device: netlist.Device
+    index:  int
+
+    @property
+    def name(self):
+        return f"{self.device.name}.{self.index}"
+
+
+def fingers(circuit, kind):
+    found = []
+    for device in circuit.devices.values():
+        if device.kind == kind:
+            found += [Finger(device, index) for index in range(frames.fold(device.width))]
+    return found
+
+
+# ----------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------
+
+class Placement:
+    def __init__(self, circuit):
+        self.circuit = circuit
+        self.model = cp_model.CpModel()
+        self.rows = {kind: fingers(circuit, kind) for kind in "np"}
+        self.column = {}
+        self.flip = {}
+        self.positions = {}         # net: [position expressions]
+        self.ends = {}              # finger: {net: position of its diffusion}
+        self.shares = []
+
+        for kind, row in self.rows.items():
+            self._row(kind, row)
+        self._sharing()
+        self._data()
+        self._objective()
+
+    def _row(self, kind, row):
+        model = self.model
+        width = len(row)
+        if width > frames.LAST_GATE - frames.FIRST_GATE + 1:
+            raise SolverError(f"{self.circuit.name}: the {kind} row needs {width} gate columns, "
+                              f"more than the frame's {frames.LAST_GATE - frames.FIRST_GATE + 1}")
+
+        for finger in row:
+            self.column[finger.name] = model.NewIntVar(frames.FIRST_GATE, frames.LAST_GATE, f"column {finger.name}")
+            if finger.device.name not in self.flip:
+                self.flip[finger.device.name] = model.NewBoolVar(f"flip {finger.device.name}")
+        model.AddAllDifferent([self.column[finger.name] for finger in row])
+
+        # Fingers of one device on adjacent columns, each sharing its inner diffusion.
+        for finger in row:
+            if finger.index:
+                model.Add(self.column[finger.name] == self.column[f"{finger.device.name}.{finger.index - 1}"] + 1)
+
+        for finger in row:
+            self._terminals(finger)
+
+        # Neighbours meet on one net, so any other pair keeps a column apart.
+        for first in row:
+            for second in row:
+                if first.device.name == second.device.name:
+                    continue
+                self._neighbours(first, second)
+
+    def _sides(self, finger, flipped):
+        """(left net, right net) of a finger for one value of its device's flip."""
+        device = finger.device
+        drain_left = (finger.index % 2 == 0) != flipped
+        return (device.drain, device.source) if drain_left else (device.source, device.drain)
+
+    def _terminals(self, finger):
+        device = finger.device
+        column, flip = self.column[finger.name], self.flip[device.name]
+
+        # The drain sits left when the finger's index is even and the device is not flipped.
+        even = finger.index % 2 == 0
+        drain = 2 * column + (2 * flip if even else 2 - 2 * flip)
+        source = 2 * column + (2 - 2 * flip if even else 2 * flip)
+        self.ends[finger.name] = {device.drain: drain, device.source: source}
+        for net, position in ((device.drain, drain), (device.source, source), (device.gate, 2 * column + 1)):
+            if net not in SUPPLIES:
+                self.positions.setdefault(net, []).append(position)
+
+    def _neighbours(self, first, second):
+        model = self.model
+        adjacent = model.NewBoolVar(f"{first.name} left of {second.name}")
+        model.Add(self.column[second.name] == self.column[first.name] + 1).OnlyEnforceIf(adjacent)
+        model.Add(self.column[second.name] != self.column[first.name] + 1).OnlyEnforceIf(adjacent.Not())
+        for first_flip in (False, True):
+            for second_flip in (False, True):
+                if self._sides(first, first_flip)[1] == self._sides(second, second_flip)[0]:
+                    continue
+                model.AddBoolOr([adjacent.Not(),
+                                 self._literal(first.device.name, not first_flip),
+                                 self._literal(second.device.name, not second_flip)])
+
+    def _literal(self, device, value):
+        return self.flip[device] if value else self.flip[device].Not()
+
+    def _sharing(self):
+        """An N and a P finger on one gate net may share a poly column."""
+        model = self.model
+        for n in self.rows["n"]:
+            for p in self.rows["p"]:
+                if n.device.gate != p.device.gate:
+                    continue
+                shared = model.NewBoolVar(f"{n.name} shares poly with {p.name}")
+                model.Add(self.column[n.name] == self.column[p.name]).OnlyEnforceIf(shared)
+                model.Add(self.column[n.name] != self.column[p.name]).OnlyEnforceIf(shared.Not())
+                self.shares.append(shared)
+
+    def _data(self):
+        """D's first contact stays left of the electrode and of Q's last, so the met2 stubs keep apart."""
+        model = self.model
+        for net in ("D", "Q"):
+            if net not in self.positions:
+                raise SolverError(f"{self.circuit.name}: {net} has no terminal to reach the data track")
+        low, high = 2 * frames.FIRST_GATE, 2 * frames.LAST_GATE + 2
+        self.data_in = model.NewIntVar(low, high, "D first")
+        self.data_out = model.NewIntVar(low, high, "Q last")
+        model.AddMinEquality(self.data_in, self._diffusion("D"))
+        model.AddMaxEquality(self.data_out, self._diffusion("Q"))
+        electrode = round(frames.ELECTRODE_X / frames.GRID)
+        model.Add(self.data_in <= electrode - 2)
+        model.Add(self.data_in + 2 <= self.data_out)
+
+    def _diffusion(self, net):
+        found = [ends[net] for ends in self.ends.values() if net in ends]
+        if not found:
+            raise SolverError(f"{self.circuit.name}: {net} has no diffusion terminal to reach the data track")
+        return found
+
+    def _objective(self):
+        """Channel density: the most net spans that cross any cut between grid positions."""
+        model = self.model
+        low, high = 2 * frames.FIRST_GATE, 2 * frames.LAST_GATE + 2
+        self.spans = {}
+        crossing = {cut: [] for cut in range(low, high)}
+        for net, positions in sorted(self.positions.items()):
+            start = model.NewIntVar(low, high, f"{net} start")
+            end = model.NewIntVar(low, high, f"{net} end")
+            model.AddMinEquality(start, positions)
+            model.AddMaxEquality(end, positions)
+            self.spans[net] = (start, end)
+            for cut in crossing:
+                after = model.NewBoolVar(f"{net} starts by {cut}")
+                before = model.NewBoolVar(f"{net} ends past {cut}")
+                model.Add(start <= cut).OnlyEnforceIf(after)
+                model.Add(start > cut).OnlyEnforceIf(after.Not())
+                model.Add(end > cut).OnlyEnforceIf(before)
+                model.Add(end <= cut).OnlyEnforceIf(before.Not())
+                crosses = model.NewBoolVar(f"{net} crosses {cut}")
+                model.AddBoolAnd([after, before]).OnlyEnforceIf(crosses)
+                model.AddBoolOr([after.Not(), before.Not()]).OnlyEnforceIf(crosses.Not())
+                crossing[cut].append(crosses)
+
+        self.density = model.NewIntVar(0, len(self.positions), "density")
+        for cut, nets in crossing.items():
+            model.Add(self.density >= sum(nets))
+        self.width = model.NewIntVar(frames.FIRST_GATE, frames.LAST_GATE, "width")
+        model.AddMaxEquality(self.width, list(self.column.values()))
+        model.Minimize(DENSITY_WEIGHT * self.density + self.width)
+
+    # ------------------------------------------------------------------
+    # Result
+    # ------------------------------------------------------------------
+
+    def plan(self, solver, cell, schematic):
+        columns = {}
+        for kind, row in self.rows.items():
+            for finger in row:
+                gate = solver.Value(self.column[finger.name])
+                left, _ = self._sides(finger, bool(solver.Value(self.flip[finger.device.name])))
+                column = columns.setdefault(gate, plans.Column(gate))
+                setattr(column, kind, finger.device.name)
+                setattr(column, f"{kind}_left", left)
+        return plans.Plan(cell, schematic, [columns[gate] for gate in sorted(columns)])
+
+
+def place(circuit, cell, schematic, limit=PLACE_CONFLICTS, seed=SEED):
+    """Column order of a slice: least channel density, then fewest columns."""
+    placement = Placement(circuit)
+    solver = solve(placement.model, f"place {cell}", limit, seed,
+                   f"the devices do not fit gate columns {frames.FIRST_GATE} to {frames.LAST_GATE} of the frame")
+    layout = placement.plan(solver, cell, schematic)
+    layout.check(circuit, routed=False)
+    density, width = solver.Value(placement.density), solver.Value(placement.width)
+    print(f"place {cell}: channel density {density}, {width} of {frames.LAST_GATE} gate columns")
+    return layout, density, width
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sweepflop.place")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--cdl", required=True)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--conflicts", type=int, default=PLACE_CONFLICTS)
+    options = parser.parse_args(argv)
+    try:
+        circuit = netlist.read(options.cdl, options.cell)
+        layout, _, _ = place(circuit, options.cell, options.cdl, options.conflicts)
+    except (netlist.NetlistError, plans.PlanError, SolverError, OSError) as error:
+        sys.exit(f"place: {error}")
+    Path(options.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(options.out).write_text(plans.text(layout, "python3 -m sweepflop.place"))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,114 @@
+# ======================================================================
+# test_place.py  CP-SAT column placement of circuit R
+# ======================================================================
+
+import re
+from pathlib import Path
+
+import pytest
+
+from sweepflop import netlist, place, plan as plans
+
+ROOT  = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+R_CDL = ROOT / "cells" / "flop_r.cdl"
+
+
+@pytest.fixture(scope="module")
+def circuit():
+    return netlist.read(R_CDL, "sweep5v_flop_r")
+
+
+@pytest.fixture(scope="module")
+def placed(circuit):
+    return place.place(circuit, "sweep5v_flop_r", "cells/flop_r.cdl")
+
+
+# ----------------------------------------------------------------------
+# Placement of R
+# ----------------------------------------------------------------------
+
+def test_r_places_at_density_4_in_12_columns(placed):
+    _, density, width = placed
+    assert (density, width) == (4, 12)
+
+
+def test_r_placement_is_the_committed_column_order(placed):
+    layout, _, _ = placed
+    routed = plans.load(CASES / "plan_r_routed.toml")
+    order = [(column.gate, column.n, column.n_left, column.p, column.p_left) for column in routed.columns]
+    assert [(column.gate, column.n, column.n_left, column.p, column.p_left) for column in layout.columns] == order
+
+
+def test_r_forward_devices_fold_into_adjacent_fingers(placed, circuit):
+    layout, _, _ = placed
+    for name in ("XNF1", "XPF1", "XNF2", "XPF2"):
+        kind = circuit.device(name).kind
+        gates = [column.gate for column in layout.columns if getattr(column, kind) == name]
+        assert len(gates) == 2 and gates[1] == gates[0] + 1
+        assert layout.finger_width(circuit, name) == pytest.approx(0.84)
+
+
+def test_r_placement_repeats_exactly(placed, circuit):
+    again, _, _ = place.place(circuit, "sweep5v_flop_r", "cells/flop_r.cdl")
+    assert again == placed[0]
+
+
+def test_placement_prints_its_conflicts_against_the_limit(circuit, capsys):
+    place.place(circuit, "sweep5v_flop_r", "cells/flop_r.cdl")
+    first = capsys.readouterr().out.splitlines()[0]
+    assert re.fullmatch(rf"place sweep5v_flop_r: OPTIMAL, conflicts \d+ of {place.PLACE_CONFLICTS}", first)
+
+
+# ----------------------------------------------------------------------
+# Limits and failures
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("limit, status", [(100, "FEASIBLE"), (1, "UNKNOWN")])
+def test_limit_too_small_to_prove_the_optimum_fails(circuit, limit, status):
+    with pytest.raises(place.SolverError, match=rf"^place sweep5v_flop_r: {status}"):
+        place.place(circuit, "sweep5v_flop_r", "cells/flop_r.cdl", limit)
+
+
+def test_limit_below_one_conflict_fails(circuit):
+    with pytest.raises(place.SolverError, match="at least 1, not 0"):
+        place.place(circuit, "sweep5v_flop_r", "cells/flop_r.cdl", 0)
+
+
+def test_devices_that_need_a_fifteenth_column_fail_as_infeasible():
+    crowded = netlist.read(CASES / "place_crowded.cdl", "place_crowded")
+    with pytest.raises(place.SolverError, match="INFEASIBLE, the devices do not fit gate columns 1 to 14"):
+        place.place(crowded, "place_crowded", "tests/cases/place_crowded.cdl")
+
+
+def test_fingers_past_fourteen_columns_fail_before_solving():
+    wide = netlist.read(R_CDL, "sweep5v_flop_r", {"wfwd": 5.04})
+    with pytest.raises(place.SolverError, match="the n row needs 19 gate columns, more than the frame's 14"):
+        place.place(wide, "sweep5v_flop_r", "cells/flop_r.cdl")
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+def run(tmp_path, cdl, cell="sweep5v_flop_r"):
+    out = tmp_path / "place.toml"
+    return place.main(["--cell", cell, "--cdl", str(cdl), "--out", str(out)]), out
+
+
+def test_command_writes_a_placement_that_reads_back(tmp_path, circuit):
+    _, out = run(tmp_path, R_CDL)
+    layout = plans.load(out)
+    layout.check(circuit, routed=False)
+    assert not layout.routed
+
+
+@pytest.mark.parametrize("cdl, cell, message", [
+    ("missing.cdl",          "sweep5v_flop_r", "No such file"),
+    ("no_ends.cdl",          "sweep5v_flop_r", "ends inside"),
+    ("device_short.cdl",     "sweep5v_flop_r", "not a 5 V device line"),
+    ("../../cells/flop_r.cdl", "nokit_flop",   "has no subcircuit nokit_flop"),
+])
+def test_missing_or_garbled_netlist_fails(tmp_path, cdl, cell, message):
+    with pytest.raises(SystemExit, match=message):
+        run(tmp_path, CASES / cdl, cell)

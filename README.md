@@ -4,7 +4,7 @@
 
 sweep-flop is a library of 5 V static D flip-flop slices for SKY130, drawn on the kit's 5 V devices in sky130A. Each slice holds one flip-flop and drives one display scan electrode. Slices are 15.36 um wide, which is the electrode pitch, and they abut their neighbours so that a row of slices forms a shift register. Every flip-flop captures D on the falling edge of CLK_N.
 
-The project draws each slice with its own Python generator and checks it with the `signoff` command. The plan of record is the sweep-flop architecture, whose Section 12 gives the build order.
+The project places and routes each slice with its own CP-SAT models, draws it with its own Python generator in one fixed frame, and checks it with the `signoff` command. The plan of record is the sweep-flop architecture, whose Section 12 gives the build order.
 
 ## 2. Cells
 
@@ -15,7 +15,7 @@ The library now builds the following cells.
 | sweep5v_flop_r | circuit R, the conventional master-slave flip-flop, with the seed sizing |
 | sweep5v_shift3_r | three sweep5v_flop_r slices abutted into a shift register |
 
-sweep5v_flop_r has Liberty at the four CI corners in lib/, named as the kit names its libraries (for example lib/sweep5v__tt_025C_5v00.lib), and a Verilog model with specify timing in verilog/. doc/characterisation.rst describes how they were made and gives their figures. The array has a functional Verilog model and no Liberty.
+Every slice is 15.36 um by 7.20 um, drawn in the one frame of doc/frame.rst. The CP-SAT placer and router give sweep5v_flop_r its column order and track plan, and doc/layout.rst describes the flow and its result. sweep5v_flop_r has Liberty at the four CI corners in lib/, named as the kit names its libraries (for example lib/sweep5v__tt_025C_5v00.lib), and a Verilog model with specify timing in verilog/. doc/characterisation.rst describes how they were made and gives their figures. The array has a functional Verilog model and no Liberty.
 
 Circuits I and II exist as schematics only, cells/flop_i.cdl and cells/flop_ii.cdl, with the port order below. They hold the readings of the study that doc/readings.rst chose, and they are not drawn yet.
 
@@ -39,7 +39,7 @@ Two commands serve a fresh machine. Each of them first runs the `deps` target, w
 
 | Command | Result |
 |---------|--------|
-| `make` | builds the library: GDS with klayout.db in build/gds/, Magic views in build/mag/, LEF in build/lef/, the extracted netlist in build/extracted/, Liberty in build/lib/, Verilog in build/verilog/ and the generated documents |
+| `make` | builds the library: the placer's column order in build/place/, the router's track plan in build/route/, GDS with klayout.db in build/gds/, Magic views in build/mag/, LEF in build/lef/, the extracted netlist in build/extracted/, Liberty in build/lib/, Verilog in build/verilog/ and the generated documents |
 | `make check` | runs the unit tests, rebuilds every cell from source, extracts and characterises R, runs the tests of the built Liberty, prints the slice bench figures of R, I and II on their schematics at every CI corner, runs `signoff run signoff/sweep5v.toml` in full, then prints signoff/pending and the time of each stage |
 
 More targets renew committed views and serve the study of the circuits. CI runs none of them.
@@ -66,7 +66,7 @@ The build needs the tools below. The EDA tools and `signoff` belong to the machi
 
 | Tool | Use |
 |------|-----|
-| python3 3.11 | the generator, the characteriser and the tests, with klayout, pytest and liberty-parser from requirements.txt |
+| python3 3.11 | the placer and router, the generator, the characteriser and the tests, with klayout, ortools, pytest and liberty-parser from requirements.txt |
 | klayout | GDS writing through klayout.db, and the kit's KLayout DRC deck inside sign-off |
 | magic | .mag views, LEF, extraction and Magic DRC |
 | netgen | LVS |
@@ -74,7 +74,7 @@ The build needs the tools below. The EDA tools and `signoff` belong to the machi
 | sky130A | the process kit, under $PDK_ROOT |
 | signoff | the project's sign-off |
 
-The Verilog generator reads Liberty with liberty-parser 0.0.29 from PyPI, a maintained parser of the format, and the tests read the built Liberty with it too.
+The placer and router are CP-SAT models of OR-Tools 9.15 from PyPI. The Verilog generator reads Liberty with liberty-parser 0.0.29 from PyPI, a maintained parser of the format, and the tests read the built Liberty with it too.
 
 The last line that `signoff` prints is its verdict. SIGNOFF PASS is the only verdict that signs the library off. SIGNOFF OPEN means that every check that fails is listed in signoff/pending with its reason.
 
@@ -85,11 +85,10 @@ The repository is organised as follows. Built files go to build/ and are never c
 | Folder | Content |
 |--------|---------|
 | cells/ | hand-written CDL schematics, one subcircuit per circuit, with the readings that were not chosen in cells/readings/ |
-| layouts/ | the column order and track plan of each drawn slice |
-| sweepflop/ | the Python package with the slice frame, netlist reading, generator, bench decks with their measurement, the readings study, the ngspice harness, the characteriser and the Liberty and Verilog writers |
+| sweepflop/ | the Python package with the slice frame, netlist reading, placer, router, generator, grid check, bench decks with their measurement, the readings study, the ngspice harness, the characteriser and the Liberty and Verilog writers |
 | lef/ | committed LEF views, compared by sign-off with the ones just built |
 | lib/ | committed Liberty, one file per CI corner, compared by sign-off with the ones just built |
-| doc/ | documentation, including the tables generated from the frame module and the readings study |
+| doc/ | documentation, including the tables generated from the frame module and the readings study, and the layout flow in doc/layout.rst |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests with their cases and fixtures, tests of the built Liberty in tests/built/ and planted faults in tests/faults/ |
 | benches/ | the slice bench decks that signoff runs, and probes of single questions in benches/probes/ |
