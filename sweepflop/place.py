@@ -242,7 +242,9 @@ def place(circuit, cell, schematic, limit=PLACE_CONFLICTS, seed=SEED):
     layout = placement.plan(solver, cell, schematic)
     layout.check(circuit, routed=False)
     density, width = solver.Value(placement.density), solver.Value(placement.width)
-    print(f"place {cell}: channel density {density}, {width} of {frames.LAST_GATE} gate columns")
+    shared = sum(solver.Value(literal) for literal in placement.shares)
+    print(f"place {cell}: channel density {density}, {width} of {frames.LAST_GATE} gate columns, "
+          f"{shared} shared poly gates")
     return layout, density, width
 
 
