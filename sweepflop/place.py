@@ -169,9 +169,6 @@ class Placement:
     def _data(self):
         """D's first contact stays left of the electrode and of Q's last, so the met2 stubs keep apart."""
         model = self.model
-        for net in ("D", "Q"):
-            if net not in self.positions:
-                raise SolverError(f"{self.circuit.name}: {net} has no terminal to reach the data track")
         low, high = 2 * frames.FIRST_GATE, 2 * frames.LAST_GATE + 2
         self.data_in = model.NewIntVar(low, high, "D first")
         self.data_out = model.NewIntVar(low, high, "Q last")

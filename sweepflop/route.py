@@ -29,7 +29,6 @@ class Channel:
     """Nets of a placed slice at their grid positions, in steps of half a gate pitch."""
 
     def __init__(self, circuit, layout):
-        self.circuit = circuit
         self.stubs = {}             # net: sorted contact positions
         self.sides = {}             # contact position: {"n": net, "p": net}
         self.gates = []             # (column, side, net), side "np" when the poly is shared
