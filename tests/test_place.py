@@ -2,6 +2,7 @@
 # test_place.py  CP-SAT column placement of circuit R
 # ======================================================================
 
+import dataclasses
 import re
 from pathlib import Path
 
@@ -112,3 +113,11 @@ def test_command_writes_a_placement_that_reads_back(tmp_path, circuit):
 def test_missing_or_garbled_netlist_fails(tmp_path, cdl, cell, message):
     with pytest.raises(SystemExit, match=message):
         run(tmp_path, CASES / cdl, cell)
+
+
+def test_circuit_without_a_d_contact_fails():
+    cut = netlist.read(R_CDL, "sweep5v_flop_r")
+    for name in ("XNT1", "XPT1"):
+        cut.devices[name] = dataclasses.replace(cut.devices[name], drain="DX")
+    with pytest.raises(place.SolverError, match="D has no diffusion terminal to reach the data track"):
+        place.place(cut, "sweep5v_flop_r", "cells/flop_r.cdl")
