@@ -121,3 +121,37 @@ def test_circuit_without_a_d_contact_fails():
         cut.devices[name] = dataclasses.replace(cut.devices[name], drain="DX")
     with pytest.raises(place.SolverError, match="D has no diffusion terminal to reach the data track"):
         place.place(cut, "sweep5v_flop_r", "cells/flop_r.cdl")
+
+
+# ----------------------------------------------------------------------
+# Reported figures against a second count
+# ----------------------------------------------------------------------
+
+def channel_density(layout, circuit):
+    """Most net spans across one cut, counted from a column order."""
+    positions = {}
+    for column in layout.columns:
+        for kind in "np":
+            name = getattr(column, kind)
+            if not name:
+                continue
+            device = circuit.device(name)
+            left = getattr(column, f"{kind}_left")
+            right = device.source if left == device.drain else device.drain
+            for net, position in ((left, 2 * column.gate), (right, 2 * column.gate + 2), (device.gate, 2 * column.gate + 1)):
+                if net not in ("VPWR", "VGND"):
+                    positions.setdefault(net, []).append(position)
+    spans = [(min(found), max(found)) for found in positions.values()]
+    return max(sum(1 for low, high in spans if low <= cut < high) for cut in range(2, 30))
+
+
+def test_r_density_counted_again_is_the_placer_s(placed, circuit):
+    layout, density, width = placed
+    assert channel_density(layout, circuit) == density == 4
+    assert max(column.gate for column in layout.columns) == width
+
+
+def test_density_count_of_the_test_on_the_crossing_case():
+    # A spans 2 to 6, B 4 to 8 and CLK_N 3 to 13, so three nets cross positions 4 and 5.
+    crossing = netlist.read(CASES / "route_spacing.cdl", "route_spacing")
+    assert channel_density(plans.load(CASES / "route_spacing.toml"), crossing) == 3

@@ -197,3 +197,43 @@ def test_plan_whose_schematic_lacks_the_cell_fails(tmp_path):
     (tmp_path / "plan.toml").write_text(text)
     with pytest.raises(SystemExit, match="has no subcircuit sweep5v_flop_r"):
         route.main([str(tmp_path / "plan.toml"), "--out", str(tmp_path / "routed.toml")])
+
+
+# ----------------------------------------------------------------------
+# Reported figures against a second count
+# ----------------------------------------------------------------------
+
+def wire_length(layout, circuit):
+    """The router's objective counted again from a plan, in grid steps of 0.48 um."""
+    stubs, sides, contacts = points(layout, circuit)
+    total = 0
+    for net, row in layout.tracks:
+        found = stubs.get(net, set()) | {x for other, at, x in contacts if other == net and at == row}
+        total += max(found) - min(found)
+
+    rows = frames.CHANNEL_ROWS
+    for position, side in sides.items():
+        n, p = side.get("n"), side.get("p")
+        if n == p and n not in SUPPLIES:
+            continue
+        for kind, net in (("n", n), ("p", p)):
+            if net is None or net in SUPPLIES:
+                continue
+            reached = [row for other, row in layout.tracks if other == net] + [frames.DATA_ROW] * (net in ("D", "Q"))
+            if reached:
+                total += max(reached) + 1 if kind == "n" else rows - min(reached)
+
+    for column in layout.columns:
+        if column.shared:
+            total += len(column.contacts)
+            continue
+        total += (column.n_contact + 2) if column.n else 0
+        total += (rows - column.p_contact + 1) if column.p else 0
+    return total
+
+
+def test_r_wire_length_counted_again_is_the_router_s(capsys):
+    committed, circuit = load("plan_r_routed.toml")
+    route.route(circuit, unrouted(committed))
+    printed = re.search(r"wire (\d+) grid steps", capsys.readouterr().out)
+    assert wire_length(committed, circuit) == int(printed[1]) == 94
