@@ -155,6 +155,8 @@ The table below gives R as the ``make views`` stage of .ci/run draws it on this 
    * - signoff drc and lvs
      - pass on sweep5v_flop_r and on the array sweep5v_shift3_r
 
+The channel density and the wire length are the solvers' own figures. tests/test_place.py and tests/test_route.py count both again from the plan, apart from the models, and get 4 and 94.
+
 8. Planted fault
 ----------------
 
