@@ -140,14 +140,8 @@ def contact_column(sketch, x, low, high):
 
 def draw_row(sketch, frame, circuit, layout, kind):
     """Diffusion of one row; returns {contact column: (net, li1 bottom, li1 top)}."""
-    placed = {}
-    for column in layout.columns:
-        name = getattr(column, kind)
-        if name:
-            device = circuit.device(name)
-            left = getattr(column, f"{kind}_left")
-            right = device.source if left == device.drain else device.drain
-            placed[column.gate] = (device, left, right, layout.finger_width(circuit, name))
+    placed = {gate: (device, left, right, layout.finger_width(circuit, device.name))
+              for gate, device, left, right in layout.units(circuit, kind)}
 
     contacts = {}
     for gate, (device, left, right, width) in placed.items():

@@ -49,6 +49,21 @@ class Plan:
     def devices(self, kind):
         return [getattr(column, kind) for column in self.columns if getattr(column, kind)]
 
+    def units(self, circuit, kind):
+        """(gate, device, left net, right net) of each finger in one row, left to right."""
+        found = []
+        for column in self.columns:
+            name = getattr(column, kind)
+            if not name:
+                continue
+            device = circuit.device(name)
+            left = getattr(column, f"{kind}_left")
+            if left not in device.ends:
+                raise PlanError(f"{self.cell}: {name} has no terminal {left}")
+            right = device.source if left == device.drain else device.drain
+            found.append((column.gate, device, left, right))
+        return found
+
     def finger_width(self, circuit, name):
         """Width of each finger of a device, its width shared among its columns."""
         device = circuit.device(name)
@@ -70,13 +85,12 @@ class Plan:
             self._check_routes(circuit)
 
     def _check_row(self, circuit, kind):
-        units = [(column.gate, getattr(column, kind), getattr(column, f"{kind}_left"))
-                 for column in self.columns if getattr(column, kind)]
-        for name in dict.fromkeys(name for _, name, _ in units):
+        units = self.units(circuit, kind)
+        for name in dict.fromkeys(device.name for _, device, _, _ in units):
             device = circuit.device(name)
             if device.kind != kind:
                 raise PlanError(f"{self.cell}: {name} is not an {kind}fet")
-            fingers = [gate for gate, other, _ in units if other == name]
+            fingers = [gate for gate, other, _, _ in units if other.name == name]
             wanted = frames.fold(device.width)
             if len(fingers) != wanted:
                 raise PlanError(f"{self.cell}: {name} is placed in {len(fingers)} columns, "
@@ -87,18 +101,10 @@ class Plan:
             if abs(width / 0.005 - round(width / 0.005)) > 1e-6:
                 raise PlanError(f"{self.cell}: fingers of {name} would be {width:g} wide, off the 0.005 grid")
 
-        for _, name, left in units:
-            if left not in circuit.device(name).ends:
-                raise PlanError(f"{self.cell}: {name} has no terminal {left}")
-
-        for index, (gate, name, left) in enumerate(units):
-            device = circuit.device(name)
-            if index + 1 < len(units) and units[index + 1][0] == gate + 1:
-                right = device.source if left == device.drain else device.drain
-                _, other, other_left = units[index + 1]
-                if other_left != right:
-                    raise PlanError(f"{self.cell}: {name} and {other} meet at column {gate + 1} "
-                                    f"with nets {right} and {other_left}")
+        for (gate, device, _, right), (next_gate, other, other_left, _) in zip(units, units[1:]):
+            if next_gate == gate + 1 and other_left != right:
+                raise PlanError(f"{self.cell}: {device.name} and {other.name} meet at column {gate + 1} "
+                                f"with nets {right} and {other_left}")
 
     def _check_routes(self, circuit):
         rows = range(frames.CHANNEL_ROWS)

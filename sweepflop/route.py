@@ -34,14 +34,8 @@ class Channel:
         self.gates = []             # (column, side, net), side "np" when the poly is shared
 
         for kind in "np":
-            for column in layout.columns:
-                name = getattr(column, kind)
-                if not name:
-                    continue
-                device = circuit.device(name)
-                left = getattr(column, f"{kind}_left")
-                right = device.source if left == device.drain else device.drain
-                for position, net in ((2 * column.gate, left), (2 * column.gate + 2, right)):
+            for gate, _, left, right in layout.units(circuit, kind):
+                for position, net in ((2 * gate, left), (2 * gate + 2, right)):
                     self.sides.setdefault(position, {})[kind] = net
                     if net not in SUPPLIES:
                         self.stubs.setdefault(net, set()).add(position)

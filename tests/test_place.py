@@ -130,15 +130,9 @@ def test_circuit_without_a_d_contact_fails():
 def channel_density(layout, circuit):
     """Most net spans across one cut, counted from a column order."""
     positions = {}
-    for column in layout.columns:
-        for kind in "np":
-            name = getattr(column, kind)
-            if not name:
-                continue
-            device = circuit.device(name)
-            left = getattr(column, f"{kind}_left")
-            right = device.source if left == device.drain else device.drain
-            for net, position in ((left, 2 * column.gate), (right, 2 * column.gate + 2), (device.gate, 2 * column.gate + 1)):
+    for kind in "np":
+        for gate, device, left, right in layout.units(circuit, kind):
+            for net, position in ((left, 2 * gate), (right, 2 * gate + 2), (device.gate, 2 * gate + 1)):
                 if net not in ("VPWR", "VGND"):
                     positions.setdefault(net, []).append(position)
     spans = [(min(found), max(found)) for found in positions.values()]

@@ -37,18 +37,13 @@ def unrouted(layout):
 def points(layout, circuit):
     """Grid positions, in half gate pitches, of each net's stubs and of its gate contacts per row."""
     stubs, sides, contacts = {}, {}, []
-    for column in layout.columns:
-        for kind in "np":
-            name = getattr(column, kind)
-            if not name:
-                continue
-            device = circuit.device(name)
-            left = getattr(column, f"{kind}_left")
-            right = device.source if left == device.drain else device.drain
-            for position, net in ((2 * column.gate, left), (2 * column.gate + 2, right)):
+    for kind in "np":
+        for gate, _, left, right in layout.units(circuit, kind):
+            for position, net in ((2 * gate, left), (2 * gate + 2, right)):
                 sides.setdefault(position, {})[kind] = net
                 if net not in SUPPLIES:
                     stubs.setdefault(net, set()).add(position)
+    for column in layout.columns:
         x = 2 * column.gate + 1
         if column.shared:
             contacts += [(circuit.device(column.n).gate, row, x) for row in column.contacts]
