@@ -22,7 +22,7 @@ JOBS    ?= $(shell nproc)
 TIMING_CORNER := tt_025C_5v00
 VERILOG := $(SLICES:%=build/verilog/%.v)
 
-.PHONY: all deps views docs lef liberty lib corners benches readings schematics test built-test \
+.PHONY: all deps views docs lef liberty lib corners benches readings seeds schematics test built-test \
         signoff check clean
 .DELETE_ON_ERROR:
 
@@ -126,10 +126,15 @@ benches: $(BENCHES)
 benches/slice_%.sp: sweepflop/bench.py | deps
 	$(PYTHON) -m sweepflop.bench write --circuit $* --deck $@
 
-# Every reading of I and II at the four CI corners, with width sweeps of
-# the chosen readings at tt_025C_5v00. CI does not run it.
+# Every reading of I and II at the study's sizing and the four CI corners,
+# with width sweeps of two readings at tt_025C_5v00. CI does not run it.
 readings: deps
-	$(PYTHON) -m sweepflop.readings --jobs $(JOBS) --rst doc/readings_figures.rst --sweep i_a ii_two
+	$(PYTHON) -m sweepflop.readings --study --jobs $(JOBS) --rst doc/readings_figures.rst --sweep i_a ii_two
+
+# The least-change search for the seeds of I and II (architecture Section
+# 2), which writes its part of the same figures file. CI does not run it.
+seeds: deps
+	$(PYTHON) -m sweepflop.seeds --jobs $(JOBS) --rst doc/readings_figures.rst
 
 # Bench figures of R, I and II on their schematics at every CI corner,
 # for the log; signoff run judges the rows.

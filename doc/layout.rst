@@ -62,6 +62,45 @@ Two fingers on adjacent columns of one row must meet on the same net, so they sh
 
 The objective is the channel density first and the width in columns second. The channel density is the largest number of nets whose spans cross any cut between two grid positions, counting every net but the supplies, and it bounds the number of rows the router needs. The width is the rightmost gate column used. A circuit whose fingers need more than 14 columns is refused before the solver runs, and one that needs more through its breaks is refused as infeasible.
 
+3.1 Long devices
+~~~~~~~~~~~~~~~~
+
+A device longer than 0.5 um covers m adjacent gate columns with no diffusion contact between them, and its gate is centred on the contact position that it replaces. The longest gate that m columns hold is m x 0.96 um less the 0.17 um contact (licon.1) and less twice the 0.145 um that the frame keeps between a 0.5 um gate and its diffusion contact (licon.11). sweepflop/frame.py computes it, gives a device the fewest columns that hold its length, and lists the two long values in doc/frame.rst. The longest gates are as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Gate columns
+     - Longest gate (um)
+   * - 1
+     - 0.50
+   * - 2
+     - 1.46
+   * - 3
+     - 2.42, the most columns that one device covers
+
+A long device is not folded, so the placer gives it one finger. Its column c ranges from 1 to 15 - m so that it ends inside the frame, and no other finger of its row starts on the columns that it covers, though the other row may. Its diffusion contacts lie at x = 0.96 c and x = 0.96 (c + m) um, and its gate counts toward the channel density at the centre between them. A neighbour shares its diffusion when that neighbour stands in column c + m, and the width counts the last column that the device covers. An N and a P device on one gate net share a poly gate only when they stand in one column with equal spans. The plan names a long device once, in the first column that it covers, and the number of its columns follows from its length. Devices of 0.5 um keep the model of the previous section unchanged, and R places to the same column order.
+
+The placer refuses the cases below before the solver runs, with the status REFUSED on the error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Case
+     - Refusal
+   * - a gate longer than 2.42 um
+     - names the device, its length and the three-column limit
+   * - a gate shorter than 0.5 um (hvpoly.13) or off the 0.005 um grid
+     - names the device and its length
+   * - a long device wider than the 0.84 um row
+     - a long device is not folded
+   * - fingers and long devices of one row that cover more than 14 columns
+     - names the row and the columns it needs
+
+A row whose columns fit only without its diffusion breaks is left to the solver, which proves it INFEASIBLE. An error from a solver run carries the solver's status name, such as INFEASIBLE or FEASIBLE. The router and the generator take 0.5 um gates only for now, so each refuses a circuit with a long device before it starts.
+
 4. Router
 ---------
 

@@ -346,24 +346,41 @@ def run_levels(folder, name, ramp, hold):
     return vdd, measure.stage_levels(table, vdd, windows, path=path)
 
 
-def fast_level_figures(folder):
-    vdd, fast = run_levels(folder, "levels_25ns", SLOW_EDGE, LEVEL_HOLD)
+def level_figures(folder):
+    """Levels at 25 ns edges, then the quasi-static ones and the agreement, and what failed.
+
+    A level measurement that fails gives its levels their failing values
+    and a message, and the agreement then fails too. A run that can't be
+    read raises MeasureError, which voids it.
+    """
+    failures = []
+    path = os.path.join(folder, "levels_25ns.txt")
+    table = measure.read_table(path)
+    vdd = supply(table, path)
+    _, _, windows, _ = level_timing(SLOW_EDGE, LEVEL_HOLD)
+    try:
+        fast = measure.stage_levels(table, vdd, windows, path=path)
+    except measure.LevelError as error:
+        fast = measure.failed_levels(vdd)
+        failures.append(f"levels at 25 ns edges: {error}")
+
+    ramp = None
+    try:
+        ramp, static = measure.settled(
+            RAMPS, lambda ramp: run_levels(folder, f"levels_{ramp_name(ramp)}", ramp, RAMP_HOLD)[1])
+    except measure.LevelError as error:
+        static = measure.failed_levels(vdd)
+        failures.append(f"quasi-static levels: {error}")
+
     figures = {f"{name}_v": fast[name].volts for name in measure.LEVEL_NAMES}
     figures["deadband_v"] = measure.dead_band(fast)
-    return vdd, fast, figures
-
-
-def level_figures(folder):
-    """Levels at 25 ns edges, then the quasi-static ones and the agreement."""
-    vdd, fast, figures = fast_level_figures(folder)
-    ramp, static = measure.settled(
-        RAMPS, lambda ramp: run_levels(folder, f"levels_{ramp_name(ramp)}", ramp, RAMP_HOLD)[1])
     figures["static_deadband_v"] = measure.dead_band(static)
     figures["agreement_frac"] = measure.agreement(fast, static, vdd)
     figures.update({f"static_{name}_v": static[name].volts for name in measure.LEVEL_NAMES})
-    figures["static_ramp_us"] = ramp * 1e6
+    if ramp is not None:
+        figures["static_ramp_us"] = ramp * 1e6
     figures["levels_unswitched"] = sum(not level.switched for levels in (fast, static) for level in levels.values())
-    return figures
+    return figures, failures
 
 
 def hold_figures(folder, circuit):
@@ -385,39 +402,49 @@ def hold_figures(folder, circuit):
     return figures, reasons
 
 
+@dataclasses.dataclass
+class Report:
+    figures: dict
+    void:    list       # what voids the run: the simulation failed or left no readable result
+    levels:  list       # level measurements that failed, each with its cause
+    unheld:  list       # retention cases that did not hold
+
+
 def figures(folder, circuit):
-    """Every figure of a slice bench run, and the measurements that failed."""
+    """Every figure of a slice bench run, and what failed.
+
+    Only a failed simulation voids the run. A level measurement that
+    fails leaves the chain and retention figures standing.
+    """
+    report = Report({}, [], [], [])
     log = os.path.join(folder, "run.log")
     try:
         with open(log) as handle:
             line = harness.fallback(handle.read())
     except OSError as error:
-        return {}, [f"can't read {log}: {error.strerror}"], []
+        report.void.append(f"can't read {log}: {error.strerror}")
+        return report
     if line:
-        return {}, [f"ngspice fell back from a direct operating point: {line}"], []
+        report.void.append(f"ngspice fell back from a direct operating point: {line}")
+        return report
 
-    found, failed, notes = {}, [], []
     try:
-        found.update(chain_figures(folder))
+        report.figures.update(chain_figures(folder))
     except measure.MeasureError as error:
-        failed.append(str(error))
+        report.void.append(str(error))
 
-    # A failed quasi-static run still leaves the 25 ns levels printed.
     try:
-        found.update(level_figures(folder))
+        found, report.levels = level_figures(folder)
+        report.figures.update(found)
     except measure.MeasureError as error:
-        failed.append(str(error))
-        try:
-            found.update(fast_level_figures(folder)[2])
-        except measure.MeasureError:
-            pass
+        report.void.append(str(error))
+
     try:
-        held, reasons = hold_figures(folder, circuit)
-        found.update(held)
-        notes += reasons
+        found, report.unheld = hold_figures(folder, circuit)
+        report.figures.update(found)
     except measure.MeasureError as error:
-        failed.append(str(error))
-    return found, failed, notes
+        report.void.append(str(error))
+    return report
 
 
 def format_figure(name, value):
@@ -449,14 +476,16 @@ def main(argv=None):
 
     if not args.folder:
         parser.error("no run folder: give --folder or set SIGNOFF_DIR")
-    found, failed, notes = figures(args.folder, circuit)
-    for name, value in found.items():
+    report = figures(args.folder, circuit)
+    for name, value in report.figures.items():
         print(format_figure(name, value))
-    for note in notes:
+    for note in report.unheld:
         print(f"slice_{circuit.letter}: not held, {note}", file=sys.stderr)
-    for message in failed:
+    for message in report.levels:
+        print(f"slice_{circuit.letter}: level failed, {message}", file=sys.stderr)
+    for message in report.void:
         print(f"slice_{circuit.letter}: measurement failed, {message}", file=sys.stderr)
-    return 1 if failed else 0
+    return 1 if report.void else 0
 
 
 if __name__ == "__main__":

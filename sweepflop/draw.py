@@ -298,6 +298,10 @@ def draw_data(sketch, frame, stubs):
 # ----------------------------------------------------------------------
 
 def slice_sketch(circuit, layout):
+    for device in circuit.devices.values():
+        if round(device.length, 4) > frames.GATE_LENGTH:
+            raise DrawError(f"{device.name} is {device.length:g} um long; the generator draws "
+                            f"{frames.GATE_LENGTH:g} um gates only")
     layout.check(circuit)
     try:
         frame = frames.fixed()

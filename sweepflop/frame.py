@@ -102,6 +102,7 @@ ROW_WIDTH   = 0.84      # N and P diffusion rows; wider devices fold
 CHANNEL_ROWS = 6
 FIRST_GATE  = 1         # usable gate columns
 LAST_GATE   = 14
+SPAN_LIMIT  = 3         # gate columns that one long device may cover
 
 
 def snap(value, step=0.005, up=True):
@@ -296,6 +297,40 @@ def fold(width):
 
 
 # ----------------------------------------------------------------------
+# Long devices
+# ----------------------------------------------------------------------
+
+def contact_clearance():
+    """Space between a 0.5 um gate and the diffusion contact beside it."""
+    return GRID - GATE_LENGTH / 2 - rule("licon.1") / 2
+
+
+def longest_gate(columns):
+    """Longest gate that this many adjacent gate columns hold at the 0.5 um gate's contact clearance."""
+    if columns not in range(1, SPAN_LIMIT + 1):
+        raise ValueError(f"a gate covers 1 to {SPAN_LIMIT} gate columns, not {columns}")
+    return round(columns * GATE_PITCH - rule("licon.1") - 2 * contact_clearance(), 4)
+
+
+def span(length):
+    """Gate columns that a gate of this length covers."""
+    step = rule("x.1")
+    if not isinstance(length, (int, float)) or not math.isfinite(length):
+        raise ValueError(f"a gate length must be a number, not {length!r}")
+    steps = length / step
+    if abs(steps - round(steps)) > 1e-6:
+        raise ValueError(f"a gate {length:g} um long is off the {step:g} um grid (x.1)")
+    if round(steps) < round(GATE_LENGTH / step):
+        raise ValueError(f"a gate {length:g} um long is shorter than the 5 V gate length "
+                         f"{GATE_LENGTH:g} um (hvpoly.13)")
+    for columns in range(1, SPAN_LIMIT + 1):
+        if round(steps) <= round(longest_gate(columns) / step):
+            return columns
+    raise ValueError(f"a gate {length:g} um long is longer than {longest_gate(SPAN_LIMIT):g} um, "
+                     f"the longest that {SPAN_LIMIT} gate columns hold (licon.11)")
+
+
+# ----------------------------------------------------------------------
 # Frame table for doc/
 # ----------------------------------------------------------------------
 
@@ -320,7 +355,9 @@ def table(frame):
         ("VPWR rail, met1",                f"{frame.height - RAIL:.2f} to {frame.height:.2f}", "full width"),
         ("HVI",                            "whole outline",                 "merges across seams (hvi.2a)"),
         ("Gate columns",                   "x = 0.48 (2k + 1)",             f"k = {FIRST_GATE} to {LAST_GATE} usable, gate spacing {GATE_PITCH - GATE_LENGTH:.2f} (poly.2)"),
-        ("Diffusion contacts",             "x = 0.96 k",                    f"contact to gate {GRID - GATE_LENGTH / 2 - rule('licon.1') / 2:.3f} (licon.11)"),
+        ("Diffusion contacts",             "x = 0.96 k",                    f"contact to gate {contact_clearance():.3f} (licon.11)"),
+        ("Longest gate of two columns",    f"L = {longest_gate(2):.2f}",    f"no diffusion contact between the columns, contact to gate {contact_clearance():.3f} (licon.1, licon.11)"),
+        ("Longest gate of three columns",  f"L = {longest_gate(3):.2f}",    "the most columns that one long device covers, unfolded (licon.1, licon.11)"),
         ("Diffusion keep-out",             f"{KEEPOUT:.2f} from each side", f"{2 * KEEPOUT:.2f} across a seam (hvdifftap.15a)"),
         ("Electrode output, met3",         f"x = {ELECTRODE_X:.2f}",        "from the data track to the top edge"),
         ("Slice area",                     f"{frame.area:.2f} um2",         "outline"),

@@ -23,6 +23,10 @@ class MeasureError(RuntimeError):
     pass
 
 
+class LevelError(MeasureError):
+    """A level measurement that failed, which leaves the rest of its run standing."""
+
+
 # ----------------------------------------------------------------------
 # Waveform tables
 # ----------------------------------------------------------------------
@@ -122,7 +126,7 @@ def stage_level(times, clock, output, vdd, start, stop, failed, name="the output
     """Clock level at the one crossing of VPWR/2 by a stage output in a window."""
     found = crossings(times, output, vdd / 2, start, stop)
     if len(found) > 1:
-        raise MeasureError(
+        raise LevelError(
             f"{name} crosses mid-supply {len(found)} times between "
             f"{start * 1e9:.1f} and {stop * 1e9:.1f} ns")
     if not found:
@@ -188,24 +192,33 @@ def agreement(fast, static, vdd):
     return abs(dead_band(fast) - dead_band(static)) / vdd
 
 
+def failed_levels(vdd):
+    """The failing value of every level, for a level measurement that failed."""
+    return {name: Level((MASTER_FAILED if name.startswith("master") else SLAVE_FAILED) * vdd, "flat", False)
+            for name in LEVEL_NAMES}
+
+
 def settled(ramps, levels_of, limit=SETTLE_LIMIT_V):
     """First ramp whose levels lie within limit of those of the ramp ten times shorter.
 
-    ramps grow tenfold, and levels_of(ramp) measures one of them. A ramp
-    past the settled one is never measured, so its run can't fail the
-    rule.
+    ramps grow tenfold, and levels_of(ramp) measures one of them. Every
+    ramp is measured, also those past the settled one, so that a second
+    crossing or a stage that stays put on any ramp fails the rule.
     """
     if len(ramps) < 2:
         raise MeasureError("the quasi-static rule needs at least two ramps")
-    shorter = levels_of(ramps[0])
-    for ramp in ramps[1:]:
-        longer = levels_of(ramp)
+    measured = [levels_of(ramp) for ramp in ramps]
+    for ramp, levels in zip(ramps, measured):
+        still = [name for name in LEVEL_NAMES if not levels[name].switched]
+        if still:
+            raise LevelError(f"{', '.join(still)} never switches on the {ramp * 1e6:g} us ramp")
+
+    for ramp, shorter, longer in zip(ramps[1:], measured, measured[1:]):
         moves = {name: abs(longer[name].volts - shorter[name].volts) for name in LEVEL_NAMES}
         worst = max(moves, key=moves.get)
         if moves[worst] <= limit:
             return ramp, longer
-        shorter = longer
-    raise MeasureError(
+    raise LevelError(
         f"the levels have not settled at a {ramps[-1] * 1e6:g} us ramp: "
         f"{worst} moved {moves[worst]:.3f} V against {limit} V")
 

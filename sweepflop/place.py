@@ -21,7 +21,11 @@ DENSITY_WEIGHT  = frames.LAST_GATE + 1
 
 
 class SolverError(RuntimeError):
-    pass
+    """A model that was refused before solving, or a solver status short of OPTIMAL."""
+
+    def __init__(self, message, status="REFUSED"):
+        super().__init__(message)
+        self.status = status
 
 
 # ----------------------------------------------------------------------
@@ -38,14 +42,15 @@ def solve(model, name, limit, seed=SEED, infeasible="no solution exists"):
     solver.parameters.max_number_of_conflicts = limit
     status = solver.Solve(model)
     conflicts = solver.NumConflicts()
-    print(f"{name}: {solver.StatusName(status)}, conflicts {conflicts} of {limit}")
+    named = solver.StatusName(status)
+    print(f"{name}: {named}, conflicts {conflicts} of {limit}")
     if status == cp_model.OPTIMAL:
         return solver
     if status == cp_model.INFEASIBLE:
-        raise SolverError(f"{name}: INFEASIBLE, {infeasible}")
+        raise SolverError(f"{name}: INFEASIBLE, {infeasible}", named)
     if status == cp_model.FEASIBLE:
-        raise SolverError(f"{name}: FEASIBLE, stopped at {conflicts} of {limit} conflicts before proving the optimum")
-    raise SolverError(f"{name}: {solver.StatusName(status)} after {conflicts} of {limit} conflicts")
+        raise SolverError(f"{name}: FEASIBLE, stopped at {conflicts} of {limit} conflicts before proving the optimum", named)
+    raise SolverError(f"{name}: {named} after {conflicts} of {limit} conflicts", named)
 
 
 # ----------------------------------------------------------------------
@@ -56,6 +61,7 @@ def solve(model, name, limit, seed=SEED, infeasible="no solution exists"):
 class Finger:
     device: netlist.Device
     index:  int
+    span:   int = 1     # gate columns covered, more than one for a long device
 
     @property
     def name(self):
@@ -65,8 +71,19 @@ class Finger:
 def fingers(circuit, kind):
     found = []
     for device in circuit.devices.values():
-        if device.kind == kind:
+        if device.kind != kind:
+            continue
+        try:
+            span = frames.span(device.length)
+        except ValueError as error:
+            raise SolverError(f"{circuit.name}: {device.name} is refused, {error}") from None
+        if span == 1:
             found += [Finger(device, index) for index in range(frames.fold(device.width))]
+            continue
+        if frames.fold(device.width) > 1:
+            raise SolverError(f"{circuit.name}: {device.name} is {device.length:g} um long and {device.width:g} um wide, "
+                              f"past the {frames.ROW_WIDTH:g} um row, and a long device is not folded")
+        found.append(Finger(device, 0, span))
     return found
 
 
@@ -93,16 +110,22 @@ class Placement:
 
     def _row(self, kind, row):
         model = self.model
-        width = len(row)
+        width = sum(finger.span for finger in row)
         if width > frames.LAST_GATE - frames.FIRST_GATE + 1:
             raise SolverError(f"{self.circuit.name}: the {kind} row needs {width} gate columns, "
                               f"more than the frame's {frames.LAST_GATE - frames.FIRST_GATE + 1}")
 
         for finger in row:
-            self.column[finger.name] = model.NewIntVar(frames.FIRST_GATE, frames.LAST_GATE, f"column {finger.name}")
+            last = frames.LAST_GATE - finger.span + 1
+            self.column[finger.name] = model.NewIntVar(frames.FIRST_GATE, last, f"column {finger.name}")
             if finger.device.name not in self.flip:
                 self.flip[finger.device.name] = model.NewBoolVar(f"flip {finger.device.name}")
         model.AddAllDifferent([self.column[finger.name] for finger in row])
+
+        # A long device's columns hold no other finger of its row.
+        if any(finger.span > 1 for finger in row):
+            model.AddNoOverlap([model.NewFixedSizeIntervalVar(self.column[finger.name], finger.span,
+                                                              f"columns of {finger.name}") for finger in row])
 
         # Fingers of one device on adjacent columns, each sharing its inner diffusion.
         for finger in row:
@@ -131,18 +154,19 @@ class Placement:
 
         # The drain sits left when the finger's index is even and the device is not flipped.
         even = finger.index % 2 == 0
-        drain = 2 * column + (2 * flip if even else 2 - 2 * flip)
-        source = 2 * column + (2 - 2 * flip if even else 2 * flip)
+        reach = 2 * finger.span
+        drain = 2 * column + (reach * flip if even else reach - reach * flip)
+        source = 2 * column + (reach - reach * flip if even else reach * flip)
         self.ends[finger.name] = {device.drain: drain, device.source: source}
-        for net, position in ((device.drain, drain), (device.source, source), (device.gate, 2 * column + 1)):
+        for net, position in ((device.drain, drain), (device.source, source), (device.gate, 2 * column + finger.span)):
             if net not in SUPPLIES:
                 self.positions.setdefault(net, []).append(position)
 
     def _neighbours(self, first, second):
         model = self.model
         adjacent = model.NewBoolVar(f"{first.name} left of {second.name}")
-        model.Add(self.column[second.name] == self.column[first.name] + 1).OnlyEnforceIf(adjacent)
-        model.Add(self.column[second.name] != self.column[first.name] + 1).OnlyEnforceIf(adjacent.Not())
+        model.Add(self.column[second.name] == self.column[first.name] + first.span).OnlyEnforceIf(adjacent)
+        model.Add(self.column[second.name] != self.column[first.name] + first.span).OnlyEnforceIf(adjacent.Not())
         for first_flip in (False, True):
             for second_flip in (False, True):
                 if self._sides(first, first_flip)[1] == self._sides(second, second_flip)[0]:
@@ -155,11 +179,11 @@ class Placement:
         return self.flip[device] if value else self.flip[device].Not()
 
     def _sharing(self):
-        """An N and a P finger on one gate net may share a poly column."""
+        """An N and a P finger on one gate net and of one span may share a poly column."""
         model = self.model
         for n in self.rows["n"]:
             for p in self.rows["p"]:
-                if n.device.gate != p.device.gate:
+                if n.device.gate != p.device.gate or n.span != p.span:
                     continue
                 shared = model.NewBoolVar(f"{n.name} shares poly with {p.name}")
                 model.Add(self.column[n.name] == self.column[p.name]).OnlyEnforceIf(shared)
@@ -212,7 +236,9 @@ class Placement:
         for cut, nets in crossing.items():
             model.Add(self.density >= sum(nets))
         self.width = model.NewIntVar(frames.FIRST_GATE, frames.LAST_GATE, "width")
-        model.AddMaxEquality(self.width, list(self.column.values()))
+        model.AddMaxEquality(self.width, [self.column[finger.name] + finger.span - 1 if finger.span > 1
+                                          else self.column[finger.name]
+                                          for row in self.rows.values() for finger in row])
         model.Minimize(DENSITY_WEIGHT * self.density + self.width)
 
     # ------------------------------------------------------------------

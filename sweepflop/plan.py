@@ -64,6 +64,13 @@ class Plan:
             found.append((column.gate, device, left, right))
         return found
 
+    def span(self, device):
+        """Gate columns that a device covers, more than one when it is long."""
+        try:
+            return frames.span(device.length)
+        except ValueError as error:
+            raise PlanError(f"{self.cell}: {device.name} is refused, {error}") from None
+
     def finger_width(self, circuit, name):
         """Width of each finger of a device, its width shared among its columns."""
         device = circuit.device(name)
@@ -91,10 +98,17 @@ class Plan:
             if device.kind != kind:
                 raise PlanError(f"{self.cell}: {name} is not an {kind}fet")
             fingers = [gate for gate, other, _, _ in units if other.name == name]
+            span = self.span(device)
             wanted = frames.fold(device.width)
+            if span > 1 and wanted > 1:
+                raise PlanError(f"{self.cell}: {name} is {device.length:g} um long and {device.width:g} um wide, "
+                                f"and a long device is not folded")
             if len(fingers) != wanted:
                 raise PlanError(f"{self.cell}: {name} is placed in {len(fingers)} columns, "
                                 f"but its width {device.width:g} folds into {wanted}")
+            if fingers[0] + span - 1 > frames.LAST_GATE:
+                raise PlanError(f"{self.cell}: {name} covers columns {fingers[0]} to {fingers[0] + span - 1}, "
+                                f"past column {frames.LAST_GATE}")
             if fingers != list(range(fingers[0], fingers[0] + len(fingers))):
                 raise PlanError(f"{self.cell}: the fingers of {name} are not on adjacent columns {fingers}")
             width = device.width / wanted
@@ -102,8 +116,12 @@ class Plan:
                 raise PlanError(f"{self.cell}: fingers of {name} would be {width:g} wide, off the 0.005 grid")
 
         for (gate, device, _, right), (next_gate, other, other_left, _) in zip(units, units[1:]):
-            if next_gate == gate + 1 and other_left != right:
-                raise PlanError(f"{self.cell}: {device.name} and {other.name} meet at column {gate + 1} "
+            end = gate + self.span(device)
+            if next_gate < end:
+                raise PlanError(f"{self.cell}: {other.name} starts at column {next_gate}, inside {device.name} "
+                                f"on columns {gate} to {end - 1}")
+            if next_gate == end and other_left != right:
+                raise PlanError(f"{self.cell}: {device.name} and {other.name} meet at column {end} "
                                 f"with nets {right} and {other_left}")
 
     def _check_routes(self, circuit):

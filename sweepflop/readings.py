@@ -22,21 +22,24 @@ CONFIG  = "signoff/sweep5v.toml"
 
 
 def specification(path=LIMITS):
-    """The CI corners, and each circuit's binding limits on its slice bench, from the locked limits."""
+    """The CI corners, each circuit's binding limits on its slice bench, and their mismatch samples."""
     with open(path, "rb") as handle:
         data = tomllib.load(handle)
     corners = tuple(corner.name for corner in harness.ci_corners(path))
-    binding = {}
+    binding, samples = {}, set()
     for row in data["spec"]:
         bench_name, figure = row["figure"].split(".", 1)
         if row.get("stretch") or not bench_name.startswith("slice_"):
             continue
         limit = ("max", row["max"]) if "max" in row else ("min", row["min"])
         binding.setdefault(bench_name.removeprefix("slice_"), {})[figure] = limit
-    return corners, binding
+        samples.add(row.get("samples", 0))
+    if len(samples) != 1:
+        raise ValueError(f"{path}: the binding rows of the slice benches ask for {sorted(samples)} samples")
+    return corners, binding, samples.pop()
 
 
-CORNERS, BINDING = specification()
+CORNERS, BINDING, SAMPLES = specification()
 
 
 @dataclasses.dataclass(frozen=True)
@@ -55,6 +58,11 @@ READINGS = (
     Reading("ii_one", "ii", "readings/flop_ii_one", 16),
     Reading("ii_two", "ii", "flop_ii",              18),
 )
+
+# The study's sizing (architecture Section 2), from which the seeds move.
+STUDY_SIZING = {"wpass": 0.84, "wgate": 0.84, "wkeep": 0.42, "wfwd": 1.68, "lgate": 0.5,
+                "lkeep_write": 0.5, "lkeep_hold": 0.5}
+STUDY_CLOCK  = {"wclk": 0.42}
 
 # Table 1 of the study, 2 um CMOS at 5 V, 10 MHz and 25 ns edges.
 STUDY = {
@@ -80,6 +88,22 @@ COLUMNS = (
 # Runs
 # ----------------------------------------------------------------------
 
+def study_sizing(schematic):
+    """The study's sizing of a reading's .param defaults."""
+    text = (ROOT / "cells" / f"{schematic}.cdl").read_text()
+    return {**STUDY_SIZING, **(STUDY_CLOCK if re.search(r"\.subckt [^\n]*\bwclk=", text) else {})}
+
+
+def sized_text(schematic, parameters):
+    """A reading's schematic at the study's sizing with parameters over it."""
+    text = (ROOT / "cells" / f"{schematic}.cdl").read_text()
+    for name, value in {**study_sizing(schematic), **parameters}.items():
+        text, count = re.subn(rf"(\.subckt [^\n]*\b{name}=)[0-9.]+", rf"\g<1>{value:g}", text)
+        if count != 1:
+            raise ValueError(f"{schematic}.cdl has no default {name} on its .subckt line")
+    return text
+
+
 def sim_command(reading, out, corner=None, jobs=1):
     bench_name = f"slice_{reading.circuit}"
     command = ["signoff", "sim", CONFIG, bench_name, "--schematic", "--samples", "0",
@@ -91,6 +115,16 @@ def sim_command(reading, out, corner=None, jobs=1):
     return command
 
 
+def at_study_sizing(reading, out):
+    """A copy of the reading at the study's sizing, under out, since the library's schematics hold their seeds."""
+    if reading.circuit == "r":
+        return reading
+    path = os.path.join(out, f"{reading.name}_study.cdl")
+    with open(path, "w") as handle:
+        handle.write(sized_text(reading.schematic, {}))
+    return dataclasses.replace(reading, schematic=os.path.relpath(path[:-len(".cdl")], ROOT / "cells"))
+
+
 def simulate(reading, out, corner=None, jobs=1):
     """One reading's bench into out/NAME, with signoff's output in out/NAME.txt."""
     folder = os.path.join(out, reading.name)
@@ -98,11 +132,13 @@ def simulate(reading, out, corner=None, jobs=1):
         subprocess.run(sim_command(reading, folder, corner, jobs), stdout=log, stderr=subprocess.STDOUT)
 
 
-def run_all(readings, out, jobs):
+def run_all(readings, out, jobs, study=False):
     """Run every reading's bench, spreading the cores over the readings."""
     per_run = max(1, jobs // max(1, len(readings)))
     shutil.rmtree(out, ignore_errors=True)
     os.makedirs(out)
+    if study:
+        readings = [at_study_sizing(reading, out) for reading in readings]
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         list(pool.map(lambda reading: simulate(reading, out, jobs=per_run), readings))
 
@@ -116,9 +152,10 @@ FIGURE = re.compile(r"^([a-z_0-9]+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
 
 @dataclasses.dataclass
 class Result:
-    figures:  dict
-    failures: list      # measurements that failed
-    notes:    list      # reasons a retention case did not hold
+    figures:        dict
+    failures:       list    # what voided the run
+    notes:          list    # reasons a retention case did not hold
+    level_failures: list = dataclasses.field(default_factory=list)
 
 
 def read_post(path):
@@ -135,6 +172,8 @@ def read_post(path):
         if match:
             value = float(match.group(2))
             result.figures[match.group(1)] = int(value) if value.is_integer() and "." not in match.group(2) else value
+        elif "level failed, " in line:
+            result.level_failures.append(line.split("level failed, ", 1)[1])
         elif "measurement failed, " in line:
             result.failures.append(line.split("measurement failed, ", 1)[1])
         elif "not held, " in line:
@@ -213,12 +252,23 @@ def rst(readings, out):
         else:
             lines += ["Every binding figure is met at every CI corner.", ""]
         messages = [(corner, text) for corner, result in results.items()
-                    for text in result.failures + result.notes]
+                    for text in result.failures + result.level_failures + result.notes]
         if messages:
             lines += ["The runs reported the following.", ""]
             lines += [f"- {corner}: {shorten(text)}" for corner, text in messages]
             lines.append("")
     return "\n".join(lines)
+
+
+SEEDS_MARKER = ".. Seeds of circuits I and II, written by python3 -m sweepflop.seeds"
+
+
+def write_rst(path, text):
+    """Write the readings tables, keeping the seeds part that follows them."""
+    path = Path(path)
+    kept = path.read_text() if path.exists() else ""
+    kept = kept[kept.index(SEEDS_MARKER):] if SEEDS_MARKER in kept else ""
+    path.write_text(text.rstrip("\n") + "\n" + ("\n" + kept if kept else ""))
 
 
 def text(readings, out):
@@ -237,7 +287,8 @@ def text(readings, out):
                 cells.append(f"{'n/m' if value is None else form.format(value):>{width + 2}}")
             lines.append(f"{corner:<14}" + "".join(cells))
         for corner, result in results.items():
-            lines += [f"  {corner}: {shorten(message)}" for message in result.failures + result.notes]
+            lines += [f"  {corner}: {shorten(message)}"
+                      for message in result.failures + result.level_failures + result.notes]
         misses = binding_misses(results, BINDING[reading.circuit])
         lines.append("  binding misses: " + (", ".join(f"{figure} at {corner}" for figure, corner in misses)
                                              if misses else "none"))
@@ -254,16 +305,15 @@ SWEEP_GROUPS = ("wkeep", "wpass")
 
 
 def sized(schematic, parameter, width, folder):
-    """A copy of a reading with one default width changed, under folder."""
-    with open(os.path.join("cells", schematic + ".cdl")) as handle:
-        text = handle.read()
-    text, count = re.subn(rf"(\.subckt .*\b{parameter}=)[0-9.]+", rf"\g<1>{width:g}", text)
-    if count != 1:
-        raise SystemExit(f"{schematic}.cdl has no default {parameter} on its .subckt line")
+    """A copy of a reading at the study's sizing with one default width changed, under folder."""
+    try:
+        text = sized_text(schematic, {parameter: width})
+    except ValueError as error:
+        raise SystemExit(str(error)) from None
     name = f"{os.path.basename(schematic)}_{parameter}_{width:g}".replace(".", "p")
     with open(os.path.join(folder, name + ".cdl"), "w") as handle:
         handle.write(text)
-    return Reading(name, "", os.path.relpath(os.path.join(folder, name), "cells"), 0)
+    return Reading(name, "", os.path.relpath(os.path.join(folder, name), ROOT / "cells"), 0)
 
 
 def sweep(reading, out, jobs):
@@ -314,6 +364,8 @@ def main(argv=None):
     parser.add_argument("--readings", nargs="+", metavar="READING", help="run these readings only")
     parser.add_argument("--text", action="store_true", help="print plain tables for a build log")
     parser.add_argument("--no-run", action="store_true", help="tabulate the runs already in --out")
+    parser.add_argument("--study", action="store_true",
+                        help="run I and II at the study's sizing rather than at the seeds of their schematics")
     parser.add_argument("--sweep", nargs="*", default=[], metavar="READING",
                         help="also sweep keeper and pass widths of these readings")
     args = parser.parse_args(argv)
@@ -325,7 +377,7 @@ def main(argv=None):
     chosen = [names[name] for name in args.readings] if args.readings else list(READINGS)
 
     if not args.no_run:
-        run_all(chosen, args.out, args.jobs)
+        run_all(chosen, args.out, args.jobs, args.study)
     output = text(chosen, args.out) if args.text else rst(chosen, args.out)
     for name in args.sweep:
         output += "\n" + sweep_rst(names[name], sweep(names[name], args.out, args.jobs))
@@ -333,8 +385,7 @@ def main(argv=None):
     missing = [(reading.name, corner) for reading in chosen
                for corner, result in collect(reading, args.out).items() if not result.figures]
     if args.rst:
-        with open(args.rst, "w") as handle:
-            handle.write(output)
+        write_rst(args.rst, output)
     else:
         print(output)
     if missing:

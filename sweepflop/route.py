@@ -252,6 +252,10 @@ class Routing:
 
 def route(circuit, layout, limit=ROUTE_CONFLICTS, seed=SEED):
     """Track plan of a column order: least wire, within the frame's channel rows."""
+    for device in circuit.devices.values():
+        if round(device.length, 4) > frames.GATE_LENGTH:
+            raise SolverError(f"{device.name} is {device.length:g} um long; the router takes "
+                              f"{frames.GATE_LENGTH:g} um gates only")
     layout.check(circuit, routed=False)
     routing = Routing(circuit, layout)
     solver = solve(routing.model, f"route {layout.cell}", limit, seed,

@@ -148,6 +148,59 @@ def test_a_device_folds_once_past_each_multiple_of_the_row(width, fingers):
 
 
 # ----------------------------------------------------------------------
+# Long devices
+# ----------------------------------------------------------------------
+
+def test_long_devices_cover_at_most_three_columns():
+    assert frames.SPAN_LIMIT == 3
+
+
+@pytest.mark.parametrize("columns, length", [(1, 0.50), (2, 1.46), (3, 2.42)])
+def test_longest_gate_of_each_column_count(columns, length):
+    assert frames.longest_gate(columns) == pytest.approx(length, abs=1e-9)
+
+
+@pytest.mark.parametrize("columns", [0, 4])
+def test_longest_gate_outside_one_to_three_columns_fails(columns):
+    with pytest.raises(ValueError, match=f"1 to 3 gate columns, not {columns}"):
+        frames.longest_gate(columns)
+
+
+def test_longest_gate_keeps_the_contact_clearance_of_the_short_gate():
+    assert frames.contact_clearance() == pytest.approx(0.145)
+    for columns in (2, 3):
+        gap = (columns * frames.GATE_PITCH - frames.longest_gate(columns) - frames.rule("licon.1")) / 2
+        assert gap == pytest.approx(frames.contact_clearance())
+
+
+@pytest.mark.parametrize("length, columns", [
+    (0.50, 1), (0.505, 2), (1.46, 2), (1.465, 3), (2.42, 3),
+])
+def test_a_gate_spans_one_more_column_past_each_longest_gate(length, columns):
+    assert frames.span(length) == columns
+
+
+@pytest.mark.parametrize("length, message", [
+    (2.425,        r"2.425 um long is longer than 2.42 um, the longest that 3 gate columns hold"),
+    (0.495,        r"0.495 um long is shorter than the 5 V gate length 0.5 um \(hvpoly.13\)"),
+    (1.4612,       r"1.4612 um long is off the 0.005 um grid"),
+    (1.4625,       r"1.4625 um long is off the 0.005 um grid"),
+    (float("nan"), r"must be a number, not nan"),
+    ("1.46u",      r"must be a number, not '1.46u'"),
+])
+def test_gate_too_long_too_short_or_garbled_fails(length, message):
+    with pytest.raises(ValueError, match=message):
+        frames.span(length)
+
+
+def test_frame_table_lists_the_longest_gates(built):
+    rows = {item: (value, note) for item, value, note in frames.table(built)}
+    assert rows["Longest gate of two columns"][0] == "L = 1.46"
+    assert rows["Longest gate of three columns"][0] == "L = 2.42"
+    assert all("licon.11" in rows[item][1] for item in ("Longest gate of two columns", "Longest gate of three columns"))
+
+
+# ----------------------------------------------------------------------
 # Each relation at and past its limit
 # ----------------------------------------------------------------------
 

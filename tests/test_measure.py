@@ -148,7 +148,7 @@ def test_level_on_falling_ramp():
 def test_two_crossings_in_a_window_fail():
     times, clock, output = stage(bench.SLOW_EDGE, rising=True)
     output[-1] = 0.0
-    with pytest.raises(measure.MeasureError, match=r"v\(x1\.m\) crosses mid-supply 2 times"):
+    with pytest.raises(measure.LevelError, match=r"v\(x1\.m\) crosses mid-supply 2 times"):
         measure.stage_level(times, clock, output, VDD, 0.0, times[-1], measure.MASTER_FAILED, "v(x1.m)")
 
 
@@ -266,20 +266,57 @@ def test_small_move_settles_at_the_longer_ramp():
     ramp, found = measure.settled(bench.RAMPS, levels_of)
     assert ramp == bench.RAMPS[1]
     assert found["slave_low"].volts == pytest.approx(SWITCHED["slave_low"].volts + BELOW)
-    assert calls == list(bench.RAMPS[:2])
+    assert calls == list(bench.RAMPS)
 
 
 def test_large_move_goes_on_to_the_next_ramp():
     levels_of, calls = moving("slave_low", [ABOVE, BELOW])
     ramp, _ = measure.settled(bench.RAMPS, levels_of)
     assert ramp == bench.RAMPS[2]
-    assert calls == list(bench.RAMPS[:3])
+    assert calls == list(bench.RAMPS)
 
 
 def test_levels_that_never_settle_fail():
     levels_of, _ = moving("master_high", [ABOVE] * (len(bench.RAMPS) - 1))
-    with pytest.raises(measure.MeasureError, match="master_high moved"):
+    with pytest.raises(measure.LevelError, match="master_high moved"):
         measure.settled(bench.RAMPS, levels_of)
+
+
+def test_levels_settled_only_at_the_longest_ramp_pass():
+    levels_of, _ = moving("master_high", [ABOVE, ABOVE, BELOW])
+    ramp, _ = measure.settled(bench.RAMPS, levels_of)
+    assert ramp == bench.RAMPS[-1]
+
+
+def test_second_crossing_past_the_settled_ramp_fails():
+    levels_of, _ = moving("slave_low", [BELOW])
+
+    def crossing_twice(ramp):
+        if ramp == bench.RAMPS[2]:
+            raise measure.LevelError("v(x1.m) crosses mid-supply 2 times")
+        return levels_of(ramp)
+
+    with pytest.raises(measure.LevelError, match="2 times"):
+        measure.settled(bench.RAMPS, crossing_twice)
+
+
+@pytest.mark.parametrize("ramp", bench.RAMPS)
+def test_stage_that_stays_put_on_any_ramp_fails(ramp):
+    levels_of, _ = moving("slave_low", [BELOW])
+
+    def stuck(measured):
+        found = levels_of(measured)
+        return unswitched(found, "master_low") if measured == ramp else found
+
+    with pytest.raises(measure.LevelError, match=f"master_low never switches on the {ramp * 1e6:g} us ramp"):
+        measure.settled(bench.RAMPS, stuck)
+
+
+def test_failed_levels_rank_worst_and_fail_agreement():
+    failed = measure.failed_levels(VDD)
+    assert measure.dead_band(failed) == pytest.approx((measure.MASTER_FAILED - measure.SLAVE_FAILED) * VDD)
+    assert measure.agreement(SWITCHED, failed, VDD) == measure.AGREEMENT_FAILED
+    assert measure.agreement(failed, SWITCHED, VDD) == measure.AGREEMENT_FAILED
 
 
 def test_one_ramp_is_not_enough():
@@ -311,6 +348,20 @@ def test_perfect_chain_has_no_errors(edge):
     table = chain_table([bench.BITS] * bench.SLICES)
     errors, checked = measure.shift_errors(table, VDD, bench.BITS, bench.PERIOD, edge, bench.SLICES)
     assert (errors, checked) == (0, len(bench.BITS) * bench.SLICES)
+
+
+# Outputs that stop short of the rails are read against mid-supply: at
+# 0.4 of the swing every 1 is lost, at 0.6 none is.
+@pytest.mark.parametrize("swing, lost", [(0.4, True), (0.6, False)])
+def test_bits_are_read_against_mid_supply(swing, lost):
+    table = chain_table([bench.BITS] * bench.SLICES)
+    for name in ("v(q1)", "v(q2)", "v(q3)"):
+        table[name] = [value * swing for value in table[name]]
+    errors, checked = measure.shift_errors(table, VDD, bench.BITS, bench.PERIOD, bench.FAST_EDGE, bench.SLICES)
+    ones = sum(1 for edge in range(2, len(bench.BITS) + bench.SLICES + 1) for number in range(1, bench.SLICES + 1)
+               if 1 <= edge - number <= len(bench.BITS) and bench.BITS[edge - number - 1])
+    assert checked == len(bench.BITS) * bench.SLICES
+    assert errors == (ones if lost else 0)
 
 
 def test_one_wrong_bit_in_slice_2_is_one_error():

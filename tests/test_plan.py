@@ -1,5 +1,5 @@
 # ======================================================================
-# test_plan.py  placement plan loading and checks against circuit R
+# test_plan.py  placement plan loading and checks, R and a long keeper
 # ======================================================================
 
 import copy
@@ -112,6 +112,81 @@ def test_shared_gate_of_two_gate_nets_fails(layout, circuit):
     layout.columns[SPLIT].contacts = (2,)
     with pytest.raises(plans.PlanError, match="shared but its devices' gates differ"):
         layout.check(circuit)
+
+
+# ----------------------------------------------------------------------
+# Long devices
+# ----------------------------------------------------------------------
+
+KEEPER_CDL = CASES / "place_long_keeper.cdl"
+
+
+def keeper_plan():
+    """The keeper case as the placer leaves it, XNK covering columns 2 and 3."""
+    return plans.Plan("place_long_keeper", "tests/cases/place_long_keeper.cdl", [
+        plans.Column(1, n="XNT", n_left="D"),
+        plans.Column(2, n="XNK", n_left="A"),
+        plans.Column(3, p="XPF", p_left="Q"),
+        plans.Column(4, n="XNF", n_left="VGND", p="XPK", p_left="VPWR"),
+    ])
+
+
+@pytest.fixture(scope="module")
+def keeper():
+    return netlist.read(KEEPER_CDL, "place_long_keeper")
+
+
+def test_long_device_in_one_column_with_the_other_row_beside_it_holds(keeper):
+    layout = keeper_plan()
+    layout.check(keeper, routed=False)
+    assert [column.gate for column in layout.columns if column.n == "XNK"] == [2]
+    assert layout.units(keeper, "n")[1][1:] == (keeper.device("XNK"), "A", "VGND")
+
+
+def test_device_starting_inside_a_long_device_fails(keeper):
+    layout = keeper_plan()
+    layout.columns[2].n, layout.columns[2].n_left = "XNF", "VGND"
+    layout.columns[3].n, layout.columns[3].n_left = "", ""
+    with pytest.raises(plans.PlanError, match="XNF starts at column 3, inside XNK on columns 2 to 3"):
+        layout.check(keeper, routed=False)
+
+
+def test_long_device_meeting_its_neighbour_on_two_nets_fails(keeper):
+    layout = keeper_plan()
+    layout.columns[3].n_left = "Q"
+    with pytest.raises(plans.PlanError, match="XNK and XNF meet at column 4 with nets VGND and Q"):
+        layout.check(keeper, routed=False)
+
+
+def test_long_device_in_two_columns_fails(keeper):
+    layout = keeper_plan()
+    layout.columns[2].n, layout.columns[2].n_left = "XNK", "A"
+    with pytest.raises(plans.PlanError, match="XNK is placed in 2 columns, but its width 0.42 folds into 1"):
+        layout.check(keeper, routed=False)
+
+
+@pytest.mark.parametrize("gate, message", [(13, None), (14, "XNK covers columns 14 to 15, past column 14")])
+def test_long_device_ending_past_column_14_fails(keeper, gate, message):
+    layout = keeper_plan()
+    moved = layout.columns.pop(1)
+    moved.gate = gate
+    layout.columns.append(moved)
+    if message is None:
+        layout.check(keeper, routed=False)
+        return
+    with pytest.raises(plans.PlanError, match=message):
+        layout.check(keeper, routed=False)
+
+
+@pytest.mark.parametrize("overrides, message", [
+    ({"wkeep": 1.68},   "XNK is 1.46 um long and 1.68 um wide, and a long device is not folded"),
+    ({"lkeep": 2.425},  "XNK is refused, a gate 2.425 um long is longer than 2.42 um"),
+    ({"lkeep": 1.4625}, "XNK is refused, a gate 1.4625 um long is off the 0.005 um grid"),
+])
+def test_long_device_too_wide_too_long_or_off_the_grid_fails(overrides, message):
+    circuit = netlist.read(KEEPER_CDL, "place_long_keeper", overrides)
+    with pytest.raises(plans.PlanError, match=message):
+        keeper_plan().check(circuit, routed=False)
 
 
 # ----------------------------------------------------------------------

@@ -84,3 +84,27 @@ def test_sized_copy_changes_one_default(tmp_path):
 def test_sized_copy_of_a_missing_parameter_fails(tmp_path):
     with pytest.raises(SystemExit):
         readings.sized("flop_i", "wclk", 0.84, tmp_path)
+
+
+def test_sweep_table_title_is_underlined_to_its_length():
+    reading = next(reading for reading in readings.READINGS if reading.name == "i_a")
+    rows = [("wkeep", 0.42, readings.Result({"shift_errors": 0, "shift_errors_25ns": 6, "held": 1}, [], []))]
+    title, underline = readings.sweep_rst(reading, rows).splitlines()[:2]
+    assert title == f"Width sweep of reading i_a at {readings.SWEEP_CORNER}"
+    assert underline == "^" * len(title)
+
+
+def test_study_copy_holds_the_study_sizing_whatever_the_schematic_defaults(tmp_path):
+    reading = next(reading for reading in readings.READINGS if reading.name == "ii_two")
+    copy = readings.at_study_sizing(reading, tmp_path)
+    header = next(line for line in (readings.ROOT / "cells" / f"{copy.schematic}.cdl").read_text().splitlines()
+                  if line.startswith(".subckt"))
+    for name, value in {**readings.STUDY_SIZING, **readings.STUDY_CLOCK}.items():
+        assert f" {name}={value:g}" in header
+    assert copy.name == "ii_two"
+
+
+def test_level_failure_is_kept_apart_from_a_void_run(tmp_path):
+    result = post(tmp_path, GOOD + "slice_i: level failed, quasi-static levels: the levels have not settled\n")
+    assert result.failures == []
+    assert result.level_failures == ["quasi-static levels: the levels have not settled"]

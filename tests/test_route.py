@@ -232,3 +232,83 @@ def test_r_wire_length_counted_again_is_the_router_s(capsys):
     route.route(circuit, unrouted(committed))
     printed = re.search(r"wire (\d+) grid steps", capsys.readouterr().out)
     assert wire_length(committed, circuit) == int(printed[1]) == 94
+
+
+# ----------------------------------------------------------------------
+# Riser spacing where it binds
+# ----------------------------------------------------------------------
+
+# Tracks of the P nets with A at the riser limit and a row short
+RISERS_AT_LIMIT = [("B", 3), ("A", 4), ("C", 5)]
+RISERS_SHORT    = [("A", 3), ("B", 4), ("C", 5)]
+
+
+def riser_rows(layout, net):
+    """Channel rows that a net's risers reach: its tracks, and the data row for D and Q."""
+    rows = [row for other, row in layout.tracks if other == net]
+    return rows + [frames.DATA_ROW] * (net in ("D", "Q"))
+
+
+def risers_apart(layout, circuit, first, second):
+    """Whether two nets keep RISER_ROWS rows between their risers in every contact they share."""
+    _, sides, _ = points(layout, circuit)
+    shared = [(side["n"], side["p"]) for side in sides.values()
+              if first != second and {side.get("n"), side.get("p")} == {first, second}]
+    if not shared:
+        raise ValueError(f"{first} and {second} share no contact column")
+    for n, p in shared:
+        low, high = riser_rows(layout, n), riser_rows(layout, p)
+        for net, rows in ((n, low), (p, high)):
+            if not rows:
+                raise ValueError(f"{net} reaches no channel row")
+        if min(high) - max(low) < route.RISER_ROWS:
+            return False
+    return True
+
+
+def test_risers_hold_a_on_row_4_above_q_at_117_steps(capsys):
+    # Q rises to the data row 2 and A comes down to row 4 at position 4.
+    # Without the rule A takes row 3 for 116 steps, and with a row more
+    # it takes row 5 for 119.
+    layout, circuit = load("route_risers.toml")
+    routed = route.route(circuit, layout)
+    status, figures = capsys.readouterr().out.splitlines()
+    assert re.fullmatch(rf"route route_risers: OPTIMAL, conflicts \d+ of {route.ROUTE_CONFLICTS}", status)
+    assert int(re.search(r"wire (\d+) grid steps", figures)[1]) == 117
+    assert routed.tracks == RISERS_AT_LIMIT
+    assert riser_rows(routed, "Q") == [frames.DATA_ROW] == [2]
+    routed.check(circuit)
+
+
+def test_risers_wire_length_counted_again_is_the_router_s(capsys):
+    layout, circuit = load("route_risers.toml")
+    routed = route.route(circuit, layout)
+    printed = re.search(r"wire (\d+) grid steps", capsys.readouterr().out)
+    assert wire_length(routed, circuit) == int(printed[1]) == 117
+
+
+def test_risers_of_q_and_a_stay_apart_in_the_routed_plan():
+    layout, circuit = load("route_risers.toml")
+    routed = route.route(circuit, layout)
+    assert risers_apart(routed, circuit, "Q", "A")
+
+
+@pytest.mark.parametrize("first, second", [("Q", "A"), ("A", "Q")])
+@pytest.mark.parametrize("tracks, apart", [(RISERS_SHORT, False), (RISERS_AT_LIMIT, True)],
+                         ids=["a row short", "at the limit"])
+def test_riser_check_of_the_test_on_hand_plans(first, second, tracks, apart):
+    layout, circuit = load("route_risers.toml")
+    layout.tracks = tracks
+    assert risers_apart(layout, circuit, first, second) is apart
+
+
+@pytest.mark.parametrize("first, second, tracks, message", [
+    ("B", "Q", RISERS_AT_LIMIT,      "B and Q share no contact column"),
+    ("A", "A", RISERS_AT_LIMIT,      "A and A share no contact column"),
+    ("Q", "A", [("B", 3), ("C", 5)], "A reaches no channel row"),
+])
+def test_riser_check_of_the_test_fails_without_its_input(first, second, tracks, message):
+    layout, circuit = load("route_risers.toml")
+    layout.tracks = tracks
+    with pytest.raises(ValueError, match=message):
+        risers_apart(layout, circuit, first, second)

@@ -7,7 +7,7 @@
 * so the slave is transparent while CLK_N is low. Sixteen transistors,
 * as the study counts.
 
-.subckt sweep5v_flop_ii D CLK_N Q VPWR VGND wclk=0.42 wpass=0.84 wgate=0.84 wkeep=0.42 wfwd=1.68 lgate=0.5
+.subckt sweep5v_flop_ii D CLK_N Q VPWR VGND wclk=0.42 wpass=0.84 wgate=0.84 wkeep=0.42 wfwd=1.68 lgate=0.5 lkeep_write=0.5 lkeep_hold=0.5
 
 * ----------------------------------------------------------------------
 * Clock inverter
@@ -21,8 +21,8 @@ XPCK   CKB   CLK_N VPWR  VPWR sky130_fd_pr__pfet_g5v0d10v5 w={wclk}  l={lgate}
 XT1    D     CLK_N MA    VGND sky130_fd_pr__nfet_g5v0d10v5 w={wpass} l={lgate}
 XT2    D     CLK_N MB    VGND sky130_fd_pr__nfet_g5v0d10v5 w={wpass} l={lgate}
 XP1    MA    CLK_N MB    VPWR sky130_fd_pr__pfet_g5v0d10v5 w={wgate} l={lgate}
-XP2    MA    M     VPWR  VPWR sky130_fd_pr__pfet_g5v0d10v5 w={wkeep} l={lgate}
-XN1    MB    M     VGND  VGND sky130_fd_pr__nfet_g5v0d10v5 w={wkeep} l={lgate}
+XP2    MA    M     VPWR  VPWR sky130_fd_pr__pfet_g5v0d10v5 w={wkeep} l={lkeep_hold}
+XN1    MB    M     VGND  VGND sky130_fd_pr__nfet_g5v0d10v5 w={wkeep} l={lkeep_write}
 XP3    M     MA    VPWR  VPWR sky130_fd_pr__pfet_g5v0d10v5 w={wfwd}  l={lgate}
 XN2    M     MB    VGND  VGND sky130_fd_pr__nfet_g5v0d10v5 w={wfwd}  l={lgate}
 
@@ -32,8 +32,8 @@ XN2    M     MB    VGND  VGND sky130_fd_pr__nfet_g5v0d10v5 w={wfwd}  l={lgate}
 XT3    M     CKB   SA    VGND sky130_fd_pr__nfet_g5v0d10v5 w={wpass} l={lgate}
 XT4    M     CKB   SB    VGND sky130_fd_pr__nfet_g5v0d10v5 w={wpass} l={lgate}
 XP6    SA    CKB   SB    VPWR sky130_fd_pr__pfet_g5v0d10v5 w={wgate} l={lgate}
-XP4    SA    Q     VPWR  VPWR sky130_fd_pr__pfet_g5v0d10v5 w={wkeep} l={lgate}
-XN3    SB    Q     VGND  VGND sky130_fd_pr__nfet_g5v0d10v5 w={wkeep} l={lgate}
+XP4    SA    Q     VPWR  VPWR sky130_fd_pr__pfet_g5v0d10v5 w={wkeep} l={lkeep_hold}
+XN3    SB    Q     VGND  VGND sky130_fd_pr__nfet_g5v0d10v5 w={wkeep} l={lkeep_write}
 XP5    Q     SA    VPWR  VPWR sky130_fd_pr__pfet_g5v0d10v5 w={wfwd}  l={lgate}
 XN4    Q     SB    VGND  VGND sky130_fd_pr__nfet_g5v0d10v5 w={wfwd}  l={lgate}
 

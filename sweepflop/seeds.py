@@ -1,0 +1,455 @@
+# ======================================================================
+# seeds.py  least-change seed search for circuits I and II
+# ======================================================================
+
+import argparse
+import concurrent.futures
+import contextlib
+import dataclasses
+import hashlib
+import io
+import multiprocessing
+import os
+import shutil
+import subprocess
+import sys
+import threading
+import time
+from pathlib import Path
+
+from sweepflop import bench, frame as frames, netlist, place, readings
+
+ROOT     = readings.ROOT
+OUT      = "build/seeds"
+CIRCUITS = ("i", "ii")
+MARKER   = readings.SEEDS_MARKER
+
+# Rows that the seed must meet, the last of which the fallback may miss.
+ROWS     = ("shift_errors", "held", "agreement_frac")
+FALLBACK = ("shift_errors", "held")
+
+
+class SearchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Candidates
+# ----------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Option:
+    group:      str
+    label:      str
+    parameters: tuple       # (name, value) pairs of .param defaults
+
+
+def options(parameters):
+    """Each group's options besides the seed, in the order of architecture Section 2."""
+    double, triple = frames.longest_gate(2), frames.longest_gate(3)
+    found = {
+        "keepers": [
+            Option("keepers", f"overpowered keepers at {double:.2f} um", (("lkeep_write", double),)),
+            Option("keepers", f"overpowered keepers at {triple:.2f} um", (("lkeep_write", triple),)),
+            Option("keepers", f"all keepers at {double:.2f} um", (("lkeep_write", double), ("lkeep_hold", double))),
+            Option("keepers", f"all keepers at {triple:.2f} um", (("lkeep_write", triple), ("lkeep_hold", triple))),
+        ],
+        "pass pair": [Option("pass pair", "pass pair at 1.68 um", (("wpass", 1.68),))],
+        "forward inverters": [Option("forward inverters", f"forward inverters at {width:.2f} um", (("wfwd", width),))
+                              for width in (2.52, 3.36)],
+    }
+    if "wclk" in parameters:
+        found["clock inverter"] = [Option("clock inverter", f"clock inverter at {width:.2f} um", (("wclk", width),))
+                                   for width in (0.63, 0.84)]
+    return found
+
+
+@dataclasses.dataclass(frozen=True)
+class Candidate:
+    reading: readings.Reading
+    changes: tuple          # Options, keeper option first
+    area:    float          # added gate area, um2
+
+    @property
+    def parameters(self):
+        return dict(pair for option in self.changes for pair in option.parameters)
+
+    @property
+    def label(self):
+        return ", ".join(option.label for option in self.changes) or "the study's sizing"
+
+    @property
+    def name(self):
+        words = "_".join(f"{name}_{value:g}" for name, value in sorted(self.parameters.items()))
+        return (words or "study").replace(".", "p")
+
+
+def schematic(reading):
+    return ROOT / "cells" / f"{reading.schematic}.cdl"
+
+
+def cell(reading):
+    return bench.CIRCUITS[reading.circuit].cell
+
+
+def study_sizing(reading):
+    return readings.study_sizing(reading.schematic)
+
+
+def added_area(reading, parameters):
+    """Gate area that a change adds, from the schematic's devices."""
+    base = netlist.read(schematic(reading), cell(reading), study_sizing(reading))
+    changed = netlist.read(schematic(reading), cell(reading), {**study_sizing(reading), **parameters})
+    return round(sum(changed.devices[name].width * changed.devices[name].length
+                     - device.width * device.length for name, device in base.devices.items()), 4)
+
+
+def candidates(reading, area=None):
+    """The study's sizing, every single-group change, then every keeper option with one other group's option.
+
+    Within each change count the list runs by added gate area, and
+    options of equal area keep the order of architecture Section 2.
+    """
+    area = area or (lambda parameters: added_area(reading, parameters))
+    groups = options(netlist.read(schematic(reading), cell(reading)).parameters)
+    singles = [(option,) for group in groups.values() for option in group]
+    pairs = [(keeper, other) for keeper in groups["keepers"]
+             for name, group in groups.items() if name != "keepers" for other in group]
+    found = [Candidate(reading, (), 0.0)]
+    for changes in (singles, pairs):
+        made = [Candidate(reading, change, area(dict(pair for option in change for pair in option.parameters)))
+                for change in changes]
+        found += sorted(made, key=lambda candidate: candidate.area)
+    return found
+
+
+# ----------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Fit:
+    status:  str            # OPTIMAL, or the solver's status, or REFUSED
+    columns: dict           # row: last gate column it covers, where placed
+    detail:  str
+
+    @property
+    def placed(self):
+        return self.status == "OPTIMAL"
+
+
+def fit(reading, parameters, limit=place.PLACE_CONFLICTS):
+    """Place a candidate in the frame; only OPTIMAL counts as a fit.
+
+    The placer prints as it goes, so run this in a process of its own
+    when other placements run beside it.
+    """
+    circuit = netlist.read(schematic(reading), cell(reading), {**study_sizing(reading), **parameters})
+    printed = io.StringIO()
+    try:
+        with contextlib.redirect_stdout(printed):
+            layout, density, width = place.place(circuit, cell(reading), str(schematic(reading)), limit)
+    except place.SolverError as error:
+        return Fit(error.status, {}, str(error))
+    last = {}
+    for column in layout.columns:
+        for kind in "np":
+            name = getattr(column, kind)
+            if name:
+                last[kind] = max(last.get(kind, 0), column.gate + frames.span(circuit.device(name).length) - 1)
+    return Fit("OPTIMAL", last, f"density {density}, {width} of {frames.LAST_GATE} columns; "
+                                   + printed.getvalue().strip().splitlines()[0])
+
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+
+def sized_text(reading, parameters):
+    try:
+        return readings.sized_text(reading.schematic, parameters)
+    except ValueError as error:
+        raise SearchError(str(error)) from None
+
+
+@dataclasses.dataclass(frozen=True)
+class Job:
+    reading:    readings.Reading
+    parameters: tuple       # sorted (name, value) pairs
+    corner:     str
+    samples:    int
+
+
+class Runner:
+    """signoff sim jobs on a pool, each in a folder named by the hash of its inputs.
+
+    A folder that holds a finished run of the same inputs is read again
+    rather than run, so that a search can be repeated after a change of
+    its report alone.
+    """
+
+    def __init__(self, out, jobs):
+        self.out = Path(out)
+        self.pool = concurrent.futures.ThreadPoolExecutor(max_workers=jobs)
+        self.runs = 0
+        self.reused = 0
+        self.lock = threading.Lock()
+
+    def folder(self, job):
+        text = sized_text(job.reading, dict(job.parameters))
+        key = hashlib.sha256("\n".join([
+            text, (ROOT / "benches" / f"slice_{job.reading.circuit}.sp").read_text(),
+            (ROOT / "sweepflop" / "bench.py").read_text(), (ROOT / "sweepflop" / "measure.py").read_text(),
+            job.corner, str(job.samples)]).encode()).hexdigest()[:16]
+        return self.out / "runs" / key, text
+
+    def run(self, job):
+        folder, text = self.folder(job)
+        done = folder / "done"
+        if done.exists():
+            with self.lock:
+                self.reused += 1
+            return folder
+        shutil.rmtree(folder, ignore_errors=True)
+        folder.mkdir(parents=True)
+        (folder / "cell.cdl").write_text(text)
+        reading_path = os.path.relpath(folder / "cell", ROOT / "cells")
+        command = ["signoff", "sim", readings.CONFIG, f"slice_{job.reading.circuit}", "--schematic",
+                   "--samples", str(job.samples), "--corner", job.corner, "-j", "1", "--out", str(folder / "sim"),
+                   "-D", f"reading_{job.reading.circuit}={reading_path}"]
+        with open(folder / "sim.txt", "w") as log:
+            subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, cwd=ROOT)
+        done.write_text(" ".join(command) + "\n")
+        with self.lock:
+            self.runs += 1
+        return folder
+
+    def results(self, reading, parameters, corners, samples):
+        """{(corner, sample): readings.Result}, sample 0 for the nominal run."""
+        jobs = [Job(reading, tuple(sorted(parameters.items())), corner, samples) for corner in corners]
+        folders = list(self.pool.map(self.run, jobs))
+        found = {}
+        for job, folder in zip(jobs, folders):
+            bench_folder = folder / "sim" / "spec" / f"slice_{reading.circuit}"
+            names = [(0, job.corner)] if not samples else [
+                (sample, f"{job.corner}_sample_{sample}") for sample in range(1, samples + 1)]
+            for sample, name in names:
+                found[(job.corner, sample)] = readings.read_post(bench_folder / name / "post.log")
+        return found
+
+
+# ----------------------------------------------------------------------
+# Judgement
+# ----------------------------------------------------------------------
+
+def typical(corners):
+    return tuple(corner for corner in corners if corner.startswith("tt_"))
+
+
+def verdict(results, rows, limits):
+    """Whether every run meets every row; a run with no figures fails the search."""
+    for (corner, sample), result in sorted(results.items()):
+        if result.failures or not result.figures:
+            where = corner if not sample else f"{corner} sample {sample}"
+            causes = "; ".join(result.failures) or "no figures"
+            raise SearchError(f"no result at {where}: {causes}")
+    return all(readings.meets(result, row, limits) for result in results.values() for row in rows)
+
+
+@dataclasses.dataclass
+class Outcome:
+    candidate: Candidate
+    fit:       Fit
+    screen:    dict = None      # {(corner, 0): Result}
+    sampled:   dict = None      # {(corner, sample): Result}
+
+
+@dataclasses.dataclass
+class Search:
+    reading:  readings.Reading
+    outcomes: list
+    seed:     Outcome = None
+    full:     bool = False      # the seed meets agreement too
+
+    @property
+    def change(self):
+        return (len(self.seed.candidate.changes), self.seed.candidate.area)
+
+
+def search(reading, candidates, place_of, results_of, corners, samples, limits):
+    """The first candidate meeting every row at every corner and sample, else the fallback seed.
+
+    place_of(candidate) gives its Fit and results_of(candidate, corners,
+    samples) its runs; both are passed in so that the choice can be
+    tested without the solver or the simulator.
+    """
+    found = Search(reading, [])
+    kept = []
+    for candidate in candidates:
+        outcome = Outcome(candidate, place_of(candidate))
+        found.outcomes.append(outcome)
+        if not outcome.fit.placed:
+            continue
+        outcome.screen = results_of(candidate, corners, 0)
+        if verdict(outcome.screen, ROWS, limits):
+            outcome.sampled = results_of(candidate, typical(corners), samples)
+            if verdict(outcome.sampled, ROWS, limits):
+                found.seed, found.full = outcome, True
+                return found
+        if verdict(outcome.screen, FALLBACK, limits):
+            kept.append(outcome)
+
+    for outcome in kept:
+        if outcome.sampled is None:
+            outcome.sampled = results_of(outcome.candidate, typical(corners), samples)
+        if verdict(outcome.sampled, FALLBACK, limits):
+            found.seed = outcome
+            return found
+    return found
+
+
+def choose(searches, order):
+    """The circuit's seed: full before fallback, then least change, then the reading nearest the study."""
+    met = [found for found in searches if found.seed]
+    if not met:
+        return None
+    return min(met, key=lambda found: (not found.full, *found.change, order.index(found.reading.name)))
+
+
+# ----------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------
+
+def cell_text(result, row):
+    value = result.figures.get(row)
+    if value is None:
+        return "n/m"
+    return f"{value:.3f}" if isinstance(value, float) else f"{value}"
+
+
+def corner_text(result):
+    words = "/".join(cell_text(result, row) for row in ROWS)
+    causes = [readings.shorten(message) for message in result.failures + result.level_failures]
+    return words + (f" ({'; '.join(causes)})" if causes else "")
+
+
+def worst(results, row, limits):
+    values = [result.figures[row] for result in results.values() if row in result.figures]
+    sense, _ = limits[row]
+    return (max if sense == "max" else min)(values)
+
+
+def rst(searches, chosen, corners, samples, limits, command, seconds):
+    lines = [MARKER, ".. change the generator or rerun make seeds, not this part.", "",
+             "Seeds of circuits I and II", "^^^^^^^^^^^^^^^^^^^^^^^^^^", "",
+             f"The tables below were written by ``{command}``, which took {seconds / 60:.0f} minutes "
+             f"on {os.cpu_count()} cores. Each cell gives shift_errors, held and agreement_frac at that corner "
+             "without mismatch, with the cause of a failed level measurement after them. A candidate that "
+             "the placer did not prove to fit is listed with the solver's status and was not simulated. "
+             f"The sampled column gives the worst of the {samples} mismatch samples at each typical corner, "
+             "where they were run.", ""]
+    for found in searches:
+        title = f"Reading {found.reading.name}"
+        lines += [title, "~" * len(title), "",
+                  f"The table lists the candidates of reading {found.reading.name} in the order they were tried.", "",
+                  ".. list-table::", "   :header-rows: 1", "",
+                  "   * - Change", "     - Gate area (um2)", "     - Placement"]
+        lines += [f"     - {corner}" for corner in corners] + ["     - Sampled"]
+        for outcome in found.outcomes:
+            candidate = outcome.candidate
+            lines += [f"   * - {candidate.label}", f"     - +{candidate.area:.2f}",
+                      f"     - {outcome.fit.status}" + (f", N {outcome.fit.columns.get('n', 0)} and "
+                                                        f"P {outcome.fit.columns.get('p', 0)} columns"
+                                                        if outcome.fit.placed else "")]
+            for corner in corners:
+                result = (outcome.screen or {}).get((corner, 0))
+                lines.append(f"     - {corner_text(result) if result else 'not run'}")
+            if outcome.sampled:
+                words = "/".join(f"{worst(outcome.sampled, row, limits):g}" for row in ROWS)
+                lines.append(f"     - {words}")
+            else:
+                lines.append("     - not run")
+        lines.append("")
+        if found.seed:
+            kind = "meets every row" if found.full else "meets shift and retention but not agreement"
+            lines += [f"The first candidate of reading {found.reading.name} that {kind} at every corner and sample "
+                      f"is {found.seed.candidate.label}.", ""]
+        else:
+            lines += [f"No candidate of reading {found.reading.name} meets shift and retention at every corner "
+                      "and sample.", ""]
+    for circuit, found in chosen.items():
+        if found:
+            lines += [f"Circuit {circuit.upper()} takes reading {found.reading.name} with "
+                      f"{found.seed.candidate.label}.", ""]
+        else:
+            lines += [f"Circuit {circuit.upper()} has no seed.", ""]
+    return "\n".join(lines)
+
+
+def write_rst(path, text):
+    """Replace the seeds part of a figures file, keeping what precedes it."""
+    path = Path(path)
+    before = path.read_text() if path.exists() else ""
+    if MARKER in before:
+        before = before[:before.index(MARKER)]
+    path.write_text(before.rstrip("\n") + "\n\n" + text + "\n" if before.strip() else text + "\n")
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sweepflop.seeds")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--out", default=OUT)
+    parser.add_argument("--rst", help="write the seeds table into this figures file")
+    parser.add_argument("--readings", nargs="+", metavar="READING", help="search these readings only")
+    args = parser.parse_args(argv)
+
+    names = {reading.name: reading for reading in readings.READINGS if reading.circuit in CIRCUITS}
+    unknown = [name for name in args.readings or [] if name not in names]
+    if unknown:
+        parser.error(f"no reading {', '.join(unknown)}")
+    chosen_readings = [names[name] for name in args.readings] if args.readings else list(names.values())
+
+    corners, limits = readings.CORNERS, readings.BINDING
+    samples = readings.SAMPLES
+    runner = Runner(args.out, args.jobs)
+    placer = concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs,
+                                                    mp_context=multiprocessing.get_context("spawn"))
+    started = time.monotonic()
+
+    def one(reading):
+        listed = candidates(reading)
+        return search(
+            reading, listed,
+            lambda candidate: placer.submit(fit, reading, candidate.parameters).result(),
+            lambda candidate, corners, samples: runner.results(reading, candidate.parameters, corners, samples),
+            corners, samples, limits[reading.circuit])
+
+    try:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(chosen_readings)) as threads:
+            searches = list(threads.map(one, chosen_readings))
+    except SearchError as error:
+        sys.exit(f"seeds: {error}")
+    seconds = time.monotonic() - started
+
+    order = [reading.name for reading in readings.READINGS]
+    chosen = {circuit: choose([found for found in searches if found.reading.circuit == circuit], order)
+              for circuit in CIRCUITS if any(found.reading.circuit == circuit for found in searches)}
+    command = "make seeds" if not args.readings else f"python3 -m sweepflop.seeds --readings {' '.join(args.readings)}"
+    text = rst(searches, chosen, corners, samples, limits, command, seconds)
+    if args.rst:
+        write_rst(args.rst, text)
+    else:
+        print(text)
+    print(f"seeds: {runner.runs} runs, {runner.reused} read again, {seconds:.0f} s", file=sys.stderr)
+    for circuit, found in chosen.items():
+        print(f"seeds: circuit {circuit.upper()}: "
+              + (f"{found.reading.name}, {found.seed.candidate.label}" if found else "no seed"), file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

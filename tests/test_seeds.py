@@ -1,0 +1,216 @@
+# ======================================================================
+# test_seeds.py  choice of the least-change seed search
+# ======================================================================
+
+import pytest
+
+from sweepflop import frame as frames, readings, seeds
+
+CORNERS = readings.CORNERS
+LIMITS  = readings.BINDING["i"]
+SAMPLES = 4
+READING = next(reading for reading in readings.READINGS if reading.name == "i_a")
+GOOD    = {"shift_errors": 0, "held": 1, "agreement_frac": 0.05}
+
+
+def candidate(label, area=1.0):
+    return seeds.Candidate(READING, (seeds.Option("keepers", label, (("lkeep_write", area),)),), area)
+
+
+def placed(candidate):
+    return seeds.Fit("OPTIMAL", {"n": 10, "p": 10}, "")
+
+
+class Runs:
+    """Fake bench runs: every run meets every row unless told otherwise."""
+
+    def __init__(self, changes=None):
+        self.changes = changes or {}    # (label, corner, sample): figures that replace the good ones
+        self.asked = []
+
+    def __call__(self, candidate, corners, samples):
+        self.asked.append((candidate.label, samples))
+        found = {}
+        for corner in corners:
+            for sample in ([0] if not samples else range(1, samples + 1)):
+                figures = {**GOOD, **self.changes.get((candidate.label, corner, sample), {})}
+                found[(corner, sample)] = readings.Result({key: value for key, value in figures.items()
+                                                           if value is not None}, [], [])
+        return found
+
+
+def run(listed, runs, place_of=placed):
+    return seeds.search(READING, listed, place_of, runs, CORNERS, SAMPLES, LIMITS)
+
+
+# ----------------------------------------------------------------------
+# Candidate list
+# ----------------------------------------------------------------------
+
+def test_list_holds_the_study_then_singles_then_keeper_pairs():
+    listed = seeds.candidates(READING)
+    counts = [len(candidate.changes) for candidate in listed]
+    assert counts == [0] + [1] * 7 + [2] * 12
+    assert all(candidate.changes[0].group == "keepers" for candidate in listed if len(candidate.changes) == 2)
+    for count in (1, 2):
+        areas = [candidate.area for candidate in listed if len(candidate.changes) == count]
+        assert areas == sorted(areas)
+
+
+def test_equal_areas_keep_the_order_of_the_plan():
+    listed = seeds.candidates(READING)
+    labels = [candidate.label for candidate in listed]
+    assert labels.index("overpowered keepers at 2.42 um") < labels.index("all keepers at 1.46 um")
+    assert labels.index("pass pair at 1.68 um") < labels.index("forward inverters at 2.52 um")
+
+
+def test_keeper_lengths_are_the_frame_s_longest_gates():
+    listed = seeds.candidates(READING)
+    lengths = {value for candidate in listed for name, value in candidate.parameters.items() if name.startswith("lkeep")}
+    assert lengths == {frames.longest_gate(2), frames.longest_gate(3)}
+
+
+def test_added_area_of_two_keepers_by_hand():
+    assert seeds.added_area(READING, {"lkeep_write": 1.46}) == pytest.approx(2 * 0.42 * (1.46 - 0.5))
+
+
+def test_clock_inverter_options_only_where_the_circuit_has_one():
+    two = next(reading for reading in readings.READINGS if reading.name == "ii_two")
+    assert not any(option.group == "clock inverter" for candidate in seeds.candidates(READING)
+                   for option in candidate.changes)
+    assert sum(len(candidate.changes) == 1 for candidate in seeds.candidates(two)) == 9
+
+
+# ----------------------------------------------------------------------
+# Choice
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [("first", "second"), ("second", "first")])
+def test_two_passing_candidates_yield_the_earlier(order):
+    listed = [candidate(label) for label in order]
+    found = run(listed, Runs())
+    assert found.full and found.seed.candidate.label == order[0]
+    assert len(found.outcomes) == 1
+
+
+@pytest.mark.parametrize("agreement, taken", [(0.161, "second"), (0.16, "first")])
+def test_agreement_just_past_the_limit_at_one_corner_is_refused(agreement, taken):
+    runs = Runs({("first", CORNERS[2], 0): {"agreement_frac": agreement}})
+    found = run([candidate("first"), candidate("second")], runs)
+    assert found.seed.candidate.label == taken
+
+
+@pytest.mark.parametrize("figure, value", [("shift_errors", 1), ("held", 0)])
+def test_shift_or_retention_miss_in_one_sample_is_refused(figure, value):
+    runs = Runs({("first", CORNERS[0], 3): {figure: value}})
+    found = run([candidate("first"), candidate("second")], runs)
+    assert found.seed.candidate.label == "second"
+    assert ("first", SAMPLES) in runs.asked
+
+
+def test_agreement_miss_in_one_sample_is_refused():
+    runs = Runs({("first", "tt_025C_3v30", 4): {"agreement_frac": 0.2}})
+    found = run([candidate("first"), candidate("second")], runs)
+    assert found.full and found.seed.candidate.label == "second"
+
+
+def test_samples_run_only_at_the_typical_corners():
+    runs = Runs()
+    found = run([candidate("first")], runs)
+    assert sorted({corner for corner, sample in found.seed.sampled}) == ["tt_025C_3v30", "tt_025C_5v00"]
+    assert len(found.seed.sampled) == 2 * SAMPLES
+
+
+@pytest.mark.parametrize("failures, figures", [(["ngspice fell back to gmin stepping"], GOOD), ([], {})])
+def test_corner_with_no_result_fails_the_search(failures, figures):
+    def runs(candidate, corners, samples):
+        found = Runs()(candidate, corners, samples)
+        found[(CORNERS[3], 0)] = readings.Result(dict(figures), list(failures), [])
+        return found
+
+    with pytest.raises(seeds.SearchError, match=f"no result at {CORNERS[3]}"):
+        run([candidate("first")], runs)
+
+
+@pytest.mark.parametrize("status", ["INFEASIBLE", "FEASIBLE", "UNKNOWN", "REFUSED"])
+def test_candidate_that_does_not_fit_is_listed_and_never_simulated(status):
+    runs = Runs()
+
+    def place_of(listed):
+        if listed.label == "first":
+            return seeds.Fit(status, {}, "does not fit")
+        return placed(listed)
+
+    found = run([candidate("first"), candidate("second")], runs, place_of)
+    assert [outcome.candidate.label for outcome in found.outcomes] == ["first", "second"]
+    assert found.outcomes[0].fit.status == status and found.outcomes[0].screen is None
+    assert all(label != "first" for label, _ in runs.asked)
+    assert found.seed.candidate.label == "second"
+
+
+def test_fallback_takes_the_first_that_shifts_and_holds_in_every_sample():
+    misses = {(label, corner, 0): {"agreement_frac": 0.3} for label in ("first", "second", "third")
+              for corner in CORNERS}
+    misses[("first", CORNERS[1], 0)] = {"agreement_frac": 0.3, "held": 0}
+    misses[("second", "tt_025C_5v00", 2)] = {"shift_errors": 2}
+    runs = Runs(misses)
+    found = run([candidate("first"), candidate("second"), candidate("third")], runs)
+    assert not found.full and found.seed.candidate.label == "third"
+    assert runs.asked == [("first", 0), ("second", 0), ("third", 0), ("second", SAMPLES), ("third", SAMPLES)]
+
+
+def test_no_candidate_that_shifts_and_holds_leaves_no_seed():
+    runs = Runs({("first", corner, 0): {"shift_errors": 3} for corner in CORNERS})
+    found = run([candidate("first")], runs)
+    assert found.seed is None
+
+
+def search_with(name, count, area, full=True):
+    reading = next(reading for reading in readings.READINGS if reading.name == name)
+    changes = tuple(seeds.Option("keepers", f"change {number}", ()) for number in range(count))
+    outcome = seeds.Outcome(seeds.Candidate(reading, changes, area), placed(None))
+    return seeds.Search(reading, [outcome], outcome, full)
+
+
+ORDER = [reading.name for reading in readings.READINGS]
+
+
+@pytest.mark.parametrize("names", [("i_a", "i_b"), ("i_b", "i_a")])
+def test_equal_changes_take_the_reading_nearest_the_study(names):
+    chosen = seeds.choose([search_with(name, 1, 0.8) for name in names], ORDER)
+    assert chosen.reading.name == "i_a"
+
+
+@pytest.mark.parametrize("areas, taken", [((0.8, 0.81), "i_a"), ((0.81, 0.8), "i_b")])
+def test_smaller_change_wins_in_either_order(areas, taken):
+    chosen = seeds.choose([search_with("i_a", 1, areas[0]), search_with("i_b", 1, areas[1])], ORDER)
+    assert chosen.reading.name == taken
+
+
+def test_fewer_changes_win_over_smaller_area():
+    chosen = seeds.choose([search_with("i_a", 2, 0.1), search_with("i_b", 1, 3.0)], ORDER)
+    assert chosen.reading.name == "i_b"
+
+
+def test_seed_meeting_agreement_wins_over_a_fallback():
+    chosen = seeds.choose([search_with("i_a", 0, 0.0, full=False), search_with("i_c", 2, 5.0)], ORDER)
+    assert chosen.reading.name == "i_c"
+
+
+def test_no_reading_with_a_seed_leaves_none():
+    empty = seeds.Search(READING, [])
+    assert seeds.choose([empty], ORDER) is None
+
+
+# ----------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------
+
+def test_report_replaces_only_its_own_part(tmp_path):
+    path = tmp_path / "figures.rst"
+    path.write_text("Readings\n^^^^^^^^\n\nearlier tables\n")
+    seeds.write_rst(path, seeds.MARKER + "\nfirst\n")
+    seeds.write_rst(path, seeds.MARKER + "\nsecond\n")
+    text = path.read_text()
+    assert text.startswith("Readings") and "earlier tables" in text
+    assert "first" not in text and text.count(seeds.MARKER) == 1 and "second" in text
