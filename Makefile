@@ -129,7 +129,7 @@ benches/slice_%.sp: sweepflop/bench.py | deps
 # Every reading of I and II at the study's sizing and the four CI corners,
 # with width sweeps of two readings at tt_025C_5v00. CI does not run it.
 readings: deps
-	$(PYTHON) -m sweepflop.readings --study --jobs $(JOBS) --rst doc/readings_figures.rst --sweep i_a ii_two
+	$(PYTHON) -m sweepflop.readings --study --jobs $(JOBS) --rst doc/readings_figures.rst --sweep i_a ii_one
 
 # The least-change search for the seeds of I and II (architecture Section
 # 2), which writes its part of the same figures file. CI does not run it.
@@ -140,7 +140,7 @@ seeds: deps
 # for the log; signoff run judges the rows.
 schematics: deps
 	@mkdir -p build/log
-	set -o pipefail; $(PYTHON) -m sweepflop.readings --jobs $(JOBS) --readings r i_a ii_two \
+	set -o pipefail; $(PYTHON) -m sweepflop.readings --jobs $(JOBS) --readings r i_a ii_one \
 	    --out build/schematics --text | tee build/log/schematics.txt
 
 # ----------------------------------------------------------------------

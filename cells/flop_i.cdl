@@ -6,7 +6,13 @@
 * holds MA high and N1 holds MB low, and P1 joins MA to MB while CLK_N
 * is low, so each node reaches its other keeper through P1.
 
-.subckt sweep5v_flop_i D CLK_N Q VPWR VGND wpass=0.84 wgate=0.84 wkeep=0.42 wfwd=1.68 lgate=0.5 lkeep_write=0.5 lkeep_hold=0.5
+* The defaults are the seed of the least-change search: all four
+* keepers at 2.42 um, the longest gate of three gate columns, where the
+* study's sizing has 0.5 um (doc/readings.rst, Section 5). lkeep_write
+* sets N1 and P4, the keepers that the pass devices overpower, and
+* lkeep_hold sets P2 and N3. Every width is the study's.
+
+.subckt sweep5v_flop_i D CLK_N Q VPWR VGND wpass=0.84 wgate=0.84 wkeep=0.42 wfwd=1.68 lgate=0.5 lkeep_write=2.42 lkeep_hold=2.42
 
 * ----------------------------------------------------------------------
 * Master

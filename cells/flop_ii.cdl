@@ -1,28 +1,32 @@
 * ======================================================================
-* flop_ii.cdl  circuit II with one clock inverter per latch
+* flop_ii.cdl  circuit II with one clock inverter per slice
 * ======================================================================
 
-* Both stages are the master of circuit I, reading A, and each has its
-* own clock inverter. The slave runs on CKB, the inverse of CLK_N, and
-* the master on CKM, the inverse of CKB, so the master is transparent
-* while CLK_N is high. Eighteen transistors.
+* Both stages are the master of circuit I, reading A. The master runs
+* on CLK_N and the slave on CKB from the slice's one clock inverter,
+* so the slave is transparent while CLK_N is low. Sixteen transistors,
+* as the study counts.
+
+* The defaults are the seed, which is the study's sizing itself: no
+* candidate of the least-change search meets all three binding rows, and
+* this one is the first of this reading that shifts and holds at every
+* corner and sample (doc/readings.rst, Section 5). lkeep_write sets N1
+* and N3, the keepers that the NMOS pass devices overpower.
 
 .subckt sweep5v_flop_ii D CLK_N Q VPWR VGND wclk=0.42 wpass=0.84 wgate=0.84 wkeep=0.42 wfwd=1.68 lgate=0.5 lkeep_write=0.5 lkeep_hold=0.5
 
 * ----------------------------------------------------------------------
-* Clock inverters
+* Clock inverter
 * ----------------------------------------------------------------------
 XNCK   CKB   CLK_N VGND  VGND sky130_fd_pr__nfet_g5v0d10v5 w={wclk}  l={lgate}
 XPCK   CKB   CLK_N VPWR  VPWR sky130_fd_pr__pfet_g5v0d10v5 w={wclk}  l={lgate}
-XNCM   CKM   CKB   VGND  VGND sky130_fd_pr__nfet_g5v0d10v5 w={wclk}  l={lgate}
-XPCM   CKM   CKB   VPWR  VPWR sky130_fd_pr__pfet_g5v0d10v5 w={wclk}  l={lgate}
 
 * ----------------------------------------------------------------------
 * Master
 * ----------------------------------------------------------------------
-XT1    D     CKM   MA    VGND sky130_fd_pr__nfet_g5v0d10v5 w={wpass} l={lgate}
-XT2    D     CKM   MB    VGND sky130_fd_pr__nfet_g5v0d10v5 w={wpass} l={lgate}
-XP1    MA    CKM   MB    VPWR sky130_fd_pr__pfet_g5v0d10v5 w={wgate} l={lgate}
+XT1    D     CLK_N MA    VGND sky130_fd_pr__nfet_g5v0d10v5 w={wpass} l={lgate}
+XT2    D     CLK_N MB    VGND sky130_fd_pr__nfet_g5v0d10v5 w={wpass} l={lgate}
+XP1    MA    CLK_N MB    VPWR sky130_fd_pr__pfet_g5v0d10v5 w={wgate} l={lgate}
 XP2    MA    M     VPWR  VPWR sky130_fd_pr__pfet_g5v0d10v5 w={wkeep} l={lkeep_hold}
 XN1    MB    M     VGND  VGND sky130_fd_pr__nfet_g5v0d10v5 w={wkeep} l={lkeep_write}
 XP3    M     MA    VPWR  VPWR sky130_fd_pr__pfet_g5v0d10v5 w={wfwd}  l={lgate}

@@ -6,9 +6,9 @@ Review table of sweep-flop
 
 sweep-flop is a library of 5 V static D flip-flop slices for SKY130, one slice per display scan electrode at a pitch of 15.36 um. This table follows each finding against the plan, the sweep-flop architecture, to the fix it led to and to the test or run that covers it.
 
-Build steps 1 to 4 of the plan are in place. Step 1 holds the slice frame in numbers with its tests, circuit R as hand-written CDL, the generator that draws a slice with klayout.db, the Magic step for .mag and LEF, and the three-slice array sweep5v_shift3_r. Step 2 holds the slice benches of R, I and II with their measurement code, the readings of I and II as hand-written CDL, and the schematic study of doc/readings.rst. Step 3 holds the ngspice harness, the characteriser with its chain bisection for max_transition, the Liberty of R at the four CI corners and its Verilog model generated from the Liberty (doc/characterisation.rst). Step 4 holds the frame of H = 7.20 um for every slice, the CP-SAT placer and router, the own grid check, R redrawn by the solvers and the planted spacing fault (doc/layout.rst). CI places, routes, draws and characterises R on its extracted netlist, runs the slice benches on the three schematics at every CI corner and runs ``signoff run signoff/sweep5v.toml``, which judges drc (Magic and KLayout), lvs, pex, lef, original, logic, liberty, arcs, rebuilt, the spec rows and the planted faults. The later steps are not built, so there is no layout of I or II, sizing loop or macro yet. Step numbers below are those of the plan's current build order. A finding whose cover belongs to a later step names that step and the row of signoff/pending that keeps it open.
+Build steps 1 to 4 of the plan are in place. Step 1 holds the slice frame in numbers with its tests, circuit R as hand-written CDL, the generator that draws a slice with klayout.db, the Magic step for .mag and LEF, and the three-slice array sweep5v_shift3_r. Step 2 holds the slice benches of R, I and II with their measurement code, the readings of I and II as hand-written CDL, and the schematic study of doc/readings.rst. Step 3 holds the ngspice harness, the characteriser with its chain bisection for max_transition, the Liberty of R at the four CI corners and its Verilog model generated from the Liberty (doc/characterisation.rst). Step 4 holds the frame of H = 7.20 um for every slice, the CP-SAT placer and router, the own grid check, R redrawn by the solvers and the planted spacing fault (doc/layout.rst). The first half of step 5 holds long gates of two and three gate columns in the frame and the placer, the slice bench's rule that a failed level gives failing values while the chain and retention figures of its run stand, and the least-change search for the seeds of I and II with its results (``make seeds``, doc/readings.rst, Section 5). CI places, routes, draws and characterises R on its extracted netlist, runs the slice benches on R and on the seeds of I and II as schematics at every CI corner and runs ``signoff run signoff/sweep5v.toml``, which judges drc (Magic and KLayout), lvs, pex, lef, original, logic, liberty, arcs, rebuilt, the spec rows and the planted faults. The later steps are not built, so there is no layout of I or II, sizing loop or macro yet. Step numbers below are those of the plan's current build order. A finding whose cover belongs to a later step names that step and the row of signoff/pending that keeps it open.
 
-Section 2 carries the fifteen findings of the sweep-flop design review, and Section 3 the five findings of its review of the revised build order. Section 4 carries the four cases of a second review of the plan, filed as an issue against the project. Those cases were found by reading the plan and the specification. SR-4 was then simulated on the schematic of R by the probe ``bash benches/probes/run_chain_r_edges.sh``. SR-2 and SR-3 are now covered by the step 2 benches and study, SR-4 by the step 3 characterisation of R, and SR-1 was not simulated, because the sizing loop it concerns is not built.
+Section 2 carries the fifteen findings of the sweep-flop design review, Section 3 the five findings of its review of the revised build order, and Section 4 the five findings of its review of the least-change search. Section 5 carries the four cases of a second review of the plan, filed as an issue against the project. Those cases were found by reading the plan and the specification. SR-4 was then simulated on the schematic of R by the probe ``bash benches/probes/run_chain_r_edges.sh``. SR-2 and SR-3 are now covered by the step 2 benches and study, SR-4 by the step 3 characterisation of R, and SR-1 was not simulated, because the sizing loop it concerns is not built.
 
 2. Findings of the design review
 --------------------------------
@@ -140,7 +140,47 @@ The table below gives each finding of the sweep-flop design review, Section 4, w
      - Only OPTIMAL is accepted, and the conflicts used are printed against the limit.
      - tests/test_place.py and tests/test_route.py run each solver with limits too small to prove its optimum, and both fail with FEASIBLE and with UNKNOWN. R's placement needs 2,878 conflicts and its routing 268, against limits of 400,000.
 
-4. Cases of the second review
+4. Findings of the review of the least-change search
+----------------------------------------------------
+
+The table below gives each finding of the sweep-flop design review, Section 5, which followed the change of the plan that moves the seeds of I and II off the study's sizing by a least-change search and makes every level failure a failing value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - DR-21
+     - high
+     - Both circuits can reach the fallback, where no candidate meets all three rows, and as first written only candidates that met all three were ever run with mismatch, so a fallback seed had no sampled runs.
+     - When no candidate meets all three rows, the candidates that met shift and retention at the four corners are run with the mismatch samples in list order, and the first that holds at every corner and sample is the seed.
+     - tests/test_seeds.py, whose cases refuse a candidate that fails in one mismatch sample only and take the fallback seed from the sampled runs in list order. The seeds table of ``make seeds`` in doc/readings_figures.rst lists the sampled column of every candidate that was run with mismatch.
+   * - DR-22
+     - high
+     - A stage that never switches leaves an ngspice meas with no result, and a missing result voids the run together with its failing chain and retention figures.
+     - The slice bench computes levels and crossings from the written waveforms. A failed level gives the level figures their failing values with a message naming the cause, and only a failed simulation voids the run.
+     - tests/test_bench.py writes whole synthetic runs in which the chain shifts and slice 1 holds while one level measurement fails (a second crossing at 25 ns edges, a second crossing past the settled ramp, a slave that stays put on one ramp, levels still moving at 2.5 ms). Each run still prints shift_errors, shift_errors_25ns and held, prints agreement_frac as 3, and exits 0. tests/test_measure.py covers each rule of the quasi-static sequence.
+   * - DR-23
+     - high
+     - Halving a step that is already scaled to the period need not test convergence, and rerunning only the found ramp lets a bisection that settled low on a coarse step agree with itself.
+     - Both ramps that bracket the limit run again with the maximum step halved and reltol ten times tighter, and a change in either count takes the lower ramp and is reported.
+     - Not built yet. It comes with circuit I's characterisation at step 5 (``plan:bisection_rerun``).
+   * - DR-24
+     - medium
+     - A slice that shifts every bit at the longest 10 MHz ramp tried has no ramp one step past it, so the one-step-past check fails on the best outcome.
+     - When the top ramp of 49 ns passes, the corner has no limit below it, the run is repeated with the step halved and must pass, and the one-step-past check does not apply.
+     - Not built yet, with DR-23 (``plan:bisection_rerun``). Until then the case stands as ``miss:clock_step_past_ss_100C_3v00``.
+   * - DR-25
+     - high
+     - R's characterisation took 12.7 CPU-minutes against 4.3 a slice, and signoff's model checks 6.4 against about 2.3, so release 2 would outgrow two cores.
+     - Rows scaled from R's measured costs, characterisation cut to 6 CPU-minutes a slice, schematic benches leaving CI as each circuit is drawn, quasi-static ramps allowed on one slice.
+     - Not met yet (``budget:characterisation``). The cut comes before circuit I is characterised at step 5.
+
+5. Cases of the second review
 -----------------------------
 
 The second review of the plan raised four cases, here called SR-1 to SR-4. Each held for the plan as written, and each guarded a part that was not built yet, so each stands in signoff/pending under its own key until its covering test lands. The table below gives each case, the rule it adds to the description of the part concerned, and the test that will cover it.
@@ -165,7 +205,7 @@ The second review of the plan raised four cases, here called SR-1 to SR-4. Each 
      - Step 2 takes the reading closest to the study and keeps the study's sizing whatever it measures. If that is reading A, which the plan itself reports stuck at 0 at tt, 3.3 V, then shift_i fails at a binding corner for good. The row is locked and the sizing is frozen, so release 1 can never be signed off.
      - Yes. The plan chooses the reading by likeness to the study alone, and Section 9 keeps a missed binding row open, which blocks a release.
      - Step 2 chooses the reading closest to the study among those that meet shift, retention and agreement on the schematic at all four CI corners. If none meets them, the seed departs from the study's sizing before layout starts, and the study-sized reading stays in doc/ as a schematic result with its misses and numbers.
-     - Built in part, ``case:reading_choice``. The study of doc/readings.rst measured every reading at every CI corner, and none of I or II meets the three rows at all four corners. The least change of sizing that would has not been searched, so i_a and ii_two are working choices.
+     - Built, with a miss, ``case:reading_choice``. The study of doc/readings.rst measured every reading at every CI corner, and none of I or II meets the three rows at all four corners. The least-change search of ``make seeds`` then ran every drawable candidate of every reading, and none meets the agreement row at every corner. The seeds are therefore the first candidates that meet shift and retention at every corner and sample, reading i_a with all four keepers at 2.42 um for I and reading ii_one at the study's sizing for II, and their agreement misses stand in signoff/pending with their numbers.
      - The slice benches on every reading by ``make readings``, and signoff's rows shift_i, retention_i and agreement_i, and those of II, held to the schematic until the layout exists (``sweep5v:spec:*_i/schematic`` and ``*_ii/schematic``).
    * - SR-3
      - The retention row names no parked time and no shape for the 10 fC disturbance. In the reading with P2 on b and N1 on a, a stored 0 with CLK_N parked low and D high leaves a held at 0 V by N1, but b reaches a only through P1, which stops conducting below its threshold. A leakage of 1 pA into about 5 fF then lifts b by 1 V in 5 ms. N2 then conducts against P3, yet a bench that parks for microseconds prints held = 1. Spread over 10 ns, 10 fC is only 1 uA, which any keeper absorbs.
@@ -180,7 +220,7 @@ The second review of the plan raised four cases, here called SR-1 to SR-4. Each 
      - Built. The Liberty of R sets max_transition on CLK_N to 6.848 ns at tt_025C_5v00, 9.161 ns at ss_100C_4v50, 19.406 ns at tt_025C_3v30 and 22.050 ns at ss_100C_3v00 (doc/characterisation.rst).
      - tests/built/test_clock_limit.py runs the chain at max_transition / 0.6 at every CI corner and mismatch sample of the typical corners, and one step past the found ramp, in CI.
 
-5. Checked and held
+6. Checked and held
 -------------------
 
 The table below lists what was run or read for this document, and what it showed.
@@ -208,8 +248,11 @@ The table below lists what was run or read for this document, and what it showed
      - ``bash benches/probes/run_chain_r_edges.sh``, a three-slice chain of the schematic of R at tt, 5 V, 25 C and 10 MHz with 0.1 pF on each Q, edges given as the full ramp of the clock source. The waveforms of the 12 ns run and the readings of the 2 ns run were printed and read against the counts.
      - Wrong bits out of 45 are 0 at 2, 5, 8 and 10 ns, 6 at 11 and 12 ns and 14 at 15 and 25 ns. The first wrong bit is in slice 1 at cycle 3 in every failing run.
    * - Readings of I and II (DR-1, DR-2, SR-2)
-     - ``make readings``, the slice benches on every reading and on R at the four CI corners without mismatch, with width sweeps of i_a and ii_two at tt_025C_5v00. The tables are in doc/readings_figures.rst.
+     - ``make readings``, the slice benches on every reading of I and II at the study's sizing and on R at the four CI corners without mismatch, with width sweeps of i_a and ii_one at tt_025C_5v00. The tables are in doc/readings_figures.rst.
      - No reading of I or II meets shift, retention and agreement at all four corners. Circuit II shifts every bit with 25 ns edges at every corner, circuit R loses 14 of 45 at the 5 V corners, and every reading of I loses bits.
+   * - Seeds of I and II (DR-21, SR-2)
+     - ``make seeds``, the least-change search over every reading of I and II, 236 bench runs in 17.2 minutes on 8 cores. The tables are in doc/readings_figures.rst and the findings in doc/readings.rst, Section 5.
+     - No drawable candidate of any reading meets agreement at every corner. The seeds are i_a with all four keepers at 2.42 um and ii_one at the study's sizing, each of which shifts and holds in every run at the four corners and the 8 mismatch samples.
    * - Integration method of the slice benches
      - Level runs of R, i_a, ii_one and ii_two at the corners and ramps where a first run had crossed mid-supply more than once, repeated with the trapezoidal rule, with Gear at default tolerances and with Gear at reltol = 1e-4 and trtol = 1, each with 250, 1000 and 2000 points per ramp. The waveforms around each crossing were printed and read.
      - The extra crossings with the trapezoidal rule were ringing after a flip, and those with Gear at default tolerances were jumps between states within one step. Gear at reltol = 1e-4 and trtol = 1 with 1000 points per ramp crossed once in every repeated case, and the benches use it.

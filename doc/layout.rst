@@ -99,7 +99,7 @@ The placer refuses the cases below before the solver runs, with the status REFUS
    * - fingers and long devices of one row that cover more than 14 columns
      - names the row and the columns it needs
 
-A row whose columns fit only without its diffusion breaks is left to the solver, which proves it INFEASIBLE. An error from a solver run carries the solver's status name, such as INFEASIBLE or FEASIBLE. The router and the generator take 0.5 um gates only for now, so each refuses a circuit with a long device before it starts.
+A row whose columns fit only without its diffusion breaks is left to the solver, which proves it INFEASIBLE. An error from a solver run carries the solver's status name, such as INFEASIBLE or FEASIBLE. The router and the generator take 0.5 um gates only, and each refuses a circuit with a long device before it starts. Drawing a long gate comes with the layout of circuit I in the second half of build step 5, and it stands in signoff/pending as plan:long_gates until then.
 
 4. Router
 ---------

@@ -55,8 +55,8 @@ READINGS = (
     Reading("i_a",    "i",  "flop_i",               14),
     Reading("i_b",    "i",  "readings/flop_i_b",    14),
     Reading("i_c",    "i",  "readings/flop_i_c",    14),
-    Reading("ii_one", "ii", "readings/flop_ii_one", 16),
-    Reading("ii_two", "ii", "flop_ii",              18),
+    Reading("ii_one", "ii", "flop_ii",              16),
+    Reading("ii_two", "ii", "readings/flop_ii_two", 18),
 )
 
 # The study's sizing (architecture Section 2), from which the seeds move.
@@ -340,7 +340,7 @@ def sweep_rst(reading, rows):
     title = f"Width sweep of reading {reading.name} at {SWEEP_CORNER}"
     lines = [title, "^" * len(title), "",
              "The table gives the chain errors and retention with one device group's width "
-             "changed from the seed and every other width at the seed.", "",
+             "changed from the study's sizing and every other width at the study's sizing.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Group", "     - W (um)", "     - Shift, 2 ns", "     - Shift, 25 ns", "     - Held"]
     for parameter, width, result in rows:

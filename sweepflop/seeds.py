@@ -10,6 +10,7 @@ import hashlib
 import io
 import multiprocessing
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -132,6 +133,7 @@ class Fit:
     status:  str            # OPTIMAL, or the solver's status, or REFUSED
     columns: dict           # row: last gate column it covers, where placed
     detail:  str
+    needed:  dict = dataclasses.field(default_factory=dict)    # row: gate columns its devices cover
 
     @property
     def placed(self):
@@ -145,12 +147,16 @@ def fit(reading, parameters, limit=place.PLACE_CONFLICTS):
     when other placements run beside it.
     """
     circuit = netlist.read(schematic(reading), cell(reading), {**study_sizing(reading), **parameters})
+    try:
+        needed = {kind: sum(finger.span for finger in place.fingers(circuit, kind)) for kind in "np"}
+    except place.SolverError:
+        needed = {}
     printed = io.StringIO()
     try:
         with contextlib.redirect_stdout(printed):
             layout, density, width = place.place(circuit, cell(reading), str(schematic(reading)), limit)
     except place.SolverError as error:
-        return Fit(error.status, {}, str(error))
+        return Fit(error.status, {}, str(error), needed)
     last = {}
     for column in layout.columns:
         for kind in "np":
@@ -158,7 +164,7 @@ def fit(reading, parameters, limit=place.PLACE_CONFLICTS):
             if name:
                 last[kind] = max(last.get(kind, 0), column.gate + frames.span(circuit.device(name).length) - 1)
     return Fit("OPTIMAL", last, f"density {density}, {width} of {frames.LAST_GATE} columns; "
-                                   + printed.getvalue().strip().splitlines()[0])
+                                + printed.getvalue().strip().splitlines()[0], needed)
 
 
 # ----------------------------------------------------------------------
@@ -327,9 +333,29 @@ def cell_text(result, row):
     return f"{value:.3f}" if isinstance(value, float) else f"{value}"
 
 
+CAUSES = (
+    (r"quasi-static levels: the levels have not settled at a ([0-9.]+) us ramp: (\w+) moved ([0-9.]+) V.*",
+     r"static levels unsettled at \1 us, \2 moved \3 V"),
+    (r"quasi-static levels: (\S+) in levels_([0-9p]+)us\.txt crosses mid-supply (\d+) times.*",
+     r"static \1 crosses \3 times on the \2 us ramp"),
+    (r"quasi-static levels: (.*) never switches on the (.*) ramp", r"static \1 never switches on the \2 ramp"),
+    (r"levels at 25 ns edges: (\S+) in \S+ crosses mid-supply (\d+) times.*", r"\1 crosses \2 times at 25 ns edges"),
+)
+
+
+def cause(message):
+    """A failed level's message in the few words that a table cell holds."""
+    message = readings.shorten(message)
+    for pattern, words in CAUSES:
+        shorter = re.sub(pattern, words, message)
+        if shorter != message:
+            return shorter.replace("2p5", "2.5")
+    return message
+
+
 def corner_text(result):
     words = "/".join(cell_text(result, row) for row in ROWS)
-    causes = [readings.shorten(message) for message in result.failures + result.level_failures]
+    causes = [cause(message) for message in result.failures + result.level_failures]
     return words + (f" ({'; '.join(causes)})" if causes else "")
 
 
@@ -339,15 +365,57 @@ def worst(results, row, limits):
     return (max if sense == "max" else min)(values)
 
 
-def rst(searches, chosen, corners, samples, limits, command, seconds):
+def placement_text(fit):
+    """The placer's status with the last column of each row, or the columns the devices need."""
+    if fit.placed:
+        return f"OPTIMAL, N {fit.columns.get('n', 0)} and P {fit.columns.get('p', 0)} columns"
+    if fit.needed:
+        return f"{fit.status}, devices cover N {fit.needed['n']} and P {fit.needed['p']} of {frames.LAST_GATE} columns"
+    return f"{fit.status}, {fit.detail}"
+
+
+RUN_COLUMNS = (
+    ("shift_errors",      "Shift, 2 ns",  "{:d}"),
+    ("shift_errors_25ns", "Shift, 25 ns", "{:d}"),
+    ("held",              "Held",         "{:d}"),
+    ("deadband_v",        "Dead band",    "{:.2f}"),
+    ("static_deadband_v", "Static band",  "{:.2f}"),
+    ("agreement_frac",    "Agreement",    "{:.3f}"),
+)
+
+
+def runs_table(found):
+    """Every run of a seed, beside the study's sizing of the same reading."""
+    study = next((outcome for outcome in found.outcomes if not outcome.candidate.changes), None)
+    rows = [("study's sizing", corner, result) for (corner, _), result in ((study and study.screen) or {}).items()]
+    if found.seed is not study:
+        rows += [("seed", corner, result) for (corner, _), result in found.seed.screen.items()]
+    rows += [("seed", f"{corner} sample {sample}", result) for (corner, sample), result in sorted(
+        found.seed.sampled.items(), key=lambda item: (readings.CORNERS.index(item[0][0]), item[0][1]))]
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Sizing", "     - Corner"]
+    lines += [f"     - {title}" for _, title, _ in RUN_COLUMNS]
+    for sizing, corner, result in rows:
+        lines += [f"   * - {sizing}", f"     - {corner}"]
+        for figure, _, form in RUN_COLUMNS:
+            value = result.figures.get(figure)
+            lines.append(f"     - {'n/m' if value is None else form.format(value)}")
+    return lines
+
+
+def rst(searches, chosen, corners, samples, limits, command, seconds, runs=None):
+    """The seeds part of the figures file; limits holds each circuit's binding rows."""
+    made = f"{seconds / 60:.1f} minutes on {os.cpu_count()} cores"
+    if runs:
+        made += f", with {runs[0]} bench runs made and {runs[1]} read again from earlier runs of the same inputs"
     lines = [MARKER, ".. change the generator or rerun make seeds, not this part.", "",
              "Seeds of circuits I and II", "^^^^^^^^^^^^^^^^^^^^^^^^^^", "",
-             f"The tables below were written by ``{command}``, which took {seconds / 60:.0f} minutes "
-             f"on {os.cpu_count()} cores. Each cell gives shift_errors, held and agreement_frac at that corner "
-             "without mismatch, with the cause of a failed level measurement after them. A candidate that "
-             "the placer did not prove to fit is listed with the solver's status and was not simulated. "
-             f"The sampled column gives the worst of the {samples} mismatch samples at each typical corner, "
-             "where they were run.", ""]
+             f"The tables below were written by ``{command}``, which took {made}. "
+             "Each corner's cell gives shift_errors, held and agreement_frac without mismatch, followed by the "
+             "cause of a failed level measurement. A candidate that the placer did not prove to fit is listed "
+             "with the solver's status and the gate columns that its devices cover in each row, before any "
+             "diffusion break, and was not simulated. A placed one is listed with the last gate column of each "
+             "row. The sampled column gives the worst of each figure over the "
+             f"{samples} mismatch samples at each typical corner, where they were run.", ""]
     for found in searches:
         title = f"Reading {found.reading.name}"
         lines += [title, "~" * len(title), "",
@@ -357,15 +425,12 @@ def rst(searches, chosen, corners, samples, limits, command, seconds):
         lines += [f"     - {corner}" for corner in corners] + ["     - Sampled"]
         for outcome in found.outcomes:
             candidate = outcome.candidate
-            lines += [f"   * - {candidate.label}", f"     - +{candidate.area:.2f}",
-                      f"     - {outcome.fit.status}" + (f", N {outcome.fit.columns.get('n', 0)} and "
-                                                        f"P {outcome.fit.columns.get('p', 0)} columns"
-                                                        if outcome.fit.placed else "")]
+            lines += [f"   * - {candidate.label}", f"     - +{candidate.area:.2f}", f"     - {placement_text(outcome.fit)}"]
             for corner in corners:
                 result = (outcome.screen or {}).get((corner, 0))
                 lines.append(f"     - {corner_text(result) if result else 'not run'}")
             if outcome.sampled:
-                words = "/".join(f"{worst(outcome.sampled, row, limits):g}" for row in ROWS)
+                words = "/".join(f"{worst(outcome.sampled, row, limits[found.reading.circuit]):g}" for row in ROWS)
                 lines.append(f"     - {words}")
             else:
                 lines.append("     - not run")
@@ -378,11 +443,15 @@ def rst(searches, chosen, corners, samples, limits, command, seconds):
             lines += [f"No candidate of reading {found.reading.name} meets shift and retention at every corner "
                       "and sample.", ""]
     for circuit, found in chosen.items():
-        if found:
-            lines += [f"Circuit {circuit.upper()} takes reading {found.reading.name} with "
-                      f"{found.seed.candidate.label}.", ""]
-        else:
+        title = f"Seed of circuit {circuit.upper()}"
+        lines += [title, "~" * len(title), ""]
+        if not found:
             lines += [f"Circuit {circuit.upper()} has no seed.", ""]
+            continue
+        lines += [f"Circuit {circuit.upper()} takes reading {found.reading.name} with "
+                  f"{found.seed.candidate.label}. The table gives every run of the seed, "
+                  "beside the study's sizing of the same reading at each corner.", ""]
+        lines += runs_table(found) + [""]
     return "\n".join(lines)
 
 
@@ -439,7 +508,7 @@ def main(argv=None):
     chosen = {circuit: choose([found for found in searches if found.reading.circuit == circuit], order)
               for circuit in CIRCUITS if any(found.reading.circuit == circuit for found in searches)}
     command = "make seeds" if not args.readings else f"python3 -m sweepflop.seeds --readings {' '.join(args.readings)}"
-    text = rst(searches, chosen, corners, samples, limits, command, seconds)
+    text = rst(searches, chosen, corners, samples, limits, command, seconds, (runner.runs, runner.reused))
     if args.rst:
         write_rst(args.rst, text)
     else:

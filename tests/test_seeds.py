@@ -214,3 +214,50 @@ def test_report_replaces_only_its_own_part(tmp_path):
     text = path.read_text()
     assert text.startswith("Readings") and "earlier tables" in text
     assert "first" not in text and text.count(seeds.MARKER) == 1 and "second" in text
+
+
+def test_report_lists_every_candidate_with_its_placement_and_runs():
+    runs = Runs({("first", CORNERS[1], 0): {"agreement_frac": 0.2}})
+
+    def place_of(listed):
+        if listed.label == "refused":
+            return seeds.Fit("INFEASIBLE", {}, "no room", {"n": 14, "p": 10})
+        return placed(listed)
+
+    study = seeds.Candidate(READING, (), 0.0)
+    runs.changes[(study.label, CORNERS[0], 0)] = {"shift_errors": 6}
+    found = run([study, candidate("refused"), candidate("first"), candidate("second")], runs, place_of)
+    text = seeds.rst([found], {"i": found}, CORNERS, SAMPLES, readings.BINDING, "make seeds", 600, (12, 3))
+    assert "took 10.0 minutes" in text and "12 bench runs made and 3 read again" in text
+    assert ("   * - refused\n     - +1.00\n     - INFEASIBLE, devices cover N 14 and P 10 of 14 columns\n"
+            + "     - not run\n" * 5) in text
+    assert "     - OPTIMAL, N 10 and P 10 columns\n     - 0/1/0.050\n     - 0/1/0.200\n" in text
+    assert "     - 0/1/0.05\n" in text
+    assert "is second" in text and "Circuit I takes reading i_a with second." in text
+
+    seed_part = text[text.index("Seed of circuit I"):]
+    assert seed_part.count("   * - study's sizing") == len(CORNERS)
+    assert seed_part.count("   * - seed") == len(CORNERS) + 2 * SAMPLES
+    assert "   * - study's sizing\n     - tt_025C_5v00\n     - 6\n" in seed_part
+
+
+def test_refusal_before_any_count_names_its_reason():
+    fit = seeds.Fit("REFUSED", {}, "XN1 is refused, a gate 2.425 um long is longer than 2.42 um")
+    assert seeds.placement_text(fit) == "REFUSED, XN1 is refused, a gate 2.425 um long is longer than 2.42 um"
+
+
+@pytest.mark.parametrize("message, words", [
+    ("quasi-static levels: the levels have not settled at a 2500 us ramp: slave_high moved 0.537 V against 0.02 V",
+     "static levels unsettled at 2500 us, slave_high moved 0.537 V"),
+    ("quasi-static levels: v(q1) in /x/levels_250us.txt crosses mid-supply 2 times between 7.5 and 12.5 ns",
+     "static v(q1) crosses 2 times on the 250 us ramp"),
+    ("quasi-static levels: v(x1.m) in /x/levels_2p5us.txt crosses mid-supply 3 times between 8.2 and 13.7 ns",
+     "static v(x1.m) crosses 3 times on the 2.5 us ramp"),
+    ("quasi-static levels: slave_high, slave_low never switches on the 2.5 us ramp",
+     "static slave_high, slave_low never switches on the 2.5 us ramp"),
+    ("levels at 25 ns edges: v(q1) in /x/levels_25ns.txt crosses mid-supply 2 times between 1 and 2 ns",
+     "v(q1) crosses 2 times at 25 ns edges"),
+    ("an unforeseen message", "an unforeseen message"),
+])
+def test_causes_are_shortened_for_the_table(message, words):
+    assert seeds.cause(message) == words

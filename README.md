@@ -17,7 +17,7 @@ The library now builds the following cells.
 
 Every slice is 15.36 um by 7.20 um, drawn in the one frame of doc/frame.rst. The CP-SAT placer and router give sweep5v_flop_r its column order and track plan, and doc/layout.rst describes the flow and its result. sweep5v_flop_r has Liberty at the four CI corners in lib/, named as the kit names its libraries (for example lib/sweep5v__tt_025C_5v00.lib), and a Verilog model with specify timing in verilog/. doc/characterisation.rst describes how they were made and gives their figures. The array has a functional Verilog model and no Liberty.
 
-Circuits I and II exist as schematics only, cells/flop_i.cdl and cells/flop_ii.cdl, with the port order below. They hold the readings of the study that doc/readings.rst chose, and they are not drawn yet.
+Circuits I and II exist as schematics only, cells/flop_i.cdl and cells/flop_ii.cdl, with the port order below. They hold the readings of the study that the least-change search of doc/readings.rst chose, with its seeds in their .param defaults, and they are not drawn yet. Circuit I is reading i_a with all four keepers 2.42 um long, and circuit II is reading ii_one, with one clock inverter per slice, at the study's sizing.
 
 The flip-flop slice has these ports, in the order of its schematic.
 
@@ -40,7 +40,7 @@ Two commands serve a fresh machine. Each of them first runs the `deps` target, w
 | Command | Result |
 |---------|--------|
 | `make` | builds the library: the placer's column order in build/place/, the router's track plan in build/route/, GDS with klayout.db in build/gds/, Magic views in build/mag/, LEF in build/lef/, the extracted netlist in build/extracted/, Liberty in build/lib/, Verilog in build/verilog/ and the generated documents |
-| `make check` | runs the unit tests, rebuilds every cell from source, extracts and characterises R, runs the tests of the built Liberty, prints the slice bench figures of R, I and II on their schematics at every CI corner, runs `signoff run signoff/sweep5v.toml` in full, then prints signoff/pending and the time of each stage |
+| `make check` | runs the unit tests, rebuilds every cell from source, extracts and characterises R, runs the tests of the built Liberty, prints the slice bench figures of R and of the seeds of I and II on their schematics at every CI corner, runs `signoff run signoff/sweep5v.toml` in full, then prints signoff/pending and the time of each stage |
 
 More targets renew committed views and serve the study of the circuits. CI runs none of them.
 
@@ -50,7 +50,8 @@ More targets renew committed views and serve the study of the circuits. CI runs 
 | `make lib` | copies the Liberty and Verilog just built into lib/ and verilog/, and the characterisation tables into doc/characterisation_figures.rst |
 | `make corners` | characterises R at ff_n40C_5v50, ff_n40C_3v60, sf_025C_5v00 and fs_025C_5v00 into build/lib_other/, and checks that Liberty with `signoff run signoff/sweep5v_corners.toml --only liberty,arcs` |
 | `make benches` | writes the slice bench decks benches/slice_r.sp, slice_i.sp and slice_ii.sp from sweepflop/bench.py |
-| `make readings` | runs every reading of circuits I and II and circuit R at the four CI corners, with width sweeps of the chosen readings, and writes doc/readings_figures.rst, in 5 to 7 minutes on this 8-core machine |
+| `make readings` | runs every reading of circuits I and II at the study's sizing and circuit R at the four CI corners, with width sweeps of the chosen readings, and writes doc/readings_figures.rst |
+| `make seeds` | runs the least-change search for the seeds of I and II over every reading (doc/readings.rst, Section 5), placing each candidate first, and writes its tables into doc/readings_figures.rst |
 
 One bench runs on a schematic with `signoff sim signoff/sweep5v.toml slice_i --schematic`, and another reading is swapped in with `-D reading_i=readings/flop_i_b`.
 
