@@ -18,7 +18,7 @@ import threading
 import time
 from pathlib import Path
 
-from sweepflop import bench, frame as frames, netlist, place, readings
+from sweepflop import bench, frame as frames, harness, netlist, place, readings
 
 ROOT     = readings.ROOT
 OUT      = "build/seeds"
@@ -79,11 +79,6 @@ class Candidate:
     def label(self):
         return ", ".join(option.label for option in self.changes) or "the study's sizing"
 
-    @property
-    def name(self):
-        words = "_".join(f"{name}_{value:g}" for name, value in sorted(self.parameters.items()))
-        return (words or "study").replace(".", "p")
-
 
 def schematic(reading):
     return ROOT / "cells" / f"{reading.schematic}.cdl"
@@ -105,20 +100,20 @@ def added_area(reading, parameters):
                      - device.width * device.length for name, device in base.devices.items()), 4)
 
 
-def candidates(reading, area=None):
+def candidates(reading):
     """The study's sizing, every single-group change, then every keeper option with one other group's option.
 
     Within each change count the list runs by added gate area, and
     options of equal area keep the order of architecture Section 2.
     """
-    area = area or (lambda parameters: added_area(reading, parameters))
     groups = options(netlist.read(schematic(reading), cell(reading)).parameters)
     singles = [(option,) for group in groups.values() for option in group]
     pairs = [(keeper, other) for keeper in groups["keepers"]
              for name, group in groups.items() if name != "keepers" for other in group]
     found = [Candidate(reading, (), 0.0)]
     for changes in (singles, pairs):
-        made = [Candidate(reading, change, area(dict(pair for option in change for pair in option.parameters)))
+        made = [Candidate(reading, change, added_area(reading, dict(pair for option in change
+                                                                       for pair in option.parameters)))
                 for change in changes]
         found += sorted(made, key=lambda candidate: candidate.area)
     return found
@@ -225,23 +220,29 @@ class Runner:
                    "-D", f"reading_{job.reading.circuit}={reading_path}"]
         with open(folder / "sim.txt", "w") as log:
             subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, cwd=ROOT)
-        done.write_text(" ".join(command) + "\n")
+
+        # A run that left a post.log missing is not kept, so that it runs again next time.
+        if all(path.exists() for _, path in self.posts(job, folder)):
+            done.write_text(" ".join(command) + "\n")
         with self.lock:
             self.runs += 1
         return folder
+
+    @staticmethod
+    def posts(job, folder):
+        """(sample, post.log) of each run of a job, sample 0 for the nominal run."""
+        bench_folder = folder / "sim" / "spec" / f"slice_{job.reading.circuit}"
+        if not job.samples:
+            return [(0, bench_folder / job.corner / "post.log")]
+        return [(sample, bench_folder / f"{job.corner}_sample_{sample}" / "post.log")
+                for sample in range(1, job.samples + 1)]
 
     def results(self, reading, parameters, corners, samples):
         """{(corner, sample): readings.Result}, sample 0 for the nominal run."""
         jobs = [Job(reading, tuple(sorted(parameters.items())), corner, samples) for corner in corners]
         folders = list(self.pool.map(self.run, jobs))
-        found = {}
-        for job, folder in zip(jobs, folders):
-            bench_folder = folder / "sim" / "spec" / f"slice_{reading.circuit}"
-            names = [(0, job.corner)] if not samples else [
-                (sample, f"{job.corner}_sample_{sample}") for sample in range(1, samples + 1)]
-            for sample, name in names:
-                found[(job.corner, sample)] = readings.read_post(bench_folder / name / "post.log")
-        return found
+        return {(job.corner, sample): readings.read_post(path)
+                for job, folder in zip(jobs, folders) for sample, path in self.posts(job, folder)}
 
 
 # ----------------------------------------------------------------------
@@ -249,7 +250,9 @@ class Runner:
 # ----------------------------------------------------------------------
 
 def typical(corners):
-    return tuple(corner for corner in corners if corner.startswith("tt_"))
+    """The corners of the typical process, where the mismatch samples run."""
+    processes = {corner.name: corner.process for corner in harness.ci_corners(readings.LIMITS)}
+    return tuple(corner for corner in corners if processes[corner] == "tt")
 
 
 def verdict(results, rows, limits):

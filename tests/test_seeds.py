@@ -261,3 +261,51 @@ def test_refusal_before_any_count_names_its_reason():
 ])
 def test_causes_are_shortened_for_the_table(message, words):
     assert seeds.cause(message) == words
+
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+
+def test_typical_corners_are_those_of_the_tt_process():
+    assert seeds.typical(CORNERS) == ("tt_025C_5v00", "tt_025C_3v30")
+
+
+def fake_sim(writes):
+    """A stand-in for signoff sim that writes a post.log for each corner in writes."""
+    calls = []
+
+    def run(command, **_):
+        calls.append(command)
+        out = seeds.Path(command[command.index("--out") + 1]) / "spec" / "slice_i"
+        corner = command[command.index("--corner") + 1]
+        if corner in writes:
+            (out / corner).mkdir(parents=True)
+            (out / corner / "post.log").write_text("shift_errors = 0\nheld = 1\nagreement_frac = 0.05\n")
+
+    return run, calls
+
+
+def test_finished_run_is_read_again_and_a_missing_one_runs_again(tmp_path, monkeypatch):
+    run, calls = fake_sim({CORNERS[0]})
+    monkeypatch.setattr(seeds.subprocess, "run", run)
+    runner = seeds.Runner(tmp_path, 1)
+    found = runner.results(READING, {"lkeep_write": 1.46}, CORNERS[:2], 0)
+    assert found[(CORNERS[0], 0)].figures["held"] == 1
+    assert found[(CORNERS[1], 0)].failures == ["the run left no measurement"]
+    with pytest.raises(seeds.SearchError, match=f"no result at {CORNERS[1]}"):
+        seeds.verdict(found, seeds.ROWS, LIMITS)
+
+    runner.results(READING, {"lkeep_write": 1.46}, CORNERS[:2], 0)
+    assert (runner.runs, runner.reused) == (3, 1)
+    assert [command[command.index("--corner") + 1] for command in calls] == [CORNERS[0], CORNERS[1], CORNERS[1]]
+
+
+def test_run_copy_holds_the_candidate_over_the_study_sizing(tmp_path, monkeypatch):
+    run, calls = fake_sim(set())
+    monkeypatch.setattr(seeds.subprocess, "run", run)
+    seeds.Runner(tmp_path, 1).results(READING, {"lkeep_write": 2.42}, CORNERS[:1], 0)
+    copy = next(tmp_path.glob("runs/*/cell.cdl")).read_text()
+    header = next(line for line in copy.splitlines() if line.startswith(".subckt"))
+    assert " lkeep_write=2.42 " in header + " " and " lkeep_hold=0.5" in header and " wkeep=0.42 " in header
+    assert f"reading_i={seeds.os.path.relpath(tmp_path / 'runs', seeds.ROOT / 'cells')}" in " ".join(calls[0])
