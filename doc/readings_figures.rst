@@ -2057,4 +2057,3 @@ Circuit II takes reading ii_one with the study's sizing. The table gives every r
      - 0.41
      - -16.50
      - 3.000
-

@@ -263,12 +263,15 @@ def rst(readings, out):
 SEEDS_MARKER = ".. Seeds of circuits I and II, written by python3 -m sweepflop.seeds"
 
 
-def write_rst(path, text):
-    """Write the readings tables, keeping the seeds part that follows them."""
+def write_figures(path, text, seeds=False):
+    """Write the readings part or the seeds part of the figures file, keeping the other."""
     path = Path(path)
-    kept = path.read_text() if path.exists() else ""
-    kept = kept[kept.index(SEEDS_MARKER):] if SEEDS_MARKER in kept else ""
-    path.write_text(text.rstrip("\n") + "\n" + ("\n" + kept if kept else ""))
+    old = path.read_text() if path.exists() else ""
+    cut = old.index(SEEDS_MARKER) if SEEDS_MARKER in old else len(old)
+    parts = [old[:cut], old[cut:]]
+    parts[1 if seeds else 0] = text
+    kept = [part.strip("\n") + "\n" for part in parts if part.strip()]
+    path.write_text("\n".join(kept))
 
 
 def text(readings, out):
@@ -385,7 +388,7 @@ def main(argv=None):
     missing = [(reading.name, corner) for reading in chosen
                for corner, result in collect(reading, args.out).items() if not result.figures]
     if args.rst:
-        write_rst(args.rst, output)
+        write_figures(args.rst, output)
     else:
         print(output)
     if missing:

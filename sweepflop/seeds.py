@@ -146,10 +146,9 @@ def fit(reading, parameters, limit=place.PLACE_CONFLICTS):
         needed = {kind: sum(finger.span for finger in place.fingers(circuit, kind)) for kind in "np"}
     except place.SolverError:
         needed = {}
-    printed = io.StringIO()
     try:
-        with contextlib.redirect_stdout(printed):
-            layout, density, width = place.place(circuit, cell(reading), str(schematic(reading)), limit)
+        with contextlib.redirect_stdout(io.StringIO()):
+            layout, _, _ = place.place(circuit, cell(reading), str(schematic(reading)), limit)
     except place.SolverError as error:
         return Fit(error.status, {}, str(error), needed)
     last = {}
@@ -157,9 +156,8 @@ def fit(reading, parameters, limit=place.PLACE_CONFLICTS):
         for kind in "np":
             name = getattr(column, kind)
             if name:
-                last[kind] = max(last.get(kind, 0), column.gate + frames.span(circuit.device(name).length) - 1)
-    return Fit("OPTIMAL", last, f"density {density}, {width} of {frames.LAST_GATE} columns; "
-                                + printed.getvalue().strip().splitlines()[0], needed)
+                last[kind] = max(last.get(kind, 0), column.gate + layout.span(circuit.device(name)) - 1)
+    return Fit("OPTIMAL", last, "", needed)
 
 
 # ----------------------------------------------------------------------
@@ -377,14 +375,8 @@ def placement_text(fit):
     return f"{fit.status}, {fit.detail}"
 
 
-RUN_COLUMNS = (
-    ("shift_errors",      "Shift, 2 ns",  "{:d}"),
-    ("shift_errors_25ns", "Shift, 25 ns", "{:d}"),
-    ("held",              "Held",         "{:d}"),
-    ("deadband_v",        "Dead band",    "{:.2f}"),
-    ("static_deadband_v", "Static band",  "{:.2f}"),
-    ("agreement_frac",    "Agreement",    "{:.3f}"),
-)
+RUN_FIGURES = ("shift_errors", "shift_errors_25ns", "held", "deadband_v", "static_deadband_v", "agreement_frac")
+RUN_COLUMNS = tuple(column for column in readings.COLUMNS if column[0] in RUN_FIGURES)
 
 
 def runs_table(found):
@@ -458,15 +450,6 @@ def rst(searches, chosen, corners, samples, limits, command, seconds, runs=None)
     return "\n".join(lines)
 
 
-def write_rst(path, text):
-    """Replace the seeds part of a figures file, keeping what precedes it."""
-    path = Path(path)
-    before = path.read_text() if path.exists() else ""
-    if MARKER in before:
-        before = before[:before.index(MARKER)]
-    path.write_text(before.rstrip("\n") + "\n\n" + text + "\n" if before.strip() else text + "\n")
-
-
 # ----------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------
@@ -513,7 +496,7 @@ def main(argv=None):
     command = "make seeds" if not args.readings else f"python3 -m sweepflop.seeds --readings {' '.join(args.readings)}"
     text = rst(searches, chosen, corners, samples, limits, command, seconds, (runner.runs, runner.reused))
     if args.rst:
-        write_rst(args.rst, text)
+        readings.write_figures(args.rst, text, seeds=True)
     else:
         print(text)
     print(f"seeds: {runner.runs} runs, {runner.reused} read again, {seconds:.0f} s", file=sys.stderr)

@@ -209,11 +209,22 @@ def test_no_reading_with_a_seed_leaves_none():
 def test_report_replaces_only_its_own_part(tmp_path):
     path = tmp_path / "figures.rst"
     path.write_text("Readings\n^^^^^^^^\n\nearlier tables\n")
-    seeds.write_rst(path, seeds.MARKER + "\nfirst\n")
-    seeds.write_rst(path, seeds.MARKER + "\nsecond\n")
+    readings.write_figures(path, seeds.MARKER + "\nfirst\n", seeds=True)
+    readings.write_figures(path, seeds.MARKER + "\nsecond\n", seeds=True)
     text = path.read_text()
     assert text.startswith("Readings") and "earlier tables" in text
     assert "first" not in text and text.count(seeds.MARKER) == 1 and "second" in text
+
+    readings.write_figures(path, "Readings\n^^^^^^^^\n\nlater tables\n")
+    text = path.read_text()
+    assert "earlier tables" not in text and "later tables" in text
+    assert text.index("later tables") < text.index(seeds.MARKER) and text.endswith("second\n")
+
+
+def test_seeds_part_alone_starts_a_missing_file(tmp_path):
+    path = tmp_path / "figures.rst"
+    readings.write_figures(path, seeds.MARKER + "\nonly\n", seeds=True)
+    assert path.read_text() == seeds.MARKER + "\nonly\n"
 
 
 def test_report_lists_every_candidate_with_its_placement_and_runs():
