@@ -8,9 +8,10 @@ SIGNOFF ?= signoff
 STAGE   := tools/stage
 SOURCES := $(wildcard sweepflop/*.py)
 
-SLICES  := sweep5v_flop_r
-ARRAYS  := sweep5v_shift3_r
+SLICES  := sweep5v_flop_r sweep5v_flop_i
+ARRAYS  := sweep5v_shift3_r sweep5v_shift3_i sweep5v_shift3_rir
 CELLS   := $(SLICES) $(ARRAYS)
+NETLISTS := $(SLICES:%=build/extracted/%.spice)
 GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef)
 DOCS    := doc/frame.rst
@@ -25,6 +26,10 @@ VERILOG := $(SLICES:%=build/verilog/%.v)
 .PHONY: all deps views docs lef liberty lib corners benches readings seeds schematics test built-test \
         signoff check clean
 .DELETE_ON_ERROR:
+
+# The column orders and track plans come from pattern rules, and make
+# would delete them as intermediate files once the GDS is drawn.
+.SECONDARY: $(SLICES:%=build/place/%.toml) $(SLICES:%=build/route/%.toml)
 
 all: deps views liberty docs
 
@@ -42,27 +47,34 @@ build/.deps: requirements.txt
 # Layout
 # ----------------------------------------------------------------------
 
-# The placer writes the column order, the router its track plan, and the
-# generator draws the slice from both; the grid check reads the frame only.
-build/place/sweep5v_flop_r.toml: cells/flop_r.cdl $(SOURCES) | deps
-	$(PYTHON) -m sweepflop.place --cell sweep5v_flop_r --cdl $< --out $@
+# The placer gives its best column order that the router can route, the
+# router its track plan, and the generator draws the slice from both; the
+# grid check reads the frame only.
+build/route/sweep5v_flop_%.toml build/place/sweep5v_flop_%.toml &: cells/flop_%.cdl $(SOURCES) | deps
+	$(PYTHON) -m sweepflop.route --cell sweep5v_flop_$* --cdl $< \
+	    --placement-out build/place/sweep5v_flop_$*.toml --out build/route/sweep5v_flop_$*.toml
 
-build/route/%.toml: build/place/%.toml $(SOURCES)
-	$(PYTHON) -m sweepflop.route $< --out $@
-
-build/gds/sweep5v_flop_r.gds: build/route/sweep5v_flop_r.toml cells/flop_r.cdl $(SOURCES)
+build/gds/sweep5v_flop_%.gds: build/route/sweep5v_flop_%.toml cells/flop_%.cdl $(SOURCES)
 	$(PYTHON) -m sweepflop.draw $< --gds $@
-	$(PYTHON) -m sweepflop.gridcheck --gds $@ --cell sweep5v_flop_r
+	$(PYTHON) -m sweepflop.gridcheck --gds $@ --cell sweep5v_flop_$*
 
-build/gds/sweep5v_shift3_r.gds build/cdl/sweep5v_shift3_r.cdl &: build/gds/sweep5v_flop_r.gds cells/flop_r.cdl $(SOURCES)
-	$(PYTHON) -m sweepflop.macro --slice sweep5v_flop_r --slice-gds build/gds/sweep5v_flop_r.gds \
-	    --slice-cdl cells/flop_r.cdl --count 3 --name sweep5v_shift3_r \
-	    --gds build/gds/sweep5v_shift3_r.gds --cdl build/cdl/sweep5v_shift3_r.cdl
+# Three slices of one circuit, and R, I, R for the seams between circuits.
+build/gds/sweep5v_shift3_%.gds build/cdl/sweep5v_shift3_%.cdl &: build/gds/sweep5v_flop_%.gds cells/flop_%.cdl $(SOURCES)
+	$(PYTHON) -m sweepflop.macro --slice sweep5v_flop_$* --slice-gds build/gds/sweep5v_flop_$*.gds \
+	    --slice-cdl cells/flop_$*.cdl --count 3 --name sweep5v_shift3_$* \
+	    --gds build/gds/sweep5v_shift3_$*.gds --cdl build/cdl/sweep5v_shift3_$*.cdl
+
+build/gds/sweep5v_shift3_rir.gds build/cdl/sweep5v_shift3_rir.cdl &: build/gds/sweep5v_flop_r.gds build/gds/sweep5v_flop_i.gds \
+                                                                     cells/flop_r.cdl cells/flop_i.cdl $(SOURCES)
+	$(PYTHON) -m sweepflop.macro --slices sweep5v_flop_r sweep5v_flop_i sweep5v_flop_r \
+	    --slice-gds build/gds/sweep5v_flop_r.gds build/gds/sweep5v_flop_i.gds \
+	    --slice-cdl cells/flop_r.cdl cells/flop_i.cdl --name sweep5v_shift3_rir \
+	    --gds build/gds/sweep5v_shift3_rir.gds --cdl build/cdl/sweep5v_shift3_rir.cdl
 
 build/lef/%.lef build/mag/%.mag &: build/gds/%.gds magic/views.tcl sweepflop/views.py
 	$(PYTHON) -m sweepflop.views --cell $* --gds $< --mag build/mag/$*.mag --lef build/lef/$*.lef
 
-views: $(GDS) $(LEF) build/cdl/sweep5v_shift3_r.cdl
+views: $(GDS) $(LEF) $(ARRAYS:%=build/cdl/%.cdl)
 
 # Committed LEF is renewed only on request; signoff's rebuilt check holds it equal to build/lef.
 lef: views
@@ -78,10 +90,10 @@ build/extracted/%.spice: build/gds/%.gds
 
 # The characteriser empties build/lib and build/characterise, so a corner
 # that it leaves out has no stale Liberty there.
-build/characterise/ci.done: build/extracted/sweep5v_flop_r.spice build/lef/sweep5v_flop_r.lef \
-                            $(SOURCES) signoff/sweep5v.limits.toml
-	$(PYTHON) -m sweepflop.characterise --netlist build/extracted/sweep5v_flop_r.spice \
-	    --lef build/lef/sweep5v_flop_r.lef --corners ci --jobs $(JOBS) \
+CHARACTERISED := $(foreach slice,$(SLICES),--slice $(slice) build/extracted/$(slice).spice build/lef/$(slice).lef)
+
+build/characterise/ci.done: $(NETLISTS) $(SLICES:%=build/lef/%.lef) $(SOURCES) signoff/sweep5v.limits.toml
+	$(PYTHON) -m sweepflop.characterise $(CHARACTERISED) --corners ci --jobs $(JOBS) \
 	    --lib build/lib --report build/characterise --rst build/characterise/figures.rst
 	@touch $@
 
@@ -99,9 +111,8 @@ lib: liberty
 	cp build/characterise/figures.rst doc/characterisation_figures.rst
 
 # The four corners that CI leaves out, checked by a second configuration.
-corners: build/extracted/sweep5v_flop_r.spice build/lef/sweep5v_flop_r.lef | deps
-	$(PYTHON) -m sweepflop.characterise --netlist build/extracted/sweep5v_flop_r.spice \
-	    --lef build/lef/sweep5v_flop_r.lef --corners other --jobs $(JOBS) \
+corners: $(NETLISTS) $(SLICES:%=build/lef/%.lef) | deps
+	$(PYTHON) -m sweepflop.characterise $(CHARACTERISED) --corners other --jobs $(JOBS) \
 	    --lib build/lib_other --report build/characterise_other
 	@mkdir -p build/log
 	$(SIGNOFF) run signoff/sweep5v_corners.toml --only liberty,arcs | tee build/log/corners.txt
@@ -136,11 +147,12 @@ readings: deps
 seeds: deps
 	$(PYTHON) -m sweepflop.seeds --jobs $(JOBS) --rst doc/readings_figures.rst
 
-# Bench figures of R, I and II on their schematics at every CI corner,
-# for the log; signoff run judges the rows.
+# Bench figures of circuit II on its schematic at every CI corner, for the
+# log, until II is drawn; signoff run judges the rows of the drawn slices
+# on their extracted netlists.
 schematics: deps
 	@mkdir -p build/log
-	set -o pipefail; $(PYTHON) -m sweepflop.readings --jobs $(JOBS) --readings r i_a ii_one \
+	set -o pipefail; $(PYTHON) -m sweepflop.readings --jobs $(JOBS) --readings ii_one \
 	    --out build/schematics --text | tee build/log/schematics.txt
 
 # ----------------------------------------------------------------------
@@ -166,7 +178,7 @@ check: deps
 	@$(STAGE) "unit tests" $(MAKE) --no-print-directory test
 	@rm -rf build/place build/route build/gds build/mag build/lef build/cdl build/extracted build/lib build/verilog build/characterise
 	@$(STAGE) "layout, .mag and LEF" $(MAKE) --no-print-directory views
-	@$(STAGE) "extraction" $(MAKE) --no-print-directory build/extracted/sweep5v_flop_r.spice
+	@$(STAGE) "extraction" $(MAKE) --no-print-directory $(NETLISTS)
 	@$(STAGE) "characterisation" $(MAKE) --no-print-directory liberty
 	@$(STAGE) "characterisation tests" $(MAKE) --no-print-directory built-test
 	@$(STAGE) "schematic benches" $(MAKE) --no-print-directory schematics

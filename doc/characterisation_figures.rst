@@ -1,6 +1,135 @@
 .. Written by python3 -m sweepflop.characterise --corners ci from the reports under build/characterise;
 .. change the characteriser or rerun make liberty, not this file.
 
+Comparison
+^^^^^^^^^^
+
+The table sets the cells side by side at each corner, at the 0.1 ns CLK_N slew.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - sweep5v_flop_r
+     - sweep5v_flop_i
+   * - Area (um2)
+     - every corner
+     - 110.59
+     - 110.59
+   * - Clock-to-Q at 0.1 pF, Q rising / falling (ns)
+     - tt_025C_5v00
+     - 0.803 / 0.497
+     - 2.765 / 0.646
+   * - Setup, the greater of D rising and falling (ns)
+     - tt_025C_5v00
+     - 0.116
+     - 0.212
+   * - Hold, the greater of D rising and falling (ns)
+     - tt_025C_5v00
+     - 0.025
+     - -0.045
+   * - Pin capacitance of D, rising / falling (fF)
+     - tt_025C_5v00
+     - 8.75 / 8.74
+     - 10.09 / 11.88
+   * - Pin capacitance of CLK_N, rising / falling (fF)
+     - tt_025C_5v00
+     - 11.45 / 11.45
+     - 10.13 / 10.56
+   * - max_transition on CLK_N (ns)
+     - tt_025C_5v00
+     - 6.848
+     - 1.891
+   * - Internal energy of a Q rise / fall at 0.1 pF (fJ)
+     - tt_025C_5v00
+     - 701.1 / 614.9
+     - 2038.8 / 728.4
+   * - Clock-to-Q at 0.1 pF, Q rising / falling (ns)
+     - ss_100C_4v50
+     - 1.069 / 0.657
+     - 3.773 / 0.832
+   * - Setup, the greater of D rising and falling (ns)
+     - ss_100C_4v50
+     - 0.146
+     - 0.303
+   * - Hold, the greater of D rising and falling (ns)
+     - ss_100C_4v50
+     - 0.025
+     - -0.056
+   * - Pin capacitance of D, rising / falling (fF)
+     - ss_100C_4v50
+     - 8.79 / 8.78
+     - 9.84 / 11.92
+   * - Pin capacitance of CLK_N, rising / falling (fF)
+     - ss_100C_4v50
+     - 11.35 / 11.33
+     - 10.03 / 10.45
+   * - max_transition on CLK_N (ns)
+     - ss_100C_4v50
+     - 9.161
+     - 2.882
+   * - Internal energy of a Q rise / fall at 0.1 pF (fJ)
+     - ss_100C_4v50
+     - 548.1 / 487.5
+     - 1543.8 / 555.4
+   * - Clock-to-Q at 0.1 pF, Q rising / falling (ns)
+     - tt_025C_3v30
+     - 1.182 / 0.673
+     - 16.303 / 0.892
+   * - Setup, the greater of D rising and falling (ns)
+     - tt_025C_3v30
+     - 0.161
+     - 0.389
+   * - Hold, the greater of D rising and falling (ns)
+     - tt_025C_3v30
+     - 0.020
+     - -0.040
+   * - Pin capacitance of D, rising / falling (fF)
+     - tt_025C_3v30
+     - 8.66 / 8.63
+     - 9.56 / 11.74
+   * - Pin capacitance of CLK_N, rising / falling (fF)
+     - tt_025C_3v30
+     - 11.36 / 11.35
+     - 10.14 / 10.51
+   * - max_transition on CLK_N (ns)
+     - tt_025C_3v30
+     - 19.406
+     - 11.805
+   * - Internal energy of a Q rise / fall at 0.1 pF (fJ)
+     - tt_025C_3v30
+     - 266.8 / 249.7
+     - 2674.0 / 299.7
+   * - Clock-to-Q at 0.1 pF, Q rising / falling (ns)
+     - ss_100C_3v00
+     - 1.654 / 0.938
+     - 15.791 / 1.205
+   * - Setup, the greater of D rising and falling (ns)
+     - ss_100C_3v00
+     - 0.222
+     - 0.686
+   * - Hold, the greater of D rising and falling (ns)
+     - ss_100C_3v00
+     - 0.020
+     - -0.061
+   * - Pin capacitance of D, rising / falling (fF)
+     - ss_100C_3v00
+     - 8.69 / 8.70
+     - 9.47 / 11.82
+   * - Pin capacitance of CLK_N, rising / falling (fF)
+     - ss_100C_3v00
+     - 11.25 / 11.22
+     - 10.03 / 10.42
+   * - max_transition on CLK_N (ns)
+     - ss_100C_3v00
+     - 22.050
+     - 17.753
+   * - Internal energy of a Q rise / fall at 0.1 pF (fJ)
+     - ss_100C_3v00
+     - 218.0 / 205.9
+     - 1329.9 / 235.9
+
 tt_025C_5v00
 ^^^^^^^^^^^^
 
@@ -19,7 +148,7 @@ The table gives the figures of sweep5v_flop_r at this corner.
      - 0.497
      - ns
    * - Q slew, rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 0.732
+     - 0.731
      - ns
    * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
      - 0.353
@@ -31,16 +160,16 @@ The table gives the figures of sweep5v_flop_r at this corner.
      - 0.025 / -0.081
      - ns
    * - Pin capacitance of D, rising / falling
-     - 8.75 / 8.75
+     - 8.75 / 8.74
      - fF
    * - Pin capacitance of CLK_N, rising / falling
      - 11.45 / 11.45
      - fF
    * - Internal energy of a Q rise / fall, 0.1 pF, 0.1 ns CLK_N slew
-     - 701.3 / 615.0
+     - 701.1 / 614.9
      - fJ
    * - Internal energy of a CLK_N rise / fall with Q held, 0.1 ns slew
-     - -29.0 / 254.3
+     - -28.9 / 254.3
      - fJ
    * - Leakage, least / mean / greatest of 8 states
      - 98.0 / 129.2 / 161.3
@@ -51,11 +180,71 @@ The table gives the figures of sweep5v_flop_r at this corner.
    * - Ramp one bisection step past it
      - 15.95
      - ns
+   * - Bits lost on the finer integrator, by ramp
+     - 15.22 ns: 0; 15.95 ns: 6
+     - 
    * - Ramps tried that shifted every bit
      - 2.00, 13.75, 15.22
      - ns
    * - max_transition on CLK_N, 0.45 of the ramp
      - 6.848
+     - ns
+
+The table gives the figures of sweep5v_flop_i at this corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Unit
+   * - Clock-to-Q, Q rising, 0.1 pF, 0.1 ns CLK_N slew
+     - 2.765
+     - ns
+   * - Clock-to-Q, Q falling, 0.1 pF, 0.1 ns CLK_N slew
+     - 0.646
+     - ns
+   * - Q slew, rising, 0.1 pF, 0.1 ns CLK_N slew
+     - 2.139
+     - ns
+   * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
+     - 0.426
+     - ns
+   * - Setup, D rising / falling, 0.1 ns CLK_N slew
+     - 0.212 / 0.136
+     - ns
+   * - Hold, D rising / falling, 0.1 ns CLK_N slew
+     - -0.045 / -0.071
+     - ns
+   * - Pin capacitance of D, rising / falling
+     - 10.09 / 11.88
+     - fF
+   * - Pin capacitance of CLK_N, rising / falling
+     - 10.13 / 10.56
+     - fF
+   * - Internal energy of a Q rise / fall, 0.1 pF, 0.1 ns CLK_N slew
+     - 2038.8 / 728.4
+     - fJ
+   * - Internal energy of a CLK_N rise / fall with Q held, 0.1 ns slew
+     - -50.6 / 90.7
+     - fJ
+   * - Leakage, least / mean / greatest of 8 states
+     - 4.4 / 78.0 / 129.6
+     - pW
+   * - Longest good 0 to 100% CLK_N ramp of the chain
+     - 4.20
+     - ns
+   * - Ramp one bisection step past it
+     - 4.94
+     - ns
+   * - Bits lost on the finer integrator, by ramp
+     - 4.20 ns: 0; 4.94 ns: 6
+     - 
+   * - Ramps tried that shifted every bit
+     - 2.00, 3.47, 4.20
+     - ns
+   * - max_transition on CLK_N, 0.45 of the ramp
+     - 1.891
      - ns
 
 ss_100C_4v50
@@ -88,10 +277,10 @@ The table gives the figures of sweep5v_flop_r at this corner.
      - 0.025 / -0.096
      - ns
    * - Pin capacitance of D, rising / falling
-     - 8.78 / 8.79
+     - 8.79 / 8.78
      - fF
    * - Pin capacitance of CLK_N, rising / falling
-     - 11.35 / 11.34
+     - 11.35 / 11.33
      - fF
    * - Internal energy of a Q rise / fall, 0.1 pF, 0.1 ns CLK_N slew
      - 548.1 / 487.5
@@ -108,11 +297,71 @@ The table gives the figures of sweep5v_flop_r at this corner.
    * - Ramp one bisection step past it
      - 21.09
      - ns
+   * - Bits lost on the finer integrator, by ramp
+     - 20.36 ns: 0; 21.09 ns: 6
+     - 
    * - Ramps tried that shifted every bit
      - 2.00, 13.75, 19.62, 20.36
      - ns
    * - max_transition on CLK_N, 0.45 of the ramp
      - 9.161
+     - ns
+
+The table gives the figures of sweep5v_flop_i at this corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Unit
+   * - Clock-to-Q, Q rising, 0.1 pF, 0.1 ns CLK_N slew
+     - 3.773
+     - ns
+   * - Clock-to-Q, Q falling, 0.1 pF, 0.1 ns CLK_N slew
+     - 0.832
+     - ns
+   * - Q slew, rising, 0.1 pF, 0.1 ns CLK_N slew
+     - 3.052
+     - ns
+   * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
+     - 0.558
+     - ns
+   * - Setup, D rising / falling, 0.1 ns CLK_N slew
+     - 0.303 / 0.182
+     - ns
+   * - Hold, D rising / falling, 0.1 ns CLK_N slew
+     - -0.056 / -0.086
+     - ns
+   * - Pin capacitance of D, rising / falling
+     - 9.84 / 11.92
+     - fF
+   * - Pin capacitance of CLK_N, rising / falling
+     - 10.03 / 10.45
+     - fF
+   * - Internal energy of a Q rise / fall, 0.1 pF, 0.1 ns CLK_N slew
+     - 1543.8 / 555.4
+     - fJ
+   * - Internal energy of a CLK_N rise / fall with Q held, 0.1 ns slew
+     - -40.0 / 72.4
+     - fJ
+   * - Leakage, least / mean / greatest of 8 states
+     - 54.3 / 931.1 / 1543.1
+     - pW
+   * - Longest good 0 to 100% CLK_N ramp of the chain
+     - 6.41
+     - ns
+   * - Ramp one bisection step past it
+     - 7.14
+     - ns
+   * - Bits lost on the finer integrator, by ramp
+     - 6.41 ns: 0; 7.14 ns: 6
+     - 
+   * - Ramps tried that shifted every bit
+     - 2.00, 4.94, 6.41
+     - ns
+   * - max_transition on CLK_N, 0.45 of the ramp
+     - 2.882
      - ns
 
 tt_025C_3v30
@@ -127,7 +376,7 @@ The table gives the figures of sweep5v_flop_r at this corner.
      - Value
      - Unit
    * - Clock-to-Q, Q rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 1.181
+     - 1.182
      - ns
    * - Clock-to-Q, Q falling, 0.1 pF, 0.1 ns CLK_N slew
      - 0.673
@@ -139,22 +388,22 @@ The table gives the figures of sweep5v_flop_r at this corner.
      - 0.450
      - ns
    * - Setup, D rising / falling, 0.1 ns CLK_N slew
-     - 0.020 / 0.156
+     - 0.020 / 0.161
      - ns
    * - Hold, D rising / falling, 0.1 ns CLK_N slew
-     - 0.015 / -0.111
+     - 0.020 / -0.111
      - ns
    * - Pin capacitance of D, rising / falling
-     - 8.66 / 8.65
+     - 8.66 / 8.63
      - fF
    * - Pin capacitance of CLK_N, rising / falling
      - 11.36 / 11.35
      - fF
    * - Internal energy of a Q rise / fall, 0.1 pF, 0.1 ns CLK_N slew
-     - 266.7 / 249.7
+     - 266.8 / 249.7
      - fJ
    * - Internal energy of a CLK_N rise / fall with Q held, 0.1 ns slew
-     - -11.6 / 108.3
+     - -11.5 / 108.3
      - fJ
    * - Leakage, least / mean / greatest of 8 states
      - 36.1 / 48.3 / 61.0
@@ -165,11 +414,71 @@ The table gives the figures of sweep5v_flop_r at this corner.
    * - Ramp one bisection step past it
      - 43.86
      - ns
+   * - Bits lost on the finer integrator, by ramp
+     - 43.12 ns: 0; 43.86 ns: 6
+     - 
    * - Ramps tried that shifted every bit
      - 2.00, 25.50, 37.25, 43.12
      - ns
    * - max_transition on CLK_N, 0.45 of the ramp
      - 19.406
+     - ns
+
+The table gives the figures of sweep5v_flop_i at this corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Unit
+   * - Clock-to-Q, Q rising, 0.1 pF, 0.1 ns CLK_N slew
+     - 16.303
+     - ns
+   * - Clock-to-Q, Q falling, 0.1 pF, 0.1 ns CLK_N slew
+     - 0.892
+     - ns
+   * - Q slew, rising, 0.1 pF, 0.1 ns CLK_N slew
+     - 8.784
+     - ns
+   * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
+     - 0.534
+     - ns
+   * - Setup, D rising / falling, 0.1 ns CLK_N slew
+     - 0.389 / 0.197
+     - ns
+   * - Hold, D rising / falling, 0.1 ns CLK_N slew
+     - -0.040 / -0.091
+     - ns
+   * - Pin capacitance of D, rising / falling
+     - 9.56 / 11.74
+     - fF
+   * - Pin capacitance of CLK_N, rising / falling
+     - 10.14 / 10.51
+     - fF
+   * - Internal energy of a Q rise / fall, 0.1 pF, 0.1 ns CLK_N slew
+     - 2674.0 / 299.7
+     - fJ
+   * - Internal energy of a CLK_N rise / fall with Q held, 0.1 ns slew
+     - -17.6 / 38.1
+     - fJ
+   * - Leakage, least / mean / greatest of 8 states
+     - 0.4 / 29.1 / 48.8
+     - pW
+   * - Longest good 0 to 100% CLK_N ramp of the chain
+     - 26.23
+     - ns
+   * - Ramp one bisection step past it
+     - 26.97
+     - ns
+   * - Bits lost on the finer integrator, by ramp
+     - 26.23 ns: 0; 26.97 ns: 0
+     - 
+   * - Ramps tried that shifted every bit
+     - 2.00, 25.50, 26.23
+     - ns
+   * - max_transition on CLK_N, 0.45 of the ramp
+     - 11.805
      - ns
 
 ss_100C_3v00
@@ -190,7 +499,7 @@ The table gives the figures of sweep5v_flop_r at this corner.
      - 0.938
      - ns
    * - Q slew, rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 1.436
+     - 1.435
      - ns
    * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
      - 0.634
@@ -202,13 +511,13 @@ The table gives the figures of sweep5v_flop_r at this corner.
      - 0.020 / -0.136
      - ns
    * - Pin capacitance of D, rising / falling
-     - 8.68 / 8.69
+     - 8.69 / 8.70
      - fF
    * - Pin capacitance of CLK_N, rising / falling
-     - 11.25 / 11.23
+     - 11.25 / 11.22
      - fF
    * - Internal energy of a Q rise / fall, 0.1 pF, 0.1 ns CLK_N slew
-     - 218.1 / 205.9
+     - 218.0 / 205.9
      - fJ
    * - Internal energy of a CLK_N rise / fall with Q held, 0.1 ns slew
      - -8.9 / 89.6
@@ -220,11 +529,71 @@ The table gives the figures of sweep5v_flop_r at this corner.
      - 49.00
      - ns
    * - Ramp one bisection step past it
-     - none tried
+     - none, the longest ramp shifts
      - ns
+   * - Bits lost on the finer integrator, by ramp
+     - 49.00 ns: 0
+     - 
    * - Ramps tried that shifted every bit
-     - 2.00, 49.00, 25.50, 37.25, 43.12, 46.06, 47.53, 48.27
+     - 2.00, 49.00
      - ns
    * - max_transition on CLK_N, 0.45 of the ramp
      - 22.050
+     - ns
+
+The table gives the figures of sweep5v_flop_i at this corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Unit
+   * - Clock-to-Q, Q rising, 0.1 pF, 0.1 ns CLK_N slew
+     - 15.791
+     - ns
+   * - Clock-to-Q, Q falling, 0.1 pF, 0.1 ns CLK_N slew
+     - 1.205
+     - ns
+   * - Q slew, rising, 0.1 pF, 0.1 ns CLK_N slew
+     - 9.941
+     - ns
+   * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
+     - 0.743
+     - ns
+   * - Setup, D rising / falling, 0.1 ns CLK_N slew
+     - 0.686 / 0.267
+     - ns
+   * - Hold, D rising / falling, 0.1 ns CLK_N slew
+     - -0.061 / -0.106
+     - ns
+   * - Pin capacitance of D, rising / falling
+     - 9.47 / 11.82
+     - fF
+   * - Pin capacitance of CLK_N, rising / falling
+     - 10.03 / 10.42
+     - fF
+   * - Internal energy of a Q rise / fall, 0.1 pF, 0.1 ns CLK_N slew
+     - 1329.9 / 235.9
+     - fJ
+   * - Internal energy of a CLK_N rise / fall with Q held, 0.1 ns slew
+     - -14.6 / 30.9
+     - fJ
+   * - Leakage, least / mean / greatest of 8 states
+     - 27.5 / 409.8 / 677.1
+     - pW
+   * - Longest good 0 to 100% CLK_N ramp of the chain
+     - 39.45
+     - ns
+   * - Ramp one bisection step past it
+     - 40.19
+     - ns
+   * - Bits lost on the finer integrator, by ramp
+     - 39.45 ns: 0; 40.19 ns: 6
+     - 
+   * - Ramps tried that shifted every bit
+     - 2.00, 25.50, 37.25, 38.72, 39.45
+     - ns
+   * - max_transition on CLK_N, 0.45 of the ramp
+     - 17.753
      - ns

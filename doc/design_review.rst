@@ -28,7 +28,7 @@ The table below gives each finding of the sweep-flop design review, Section 2, w
      - high
      - Reading A of circuit I switches its master at 1.38 V for D low, where the study gives 4.73 V. A chain of three slices at tt, 5 V and 10 MHz loses a one-cycle 1 in its second slice with 25 ns edges, and with keepers of 1.68 um it no longer writes.
      - No reading of I or II is drawn before step 2 has compared the readings on schematics. The shift row stays binding, and every miss against the study is listed with its numbers.
-     - The slice benches of step 2 (benches/slice_i.sp), run on readings i_a, i_b and i_c at every CI corner by ``make readings`` (doc/readings.rst). Reading A shifts every bit with 2 ns edges at the 5 V corners, loses 6 of 45 bits with 25 ns edges there and cannot write a 1 at the 3 V corners. No reading of I meets the binding rows at all four corners. Open under ``sweep5v:spec:shift_i/schematic``, ``case:reading_choice`` and ``plan:sweep5v_flop_i``.
+     - The slice benches of step 2 (benches/slice_i.sp), run on readings i_a, i_b and i_c at every CI corner by ``make readings`` (doc/readings.rst). Reading A shifts every bit with 2 ns edges at the 5 V corners, loses 6 of 45 bits with 25 ns edges there and cannot write a 1 at the 3 V corners. No reading of I meets the binding rows at all four corners. The seed of step 5 shifts and holds on I's extracted slice at every corner and sample, and misses agreement (``sweep5v:spec:agreement_i``, ``case:reading_choice``).
    * - DR-2
      - high
      - With a single clock inverter, both slave levels of circuit II follow the trip point of CKB near 2.0 V, which puts the seed dead band near -0.7 V.
@@ -118,12 +118,12 @@ The table below gives each finding of the sweep-flop design review, Section 4, w
      - high
      - With the slice height set per sizing by its tallest finger and the router's rows, every band edge becomes a solver output, and slices of different sizings cannot abut.
      - One frozen frame for every slice at H = 7.20 with 0.84 um diffusion rows and six channel rows. Wider devices fold into fingers.
-     - tests/test_frame.py holds the frame at H = 7.20 um and moves every relation one grid step past its limit. signoff drc passes on R and on its three-slice array sweep5v_shift3_r in CI, and the grid check holds every band of R at its frame edge (doc/layout.rst). Circuit I follows at step 5 (``plan:sweep5v_flop_i``).
+     - tests/test_frame.py holds the frame at H = 7.20 um and moves every relation one grid step past its limit. signoff drc passes on R and on its three-slice array sweep5v_shift3_r in CI, and the grid check holds every band of R at its frame edge (doc/layout.rst). Circuit I is drawn in the same frame at step 5, and signoff drc and lvs pass on it, on sweep5v_shift3_i and on the mixed array sweep5v_shift3_rir (doc/layout.rst, Section 8).
    * - DR-17
      - high
      - A max_transition of 0.75 of the bisected 0 to 100% ramp, read at the kit's 20 to 80% thresholds, is a longer ramp than the one at which the chain already loses bits.
      - The limit is 0.75 of the ramp in the 20 to 80% measure, 0.45 of the ramp. The chain runs at max_transition / 0.6 at every CI corner and sample and must shift every bit, and one step past the found ramp must lose one. A corner that fails at every ramp gets no Liberty.
-     - tests/built/test_clock_limit.py in CI, and the hand check of 0.45 against each Liberty file in tests/built/test_built_figures.py (doc/characterisation.rst, Section 3.2). Every case passes but the step past at ss_100C_3v00, where the chain shifts at the longest ramp tried (``miss:clock_step_past_ss_100C_3v00``).
+     - tests/built/test_clock_limit.py in CI, and the hand check of 0.45 against each Liberty file in tests/built/test_built_figures.py (doc/characterisation.rst, Section 3.2). R at ss_100C_3v00, whose chain shifts at the longest ramp tried, is now held to the rule of DR-24. Every case of both slices passes but the step past of I at tt_025C_3v30, where the finer integrator shifts every bit (``miss:clock_step_past_i_tt_025C_3v30``).
    * - DR-18
      - high
      - The spacing fault cannot fail signoff drc, because on the routing grid a dropped spacing puts two nets on one track, where they merge.
@@ -168,17 +168,17 @@ The table below gives each finding of the sweep-flop design review, Section 5, w
      - high
      - Halving a step that is already scaled to the period need not test convergence, and rerunning only the found ramp lets a bisection that settled low on a coarse step agree with itself.
      - Both ramps that bracket the limit run again with the maximum step halved and reltol ten times tighter, and a change in either count takes the lower ramp and is reported.
-     - Not built yet. It comes with circuit I's characterisation at step 5 (``plan:bisection_rerun``).
+     - The bisection deck of sweepflop/characterise.py reruns both bracketing ramps at a 250 ps step and reltol 1e-5, keeps the lower ramp and writes the disagreement into the report and the datasheet table. tests/test_characterise.py has a chain whose count changes with the step in three ways (the failing ramp shifts, the good one loses bits, the failing one loses another count), and tests/built/test_clock_limit.py holds each corner's reruns in CI. Circuit I at tt_025C_3v30 is such a case (doc/characterisation.rst, Section 4).
    * - DR-24
      - medium
      - A slice that shifts every bit at the longest 10 MHz ramp tried has no ramp one step past it, so the one-step-past check fails on the best outcome.
      - When the top ramp of 49 ns passes, the corner has no limit below it, the run is repeated with the step halved and must pass, and the one-step-past check does not apply.
-     - Not built yet, with DR-23 (``plan:bisection_rerun``). Until then the case stands as ``miss:clock_step_past_ss_100C_3v00``.
+     - The bisection stops when the 49 ns ramp shifts every bit, runs it again at a 250 ps step and gives the corner no Liberty when a bit is lost there. tests/test_characterise.py covers a corner whose top ramp passes, one whose rerun loses a bit and one whose rerun is missing, and tests/built/test_clock_limit.py applies the rule to R at ss_100C_3v00, which answers the former ``miss:clock_step_past_ss_100C_3v00``.
    * - DR-25
      - high
      - R's characterisation took 12.7 CPU-minutes against 4.3 a slice, and signoff's model checks 6.4 against about 2.3, so release 2 would outgrow two cores.
      - Rows scaled from R's measured costs, characterisation cut to 6 CPU-minutes a slice, schematic benches leaving CI as each circuit is drawn, quasi-static ramps allowed on one slice.
-     - Not met yet (``budget:characterisation``). The cut comes before circuit I is characterised at step 5.
+     - Not met (``budget:characterisation``). One deck per pair of corners cut a slice's model loads from 32 to 10, but with the reruns of DR-23 and the longer windows that circuit I needs, R's characterisation costs 8.3 CPU-minutes and its bisection 5.4, and I's 6.7 and 5.1 (doc/characterisation.rst, Section 6). The schematic benches of R and I have left CI.
 
 5. Cases of the second review
 -----------------------------
@@ -212,7 +212,7 @@ The second review of the plan raised four cases, here called SR-1 to SR-4. Each 
      - Yes. Section 9 defines retention by parking and by the charge alone, so a drifting node or a slow disturbance passes.
      - The retention bench holds each state with CLK_N parked at each level while 10 nA pulls each storage node towards the opposite rail, until every node has settled. It then puts 10 fC within 0.1 ns on each storage node, towards the opposite rail. held = 1 needs Q at its full level and no static path from VPWR to VGND after each step. The locked row's wording leaves these terms to the bench, so the locked limits stay as they are.
      - Built. The retention runs of the slice benches follow the rule, and retention_r passes on R's extracted netlist in CI.
-     - tests/test_bench_checks.py runs the retention case of reading i_c, whose MA is held low by charge alone, and it must not hold. The planted fault that cuts I's feedback node comes with step 5 (``fault:feedback_cut``).
+     - tests/test_bench_checks.py runs the retention case of reading i_c, whose MA is held low by charge alone, and it must not hold. The planted fault feedback_cut cuts the drain of I's keeper XN1 from MB, and signoff's faults check expects retention_i to fail on the slice drawn again from it.
    * - SR-4
      - The plan reports that a chain of R at tt, 5 V loses bits from 10 ns edges. With 12 ns edges the master opens before the slave closes on the rising edge, and the new bit can reach Q half a cycle early. The planned Liberty has setup and hold against the falling edge only and no max_transition on CLK_N, so timing analysis passes the design and it loses data.
      - Yes. Section 6 of the plan names no limit on the CLK_N transition and no end for the clock slew axis, and no planned arc describes a race through both stages during one slow edge. The probe of the schematic chain of R at tt_025C_5v00 shifts every bit with edges up to 10 ns and loses 6 of 45 bits with 11 ns and 12 ns edges. At 12 ns slice 1's Q takes the next bit at the rising edge, half a cycle early, and the isolated 1 never reaches slice 2.

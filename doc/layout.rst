@@ -6,7 +6,7 @@ Layout generation of the sweep5v slices
 
 Every slice of the library is drawn by the project's own generator inside one fixed slice frame. Two OR-Tools CP-SAT models decide what the generator draws. The placer gives each transistor its gate column, and the router gives each gate its poly contact row and each net its met1 tracks. The generator, sweepflop/draw.py, then writes the GDS with klayout.db. The solvers' outputs are built files in build/place/ and build/route/, and no layout of a slice is committed.
 
-The flow of one slice is shown below, as ``make`` runs it for sweep5v_flop_r.
+The flow of one slice is shown below, as ``make`` runs it for each of sweep5v_flop_r and sweep5v_flop_i.
 
 .. list-table::
    :header-rows: 1
@@ -15,12 +15,9 @@ The flow of one slice is shown below, as ``make`` runs it for sweep5v_flop_r.
    * - Step
      - Command
      - Output
-   * - Placement
-     - ``python3 -m sweepflop.place``
-     - build/place/CELL.toml, the column order
-   * - Routing
-     - ``python3 -m sweepflop.route``
-     - build/route/CELL.toml, the column order with its track plan
+   * - Placement and routing
+     - ``python3 -m sweepflop.route --cell CELL --cdl SCHEMATIC``
+     - build/place/CELL.toml, the column order, and build/route/CELL.toml, the column order with its track plan
    * - Drawing
      - ``python3 -m sweepflop.draw``
      - build/gds/CELL.gds
@@ -30,6 +27,8 @@ The flow of one slice is shown below, as ``make`` runs it for sweep5v_flop_r.
    * - Views
      - ``python3 -m sweepflop.views``
      - build/mag/CELL.mag and build/lef/CELL.lef through Magic
+
+``python3 -m sweepflop.place`` still writes the placer's best order alone, and ``python3 -m sweepflop.route PLACEMENT`` routes an order that is given, such as tests/cases/plan_r_hand.toml.
 
 2. Frame
 --------
@@ -99,7 +98,14 @@ The placer refuses the cases below before the solver runs, with the status REFUS
    * - fingers and long devices of one row that cover more than 14 columns
      - names the row and the columns it needs
 
-A row whose columns fit only without its diffusion breaks is left to the solver, which proves it INFEASIBLE. An error from a solver run carries the solver's status name, such as INFEASIBLE or FEASIBLE. The router and the generator take 0.5 um gates only, and each refuses a circuit with a long device before it starts. Drawing a long gate comes with the layout of circuit I in the second half of build step 5, and it stands in signoff/pending as plan:long_gates until then.
+A row whose columns fit only without its diffusion breaks is left to the solver, which proves it INFEASIBLE. An error from a solver run carries the solver's status name, such as INFEASIBLE or FEASIBLE.
+
+3.2 Orders that the router refuses
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The placer knows the channel density but not the router's riser and pad rules, so its best order need not route. Circuit I's does not. In its best orders one contact column has SB on the N side under Q on the P side, and Q must come down to the data row there, which holds SB to the first row and leaves MA's riser no way past it elsewhere.
+
+``python3 -m sweepflop.route --cell CELL --cdl SCHEMATIC`` therefore asks the placer for its orders best first. The first is the proven optimum of Section 3. After it, every order of each objective value in turn is listed by one search, which must end OPTIMAL, with every order found, or INFEASIBLE, with none. An order that the router proves INFEASIBLE is refused and the next is routed. Any other status of either solver fails the build, and so does a listing whose conflicts pass the limit, which the solver does not always stop at. The first order that routes is written with its track plan, so the result is the placer's best order among those that route. At most 1,000 orders may be refused.
 
 4. Router
 ---------
@@ -126,8 +132,15 @@ The router, sweepflop/route.py, takes a column order and writes the track plan t
      - CLK_N reaches its met2 track only through via stacks on the first row
    * - at most the frame's six channel rows are used
      - the frame fixes the rows
+   * - a poly contact on a column that the other row's long gate covers keeps off the rows near that gate's end cap
+     - poly spacing of 0.21 um (poly.2); under a long P gate the N contacts may not use the top row, and over a long N gate every row is clear
 
 The objective is the wire length in grid steps of 0.48 um. It adds the length of each met1 track, the length of each li1 riser from its diffusion row to the farthest track of its net, the length of each split gate's poly from its diffusion row to its contact, and one step for each poly contact. A column order that is given, such as tests/cases/plan_r_hand.toml, can be routed without the placer.
+
+4.1 Long gates
+~~~~~~~~~~~~~~
+
+The generator draws a long device as one gate of its own length over unbroken diffusion, centred midway between its two end contacts, which for two columns is the contact position that it replaces and for three the middle gate column. Its gate reaches the channel as a 0.5 um poly neck on its first column, so the router keys its contact to the column where the plan names it, as for a short gate. An N and a P device of one gate net in one column share that neck even when their lengths differ. The generator draws only the longest gate of two or three columns, 1.46 or 2.42 um, which are the lengths that the least-change search lists, and refuses one in between with a message, since the neck of a shorter gate at its first column would stand over the diffusion. tests/test_long_gates.py draws a five-device latch with a 2.42 um N keeper and a 1.46 um P keeper on one neck and runs it through signoff drc and lvs, and a copy with one contact moved to the top row under a long P gate fails drc on poly.2, as the router's rule says.
 
 5. Solver runs
 --------------
@@ -137,7 +150,7 @@ Both solvers run with one worker, random seed 1 and a limit of 400,000 conflicts
 6. Checks of a drawn slice
 --------------------------
 
-Every emitted layout is judged by signoff's drc and lvs, which read only the GDS and the schematic and never see solver data. Every drawn slice is also listed as a three-slice array, so that drc judges its seams.
+Every emitted layout is judged by signoff's drc and lvs, which read only the GDS and the schematic and never see solver data. Every drawn slice is also listed as a three-slice array, so that drc judges its seams, and sweep5v_shift3_rir abuts R, I and R so that drc and lvs judge the seams between two circuits.
 
 The project's own check, sweepflop/gridcheck.py, judges only what drc and lvs do not. It reads the GDS and the frame module and nothing else, and it fails the build when any of the following is off its place.
 
@@ -154,7 +167,7 @@ The project's own check, sweepflop/gridcheck.py, judges only what drc and lvs do
    * - contacts
      - poly contacts on a gate column and a channel row, diffusion contacts on a contact column inside their row, tap contacts on the grid at the strip centre, mcon and via on the grid at a channel row or rail centre, via2 at the electrode
    * - routes
-     - poly gates on gate columns, met1 tracks on channel rows, li1 on the 0.48 um grid, met2 on the clock or data row, the met3 electrode at x = 7.68 um up to the top edge
+     - poly necks on gate columns and long gate bodies 1.46 or 2.42 um long centred between contact columns two or three apart, met1 tracks on channel rows, li1 on the 0.48 um grid, met2 on the clock or data row, the met3 electrode at x = 7.68 um up to the top edge
    * - pins
      - VGND and VPWR on the rails, CLK_N across the full width on the clock row, D from the left edge and Q to the right edge on the data row, each with one label on its shape
 
@@ -196,7 +209,39 @@ The table below gives R as the ``make views`` stage of .ci/run draws it on this 
 
 The channel density and the wire length are the solvers' own figures. tests/test_place.py and tests/test_route.py count both again from the plan, apart from the models, and get 4 and 94.
 
-8. Planted fault
-----------------
+8. Result for sweep5v_flop_i
+---------------------------
+
+The table below gives circuit I at its seed as ``make views`` draws it on this step's closing commit. Its four keepers are 2.42 um long, so each covers three gate columns, and the forward devices XN2, XP3, XN4 and XP5 fold into two fingers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Value
+   * - Placer, first search
+     - OPTIMAL, 789 conflicts of 400,000, channel density 4 in 14 columns
+   * - Orders refused by the router
+     - 80 better orders, every one of density 4 and the first of those of density 5, each proved INFEASIBLE
+   * - Order drawn
+     - the 81st, channel density 5, 14 of 14 gate columns, 2 shared poly gates (XT2 with XT4 and XT1 with XT3, on CLK_N), found by a listing of 2,830 conflicts
+   * - Router
+     - OPTIMAL, wire 187 grid steps, 7 tracks on all six channel rows
+   * - Tracks
+     - MB on row 0, MA on row 1, Q on row 2, SB on row 3, M on row 4, CLK_N and SA on row 5
+   * - Height and area
+     - 7.20 um and 110.59 um2, the same as R
+   * - Drawn transistors
+     - 18 for the 14 of the schematic, with l = 2.42 on XN1, XP2, XN3 and XP4 in the extracted netlist
+   * - signoff drc, lvs and pex
+     - pass on sweep5v_flop_i, on sweep5v_shift3_i and on sweep5v_shift3_rir
+   * - Time of ``python3 -m sweepflop.route`` on I
+     - about 27 s on one core, most of it in the placer's listings
+
+9. Planted faults
+-----------------
 
 The patch tests/faults/spacing_dropped.patch removes the router's met1 spacing constraint between different nets on one row. Without it the router puts the tracks of M, MA, Q and SA of R on row 1 at the same wire length of 94 steps. On the routing grid they merge into one met1 shape, which DRC cannot see, and the grid check passes it too. Two fault entries of signoff/sweep5v.toml catch it. spacing_dropped_lvs redraws R with the patched router and fails signoff lvs on sweep5v_flop_r. spacing_dropped_router_test runs the router's test on tests/cases/route_spacing.toml, where two crossing nets are cheapest on one row (37 steps) and the spacing puts them on two (39 steps).
+
+Two faults test circuit I, and each draws the slice again from a patched schematic in a copy of the project. tests/faults/d_clk_swapped.patch moves every device terminal of I on D to CLK_N and every one on CLK_N to D, and leaves the port list as it is. The generator draws that too, since D may then reach its pin through a gate contact on the data row and CLK_N its met2 track through a via stack at a diffusion contact on the clock row. lvs matches the patched layout to the patched schematic, and the fault entry d_clk_swapped_logic expects signoff logic to fail on sweep5v_flop_i. tests/faults/feedback_cut.patch cuts the drain of keeper XN1 from MB, the master node that it holds low, and the fault entry feedback_cut expects spec retention_i to fail on the extracted slice. ``signoff run``'s faults check applies both.

@@ -27,7 +27,7 @@ library ("sweep5v__ss_100C_3v00") {
     slew_upper_threshold_pct_rise : 80;
     slew_upper_threshold_pct_fall : 80;
     slew_derate_from_library : 1;
-    default_max_transition : 22.05;
+    default_max_transition : 17.753;
     operating_conditions ("ss_100C_3v00") {
         process : 1;
         temperature : 100;
@@ -57,37 +57,37 @@ library ("sweep5v__ss_100C_3v00") {
     }
     cell ("sweep5v_flop_r") {
         area : 110.592;
-        cell_leakage_power : 0.609149;
+        cell_leakage_power : 0.609145;
         leakage_power () {
-            value : 0.583111;
+            value : 0.583104;
             when : "!CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 0.749442;
+            value : 0.749438;
             when : "!CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 0.753667;
+            value : 0.753661;
             when : "!CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 0.583109;
+            value : 0.583105;
             when : "!CLK_N&D&Q";
         }
         leakage_power () {
-            value : 0.466743;
+            value : 0.466741;
             when : "CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 0.844409;
+            value : 0.844406;
             when : "CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 0.425968;
+            value : 0.425963;
             when : "CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 0.466744;
+            value : 0.466741;
             when : "CLK_N&D&Q";
         }
         ff ("IQ", "IQ_N") {
@@ -105,36 +105,36 @@ library ("sweep5v__ss_100C_3v00") {
         pin ("CLK_N") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0112399;
-            rise_capacitance : 0.0112498;
-            fall_capacitance : 0.0112299;
+            capacitance : 0.0112365;
+            rise_capacitance : 0.0112524;
+            fall_capacitance : 0.0112206;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 22.05;
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
-                    values ("-0.00893394, -0.0107673, 0.0154172, 0.231867");
+                    values ("-0.00893224, -0.0106882, 0.0154539, 0.231866");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
-                    values ("0.0895724, 0.0906833, 0.121882, 0.33752");
+                    values ("0.0896031, 0.0906599, 0.121895, 0.337524");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.00868891;
-            rise_capacitance : 0.008683;
-            fall_capacitance : 0.00869482;
+            capacitance : 0.00869312;
+            rise_capacitance : 0.00868903;
+            fall_capacitance : 0.00869721;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.0101647");
+                    values ("-0.010182");
                 }
                 fall_power ("scalar") {
-                    values ("0.0101789");
+                    values ("0.0101991");
                 }
             }
             timing () {
@@ -142,11 +142,11 @@ library ("sweep5v__ss_100C_3v00") {
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("0.0302735, 0.216465, -0.203857");
+                    values ("0.0302734, 0.216466, -0.203857");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("0.222005, 2.26206, 11.783");
+                    values ("0.222005, 2.26207, 11.783");
                 }
             }
             timing () {
@@ -154,11 +154,11 @@ library ("sweep5v__ss_100C_3v00") {
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("0.0201823, 0.173172, 3.83252");
+                    values ("0.0201823, 0.173173, 3.83252");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("-0.136231, -2.18629, -11.416");
+                    values ("-0.13623, -2.1863, -11.416");
                 }
             }
         }
@@ -173,18 +173,18 @@ library ("sweep5v__ss_100C_3v00") {
                 rise_power ("output_energy_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.214417, 0.212531, 0.212624, 0.218072, 0.226927", \
-                            "0.216883, 0.215386, 0.215817, 0.221349, 0.229807", \
-                            "0.276016, 0.274643, 0.275599, 0.279999, 0.28774", \
-                            "0.637628, 0.63497, 0.635623, 0.644583, 0.657598");
+                    values ("0.214327, 0.212519, 0.212537, 0.218016, 0.226914", \
+                            "0.216863, 0.215371, 0.215815, 0.221292, 0.229792", \
+                            "0.276117, 0.274594, 0.275602, 0.280023, 0.287805", \
+                            "0.637632, 0.634975, 0.635628, 0.644588, 0.657602");
                 }
                 fall_power ("output_energy_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.204169, 0.204127, 0.204745, 0.205865, 0.20751", \
-                            "0.205313, 0.204756, 0.205783, 0.207106, 0.208796", \
-                            "0.293804, 0.285535, 0.282029, 0.2821, 0.282913", \
-                            "0.790781, 0.782171, 0.77383, 0.769731, 0.77004");
+                    values ("0.204191, 0.204153, 0.204753, 0.20587, 0.207518", \
+                            "0.205317, 0.204759, 0.205758, 0.207119, 0.208799", \
+                            "0.29372, 0.285455, 0.282017, 0.28207, 0.282857", \
+                            "0.790861, 0.782058, 0.773823, 0.769727, 0.770314");
                 }
             }
             timing () {
@@ -194,34 +194,205 @@ library ("sweep5v__ss_100C_3v00") {
                 cell_rise ("delay_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.78834, 0.93263, 1.20334, 1.65362, 2.10377", \
-                            "0.96299, 1.10748, 1.37857, 1.82925, 2.27874", \
-                            "1.838, 1.9847, 2.2564, 2.7053, 3.1538", \
+                    values ("0.7884, 0.9329, 1.2034, 1.6536, 2.1038", \
+                            "0.962965, 1.10746, 1.37886, 1.82946, 2.27846", \
+                            "1.83849, 1.98519, 2.25689, 2.70619, 3.15409", \
                             "5.0175, 5.1807, 5.4615, 5.9208, 6.3782");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.47041, 0.56936, 0.72138, 0.9376, 1.14113", \
-                            "0.63116, 0.7294, 0.88231, 1.09879, 1.30213", \
-                            "1.30386, 1.42129, 1.59509, 1.82603, 2.03462", \
+                    values ("0.470433, 0.569433, 0.721433, 0.937633, 1.14113", \
+                            "0.631058, 0.729358, 0.881958, 1.09876, 1.30206", \
+                            "1.30388, 1.42128, 1.59458, 1.82608, 2.03458", \
                             "3.7501, 3.9316, 4.1944, 4.5212, 4.7924");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.21451, 0.39599, 0.77784, 1.43599, 2.09997", \
-                            "0.21369, 0.39536, 0.77847, 1.43574, 2.09998", \
-                            "0.2209, 0.4004, 0.781, 1.4387, 2.1006", \
+                    values ("0.2145, 0.3959, 0.7779, 1.4355, 2.1", \
+                            "0.2137, 0.3955, 0.778, 1.436, 2.0999", \
+                            "0.2207, 0.4004, 0.7811, 1.4409, 2.1001", \
                             "0.2701, 0.4436, 0.8113, 1.465, 2.1288");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.14992, 0.23358, 0.38604, 0.6343, 0.887", \
-                            "0.15477, 0.23697, 0.38742, 0.63471, 0.88686", \
-                            "0.25423, 0.3277, 0.46388, 0.69128, 0.92918", \
+                    values ("0.1499, 0.2336, 0.386, 0.6343, 0.887", \
+                            "0.1548, 0.2369, 0.3875, 0.6347, 0.8868", \
+                            "0.2542, 0.3277, 0.4639, 0.6912, 0.9292", \
                             "0.4998, 0.6043, 0.7591, 0.9801, 1.1957");
+                }
+            }
+        }
+    }
+    cell ("sweep5v_flop_i") {
+        area : 110.592;
+        cell_leakage_power : 0.409843;
+        leakage_power () {
+            value : 0.345316;
+            when : "!CLK_N&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.677063;
+            when : "!CLK_N&!D&Q";
+        }
+        leakage_power () {
+            value : 0.515326;
+            when : "!CLK_N&D&!Q";
+        }
+        leakage_power () {
+            value : 0.347527;
+            when : "!CLK_N&D&Q";
+        }
+        leakage_power () {
+            value : 0.345301;
+            when : "CLK_N&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.673195;
+            when : "CLK_N&!D&Q";
+        }
+        leakage_power () {
+            value : 0.0275014;
+            when : "CLK_N&D&!Q";
+        }
+        leakage_power () {
+            value : 0.347515;
+            when : "CLK_N&D&Q";
+        }
+        ff ("IQ", "IQ_N") {
+            clocked_on : "!CLK_N";
+            next_state : "D";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pin ("CLK_N") {
+            direction : "input";
+            clock : "true";
+            capacitance : 0.0102226;
+            rise_capacitance : 0.0100268;
+            fall_capacitance : 0.0104185;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_transition : 17.753;
+            internal_power () {
+                rise_power ("input_energy_template") {
+                    index_1 ("0.1, 0.562027, 3.15874, 17.753");
+                    values ("-0.014586, -0.015398, -0.0178111, -0.0196087");
+                }
+                fall_power ("input_energy_template") {
+                    index_1 ("0.1, 0.562027, 3.15874, 17.753");
+                    values ("0.0308731, 0.0309728, 0.0319674, 0.0332775");
+                }
+            }
+        }
+        pin ("D") {
+            direction : "input";
+            capacitance : 0.0106436;
+            rise_capacitance : 0.0094694;
+            fall_capacitance : 0.0118177;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("scalar") {
+                    values ("-0.00360867");
+                }
+                fall_power ("scalar") {
+                    values ("0.00304962");
+                }
+            }
+            timing () {
+                related_pin : "CLK_N";
+                timing_type : "setup_falling";
+                rise_constraint ("constraint_template") {
+                    index_1 ("0.1, 3.15874, 17.753");
+                    values ("0.686198, 2.48595, 10.7751");
+                }
+                fall_constraint ("constraint_template") {
+                    index_1 ("0.1, 3.15874, 17.753");
+                    values ("0.267415, 2.19526, 11.1804");
+                }
+            }
+            timing () {
+                related_pin : "CLK_N";
+                timing_type : "hold_falling";
+                rise_constraint ("constraint_template") {
+                    index_1 ("0.1, 3.15874, 17.753");
+                    values ("-0.0605469, 0.10024, 7.39731");
+                }
+                fall_constraint ("constraint_template") {
+                    index_1 ("0.1, 3.15874, 17.753");
+                    values ("-0.105957, -1.88451, -9.59286");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+            max_capacitance : 0.15;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "CLK_N";
+                rise_power ("output_energy_template") {
+                    index_1 ("0.1, 0.562027, 3.15874, 17.753");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.891981, 0.976864, 1.12401, 1.32988, 1.51001", \
+                            "0.890307, 0.974876, 1.12227, 1.32744, 1.50744", \
+                            "0.920739, 1.00412, 1.14979, 1.35337, 1.53195", \
+                            "1.26472, 1.34533, 1.48479, 1.67823, 1.84716");
+                }
+                fall_power ("output_energy_template") {
+                    index_1 ("0.1, 0.562027, 3.15874, 17.753");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.209695, 0.216993, 0.225514, 0.235891, 0.245128", \
+                            "0.210206, 0.218018, 0.227644, 0.238774, 0.248346", \
+                            "0.249477, 0.2588, 0.271148, 0.285892, 0.297765", \
+                            "0.43938, 0.456035, 0.480038, 0.50801, 0.529711");
+                }
+            }
+            timing () {
+                related_pin : "CLK_N";
+                timing_type : "falling_edge";
+                timing_sense : "non_unate";
+                cell_rise ("delay_template") {
+                    index_1 ("0.1, 0.562027, 3.15874, 17.753");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("7.6503, 9.1388, 11.8016, 15.7914, 19.4945", \
+                            "7.849, 9.3367, 12.0022, 15.9852, 19.6874", \
+                            "9.52042, 10.9907, 13.6376, 17.6042, 21.2922", \
+                            "20.6754, 22.1218, 24.7054, 28.5681, 32.1603");
+                }
+                cell_fall ("delay_template") {
+                    index_1 ("0.1, 0.562027, 3.15874, 17.753");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.657433, 0.769633, 0.947833, 1.20503, 1.44573", \
+                            "0.82052, 0.93562, 1.11672, 1.37572, 1.61742", \
+                            "1.60446, 1.75246, 1.96656, 2.25416, 2.51346", \
+                            "3.55917, 3.89777, 4.36877, 4.91327, 5.33797");
+                }
+                rise_transition ("delay_template") {
+                    index_1 ("0.1, 0.562027, 3.15874, 17.753");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("4.1417, 5.1652, 7.051, 9.9414, 12.6848", \
+                            "4.1377, 5.162, 7.0497, 9.9399, 12.6839", \
+                            "4.1148, 5.1417, 7.0361, 9.9322, 12.6792", \
+                            "4.1015, 5.1309, 7.0278, 9.9275, 12.6767");
+                }
+                fall_transition ("delay_template") {
+                    index_1 ("0.1, 0.562027, 3.15874, 17.753");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.2273, 0.3125, 0.4751, 0.7429, 1.0117", \
+                            "0.2287, 0.3144, 0.4774, 0.7452, 1.0148", \
+                            "0.3268, 0.3974, 0.5441, 0.7954, 1.0543", \
+                            "0.6004, 0.6913, 0.8323, 1.0535, 1.2788");
                 }
             }
         }

@@ -27,7 +27,7 @@ library ("sweep5v__tt_025C_5v00") {
     slew_upper_threshold_pct_rise : 80;
     slew_upper_threshold_pct_fall : 80;
     slew_derate_from_library : 1;
-    default_max_transition : 6.848;
+    default_max_transition : 1.891;
     operating_conditions ("tt_025C_5v00") {
         process : 1;
         temperature : 25;
@@ -57,37 +57,37 @@ library ("sweep5v__tt_025C_5v00") {
     }
     cell ("sweep5v_flop_r") {
         area : 110.592;
-        cell_leakage_power : 0.129215;
+        cell_leakage_power : 0.129207;
         leakage_power () {
-            value : 0.128763;
+            value : 0.128752;
             when : "!CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 0.16079;
+            value : 0.16078;
             when : "!CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 0.159895;
+            value : 0.159885;
             when : "!CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 0.128759;
+            value : 0.128751;
             when : "!CLK_N&D&Q";
         }
         leakage_power () {
-            value : 0.0980865;
+            value : 0.0980794;
             when : "CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 0.161295;
+            value : 0.161289;
             when : "CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 0.0980421;
+            value : 0.0980345;
             when : "CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 0.0980867;
+            value : 0.0980817;
             when : "CLK_N&D&Q";
         }
         ff ("IQ", "IQ_N") {
@@ -105,36 +105,36 @@ library ("sweep5v__tt_025C_5v00") {
         pin ("CLK_N") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0114519;
-            rise_capacitance : 0.0114549;
-            fall_capacitance : 0.011449;
+            capacitance : 0.0114498;
+            rise_capacitance : 0.0114533;
+            fall_capacitance : 0.0114462;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 6.848;
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.1, 0.409124, 1.67382, 6.848");
-                    values ("-0.0289761, -0.00926955, 0.156346, 0.919478");
+                    values ("-0.0289413, -0.00913771, 0.156359, 0.919633");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.1, 0.409124, 1.67382, 6.848");
-                    values ("0.254335, 0.286282, 0.462996, 1.23279");
+                    values ("0.254333, 0.286289, 0.463005, 1.23271");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.00874825;
-            rise_capacitance : 0.00874742;
-            fall_capacitance : 0.00874909;
+            capacitance : 0.00874189;
+            rise_capacitance : 0.00874668;
+            fall_capacitance : 0.00873709;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.0267542");
+                    values ("-0.0267407");
                 }
                 fall_power ("scalar") {
-                    values ("0.0266822");
+                    values ("0.0265122");
                 }
             }
             timing () {
@@ -142,11 +142,11 @@ library ("sweep5v__tt_025C_5v00") {
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 1.67382, 6.848");
-                    values ("0.0100912, -0.167357, -1.08995");
+                    values ("0.0100911, -0.167357, -1.08995");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 1.67382, 6.848");
-                    values ("0.116048, 0.836784, 3.23778");
+                    values ("0.116048, 0.836784, 3.23779");
                 }
             }
             timing () {
@@ -158,7 +158,7 @@ library ("sweep5v__tt_025C_5v00") {
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 1.67382, 6.848");
-                    values ("-0.0807292, -0.791141, -3.14161");
+                    values ("-0.0807292, -0.783535, -3.14161");
                 }
             }
         }
@@ -173,18 +173,18 @@ library ("sweep5v__tt_025C_5v00") {
                 rise_power ("output_energy_template") {
                     index_1 ("0.1, 0.409124, 1.67382, 6.848");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.67881, 0.67066, 0.673757, 0.701266, 0.738129", \
-                            "0.72759, 0.72026, 0.724238, 0.751755, 0.788311", \
-                            "1.06391, 1.05464, 1.05657, 1.07612, 1.108", \
-                            "2.38093, 2.36672, 2.36899, 2.40649, 2.45689");
+                    values ("0.678752, 0.670576, 0.673632, 0.701076, 0.738181", \
+                            "0.727639, 0.720297, 0.723998, 0.751484, 0.788141", \
+                            "1.06393, 1.05463, 1.05645, 1.07615, 1.10792", \
+                            "2.38085, 2.36663, 2.3689, 2.40598, 2.4569");
                 }
                 fall_power ("output_energy_template") {
                     index_1 ("0.1, 0.409124, 1.67382, 6.848");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.620083, 0.605772, 0.604073, 0.614952, 0.631657", \
-                            "0.710793, 0.68975, 0.683507, 0.691531, 0.706658", \
-                            "1.21753, 1.18219, 1.15459, 1.14596, 1.15215", \
-                            "2.96433, 2.9542, 2.93649, 2.92783, 2.93307");
+                    values ("0.620358, 0.605659, 0.604092, 0.614904, 0.631677", \
+                            "0.710838, 0.689761, 0.683703, 0.69137, 0.706459", \
+                            "1.21779, 1.18225, 1.15465, 1.14655, 1.15226", \
+                            "2.96429, 2.95413, 2.93641, 2.92768, 2.93358");
                 }
             }
             timing () {
@@ -194,34 +194,205 @@ library ("sweep5v__tt_025C_5v00") {
                 cell_rise ("delay_template") {
                     index_1 ("0.1, 0.409124, 1.67382, 6.848");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.37352, 0.4427, 0.57682, 0.80326, 1.03128", \
-                            "0.4861, 0.55555, 0.68985, 0.91641, 1.14426", \
-                            "0.89403, 0.96341, 1.09669, 1.3211, 1.54716", \
-                            "2.0971, 2.1694, 2.3058, 2.5345, 2.7638");
+                    values ("0.3735, 0.4427, 0.5767, 0.8032, 1.0313", \
+                            "0.486073, 0.555573, 0.689673, 0.916273, 1.14427", \
+                            "0.894038, 0.963538, 1.09664, 1.32124, 1.54714", \
+                            "2.097, 2.1694, 2.3057, 2.5343, 2.7639");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.1, 0.409124, 1.67382, 6.848");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.23468, 0.28772, 0.37259, 0.49741, 0.61681", \
-                            "0.33079, 0.38397, 0.46861, 0.59318, 0.7121", \
-                            "0.64321, 0.70445, 0.79722, 0.92716, 1.04784", \
-                            "1.52551, 1.61225, 1.73986, 1.90655, 2.05239");
+                    values ("0.234933, 0.287733, 0.372633, 0.497433, 0.616833", \
+                            "0.330918, 0.384018, 0.468718, 0.593118, 0.712018", \
+                            "0.643543, 0.704543, 0.797243, 0.927343, 1.04784", \
+                            "1.52547, 1.61217, 1.73987, 1.90647, 2.05207");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.1, 0.409124, 1.67382, 6.848");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.10657, 0.20009, 0.39498, 0.73154, 1.06848", \
-                            "0.10652, 0.1998, 0.39474, 0.73123, 1.06801", \
-                            "0.11, 0.20255, 0.39669, 0.73197, 1.06803", \
-                            "0.1289, 0.2176, 0.4106, 0.745, 1.0864");
+                    values ("0.1066, 0.2, 0.395, 0.7313, 1.068", \
+                            "0.1067, 0.1999, 0.3959, 0.7314, 1.068", \
+                            "0.11, 0.2025, 0.3973, 0.7321, 1.0683", \
+                            "0.1289, 0.2175, 0.4108, 0.7474, 1.0861");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.1, 0.409124, 1.67382, 6.848");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.08255, 0.12638, 0.21128, 0.35328, 0.49853", \
-                            "0.09334, 0.1347, 0.21549, 0.35508, 0.49927", \
-                            "0.14735, 0.18594, 0.25779, 0.38581, 0.52104", \
-                            "0.257, 0.31134, 0.39177, 0.51528, 0.6421");
+                    values ("0.0826, 0.1264, 0.2113, 0.3532, 0.4985", \
+                            "0.0935, 0.1347, 0.2155, 0.3552, 0.4993", \
+                            "0.1474, 0.186, 0.2578, 0.3857, 0.521", \
+                            "0.2569, 0.3113, 0.3917, 0.5152, 0.6418");
+                }
+            }
+        }
+    }
+    cell ("sweep5v_flop_i") {
+        area : 110.592;
+        cell_leakage_power : 0.0780227;
+        leakage_power () {
+            value : 0.0653962;
+            when : "!CLK_N&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.128442;
+            when : "!CLK_N&!D&Q";
+        }
+        leakage_power () {
+            value : 0.0969756;
+            when : "!CLK_N&D&!Q";
+        }
+        leakage_power () {
+            value : 0.065781;
+            when : "!CLK_N&D&Q";
+        }
+        leakage_power () {
+            value : 0.0661438;
+            when : "CLK_N&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.129628;
+            when : "CLK_N&!D&Q";
+        }
+        leakage_power () {
+            value : 0.00441691;
+            when : "CLK_N&D&!Q";
+        }
+        leakage_power () {
+            value : 0.0673979;
+            when : "CLK_N&D&Q";
+        }
+        ff ("IQ", "IQ_N") {
+            clocked_on : "!CLK_N";
+            next_state : "D";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pin ("CLK_N") {
+            direction : "input";
+            clock : "true";
+            capacitance : 0.0103476;
+            rise_capacitance : 0.0101329;
+            fall_capacitance : 0.0105622;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_transition : 1.891;
+            internal_power () {
+                rise_power ("input_energy_template") {
+                    index_1 ("0.1, 0.266418, 0.709786, 1.891");
+                    values ("-0.0506066, -0.0559882, -0.056691, -0.0611206");
+                }
+                fall_power ("input_energy_template") {
+                    index_1 ("0.1, 0.266418, 0.709786, 1.891");
+                    values ("0.090714, 0.0904676, 0.0888677, 0.0911452");
+                }
+            }
+        }
+        pin ("D") {
+            direction : "input";
+            capacitance : 0.0109849;
+            rise_capacitance : 0.0100854;
+            fall_capacitance : 0.0118844;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("scalar") {
+                    values ("-0.00978374");
+                }
+                fall_power ("scalar") {
+                    values ("0.00875967");
+                }
+            }
+            timing () {
+                related_pin : "CLK_N";
+                timing_type : "setup_falling";
+                rise_constraint ("constraint_template") {
+                    index_1 ("0.1, 0.709786, 1.891");
+                    values ("0.211914, 0.470969, 0.843825");
+                }
+                fall_constraint ("constraint_template") {
+                    index_1 ("0.1, 0.709786, 1.891");
+                    values ("0.13623, 0.440779, 1.0906");
+                }
+            }
+            timing () {
+                related_pin : "CLK_N";
+                timing_type : "hold_falling";
+                rise_constraint ("constraint_template") {
+                    index_1 ("0.1, 0.709786, 1.891");
+                    values ("-0.0454102, 0.0181142, 0.533361");
+                }
+                fall_constraint ("constraint_template") {
+                    index_1 ("0.1, 0.709786, 1.891");
+                    values ("-0.070638, -0.338132, -0.811982");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+            max_capacitance : 0.15;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "CLK_N";
+                rise_power ("output_energy_template") {
+                    index_1 ("0.1, 0.266418, 0.709786, 1.891");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("1.45476, 1.56249, 1.75082, 2.0388, 2.31323", \
+                            "1.45548, 1.56281, 1.74888, 2.03398, 2.3063", \
+                            "1.53344, 1.63666, 1.81759, 2.08873, 2.35201", \
+                            "1.88572, 1.98238, 2.14749, 2.39259, 2.63217");
+                }
+                fall_power ("output_energy_template") {
+                    index_1 ("0.1, 0.266418, 0.709786, 1.891");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.62168, 0.641779, 0.677571, 0.728357, 0.775896", \
+                            "0.62935, 0.650235, 0.688274, 0.740942, 0.789214", \
+                            "0.677017, 0.701584, 0.743348, 0.800343, 0.850937", \
+                            "0.820483, 0.845939, 0.891153, 0.956995, 1.0148");
+                }
+            }
+            timing () {
+                related_pin : "CLK_N";
+                timing_type : "falling_edge";
+                timing_sense : "non_unate";
+                cell_rise ("delay_template") {
+                    index_1 ("0.1, 0.266418, 0.709786, 1.891");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("1.1452, 1.4386, 1.9628, 2.765, 3.5336", \
+                            "1.21906, 1.51226, 2.03466, 2.83486, 3.60126", \
+                            "1.4844, 1.7743, 2.2918, 3.0793, 3.8384", \
+                            "2.3095, 2.5925, 3.096, 3.8605, 4.5989");
+                }
+                cell_fall ("delay_template") {
+                    index_1 ("0.1, 0.266418, 0.709786, 1.891");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.317633, 0.382733, 0.489433, 0.645633, 0.793133", \
+                            "0.364324, 0.429624, 0.537124, 0.693924, 0.841724", \
+                            "0.464957, 0.539757, 0.654957, 0.815857, 0.965057", \
+                            "0.543833, 0.652233, 0.808633, 1.00603, 1.17543");
+                }
+                rise_transition ("delay_template") {
+                    index_1 ("0.1, 0.266418, 0.709786, 1.891");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.7332, 0.9686, 1.416, 2.1385, 2.8467", \
+                            "0.7329, 0.9677, 1.4153, 2.1384, 2.8448", \
+                            "0.7306, 0.9655, 1.4137, 2.1355, 2.8428", \
+                            "0.7246, 0.9617, 1.4106, 2.1328, 2.8408");
+                }
+                fall_transition ("delay_template") {
+                    index_1 ("0.1, 0.266418, 0.709786, 1.891");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.125, 0.1747, 0.2694, 0.4256, 0.5838", \
+                            "0.1262, 0.1757, 0.27, 0.4261, 0.5841", \
+                            "0.1616, 0.2027, 0.286, 0.4332, 0.5878", \
+                            "0.2542, 0.2937, 0.3641, 0.4921, 0.6329");
                 }
             }
         }

@@ -28,20 +28,30 @@ CONSTRAINT_AT = (0, 2, 3)       # slew indices of the setup and hold tables
 LOADS         = (0.005e-12, 0.02e-12, 0.05e-12, 0.1e-12, 0.15e-12)
 ELECTRODE     = 0.1e-12
 
-SETTLE        = 20e-9           # after each edge of a timing run
+# Q of circuit I rises through a PMOS-passed slave node that creeps down,
+# so its clock-to-Q reaches tens of ns at 3 V; each window waits this long
+# after its edge.
+SETTLE        = 60e-9
 DATA_RAMP     = 0.1e-9
 STEP          = 10e-12
 LARGEST_STEP  = 200e-12
+RELTOL        = 1e-4
 
 PUSH_OUT          = 0.10        # setup and hold: clock-to-Q grows by this share
 CONSTRAINT_LOAD   = 0.1e-12
 CONSTRAINT_STEPS  = 11
 CONSTRAINT_MARGIN = 5e-9        # beyond the clock ramp, at either end of the search
 
-LEAKAGE_START = 150e-9
-LEAKAGE_STOP  = 200e-9
-LEAKAGE_GMIN  = 1e-15
+# Circuit I's slave nodes creep towards their rails below threshold for
+# milliseconds, so leakage is read from 9 to 10 ms, where the steps have
+# grown long and the current is no longer charge moving.
+LEAKAGE_START  = 9e-3
+LEAKAGE_STOP   = 10e-3
+LEAKAGE_STEP   = 20e-6
+LEAKAGE_GMIN   = 1e-15
 LEAKAGE_ABSTOL = 1e-15
+DEFAULT_GMIN   = 1e-12          # ngspice's own
+DEFAULT_ABSTOL = 1e-12
 
 CHAIN_SHORTEST = 2e-9
 CHAIN_LONGEST  = 49e-9          # leaves the clock 1 ns flat at 10 MHz
@@ -54,14 +64,17 @@ CHAIN_SLICES   = bench.SLICES
 CHAIN_BITS     = bench.BITS
 CHAIN_STEP     = bench.CHAIN_STEP
 
+# Both ramps that bracket the limit run again on a finer integrator
+# (architecture section 6), the longest end alone with the step halved.
+RERUN_STEP     = CHAIN_STEP / 2
+RERUN_RELTOL   = RELTOL / 10
+NOT_RUN        = -1             # a bisection step or rerun that the deck skipped
+
 SAMPLES = 4                     # mismatch samples at each typical corner
 
 # A stage that never switches is given this delay, which every maximum
 # then ranks as the worst.
 FAILED = 1.0
-
-CELL = "sweep5v_flop_r"
-
 
 class CharacteriseError(RuntimeError):
     pass
@@ -100,7 +113,7 @@ def slews(limit):
 
 
 def _n(value):
-    return f"{value:.6g}"
+    return f"{value:.12g}"
 
 
 def _pwl(points):
@@ -126,7 +139,7 @@ CONTROL_HEAD = [
     "option numdgt=12",
     "",
     "* Gear integration with tight error control, as in the slice benches.",
-    "option method=gear reltol=1e-4 trtol=1",
+    f"option method=gear reltol={RELTOL:g} trtol=1",
 ]
 
 
@@ -139,7 +152,7 @@ class Edge:
     output: str         # "rise", "fall" or "" where Q must stay
 
 
-def timing_run(limit_slews, slew_index, load_index):
+def timing_run(limit_slews, slew_index, load_index, prefix=""):
     """Clock, data and windows of one run at one CLK_N slew and Q load.
 
     The run writes 1, then captures 0 (Q falls), then 1 (Q rises), then
@@ -153,7 +166,7 @@ def timing_run(limit_slews, slew_index, load_index):
     time = 1e-9
 
     def window(name, start, middle, output=""):
-        edges.append(Edge(f"s{slew_index}_l{load_index}_{name}", start, middle, time + gap, output))
+        edges.append(Edge(f"{prefix}s{slew_index}_l{load_index}_{name}", start, middle, time + gap, output))
 
     def clock_edge(level, name=None, output=""):
         clock.extend([(time, 1.0 - level), (time + full, level)])
@@ -211,8 +224,10 @@ def edge_measures(edge, vdd):
                   f"print {t}_crossings"]
         return lines
     rising = edge.output == "rise"
-    switched = (f"(before lt {_n(half)}) * (after gt {_n(half)})" if rising
-                else f"(before gt {_n(half)}) * (after lt {_n(half)})")
+    # Q switched when it went from one slew threshold past the other, so
+    # that every crossing below lies in the window.
+    switched = (f"(before lt {_n(low)}) * (after gt {_n(high)})" if rising
+                else f"(before gt {_n(high)}) * (after lt {_n(low)})")
     lines += [
         f"let switched = {switched}",
         "if switched",
@@ -240,13 +255,12 @@ def edge_results(edge):
     return names + [f"{edge.tag}_crossings"]
 
 
-def timing_job(netlist, corner, limit_slews, cell=CELL):
+def timing_block(corner, limit_slews, prefix=""):
     """Clock-to-Q, output slew, pin charge and switching energy over the table."""
-    control = list(CONTROL_HEAD)
-    results = []
+    control, results = [], []
     for slew_index in range(len(limit_slews)):
         for load_index, load in enumerate(LOADS):
-            clock, data, edges, stop = timing_run(limit_slews, slew_index, load_index)
+            clock, data, edges, stop = timing_run(limit_slews, slew_index, load_index, prefix)
             control += ["",
                         f"* CLK_N slew {limit_slews[slew_index] * 1e9:.4g} ns, load {load * 1e12:g} pF",
                         f"alter @cload[capacitance] = {_n(load)}",
@@ -257,8 +271,7 @@ def timing_job(netlist, corner, limit_slews, cell=CELL):
                 control += edge_measures(edge, corner.vdd)
                 results += edge_results(edge)
             control.append("destroy")
-    return harness.Job(f"{cell}_timing_{corner.name}", str(netlist), corner, 0,
-                       CELL_CIRCUIT.format(cell=cell), "\n".join(control), tuple(results))
+    return control, results
 
 
 # ----------------------------------------------------------------------
@@ -294,9 +307,9 @@ class Constraint:
     def timing(self):
         """Preset start, clock rise, capture middle and end of the capture window."""
         full = self.full
-        rise = 1e-9 + full + 10e-9
-        capture = rise + full + 3.5 * full + 12e-9 + CONSTRAINT_MARGIN
-        stop = capture + 2 * full + 20e-9 + CONSTRAINT_MARGIN
+        rise = 1e-9 + full + SETTLE
+        capture = rise + full + 3.5 * full + SETTLE + CONSTRAINT_MARGIN
+        stop = capture + 2 * full + SETTLE + CONSTRAINT_MARGIN
         return rise, capture, stop
 
 
@@ -371,22 +384,21 @@ def constraint_measures(item, vdd):
     return lines
 
 
-def constraint_items(limit_slews, kind):
+def constraint_items(limit_slews, kind, prefix=""):
     items = []
     for index in CONSTRAINT_AT:
         for data in ("rise", "fall"):
-            items.append(Constraint(kind, limit_slews[index], data, f"{kind}_s{index}_{data}"))
+            items.append(Constraint(kind, limit_slews[index], data, f"{prefix}{kind}_s{index}_{data}"))
     return items
 
 
-def constraint_job(netlist, corner, limit_slews, kind, cell=CELL):
-    control = list(CONTROL_HEAD) + [f"alter @cload[capacitance] = {_n(CONSTRAINT_LOAD)}"]
+def constraint_block(corner, limit_slews, kind, prefix=""):
+    control = ["", f"alter @cload[capacitance] = {_n(CONSTRAINT_LOAD)}"]
     results = []
-    for item in constraint_items(limit_slews, kind):
+    for item in constraint_items(limit_slews, kind, prefix):
         control += constraint_measures(item, corner.vdd)
         results += [f"{item.tag}_{name}" for name in ("value", "reference", "bracketed", "step")]
-    return harness.Job(f"{cell}_{kind}_{corner.name}", str(netlist), corner, 0,
-                       CELL_CIRCUIT.format(cell=cell), "\n".join(control), tuple(results))
+    return control, results
 
 
 # ----------------------------------------------------------------------
@@ -396,17 +408,18 @@ def constraint_job(netlist, corner, limit_slews, kind, cell=CELL):
 STATES = tuple((clock, data, stored) for clock in (0, 1) for data in (0, 1) for stored in (0, 1))
 
 
-def state_name(state):
+def state_name(state, prefix=""):
     clock, data, stored = state
-    return f"leakage_c{clock}_d{data}_q{stored}"
+    return f"{prefix}leakage_c{clock}_d{data}_q{stored}"
 
 
-def leakage_job(netlist, corner, cell=CELL):
+def leakage_block(corner, prefix=""):
     """Power drawn from every source in each held state of CLK_N, D and Q."""
-    control = list(CONTROL_HEAD) + [
+    control = [
         "",
         "* Leakage is picoamperes, so the current tolerance and the",
-        "* conductance ngspice adds across each junction are both lowered.",
+        "* conductance ngspice adds across each junction are both lowered",
+        "* here and given back their defaults after the last state.",
         f"option gmin={_n(LEAKAGE_GMIN)} abstol={_n(LEAKAGE_ABSTOL)}",
     ]
     results = []
@@ -414,14 +427,14 @@ def leakage_job(netlist, corner, cell=CELL):
         clock_level, data_level, stored = state
         clock = [(0.0, 1.0), (1e-9, 1.0), (1.1e-9, 0.0)]
         if clock_level:
-            clock += [(10e-9, 0.0), (10.1e-9, 1.0)]
+            clock += [(1.1e-9 + SETTLE, 0.0), (1.2e-9 + SETTLE, 1.0)]
         data = [(0.0, float(stored)), (5e-9, float(stored)), (5.1e-9, float(data_level))]
-        name = state_name(state)
+        name = state_name(state, prefix)
         control += ["",
                     f"* CLK_N {clock_level}, D {data_level}, Q {stored}",
                     f"alter @vclock[pwl] = {_pwl(clock)}",
                     f"alter @vdata[pwl] = {_pwl(data)}",
-                    f"tran {_n(STEP)} {_n(LEAKAGE_STOP)} 0 {_n(1e-9)} uic",
+                    f"tran {_n(STEP)} {_n(LEAKAGE_STOP)} 0 {_n(LEAKAGE_STEP)} uic",
                     "let drawn = -(v(vpwr) * i(vpwr) + v(clk_n) * i(eclock) + v(d) * i(edata))",
                     f"meas tran power avg drawn from={_n(LEAKAGE_START)} to={_n(LEAKAGE_STOP)}",
                     f"meas tran output find v(q) at={_n(LEAKAGE_STOP)}",
@@ -430,15 +443,15 @@ def leakage_job(netlist, corner, cell=CELL):
                     f"print {name} {name}_q",
                     "destroy"]
         results += [name, f"{name}_q"]
-    return harness.Job(f"{cell}_leakage_{corner.name}", str(netlist), corner, 0,
-                       CELL_CIRCUIT.format(cell=cell), "\n".join(control), tuple(results))
+    control += ["", f"option gmin={_n(DEFAULT_GMIN)} abstol={_n(DEFAULT_ABSTOL)}"]
+    return control, results
 
 
 # ----------------------------------------------------------------------
 # Three-slice chain
 # ----------------------------------------------------------------------
 
-def chain_circuit(cell=CELL):
+def chain_circuit(cell):
     lines = ["VPWR        vpwr        0  {vdd}",
              "VGND        vgnd        0  0",
              f"Vclock      clock_unit  0  PULSE(1 0 {_n(CHAIN_PERIOD)} 1n 1n 49n {_n(CHAIN_PERIOD)})",
@@ -464,7 +477,7 @@ def chain_checks():
     return checks
 
 
-def chain_trial(vdd, ramp_vector):
+def chain_trial(vdd, ramp_vector, step=CHAIN_STEP):
     """Control lines of one chain run at the ramp held in a const vector; sets `errors`."""
     half = vdd / 2
     lines = [f"let clock_delay = {_n(CHAIN_PERIOD)} - {ramp_vector} / 2",
@@ -473,7 +486,7 @@ def chain_trial(vdd, ramp_vector):
              "alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width "
              f"{_n(CHAIN_PERIOD)} ]",
              f"let sample_shift = {ramp_vector} / 2 + 2e-9",
-             f"tran {_n(STEP)} {_n(bench.CHAIN_STOP)} 0 {_n(CHAIN_STEP)} uic",
+             f"tran {_n(STEP)} {_n(bench.CHAIN_STOP)} 0 {_n(step)} uic",
              "let wrong = 0"]
     for edge, slice_number, bit in chain_checks():
         lines += [f"let sample_time = {_n(edge * CHAIN_PERIOD)} - sample_shift",
@@ -483,40 +496,76 @@ def chain_trial(vdd, ramp_vector):
     return lines
 
 
-def chain_bisection_job(netlist, corner, cell=CELL):
-    """Both ends, then CHAIN_STEPS halvings of the longest ramp that shifts every bit."""
-    control = list(CONTROL_HEAD) + ["setplot const",
-                                    f"let good = {_n(CHAIN_SHORTEST)}",
-                                    f"let fail = {_n(CHAIN_LONGEST)}"]
+def _indented(lines):
+    return ["  " + line if line else line for line in lines]
+
+
+def _recorded(names, values):
+    """Lines that store and print the named results from const vectors."""
+    lines = [f"let {name} = {value}" for name, value in zip(names, values)]
+    return lines + ["print " + " ".join(names)]
+
+
+def bisection_block(corner, prefix=""):
+    """Both ends, CHAIN_STEPS halvings between them, and the reruns of the bracket.
+
+    The halvings run only when the shortest ramp shifts and the longest
+    does not. When the longest shifts too, it alone runs again with the
+    step halved; otherwise both bracketing ramps run again with the step
+    halved and reltol ten times tighter. A skipped run prints NOT_RUN.
+    """
+    p = prefix
+    control = ["", f"* chain bisection at {corner.name}", "setplot const",
+               f"let good = {_n(CHAIN_SHORTEST)}",
+               f"let fail = {_n(CHAIN_LONGEST)}"]
     results = []
-    trials = [("good", None), ("fail", None)] + [("middle", step) for step in range(CHAIN_STEPS)]
-    for number, (which, _) in enumerate(trials):
-        control += ["", f"* chain run {number}", "setplot const"]
-        if which == "middle":
-            control.append("let middle = (good + fail) / 2")
+    for number, which in enumerate(("good", "fail")):
+        names = [f"{p}chain_ramp_{number}", f"{p}chain_errors_{number}"]
+        control += ["", f"* chain run {number}, the {'shortest' if number == 0 else 'longest'} ramp",
+                    "setplot const"]
         control += chain_trial(corner.vdd, which)
-        control += [f"let chain_ramp_{number} = {which}",
-                    f"let chain_errors_{number} = errors",
-                    f"print chain_ramp_{number} chain_errors_{number}"]
-        if which == "middle":
-            control += ["if errors eq 0", "  let good = middle", "else", "  let fail = middle", "end"]
-        results += [f"chain_ramp_{number}", f"chain_errors_{number}"]
-    return harness.Job(f"{cell}_chain_{corner.name}", str(netlist), corner, 0,
-                       chain_circuit(cell), "\n".join(control), tuple(results))
+        control += [f"let end_errors_{number} = errors"] + _recorded(names, [which, "errors"])
+        results += names
+    control += ["let searching = (end_errors_0 eq 0) * (end_errors_1 gt 0)",
+                "let longest_shifts = (end_errors_0 eq 0) * (end_errors_1 eq 0)"]
+
+    for number in range(2, CHAIN_STEPS + 2):
+        names = [f"{p}chain_ramp_{number}", f"{p}chain_errors_{number}"]
+        trial = ["let middle = (good + fail) / 2"] + chain_trial(corner.vdd, "middle")
+        trial += ["let step_ramp = middle", "let step_errors = errors",
+                  "if errors eq 0", "  let good = middle", "else", "  let fail = middle", "end"]
+        control += ["", f"* chain run {number}", "setplot const", "let step_ramp = 0",
+                    f"let step_errors = {NOT_RUN}", "if searching"] + _indented(trial) + ["end"]
+        control += _recorded(names, ["step_ramp", "step_errors"])
+        results += names
+
+    names = [f"{p}rerun_ramp_0", f"{p}rerun_errors_0", f"{p}rerun_ramp_1", f"{p}rerun_errors_1"]
+    bracket = [f"option reltol={_n(RERUN_RELTOL)}"]
+    bracket += chain_trial(corner.vdd, "good", RERUN_STEP) + ["let rerun_good = errors"]
+    bracket += chain_trial(corner.vdd, "fail", RERUN_STEP) + ["let rerun_fail = errors"]
+    bracket += [f"option reltol={_n(RELTOL)}",
+                "let rerun_good_ramp = good", "let rerun_fail_ramp = fail"]
+    longest = chain_trial(corner.vdd, "fail", RERUN_STEP) + ["let rerun_good = errors",
+                                                             "let rerun_good_ramp = fail"]
+    control += ["", "* reruns on a finer integrator", "setplot const",
+                "let rerun_good_ramp = 0", f"let rerun_good = {NOT_RUN}",
+                "let rerun_fail_ramp = 0", f"let rerun_fail = {NOT_RUN}",
+                "if searching"] + _indented(bracket) + ["end",
+                "setplot const",
+                "if longest_shifts"] + _indented(longest) + ["end", "setplot const"]
+    control += _recorded(names, ["rerun_good_ramp", "rerun_good", "rerun_fail_ramp", "rerun_fail"])
+    results += names
+    return control, results
 
 
-def chain_check_job(netlist, corner, ramps, sample=0, cell=CELL):
-    """The chain at given ramps, for the test of max_transition."""
-    control = list(CONTROL_HEAD)
-    results = []
-    for number, value in enumerate(ramps):
-        control += ["", f"* chain at {value * 1e9:.4g} ns ramps", "setplot const",
-                    f"let ramp_{number} = {_n(value)}"]
-        control += chain_trial(corner.vdd, f"ramp_{number}")
-        control += [f"let check_errors_{number} = errors", f"print check_errors_{number}"]
-        results.append(f"check_errors_{number}")
-    return harness.Job(f"{cell}_check_{corner.name}_sample{sample}", str(netlist), corner, sample,
-                       chain_circuit(cell), "\n".join(control), tuple(results))
+def check_block(corner, ramp, prefix=""):
+    """The chain at one ramp, for the test of max_transition."""
+    name = f"{prefix}check_errors"
+    control = ["", f"* chain at {ramp * 1e9:.4g} ns ramps at {corner.name}", "setplot const",
+               f"let check_ramp = {_n(ramp)}"]
+    control += chain_trial(corner.vdd, "check_ramp")
+    control += _recorded([name], ["errors"])
+    return control, [name]
 
 
 @dataclasses.dataclass
@@ -525,24 +574,69 @@ class Bisection:
     errors:   list
     longest:  float     # longest ramp that shifted every bit, or None
     failing:  float     # the ramp one step past it, or None when the longest end passed
+    reruns:   list = dataclasses.field(default_factory=list)    # [ramp, errors] on the finer integrator
+    note:     str = ""  # what the reruns found, for the report
+
+    @property
+    def agrees(self):
+        """Whether every rerun gave the count of the run it repeats."""
+        first = dict(zip(self.ramps, self.errors))
+        return all(first.get(ramp) == count for ramp, count in self.reruns)
 
 
 def read_bisection(results):
-    ramps = [results[f"chain_ramp_{number}"] for number in range(CHAIN_STEPS + 2)]
-    errors = [int(results[f"chain_errors_{number}"]) for number in range(CHAIN_STEPS + 2)]
+    count = CHAIN_STEPS + 2
+    runs = [(results[f"chain_ramp_{number}"], int(results[f"chain_errors_{number}"])) for number in range(count)]
+    if any(errors < NOT_RUN for _, errors in runs) or any(errors == NOT_RUN for _, errors in runs[:2]):
+        raise CharacteriseError("the bisection printed a count below zero for a run it made")
+    runs = [(ramp, errors) for ramp, errors in runs if errors != NOT_RUN]
+    ramps, errors = [ramp for ramp, _ in runs], [errors for _, errors in runs]
+    reruns = [[results[f"rerun_ramp_{number}"], int(results[f"rerun_errors_{number}"])] for number in (0, 1)]
+    reruns = [pair for pair in reruns if pair[1] != NOT_RUN]
+
     if errors[0] > 0:
-        if any(count == 0 for count in errors[1:]):
+        if any(value == 0 for value in errors[1:]):
             raise CharacteriseError(f"the chain fails at the shortest ramp, {ramps[0] * 1e9:.3g} ns, "
                                     "but shifts at a longer one, so its errors do not grow with the ramp")
+        if reruns:
+            raise CharacteriseError("the chain fails at the shortest ramp, yet the deck ran reruns")
         return Bisection(ramps, errors, None, ramps[0])
+
     if errors[1] == 0:
-        return Bisection(ramps, errors, ramps[1], None)
-    good = max(value for value, count in zip(ramps, errors) if count == 0)
-    failing = min(value for value, count in zip(ramps, errors) if count > 0)
+        if len(ramps) != 2 or [ramp for ramp, _ in reruns] != [ramps[1]]:
+            raise CharacteriseError("the chain shifts at the longest ramp, so the deck must stop there "
+                                    "and run that ramp once more")
+        lost = reruns[0][1]
+        if lost:
+            found = Bisection(ramps, errors, None, None, reruns,
+                              f"the chain shifts every bit at {ramps[1] * 1e9:.3g} ns but loses {lost} "
+                              "with the step halved")
+            return found
+        return Bisection(ramps, errors, ramps[1], None, reruns,
+                         f"shifts every bit at {ramps[1] * 1e9:.3g} ns with the step halved too")
+
+    if len(ramps) != count:
+        raise CharacteriseError(f"the bisection ran {len(ramps)} of its {count} runs")
+    good = max(value for value, lost in zip(ramps, errors) if lost == 0)
+    failing = min(value for value, lost in zip(ramps, errors) if lost > 0)
     if failing <= good:
         raise CharacteriseError(f"the chain fails at {failing * 1e9:.3g} ns but shifts at "
                                 f"{good * 1e9:.3g} ns, so its errors do not grow with the ramp")
-    return Bisection(ramps, errors, good, failing)
+    if [ramp for ramp, _ in reruns] != [good, failing]:
+        raise CharacteriseError("the reruns are not of the two ramps that bracket the limit")
+    found = Bisection(ramps, errors, good, failing, reruns)
+    (_, good_lost), (_, failing_lost) = reruns
+    if found.agrees:
+        found.note = (f"the finer integrator agrees: {good_lost} bits lost at {good * 1e9:.3f} ns "
+                      f"and {failing_lost} at {failing * 1e9:.3f} ns")
+    else:
+        # Either count changed, so the limit lies somewhere in the bracket
+        # and is taken from its lower ramp, as it is anyway.
+        found.note = (f"the finer integrator disagrees: {good_lost} bits lost at {good * 1e9:.3f} ns "
+                      f"(bisection {errors[ramps.index(good)]}) and {failing_lost} at {failing * 1e9:.3f} ns "
+                      f"(bisection {errors[ramps.index(failing)]}), so the limit lies between the two "
+                      "and is taken from the lower")
+    return found
 
 
 # ----------------------------------------------------------------------
@@ -563,13 +657,15 @@ def leakage_states(results):
         read = results[f"{name}_q"]
         if (read > 0.5) != bool(stored):
             raise CharacteriseError(f"{name}: Q reads {read:.2f} of VPWR, so the state was not held")
+        if results[name] <= 0:
+            raise CharacteriseError(f"{name}: the cell draws {results[name]:g} W, so the state had not settled")
         condition = "&".join(("" if level else "!") + pin
                              for pin, level in (("CLK_N", clock), ("D", data), ("Q", stored)))
         states[condition] = results[name]
     return states
 
 
-def tables(corner, bisection, limit_slews, timing, setup, hold, leakage):
+def tables(cell, corner, bisection, limit_slews, timing, setup, hold, leakage):
     """Every figure that the Liberty writer needs, in SI units."""
     vdd = corner.vdd
     for name, value in timing.items():
@@ -615,7 +711,7 @@ def tables(corner, bisection, limit_slews, timing, setup, hold, leakage):
         return [found[f"{kind}_s{index}_{edge}_value"] for index in CONSTRAINT_AT]
 
     return {
-        "cell":             CELL,
+        "cell":             cell,
         "corner":           dataclasses.asdict(corner),
         "chain":            dataclasses.asdict(bisection),
         "max_transition":   limit_slews[-1],
@@ -638,18 +734,86 @@ def tables(corner, bisection, limit_slews, timing, setup, hold, leakage):
 # Whole run
 # ----------------------------------------------------------------------
 
-def check_ramps(bisection):
-    """The ramps of the max_transition test: the limit's ramp, and one step past the found one."""
-    return (max_transition(bisection.longest) / RAMP_SHARE, bisection.failing)
+def groups(corner_list):
+    """Corners that share a process and a temperature, in their order.
+
+    Such corners differ only in their supply, which the control block
+    sets, so one deck serves them all and loads the models once.
+    """
+    found = {}
+    for corner in corner_list:
+        found.setdefault((corner.process, corner.temp), []).append(corner)
+    return [tuple(group) for group in found.values()]
 
 
-def check_jobs(netlist, corner, bisection, cell=CELL):
-    """The chain at max_transition / 0.6 with mismatch at typical corners, and one step past."""
-    limit_ramp, failing = check_ramps(bisection)
-    nominal = [limit_ramp] + ([failing] if failing else [])
-    jobs = [chain_check_job(netlist, corner, nominal, 0, cell)]
-    if corner.process == "tt":
-        jobs += [chain_check_job(netlist, corner, [limit_ramp], sample, cell)
+def supply(corner):
+    value = _n(corner.vdd)
+    return ["", f"* supply of {corner.name}", f"alter vpwr dc = {value}",
+            f"alter @eclock[gain] = {value}", f"alter @edata[gain] = {value}"]
+
+
+def prefix(index):
+    return f"c{index}_"
+
+
+def split(results, index):
+    """The results of one corner of a group's deck, without its prefix."""
+    head = prefix(index)
+    return {name[len(head):]: value for name, value in results.items() if name.startswith(head)}
+
+
+def group_job(kind, netlist, cell, blocks, circuit, sample=0):
+    """One deck over corners of one process and temperature, each block after its supply."""
+    corners = [corner for corner, _ in blocks]
+    if len({(corner.process, corner.temp) for corner in corners}) != 1:
+        raise CharacteriseError(f"{kind} deck of {cell}: corners {[corner.name for corner in corners]} "
+                                "do not share one process and temperature")
+    control, results = list(CONTROL_HEAD), []
+    for corner, (lines, names) in blocks:
+        control += supply(corner) + lines
+        results += names
+    name = f"{cell}_{kind}_{'_'.join(corner.name for corner in corners)}"
+    if kind == "check":
+        name += f"_sample{sample}"
+    return harness.Job(name, str(netlist), corners[0], sample, circuit, "\n".join(control), tuple(results))
+
+
+def bisection_job(netlist, cell, group):
+    blocks = [(corner, bisection_block(corner, prefix(index))) for index, corner in enumerate(group)]
+    return group_job("chain", netlist, cell, blocks, chain_circuit(cell))
+
+
+def tables_job(netlist, cell, entries):
+    """Timing, setup, hold and leakage of each (corner, slew axis) entry; leakage last."""
+    blocks = []
+    for index, (corner, limit_slews) in enumerate(entries):
+        lines, names = [], []
+        for part in (timing_block(corner, limit_slews, prefix(index)),
+                     constraint_block(corner, limit_slews, "setup", prefix(index)),
+                     constraint_block(corner, limit_slews, "hold", prefix(index)),
+                     leakage_block(corner, prefix(index))):
+            lines += part[0]
+            names += part[1]
+        blocks.append((corner, (lines, names)))
+    return group_job("tables", netlist, cell, blocks, CELL_CIRCUIT.format(cell=cell))
+
+
+def limit_ramp(bisection):
+    """The full ramp of max_transition, at which the chain must shift."""
+    return max_transition(bisection.longest) / RAMP_SHARE
+
+
+def check_jobs(netlist, cell, entries):
+    """The chain at max_transition / 0.6 for each (corner, bisection) entry of one group.
+
+    The nominal run covers every corner, and the mismatch samples the
+    typical ones.
+    """
+    blocks = [(corner, check_block(corner, limit_ramp(found), prefix(index)))
+              for index, (corner, found) in enumerate(entries)]
+    jobs = [group_job("check", netlist, cell, blocks, chain_circuit(cell))]
+    if entries and entries[0][0].process == "tt":
+        jobs += [group_job("check", netlist, cell, blocks, chain_circuit(cell), sample)
                  for sample in range(1, SAMPLES + 1)]
     return jobs
 
@@ -661,51 +825,59 @@ class Outcome:
     reason:    str          # why not
 
 
-def characterise(netlist, corner_list, workers, out=harness.OUT, cell=CELL, log=print):
-    """Chain bisection first, since it sets the slew axis, then every table."""
+def characterise(slices, corner_list, workers, out=harness.OUT, log=print):
+    """Chain bisection first, since it sets the slew axes, then every table.
+
+    slices is a list of (cell, netlist); the answer gives each cell its
+    outcomes in the order of corner_list.
+    """
+    corner_groups = groups(corner_list)
     started = time.monotonic()
-    chain = harness.run([chain_bisection_job(netlist, corner, cell) for corner in corner_list],
-                        workers, out)
+    jobs = {(cell, group): bisection_job(netlist, cell, group) for cell, netlist in slices for group in corner_groups}
+    chain = harness.run(list(jobs.values()), workers, out)
     log(f"chain bisection: {time.monotonic() - started:.0f} s")
-    bisections, outcomes, jobs = {}, {}, []
-    for corner in corner_list:
-        bisection = read_bisection(chain[f"{cell}_chain_{corner.name}"])
-        bisections[corner.name] = bisection
-        tried = ", ".join(f"{value * 1e9:.3g} ns: {count}" for value, count in
-                          zip(bisection.ramps, bisection.errors))
-        if bisection.longest is None:
-            outcomes[corner.name] = Outcome(corner, None, "the chain loses bits at every ramp "
-                                            f"tried ({tried})")
-            continue
-        log(f"{corner.name}: longest good ramp {bisection.longest * 1e9:.3f} ns "
-            f"(wrong bits by ramp {tried})")
-        limit_slews = slews(max_transition(bisection.longest))
-        jobs += [timing_job(netlist, corner, limit_slews, cell),
-                 constraint_job(netlist, corner, limit_slews, "setup", cell),
-                 constraint_job(netlist, corner, limit_slews, "hold", cell),
-                 leakage_job(netlist, corner, cell)]
-        jobs += check_jobs(netlist, corner, bisection, cell)
+
+    bisections, outcomes, later = {}, {}, []
+    for (cell, group), job in jobs.items():
+        for index, corner in enumerate(group):
+            found = read_bisection(split(chain[job.name], index))
+            bisections[(cell, corner.name)] = found
+            tried = ", ".join(f"{value * 1e9:.3g} ns: {count}" for value, count in zip(found.ramps, found.errors))
+            if found.longest is None:
+                reason = found.note or f"the chain loses bits at every ramp tried ({tried})"
+                outcomes[(cell, corner.name)] = Outcome(corner, None, reason)
+                continue
+            log(f"{cell} {corner.name}: longest good ramp {found.longest * 1e9:.3f} ns "
+                f"(wrong bits by ramp {tried}); {found.note}")
+
+    table_jobs, check_sets = {}, {}
+    for cell, netlist in slices:
+        for group in corner_groups:
+            kept = [corner for corner in group if (cell, corner.name) not in outcomes]
+            if not kept:
+                continue
+            entries = [(corner, slews(max_transition(bisections[(cell, corner.name)].longest))) for corner in kept]
+            table_jobs[(cell, kept[0].name)] = (kept, tables_job(netlist, cell, entries))
+            check_sets[(cell, kept[0].name)] = check_jobs(netlist, cell,
+                                                          [(corner, bisections[(cell, corner.name)]) for corner in kept])
+    later = [job for _, job in table_jobs.values()] + [job for jobs in check_sets.values() for job in jobs]
 
     started = time.monotonic()
-    results = harness.run(jobs, workers, out)
+    results = harness.run(later, workers, out)
     log(f"tables and max_transition checks: {time.monotonic() - started:.0f} s")
-    for corner in corner_list:
-        if corner.name in outcomes:
-            continue
-        bisection = bisections[corner.name]
-        limit_slews = slews(max_transition(bisection.longest))
-        found = tables(corner, bisection, limit_slews,
-                       results[f"{cell}_timing_{corner.name}"],
-                       results[f"{cell}_setup_{corner.name}"],
-                       results[f"{cell}_hold_{corner.name}"],
-                       results[f"{cell}_leakage_{corner.name}"])
-        checks = {name: values for name, values in results.items()
-                  if name.startswith(f"{cell}_check_{corner.name}_")}
-        found["checks"] = {name.rsplit("_", 1)[1]: [int(value) for value in values.values()]
-                           for name, values in checks.items()}
-        found["check_ramps"] = [value for value in check_ramps(bisection) if value]
-        outcomes[corner.name] = Outcome(corner, found, "")
-    return [outcomes[corner.name] for corner in corner_list]
+
+    for key, (kept, job) in table_jobs.items():
+        cell = key[0]
+        for index, corner in enumerate(kept):
+            found = bisections[(cell, corner.name)]
+            figures = split(results[job.name], index)
+            limit_slews = slews(max_transition(found.longest))
+            tables_found = tables(cell, corner, found, limit_slews, figures, figures, figures, figures)
+            tables_found["checks"] = {f"sample{check.sample}": [int(split(results[check.name], index)["check_errors"])]
+                                      for check in check_sets[key]}
+            tables_found["check_ramps"] = [limit_ramp(found)]
+            outcomes[(cell, corner.name)] = Outcome(corner, tables_found, "")
+    return {cell: [outcomes[(cell, corner.name)] for corner in corner_list] for cell, _ in slices}
 
 
 # ----------------------------------------------------------------------
@@ -719,7 +891,8 @@ def figure_rows(found):
     leakage = list(found["leakage"].values())
     tried = ", ".join(f"{value * 1e9:.2f}" for value, count in zip(chain["ramps"], chain["errors"])
                       if count == 0)
-    past = f"{chain['failing'] * 1e9:.2f}" if chain["failing"] else "none tried"
+    past = f"{chain['failing'] * 1e9:.2f}" if chain["failing"] else "none, the longest ramp shifts"
+    reruns = "; ".join(f"{ramp * 1e9:.2f} ns: {count}" for ramp, count in chain["reruns"])
     return [
         ("Clock-to-Q, Q rising, 0.1 pF, 0.1 ns CLK_N slew",  f"{found['delay']['rise'][0][load] * 1e9:.3f}", "ns"),
         ("Clock-to-Q, Q falling, 0.1 pF, 0.1 ns CLK_N slew", f"{found['delay']['fall'][0][load] * 1e9:.3f}", "ns"),
@@ -743,26 +916,71 @@ def figure_rows(found):
          f"{min(leakage) * 1e12:.1f} / {sum(leakage) / len(leakage) * 1e12:.1f} / {max(leakage) * 1e12:.1f}", "pW"),
         ("Longest good 0 to 100% CLK_N ramp of the chain",   f"{chain['longest'] * 1e9:.2f}", "ns"),
         ("Ramp one bisection step past it",                  past, "ns"),
+        ("Bits lost on the finer integrator, by ramp",        reruns, ""),
         ("Ramps tried that shifted every bit",               tried, "ns"),
         ("max_transition on CLK_N, 0.45 of the ramp",        f"{found['max_transition'] * 1e9:.3f}", "ns"),
     ]
 
 
-def rst(outcomes, command):
+def comparison_rows(outcomes, areas):
+    """(figure, corner, value per cell) rows that set the cells side by side at each corner."""
+    load = LOADS.index(ELECTRODE)
+    cells = list(outcomes)
+
+    def pair(first, second, scale, digits):
+        return f"{first * scale:.{digits}f} / {second * scale:.{digits}f}"
+
+    figures = [
+        ("Clock-to-Q at 0.1 pF, Q rising / falling (ns)",
+         lambda found: pair(found["delay"]["rise"][0][load], found["delay"]["fall"][0][load], 1e9, 3)),
+        ("Setup, the greater of D rising and falling (ns)",
+         lambda found: f"{max(found['setup']['rise'][0], found['setup']['fall'][0]) * 1e9:.3f}"),
+        ("Hold, the greater of D rising and falling (ns)",
+         lambda found: f"{max(found['hold']['rise'][0], found['hold']['fall'][0]) * 1e9:.3f}"),
+        ("Pin capacitance of D, rising / falling (fF)",
+         lambda found: pair(found["capacitance"]["D"]["rise"], found["capacitance"]["D"]["fall"], 1e15, 2)),
+        ("Pin capacitance of CLK_N, rising / falling (fF)",
+         lambda found: pair(found["capacitance"]["CLK_N"]["rise"], found["capacitance"]["CLK_N"]["fall"], 1e15, 2)),
+        ("max_transition on CLK_N (ns)",
+         lambda found: f"{found['max_transition'] * 1e9:.3f}"),
+        ("Internal energy of a Q rise / fall at 0.1 pF (fJ)",
+         lambda found: pair(found["output_energy"]["rise"][0][load], found["output_energy"]["fall"][0][load], 1e15, 1)),
+    ]
+    rows = [("Area (um2)", "every corner", [f"{areas[cell]:.2f}" for cell in cells])]
+    for index, outcome in enumerate(outcomes[cells[0]]):
+        for figure, value in figures:
+            rows.append((figure, outcome.corner.name,
+                         [value(outcomes[cell][index].tables) if outcomes[cell][index].tables else "no Liberty"
+                          for cell in cells]))
+    return rows
+
+
+def rst(outcomes, command, areas=None):
+    """Datasheet tables of every cell at every corner, corner by corner, after their comparison."""
     lines = [f".. Written by {command} from the reports under build/characterise;",
              ".. change the characteriser or rerun make liberty, not this file.", ""]
-    for outcome in outcomes:
-        title = outcome.corner.name
-        lines += [title, "^" * len(title), ""]
-        if outcome.tables is None:
-            lines += [f"No Liberty is written at this corner, because {outcome.reason}.", ""]
-            continue
-        lines += ["The table gives the figures of sweep5v_flop_r at this corner.", "",
+    corner_names = [outcome.corner.name for outcome in next(iter(outcomes.values()))]
+    if areas and len(outcomes) > 1:
+        lines += ["Comparison", "^" * len("Comparison"), "",
+                  "The table sets the cells side by side at each corner, at the 0.1 ns CLK_N slew.", "",
                   ".. list-table::", "   :header-rows: 1", "",
-                  "   * - Figure", "     - Value", "     - Unit"]
-        for figure, value, unit in figure_rows(outcome.tables):
-            lines += [f"   * - {figure}", f"     - {value}", f"     - {unit}"]
+                  "   * - Figure", "     - Corner"] + [f"     - {cell}" for cell in outcomes]
+        for figure, corner, values in comparison_rows(outcomes, areas):
+            lines += [f"   * - {figure}", f"     - {corner}"] + [f"     - {value}" for value in values]
         lines.append("")
+    for index, title in enumerate(corner_names):
+        lines += [title, "^" * len(title), ""]
+        for cell, found in outcomes.items():
+            outcome = found[index]
+            if outcome.tables is None:
+                lines += [f"No Liberty of {cell} is written at this corner, because {outcome.reason}.", ""]
+                continue
+            lines += [f"The table gives the figures of {cell} at this corner.", "",
+                      ".. list-table::", "   :header-rows: 1", "",
+                      "   * - Figure", "     - Value", "     - Unit"]
+            for figure, value, unit in figure_rows(outcome.tables):
+                lines += [f"   * - {figure}", f"     - {value}", f"     - {unit}"]
+            lines.append("")
     return "\n".join(lines)
 
 
@@ -770,29 +988,38 @@ def rst(outcomes, command):
 # Command line
 # ----------------------------------------------------------------------
 
-def write_outputs(outcomes, lib_folder, report_folder, area, command):
-    """Liberty per corner and a JSON report per corner, into emptied folders."""
+def write_outputs(outcomes, areas, lib_folder, report_folder, command):
+    """Liberty per corner with every cell characterised there, and a JSON report per cell and corner.
+
+    Both folders are emptied first.
+    """
     from sweepflop import liberty
 
     for folder in (lib_folder, report_folder):
         shutil.rmtree(folder, ignore_errors=True)
         Path(folder).mkdir(parents=True)
-    for outcome in outcomes:
-        report = {"corner": dataclasses.asdict(outcome.corner), "reason": outcome.reason,
-                  "tables": outcome.tables}
-        (Path(report_folder) / f"{outcome.corner.name}.json").write_text(json.dumps(report, indent=1))
-        if outcome.tables is None:
-            continue
-        text = liberty.library(outcome.tables, area, command)
-        (Path(lib_folder) / liberty.file_name(outcome.corner.name)).write_text(text)
+    by_corner = {}
+    for cell, found in outcomes.items():
+        (Path(report_folder) / cell).mkdir()
+        for outcome in found:
+            report = {"cell": cell, "corner": dataclasses.asdict(outcome.corner), "reason": outcome.reason,
+                      "tables": outcome.tables}
+            (Path(report_folder) / cell / f"{outcome.corner.name}.json").write_text(json.dumps(report, indent=1))
+            by_corner.setdefault(outcome.corner.name, [])
+            if outcome.tables is not None:
+                by_corner[outcome.corner.name].append((outcome.tables, areas[cell]))
+    for corner, cells in by_corner.items():
+        if cells:
+            text = liberty.library(cells, command)
+            (Path(lib_folder) / liberty.file_name(corner)).write_text(text)
 
 
-def summary(outcome):
+def summary(cell, outcome):
     if outcome.tables is None:
-        return f"{outcome.corner.name:<14} no Liberty: {outcome.reason}"
+        return f"{cell} {outcome.corner.name:<14} no Liberty: {outcome.reason}"
     found = outcome.tables
     load = LOADS.index(ELECTRODE)
-    return (f"{outcome.corner.name:<14} max_transition {found['max_transition'] * 1e9:6.3f} ns "
+    return (f"{cell} {outcome.corner.name:<14} max_transition {found['max_transition'] * 1e9:6.3f} ns "
             f"(ramp {found['chain']['longest'] * 1e9:6.3f} ns), "
             f"clock-to-Q at 0.1 pF rise {found['delay']['rise'][0][load] * 1e9:.3f} ns "
             f"fall {found['delay']['fall'][0][load] * 1e9:.3f} ns, "
@@ -802,9 +1029,9 @@ def summary(outcome):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sweepflop.characterise",
-                                     description="Liberty of a slice at a set of corners.")
-    parser.add_argument("--netlist", required=True, help="the netlist that signoff extract wrote")
-    parser.add_argument("--lef", required=True, help="the cell's LEF, for its area")
+                                     description="Liberty of slices at a set of corners.")
+    parser.add_argument("--slice", nargs=3, action="append", required=True, metavar=("CELL", "NETLIST", "LEF"),
+                        help="a cell, the netlist that signoff extract wrote of it, and its LEF for the area")
     parser.add_argument("--corners", default="ci", choices=("ci", "other"))
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--lib", required=True, help="folder for the Liberty files, emptied first")
@@ -816,23 +1043,31 @@ def main(argv=None):
     from sweepflop import liberty, views
 
     try:
-        if not Path(args.netlist).is_file():
-            raise CharacteriseError(f"no netlist at {args.netlist}")
-        width, height = views.lef_size(Path(args.lef).read_text(), CELL)
-        outcomes = characterise(args.netlist, corners(args.corners), args.jobs, args.out)
+        cells = [cell for cell, _, _ in args.slice]
+        if len(set(cells)) != len(cells):
+            raise CharacteriseError(f"a cell is given twice in {cells}")
+        areas = {}
+        for cell, netlist, lef in args.slice:
+            if not Path(netlist).is_file():
+                raise CharacteriseError(f"no netlist at {netlist}")
+            width, height = views.lef_size(Path(lef).read_text(), cell)
+            areas[cell] = width * height
+        outcomes = characterise([(cell, netlist) for cell, netlist, _ in args.slice],
+                                corners(args.corners), args.jobs, args.out)
     except (CharacteriseError, harness.JobError, views.ViewError, OSError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     command = "python3 -m sweepflop.characterise --corners " + args.corners
     try:
-        write_outputs(outcomes, args.lib, args.report, width * height, command)
+        write_outputs(outcomes, areas, args.lib, args.report, command)
     except liberty.LibertyError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     if args.rst:
-        Path(args.rst).write_text(rst(outcomes, command))
-    for outcome in outcomes:
-        print(summary(outcome))
+        Path(args.rst).write_text(rst(outcomes, command, areas))
+    for cell, found in outcomes.items():
+        for outcome in found:
+            print(summary(cell, outcome))
     return 0
 
 

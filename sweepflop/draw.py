@@ -140,19 +140,20 @@ def contact_column(sketch, x, low, high):
 
 def draw_row(sketch, frame, circuit, layout, kind):
     """Diffusion of one row; returns {contact column: (net, li1 bottom, li1 top)}."""
-    placed = {gate: (device, left, right, layout.finger_width(circuit, device.name))
+    placed = {gate: (device, left, right, layout.finger_width(circuit, device.name), gate + layout.span(device))
               for gate, device, left, right in layout.units(circuit, kind)}
+    ending = {entry[4]: entry for entry in placed.values()}     # by the contact column where each ends
 
+    # A long device's diffusion runs unbroken from its first contact column to its last.
     contacts = {}
-    for gate, (device, left, right, width) in placed.items():
-        x = frames.gate_x(gate)
+    for gate, (device, left, right, width, end) in placed.items():
         low, high = device_span(frame, kind, width)
-        sketch.box("diff", x - GATE_HALF, low, x + GATE_HALF, high)
+        sketch.box("diff", frames.contact_x(gate) + GAP_HALF, low, frames.contact_x(end) - GAP_HALF, high)
 
-        for index, net in ((gate, left), (gate + 1, right)):
+        for index, net in ((gate, left), (end, right)):
             if index in contacts:
                 continue
-            other = placed.get(gate + 1) if index == gate + 1 else placed.get(gate - 1)
+            other = placed.get(end) if index == end else ending.get(gate)
             cx = frames.contact_x(index)
             if other is None:
                 reach = (cx - END_REACH, cx + GAP_HALF) if index == gate else (cx - GAP_HALF, cx + END_REACH)
@@ -160,8 +161,8 @@ def draw_row(sketch, frame, circuit, layout, kind):
                 contacts[index] = (net, *contact_column(sketch, cx, low, high))
                 continue
 
-            other_device, other_left, other_right, other_width = other
-            other_net = other_left if index == gate + 1 else other_right
+            other_device, other_left, other_right, other_width, _ = other
+            other_net = other_left if index == end else other_right
             if other_net != net:
                 raise DrawError(f"{layout.cell}: {device.name} and {other_device.name} meet at column {index} "
                                 f"with nets {net} and {other_net}")
@@ -171,7 +172,7 @@ def draw_row(sketch, frame, circuit, layout, kind):
             sketch.box("diff", cx - GAP_HALF, narrow[0], cx + GAP_HALF, narrow[1])
             if wide != narrow:
                 # The wider device's diffusion steps down clear of the narrower gate (poly.4, licon.5a).
-                wide_left = (high - low) > (other_high - other_low) if index == gate + 1 else (other_high - other_low) > (high - low)
+                wide_left = (high - low) > (other_high - other_low) if index == end else (other_high - other_low) > (high - low)
                 reach = (cx - GAP_HALF, cx + STEP_REACH) if wide_left else (cx - STEP_REACH, cx + GAP_HALF)
                 sketch.box("diff", reach[0], wide[0], reach[1], wide[1])
             contacts[index] = (net, *contact_column(sketch, cx, *wide))
@@ -186,10 +187,34 @@ def served_by_met2(net, row):
     return net == "CLK_N" and row == frames.CLOCK_ROW
 
 
+def data_gate(gates, stubs):
+    """x of the first gate of a D that reaches no diffusion, where its via stack sits; None otherwise."""
+    if stubs.get("D"):
+        return None
+    found = [(x, row) for net, row, x in gates if net == "D"]
+    if not found:
+        raise DrawError("D has no diffusion contact or gate to reach the data track")
+    first = min(x for x, _ in found)
+    if (first, frames.DATA_ROW) not in found:
+        raise DrawError(f"the first gate of D at x = {first:g} has no contact on the data row {frames.DATA_ROW}")
+    return first
+
+
 def via_stack(sketch, x, y, net):
     sketch.square("mcon", x, y, CONTACT)
     sketch.box("met1", x - PAD_HALF_X, y - PAD_HALF_Y, x + PAD_HALF_X, y + PAD_HALF_Y, net)
     sketch.square("via", x, y, rule("via.1a"))
+
+
+def draw_body(sketch, layout, column, device, low, high):
+    """Poly of a long gate over its diffusion, centred between its end contacts."""
+    span = layout.span(device)
+    longest = frames.longest_gate(span)
+    if round(device.length, 4) != longest:
+        raise DrawError(f"{layout.cell}: {device.name} is {device.length:g} um long, and a gate over "
+                        f"{span} columns is drawn {longest:g} um long only")
+    x = (frames.contact_x(column.gate) + frames.contact_x(column.gate + span)) / 2
+    sketch.box("poly", x - longest / 2, low - rule("poly.8"), x + longest / 2, high + rule("poly.8"))
 
 
 def draw_gates(sketch, frame, circuit, layout):
@@ -201,6 +226,12 @@ def draw_gates(sketch, frame, circuit, layout):
         p = circuit.device(column.p) if column.p else None
         n_span = device_span(frame, "n", layout.finger_width(circuit, column.n)) if n else None
         p_span = device_span(frame, "p", layout.finger_width(circuit, column.p)) if p else None
+
+        # Bodies of long gates, whose necks follow as 0.5 um gates
+        for device, extent in ((n, n_span), (p, p_span)):
+            if device and layout.span(device) > 1:
+                draw_body(sketch, layout, column, device, *extent)
+
         if column.shared:
             bottom = n_span[0] - rule("poly.8")
             top = p_span[1] + rule("poly.8")
@@ -234,6 +265,14 @@ def draw_stubs(sketch, frame, layout, lower, upper):
     rail_ground_top, rail_power_bottom = frame.ptap_top, frame.ntap_bottom
     rows = frame.rows
     reach = {net: [rows[row] for other, row in layout.tracks if other == net] for net, _ in layout.tracks}
+
+    # Risers of CLK_N reach the clock row, where each takes a via stack to the met2 track.
+    clocked = sorted({index for side in (lower, upper) for index, entry in side.items() if entry[0] == "CLK_N"})
+    if clocked:
+        reach.setdefault("CLK_N", []).append(rows[frames.CLOCK_ROW])
+        for index in clocked:
+            via_stack(sketch, frames.contact_x(index), rows[frames.CLOCK_ROW], "CLK_N")
+
     for index in sorted(set(lower) | set(upper)):
         x = frames.contact_x(index)
         n_side, p_side = lower.get(index), upper.get(index)
@@ -262,6 +301,7 @@ def draw_stubs(sketch, frame, layout, lower, upper):
 
 def draw_tracks(sketch, frame, layout, gates, stubs):
     rows = frame.rows
+    pad = data_gate(gates, stubs)
     for net, row in layout.tracks:
         y = rows[row]
         points = [x for other, at, x in gates if other == net and at == row] + stubs.get(net, [])
@@ -272,17 +312,27 @@ def draw_tracks(sketch, frame, layout, gates, stubs):
         reach = HALF + rule("met1.5")
         sketch.box("met1", min(points) - reach, y - TRACK_HALF, max(points) + reach, y + TRACK_HALF, net)
     for net, row, x in gates:
-        if not served_by_met2(net, row) and (net, row) not in layout.tracks:
+        if served_by_met2(net, row) or (net == "D" and row == frames.DATA_ROW and x == pad):
+            continue
+        if (net, row) not in layout.tracks:
             raise DrawError(f"{layout.cell}: gate contact of {net} on row {row} has no track")
 
 
-def draw_data(sketch, frame, stubs):
+def draw_data(sketch, frame, gates, stubs):
     y = frame.data_y
     half = frames.DATA_WIDTH / 2
-    for net in ("D", "Q"):
-        if not stubs.get(net):
-            raise DrawError(f"no diffusion contact of {net} to reach the data track")
-    input_x, output_x = min(stubs["D"]), max(stubs["Q"])
+    if not stubs.get("Q"):
+        raise DrawError("no diffusion contact of Q to reach the data track")
+    pad = data_gate(gates, stubs)
+    input_x = min(stubs["D"]) if pad is None else pad
+    output_x = max(stubs["Q"])
+
+    # D's pad keeps the placer's two grid steps to the electrode and to Q's pad, so the met2 stubs stay apart.
+    steps = round(input_x / GRID)
+    if steps > round(frames.ELECTRODE_X / GRID) - 2 or steps + 2 > round(output_x / GRID):
+        raise DrawError(f"D's pad at x = {input_x:g} is not two grid steps left of the electrode "
+                        f"at x = {frames.ELECTRODE_X:g} and of Q's pad at x = {output_x:g}")
+
     via_stack(sketch, input_x, y, "D")
     via_stack(sketch, output_x, y, "Q")
     sketch.pin("met2", "D", 0, y - half, input_x + PAD_HALF_X, y + half, half, y)
@@ -298,10 +348,6 @@ def draw_data(sketch, frame, stubs):
 # ----------------------------------------------------------------------
 
 def slice_sketch(circuit, layout):
-    for device in circuit.devices.values():
-        if round(device.length, 4) > frames.GATE_LENGTH:
-            raise DrawError(f"{device.name} is {device.length:g} um long; the generator draws "
-                            f"{frames.GATE_LENGTH:g} um gates only")
     layout.check(circuit)
     try:
         frame = frames.fixed()
@@ -314,7 +360,7 @@ def slice_sketch(circuit, layout):
     gates = draw_gates(sketch, frame, circuit, layout)
     stubs = draw_stubs(sketch, frame, layout, lower, upper)
     draw_tracks(sketch, frame, layout, gates, stubs)
-    draw_data(sketch, frame, stubs)
+    draw_data(sketch, frame, gates, stubs)
     return sketch, frame
 
 

@@ -51,6 +51,8 @@ class Grid:
         self.electrode = um(frames.ELECTRODE_X)
         self.keepout   = um(frames.KEEPOUT)
         self.rail      = um(frames.RAIL)
+        self.pitch     = um(frames.GATE_PITCH)
+        self.lengths   = {um(frames.longest_gate(span)): span for span in range(1, frames.SPAN_LIMIT + 1)}
 
     def bands(self):
         """(layer, purpose, box) of every frame band, full width unless inset."""
@@ -92,6 +94,15 @@ class Grid:
 
     def on_row(self, doubled):
         return doubled in [2 * row for row in self.rows]
+
+    def between_contacts(self, doubled, span):
+        """Midway between contact columns k and k + span, so a gate column for odd spans."""
+        return (doubled - span * self.pitch) % (2 * self.pitch) == 0
+
+    def caps(self):
+        """Poly band between the gates' end caps, where only necks run."""
+        return db.Box(-self.width, um(self.frame.n_top + frames.rule("poly.8")),
+                      2 * self.width, um(self.frame.p_bottom - frames.rule("poly.8")))
 
     def in_channel(self, box):
         """Between the two diffusion rows, where the met1 tracks run."""
@@ -296,17 +307,43 @@ def check_contacts(shapes, grid):
 
 
 # ----------------------------------------------------------------------
+# Gates
+# ----------------------------------------------------------------------
+
+def check_gates(shapes, grid):
+    """Necks on the gate columns, and bodies of a drawable length centred between their contacts."""
+    found, count = [], 0
+    poly = shapes.region("poly").merged()
+    channel = db.Region(grid.caps())
+
+    for piece in ordered(poly & channel):
+        x, _ = centre(piece.bbox())
+        judge_place(found, "poly gate neck", piece.bbox(), [
+            (grid.on_gate_column(x), "off the gate columns x = 0.48 (2k + 1)")])
+        count += 1
+
+    lengths = ", ".join(f"{length * DBU:.2f}" for length in grid.lengths)
+    for piece in ordered(poly - channel):
+        box = piece.bbox()
+        x, _ = centre(box)
+        span = grid.lengths.get(box.width())
+        if not piece.is_box():
+            found.append(f"poly gate body {spot(box)} is not a rectangle")
+        elif span is None:
+            found.append(f"poly gate body {spot(box)} is {box.width() * DBU:.3f} um long, not one of {lengths}")
+        elif not grid.between_contacts(x, span):
+            middle = "the gate columns x = 0.48 (2k + 1)" if span == 1 else f"the middle of contact columns {span} apart"
+            found.append(f"poly gate body {spot(box)} is {box.width() * DBU:.2f} um long and off {middle}")
+        count += 1
+    return found, count
+
+
+# ----------------------------------------------------------------------
 # Routes
 # ----------------------------------------------------------------------
 
 def check_routes(shapes, grid):
     found, count = [], 0
-
-    for piece in shapes.pieces("poly"):
-        x, _ = centre(piece.bbox())
-        judge_place(found, "poly gate", piece.bbox(), [
-            (grid.on_gate_column(x), "off the gate columns x = 0.48 (2k + 1)")])
-        count += 1
 
     tracks = [polygon for polygon in shapes.region("met1").each() if grid.in_channel(polygon.bbox())]
     for piece in ordered(db.Region(tracks).merged()):
@@ -426,7 +463,7 @@ def judge(gds, cell):
 
     violations, bands = check_bands(shapes, grid)
     counted = 0
-    for part in (check_diffusion, check_contacts, check_routes, check_pins):
+    for part in (check_diffusion, check_contacts, check_gates, check_routes, check_pins):
         found, count = part(shapes, grid)
         violations += found
         counted += count

@@ -285,11 +285,26 @@ def check(figures):
         raise LibertyError(f"the report is garbled: {error}") from None
 
 
-def library(figures, area, command):
-    """The Liberty text of one corner."""
-    check(figures)
+def library(cells, command):
+    """The Liberty text of one corner from each cell's (figures, area).
+
+    Each table carries its own indices, since every cell's slew axis ends
+    at its own max_transition; the templates take the first cell's axes,
+    and the library's default limit is the least of the cells'.
+    """
+    if not cells:
+        raise LibertyError("no cell to write")
+    for figures, _ in cells:
+        check(figures)
+    names = [figures["cell"] for figures, _ in cells]
+    if len(set(names)) != len(names):
+        raise LibertyError(f"a cell is written twice: {names}")
+    if len({figures["corner"]["name"] for figures, _ in cells}) != 1:
+        raise LibertyError("the cells come from different corners")
+    first = dict(cells[0][0], max_transition=min(figures["max_transition"] for figures, _ in cells))
     writer = Writer()
-    header(writer, figures, command)
-    cell(writer, figures, area)
+    header(writer, first, command)
+    for figures, area in cells:
+        cell(writer, figures, area)
     writer.close()
     return writer.text()

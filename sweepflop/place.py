@@ -32,7 +32,7 @@ class SolverError(RuntimeError):
 # Solver run shared with the router
 # ----------------------------------------------------------------------
 
-def solve(model, name, limit, seed=SEED, infeasible="no solution exists"):
+def solve(model, name, limit, seed=SEED, infeasible="no solution exists", quiet=False):
     """Solve with one worker, a fixed seed and a conflict limit; anything short of OPTIMAL fails."""
     if limit < 1:
         raise SolverError(f"{name}: a conflict limit must be at least 1, not {limit}")
@@ -43,7 +43,8 @@ def solve(model, name, limit, seed=SEED, infeasible="no solution exists"):
     status = solver.Solve(model)
     conflicts = solver.NumConflicts()
     named = solver.StatusName(status)
-    print(f"{name}: {named}, conflicts {conflicts} of {limit}")
+    if not quiet:
+        print(f"{name}: {named}, conflicts {conflicts} of {limit}")
     if status == cp_model.OPTIMAL:
         return solver
     if status == cp_model.INFEASIBLE:
@@ -191,22 +192,33 @@ class Placement:
                 self.shares.append(shared)
 
     def _data(self):
-        """D's first contact stays left of the electrode and of Q's last, so the met2 stubs keep apart."""
+        """D's pad stays left of the electrode and of Q's last contact, so the met2 stubs keep apart.
+
+        D's pad is its first diffusion contact, or the first gate of a D
+        that drives gates only, as the router and the generator take it.
+        """
         model = self.model
         low, high = 2 * frames.FIRST_GATE, 2 * frames.LAST_GATE + 2
         self.data_in = model.NewIntVar(low, high, "D first")
         self.data_out = model.NewIntVar(low, high, "Q last")
-        model.AddMinEquality(self.data_in, self._diffusion("D"))
+        model.AddMinEquality(self.data_in, self._diffusion("D", gates=True))
         model.AddMaxEquality(self.data_out, self._diffusion("Q"))
         electrode = round(frames.ELECTRODE_X / frames.GRID)
         model.Add(self.data_in <= electrode - 2)
         model.Add(self.data_in + 2 <= self.data_out)
 
-    def _diffusion(self, net):
+    def _diffusion(self, net, gates=False):
+        """Positions of a net's diffusion terminals, or of its gate columns where it has none and gates may serve."""
         found = [ends[net] for ends in self.ends.values() if net in ends]
-        if not found:
-            raise SolverError(f"{self.circuit.name}: {net} has no diffusion terminal to reach the data track")
-        return found
+        if found:
+            return found
+        if gates:
+            found = [2 * self.column[finger.name] + 1 for row in self.rows.values() for finger in row
+                     if finger.device.gate == net]
+            if found:
+                return found
+            raise SolverError(f"{self.circuit.name}: {net} has no diffusion terminal or gate to reach the data track")
+        raise SolverError(f"{self.circuit.name}: {net} has no diffusion terminal to reach the data track")
 
     def _objective(self):
         """Channel density: the most net spans that cross any cut between grid positions."""
@@ -239,7 +251,27 @@ class Placement:
         model.AddMaxEquality(self.width, [self.column[finger.name] + finger.span - 1 if finger.span > 1
                                           else self.column[finger.name]
                                           for row in self.rows.values() for finger in row])
-        model.Minimize(DENSITY_WEIGHT * self.density + self.width)
+        self.objective = DENSITY_WEIGHT * self.density + self.width
+        model.Minimize(self.objective)
+
+    def refuse(self, layout):
+        """Rule out one column order, fingers and flips alike, which the router could not route."""
+        model = self.model
+        literals = []
+        for kind, row in self.rows.items():
+            gates = {}
+            for gate, device, left, _ in layout.units(self.circuit, kind):
+                gates.setdefault(device.name, []).append((gate, left))
+            for finger in row:
+                gate, left = gates[finger.device.name][finger.index]
+                same = model.NewBoolVar(f"{finger.name} at column {gate} again")
+                model.Add(self.column[finger.name] == gate).OnlyEnforceIf(same)
+                model.Add(self.column[finger.name] != gate).OnlyEnforceIf(same.Not())
+                literals.append(same.Not())
+                flips = [flipped for flipped in (False, True) if self._sides(finger, flipped)[0] == left]
+                if len(flips) == 1:
+                    literals.append(self._literal(finger.device.name, not flips[0]))
+        model.AddBoolOr(literals)
 
     # ------------------------------------------------------------------
     # Result
@@ -257,17 +289,79 @@ class Placement:
         return plans.Plan(cell, schematic, [columns[gate] for gate in sorted(columns)])
 
 
+class _Orders(cp_model.CpSolverSolutionCallback):
+    """Collects the distinct column orders of an enumeration, in the order found."""
+
+    def __init__(self, placement, cell, schematic):
+        super().__init__()
+        self.placement, self.cell, self.schematic = placement, cell, schematic
+        self.found = {}
+
+    def on_solution_callback(self):
+        layout = self.placement.plan(self, self.cell, self.schematic)
+        shared = sum(self.Value(literal) for literal in self.placement.shares)
+        self.found.setdefault(plans.text(layout, "python3 -m sweepflop.place"), (layout, shared))
+
+
+def placements(circuit, cell, schematic, limit=PLACE_CONFLICTS, seed=SEED):
+    """Column orders in the objective's order, best first.
+
+    The first is the proven optimum. After it, every order of each
+    objective value in turn is enumerated by one search, which must end
+    OPTIMAL (all found) or INFEASIBLE (none). Yields (layout, density,
+    width, summary); the caller refuses a layout by asking for the next.
+    """
+    first = Placement(circuit)
+    solver = solve(first.model, f"place {cell}", limit, seed,
+                   f"the devices do not fit gate columns {frames.FIRST_GATE} to {frames.LAST_GATE} of the frame")
+    score = round(solver.ObjectiveValue())
+    worst = DENSITY_WEIGHT * len(first.positions) + frames.LAST_GATE
+    best = first.plan(solver, cell, schematic)
+    best.check(circuit, routed=False)
+    shared = sum(solver.Value(literal) for literal in first.shares)
+    density, width = divmod(score, DENSITY_WEIGHT)
+    yield best, density, width, (f"place {cell}: channel density {density}, {width} of {frames.LAST_GATE} "
+                                 f"gate columns, {shared} shared poly gates")
+    seen = {plans.text(best, "python3 -m sweepflop.place")}
+    tried = 1
+    while score <= worst:
+        placement = Placement(circuit)
+        placement.model.ClearObjective()
+        placement.model.Add(placement.objective == score)
+        enumeration = cp_model.CpSolver()
+        enumeration.parameters.num_workers = 1
+        enumeration.parameters.random_seed = seed
+        enumeration.parameters.max_number_of_conflicts = limit
+        enumeration.parameters.enumerate_all_solutions = True
+        orders = _Orders(placement, cell, schematic)
+        status = enumeration.Solve(placement.model, orders)
+        if status not in (cp_model.OPTIMAL, cp_model.INFEASIBLE):
+            raise SolverError(f"place {cell}: {enumeration.StatusName(status)} after {enumeration.NumConflicts()} "
+                              f"of {limit} conflicts while listing the orders of score {score}",
+                              enumeration.StatusName(status))
+
+        # A listing can end past its conflict limit, which the solver does
+        # not always stop at, and such a search is refused like an unfinished one.
+        if enumeration.NumConflicts() > limit:
+            raise SolverError(f"place {cell}: listing the orders of score {score} took "
+                              f"{enumeration.NumConflicts()} conflicts, past the limit of {limit}", "LIMIT")
+        density, width = divmod(score, DENSITY_WEIGHT)
+        for text, (layout, shared) in orders.found.items():
+            if text in seen:
+                continue
+            layout.check(circuit, routed=False)
+            tried += 1
+            yield layout, density, width, (f"place {cell}: channel density {density}, {width} of "
+                                           f"{frames.LAST_GATE} gate columns, {shared} shared poly gates, "
+                                           f"order {tried} (conflicts {enumeration.NumConflicts()} of {limit})")
+        score += 1
+    raise SolverError(f"place {cell}: no column order is left after {tried}", "INFEASIBLE")
+
+
 def place(circuit, cell, schematic, limit=PLACE_CONFLICTS, seed=SEED):
     """Column order of a slice: least channel density, then fewest columns."""
-    placement = Placement(circuit)
-    solver = solve(placement.model, f"place {cell}", limit, seed,
-                   f"the devices do not fit gate columns {frames.FIRST_GATE} to {frames.LAST_GATE} of the frame")
-    layout = placement.plan(solver, cell, schematic)
-    layout.check(circuit, routed=False)
-    density, width = solver.Value(placement.density), solver.Value(placement.width)
-    shared = sum(solver.Value(literal) for literal in placement.shares)
-    print(f"place {cell}: channel density {density}, {width} of {frames.LAST_GATE} gate columns, "
-          f"{shared} shared poly gates")
+    layout, density, width, summary = next(placements(circuit, cell, schematic, limit, seed))
+    print(summary)
     return layout, density, width
 
 

@@ -320,11 +320,11 @@ def read_timing(library, group, flop, path):
         if value <= 0:
             raise VerilogError(f"{where}: the {name} delay of {value:g} ns is not positive")
 
-    # Refuse a negative limit rather than write 0, which the tables don't hold.
-    for name, value in (("setup", setup), ("hold", hold)):
-        if value < 0:
-            raise VerilogError(f"{where}: the {name} of {value:g} ns is negative, and $setup and $hold "
-                               f"take no negative limit")
+    # A negative limit goes to $setuphold rather than becoming 0, which the
+    # tables don't hold; that check needs a window of positive width.
+    if setup + hold <= 0:
+        raise VerilogError(f"{where}: setup {setup:g} ns and hold {hold:g} ns leave no window in which "
+                           "D must be stable")
 
     return Timing(rise, fall, setup, hold, transitions.pop() * nanoseconds,
                   delays[0].indices[1][columns[0]] * picofarads)
@@ -341,6 +341,14 @@ def number(value):
 
 def comment(paragraph):
     return ["// " + line for line in textwrap.wrap(paragraph, 68)]
+
+
+def constraint_lines(flop, timing, edge):
+    """$setup and $hold, or $setuphold where either limit is negative, which it alone takes."""
+    if min(timing.setup, timing.hold) < 0:
+        return [f"        $setuphold({edge}, {flop.data}, {number(timing.setup)}, {number(timing.hold)});"]
+    return [f"        $setup({flop.data}, {edge}, {number(timing.setup)});",
+            f"        $hold({edge}, {flop.data}, {number(timing.hold)});"]
 
 
 def model(flop, timing, command, source, library):
@@ -371,8 +379,7 @@ def model(flop, timing, command, source, library):
         "",
         "    specify",
         f"        ({edge} => ({flop.output} +: {flop.data})) = ({delays});",
-        f"        $setup({flop.data}, {edge}, {number(timing.setup)});",
-        f"        $hold({edge}, {flop.data}, {number(timing.hold)});",
+        *constraint_lines(flop, timing, edge),
         "    endspecify",
         "endmodule",
     ]

@@ -81,38 +81,79 @@ def test_limit_at_or_below_first_slew_fails(limit):
 # Chain bisection
 # ----------------------------------------------------------------------
 
-def bisection_results(shifts):
-    """Results of the deck's bisection against a chain for which
-    shifts(ramp) tells whether every bit arrives."""
+def bisection_results(shifts, finer=None):
+    """Results that the bisection deck prints for a chain for which
+    shifts(ramp) tells whether every bit arrives; finer(ramp) gives the
+    count on the finer integrator, by default the same as the first."""
     good, fail = characterise.CHAIN_SHORTEST, characterise.CHAIN_LONGEST
-    trials = [good, fail]
+
+    def lost(ramp):
+        return 0 if shifts(ramp) else 3 + int(ramp * 1e9) % 5
+
+    finer = finer or lost
+    ramps, errors = [good, fail], [lost(good), lost(fail)]
+    searching = errors[0] == 0 and errors[1] > 0
     for _ in range(characterise.CHAIN_STEPS):
+        if not searching:
+            ramps.append(0.0)
+            errors.append(characterise.NOT_RUN)
+            continue
         middle = (good + fail) / 2
-        trials.append(middle)
+        ramps.append(middle)
+        errors.append(lost(middle))
         if shifts(middle):
             good = middle
         else:
             fail = middle
-    return as_results(trials, [0 if shifts(ramp) else 3 + number for number, ramp in enumerate(trials)])
+    reruns = [(0.0, characterise.NOT_RUN), (0.0, characterise.NOT_RUN)]
+    if searching:
+        reruns = [(good, finer(good)), (fail, finer(fail))]
+    elif errors[0] == 0:
+        reruns[0] = (fail, finer(fail))
+    return as_results(ramps, errors, reruns)
 
 
-def as_results(ramps, errors):
+def as_results(ramps, errors, reruns=((0.0, characterise.NOT_RUN), (0.0, characterise.NOT_RUN))):
     results = {}
     for number, (ramp, count) in enumerate(zip(ramps, errors)):
         results[f"chain_ramp_{number}"] = ramp
         results[f"chain_errors_{number}"] = float(count)
+    for number, (ramp, count) in enumerate(reruns):
+        results[f"rerun_ramp_{number}"] = ramp
+        results[f"rerun_errors_{number}"] = float(count)
     return results
 
 
 def test_shortest_end_failing_gives_no_liberty():
     found = characterise.read_bisection(bisection_results(lambda ramp: False))
     assert found.longest is None
+    assert found.ramps == [characterise.CHAIN_SHORTEST, characterise.CHAIN_LONGEST]
+    assert found.reruns == []
 
 
+# DR-24: the longest ramp shifting ends the search there, and that ramp
+# must shift again with the step halved.
 def test_both_ends_passing_give_the_longest_end():
     found = characterise.read_bisection(bisection_results(lambda ramp: True))
     assert found.longest == characterise.CHAIN_LONGEST
     assert found.failing is None
+    assert found.ramps == [characterise.CHAIN_SHORTEST, characterise.CHAIN_LONGEST]
+    assert found.reruns == [[characterise.CHAIN_LONGEST, 0]]
+    assert found.agrees
+
+
+def test_longest_end_losing_a_bit_at_the_half_step_gives_no_liberty():
+    results = bisection_results(lambda ramp: True, finer=lambda ramp: 2)
+    found = characterise.read_bisection(results)
+    assert found.longest is None
+    assert "loses 2 with the step halved" in found.note
+
+
+def test_longest_end_passing_without_its_rerun_fails():
+    results = bisection_results(lambda ramp: True)
+    results["rerun_errors_0"] = float(characterise.NOT_RUN)
+    with pytest.raises(characterise.CharacteriseError, match="run that ramp once more"):
+        characterise.read_bisection(results)
 
 
 # The first threshold ends the bisection on a passing trial, the second
@@ -126,20 +167,68 @@ def test_bisection_reads_the_closest_pair(threshold, longest, failing):
     found = characterise.read_bisection(bisection_results(lambda ramp: ramp <= threshold))
     assert found.longest * 1e9 == pytest.approx(longest * 1e9)
     assert found.failing * 1e9 == pytest.approx(failing * 1e9)
+    assert [ramp for ramp, _ in found.reruns] == [found.longest, found.failing]
+    assert found.agrees and "agrees" in found.note
+
+
+# DR-23: a chain whose count changes with the step. The limit stays at the
+# lower ramp and the disagreement is reported with both counts.
+@pytest.mark.parametrize("finer, counts", [
+    (lambda ramp: 0,                                   "0 at 15.219"),    # the failing ramp shifts
+    (lambda ramp: 4 if ramp < 15e-9 else 6,            "4 bits lost at 14.484"),   # the good one loses
+    (lambda ramp: 0 if ramp < 15e-9 else 9,            "9 at 15.219"),    # another count past it
+])
+def test_count_changing_with_the_step_keeps_the_lower_ramp_and_reports_it(finer, counts):
+    threshold = 14.5e-9
+    found = characterise.read_bisection(bisection_results(lambda ramp: ramp <= threshold, finer))
+    assert found.longest * 1e9 == pytest.approx(14.484375)
+    assert found.failing * 1e9 == pytest.approx(15.21875)
+    assert not found.agrees
+    assert "disagrees" in found.note and counts in found.note
+    assert "between the two" in found.note
+
+
+def test_rerun_of_another_ramp_fails():
+    results = bisection_results(lambda ramp: ramp <= 14.5e-9)
+    results["rerun_ramp_1"] = 16e-9
+    with pytest.raises(characterise.CharacteriseError, match="bracket"):
+        characterise.read_bisection(results)
+
+
+def test_search_that_stops_early_fails():
+    results = bisection_results(lambda ramp: ramp <= 14.5e-9)
+    results["chain_errors_7"] = float(characterise.NOT_RUN)
+    with pytest.raises(characterise.CharacteriseError, match="ran 7 of its 8 runs"):
+        characterise.read_bisection(results)
+
+
+@pytest.mark.parametrize("name", ["chain_errors_1", "chain_errors_4"])
+def test_negative_count_of_a_run_fails(name):
+    results = bisection_results(lambda ramp: ramp <= 14.5e-9)
+    results[name] = -2.0
+    with pytest.raises(characterise.CharacteriseError, match="below zero"):
+        characterise.read_bisection(results)
+
+
+def test_missing_rerun_result_fails():
+    results = bisection_results(lambda ramp: ramp <= 14.5e-9)
+    del results["rerun_errors_1"]
+    with pytest.raises(KeyError):
+        characterise.read_bisection(results)
 
 
 # The fixture run's trials with its middles shuffled.
 def test_bisection_read_ignores_trial_order():
     ramps  = [2e-9, 49e-9, 13.75e-9, 25.5e-9, 14.484375e-9, 19.625e-9, 15.21875e-9, 16.6875e-9]
     errors = [0,    16,    0,        14,      0,            12,        6,            6]
-    found = characterise.read_bisection(as_results(ramps, errors))
+    found = characterise.read_bisection(as_results(ramps, errors, [(14.484375e-9, 0), (15.21875e-9, 6)]))
     assert found.longest * 1e9 == pytest.approx(14.484375)
     assert found.failing * 1e9 == pytest.approx(15.21875)
 
 
 def test_shortest_failing_below_a_pass_raises():
-    ramps  = [2e-9, 49e-9, 25.5e-9, 37.25e-9, 43.125e-9, 46.0625e-9, 47.53125e-9, 48.265625e-9]
-    errors = [3,    0,     0,       0,        0,         0,          0,           0]
+    ramps  = [2e-9, 49e-9] + [0.0] * characterise.CHAIN_STEPS
+    errors = [3,    0] + [characterise.NOT_RUN] * characterise.CHAIN_STEPS
     with pytest.raises(characterise.CharacteriseError, match="shortest ramp"):
         characterise.read_bisection(as_results(ramps, errors))
 
@@ -148,7 +237,7 @@ def test_fail_below_a_pass_raises():
     ramps  = [2e-9, 49e-9, 25.5e-9, 13.75e-9, 19.625e-9, 16.6875e-9, 15.21875e-9, 14.484375e-9]
     errors = [0,    16,    14,      5,        0,         6,          6,           0]
     with pytest.raises(characterise.CharacteriseError, match="do not grow with the ramp"):
-        characterise.read_bisection(as_results(ramps, errors))
+        characterise.read_bisection(as_results(ramps, errors, [(19.625e-9, 0), (13.75e-9, 5)]))
 
 
 # ----------------------------------------------------------------------
@@ -158,16 +247,16 @@ def test_fail_below_a_pass_raises():
 def timing_results(limit_slews):
     """A plausible value for every name that the timing job prints."""
     values = {"_delay": 0.5e-9, "_slew": 0.2e-9, "_energy": 1e-12, "_charge": 5e-14, "_crossings": 1.0}
-    job = characterise.timing_job(NETLIST, CORNER, limit_slews)
+    _, names = characterise.timing_block(CORNER, limit_slews)
     return {name: next(value for end, value in values.items() if name.endswith(end))
-            for name in job.results}
+            for name in names}
 
 
 def constraint_results(limit_slews, kind):
     values = {"_value": 0.1e-9, "_reference": 0.5e-9, "_bracketed": 1.0, "_step": 2e-12}
-    job = characterise.constraint_job(NETLIST, CORNER, limit_slews, kind)
+    _, names = characterise.constraint_block(CORNER, limit_slews, kind)
     return {name: next(value for end, value in values.items() if name.endswith(end))
-            for name in job.results}
+            for name in names}
 
 
 def leakage_results(power=1e-10):
@@ -185,7 +274,7 @@ SLEWS     = characterise.slews(characterise.max_transition(BISECTION.longest))
 
 
 def run_tables(timing=None, setup=None, hold=None, leakage=None):
-    return characterise.tables(CORNER, BISECTION, SLEWS,
+    return characterise.tables("sweep5v_flop_r", CORNER, BISECTION, SLEWS,
                                timing or timing_results(SLEWS),
                                setup or constraint_results(SLEWS, "setup"),
                                hold or constraint_results(SLEWS, "hold"),
@@ -204,6 +293,21 @@ def test_leakage_conditions_name_each_pin():
     assert all(re.fullmatch(r"!?CLK_N&!?D&!?Q", condition) for condition in states)
     assert states["!CLK_N&D&!Q"] == 2.5e-10
     assert "CLK_N&!D&Q" in states
+
+
+# A held state draws power; none, or power given back, is charge still moving.
+@pytest.mark.parametrize("power", [0.0, -1e-12])
+def test_state_drawing_no_power_raises(power):
+    results = leakage_results()
+    results["leakage_c1_d1_q0"] = power
+    with pytest.raises(characterise.CharacteriseError, match="leakage_c1_d1_q0.*had not settled"):
+        characterise.leakage_states(results)
+
+
+def test_state_drawing_a_femtowatt_passes():
+    results = leakage_results()
+    results["leakage_c1_d1_q0"] = 1e-15
+    assert characterise.leakage_states(results)["CLK_N&D&!Q"] == 1e-15
 
 
 def test_state_not_held_raises():
@@ -231,7 +335,7 @@ def test_tables_read_every_job_result_into_place():
 def test_rise_energy_less_the_load_charge():
     timing = timing_results(SLEWS)
     timing["s0_l4_rise_energy"] = 5e-12
-    found = run_tables(timing=timing, leakage=leakage_results(0.0))
+    found = run_tables(timing=timing, leakage=leakage_results(1e-18))
     assert found["output_energy"]["rise"][0][4] * 1e12 == pytest.approx(5.0 - 0.15 * 5.0 ** 2)
     assert found["output_energy"]["fall"][0][4] * 1e12 == pytest.approx(1.0)
 
@@ -268,38 +372,91 @@ def test_constraint_captures_the_right_value(kind, data, captured):
 
 
 # ----------------------------------------------------------------------
-# max_transition check
+# Decks by process and temperature
 # ----------------------------------------------------------------------
 
-TYPICAL = characterise.harness.Corner("tt_025C_5v00", "tt", 5.0, 25.0)
-SLOW    = characterise.harness.Corner("ss_100C_4v50", "ss", 4.5, 100.0)
+TYPICAL     = harness.Corner("tt_025C_5v00", "tt", 5.0, 25.0)
+TYPICAL_LOW = harness.Corner("tt_025C_3v30", "tt", 3.3, 25.0)
+SLOW        = harness.Corner("ss_100C_4v50", "ss", 4.5, 100.0)
+SLOW_LOW    = harness.Corner("ss_100C_3v00", "ss", 3.0, 100.0)
+CELL        = "sweep5v_flop_r"
 
 
 def found(longest, failing):
     return characterise.Bisection([], [], longest, failing)
 
 
-def test_typical_corner_checks_four_mismatch_samples():
-    jobs = characterise.check_jobs("x.spice", TYPICAL, found(14.484375e-9, 15.21875e-9))
+def test_ci_corners_make_two_decks_in_their_order():
+    found_groups = characterise.groups(characterise.corners("ci"))
+    assert [[corner.name for corner in group] for group in found_groups] == \
+        [["tt_025C_5v00", "tt_025C_3v30"], ["ss_100C_4v50", "ss_100C_3v00"]]
+
+
+def test_corners_at_another_temperature_take_their_own_deck():
+    warm = harness.Corner("tt_100C_5v00", "tt", 5.0, 100.0)
+    assert characterise.groups([TYPICAL, warm, TYPICAL_LOW]) == [(TYPICAL, TYPICAL_LOW), (warm,)]
+
+
+def test_deck_of_two_processes_fails():
+    with pytest.raises(characterise.CharacteriseError, match="do not share one process"):
+        characterise.bisection_job(NETLIST, CELL, (TYPICAL, SLOW))
+
+
+def test_each_corner_sets_its_supply_before_its_block():
+    job = characterise.bisection_job(NETLIST, CELL, (TYPICAL, TYPICAL_LOW))
+    lines = job.control.splitlines()
+    first = lines.index("alter vpwr dc = 5")
+    second = lines.index("alter vpwr dc = 3.3")
+    assert lines[first + 1:first + 3] == ["alter @eclock[gain] = 5", "alter @edata[gain] = 5"]
+    assert lines[second + 1:second + 3] == ["alter @eclock[gain] = 3.3", "alter @edata[gain] = 3.3"]
+    assert first < lines.index("* chain bisection at tt_025C_5v00") < second < \
+        lines.index("* chain bisection at tt_025C_3v30")
+    assert job.corner == TYPICAL
+
+
+def test_second_corner_reads_its_own_bits_at_its_mid_supply():
+    job = characterise.bisection_job(NETLIST, CELL, (TYPICAL, TYPICAL_LOW))
+    text = job.control.split("* chain bisection at tt_025C_3v30")[1]
+    assert "(bit gt 1.65)" in text and "(bit gt 2.5)" not in text
+
+
+def test_split_takes_one_corner_without_its_prefix():
+    results = {"c0_chain_ramp_0": 1.0, "c1_chain_ramp_0": 2.0, "c10_chain_ramp_0": 3.0}
+    assert characterise.split(results, 1) == {"chain_ramp_0": 2.0}
+    assert characterise.split(results, 0) == {"chain_ramp_0": 1.0}
+
+
+def test_typical_deck_checks_four_mismatch_samples():
+    entries = [(TYPICAL, found(14.484375e-9, 15.21875e-9)), (TYPICAL_LOW, found(43.125e-9, 43.859375e-9))]
+    jobs = characterise.check_jobs(NETLIST, CELL, entries)
     assert [job.sample for job in jobs] == [0, 1, 2, 3, 4]
-    assert [len(job.results) for job in jobs] == [2, 1, 1, 1, 1]
+    assert [job.results for job in jobs] == [("c0_check_errors", "c1_check_errors")] * 5
+    assert len({job.name for job in jobs}) == 5
 
 
-def test_slow_corner_checks_the_nominal_chain_only():
-    jobs = characterise.check_jobs("x.spice", SLOW, found(18.890625e-9, 19.625e-9))
+def test_slow_deck_checks_the_nominal_chain_only():
+    jobs = characterise.check_jobs(NETLIST, CELL, [(SLOW, found(18.890625e-9, 19.625e-9)), (SLOW_LOW, found(49e-9, None))])
     assert [job.sample for job in jobs] == [0]
 
 
-def test_check_ramps_are_the_limit_and_one_step_past():
-    limit, past = characterise.check_ramps(found(14.484375e-9, 15.21875e-9))
+def test_check_ramp_is_the_ramp_of_max_transition():
+    limit = characterise.limit_ramp(found(14.484375e-9, 15.21875e-9))
     assert limit == pytest.approx(0.75 * 14.484375e-9, rel=1e-3)
     assert limit <= 0.75 * 14.484375e-9
-    assert past == 15.21875e-9
 
 
-def test_longest_end_passing_has_no_step_past():
-    jobs = characterise.check_jobs("x.spice", SLOW, found(49e-9, None))
-    assert len(jobs[0].results) == 1
+def test_tables_deck_ends_each_corner_with_leakage_and_gives_back_the_defaults():
+    job = characterise.tables_job(NETLIST, CELL, [(TYPICAL, SLEWS), (TYPICAL_LOW, SLEWS)])
+    lines = job.control.splitlines()
+    lowered = [number for number, line in enumerate(lines) if line.startswith("option gmin=1e-15")]
+    restored = [number for number, line in enumerate(lines) if line == "option gmin=1e-12 abstol=1e-12"]
+    transients = [number for number, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(lowered) == len(restored) == 2
+    second = lines.index("alter vpwr dc = 3.3")
+    assert restored[0] < second < lowered[1]
+    assert [number for number in transients if lowered[0] < number < restored[0]] == \
+        [number for number in transients if lowered[0] < number < second]
+    assert len([number for number in transients if lowered[0] < number < restored[0]]) == 8
 
 
 # ----------------------------------------------------------------------
@@ -318,12 +475,9 @@ def printed(control):
 
 
 JOBS = {
-    "timing":    lambda: characterise.timing_job(NETLIST, CORNER, SLEWS),
-    "setup":     lambda: characterise.constraint_job(NETLIST, CORNER, SLEWS, "setup"),
-    "hold":      lambda: characterise.constraint_job(NETLIST, CORNER, SLEWS, "hold"),
-    "leakage":   lambda: characterise.leakage_job(NETLIST, CORNER),
-    "bisection": lambda: characterise.chain_bisection_job(NETLIST, CORNER),
-    "check":     lambda: characterise.chain_check_job(NETLIST, CORNER, [10.86e-9, 15.22e-9], 2),
+    "tables":    lambda: characterise.tables_job(NETLIST, CELL, [(TYPICAL, SLEWS), (TYPICAL_LOW, SLEWS)]),
+    "bisection": lambda: characterise.bisection_job(NETLIST, CELL, (TYPICAL, TYPICAL_LOW)),
+    "check":     lambda: characterise.check_jobs(NETLIST, CELL, [(TYPICAL, BISECTION)])[2],
 }
 
 
@@ -350,12 +504,24 @@ def test_chain_checks_cover_every_bit_of_each_slice():
         assert tuple(bits) == characterise.CHAIN_BITS
 
 
-@pytest.mark.parametrize("kind, runs", [("bisection", characterise.CHAIN_STEPS + 2), ("check", 2)])
+# A bisection deck writes, per corner, both ends, the halvings, the two
+# bracket reruns and the longest end's rerun, and runs only some of them.
+@pytest.mark.parametrize("kind, runs", [("bisection", 2 * (characterise.CHAIN_STEPS + 5)), ("check", 1)])
 def test_chain_decks_read_45_bits_a_run(kind, runs):
     job = JOBS[kind]()
-    assert job.control.count("\ntran ") == runs
+    assert len(re.findall(r"^\s*tran ", job.control, re.M)) == runs
     reads = re.findall(r"meas tran bit find v\(q([123])\)", job.control)
     assert [reads.count(number) for number in "123"] == [15 * runs] * 3
+
+
+def test_reruns_halve_the_step_and_tighten_reltol_tenfold():
+    job = JOBS["bisection"]()
+    block = job.control.split("* reruns on a finer integrator")[1].split("* supply of")[0]
+    step = characterise._n(characterise.CHAIN_STEP / 2)
+    assert block.count(f" 0 {step} uic") == 3
+    assert "option reltol=1e-05" in block
+    assert block.index("option reltol=1e-05") < block.index("if longest_shifts")
+    assert "option reltol=0.0001" in block.split("if longest_shifts")[0]
 
 
 def level_at(points, time):
@@ -371,3 +537,40 @@ def test_chain_data_holds_bit_n_across_edge_n():
     for number, bit in enumerate(characterise.CHAIN_BITS, start=1):
         for time in (number * PERIOD - reach, number * PERIOD, number * PERIOD + reach):
             assert level_at(points, time) == bit, f"bit {number} at {time * 1e9:.1f} ns"
+
+
+# ----------------------------------------------------------------------
+# Comparison of the cells
+# ----------------------------------------------------------------------
+
+def outcomes_of(first, second):
+    return {"sweep5v_flop_r": [characterise.Outcome(CORNER, first, "")],
+            "sweep5v_flop_i": [characterise.Outcome(CORNER, second, "the chain loses bits" if second is None else "")]}
+
+
+# Each cell's column holds its own figures, whichever comes first.
+@pytest.mark.parametrize("swap", [False, True])
+def test_comparison_keeps_each_cell_in_its_column(swap):
+    first = report_tables()
+    second = json.loads(json.dumps(first))
+    second["max_transition"] = 1.891e-9
+    second["hold"]["rise"][0], second["hold"]["fall"][0] = -0.045e-9, -0.06e-9
+    second["delay"]["rise"][0][3] = 2.765e-9
+    if swap:
+        first, second = second, first
+    rows = characterise.comparison_rows(outcomes_of(first, second), {"sweep5v_flop_r": 110.59, "sweep5v_flop_i": 100.0})
+    table = {figure: values for figure, _, values in rows}
+    assert table["Area (um2)"] == ["110.59", "100.00"]
+    limits = [f"{first['max_transition'] * 1e9:.3f}", "1.891"]
+    holds = [f"{max(first['hold']['rise'][0], first['hold']['fall'][0]) * 1e9:.3f}", "-0.045"]
+    if swap:
+        limits, holds = [limits[1], f"{second['max_transition'] * 1e9:.3f}"], \
+            ["-0.045", f"{max(second['hold']['rise'][0], second['hold']['fall'][0]) * 1e9:.3f}"]
+    assert table["max_transition on CLK_N (ns)"] == limits
+    assert table["Hold, the greater of D rising and falling (ns)"] == holds
+
+
+def test_comparison_names_a_corner_without_liberty():
+    rows = characterise.comparison_rows(outcomes_of(report_tables(), None), {"sweep5v_flop_r": 1.0, "sweep5v_flop_i": 1.0})
+    assert all(values[1] == "no Liberty" for figure, _, values in rows if figure != "Area (um2)")
+    assert len(rows) == 1 + 7

@@ -1,13 +1,14 @@
 # ======================================================================
-# test_draw.py  slice drawing of circuit R in the frame
+# test_draw.py  slice drawing of circuit R and of long gates in the frame
 # ======================================================================
 
 import copy
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from sweepflop import draw, netlist, plan as plans
+from sweepflop import draw, netlist, plan as plans, route
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -112,3 +113,171 @@ def test_tracks_and_electrode_sit_on_the_frame_rows(circuit, layout):
     assert [(box.center().y, box.left, box.right) for box in clock] == [(draw.um(frame.clock_y), 0, draw.um(draw.PITCH))]
     assert {box.center().y for box in data} == {draw.um(frame.data_y)}
     assert [(box.center().x, box.top) for box in electrode] == [(draw.um(draw.frames.ELECTRODE_X), draw.um(frame.height))]
+
+
+# ----------------------------------------------------------------------
+# Long gates of the long keeper latch
+# ----------------------------------------------------------------------
+
+LONG_PLAN = ROOT / "tests" / "cases" / "long_latch_routed.toml"
+LONG_CDL  = ROOT / "tests" / "cases" / "long_latch.cdl"
+
+
+def long_sketch(overrides=None):
+    layout = plans.load(LONG_PLAN)
+    circuit = netlist.read(LONG_CDL, "long_latch", overrides)
+    return draw.slice_sketch(circuit, layout)
+
+
+def merged(sketch, layer):
+    region = db.Region()
+    for box in sketch.shapes[layer]:
+        region.insert(box)
+    return region.merged()
+
+
+def row_of(frame, box):
+    return "n" if box.top <= draw.um(frame.n_top + 0.2) else "p"
+
+
+def test_long_gates_draw_bodies_of_their_length_between_their_end_contacts():
+    sketch, frame = long_sketch()
+    gates = merged(sketch, "poly") & merged(sketch, "diff")
+    found = sorted((row_of(frame, box), box.center().x / 1000, box.width() / 1000)
+                   for box in (polygon.bbox() for polygon in gates.each()))
+    assert found == [("n", 1.44, 0.5), ("n", 3.36, 2.42), ("n", 5.28, 0.5), ("p", 2.88, 1.46), ("p", 4.80, 1.46)]
+
+
+def test_long_device_has_contacts_at_its_ends_and_none_inside():
+    sketch, frame = long_sketch()
+    diff = merged(sketch, "diff")
+    columns = {"n": set(), "p": set()}
+    for box in sketch.shapes["licon"]:
+        if diff.interacting(db.Region(box)).count():
+            columns[row_of(frame, box)].add(round(box.center().x / 1000 / 0.96))
+    assert columns == {"n": {1, 2, 5, 6}, "p": {2, 4, 6}}
+
+
+def test_long_device_diffusion_is_one_piece_under_its_body():
+    sketch, frame = long_sketch()
+    pieces = [polygon.bbox() for polygon in merged(sketch, "diff").each()]
+    assert [(row_of(frame, box), box.left, box.right) for box in sorted(pieces, key=lambda box: box.bottom)] == [
+        ("n", draw.um(0.96 - draw.END_REACH), draw.um(5.76 + draw.END_REACH)),
+        ("p", draw.um(1.92 - draw.END_REACH), draw.um(5.76 + draw.END_REACH))]
+
+
+def test_shared_neck_joins_bodies_of_unequal_spans():
+    # XNK's body is centred at x = 3.36 and XPK's at 2.88, with the neck at column 2 between them.
+    sketch, frame = long_sketch()
+    n_body = db.Point(draw.um(3.36), draw.um(frame.n_top - 0.21))
+    p_body = db.Point(draw.um(2.88), draw.um(frame.p_bottom + 0.21))
+    pieces = [polygon for polygon in merged(sketch, "poly").each() if polygon.inside(n_body)]
+    assert len(pieces) == 1 and pieces[0].inside(p_body)
+    neck = db.Box(draw.um(2.15), draw.um(frame.n_top - 0.42 - 0.13), draw.um(2.65), draw.um(frame.p_bottom + 0.42 + 0.13))
+    assert neck in sketch.shapes["poly"]
+
+
+def test_long_gate_neck_runs_to_its_contact_row():
+    sketch, frame = long_sketch()
+    neck = db.Box(draw.um(4.07), draw.um(frame.rows[5] - 0.135), draw.um(4.57), draw.um(frame.p_bottom + 0.84 + 0.13))
+    assert neck in sketch.shapes["poly"]
+
+
+@pytest.mark.parametrize("length, error, message", [
+    (2.0,   draw.DrawError, "XNK is 2 um long, and a gate over 3 columns is drawn 2.42 um long only"),
+    (2.425, plans.PlanError, "XNK is refused, a gate 2.425 um long is longer than 2.42 um"),
+])
+def test_long_gate_of_another_length_is_refused(length, error, message):
+    with pytest.raises(error, match=message):
+        long_sketch({"lkeep": length})
+
+
+# ----------------------------------------------------------------------
+# D on gates only, CLK_N on diffusion
+# ----------------------------------------------------------------------
+
+CASES = ROOT / "tests" / "cases"
+
+
+def gate_sketch(name, change=None):
+    layout = plans.load(CASES / f"{name}.toml")
+    circuit = netlist.read(ROOT / layout.schematic, layout.cell)
+    if change:
+        change(layout)
+    return draw.slice_sketch(circuit, layout)
+
+
+def centres(sketch, layer, net=None):
+    """Centres in um of the shapes of a layer, of one net where given."""
+    boxes = [box for box, other in sketch.nets[layer] if other == net] if net else sketch.shapes[layer]
+    return {(round(box.center().x / 1000, 3), round(box.center().y / 1000, 3)) for box in boxes}
+
+
+def test_gate_input_d_via_stack_sits_over_its_first_gate():
+    sketch, frame = gate_sketch("gate_input_routed")
+    pad = (draw.frames.gate_x(1), frame.data_y)
+    assert pad in centres(sketch, "via")
+    assert pad in centres(sketch, "met1", "D")
+    stub = [box for box, net in sketch.nets["met2"] if net == "D"]
+    assert [(box.left, box.right) for box in stub] == [(0, draw.um(pad[0] + draw.PAD_HALF_X))]
+
+
+def test_gate_input_clock_stub_takes_a_via_stack_on_the_clock_row():
+    sketch, frame = gate_sketch("gate_input_routed")
+    pad = (draw.frames.contact_x(4), frame.clock_y)
+    assert pad in centres(sketch, "via") and pad in centres(sketch, "mcon")
+    assert pad in centres(sketch, "met1", "CLK_N")
+    # CLK_N holds both sides of the contact column, so one li1 stub runs from row to row.
+    riser = [box for box, net in sketch.nets["li1"] if net == "CLK_N"]
+    assert len(riser) == 1
+    assert riser[0].bottom < draw.um(frame.n_top) and riser[0].top > draw.um(frame.p_bottom)
+
+
+def test_gate_input_draws_no_clock_met1_but_its_pad():
+    sketch, _ = gate_sketch("gate_input_routed")
+    met1 = [box for box, net in sketch.nets["met1"] if net == "CLK_N"]
+    assert [(box.width(), box.height()) for box in met1] == [(draw.um(2 * draw.PAD_HALF_X), draw.um(2 * draw.PAD_HALF_Y))]
+
+
+def test_buffered_d_draws_its_pad_and_no_track():
+    layout = plans.load(CASES / "gate_input_buffered.toml")
+    circuit = netlist.read(ROOT / layout.schematic, layout.cell)
+    routed = route.route(circuit, layout)
+    sketch, frame = draw.slice_sketch(circuit, routed)
+    met1 = [box for box, net in sketch.nets["met1"] if net == "D"]
+    assert [(box.width(), box.height()) for box in met1] == [(draw.um(2 * draw.PAD_HALF_X), draw.um(2 * draw.PAD_HALF_Y))]
+    assert (draw.frames.gate_x(1), frame.data_y) in centres(sketch, "via")
+
+
+def test_first_d_gate_off_the_data_row_is_refused():
+    def moved(layout):
+        layout.columns[0].contacts = (0, 5)
+    with pytest.raises(draw.DrawError, match="the first gate of D at x = 1.44 has no contact on the data row 2"):
+        gate_sketch("gate_input_routed", moved)
+
+
+# Grid steps of D's pad against the electrode at 16 and Q's pad.
+@pytest.mark.parametrize("gates, stubs, allowed", [
+    ([("D", 2, 6.72)], {"Q": [7.68]}, True),
+    ([("D", 2, 7.20)], {"Q": [8.64]}, False),
+    ([("D", 2, 1.44)], {"Q": [2.40]}, True),
+    ([("D", 2, 1.44)], {"Q": [1.92]}, False),
+    ([],               {"D": [0.96], "Q": [1.92]}, True),
+], ids=["electrode at the limit", "electrode a step past", "Q three steps right", "Q a step right",
+        "diffusion Q two steps right"])
+def test_d_pad_keeps_two_steps_to_the_electrode_and_to_q(gates, stubs, allowed):
+    frame = draw.frames.fixed()
+    if allowed:
+        draw.draw_data(draw.Sketch(), frame, gates, stubs)
+        return
+    with pytest.raises(draw.DrawError, match="is not two grid steps left of the electrode"):
+        draw.draw_data(draw.Sketch(), frame, gates, stubs)
+
+
+@pytest.mark.parametrize("gates, stubs, message", [
+    ([],               {"Q": [7.68]}, "D has no diffusion contact or gate to reach the data track"),
+    ([("D", 2, 1.44)], {},            "no diffusion contact of Q to reach the data track"),
+])
+def test_data_pad_without_its_input_is_refused(gates, stubs, message):
+    with pytest.raises(draw.DrawError, match=message):
+        draw.draw_data(draw.Sketch(), draw.frames.fixed(), gates, stubs)

@@ -1,5 +1,5 @@
 # ======================================================================
-# test_gridcheck.py  grid and band check of the drawn slice of R
+# test_gridcheck.py  grid and band check of drawn slices of R and long gates
 # ======================================================================
 
 import subprocess
@@ -44,10 +44,10 @@ def clean(tmp_path_factory):
 # Edited copies
 # ----------------------------------------------------------------------
 
-def edited(source, target, change):
+def edited(source, target, change, cell=CELL):
     layout = db.Layout()
     layout.read(str(source))
-    change(layout, layout.cell(CELL))
+    change(layout, layout.cell(cell))
     layout.write(str(target))
     return target
 
@@ -407,3 +407,157 @@ def test_command_fails_when_it_cannot_run(tmp_path):
     result = run(tmp_path / "absent.gds")
     assert result.returncode not in (0, 1)
     assert "no GDS" in result.stderr
+
+
+# ----------------------------------------------------------------------
+# Long gates of the long keeper latch
+# ----------------------------------------------------------------------
+
+LONG_PLAN = ROOT / "tests" / "cases" / "long_latch_routed.toml"
+LONG_CELL = "long_latch"
+
+
+@pytest.fixture(scope="module")
+def long_clean(tmp_path_factory):
+    layout_plan = plans.load(LONG_PLAN)
+    circuit = netlist.read(ROOT / layout_plan.schematic, layout_plan.cell)
+    sketch, _ = draw.slice_sketch(circuit, layout_plan)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    sketch.cell(layout, LONG_CELL)
+    path = tmp_path_factory.mktemp("long") / f"{LONG_CELL}.gds"
+    layout.write(str(path))
+    return path
+
+
+def body(centre, length, kind, width):
+    """Box of a drawn gate body: its x centre and length, its row and diffusion width."""
+    cap = frames.rule("poly.8")
+    if kind == "n":
+        bottom, top = FRAME.n_top - width - cap, FRAME.n_top + cap
+    else:
+        bottom, top = FRAME.p_bottom - cap, FRAME.p_bottom + width + cap
+    return db.Box(um(centre - length / 2), um(bottom), um(centre + length / 2), um(top))
+
+
+XNK_BODY = body(3.36, 2.42, "n", 0.42)     # three columns, centred on gate column 3
+XPF_BODY = body(4.80, 1.46, "p", 0.84)     # two columns, centred on contact column 5
+
+
+def poly_replaced(old, new):
+    def change(layout, cell):
+        shapes = cell.shapes(layout.layer(*LAYERS["poly"]))
+        poly = db.Region(shapes)
+        assert (db.Region(old) - poly).is_empty(), "the drawn poly does not cover the box that the test moves"
+        shapes.clear()
+        shapes.insert(((poly - db.Region(old)) + db.Region(new)).merged())
+    return change
+
+
+def test_long_slice_is_clean(long_clean):
+    report = gridcheck.judge(long_clean, LONG_CELL)
+    assert report.violations == []
+    assert report.bands == 13
+
+
+@pytest.mark.parametrize("old, dx, span", [
+    (XNK_BODY, STEP,   3),
+    (XNK_BODY, -STEP,  3),
+    (XPF_BODY, STEP,   2),
+    (XPF_BODY, frames.GRID, 2),
+], ids=["three-right", "three-left", "two-right", "two-a-routing-step"])
+def test_long_body_off_centre_fails(long_clean, tmp_path, old, dx, span):
+    change = poly_replaced(old, old.moved(um(dx), 0))
+    found = gridcheck.check(edited(long_clean, tmp_path / "moved.gds", change, LONG_CELL), LONG_CELL)
+    assert [line for line in found if line.startswith("poly gate")] == [
+        f"poly gate body {gridcheck.spot(old.moved(um(dx), 0))} is {old.width() / 1000:.2f} um long "
+        f"and off the middle of contact columns {span} apart"], found
+
+
+@pytest.mark.parametrize("old, grow", [(XNK_BODY, STEP), (XNK_BODY, -STEP), (XPF_BODY, STEP)],
+                         ids=["three-longer", "three-shorter", "two-longer"])
+def test_long_body_of_a_wrong_length_fails(long_clean, tmp_path, old, grow):
+    new = old.enlarged(um(grow), 0)
+    found = gridcheck.check(edited(long_clean, tmp_path / "length.gds", poly_replaced(old, new), LONG_CELL), LONG_CELL)
+    assert [line for line in found if line.startswith("poly gate")] == [
+        f"poly gate body {gridcheck.spot(new)} is {new.width() / 1000:.3f} um long, not one of 0.50, 1.46, 2.42"], found
+
+
+def test_long_body_of_two_columns_centred_on_a_gate_column_fails(long_clean, tmp_path):
+    # 1.46 um centred where a gate of three columns would be.
+    new = body(3.36, 1.46, "n", 0.42)
+    found = gridcheck.check(edited(long_clean, tmp_path / "short.gds", poly_replaced(XNK_BODY, new), LONG_CELL), LONG_CELL)
+    assert any(line.startswith("poly gate body") and "off the middle of contact columns 2 apart" in line
+               for line in found), found
+
+
+def test_long_gate_neck_off_its_gate_column_fails(long_clean, tmp_path):
+    reach = frames.rule("licon.1") / 2 + frames.rule("licon.8")
+    neck = db.Box(um(4.07), um(FRAME.rows[5] - reach), um(4.57), um(FRAME.p_bottom - frames.rule("poly.8")))
+    change = poly_replaced(neck, neck.moved(um(STEP), 0))
+    found = gridcheck.check(edited(long_clean, tmp_path / "neck.gds", change, LONG_CELL), LONG_CELL)
+    assert [line for line in found if line.startswith("poly gate")] == [
+        f"poly gate neck {gridcheck.spot(neck.moved(um(STEP), 0))} is off the gate columns x = 0.48 (2k + 1)"], found
+
+
+def test_long_body_with_a_notch_fails(long_clean, tmp_path):
+    def change(layout, cell):
+        shapes = cell.shapes(layout.layer(*LAYERS["poly"]))
+        notch = db.Box(XNK_BODY.left + um(0.5), XNK_BODY.bottom, XNK_BODY.left + um(0.6), XNK_BODY.bottom + um(0.05))
+        poly = db.Region(shapes) - db.Region(notch)
+        shapes.clear()
+        shapes.insert(poly.merged())
+    found = gridcheck.check(edited(long_clean, tmp_path / "notch.gds", change, LONG_CELL), LONG_CELL)
+    assert [line for line in found if line.startswith("poly gate")] == [
+        f"poly gate body {gridcheck.spot(XNK_BODY)} is not a rectangle"], found
+
+
+# ----------------------------------------------------------------------
+# D on gates only, CLK_N on diffusion
+# ----------------------------------------------------------------------
+
+GATE_PLAN = ROOT / "tests" / "cases" / "gate_input_routed.toml"
+GATE_CELL = "gate_input"
+
+
+@pytest.fixture(scope="module")
+def gate_clean(tmp_path_factory):
+    layout_plan = plans.load(GATE_PLAN)
+    circuit = netlist.read(ROOT / layout_plan.schematic, layout_plan.cell)
+    sketch, _ = draw.slice_sketch(circuit, layout_plan)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    sketch.cell(layout, GATE_CELL)
+    path = tmp_path_factory.mktemp("gate") / f"{GATE_CELL}.gds"
+    layout.write(str(path))
+    return path
+
+
+def at(x, y):
+    """Chooser of the shape centred on one point."""
+    def chosen(box):
+        return box.center() == db.Point(um(x), um(y))
+    chosen.__name__ = f"the shape at ({x:g}, {y:g})"
+    return chosen
+
+
+D_GATE_PAD  = (frames.gate_x(1), FRAME.data_y)      # over D's first gate
+CLOCK_PAD   = (frames.contact_x(4), FRAME.clock_y)  # over the CLK_N stub
+
+
+def test_gate_input_slice_is_clean(gate_clean):
+    report = gridcheck.judge(gate_clean, GATE_CELL)
+    assert report.violations == []
+    assert report.bands == 13
+
+
+@pytest.mark.parametrize("pad", [D_GATE_PAD, CLOCK_PAD], ids=["D-gate-pad", "clock-stub-pad"])
+@pytest.mark.parametrize("direction", [X, Y], ids=["x", "y"])
+def test_new_via_stacks_a_step_off_the_grid_fail(gate_clean, tmp_path, pad, direction):
+    dx, dy = (STEP * part for part in direction)
+    change = moved(LAYERS["via"], at(*pad), dx, dy)
+    found = gridcheck.check(edited(gate_clean, tmp_path / "moved.gds", change, GATE_CELL), GATE_CELL)
+    half = frames.rule("via.1a") / 2
+    box = db.Box(um(pad[0] + dx - half), um(pad[1] + dy - half), um(pad[0] + dx + half), um(pad[1] + dy + half))
+    missed = "off the 0.48 grid" if dx else "off the channel rows"
+    assert [line for line in found if line.startswith("via (")] == [f"via {gridcheck.spot(box)} is {missed}"], found

@@ -36,7 +36,7 @@ def figures():
 
 @pytest.fixture(scope="module")
 def library(figures):
-    return parse_liberty(liberty.library(figures, AREA, "python3 -m sweepflop.characterise --corners ci"))
+    return parse_liberty(liberty.library([(figures, AREA)], "python3 -m sweepflop.characterise --corners ci"))
 
 
 @pytest.fixture(scope="module")
@@ -99,7 +99,7 @@ def test_slew_thresholds_are_20_and_80(library):
 @pytest.mark.parametrize("corner", characterise.corners("ci"), ids=lambda corner: corner.name)
 def test_corner_conditions(figures, corner):
     relabelled = {**figures, "corner": dataclasses.asdict(corner)}
-    library = parse_liberty(liberty.library(relabelled, AREA, "test"))
+    library = parse_liberty(liberty.library([(relabelled, AREA)], "test"))
     corner = relabelled["corner"]
     assert text(library.args[0]) == liberty.file_name(corner["name"]).removesuffix(".lib")
     assert library["nom_voltage"] == corner["vdd"]
@@ -213,13 +213,13 @@ def test_missing_section_fails(figures, section):
     broken = copy.deepcopy(figures)
     del broken[section]
     with pytest.raises(liberty.LibertyError, match=section):
-        liberty.library(broken, AREA, "test")
+        liberty.library([(broken, AREA)], "test")
 
 
 # A corner without Liberty reports its tables as null.
 def test_report_without_tables_fails():
     with pytest.raises(liberty.LibertyError, match="no tables"):
-        liberty.library(None, AREA, "test")
+        liberty.library([(None, AREA)], "test")
 
 
 @pytest.mark.parametrize("value", ["0.8e-9", float("nan"), float("inf"), None])
@@ -227,14 +227,14 @@ def test_a_figure_that_is_no_finite_number_fails(figures, value):
     broken = copy.deepcopy(figures)
     broken["delay"]["rise"][0][3] = value
     with pytest.raises(liberty.LibertyError, match="rise delay"):
-        liberty.library(broken, AREA, "test")
+        liberty.library([(broken, AREA)], "test")
 
 
 def test_a_short_row_fails(figures):
     broken = copy.deepcopy(figures)
     broken["delay"]["fall"][1] = broken["delay"]["fall"][1][:3]
     with pytest.raises(liberty.LibertyError, match="fall delay"):
-        liberty.library(broken, AREA, "test")
+        liberty.library([(broken, AREA)], "test")
 
 
 @pytest.mark.parametrize("count", [0, 3, 7])
@@ -242,4 +242,44 @@ def test_leakage_needs_every_state(figures, count):
     broken = copy.deepcopy(figures)
     broken["leakage"] = dict(list(broken["leakage"].items())[:count])
     with pytest.raises(liberty.LibertyError, match="leakage"):
-        liberty.library(broken, AREA, "test")
+        liberty.library([(broken, AREA)], "test")
+
+
+# ----------------------------------------------------------------------
+# Two cells in one library
+# ----------------------------------------------------------------------
+
+def other_cell(figures, limit):
+    return {**copy.deepcopy(figures), "cell": "sweep5v_flop_i", "max_transition": limit}
+
+
+# Each cell keeps its own CLK_N limit, and the library's default is the
+# least of them whichever cell comes first.
+@pytest.mark.parametrize("first_is_r", [True, False])
+def test_two_cells_keep_their_limits_and_the_default_is_the_least(figures, first_is_r):
+    other = other_cell(figures, figures["max_transition"] * 2)
+    cells = [(figures, AREA), (other, 120.0)] if first_is_r else [(other, 120.0), (figures, AREA)]
+    library = parse_liberty(liberty.library(cells, "test"))
+    assert library["default_max_transition"] == pytest.approx(figures["max_transition"] * NS)
+    limits = {name: pin(library.get_groups("cell", name)[0], "CLK_N")["max_transition"]
+              for name in (CELL, "sweep5v_flop_i")}
+    assert limits[CELL] == pytest.approx(figures["max_transition"] * NS)
+    assert limits["sweep5v_flop_i"] == pytest.approx(2 * figures["max_transition"] * NS)
+    assert library.get_groups("cell", "sweep5v_flop_i")[0]["area"] == 120.0
+
+
+def test_cell_written_twice_fails(figures):
+    with pytest.raises(liberty.LibertyError, match="written twice"):
+        liberty.library([(figures, AREA), (copy.deepcopy(figures), AREA)], "test")
+
+
+def test_cells_of_two_corners_fail(figures):
+    other = other_cell(figures, figures["max_transition"])
+    other["corner"] = dict(other["corner"], name="ss_100C_4v50")
+    with pytest.raises(liberty.LibertyError, match="different corners"):
+        liberty.library([(figures, AREA), (other, AREA)], "test")
+
+
+def test_library_of_no_cell_fails():
+    with pytest.raises(liberty.LibertyError, match="no cell"):
+        liberty.library([], "test")

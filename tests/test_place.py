@@ -120,12 +120,28 @@ def test_missing_or_garbled_netlist_fails(tmp_path, cdl, cell, message):
         run(tmp_path, CASES / cdl, cell)
 
 
-def test_circuit_without_a_d_contact_fails():
+def test_gate_input_schematic_cut_short_fails(tmp_path):
+    text = (CASES / "gate_input.cdl").read_text().replace(".ends gate_input\n", "")
+    (tmp_path / "gate_input.cdl").write_text(text)
+    with pytest.raises(SystemExit, match="ends inside gate_input"):
+        run(tmp_path, tmp_path / "gate_input.cdl", "gate_input")
+
+
+def test_circuit_without_a_d_contact_or_gate_fails():
     cut = netlist.read(R_CDL, "sweep5v_flop_r")
     for name in ("XNT1", "XPT1"):
         cut.devices[name] = dataclasses.replace(cut.devices[name], drain="DX")
-    with pytest.raises(place.SolverError, match="D has no diffusion terminal to reach the data track") as failure:
+    with pytest.raises(place.SolverError, match="D has no diffusion terminal or gate to reach the data track") as failure:
         place.place(cut, "sweep5v_flop_r", "cells/flop_r.cdl")
+    assert failure.value.status == "REFUSED"
+
+
+def test_circuit_with_q_on_gates_only_fails():
+    cut = netlist.read(CASES / "gate_input_buffered.cdl", "gate_input_buffered")
+    cut.devices["XNP"] = dataclasses.replace(cut.devices["XNP"], drain="QX")
+    cut.devices["XPK"] = dataclasses.replace(cut.devices["XPK"], drain="QX", gate="Q")
+    with pytest.raises(place.SolverError, match="Q has no diffusion terminal to reach the data track") as failure:
+        place.place(cut, "gate_input_buffered", "tests/cases/gate_input_buffered.cdl")
     assert failure.value.status == "REFUSED"
 
 
@@ -279,9 +295,109 @@ def test_long_devices_whose_breaks_pass_fourteen_columns_are_infeasible(first, s
     assert "INFEASIBLE, the devices do not fit gate columns 1 to 14" in str(result)
 
 
-def test_long_keeper_goes_no_further_than_the_placer(keeper):
+# The placer's own best order of this latch does not route, so the search
+# goes on to one that does, which the generator then draws with its long gate.
+def test_long_keeper_goes_on_to_a_routed_and_drawn_slice(keeper):
     circuit, (layout, _, _) = keeper
-    with pytest.raises(place.SolverError, match="XNK is 1.46 um long; the router takes 0.5 um gates only"):
+    with pytest.raises(place.SolverError) as refused:
         route.route(circuit, layout)
-    with pytest.raises(draw.DrawError, match="XNK is 1.46 um long; the generator draws 0.5 um gates only"):
-        draw.slice_sketch(circuit, layout)
+    assert refused.value.status == "INFEASIBLE"
+    _, routed = route.place_and_route(circuit, "place_long_keeper", "tests/cases/place_long_keeper.cdl")
+    sketch, _ = draw.slice_sketch(circuit, routed)
+    lengths = {round(box.width() / 1000, 3) for box in sketch.shapes["poly"]}
+    assert 1.46 in lengths
+
+
+# ----------------------------------------------------------------------
+# D on gates only
+# ----------------------------------------------------------------------
+
+ELECTRODE = round(frames.ELECTRODE_X / frames.GRID)
+
+
+def gate_case(name):
+    return netlist.read(CASES / f"{name}.cdl", name)
+
+
+def d_gates(layout, circuit):
+    """Gate columns of D's devices, counted from the plan."""
+    return [column.gate for column in layout.columns for kind in "np"
+            if getattr(column, kind) and circuit.device(getattr(column, kind)).gate == "D"]
+
+
+def test_gate_input_places_with_its_d_pad_at_its_first_gate():
+    circuit = gate_case("gate_input")
+    layout, density, width = place.place(circuit, "gate_input", "tests/cases/gate_input.cdl")
+    layout.check(circuit, routed=False)
+    assert (density, width) == (2, 3)
+    first = 2 * min(d_gates(layout, circuit)) + 1
+    last_q = max(2 * gate + 2 * (net != left) for gate, device, left, _ in
+                 (unit for kind in "np" for unit in layout.units(circuit, kind))
+                 for net in device.ends if net == "Q")
+    assert first <= ELECTRODE - 2 and first + 2 <= last_q
+
+
+def pinned_data(circuit, data_in=None, data_out=None, unruled=False):
+    """Placement with D's pad and Q's last contact held where given, solved."""
+    placement = Placement(circuit, unruled)
+    if data_in is not None:
+        placement.model.Add(placement.data_in == data_in)
+    if data_out is not None:
+        placement.model.Add(placement.data_out == data_out)
+    return placement, place.solve(placement.model, f"place {circuit.name}", place.PLACE_CONFLICTS)
+
+
+class Placement(place.Placement):
+    """The placer's model, optionally without the two data rules, to show which rule refuses a case."""
+
+    def __init__(self, circuit, unruled=False):
+        self.unruled = unruled
+        super().__init__(circuit)
+
+    def _data(self):
+        if not self.unruled:
+            return super()._data()
+        model = self.model
+        self.data_in = model.NewIntVar(2 * frames.FIRST_GATE, 2 * frames.LAST_GATE + 2, "D first")
+        self.data_out = model.NewIntVar(2 * frames.FIRST_GATE, 2 * frames.LAST_GATE + 2, "Q last")
+        model.AddMinEquality(self.data_in, self._diffusion("D", gates=True))
+        model.AddMaxEquality(self.data_out, self._diffusion("Q"))
+
+
+@pytest.mark.parametrize("column, allowed", [(6, True), (7, False)], ids=["at the limit", "a column past"])
+def test_d_gate_pad_stays_two_steps_left_of_the_electrode(column, allowed):
+    # D's only gate is the input inverter's, at position 2 k + 1 of column k.
+    circuit = gate_case("gate_input_buffered")
+    position = 2 * column + 1
+    if allowed:
+        placement, solver = pinned_data(circuit, data_in=position)
+        assert solver.Value(placement.data_in) == position == ELECTRODE - 3
+        return
+    with pytest.raises(place.SolverError, match="INFEASIBLE") as failure:
+        pinned_data(circuit, data_in=position)
+    assert failure.value.status == "INFEASIBLE"
+    assert position == ELECTRODE - 1
+    pinned_data(circuit, data_in=position, unruled=True)
+
+
+@pytest.mark.parametrize("data_out, allowed", [(10, True), (8, False)], ids=["nearest allowed", "a step past"])
+def test_d_gate_pad_stays_two_steps_left_of_q(data_out, allowed):
+    # A gate pad sits at an odd position and Q's contact at an even one, so
+    # the nearest Q that the rule allows is three steps right of the pad.
+    circuit = gate_case("gate_input_buffered")
+    if allowed:
+        placement, solver = pinned_data(circuit, data_in=7, data_out=data_out)
+        assert solver.Value(placement.data_out) - solver.Value(placement.data_in) == 3
+        return
+    with pytest.raises(place.SolverError, match="INFEASIBLE"):
+        pinned_data(circuit, data_in=7, data_out=data_out)
+    pinned_data(circuit, data_in=7, data_out=data_out, unruled=True)
+
+
+def test_d_with_diffusion_keeps_its_first_contact_as_the_pad(placed, circuit):
+    layout, _, _ = placed
+    placement = place.Placement(circuit)
+    solver = place.solve(placement.model, "place sweep5v_flop_r", place.PLACE_CONFLICTS)
+    first = min(2 * gate + 2 * (net != left) for kind in "np" for gate, device, left, _ in layout.units(circuit, kind)
+                for net in device.ends if net == "D")
+    assert solver.Value(placement.data_in) == first

@@ -3,8 +3,11 @@
 # ======================================================================
 
 import copy
+import dataclasses
 import itertools
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -38,8 +41,9 @@ def points(layout, circuit):
     """Grid positions, in half gate pitches, of each net's stubs and of its gate contacts per row."""
     stubs, sides, contacts = {}, {}, []
     for kind in "np":
-        for gate, _, left, right in layout.units(circuit, kind):
-            for position, net in ((2 * gate, left), (2 * gate + 2, right)):
+        for gate, device, left, right in layout.units(circuit, kind):
+            end = gate + frames.span(device.length)
+            for position, net in ((2 * gate, left), (2 * end, right)):
                 sides.setdefault(position, {})[kind] = net
                 if net not in SUPPLIES:
                     stubs.setdefault(net, set()).add(position)
@@ -54,6 +58,21 @@ def points(layout, circuit):
     return stubs, sides, contacts
 
 
+def data_pad(stubs, contacts):
+    """Position of D's via stack: its first diffusion contact, else its first gate."""
+    if stubs.get("D"):
+        return min(stubs["D"])
+    return min(x for net, _, x in contacts if net == "D")
+
+
+def fixed_rows(stubs):
+    """Rows that a net's risers reach whatever its tracks: the data row for D and Q, the clock row for CLK_N stubs."""
+    fixed = {"D": frames.DATA_ROW, "Q": frames.DATA_ROW}
+    if stubs.get("CLK_N"):
+        fixed["CLK_N"] = frames.CLOCK_ROW
+    return fixed
+
+
 def spacing_faults(layout, circuit):
     """Pairs of nets whose met1 on one row comes within a grid step, and risers that overlap."""
     stubs, sides, contacts = points(layout, circuit)
@@ -62,9 +81,12 @@ def spacing_faults(layout, circuit):
         found = sorted(stubs.get(net, set()) | {x for other, at, x in contacts if other == net and at == row})
         spans[(net, row)] = (found[0], found[-1])
     pads = [("CLK_N", frames.CLOCK_ROW, x) for net, row, x in contacts if net == "CLK_N" and row == frames.CLOCK_ROW]
-    pads += [("D", frames.DATA_ROW, min(stubs["D"])), ("Q", frames.DATA_ROW, max(stubs["Q"]))]
+    pads += [("CLK_N", frames.CLOCK_ROW, x) for x in stubs.get("CLK_N", ())]
+    pads += [("D", frames.DATA_ROW, data_pad(stubs, contacts)), ("Q", frames.DATA_ROW, max(stubs["Q"]))]
 
     faults = []
+    if not stubs.get("D") and ("D", frames.DATA_ROW, data_pad(stubs, contacts)) not in contacts:
+        faults.append("D pad without a gate contact on the data row")
     for (first, row), (second, other_row) in itertools.combinations(spans, 2):
         if row == other_row and first != second:
             (a, b), (c, d) = spans[(first, row)], spans[(second, row)]
@@ -79,9 +101,9 @@ def spacing_faults(layout, circuit):
     for net, row in layout.tracks:
         low, high = reach.get(net, (row, row))
         reach[net] = (min(low, row), max(high, row))
-    for net in ("D", "Q"):
-        low, high = reach.get(net, (frames.DATA_ROW, frames.DATA_ROW))
-        reach[net] = (min(low, frames.DATA_ROW), max(high, frames.DATA_ROW))
+    for net, fixed in fixed_rows(stubs).items():
+        low, high = reach.get(net, (fixed, fixed))
+        reach[net] = (min(low, fixed), max(high, fixed))
     for position, side in sides.items():
         n, p = side.get("n"), side.get("p")
         if n in reach and p in reach and n != p and reach[p][0] - reach[n][1] < route.RISER_ROWS:
@@ -214,7 +236,8 @@ def wire_length(layout, circuit):
         for kind, net in (("n", n), ("p", p)):
             if net is None or net in SUPPLIES:
                 continue
-            reached = [row for other, row in layout.tracks if other == net] + [frames.DATA_ROW] * (net in ("D", "Q"))
+            fixed = fixed_rows(stubs).get(net)
+            reached = [row for other, row in layout.tracks if other == net] + [fixed] * (fixed is not None)
             if reached:
                 total += max(reached) + 1 if kind == "n" else rows - min(reached)
 
@@ -312,3 +335,355 @@ def test_riser_check_of_the_test_fails_without_its_input(first, second, tracks, 
     layout.tracks = tracks
     with pytest.raises(ValueError, match=message):
         risers_apart(layout, circuit, first, second)
+
+
+# ----------------------------------------------------------------------
+# Long gates
+# ----------------------------------------------------------------------
+
+# Columns of the long latch: XNK on 2 to 4 with XPK on 2 and 3 sharing
+# its neck, XPF on 4 and 5 above XNF's gate at column 5.
+UNDER_LONG_P = 5
+OVER_LONG_N  = 4
+
+
+def test_long_latch_routes_to_the_committed_plan():
+    committed, circuit = load("long_latch_routed.toml")
+    routed = route.route(circuit, unrouted(committed))
+    assert routed == committed
+    assert plans.text(routed, "python3 -m sweepflop.route") == (CASES / "long_latch_routed.toml").read_text()
+    assert spacing_faults(routed, circuit) == []
+
+
+def test_long_latch_wire_length_counted_again_is_the_router_s(capsys):
+    committed, circuit = load("long_latch_routed.toml")
+    route.route(circuit, unrouted(committed))
+    printed = re.search(r"wire (\d+) grid steps", capsys.readouterr().out)
+    assert wire_length(committed, circuit) == int(printed[1]) == 29
+
+
+def test_circuit_i_routes_and_draws_with_its_four_long_keepers():
+    layout, circuit = load("long_flop_i.toml")
+    assert sorted(name for name, device in circuit.devices.items() if frames.span(device.length) == 3) == [
+        "XN1", "XN3", "XP2", "XP4"]
+    routed = route.route(circuit, layout)
+    routed.check(circuit)
+    assert spacing_faults(routed, circuit) == []
+    under = [column.n_contact for column in routed.columns if column.n == "XN2"]
+    assert under and set(under) <= set(route.clear_rows(frames.fixed(), "p"))
+    draw.slice_sketch(circuit, routed)
+
+
+def test_long_device_ends_at_the_contact_past_its_span():
+    layout, circuit = load("long_latch.toml")
+    sides = route.Channel(circuit, layout).sides
+    assert sides[4] == {"n": "A", "p": "A"}
+    assert sides[10] == {"n": "VGND"}
+    assert sides[8] == {"p": "VPWR"}
+    assert sides[12] == {"n": "Q", "p": "Q"}
+    assert 6 not in sides
+
+
+def test_long_bodies_are_listed_with_their_spans():
+    layout, circuit = load("long_latch.toml")
+    assert route.Channel(circuit, layout).bodies == [("n", 2, 3), ("p", 2, 2), ("p", 4, 2)]
+
+
+def test_shared_poly_of_unequal_spans_is_one_gate_with_shared_contacts():
+    layout, circuit = load("long_latch.toml")
+    channel = route.Channel(circuit, layout)
+    shared = [(column.gate, side, net) for column, side, net in channel.gates if side == "np"]
+    assert shared == [(2, "np", "Q")]
+    assert frames.span(circuit.device("XNK").length) == 3 and frames.span(circuit.device("XPK").length) == 2
+    routed = route.route(circuit, layout)
+    column = next(column for column in routed.columns if column.gate == 2)
+    assert column.contacts and column.n_contact == column.p_contact == -1
+
+
+def cap_gaps(frame):
+    """Poly gap from a contact on each row to a long P body's end cap and from a long N body's, in um."""
+    reach = frames.rule("licon.1") / 2 + frames.rule("licon.8")
+    under = [round(frame.p_bottom - frames.rule("poly.8") - row - reach, 4) for row in frame.rows]
+    over = [round(row - reach - frame.n_top - frames.rule("poly.8"), 4) for row in frame.rows]
+    return under, over
+
+
+def test_rows_clear_of_long_bodies_follow_poly_spacing():
+    frame = frames.fixed()
+    under, over = cap_gaps(frame)
+    assert under[4] >= frames.rule("poly.2") > under[5]
+    assert route.clear_rows(frame, "p") == [0, 1, 2, 3, 4]
+    assert min(over) >= frames.rule("poly.2")
+    assert route.clear_rows(frame, "n") == [0, 1, 2, 3, 4, 5]
+
+
+@pytest.mark.parametrize("body", ["p", "n"], ids=["N under P", "P over N"])
+def test_rows_clear_of_long_bodies_at_the_limit_and_a_step_past(body):
+    # The body's cap is moved to hold the row nearest it at poly.2 exactly, then one step nearer.
+    frame = frames.fixed()
+    reach = frames.rule("licon.1") / 2 + frames.rule("licon.8")
+    apart = reach + frames.rule("poly.2") + frames.rule("poly.8")
+    if body == "p":
+        nearest, field, at_limit, step = frames.CHANNEL_ROWS - 1, "p_bottom", frame.rows[-1] + apart, -0.005
+    else:
+        nearest, field, at_limit, step = 0, "n_top", frame.rows[0] - apart, 0.005
+    held = dataclasses.replace(frame, **{field: round(at_limit, 4)})
+    past = dataclasses.replace(frame, **{field: round(at_limit + step, 4)})
+    assert nearest in route.clear_rows(held, body)
+    assert len(route.clear_rows(held, body)) == frames.CHANNEL_ROWS
+    assert nearest not in route.clear_rows(past, body)
+    assert len(route.clear_rows(past, body)) == frames.CHANNEL_ROWS - 1
+
+
+def pinned(layout, circuit, gate, side, row):
+    """Route with one gate contact held on one row."""
+    routing = route.Routing(circuit, layout)
+    routing.model.Add(routing.contact[(gate, side)][row] == 1)
+    return place.solve(routing.model, f"route {layout.cell}", route.ROUTE_CONFLICTS)
+
+
+@pytest.mark.parametrize("row, allowed", [(4, True), (5, False)])
+def test_n_contact_under_a_long_p_body_stops_a_row_short_of_its_cap(row, allowed):
+    layout, circuit = load("long_latch.toml")
+    if allowed:
+        pinned(layout, circuit, UNDER_LONG_P, "n", row)
+    else:
+        with pytest.raises(place.SolverError, match="INFEASIBLE"):
+            pinned(layout, circuit, UNDER_LONG_P, "n", row)
+
+
+def test_n_contact_on_row_5_is_refused_by_the_body_rule_alone(monkeypatch):
+    layout, circuit = load("long_latch.toml")
+    monkeypatch.setattr(route.Routing, "_bodies", lambda routing: None)
+    pinned(layout, circuit, UNDER_LONG_P, "n", 5)
+
+
+def test_p_contact_over_a_long_n_body_takes_the_lowest_row():
+    layout, circuit = load("long_latch.toml")
+    pinned(layout, circuit, OVER_LONG_N, "p", 0)
+
+
+@pytest.mark.parametrize("length, message", [
+    (2.425, "XNK is refused, a gate 2.425 um long is longer than 2.42 um"),
+    (2.4225, "XNK is refused, a gate 2.4225 um long is off the 0.005 um grid"),
+])
+def test_gate_longer_than_three_columns_hold_is_refused(length, message):
+    layout, _ = load("long_latch.toml")
+    circuit = netlist.read(CASES / "long_latch.cdl", "long_latch", {"lkeep": length})
+    with pytest.raises(plans.PlanError, match=message):
+        route.route(circuit, layout)
+
+
+def test_command_refuses_a_gate_too_long(tmp_path):
+    text = (CASES / "long_latch.cdl").read_text().replace("lkeep=2.42", "lkeep=2.9")
+    (tmp_path / "long_latch.cdl").write_text(text)
+    plan = (CASES / "long_latch.toml").read_text().replace("tests/cases/long_latch.cdl", str(tmp_path / "long_latch.cdl"))
+    (tmp_path / "plan.toml").write_text(plan)
+    with pytest.raises(SystemExit, match="route: long_latch: XNK is refused, a gate 2.9 um long is longer than 2.42 um"):
+        route.main([str(tmp_path / "plan.toml"), "--out", str(tmp_path / "routed.toml")])
+
+
+# ----------------------------------------------------------------------
+# D on gates only, CLK_N on diffusion
+# ----------------------------------------------------------------------
+
+PATCH = ROOT / "tests" / "faults" / "d_clk_swapped.patch"
+
+# Positions of the buffered case: the D pad over the shared input gate,
+# the DB stub beside it, and the CLK_N stub with its pad on row 0.
+BUFFERED_D_PAD = 3
+BUFFERED_DB    = 4
+BUFFERED_CLOCK = 8
+
+
+def test_gate_input_places_and_routes_to_the_committed_plan():
+    circuit = netlist.read(CASES / "gate_input.cdl", "gate_input")
+    _, routed = route.place_and_route(circuit, "gate_input", "tests/cases/gate_input.cdl")
+    routed.check(circuit)
+    assert plans.text(routed, "python3 -m sweepflop.route") == (CASES / "gate_input_routed.toml").read_text()
+    assert spacing_faults(routed, circuit) == []
+
+
+def test_gate_input_d_pad_is_its_first_gate_on_the_data_row():
+    committed, circuit = load("gate_input_routed.toml")
+    channel = route.Channel(circuit, committed)
+    assert "D" not in channel.stubs
+    assert channel.data_gate == (1, "np")
+    assert channel.data_pads() == {"D": 3, "Q": 6}
+    assert frames.DATA_ROW in committed.columns[0].contacts
+
+
+def test_gate_input_clock_reaches_met2_through_its_stub_alone():
+    committed, circuit = load("gate_input_routed.toml")
+    channel = route.Channel(circuit, committed)
+    assert channel.stubs["CLK_N"] == [8]
+    assert channel.sides[8] == {"n": "CLK_N", "p": "CLK_N"}
+    assert not [net for _, _, net in channel.gates if net == "CLK_N"]
+    assert not [net for net, _ in committed.tracks if net == "CLK_N"]
+
+
+def test_gate_input_wire_length_counted_again_is_the_router_s(capsys):
+    committed, circuit = load("gate_input_routed.toml")
+    route.route(circuit, unrouted(committed))
+    printed = re.search(r"wire (\d+) grid steps", capsys.readouterr().out)
+    assert wire_length(committed, circuit) == int(printed[1]) == 21
+
+
+def test_buffered_d_has_its_pad_and_no_track():
+    layout, circuit = load("gate_input_buffered.toml")
+    routed = route.route(circuit, layout)
+    routed.check(circuit)
+    assert route.Channel(circuit, layout).data_pads()["D"] == BUFFERED_D_PAD
+    assert routed.columns[0].contacts == (frames.DATA_ROW,)
+    assert not [row for net, row in routed.tracks if net == "D"]
+    assert spacing_faults(routed, circuit) == []
+
+
+def track_pinned(layout, circuit, net, row, start=None, end=None):
+    """Route with one net's track held on one row, and its ends where given."""
+    routing = route.Routing(circuit, layout)
+    routing.model.Add(routing.track[(net, row)] == 1)
+    first, last = routing.span[(net, row)]
+    if start is not None:
+        routing.model.Add(first == start)
+    if end is not None:
+        routing.model.Add(last == end)
+    return place.solve(routing.model, f"route {layout.cell}", route.ROUTE_CONFLICTS)
+
+
+@pytest.mark.parametrize("start, allowed", [(BUFFERED_DB, True), (BUFFERED_D_PAD, False)],
+                         ids=["a step clear", "over the pad"])
+def test_track_beside_the_d_gate_pad_stops_a_step_short_of_it(start, allowed):
+    layout, circuit = load("gate_input_buffered.toml")
+    if allowed:
+        track_pinned(layout, circuit, "DB", frames.DATA_ROW, start=start)
+    else:
+        with pytest.raises(place.SolverError, match="INFEASIBLE"):
+            track_pinned(layout, circuit, "DB", frames.DATA_ROW, start=start)
+
+
+def test_track_over_the_d_gate_pad_is_refused_by_the_pad_rule_alone(monkeypatch):
+    layout, circuit = load("gate_input_buffered.toml")
+    monkeypatch.setattr(route.Routing, "_pads", lambda routing: None)
+    track_pinned(layout, circuit, "DB", frames.DATA_ROW, start=BUFFERED_D_PAD)
+
+
+@pytest.mark.parametrize("end, allowed", [(BUFFERED_CLOCK - 1, True), (BUFFERED_CLOCK, False)],
+                         ids=["a step clear", "over the pad"])
+def test_track_beside_a_clock_stub_pad_stops_a_step_short_of_it(end, allowed):
+    layout, circuit = load("gate_input_buffered.toml")
+    if allowed:
+        track_pinned(layout, circuit, "DB", frames.CLOCK_ROW, end=end)
+    else:
+        with pytest.raises(place.SolverError, match="INFEASIBLE"):
+            track_pinned(layout, circuit, "DB", frames.CLOCK_ROW, end=end)
+
+
+def test_track_over_a_clock_stub_pad_is_refused_by_the_pad_rule_alone(monkeypatch):
+    layout, circuit = load("gate_input_buffered.toml")
+    monkeypatch.setattr(route.Routing, "_pads", lambda routing: None)
+    track_pinned(layout, circuit, "DB", frames.CLOCK_ROW, end=BUFFERED_CLOCK)
+
+
+@pytest.mark.parametrize("row, allowed", [(2, True), (1, False)], ids=["two rows clear", "a row short"])
+def test_riser_above_a_clock_stub_stays_two_rows_clear_of_the_clock_row(row, allowed):
+    # Q comes down to the clock stub's contact column from the P side.
+    layout, circuit = load("gate_input_buffered.toml")
+    assert route.Channel(circuit, layout).sides[BUFFERED_CLOCK] == {"n": "CLK_N", "p": "Q"}
+    if allowed:
+        track_pinned(layout, circuit, "Q", row)
+    else:
+        with pytest.raises(place.SolverError, match="INFEASIBLE"):
+            track_pinned(layout, circuit, "Q", row)
+
+
+def test_riser_a_row_short_of_a_clock_stub_is_refused_by_the_riser_rule_alone(monkeypatch):
+    layout, circuit = load("gate_input_buffered.toml")
+    monkeypatch.setattr(route.Routing, "_risers", lambda routing: None)
+    track_pinned(layout, circuit, "Q", 1)
+
+
+@pytest.mark.parametrize("row, faults", [(2, []), (1, ["risers of CLK_N and Q at position 8"])])
+def test_riser_check_of_the_test_counts_the_clock_row_of_a_clock_stub(row, faults):
+    layout, circuit = load("gate_input_buffered.toml")
+    routed = route.route(circuit, layout)
+    routed.tracks = [("Q", row), ("DB", 3)]
+    assert spacing_faults(routed, circuit) == faults
+
+
+def test_d_pad_off_the_data_row_is_seen_by_the_check_of_the_test():
+    layout, circuit = load("gate_input_buffered.toml")
+    routed = route.route(circuit, layout)
+    routed.columns[0].contacts = (3,)
+    assert "D pad without a gate contact on the data row" in spacing_faults(routed, circuit)
+
+
+def renamed(circuit, terminal, old, new):
+    """The circuit with one net renamed on every device terminal of one kind."""
+    changed = copy.deepcopy(circuit)
+    for name, device in changed.devices.items():
+        if getattr(device, terminal) == old:
+            changed.devices[name] = dataclasses.replace(device, **{terminal: new})
+    return changed
+
+
+def test_d_with_neither_diffusion_nor_gate_fails():
+    layout, circuit = load("gate_input_routed.toml")
+    with pytest.raises(place.SolverError, match="gate_input: D has no diffusion contact or gate to reach the data track"):
+        route.route(renamed(circuit, "gate", "D", "DX"), unrouted(layout))
+
+
+def test_q_without_diffusion_fails():
+    layout, circuit = load("gate_input_buffered.toml")
+    cut = renamed(renamed(circuit, "drain", "Q", "QX"), "source", "Q", "QX")
+    for column in layout.columns:
+        column.n_left, column.p_left = ("QX" if net == "Q" else net for net in (column.n_left, column.p_left))
+    with pytest.raises(place.SolverError, match="gate_input_buffered: Q has no diffusion contact to reach the data track"):
+        route.route(cut, layout)
+
+
+def test_command_with_a_garbled_gate_input_schematic_fails(tmp_path):
+    text = (CASES / "gate_input.cdl").read_text().replace("XNK    Q     D     VGND  VGND", "XNK    Q     D     VGND")
+    (tmp_path / "gate_input.cdl").write_text(text)
+    with pytest.raises(SystemExit, match="not a 5 V device line"):
+        route.main(["--cell", "gate_input", "--cdl", str(tmp_path / "gate_input.cdl"), "--out", str(tmp_path / "x.toml")])
+
+
+# ----------------------------------------------------------------------
+# Circuit I with D and CLK_N swapped
+# ----------------------------------------------------------------------
+
+def swapped_flop_i(tmp_path):
+    """Circuit I from a copy of its schematic with the planted fault's patch applied."""
+    schematic = tmp_path / "cells" / "flop_i.cdl"
+    schematic.parent.mkdir()
+    shutil.copy(ROOT / "cells" / "flop_i.cdl", schematic)
+    subprocess.run(["patch", "-p1", "-s", "-i", str(PATCH)], cwd=tmp_path, check=True)
+    return netlist.read(schematic, "sweep5v_flop_i")
+
+
+def test_swap_patch_moves_every_terminal_and_keeps_the_ports(tmp_path):
+    swapped = swapped_flop_i(tmp_path)
+    plain = netlist.read(ROOT / "cells" / "flop_i.cdl", "sweep5v_flop_i")
+    assert swapped.ports == plain.ports
+    exchange = {"D": "CLK_N", "CLK_N": "D"}
+    for name, device in plain.devices.items():
+        for terminal in ("drain", "gate", "source"):
+            net = getattr(device, terminal)
+            assert getattr(swapped.devices[name], terminal) == exchange.get(net, net)
+    assert {name for name, device in swapped.devices.items() if device.gate == "D"} == {
+        "XT1", "XT2", "XP1", "XT3", "XT4", "XN5"}
+    assert not [name for name, device in swapped.devices.items() if "D" in device.ends]
+    assert not [name for name, device in swapped.devices.items() if device.gate == "CLK_N"]
+
+
+def test_swapped_flop_i_routes_its_column_order_and_draws(tmp_path):
+    # The order is the placer's first that routes; the full search takes about a minute.
+    swapped = swapped_flop_i(tmp_path)
+    layout = plans.load(CASES / "gate_input_swapped_i.toml")
+    routed = route.route(swapped, layout)
+    routed.check(swapped)
+    assert spacing_faults(routed, swapped) == []
+    channel = route.Channel(swapped, layout)
+    assert channel.stubs["CLK_N"] and channel.data_gate is not None
+    draw.slice_sketch(swapped, routed)

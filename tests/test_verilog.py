@@ -150,9 +150,9 @@ def test_cell_without_flip_flop_fails(tmp_path):
     ([('"input_net_transition"', '"swapped"', 1),
       ('"total_output_net_capacitance"', '"input_net_transition"', 1),
       ('"swapped"', '"total_output_net_capacitance"', 1)],                   "template delay_2x3 has variables"),
-    ([('"0.23, 0.35"', '"-0.23, 0.35"', 1), ('"0.11, 0.39"', '"-0.11, 0.39"', 1)], "negative"),
+    ([('"0.23, 0.35"', '"-0.57, 0.35"', 1), ('"0.11, 0.39"', '"-0.6, 0.39"', 1)], "leave no window"),
 ], ids=["garbled", "no-electrode-load", "no-hold-group", "no-delay-table", "short-row",
-        "unreadable-entry", "swapped-template", "negative-hold"])
+        "unreadable-entry", "swapped-template", "hold-cancels-setup"])
 def test_broken_library_fails(tmp_path, changes, message):
     assert message in fails(tmp_path, variant(tmp_path, *changes))
 
@@ -170,3 +170,13 @@ def test_missing_constraint_table_fails(tmp_path, kind, table):
     path = tmp_path / "missing.lib"
     path.write_text(text[:line.start()] + text[line.end():])
     assert f"0 {table} tables" in fails(tmp_path, path)
+
+
+# A negative hold is written as it is, in the one check that takes it;
+# a hold just short of cancelling the 0.57 ns setup still leaves a window.
+@pytest.mark.parametrize("hold", ["-0.11", "-0.56"])
+def test_negative_hold_goes_to_setuphold(tmp_path, hold):
+    lib = variant(tmp_path, ('"0.23, 0.35"', f'"{hold}, 0.35"', 1), ('"0.11, 0.39"', f'"{hold}, 0.39"', 1))
+    text = generated(tmp_path, lib)
+    assert f"$setuphold(negedge CLK_N, D, {SETUP}, {float(hold)});" in text
+    assert "$setup(" not in text and "$hold(" not in text

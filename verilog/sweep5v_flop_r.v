@@ -30,7 +30,7 @@ module sweep5v_flop_r (D, CLK_N, Q, VPWR, VGND);
         Q <= D;
 
     specify
-        (negedge CLK_N => (Q +: D)) = (0.80326, 0.49741);
+        (negedge CLK_N => (Q +: D)) = (0.8032, 0.497433);
         $setup(D, negedge CLK_N, 0.116048);
         $hold(negedge CLK_N, D, 0.0252279);
     endspecify

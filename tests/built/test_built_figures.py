@@ -15,12 +15,16 @@ ROOT    = Path(__file__).resolve().parents[2]
 NETLIST = ROOT / "build" / "extracted" / "sweep5v_flop_r.spice"
 REPORTS = ROOT / "build" / "characterise"
 LIBS    = ROOT / "build" / "lib"
+CELL    = "sweep5v_flop_r"
 CORNERS = harness.ci_corners()
-TYPICAL = CORNERS[0]
+
+# The second corner of a shared deck, whose supply the control block
+# sets, so that a supply left at the deck's first corner shows here.
+TYPICAL = characterise.groups(CORNERS)[0][1]
 
 
 def report(corner):
-    path = REPORTS / f"{corner.name}.json"
+    path = REPORTS / CELL / f"{corner.name}.json"
     assert path.is_file(), f"no characterisation report {path}; run make liberty"
     found = json.loads(path.read_text())["tables"]
     assert found is not None
@@ -31,7 +35,7 @@ def cell_group(corner):
     path = LIBS / f"sweep5v__{corner.name}.lib"
     assert path.is_file(), f"no Liberty {path}"
     library = parse_liberty(path.read_text())
-    return library.get_group("cell", "sweep5v_flop_r")
+    return library.get_group("cell", CELL)
 
 
 def pin_group(cell, name):

@@ -3,7 +3,6 @@
 # ======================================================================
 
 import json
-import os
 from pathlib import Path
 
 import pytest
@@ -11,62 +10,74 @@ import pytest
 from sweepflop import characterise, harness
 
 ROOT    = Path(__file__).resolve().parents[2]
-NETLIST = ROOT / "build" / "extracted" / "sweep5v_flop_r.spice"
 REPORTS = ROOT / "build" / "characterise"
+CELLS   = ("sweep5v_flop_r", "sweep5v_flop_i")
 CORNERS = harness.ci_corners()
-WORKERS = os.cpu_count() or 1
+CASES   = [pytest.param(cell, corner, id=f"{cell}-{corner.name}") for cell in CELLS for corner in CORNERS]
 
-# At this corner the chain shifts at the longest ramp tried, 49 ns at
-# 10 MHz, so no ramp lies one step past the found one.
-NO_STEP_PAST = {"ss_100C_3v00": "miss:clock_step_past_ss_100C_3v00 in signoff/pending"}
+# One step past I's limit at tt_025C_3v30 the finer integrator shifts
+# every bit that the bisection lost.
+STEP_PAST_MISSES = {("sweep5v_flop_i", "tt_025C_3v30"): "miss:clock_step_past_i_tt_025C_3v30 in signoff/pending"}
 
 
-def bisection(corner):
-    path = REPORTS / f"{corner.name}.json"
+def past_cases():
+    for cell in CELLS:
+        for corner in CORNERS:
+            reason = STEP_PAST_MISSES.get((cell, corner.name))
+            marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
+            yield pytest.param(cell, corner, id=f"{cell}-{corner.name}", marks=marks)
+
+
+def tables(cell, corner):
+    path = REPORTS / cell / f"{corner.name}.json"
     assert path.is_file(), f"no characterisation report {path}; run make liberty"
     report = json.loads(path.read_text())
-    assert report["tables"] is not None, f"{corner.name} has no Liberty: {report['reason']}"
-    return characterise.Bisection(**report["tables"]["chain"])
+    assert report["tables"] is not None, f"{cell} at {corner.name} has no Liberty: {report['reason']}"
+    return report["tables"]
+
+
+def bisection(cell, corner):
+    return characterise.Bisection(**tables(cell, corner)["chain"])
 
 
 # ----------------------------------------------------------------------
 # Every bit at max_transition / 0.6
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("corner", CORNERS, ids=[corner.name for corner in CORNERS])
-def test_chain_shifts_at_the_limit(corner):
-    found = bisection(corner)
-    limit_ramp = characterise.max_transition(found.longest) / characterise.RAMP_SHARE
-    assert limit_ramp == pytest.approx(0.75 * found.longest, rel=1e-3)
+@pytest.mark.parametrize("cell, corner", CASES)
+def test_chain_shifts_at_the_limit(cell, corner):
+    found = tables(cell, corner)
+    longest = found["chain"]["longest"]
+    limit_ramp = characterise.max_transition(longest) / characterise.RAMP_SHARE
+    assert limit_ramp == pytest.approx(0.75 * longest, rel=1e-3)
+    assert found["check_ramps"] == [pytest.approx(limit_ramp, rel=1e-9)]
 
-    jobs = characterise.check_jobs(NETLIST, corner, found)
-    results = harness.run(jobs, WORKERS)
-    samples = [job.sample for job in jobs]
-    assert samples == ([0, 1, 2, 3, 4] if corner.process == "tt" else [0])
-    for job in jobs:
-        assert results[job.name]["check_errors_0"] == 0, f"{job.name} loses bits at {limit_ramp * 1e9:.3f} ns"
+    samples = ["sample0"] + ([f"sample{number}" for number in range(1, characterise.SAMPLES + 1)]
+                             if corner.process == "tt" else [])
+    assert sorted(found["checks"]) == sorted(samples)
+    for sample in samples:
+        assert found["checks"][sample] == [0], f"{sample} loses bits at {limit_ramp * 1e9:.3f} ns"
 
 
 # ----------------------------------------------------------------------
-# A bit lost one step past the found ramp
+# One step past the found ramp, or the longest ramp again
 # ----------------------------------------------------------------------
 
-def past_cases():
-    for corner in CORNERS:
-        marks = []
-        if corner.name in NO_STEP_PAST:
-            marks = [pytest.mark.xfail(strict=True, reason=NO_STEP_PAST[corner.name])]
-        yield pytest.param(corner, id=corner.name, marks=marks)
-
-
-@pytest.mark.parametrize("corner", list(past_cases()))
-def test_chain_loses_a_bit_one_step_past(corner):
-    found = bisection(corner)
-    assert found.failing is not None, f"{corner.name}: the chain shifts at every ramp tried"
+# Where the longest ramp tried shifts every bit, no ramp lies one step
+# past it: that ramp must shift again with the step halved (DR-24).
+# Elsewhere the ramp one step past loses a bit in the bisection and again
+# on the finer integrator.
+@pytest.mark.parametrize("cell, corner", list(past_cases()))
+def test_chain_loses_a_bit_one_step_past_or_shifts_at_the_longest_ramp(cell, corner):
+    found = bisection(cell, corner)
+    first = dict(zip(found.ramps, found.errors))
+    if found.failing is None:
+        assert found.longest == characterise.CHAIN_LONGEST
+        assert found.reruns == [[characterise.CHAIN_LONGEST, 0]]
+        return
     step = (characterise.CHAIN_LONGEST - characterise.CHAIN_SHORTEST) / 2 ** characterise.CHAIN_STEPS
     assert found.failing - found.longest == pytest.approx(step, rel=1e-6)
-
-    nominal = characterise.check_jobs(NETLIST, corner, found)[0]
-    assert nominal.sample == 0 and len(nominal.results) == 2
-    results = harness.run([nominal], 1)
-    assert results[nominal.name]["check_errors_1"] > 0, f"{corner.name} shifts every bit at {found.failing * 1e9:.3f} ns"
+    assert first[found.failing] > 0
+    reruns = dict((ramp, count) for ramp, count in found.reruns)
+    assert reruns[found.longest] == 0, f"{found.note}"
+    assert reruns[found.failing] > 0, f"{found.note}"

@@ -13,11 +13,48 @@ The library now builds the following cells.
 | Cell | Content |
 |------|---------|
 | sweep5v_flop_r | circuit R, the conventional master-slave flip-flop, with the seed sizing |
+| sweep5v_flop_i | circuit I of the study, reading i_a at its least-change seed, with all four keepers 2.42 um long |
 | sweep5v_shift3_r | three sweep5v_flop_r slices abutted into a shift register |
+| sweep5v_shift3_i | three sweep5v_flop_i slices abutted into a shift register |
+| sweep5v_shift3_rir | sweep5v_flop_r, sweep5v_flop_i and sweep5v_flop_r abutted, for the seams between the circuits |
 
-Every slice is 15.36 um by 7.20 um, drawn in the one frame of doc/frame.rst. The CP-SAT placer and router give sweep5v_flop_r its column order and track plan, and doc/layout.rst describes the flow and its result. sweep5v_flop_r has Liberty at the four CI corners in lib/, named as the kit names its libraries (for example lib/sweep5v__tt_025C_5v00.lib), and a Verilog model with specify timing in verilog/. doc/characterisation.rst describes how they were made and gives their figures. The array has a functional Verilog model and no Liberty.
+Every slice is 15.36 um by 7.20 um, drawn in the one frame of doc/frame.rst. The CP-SAT placer and router give each slice its column order and track plan, and doc/layout.rst describes the flow and its results. Both slices have Liberty at the four CI corners in lib/, one file per corner named as the kit names its libraries (for example lib/sweep5v__tt_025C_5v00.lib), and a Verilog model each with specify timing in verilog/. doc/characterisation.rst describes how they were made and gives their figures. The arrays have functional Verilog models and no Liberty.
 
-Circuits I and II exist as schematics only, cells/flop_i.cdl and cells/flop_ii.cdl, with the port order below. They hold the readings of the study that the least-change search of doc/readings.rst chose, with its seeds in their .param defaults, and they are not drawn yet. Circuit I is reading i_a with all four keepers 2.42 um long, and circuit II is reading ii_one, with one clock inverter per slice, at the study's sizing.
+By the three-slice chain behind max_transition, circuit I tolerates slow clock edges worse than R in SKY130, against the study's claim. The edges benches of step 6 will measure the longest tolerated edge at three clock rates. The table below sets the two slices side by side at each CI corner, at the 0.1 ns CLK_N slew. It repeats the comparison table of doc/characterisation_figures.rst, which `make liberty` and `make lib` wrote from the characteriser's runs on the extracted netlists on the 8-core machine, and the areas are those of the slices' LEF. I's clock-to-Q for a rising Q is 3.4 times R's at tt_025C_5v00 and 14 times at tt_025C_3v30, and its max_transition is 0.28 of R's at tt_025C_5v00. doc/characterisation.rst, Section 4, gives the cause.
+
+| Figure | Corner | sweep5v_flop_r | sweep5v_flop_i |
+|--------|--------|----------------|----------------|
+| Area (um2) | every corner | 110.59 | 110.59 |
+| Clock-to-Q at 0.1 pF, Q rising / falling (ns) | tt_025C_5v00 | 0.803 / 0.497 | 2.765 / 0.646 |
+| Setup, the greater of D rising and falling (ns) | tt_025C_5v00 | 0.116 | 0.212 |
+| Hold, the greater of D rising and falling (ns) | tt_025C_5v00 | 0.025 | -0.045 |
+| Pin capacitance of D, rising / falling (fF) | tt_025C_5v00 | 8.75 / 8.74 | 10.09 / 11.88 |
+| Pin capacitance of CLK_N, rising / falling (fF) | tt_025C_5v00 | 11.45 / 11.45 | 10.13 / 10.56 |
+| max_transition on CLK_N (ns) | tt_025C_5v00 | 6.848 | 1.891 |
+| Internal energy of a Q rise / fall at 0.1 pF (fJ) | tt_025C_5v00 | 701.1 / 614.9 | 2038.8 / 728.4 |
+| Clock-to-Q at 0.1 pF, Q rising / falling (ns) | ss_100C_4v50 | 1.069 / 0.657 | 3.773 / 0.832 |
+| Setup, the greater of D rising and falling (ns) | ss_100C_4v50 | 0.146 | 0.303 |
+| Hold, the greater of D rising and falling (ns) | ss_100C_4v50 | 0.025 | -0.056 |
+| Pin capacitance of D, rising / falling (fF) | ss_100C_4v50 | 8.79 / 8.78 | 9.84 / 11.92 |
+| Pin capacitance of CLK_N, rising / falling (fF) | ss_100C_4v50 | 11.35 / 11.33 | 10.03 / 10.45 |
+| max_transition on CLK_N (ns) | ss_100C_4v50 | 9.161 | 2.882 |
+| Internal energy of a Q rise / fall at 0.1 pF (fJ) | ss_100C_4v50 | 548.1 / 487.5 | 1543.8 / 555.4 |
+| Clock-to-Q at 0.1 pF, Q rising / falling (ns) | tt_025C_3v30 | 1.182 / 0.673 | 16.303 / 0.892 |
+| Setup, the greater of D rising and falling (ns) | tt_025C_3v30 | 0.161 | 0.389 |
+| Hold, the greater of D rising and falling (ns) | tt_025C_3v30 | 0.020 | -0.040 |
+| Pin capacitance of D, rising / falling (fF) | tt_025C_3v30 | 8.66 / 8.63 | 9.56 / 11.74 |
+| Pin capacitance of CLK_N, rising / falling (fF) | tt_025C_3v30 | 11.36 / 11.35 | 10.14 / 10.51 |
+| max_transition on CLK_N (ns) | tt_025C_3v30 | 19.406 | 11.805 |
+| Internal energy of a Q rise / fall at 0.1 pF (fJ) | tt_025C_3v30 | 266.8 / 249.7 | 2674.0 / 299.7 |
+| Clock-to-Q at 0.1 pF, Q rising / falling (ns) | ss_100C_3v00 | 1.654 / 0.938 | 15.791 / 1.205 |
+| Setup, the greater of D rising and falling (ns) | ss_100C_3v00 | 0.222 | 0.686 |
+| Hold, the greater of D rising and falling (ns) | ss_100C_3v00 | 0.020 | -0.061 |
+| Pin capacitance of D, rising / falling (fF) | ss_100C_3v00 | 8.69 / 8.70 | 9.47 / 11.82 |
+| Pin capacitance of CLK_N, rising / falling (fF) | ss_100C_3v00 | 11.25 / 11.22 | 10.03 / 10.42 |
+| max_transition on CLK_N (ns) | ss_100C_3v00 | 22.050 | 17.753 |
+| Internal energy of a Q rise / fall at 0.1 pF (fJ) | ss_100C_3v00 | 218.0 / 205.9 | 1329.9 / 235.9 |
+
+Circuit II exists as a schematic only, cells/flop_ii.cdl, with the port order below. It holds reading ii_one of the study, with one clock inverter per slice, at the study's sizing, as the least-change search of doc/readings.rst chose, and it is not drawn yet.
 
 The flip-flop slice has these ports, in the order of its schematic.
 
@@ -31,7 +68,7 @@ The flip-flop slice has these ports, in the order of its schematic.
 
 The three-slice array has the ports D, CLK_N, OUT[0], OUT[1], OUT[2], VPWR and VGND, where OUT[n] is the Q of slice n.
 
-The layouts of circuits I and II, their chosen sizings and the 16-slice macros come in later steps of the plan. Until they are built they stand as open items (Section 6).
+The layout of circuit II, the chosen sizings and the 16-slice macros come in later steps of the plan. Until they are built they stand as open items (Section 6).
 
 ## 3. Building and checking
 
@@ -40,7 +77,7 @@ Two commands serve a fresh machine. Each of them first runs the `deps` target, w
 | Command | Result |
 |---------|--------|
 | `make` | builds the library: the placer's column order in build/place/, the router's track plan in build/route/, GDS with klayout.db in build/gds/, Magic views in build/mag/, LEF in build/lef/, the extracted netlist in build/extracted/, Liberty in build/lib/, Verilog in build/verilog/ and the generated documents |
-| `make check` | runs the unit tests, rebuilds every cell from source, extracts and characterises R, runs the tests of the built Liberty, prints the slice bench figures of R and of the seeds of I and II on their schematics at every CI corner, runs `signoff run signoff/sweep5v.toml` in full, then prints signoff/pending and the time of each stage |
+| `make check` | runs the unit tests, rebuilds every cell from source, extracts and characterises R and I, runs the tests of the built Liberty, prints the slice bench figures of the seed of II on its schematic at every CI corner, runs `signoff run signoff/sweep5v.toml` in full, then prints signoff/pending and the time of each stage |
 
 More targets renew committed views and serve the study of the circuits. CI runs none of them.
 
@@ -48,7 +85,7 @@ More targets renew committed views and serve the study of the circuits. CI runs 
 |---------|--------|
 | `make lef` | copies the LEF just built into lef/ |
 | `make lib` | copies the Liberty and Verilog just built into lib/ and verilog/, and the characterisation tables into doc/characterisation_figures.rst |
-| `make corners` | characterises R at ff_n40C_5v50, ff_n40C_3v60, sf_025C_5v00 and fs_025C_5v00 into build/lib_other/, and checks that Liberty with `signoff run signoff/sweep5v_corners.toml --only liberty,arcs` |
+| `make corners` | characterises R and I at ff_n40C_5v50, ff_n40C_3v60, sf_025C_5v00 and fs_025C_5v00 into build/lib_other/, and checks that Liberty with `signoff run signoff/sweep5v_corners.toml --only liberty,arcs` |
 | `make benches` | writes the slice bench decks benches/slice_r.sp, slice_i.sp and slice_ii.sp from sweepflop/bench.py |
 | `make readings` | runs every reading of circuits I and II at the study's sizing and circuit R at the four CI corners, with width sweeps of the chosen readings, and writes doc/readings_figures.rst |
 | `make seeds` | runs the least-change search for the seeds of I and II over every reading (doc/readings.rst, Section 5), placing each candidate first, and writes its tables into doc/readings_figures.rst |
@@ -93,7 +130,7 @@ The repository is organised as follows. Built files go to build/ and are never c
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests with their cases and fixtures, tests of the built Liberty in tests/built/ and planted faults in tests/faults/ |
 | benches/ | the slice bench decks that signoff runs, and probes of single questions in benches/probes/ |
-| verilog/ | Verilog models, one per cell: sweep5v_flop_r's generated from its Liberty, the array's functional |
+| verilog/ | Verilog models, one per cell: the slices' generated from their Liberty, the arrays' functional |
 | magic/ | the Magic script that writes .mag and LEF |
 | tools/ | small build helpers |
 
