@@ -47,9 +47,9 @@ def numbers(value):
     return [[float(field) for field in str(getattr(text, "value", text)).split(",")] for text in strings]
 
 
-def simulate(tmp_path, corner, circuit, control):
+def simulate(tmp_path, corner, circuit, control, netlist=NETLIST):
     """A deck of its own beside the harness: same models, its own sources and reading."""
-    job = harness.Job("second", str(NETLIST), corner, 0, circuit, control, ())
+    job = harness.Job("second", str(netlist), corner, 0, circuit, control, ())
     (tmp_path / "run.sp").write_text(harness.deck(job))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:]
@@ -181,3 +181,48 @@ def test_switching_energy_agrees_with_a_second_simulation(tmp_path):
     # The Liberty figure leaves out the load's C V^2, which the supply gives on a rise.
     assert rise + load * vdd ** 2 == pytest.approx(energy(rise_start), rel=0.05)
     assert fall == pytest.approx(energy(fall_start), rel=0.10)
+
+
+# ----------------------------------------------------------------------
+# Clock-to-Q of I, which signoff's arcs check cannot simulate at this corner
+# ----------------------------------------------------------------------
+
+I_NETLIST = ROOT / "build" / "extracted" / "sweep5v_flop_i.spice"
+I_CORNER  = CORNERS[0]
+
+
+def crossing(times, values, level, after, rising):
+    """The first time past `after` at which values cross level in the given sense."""
+    for index in range(1, len(times)):
+        if times[index - 1] < after:
+            continue
+        low, high = values[index - 1], values[index]
+        if (low < level <= high) if rising else (low > level >= high):
+            return times[index - 1] + (level - low) * (times[index] - times[index - 1]) / (high - low)
+    raise AssertionError(f"no crossing of {level:g} after {after * 1e9:.3f} ns")
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_clock_to_q_of_i_agrees_with_a_second_simulation(tmp_path, edge):
+    """sweep5v_flop_i at the first slew and 0.1 pF, from a deck of straight ramps driven by V sources."""
+    path = REPORTS / "sweep5v_flop_i" / f"{I_CORNER.name}.json"
+    assert path.is_file(), f"no characterisation report {path}; run make liberty"
+    found = json.loads(path.read_text())["tables"]
+    vdd, load, full = I_CORNER.vdd, 0.1e-12, characterise.ramp(found["slews"][0])
+    value = 1.0 if edge == "rise" else 0.0
+    capture = 141e-9
+    clock = [(0, vdd), (1e-9, vdd), (1e-9 + full, 0), (71e-9, 0), (71e-9 + full, vdd),
+             (capture - full / 2, vdd), (capture + full / 2, 0)]
+    data = [(0, (1 - value) * vdd), (100e-9, (1 - value) * vdd), (100.1e-9, value * vdd)]
+    circuit = ["VPWR vpwr 0 {vdd}", "VGND vgnd 0 0",
+               f"Vclock clk_n 0 PWL({pwl(clock)})", f"Vdata d 0 PWL({pwl(data)})",
+               "Xcell d clk_n q vpwr vgnd sweep5v_flop_i", f"Cload q 0 {load:g}"]
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=15",
+               "option method=gear reltol=1e-4 trtol=1",
+               "tran 10p 240n 0 200p uic", "wrdata delay.txt v(clk_n) v(q)"]
+    simulate(tmp_path, I_CORNER, "\n".join(circuit), "\n".join(control), I_NETLIST)
+
+    table = measure.read_table(tmp_path / "delay.txt")
+    moved = crossing(table["time"], table["v(q)"], vdd / 2, capture - full, edge == "rise")
+    column = found["loads"].index(load)
+    assert moved - capture == pytest.approx(found["delay"][edge][0][column], rel=0.05)
