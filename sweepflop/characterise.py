@@ -837,7 +837,7 @@ def characterise(slices, corner_list, workers, out=harness.OUT, log=print):
     chain = harness.run(list(jobs.values()), workers, out)
     log(f"chain bisection: {time.monotonic() - started:.0f} s")
 
-    bisections, outcomes, later = {}, {}, []
+    bisections, outcomes = {}, {}
     for (cell, group), job in jobs.items():
         for index, corner in enumerate(group):
             found = read_bisection(split(chain[job.name], index))

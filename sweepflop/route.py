@@ -276,46 +276,39 @@ class Routing:
                         high_literals = [self.track[(p, high)]] if fixed.get(p) != high else []
                         model.AddBoolOr([literal.Not() for literal in low_literals + high_literals])
 
+    def _tie(self, net, home):
+        """A track of net off its home row is tied to it by a shared gate with contacts on both rows."""
+        model = self.model
+        shared = [self.contact[(column.gate, side)] for column, side, other in self.channel.gates
+                  if other == net and side == "np"]
+        for row in ROWS:
+            if row == home:
+                continue
+            ties = []
+            for rows in shared:
+                tie = model.NewBoolVar(f"{net} tie on row {row}")
+                model.AddBoolAnd([rows[home], rows[row]]).OnlyEnforceIf(tie)
+                ties.append(tie)
+            model.AddBoolOr(ties + [self.track[(net, row)].Not()])
+
     def _clock(self):
-        """A CLK_N track off the clock row is tied to it by a shared gate with contacts on both rows.
+        """CLK_N reaches its met2 track on the clock row only, so a track elsewhere needs a tie.
 
         A track of a CLK_N that reaches diffusion passes over its stubs,
         whose via stacks tie it, so it needs no such gate.
         """
-        model = self.model
-        shared = [self.contact[(column.gate, side)] for column, side, net in self.channel.gates
-                  if net == CLOCK and side == "np"]
-        for row in ROWS:
-            if row == frames.CLOCK_ROW or CLOCK in self.channel.stubs:
-                continue
-            ties = []
-            for rows in shared:
-                tie = model.NewBoolVar(f"clock tie on row {row}")
-                model.AddBoolAnd([rows[frames.CLOCK_ROW], rows[row]]).OnlyEnforceIf(tie)
-                ties.append(tie)
-            model.AddBoolOr(ties + [self.track[(CLOCK, row)].Not()])
+        if CLOCK not in self.channel.stubs:
+            self._tie(CLOCK, frames.CLOCK_ROW)
 
         # Every other gate-only net is one track.
         for net in self.channel.nets:
             if net != CLOCK and net not in self.channel.stubs and not (net == "D" and self.channel.data_gate):
-                model.AddExactlyOne(self.track[(net, row)] for row in ROWS)
+                self.model.AddExactlyOne(self.track[(net, row)] for row in ROWS)
 
     def _data(self):
-        """A track of a gate-only D off the data row is tied to its pad's row by a shared gate with contacts on both."""
-        if self.channel.data_gate is None:
-            return
-        model = self.model
-        shared = [self.contact[(column.gate, side)] for column, side, net in self.channel.gates
-                  if net == "D" and side == "np"]
-        for row in ROWS:
-            if row == frames.DATA_ROW:
-                continue
-            ties = []
-            for rows in shared:
-                tie = model.NewBoolVar(f"data tie on row {row}")
-                model.AddBoolAnd([rows[frames.DATA_ROW], rows[row]]).OnlyEnforceIf(tie)
-                ties.append(tie)
-            model.AddBoolOr(ties + [self.track[("D", row)].Not()])
+        """A gate-only D reaches met2 at its pad on the data row only, so a track elsewhere needs a tie."""
+        if self.channel.data_gate is not None:
+            self._tie("D", frames.DATA_ROW)
 
     # ------------------------------------------------------------------
     # Result
