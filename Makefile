@@ -16,15 +16,16 @@ GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef)
 DOCS    := doc/frame.rst
 CIRCUITS := r i ii
-BENCHES := $(CIRCUITS:%=benches/slice_%.sp)
+DRAWN   := r i
+BENCHES := $(CIRCUITS:%=benches/slice_%.sp) $(CIRCUITS:%=benches/energy_%.sp) $(DRAWN:%=benches/edges_%.sp)
 JOBS    ?= $(shell nproc)
 
 # The Verilog specify block is read from the typical corner's Liberty.
 TIMING_CORNER := tt_025C_5v00
 VERILOG := $(SLICES:%=build/verilog/%.v)
 
-.PHONY: all deps views docs lef liberty lib corners benches readings seeds schematics test built-test \
-        signoff check clean
+.PHONY: all deps views docs lef liberty lib corners benches readings seeds schematics deadband montecarlo \
+        test built-test signoff datasheets study-test check clean
 .DELETE_ON_ERROR:
 
 # The column orders and track plans come from pattern rules, and make
@@ -137,6 +138,12 @@ benches: $(BENCHES)
 benches/slice_%.sp: sweepflop/bench.py | deps
 	$(PYTHON) -m sweepflop.bench write --circuit $* --deck $@
 
+benches/edges_%.sp: sweepflop/edges.py sweepflop/characterise.py sweepflop/bench.py | deps
+	$(PYTHON) -m sweepflop.edges write --circuit $* --deck $@
+
+benches/energy_%.sp: sweepflop/energy.py sweepflop/bench.py | deps
+	$(PYTHON) -m sweepflop.energy write --circuit $* --deck $@
+
 # Every reading of I and II at the study's sizing and the four CI corners,
 # with width sweeps of two readings at tt_025C_5v00. CI does not run it.
 readings: deps
@@ -147,6 +154,23 @@ readings: deps
 seeds: deps
 	$(PYTHON) -m sweepflop.seeds --jobs $(JOBS) --rst doc/readings_figures.rst
 
+# The slice benches of R and I at every CI corner, with 4 mismatch samples
+# at each typical one: signoff's spec check runs the sampled rows at
+# tt_025C_5v00 only. The stage judges the binding rows in every run and
+# takes the worst-case dead band.
+deadband: build/deadband/figures.json
+
+build/deadband/figures.json: $(NETLISTS) benches/slice_r.sp benches/slice_i.sp signoff/pending signoff/sweep5v.limits.toml \
+                             sweepflop/deadband.py sweepflop/measure.py sweepflop/readings.py sweepflop/bench.py | deps
+	$(PYTHON) -m sweepflop.deadband --samples 4 --jobs $(JOBS) --out build/deadband \
+	    --json $@ --rst build/deadband/figures.rst
+
+# The spread of the quasi-static dead band over 200 mismatch samples at
+# each typical corner (architecture Section 5). CI does not run it.
+montecarlo: $(NETLISTS) | deps
+	$(PYTHON) -m sweepflop.deadband --typical-only --samples 200 --jobs $(JOBS) --out build/montecarlo \
+	    --json build/montecarlo/figures.json --summary-rst doc/montecarlo_figures.rst
+
 # Bench figures of circuit II on its schematic at every CI corner, for the
 # log, until II is drawn; signoff run judges the rows of the drawn slices
 # on their extracted netlists.
@@ -156,16 +180,32 @@ schematics: deps
 	    --out build/schematics --text | tee build/log/schematics.txt
 
 # ----------------------------------------------------------------------
+# Datasheets
+# ----------------------------------------------------------------------
+
+# One page per drawn slice from the Liberty, the GDS, the dead band runs
+# and the last signoff run, whose spec check left the edges and energy
+# figures in build/signoff/sweep5v/spec. It does not start signoff
+# itself, which would run every check again.
+datasheets: liberty deadband | deps
+	$(PYTHON) -m sweepflop.datasheet --cells $(SLICES)
+
+# ----------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------
 
 test: deps
-	$(PYTHON) -m pytest -q tests --ignore=tests/built
+	$(PYTHON) -m pytest -q tests --ignore=tests/built --ignore=tests/study
 
 # Tests that read the built library: the max_transition chain and the
 # figures that signoff does not simulate again.
 built-test: liberty
 	$(PYTHON) -m pytest -q tests/built
+
+# Tests that read what signoff's spec check and the datasheets left: an
+# edges bracket run again, and each datasheet page.
+study-test: deps
+	$(PYTHON) -m pytest -q tests/study
 
 # The whole run's last line is its verdict; SIGNOFF OPEN passes here,
 # since every item that fails stands in signoff/pending with its reason.
@@ -176,13 +216,17 @@ signoff: views liberty
 
 check: deps
 	@$(STAGE) "unit tests" $(MAKE) --no-print-directory test
-	@rm -rf build/place build/route build/gds build/mag build/lef build/cdl build/extracted build/lib build/verilog build/characterise
+	@rm -rf build/place build/route build/gds build/mag build/lef build/cdl build/extracted build/lib build/verilog build/characterise \
+	    build/deadband build/datasheet
 	@$(STAGE) "layout, .mag and LEF" $(MAKE) --no-print-directory views
 	@$(STAGE) "extraction" $(MAKE) --no-print-directory $(NETLISTS)
 	@$(STAGE) "characterisation" $(MAKE) --no-print-directory liberty
 	@$(STAGE) "characterisation tests" $(MAKE) --no-print-directory built-test
 	@$(STAGE) "schematic benches" $(MAKE) --no-print-directory schematics
+	@$(STAGE) "slice benches at every corner" $(MAKE) --no-print-directory deadband
 	@$(STAGE) "signoff run" $(MAKE) --no-print-directory signoff
+	@$(STAGE) "datasheets" $(MAKE) --no-print-directory datasheets
+	@$(STAGE) "study tests" $(MAKE) --no-print-directory study-test
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -43,12 +43,12 @@ The table below gives each finding of the sweep-flop design review, Section 2, w
      - medium
      - A 25 ns dead band compared with nothing is flattered by any fast edge, so a swapped edge would pass unseen. A fixed limit of 0.3 V would fail even a sound R, whose stages each lag about 0.2 V at 25 ns edges.
      - The agreement row compares the 25 ns dead band with the quasi-static one as a share of VPWR, at most 0.16. The floor uses the quasi-static dead band. The level measurement has a sense and bound test and a planted edge swap.
-     - Spec rows agreement_r, agreement_i and agreement_ii, printed by the slice benches. agreement_r passes on R's extracted netlist in CI. The sense and bound of the level reading are tested in tests/test_measure.py on a synthetic stage, and tests/test_bench_checks.py compares R's master level at 25 ns and 25 us ramps with a second simulation, the separate deck tests/cases/level_r.sp with its own integration and measure. The edge-swap fault lands at step 6 (``fault:edge_swapped``).
+     - Spec rows agreement_r, agreement_i and agreement_ii, printed by the slice benches. agreement_r passes on R's extracted netlist in CI. The sense and bound of the level reading are tested in tests/test_measure.py on a synthetic stage, and tests/test_bench_checks.py compares R's master level at 25 ns and 25 us ramps with a second simulation, the separate deck tests/cases/level_r.sp with its own integration and measure. tests/test_level_sense.py holds the 25 ns levels read by the bench's own measurement above and below the quasi-static ones by the clock's slope times the stage delay, on a synthetic flip-flop with four unequal levels, and the fault entry edge_swapped, which reads the 25 ns run's clock on the opposite edge, is caught by it in signoff's faults check.
    * - DR-5
      - high
      - Reading A sticks at 0 in its first slice at tt, 3.3 V and near 3 V at ss, 3.0 V. The level measurement then finds no crossing, the seed floor has no value and an edge search would return its lower bound.
      - A stage that never switches yields a failing value, which every worst-case aggregator ranks as the worst. The edge search tries both ends before it bisects.
-     - The level measurement's unit tests (tests/test_measure.py), in which a stage that never switches gives the failing level and the worst dead band, and reading i_a at the 3 V corners in doc/readings.rst. The characteriser gives a Q that never switches a delay of 1 s and refuses to write a table that holds it, and the max_transition bisection tries both ends first and writes no Liberty where the shortest ramp fails (tests/test_characterise.py). The search test of the longest tolerated edge whose shortest edge fails lands at step 6 (``plan:edges``).
+     - The level measurement's unit tests (tests/test_measure.py), in which a stage that never switches gives the failing level and the worst dead band, and reading i_a at the 3 V corners in doc/readings.rst. The characteriser gives a Q that never switches a delay of 1 s and refuses to write a table that holds it, and the max_transition bisection tries both ends first and writes no Liberty where the shortest ramp fails (tests/test_characterise.py). The edges bench tries 1 ns and half the period before it bisects, prints fails_shortest_F and no longest edge where the shortest loses a bit, and tests/test_edges.py covers that case. Circuit I fails at 1 ns at 100 MHz at both 3 V corners (doc/study.rst, Section 5.1). The worst-case dead band of ``make deadband`` ranks a failed level worst in either position (tests/test_deadband.py), and with max in place of min (fault max_for_min) that test fails.
    * - DR-6
      - high
      - A .dc sweep of a latch lands on either stable state through the solver's gmin fallback. One such sweep read 0.09 V where a transient gives 3.94 V.
@@ -73,7 +73,7 @@ The table below gives each finding of the sweep-flop design review, Section 2, w
      - high
      - The spec benches need 68 runs per cell, of which 11.3 CPU-minutes are model loads, and a 10 ns time step at 10 kHz alone costs 84 CPU-minutes.
      - One sampled bench deck per circuit loads the models once per corner and sample. CI uses 4 samples, and the time step is at most a thousandth of the period.
-     - The slice benches of step 2 are one deck per circuit, run once per corner and mismatch sample, and CI prints their stage times. The edges bench comes with step 6. Open under ``plan:edges``.
+     - The slice benches are one deck per circuit, run once per corner and mismatch sample, and CI prints their stage times. The edges bench searches all three frequencies in one deck per corner with a time step of a thousandth of the period. Its cost is not met: 58.3 CPU-minutes for two circuits against 30 for three (``budget:edges_energy``, doc/study.rst, Section 7).
    * - DR-11
      - medium
      - Every planted fault repeats whole characterisation and bench stages inside signoff.
@@ -98,7 +98,7 @@ The table below gives each finding of the sweep-flop design review, Section 2, w
      - high
      - A schematic chain of R at tt, 5 V and 10 MHz loses bits from 10 ns clock edges, and reading A of I from 15 ns. A binding chain row at 25 ns would therefore fail every seed and block every release.
      - The binding chain uses 2 ns edges. The chain at 25 ns and the longest tolerated edge are reported figures.
-     - The locked limits hold shift_r, shift_i and shift_ii at 2 ns and the slow_shift rows as stretch rows, printed by the slice benches. shift_r passes on R's extracted netlist in CI, and slow_shift_r reads 14 wrong bits at tt_025C_5v00. The edges bench comes with step 6 (``plan:edges``).
+     - The locked limits hold shift_r, shift_i and shift_ii at 2 ns and the slow_shift rows as stretch rows, printed by the slice benches. shift_r passes on R's extracted netlist in CI, and slow_shift_r reads 14 wrong bits at tt_025C_5v00. The edges benches report the longest tolerated edge of R and I at 10 kHz, 1 MHz and 100 MHz at every CI corner (doc/study.rst, Section 5.1).
 
 3. Findings of the review of the revised build order
 ----------------------------------------------------
@@ -168,7 +168,7 @@ The table below gives each finding of the sweep-flop design review, Section 5, w
      - high
      - Halving a step that is already scaled to the period need not test convergence, and rerunning only the found ramp lets a bisection that settled low on a coarse step agree with itself.
      - Both ramps that bracket the limit run again with the maximum step halved and reltol ten times tighter, and a change in either count takes the lower ramp and is reported.
-     - The bisection deck of sweepflop/characterise.py reruns both bracketing ramps at a 250 ps step and reltol 1e-5, keeps the lower ramp and writes the disagreement into the report and the datasheet table. tests/test_characterise.py has a chain whose count changes with the step in three ways (the failing ramp shifts, the good one loses bits, the failing one loses another count), and tests/built/test_clock_limit.py holds each corner's reruns in CI. Circuit I at tt_025C_3v30 is such a case (doc/characterisation.rst, Section 4).
+     - The bisection deck of sweepflop/characterise.py reruns both bracketing ramps at a 250 ps step and reltol 1e-5, keeps the lower ramp and writes the disagreement into the report and the datasheet table. tests/test_characterise.py has a chain whose count changes with the step in three ways (the failing ramp shifts, the good one loses bits, the failing one loses another count), and tests/built/test_clock_limit.py holds each corner's reruns in CI. Circuit I at tt_025C_3v30 is such a case (doc/characterisation.rst, Section 4). The edges benches rerun both bracketing edges with the step halved and reltol 1e-5 and print the disagreement, which reports I at ss_100C_4v50 and 1 MHz as a range (doc/study.rst, Section 5.1).
    * - DR-24
      - medium
      - A slice that shifts every bit at the longest 10 MHz ramp tried has no ramp one step past it, so the one-step-past check fails on the best outcome.

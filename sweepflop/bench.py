@@ -43,7 +43,8 @@ DATA_EDGE   = 1e-9
 LOAD        = 0.1e-12
 SLICES      = 3
 BITS        = (0, 1, 0, 0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0)
-CHAIN_STOP  = 18.5 * PERIOD
+CHAIN_SPAN  = 18.5                  # periods in one chain run
+CHAIN_STOP  = CHAIN_SPAN * PERIOD
 CHAIN_STEP  = 500e-12               # largest time step; ngspice refines it at each edge
 
 LEVEL_HOLD  = 25e-9                 # flat clock time beside each 25 ns edge, so the period is 100 ns
@@ -69,25 +70,26 @@ HOLD_STEP     = 5e-9
 # Every clock and data waveform is a list of (time, share of VPWR)
 # points, scaled to the corner's supply by the deck's E sources.
 
-def chain_clock(edge):
+def chain_clock(edge, period=PERIOD):
     """Falling edge n centred on n periods, rising edges half a period later."""
+    stop = CHAIN_SPAN * period
     points = [(0.0, 1.0)]
-    for number in range(1, int(CHAIN_STOP / PERIOD) + 1):
-        fall = number * PERIOD
-        rise = fall + PERIOD / 2
+    for number in range(1, int(CHAIN_SPAN) + 1):
+        fall = number * period
+        rise = fall + period / 2
         points += [(fall - edge / 2, 1.0), (fall + edge / 2, 0.0),
                    (rise - edge / 2, 0.0), (rise + edge / 2, 1.0)]
-    return [point for point in points if point[0] <= CHAIN_STOP]
+    return [point for point in points if point[0] <= stop]
 
 
-def chain_data():
+def chain_data(period=PERIOD):
     """Bit n is set a quarter period after falling edge n - 1 and captured by edge n."""
     points = [(0.0, float(BITS[0]))]
     level = BITS[0]
     for number, bit in enumerate(BITS[1:] + (0,), start=2):
         if bit == level:
             continue
-        change = (number - 1) * PERIOD + PERIOD / 4
+        change = (number - 1) * period + period / 4
         points += [(change, float(level)), (change + DATA_EDGE, float(bit))]
         level = bit
     return points

@@ -451,11 +451,11 @@ def leakage_block(corner, prefix=""):
 # Three-slice chain
 # ----------------------------------------------------------------------
 
-def chain_circuit(cell):
+def chain_circuit(cell, period=CHAIN_PERIOD):
     lines = ["VPWR        vpwr        0  {vdd}",
              "VGND        vgnd        0  0",
-             f"Vclock      clock_unit  0  PULSE(1 0 {_n(CHAIN_PERIOD)} 1n 1n 49n {_n(CHAIN_PERIOD)})",
-             f"Vdata       data_unit   0  PWL({_pwl(bench.chain_data())[2:-2]})",
+             f"Vclock      clock_unit  0  PULSE(1 0 {_n(period)} 1n 1n {_n(period / 2 - 1e-9)} {_n(period)})",
+             f"Vdata       data_unit   0  PWL({_pwl(bench.chain_data(period))[2:-2]})",
              "Eclock      clk_n       0  clock_unit 0 {vdd}",
              "Edata       d           0  data_unit  0 {vdd}"]
     for number in range(1, CHAIN_SLICES + 1):
@@ -477,21 +477,53 @@ def chain_checks():
     return checks
 
 
-def chain_trial(vdd, ramp_vector, step=CHAIN_STEP):
-    """Control lines of one chain run at the ramp held in a const vector; sets `errors`."""
-    half = vdd / 2
-    lines = [f"let clock_delay = {_n(CHAIN_PERIOD)} - {ramp_vector} / 2",
-             f"let clock_width = {_n(CHAIN_PERIOD / 2)} - {ramp_vector}",
-             f"let trial_ramp = {ramp_vector}",
-             "alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width "
-             f"{_n(CHAIN_PERIOD)} ]",
-             f"let sample_shift = {ramp_vector} / 2 + 2e-9",
-             f"tran {_n(STEP)} {_n(bench.CHAIN_STOP)} 0 {_n(step)} uic",
-             "let wrong = 0"]
-    for edge, slice_number, bit in chain_checks():
-        lines += [f"let sample_time = {_n(edge * CHAIN_PERIOD)} - sample_shift",
-                  f"meas tran bit find v(q{slice_number}) at=$&sample_time",
-                  f"let wrong = wrong + (bit {'lt' if bit else 'gt'} {_n(half)})"]
+# ngspice's compose reads "2 -1" as one value, 1, so a slice that holds
+# no bit yet is marked with 2, which matches neither level.
+NO_BIT = 2
+
+
+def chain_expectations():
+    """Edge numbers, and each slice's bit just before each edge, NO_BIT where it holds none."""
+    checks = chain_checks()
+    edges = sorted({edge for edge, _, _ in checks})
+    bits = {(edge, slice_number): bit for edge, slice_number, bit in checks}
+    expected = [[bits.get((edge, slice_number), NO_BIT) for edge in edges]
+                for slice_number in range(1, CHAIN_SLICES + 1)]
+    return edges, expected
+
+
+def chain_trial(half, ramp_vector, step=CHAIN_STEP, period=CHAIN_PERIOD):
+    """Control lines of one chain run at the ramp held in a const vector; sets `errors`.
+
+    half is the mid-supply level as deck text; None reads it from the
+    run's own supply, for a deck that serves every corner. The bits are
+    read in a loop over the sampled edges, each Q at each edge.
+    """
+    edges, expected = chain_expectations()
+    slices = range(1, CHAIN_SLICES + 1)
+    lines = ["compose chain_edges values " + " ".join(str(edge) for edge in edges)]
+    lines += [f"compose expected_{number} values " + " ".join(str(bit) for bit in bits)
+              for number, bits in zip(slices, expected)]
+    lines += [f"let clock_delay = {_n(period)} - {ramp_vector} / 2",
+              f"let clock_width = {_n(period / 2)} - {ramp_vector}",
+              f"let trial_ramp = {ramp_vector}",
+              "alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width "
+              f"{_n(period)} ]",
+              f"let sample_shift = {ramp_vector} / 2 + 2e-9",
+              f"tran {_n(STEP)} {_n(bench.CHAIN_SPAN * period)} 0 {_n(step)} uic",
+              "let wrong = 0",
+              "let check = 0"]
+    if half is None:
+        lines.append("let half = mean(v(vpwr)) / 2")
+        half = "half"
+    body = [f"let sample_time = chain_edges[check] * {_n(period)} - sample_shift"]
+    for number in slices:
+        body.append(f"meas tran level_{number} find v(q{number}) at=$&sample_time")
+    for number in slices:
+        body.append(f"let wrong = wrong + (expected_{number}[check] eq 1) * (level_{number} lt {half})"
+                    f" + (expected_{number}[check] eq 0) * (level_{number} gt {half})")
+    body.append("let check = check + 1")
+    lines += [f"repeat {len(edges)}"] + _indented(body) + ["end"]
     lines += ['set wrongs = "$&wrong"', "destroy", "setplot const", "let errors = $wrongs"]
     return lines
 
@@ -506,8 +538,32 @@ def _recorded(names, values):
     return lines + ["print " + " ".join(names)]
 
 
-def bisection_block(corner, prefix=""):
-    """Both ends, CHAIN_STEPS halvings between them, and the reruns of the bracket.
+@dataclasses.dataclass(frozen=True)
+class Search:
+    """A chain bisection between two ramps at one clock period."""
+    period:      float
+    shortest:    float
+    longest:     float
+    steps:       int            # after both ends
+    step:        float          # largest time step
+    geometric:   bool = False   # halve the ratio of the bracket, not its width
+    top_reltol:  bool = False   # the longest end's rerun tightens reltol too
+
+    @property
+    def runs(self):
+        return self.steps + 2
+
+    @property
+    def rerun_step(self):
+        return self.step / 2
+
+
+# max_transition's search at 10 MHz (architecture section 6).
+CHAIN_SEARCH = Search(CHAIN_PERIOD, CHAIN_SHORTEST, CHAIN_LONGEST, CHAIN_STEPS, CHAIN_STEP)
+
+
+def search_block(search, half, title, prefix=""):
+    """Both ends, the halvings between them, and the reruns of the bracket.
 
     The halvings run only when the shortest ramp shifts and the longest
     does not. When the longest shifts too, it alone runs again with the
@@ -515,38 +571,44 @@ def bisection_block(corner, prefix=""):
     halved and reltol ten times tighter. A skipped run prints NOT_RUN.
     """
     p = prefix
-    control = ["", f"* chain bisection at {corner.name}", "setplot const",
-               f"let good = {_n(CHAIN_SHORTEST)}",
-               f"let fail = {_n(CHAIN_LONGEST)}"]
+
+    def trial(ramp_vector, step=search.step):
+        return chain_trial(half, ramp_vector, step, search.period)
+
+    control = ["", f"* {title}", "setplot const",
+               f"let good = {_n(search.shortest)}",
+               f"let fail = {_n(search.longest)}"]
     results = []
     for number, which in enumerate(("good", "fail")):
         names = [f"{p}chain_ramp_{number}", f"{p}chain_errors_{number}"]
         control += ["", f"* chain run {number}, the {'shortest' if number == 0 else 'longest'} ramp",
                     "setplot const"]
-        control += chain_trial(corner.vdd, which)
+        control += trial(which)
         control += [f"let end_errors_{number} = errors"] + _recorded(names, [which, "errors"])
         results += names
     control += ["let searching = (end_errors_0 eq 0) * (end_errors_1 gt 0)",
                 "let longest_shifts = (end_errors_0 eq 0) * (end_errors_1 eq 0)"]
 
-    for number in range(2, CHAIN_STEPS + 2):
+    middle = "sqrt(good * fail)" if search.geometric else "(good + fail) / 2"
+    for number in range(2, search.runs):
         names = [f"{p}chain_ramp_{number}", f"{p}chain_errors_{number}"]
-        trial = ["let middle = (good + fail) / 2"] + chain_trial(corner.vdd, "middle")
-        trial += ["let step_ramp = middle", "let step_errors = errors",
-                  "if errors eq 0", "  let good = middle", "else", "  let fail = middle", "end"]
+        step = [f"let middle = {middle}"] + trial("middle")
+        step += ["let step_ramp = middle", "let step_errors = errors",
+                 "if errors eq 0", "  let good = middle", "else", "  let fail = middle", "end"]
         control += ["", f"* chain run {number}", "setplot const", "let step_ramp = 0",
-                    f"let step_errors = {NOT_RUN}", "if searching"] + _indented(trial) + ["end"]
+                    f"let step_errors = {NOT_RUN}", "if searching"] + _indented(step) + ["end"]
         control += _recorded(names, ["step_ramp", "step_errors"])
         results += names
 
     names = [f"{p}rerun_ramp_0", f"{p}rerun_errors_0", f"{p}rerun_ramp_1", f"{p}rerun_errors_1"]
-    bracket = [f"option reltol={_n(RERUN_RELTOL)}"]
-    bracket += chain_trial(corner.vdd, "good", RERUN_STEP) + ["let rerun_good = errors"]
-    bracket += chain_trial(corner.vdd, "fail", RERUN_STEP) + ["let rerun_fail = errors"]
-    bracket += [f"option reltol={_n(RELTOL)}",
-                "let rerun_good_ramp = good", "let rerun_fail_ramp = fail"]
-    longest = chain_trial(corner.vdd, "fail", RERUN_STEP) + ["let rerun_good = errors",
-                                                             "let rerun_good_ramp = fail"]
+    tighten, loosen = f"option reltol={_n(RERUN_RELTOL)}", f"option reltol={_n(RELTOL)}"
+    bracket = [tighten]
+    bracket += trial("good", search.rerun_step) + ["let rerun_good = errors"]
+    bracket += trial("fail", search.rerun_step) + ["let rerun_fail = errors"]
+    bracket += [loosen, "let rerun_good_ramp = good", "let rerun_fail_ramp = fail"]
+    longest = trial("fail", search.rerun_step) + ["let rerun_good = errors", "let rerun_good_ramp = fail"]
+    if search.top_reltol:
+        longest = [tighten] + longest + [loosen]
     control += ["", "* reruns on a finer integrator", "setplot const",
                 "let rerun_good_ramp = 0", f"let rerun_good = {NOT_RUN}",
                 "let rerun_fail_ramp = 0", f"let rerun_fail = {NOT_RUN}",
@@ -558,12 +620,17 @@ def bisection_block(corner, prefix=""):
     return control, results
 
 
+def bisection_block(corner, prefix=""):
+    """max_transition's chain bisection at one corner."""
+    return search_block(CHAIN_SEARCH, _n(corner.vdd / 2), f"chain bisection at {corner.name}", prefix)
+
+
 def check_block(corner, ramp, prefix=""):
     """The chain at one ramp, for the test of max_transition."""
     name = f"{prefix}check_errors"
     control = ["", f"* chain at {ramp * 1e9:.4g} ns ramps at {corner.name}", "setplot const",
                f"let check_ramp = {_n(ramp)}"]
-    control += chain_trial(corner.vdd, "check_ramp")
+    control += chain_trial(_n(corner.vdd / 2), "check_ramp")
     control += _recorded([name], ["errors"])
     return control, [name]
 
@@ -584,8 +651,9 @@ class Bisection:
         return all(first.get(ramp) == count for ramp, count in self.reruns)
 
 
-def read_bisection(results):
-    count = CHAIN_STEPS + 2
+def read_bisection(results, search=CHAIN_SEARCH):
+    """The outcome of a search's printed runs, which must follow its rules."""
+    count = search.runs
     runs = [(results[f"chain_ramp_{number}"], int(results[f"chain_errors_{number}"])) for number in range(count)]
     if any(errors < NOT_RUN for _, errors in runs) or any(errors == NOT_RUN for _, errors in runs[:2]):
         raise CharacteriseError("the bisection printed a count below zero for a run it made")

@@ -224,6 +224,27 @@ def settled(ramps, levels_of, limit=SETTLE_LIMIT_V):
 
 
 # ----------------------------------------------------------------------
+# Worst case
+# ----------------------------------------------------------------------
+
+def worst_dead_band(bands):
+    """The least quasi-static dead band of many runs, as (place, volts).
+
+    bands holds a (place, volts) pair for each run. A run whose levels
+    failed already carries its failing dead band, so it ranks worst; a
+    run with None in place of a dead band left no figure and is an error.
+    Of equal dead bands, the first is kept.
+    """
+    bands = list(bands)
+    if not bands:
+        raise MeasureError("no dead band to take the worst of")
+    unread = [str(place) for place, volts in bands if volts is None or not math.isfinite(volts)]
+    if unread:
+        raise MeasureError(f"no quasi-static dead band from {', '.join(unread)}")
+    return min(bands, key=lambda band: band[1])
+
+
+# ----------------------------------------------------------------------
 # Chain
 # ----------------------------------------------------------------------
 

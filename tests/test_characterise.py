@@ -417,7 +417,7 @@ def test_each_corner_sets_its_supply_before_its_block():
 def test_second_corner_reads_its_own_bits_at_its_mid_supply():
     job = characterise.bisection_job(NETLIST, CELL, (TYPICAL, TYPICAL_LOW))
     text = job.control.split("* chain bisection at tt_025C_3v30")[1]
-    assert "(bit gt 1.65)" in text and "(bit gt 2.5)" not in text
+    assert "(level_1 gt 1.65)" in text and "(level_1 gt 2.5)" not in text
 
 
 def test_split_takes_one_corner_without_its_prefix():
@@ -510,8 +510,22 @@ def test_chain_checks_cover_every_bit_of_each_slice():
 def test_chain_decks_read_45_bits_a_run(kind, runs):
     job = JOBS[kind]()
     assert len(re.findall(r"^\s*tran ", job.control, re.M)) == runs
-    reads = re.findall(r"meas tran bit find v\(q([123])\)", job.control)
-    assert [reads.count(number) for number in "123"] == [15 * runs] * 3
+    assert len(re.findall(r"^\s*repeat 17$", job.control, re.M)) == runs
+    reads = re.findall(r"meas tran level_([123]) find v\(q([123])\)", job.control)
+    assert all(level == node for level, node in reads)
+    assert [[node for _, node in reads].count(number) for number in "123"] == [runs] * 3
+
+
+def test_chain_expectations_hold_each_bit_once_at_its_edge():
+    edges, expected = characterise.chain_expectations()
+    assert edges == list(range(2, 19))
+    for slice_number, bits in enumerate(expected, start=1):
+        assert set(bits) == {0, 1, characterise.NO_BIT}
+        read = [bit for bit in bits if bit != characterise.NO_BIT]
+        assert tuple(read) == characterise.CHAIN_BITS
+        assert bits.index(read[0]) == slice_number - 1
+    compose = [line for line in JOBS["check"]().control.splitlines() if line.startswith("compose expected_")]
+    assert len(compose) == 3 and all(len(line.split()) == 3 + 17 for line in compose)
 
 
 def test_reruns_halve_the_step_and_tighten_reltol_tenfold():

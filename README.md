@@ -20,7 +20,23 @@ The library now builds the following cells.
 
 Every slice is 15.36 um by 7.20 um, drawn in the one frame of doc/frame.rst. The CP-SAT placer and router give each slice its column order and track plan, and doc/layout.rst describes the flow and its results. Both slices have Liberty at the four CI corners in lib/, one file per corner named as the kit names its libraries (for example lib/sweep5v__tt_025C_5v00.lib), and a Verilog model each with specify timing in verilog/. doc/characterisation.rst describes how they were made and gives their figures. The arrays have functional Verilog models and no Liberty.
 
-By the three-slice chain behind max_transition, circuit I tolerates slow clock edges worse than R in SKY130, against the study's claim. The edges benches of step 6 will measure the longest tolerated edge at three clock rates. The table below sets the two slices side by side at each CI corner, at the 0.1 ns CLK_N slew. It repeats the comparison table of doc/characterisation_figures.rst, which `make liberty` and `make lib` wrote from the characteriser's runs on the extracted netlists on the 8-core machine, and the areas are those of the slices' LEF. I's clock-to-Q for a rising Q is 3.4 times R's at tt_025C_5v00 and 14 times at tt_025C_3v30, and its max_transition is 0.28 of R's at tt_025C_5v00. doc/characterisation.rst, Section 4, gives the cause.
+The study's question is whether circuits I and II tolerate slow clock edges better than R. In SKY130 circuit I does not: at every CI corner and clock rate its chain loses bits from shorter clock edges than R's. The table below sets the two slices beside the study's Table 1 at tt_025C_5v00, the study's 5 V condition, and names the run behind each figure. The study's figures come from a 2 um process and are context only. doc/study.rst gives every corner, the methods and the causes, and doc/datasheet/ holds one datasheet per slice.
+
+| Figure at tt_025C_5v00 | sweep5v_flop_r | R in the study | sweep5v_flop_i | I in the study | Run |
+|--------|----------------|----------------|----------------|----------------|-----|
+| Master level, D rising / falling (V) | 2.18 / 1.87 | 2.70 / 2.80 | 3.54 / 1.33 | 4.06 / 4.73 | `make deadband`, nominal runs |
+| Slave level, Q rising / falling (V) | 1.66 / 2.03 | 2.06 / 2.13 | 0.00 / 1.55 | 1.00 / 0.70 | `make deadband`, nominal runs |
+| Dead band at 25 ns edges (V) | -0.16 | 0.57 from Table 1 | -0.22 | 3.06 from Table 1 | `make deadband`, nominal runs |
+| Worst-case quasi-static dead band (V) | -0.26 | not given | failed, the levels never settle | not given | `make deadband`, 12 runs a slice |
+| Longest tolerated edge at 10 kHz | 14.95 ns | 0.15 us | 4.58 ns | 1.5 us | `signoff run --only spec`, edges benches |
+| Longest tolerated edge at 1 MHz | 15.16 ns | "90", as printed | 3.89 ns | no limit | `signoff run --only spec`, edges benches |
+| Longest tolerated edge at 100 MHz | no limit, 5 ns shifts | no limit | 2.73 ns | no limit | `signoff run --only spec`, edges benches |
+| Energy per 10 MHz cycle, D toggling / D low (pJ) | 2.706 / 0.498 | not given | 3.294 / -0.000 | not given | `signoff run --only spec`, energy benches |
+| Area (um2) | 110.59 | not given | 110.59 | not given | the slices' LEF |
+
+The runs were made on the 8-core machine on the working tree of the change that added the study's benches. Each edge figure is the lower edge of a bracket whose upper edge, about 1.2 times longer, lost bits, and the reruns on a finer integrator agreed. I's Q rises slowly, so I draws more energy per toggling cycle, and having no clock inverter it draws almost none from VPWR with D held low.
+
+A second table sets the two slices' Liberty figures side by side at each CI corner, at the 0.1 ns CLK_N slew. It repeats the comparison table of doc/characterisation_figures.rst, which `make liberty` and `make lib` wrote from the characteriser's runs on the extracted netlists on the 8-core machine, and the areas are those of the slices' LEF. I's clock-to-Q for a rising Q is 3.4 times R's at tt_025C_5v00 and 14 times at tt_025C_3v30, and its max_transition is 0.28 of R's at tt_025C_5v00. doc/characterisation.rst, Section 4, gives the cause.
 
 | Figure | Corner | sweep5v_flop_r | sweep5v_flop_i |
 |--------|--------|----------------|----------------|
@@ -77,16 +93,19 @@ Two commands serve a fresh machine. Each of them first runs the `deps` target, w
 | Command | Result |
 |---------|--------|
 | `make` | builds the library: the placer's column order in build/place/, the router's track plan in build/route/, GDS with klayout.db in build/gds/, Magic views in build/mag/, LEF in build/lef/, the extracted netlist in build/extracted/, Liberty in build/lib/, Verilog in build/verilog/ and the generated documents |
-| `make check` | runs the unit tests, rebuilds every cell from source, extracts and characterises R and I, runs the tests of the built Liberty, prints the slice bench figures of the seed of II on its schematic at every CI corner, runs `signoff run signoff/sweep5v.toml` in full, then prints signoff/pending and the time of each stage |
+| `make check` | runs the unit tests, rebuilds every cell from source, extracts and characterises R and I, runs the tests of the built Liberty, prints the slice bench figures of the seed of II on its schematic at every CI corner, runs the slice benches of R and I at every CI corner and sample (`make deadband`), runs `signoff run signoff/sweep5v.toml` in full, draws the datasheets, runs the tests of the study's figures, then prints signoff/pending and the time of each stage |
 
-More targets renew committed views and serve the study of the circuits. CI runs none of them.
+More targets renew committed views and serve the study of the circuits. CI runs only those that say so.
 
 | Command | Result |
 |---------|--------|
 | `make lef` | copies the LEF just built into lef/ |
 | `make lib` | copies the Liberty and Verilog just built into lib/ and verilog/, and the characterisation tables into doc/characterisation_figures.rst |
 | `make corners` | characterises R and I at ff_n40C_5v50, ff_n40C_3v60, sf_025C_5v00 and fs_025C_5v00 into build/lib_other/, and checks that Liberty with `signoff run signoff/sweep5v_corners.toml --only liberty,arcs` |
-| `make benches` | writes the slice bench decks benches/slice_r.sp, slice_i.sp and slice_ii.sp from sweepflop/bench.py |
+| `make benches` | writes the bench decks in benches/: the slice decks from sweepflop/bench.py, the energy decks from sweepflop/energy.py and the edges decks of R and I from sweepflop/edges.py |
+| `make deadband` | runs the slice benches of R and I with `signoff sim` at every CI corner and in 4 mismatch samples at each typical corner, judges the binding rows in every run and writes the worst-case dead band to build/deadband/ (CI runs it) |
+| `make datasheets` | draws build/datasheet/sweep5v_flop_r.pdf and sweep5v_flop_i.pdf, one page each, and writes doc/datasheet/CELL.rst, from the Liberty, the GDS, `make deadband` and the last signoff run (CI runs it) |
+| `make montecarlo` | runs the slice benches of R and I in 200 mismatch samples at each typical corner and writes doc/montecarlo_figures.rst |
 | `make readings` | runs every reading of circuits I and II at the study's sizing and circuit R at the four CI corners, with width sweeps of the chosen readings, and writes doc/readings_figures.rst |
 | `make seeds` | runs the least-change search for the seeds of I and II over every reading (doc/readings.rst, Section 5), placing each candidate first, and writes its tables into doc/readings_figures.rst |
 
@@ -104,7 +123,7 @@ The build needs the tools below. The EDA tools and `signoff` belong to the machi
 
 | Tool | Use |
 |------|-----|
-| python3 3.11 | the placer and router, the generator, the characteriser and the tests, with klayout, ortools, pytest and liberty-parser from requirements.txt |
+| python3 3.11 | the placer and router, the generator, the characteriser, the datasheets and the tests, with klayout, ortools, pytest, liberty-parser, matplotlib and pypdf from requirements.txt |
 | klayout | GDS writing through klayout.db, and the kit's KLayout DRC deck inside sign-off |
 | magic | .mag views, LEF, extraction and Magic DRC |
 | netgen | LVS |
@@ -112,7 +131,7 @@ The build needs the tools below. The EDA tools and `signoff` belong to the machi
 | sky130A | the process kit, under $PDK_ROOT |
 | signoff | the project's sign-off |
 
-The placer and router are CP-SAT models of OR-Tools 9.15 from PyPI. The Verilog generator reads Liberty with liberty-parser 0.0.29 from PyPI, a maintained parser of the format, and the tests read the built Liberty with it too.
+The placer and router are CP-SAT models of OR-Tools 9.15 from PyPI. The Verilog generator reads Liberty with liberty-parser 0.0.29 from PyPI, a maintained parser of the format, and the tests read the built Liberty with it too. The datasheets are drawn with matplotlib 3.11, and their test reads the PDF with pypdf 7.4.
 
 The last line that `signoff` prints is its verdict. SIGNOFF PASS is the only verdict that signs the library off. SIGNOFF OPEN means that every check that fails is listed in signoff/pending with its reason.
 
@@ -123,13 +142,13 @@ The repository is organised as follows. Built files go to build/ and are never c
 | Folder | Content |
 |--------|---------|
 | cells/ | hand-written CDL schematics, one subcircuit per circuit, with the readings that were not chosen in cells/readings/ |
-| sweepflop/ | the Python package with the slice frame, netlist reading, placer, router, generator, grid check, bench decks with their measurement, the readings study, the ngspice harness, the characteriser and the Liberty and Verilog writers |
+| sweepflop/ | the Python package with the slice frame, netlist reading, placer, router, generator, grid check, bench decks with their measurement, the readings study, the ngspice harness, the characteriser, the Liberty and Verilog writers, the edges and energy decks, the dead-band stage and the datasheets |
 | lef/ | committed LEF views, compared by sign-off with the ones just built |
 | lib/ | committed Liberty, one file per CI corner, compared by sign-off with the ones just built |
-| doc/ | documentation, including the tables generated from the frame module and the readings study, and the layout flow in doc/layout.rst |
+| doc/ | documentation, including the tables generated from the frame module and the readings study, the layout flow in doc/layout.rst, the study's figures in doc/study.rst and one datasheet per slice in doc/datasheet/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests with their cases and fixtures, tests of the built Liberty in tests/built/ and planted faults in tests/faults/ |
-| benches/ | the slice bench decks that signoff runs, and probes of single questions in benches/probes/ |
+| tests/ | unit tests with their cases and fixtures, tests of the built Liberty in tests/built/, tests of the study's figures after sign-off in tests/study/ and planted faults in tests/faults/ |
+| benches/ | the slice, edges and energy bench decks that signoff runs, and probes of single questions in benches/probes/ |
 | verilog/ | Verilog models, one per cell: the slices' generated from their Liberty, the arrays' functional |
 | magic/ | the Magic script that writes .mag and LEF |
 | tools/ | small build helpers |
