@@ -202,6 +202,22 @@ def _alter(source, points):
     return f"alter @{source}[pwl] = [ {_vector(points)} ]"
 
 
+# Supplies and unit sources of a bench deck, which the energy decks share.
+SOURCES = (
+    "* " + "-" * 70,
+    "* Supplies and sources",
+    "* " + "-" * 70,
+    "* The clock and data sources run from 0 to 1 and are scaled to the",
+    "* corner's supply, so that each run below only replaces their points.",
+    "VPWR        vpwr        0  {vdd}",
+    "VGND        vgnd        0  0",
+    "Vclock      clock_unit  0  PWL(0 0)",
+    "Vdata       data_unit   0  PWL(0 0)",
+    "Eclock      clk_n       0  clock_unit 0 {vdd}",
+    "Edata       d           0  data_unit  0 {vdd}",
+)
+
+
 def deck(circuit):
     nets = [net for net, _, _ in circuit.storage] + ["q1"]
     probes = " ".join(column_name(net) for net in nets)
@@ -213,17 +229,7 @@ def deck(circuit):
         "",
         "* Written by python3 -m sweepflop.bench; change the generator, not this file.",
         "",
-        "* " + "-" * 70,
-        "* Supplies and sources",
-        "* " + "-" * 70,
-        "* The clock and data sources run from 0 to 1 and are scaled to the",
-        "* corner's supply, so that each run below only replaces their points.",
-        "VPWR        vpwr        0  {vdd}",
-        "VGND        vgnd        0  0",
-        "Vclock      clock_unit  0  PWL(0 0)",
-        "Vdata       data_unit   0  PWL(0 0)",
-        "Eclock      clk_n       0  clock_unit 0 {vdd}",
-        "Edata       d           0  data_unit  0 {vdd}",
+        *SOURCES,
         "",
         "* " + "-" * 70,
         "* Three-slice chain",

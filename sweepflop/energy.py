@@ -95,17 +95,7 @@ def _alter(source, points):
 
 def circuit_text(circuit):
     lines = [
-        "* " + "-" * 70,
-        "* Supplies and sources",
-        "* " + "-" * 70,
-        "* The clock and data sources run from 0 to 1 and are scaled to the",
-        "* corner's supply, so that each run below only replaces their points.",
-        "VPWR        vpwr        0  {vdd}",
-        "VGND        vgnd        0  0",
-        "Vclock      clock_unit  0  PWL(0 0)",
-        "Vdata       data_unit   0  PWL(0 0)",
-        "Eclock      clk_n       0  clock_unit 0 {vdd}",
-        "Edata       d           0  data_unit  0 {vdd}",
+        *bench.SOURCES,
         "",
         "* " + "-" * 70,
         "* One slice with its electrode load",

@@ -8,6 +8,7 @@ import tomllib
 from pathlib import Path
 
 import pytest
+import searches
 
 from sweepflop import characterise, harness
 
@@ -82,46 +83,8 @@ def test_limit_at_or_below_first_slew_fails(limit):
 # ----------------------------------------------------------------------
 
 def bisection_results(shifts, finer=None):
-    """Results that the bisection deck prints for a chain for which
-    shifts(ramp) tells whether every bit arrives; finer(ramp) gives the
-    count on the finer integrator, by default the same as the first."""
-    good, fail = characterise.CHAIN_SHORTEST, characterise.CHAIN_LONGEST
-
-    def lost(ramp):
-        return 0 if shifts(ramp) else 3 + int(ramp * 1e9) % 5
-
-    finer = finer or lost
-    ramps, errors = [good, fail], [lost(good), lost(fail)]
-    searching = errors[0] == 0 and errors[1] > 0
-    for _ in range(characterise.CHAIN_STEPS):
-        if not searching:
-            ramps.append(0.0)
-            errors.append(characterise.NOT_RUN)
-            continue
-        middle = (good + fail) / 2
-        ramps.append(middle)
-        errors.append(lost(middle))
-        if shifts(middle):
-            good = middle
-        else:
-            fail = middle
-    reruns = [(0.0, characterise.NOT_RUN), (0.0, characterise.NOT_RUN)]
-    if searching:
-        reruns = [(good, finer(good)), (fail, finer(fail))]
-    elif errors[0] == 0:
-        reruns[0] = (fail, finer(fail))
-    return as_results(ramps, errors, reruns)
-
-
-def as_results(ramps, errors, reruns=((0.0, characterise.NOT_RUN), (0.0, characterise.NOT_RUN))):
-    results = {}
-    for number, (ramp, count) in enumerate(zip(ramps, errors)):
-        results[f"chain_ramp_{number}"] = ramp
-        results[f"chain_errors_{number}"] = float(count)
-    for number, (ramp, count) in enumerate(reruns):
-        results[f"rerun_ramp_{number}"] = ramp
-        results[f"rerun_errors_{number}"] = float(count)
-    return results
+    """What max_transition's bisection deck prints for a chain, as searches.printed gives it."""
+    return searches.printed(characterise.CHAIN_SEARCH, shifts, finer)
 
 
 def test_shortest_end_failing_gives_no_liberty():
@@ -221,7 +184,7 @@ def test_missing_rerun_result_fails():
 def test_bisection_read_ignores_trial_order():
     ramps  = [2e-9, 49e-9, 13.75e-9, 25.5e-9, 14.484375e-9, 19.625e-9, 15.21875e-9, 16.6875e-9]
     errors = [0,    16,    0,        14,      0,            12,        6,            6]
-    found = characterise.read_bisection(as_results(ramps, errors, [(14.484375e-9, 0), (15.21875e-9, 6)]))
+    found = characterise.read_bisection(searches.as_results(ramps, errors, [(14.484375e-9, 0), (15.21875e-9, 6)]))
     assert found.longest * 1e9 == pytest.approx(14.484375)
     assert found.failing * 1e9 == pytest.approx(15.21875)
 
@@ -230,14 +193,14 @@ def test_shortest_failing_below_a_pass_raises():
     ramps  = [2e-9, 49e-9] + [0.0] * characterise.CHAIN_STEPS
     errors = [3,    0] + [characterise.NOT_RUN] * characterise.CHAIN_STEPS
     with pytest.raises(characterise.CharacteriseError, match="shortest ramp"):
-        characterise.read_bisection(as_results(ramps, errors))
+        characterise.read_bisection(searches.as_results(ramps, errors))
 
 
 def test_fail_below_a_pass_raises():
     ramps  = [2e-9, 49e-9, 25.5e-9, 13.75e-9, 19.625e-9, 16.6875e-9, 15.21875e-9, 14.484375e-9]
     errors = [0,    16,    14,      5,        0,         6,          6,           0]
     with pytest.raises(characterise.CharacteriseError, match="do not grow with the ramp"):
-        characterise.read_bisection(as_results(ramps, errors, [(19.625e-9, 0), (13.75e-9, 5)]))
+        characterise.read_bisection(searches.as_results(ramps, errors, [(19.625e-9, 0), (13.75e-9, 5)]))
 
 
 # ----------------------------------------------------------------------

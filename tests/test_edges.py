@@ -2,13 +2,13 @@
 # test_edges.py  longest tolerated edge deck and its reading
 # ======================================================================
 
-import math
 import re
 from pathlib import Path
 
 import pytest
+import searches
 
-from sweepflop import bench, characterise, edges
+from sweepflop import bench, edges
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = {frequency.name: frequency for frequency in edges.FREQUENCIES}
@@ -19,45 +19,8 @@ FREQUENCY = {frequency.name: frequency for frequency in edges.FREQUENCIES}
 # ----------------------------------------------------------------------
 
 def printed(frequency, shifts, finer=None):
-    """What the deck prints for one frequency, for a chain for which
-    shifts(ramp) tells whether every bit arrives and finer(ramp) gives
-    the count on the finer integrator, by default the first count."""
-    search = edges.search(frequency)
-    good, fail = search.shortest, search.longest
-
-    def lost(ramp):
-        return 0 if shifts(ramp) else 2
-
-    finer = finer or lost
-    ramps, errors = [good, fail], [lost(good), lost(fail)]
-    searching = errors[0] == 0 and errors[1] > 0
-    for _ in range(search.steps):
-        if not searching:
-            ramps.append(0.0)
-            errors.append(characterise.NOT_RUN)
-            continue
-        middle = math.sqrt(good * fail)
-        ramps.append(middle)
-        errors.append(lost(middle))
-        if shifts(middle):
-            good = middle
-        else:
-            fail = middle
-    reruns = [(0.0, characterise.NOT_RUN), (0.0, characterise.NOT_RUN)]
-    if searching:
-        reruns = [(good, finer(good)), (fail, finer(fail))]
-    elif errors[0] == 0:
-        reruns[0] = (fail, finer(fail))
-
-    head = edges.prefix(frequency)
-    results = {}
-    for number, (ramp, count) in enumerate(zip(ramps, errors)):
-        results[f"{head}chain_ramp_{number}"] = ramp
-        results[f"{head}chain_errors_{number}"] = float(count)
-    for number, (ramp, count) in enumerate(reruns):
-        results[f"{head}rerun_ramp_{number}"] = ramp
-        results[f"{head}rerun_errors_{number}"] = float(count)
-    return results
+    """What the deck prints for one frequency, as searches.printed gives it."""
+    return searches.printed(edges.search(frequency), shifts, finer, edges.prefix(frequency))
 
 
 def every(limits, finer=None):
