@@ -275,6 +275,8 @@ Of R's 2.71 pJ at tt_025C_5v00, 1.25 pJ is the load's C VPWR^2 / 2. I draws more
 6. Checks and planted faults
 ----------------------------
 
+The edges and energy rows are stretch rows, so signoff's spec check only notes a run that printed nothing. ``make datasheets``, which CI runs after signoff, reads every corner's edges and energy figures and fails when one is missing or its post reported a failed measurement, so such a run fails CI.
+
 The measurement code is tested as the plan asks. The table below names each test and the planted fault that it catches.
 
 .. list-table::

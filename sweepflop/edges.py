@@ -22,9 +22,8 @@ class Frequency:
     steps:   int            # bisection steps after both ends
 
 
-# Each step count leaves a bracket of at most 1.23 between its ramps,
-# (top / SHORTEST) ** (1 / 2 ** steps), which the steps table of
-# doc/study.rst gives per frequency.
+# Each step count is the least that leaves a bracket of at most 1.23,
+# (top / SHORTEST) ** (1 / 2 ** steps), between the two edges found.
 FREQUENCIES = (
     Frequency("10khz",  "10 kHz",  1e-4, 6),
     Frequency("1mhz",   "1 MHz",   1e-6, 5),
