@@ -26,7 +26,7 @@ from matplotlib.lines import Line2D
 from pypdf import PdfReader
 from pypdf.errors import PdfReadError
 
-from sweepflop import bench, frame, harness, liberty, measure, readings, verilog
+from sweepflop import bench, edges, frame, harness, liberty, measure, readings, verilog
 
 ROOT      = Path(__file__).resolve().parent.parent
 COMMAND   = "python3 -m sweepflop.datasheet"
@@ -71,7 +71,8 @@ CELLS = {
         14, "200 MHz", {"10khz": "1.5 us", "1mhz": "no limit", "100mhz": "no limit"}, "3.06 (a)"),
 }
 
-FREQUENCIES = (("10khz", "10 kHz", 1e4), ("1mhz", "1 MHz", 1e6), ("100mhz", "100 MHz", 1e8))
+# (key of the edges figures, words, clock frequency in Hz) of each search
+FREQUENCIES = tuple((frequency.name, frequency.words, 1 / frequency.period) for frequency in edges.FREQUENCIES)
 
 LEVELS = (("master_high_v", "Master level, D rising (V)"),
           ("master_low_v",  "Master level, D falling (V)"),

@@ -2,34 +2,27 @@
 # test_edges_by_second_simulation.py  an edges bracket run again
 # ======================================================================
 
-import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from sweepflop import bench, edges, harness, measure
+from sweepflop import bench, datasheet, edges, harness, measure
 
 ROOT    = Path(__file__).resolve().parents[2]
 RUNS    = ROOT / "build" / "signoff" / "sweep5v" / "spec"
 NETLIST = ROOT / "build" / "extracted" / "sweep5v_flop_r.spice"
 CORNER  = harness.ci_corners()[0]
-FIGURE  = re.compile(r"^(\w+) = (\S+)$")
 
 
 def posted(cell_letter, corner):
+    """The figures of an edges run's post.log, read as the datasheets read them."""
     path = RUNS / f"edges_{cell_letter}" / corner.name / "post.log"
     assert path.is_file(), f"no edges run at {path}; run make signoff first"
-    found = {}
-    for line in path.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-            continue
-        # The post's notes of each search share the log.
-        assert line.startswith(f"edges_{cell_letter}: ") and "measurement failed" not in line, \
-            f"{path}: unread line {line!r}"
-    return found
+    try:
+        return datasheet.edges_post(path, cell_letter)[0]
+    except datasheet.DatasheetError as error:
+        pytest.fail(str(error))
 
 
 def bracket(found):
