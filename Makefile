@@ -24,8 +24,8 @@ JOBS    ?= $(shell nproc)
 TIMING_CORNER := tt_025C_5v00
 VERILOG := $(SLICES:%=build/verilog/%.v)
 
-.PHONY: all deps views docs lef liberty lib corners benches readings seeds schematics deadband montecarlo \
-        test built-test signoff datasheets study-test check clean
+.PHONY: all deps views docs lef liberty lib corners benches readings seeds steps schematics deadband montecarlo \
+        deadband-runs test sim-test built-test signoff datasheets study-test check check-signoff check-beside clean
 .DELETE_ON_ERROR:
 
 # The column orders and track plans come from pattern rules, and make
@@ -93,7 +93,8 @@ build/extracted/%.spice: build/gds/%.gds
 # that it leaves out has no stale Liberty there.
 CHARACTERISED := $(foreach slice,$(SLICES),--slice $(slice) build/extracted/$(slice).spice build/lef/$(slice).lef)
 
-build/characterise/ci.done: $(NETLISTS) $(SLICES:%=build/lef/%.lef) $(SOURCES) signoff/sweep5v.limits.toml
+build/characterise/ci.done: $(NETLISTS) $(SLICES:%=build/lef/%.lef) $(SOURCES) sweepflop/step_comparison.csv \
+                            signoff/sweep5v.limits.toml
 	$(PYTHON) -m sweepflop.characterise $(CHARACTERISED) --corners ci --jobs $(JOBS) \
 	    --lib build/lib --report build/characterise --rst build/characterise/figures.rst
 	@touch $@
@@ -138,7 +139,8 @@ benches: $(BENCHES)
 benches/slice_%.sp: sweepflop/bench.py | deps
 	$(PYTHON) -m sweepflop.bench write --circuit $* --deck $@
 
-benches/edges_%.sp: sweepflop/edges.py sweepflop/characterise.py sweepflop/bench.py | deps
+benches/edges_%.sp: sweepflop/edges.py sweepflop/characterise.py sweepflop/bench.py sweepflop/steps.py \
+                    sweepflop/step_comparison.csv | deps
 	$(PYTHON) -m sweepflop.edges write --circuit $* --deck $@
 
 benches/energy_%.sp: sweepflop/energy.py sweepflop/bench.py | deps
@@ -154,16 +156,32 @@ readings: deps
 seeds: deps
 	$(PYTHON) -m sweepflop.seeds --jobs $(JOBS) --rst doc/readings_figures.rst
 
+# Both ramps of each chain search's bracket at a fiftieth and a thousandth
+# of the period (architecture Section 7), which set the searches' time
+# steps through sweepflop/step_comparison.csv. CI does not run it.
+steps: $(NETLISTS) | deps
+	$(PYTHON) -m sweepflop.steps compare --jobs $(JOBS)
+
 # The slice benches of R and I at every CI corner, with 4 mismatch samples
-# at each typical one: signoff's spec check runs the sampled rows at
-# tt_025C_5v00 only. The stage judges the binding rows in every run and
-# takes the worst-case dead band.
+# at each typical one. signoff's spec check runs the sampled rows at
+# tt_025C_5v00 only, in samples 1 to 4, so deadband-runs makes the other
+# runs beside the signoff run, and deadband then reads signoff's runs with
+# its own, judges the binding rows in every run and takes the worst-case
+# dead band. deadband needs the last signoff run's spec runs.
+DEADBAND := --samples 4 --out build/deadband --signoff-out build/signoff/sweep5v
+
+deadband-runs: build/deadband/runs.done
+
+build/deadband/runs.done: $(NETLISTS) benches/slice_r.sp benches/slice_i.sp signoff/sweep5v.limits.toml \
+                          sweepflop/deadband.py sweepflop/bench.py sweepflop/measure.py | deps
+	$(PYTHON) -m sweepflop.deadband $(DEADBAND) --jobs $(JOBS) --runs-only
+	@touch $@
+
 deadband: build/deadband/figures.json
 
-build/deadband/figures.json: $(NETLISTS) benches/slice_r.sp benches/slice_i.sp signoff/pending signoff/sweep5v.limits.toml \
-                             sweepflop/deadband.py sweepflop/measure.py sweepflop/readings.py sweepflop/bench.py | deps
-	$(PYTHON) -m sweepflop.deadband --samples 4 --jobs $(JOBS) --out build/deadband \
-	    --json $@ --rst build/deadband/figures.rst
+build/deadband/figures.json: build/deadband/runs.done build/signoff/sweep5v/report.json signoff/pending \
+                             sweepflop/deadband.py sweepflop/measure.py sweepflop/readings.py | deps
+	$(PYTHON) -m sweepflop.deadband $(DEADBAND) --gather --json $@ --rst build/deadband/figures.rst
 
 # The spread of the quasi-static dead band over 200 mismatch samples at
 # each typical corner (architecture Section 5). CI does not run it.
@@ -195,7 +213,12 @@ datasheets: liberty deadband | deps
 # ----------------------------------------------------------------------
 
 test: deps
-	$(PYTHON) -m pytest -q tests --ignore=tests/built --ignore=tests/study
+	$(PYTHON) -m pytest -q tests --ignore=tests/built --ignore=tests/study --ignore=tests/simulation
+
+# Second simulations of the bench figures, which need the kit but not
+# the built library.
+sim-test: deps
+	$(PYTHON) -m pytest -q tests/simulation
 
 # Tests that read the built library: the max_transition chain and the
 # figures that signoff does not simulate again.
@@ -215,20 +238,33 @@ signoff: views liberty
 	@tail -n 1 build/log/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 check: deps
+	@rm -f build/log/stages.txt
 	@$(STAGE) "unit tests" $(MAKE) --no-print-directory test
 	@rm -rf build/place build/route build/gds build/mag build/lef build/cdl build/extracted build/lib build/verilog build/characterise \
 	    build/deadband build/datasheet
 	@$(STAGE) "layout, .mag and LEF" $(MAKE) --no-print-directory views
 	@$(STAGE) "extraction" $(MAKE) --no-print-directory $(NETLISTS)
 	@$(STAGE) "characterisation" $(MAKE) --no-print-directory liberty
-	@$(STAGE) "characterisation tests" $(MAKE) --no-print-directory built-test
-	@$(STAGE) "schematic benches" $(MAKE) --no-print-directory schematics
-	@$(STAGE) "slice benches at every corner" $(MAKE) --no-print-directory deadband
-	@$(STAGE) "signoff run" $(MAKE) --no-print-directory signoff
+	@$(MAKE) --no-print-directory -j2 --output-sync=target check-signoff check-beside
+	@$(STAGE) "dead band figures" $(MAKE) --no-print-directory deadband
 	@$(STAGE) "datasheets" $(MAKE) --no-print-directory datasheets
 	@$(STAGE) "study tests" $(MAKE) --no-print-directory study-test
+	@$(STAGE) --table
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# signoff's arcs check holds one core for half an hour on one deck of I
+# (signoff/pending), so the signoff run starts as soon as the views and
+# Liberty that it judges are built, and the other simulation stages run
+# beside it.
+check-signoff:
+	@$(STAGE) "signoff run" $(MAKE) --no-print-directory signoff
+
+check-beside:
+	@$(STAGE) "characterisation tests" $(MAKE) --no-print-directory built-test
+	@$(STAGE) "simulation tests" $(MAKE) --no-print-directory sim-test
+	@$(STAGE) "schematic benches" $(MAKE) --no-print-directory schematics
+	@$(STAGE) "slice benches at every corner" $(MAKE) --no-print-directory deadband-runs
 
 clean:
 	rm -rf build

@@ -23,6 +23,16 @@ Edata       d           0  data_unit  0 {vdd}
 X1          d           clk_n  q  vpwr  vgnd  sweep5v_flop_i
 Cload       q           0      1e-13
 
+* ----------------------------------------------------------------------
+* Charge drawn from VPWR
+* ----------------------------------------------------------------------
+* VPWR's current charges Ccharge through Fcharge, so v(charge) is the
+* charge that VPWR has delivered, integrated on the circuit's own steps.
+* Integrating v(vpwr) * i(vpwr) over the stored points afterwards left
+* an error of 3e-4 pJ per window on I, whose clock energy is 3e-5 pJ.
+Fcharge     charge      0      VPWR  1
+Ccharge     charge      0      1e-12
+
 .control
 set num_threads=1
 option numdgt=15
@@ -59,9 +69,10 @@ let q_falls = mean(change lt 0) * (samples - 1)
 let q_last = high[samples - 1]
 let whole = (reached ge 1.285e-06 - 1e-12) * (abs(q_rises - 4) lt 0.5) * (abs(q_falls - 4) lt 0.5) * (q_last eq 1)
 if whole
-  let drawn = -v(vpwr) * i(vpwr)
-  meas tran cycle_pj_supply integ drawn from=4.75e-07 to=1.275e-06
-  let cycle_pj = cycle_pj_supply / 8 * 1e12
+  meas tran cycle_pj_charge_start find v(charge) at=4.75e-07
+  meas tran cycle_pj_charge_end find v(charge) at=1.275e-06
+  meas tran cycle_pj_supply find v(vpwr) at=4.75e-07
+  let cycle_pj = cycle_pj_supply * (cycle_pj_charge_end - cycle_pj_charge_start) * 1e-12 / 8 * 1e12
   print cycle_pj
 else
   echo cycle_pj is not printed, since the run reached $&reached s and Q rose $&q_rises and fell $&q_falls times in the window, where D asks for 4 and 4
@@ -81,9 +92,10 @@ let q_falls = mean(change lt 0) * (samples - 1)
 let q_last = high[samples - 1]
 let whole = (reached ge 1.285e-06 - 1e-12) * (abs(q_rises - 0) lt 0.5) * (abs(q_falls - 0) lt 0.5) * (q_last eq 0)
 if whole
-  let drawn = -v(vpwr) * i(vpwr)
-  meas tran clock_pj_supply integ drawn from=4.75e-07 to=1.275e-06
-  let clock_pj = clock_pj_supply / 8 * 1e12
+  meas tran clock_pj_charge_start find v(charge) at=4.75e-07
+  meas tran clock_pj_charge_end find v(charge) at=1.275e-06
+  meas tran clock_pj_supply find v(vpwr) at=4.75e-07
+  let clock_pj = clock_pj_supply * (clock_pj_charge_end - clock_pj_charge_start) * 1e-12 / 8 * 1e12
   print clock_pj
 else
   echo clock_pj is not printed, since the run reached $&reached s and Q rose $&q_rises and fell $&q_falls times in the window, where D asks for 0 and 0

@@ -1,9 +1,12 @@
-slice_ii: three-slice chain, switching levels and retention of circuit II
+slice_ii: three-slice chain, one slice, switching levels and retention of circuit II
 * ======================================================================
 * slice_ii.sp  chain, levels and retention of circuit II
 * ======================================================================
 
 * Written by python3 -m sweepflop.bench; change the generator, not this file.
+
+* python3 -m sweepflop.bench run puts the includes of header.spice and
+* cells.spice, which signoff writes into the run folder, below the title.
 
 * ----------------------------------------------------------------------
 * Supplies and sources
@@ -79,30 +82,6 @@ alter @vdata[pwl] = [ 0 0 6.25e-08 0 6.35e-08 1 1.625e-07 1 1.635e-07 0 ]
 tran 1e-10 2.75e-07 0 1e-10 uic
 wrdata levels_25ns.txt v(vpwr) v(clk_n) v(d) v(x1.m) v(q1)
 
-* levels with 2.5 us clock ramps
-alter @vclock[pwl] = [ 0 1 2e-07 1 2.7e-06 0 2.9e-06 0 5.4e-06 1 5.6e-06 1 8.1e-06 0 8.3e-06 0 1.08e-05 1 1.1e-05 1 1.35e-05 0 ]
-alter @vdata[pwl] = [ 0 0 2.8e-06 0 2.801e-06 1 8.2e-06 1 8.201e-06 0 ]
-tran 2.5e-09 1.37e-05 0 2.5e-09 uic
-wrdata levels_2p5us.txt v(vpwr) v(clk_n) v(d) v(x1.m) v(q1)
-
-* levels with 25 us clock ramps
-alter @vclock[pwl] = [ 0 1 2e-07 1 2.52e-05 0 2.54e-05 0 5.04e-05 1 5.06e-05 1 7.56e-05 0 7.58e-05 0 0.0001008 1 0.000101 1 0.000126 0 ]
-alter @vdata[pwl] = [ 0 0 2.53e-05 0 2.5301e-05 1 7.57e-05 1 7.5701e-05 0 ]
-tran 2.5e-08 0.0001262 0 2.5e-08 uic
-wrdata levels_25us.txt v(vpwr) v(clk_n) v(d) v(x1.m) v(q1)
-
-* levels with 250 us clock ramps
-alter @vclock[pwl] = [ 0 1 2e-07 1 0.0002502 0 0.0002504 0 0.0005004 1 0.0005006 1 0.0007506 0 0.0007508 0 0.0010008 1 0.001001 1 0.001251 0 ]
-alter @vdata[pwl] = [ 0 0 0.0002503 0 0.000250301 1 0.0007507 1 0.000750701 0 ]
-tran 2.5e-07 0.0012512 0 2.5e-07 uic
-wrdata levels_250us.txt v(vpwr) v(clk_n) v(d) v(x1.m) v(q1)
-
-* levels with 2500 us clock ramps
-alter @vclock[pwl] = [ 0 1 2e-07 1 0.0025002 0 0.0025004 0 0.0050004 1 0.0050006 1 0.0075006 0 0.0075008 0 0.0100008 1 0.010001 1 0.012501 0 ]
-alter @vdata[pwl] = [ 0 0 0.0025003 0 0.002500301 1 0.0075007 1 0.007500701 0 ]
-tran 2.5e-06 0.0125012 0 2.5e-06 uic
-wrdata levels_2500us.txt v(vpwr) v(clk_n) v(d) v(x1.m) v(q1)
-
 * retention, 0 stored, CLK_N parked low
 alter @vclock[pwl] = [ 0 1 5e-08 1 5.2e-08 0 1e-07 0 1.02e-07 1 1.5e-07 1 1.52e-07 0 ]
 alter @vdata[pwl] = [ 0 0 2.5e-07 0 2.51e-07 1 ]
@@ -174,6 +153,52 @@ alter @ioppose_q1[pwl] = [ 0 0 5e-07 0 5.01e-07 1e-08 ]
 alter @ikick_q1[pwl] = [ 0 0 5.755e-06 0 5.75501e-06 0.000111111111111 5.75509e-06 0.000111111111111 5.7551e-06 0 ]
 tran 1n 5.805e-06 0 5e-09 uic
 wrdata hold_1high.txt v(vpwr) v(clk_n) i(vpwr) v(x1.ma) v(x1.mb) v(x1.m) v(x1.sa) v(x1.sb) v(q1)
+
+* ----------------------------------------------------------------------
+* One slice for the quasi-static ramps
+* ----------------------------------------------------------------------
+* The ramps run on slice 1 alone, with its 0.1 pF load and without the
+* next slice's input, at a third of the chain's cost. Its circuit loads
+* the same header, whose seed gives slice 1 the same mismatch here as
+* in the chain, since that slice's devices are drawn first.
+circbyline slice_ii one slice
+circbyline .include header.spice
+circbyline .include cells.spice
+circbyline VPWR        vpwr        0  {vdd}
+circbyline VGND        vgnd        0  0
+circbyline Vclock      clock_unit  0  PWL(0 0)
+circbyline Vdata       data_unit   0  PWL(0 0)
+circbyline Eclock      clk_n       0  clock_unit 0 {vdd}
+circbyline Edata       d           0  data_unit  0 {vdd}
+circbyline X1          d           clk_n  q1  vpwr  vgnd  sweep5v_flop_ii
+circbyline C1          q1          0      1e-13
+circbyline .end
+option numdgt=15
+option method=gear reltol=1e-4 trtol=1
+
+* levels with 2.5 us clock ramps
+alter @vclock[pwl] = [ 0 1 2e-07 1 2.7e-06 0 2.9e-06 0 5.4e-06 1 5.6e-06 1 8.1e-06 0 8.3e-06 0 1.08e-05 1 1.1e-05 1 1.35e-05 0 ]
+alter @vdata[pwl] = [ 0 0 2.8e-06 0 2.801e-06 1 8.2e-06 1 8.201e-06 0 ]
+tran 2.5e-09 1.37e-05 0 2.5e-09 uic
+wrdata levels_2p5us.txt v(vpwr) v(clk_n) v(d) v(x1.m) v(q1)
+
+* levels with 25 us clock ramps
+alter @vclock[pwl] = [ 0 1 2e-07 1 2.52e-05 0 2.54e-05 0 5.04e-05 1 5.06e-05 1 7.56e-05 0 7.58e-05 0 0.0001008 1 0.000101 1 0.000126 0 ]
+alter @vdata[pwl] = [ 0 0 2.53e-05 0 2.5301e-05 1 7.57e-05 1 7.5701e-05 0 ]
+tran 2.5e-08 0.0001262 0 2.5e-08 uic
+wrdata levels_25us.txt v(vpwr) v(clk_n) v(d) v(x1.m) v(q1)
+
+* levels with 250 us clock ramps
+alter @vclock[pwl] = [ 0 1 2e-07 1 0.0002502 0 0.0002504 0 0.0005004 1 0.0005006 1 0.0007506 0 0.0007508 0 0.0010008 1 0.001001 1 0.001251 0 ]
+alter @vdata[pwl] = [ 0 0 0.0002503 0 0.000250301 1 0.0007507 1 0.000750701 0 ]
+tran 2.5e-07 0.0012512 0 2.5e-07 uic
+wrdata levels_250us.txt v(vpwr) v(clk_n) v(d) v(x1.m) v(q1)
+
+* levels with 2500 us clock ramps
+alter @vclock[pwl] = [ 0 1 2e-07 1 0.0025002 0 0.0025004 0 0.0050004 1 0.0050006 1 0.0075006 0 0.0075008 0 0.0100008 1 0.010001 1 0.012501 0 ]
+alter @vdata[pwl] = [ 0 0 0.0025003 0 0.002500301 1 0.0075007 1 0.007500701 0 ]
+tran 2.5e-06 0.0125012 0 2.5e-06 uic
+wrdata levels_2500us.txt v(vpwr) v(clk_n) v(d) v(x1.m) v(q1)
 .endc
 
 .end

@@ -96,7 +96,7 @@ The table sets the cells side by side at each corner, at the 0.1 ns CLK_N slew.
    * - max_transition on CLK_N (ns)
      - tt_025C_3v30
      - 19.406
-     - 11.805
+     - 12.135
    * - Internal energy of a Q rise / fall at 0.1 pF (fJ)
      - tt_025C_3v30
      - 266.8 / 249.7
@@ -466,19 +466,19 @@ The table gives the figures of sweep5v_flop_i at this corner.
      - 0.4 / 29.1 / 48.8
      - pW
    * - Longest good 0 to 100% CLK_N ramp of the chain
-     - 26.23
-     - ns
-   * - Ramp one bisection step past it
      - 26.97
      - ns
+   * - Ramp one bisection step past it
+     - 27.70
+     - ns
    * - Bits lost on the finer integrator, by ramp
-     - 26.23 ns: 0; 26.97 ns: 0
+     - 26.97 ns: 0; 27.70 ns: 6
      - 
    * - Ramps tried that shifted every bit
-     - 2.00, 25.50, 26.23
+     - 2.00, 25.50, 26.97
      - ns
    * - max_transition on CLK_N, 0.45 of the ramp
-     - 11.805
+     - 12.135
      - ns
 
 ss_100C_3v00

@@ -8,7 +8,7 @@ sweep-flop is a library of 5 V static D flip-flop slices for SKY130, one slice p
 
 Build steps 1 to 4 of the plan are in place. Step 1 holds the slice frame in numbers with its tests, circuit R as hand-written CDL, the generator that draws a slice with klayout.db, the Magic step for .mag and LEF, and the three-slice array sweep5v_shift3_r. Step 2 holds the slice benches of R, I and II with their measurement code, the readings of I and II as hand-written CDL, and the schematic study of doc/readings.rst. Step 3 holds the ngspice harness, the characteriser with its chain bisection for max_transition, the Liberty of R at the four CI corners and its Verilog model generated from the Liberty (doc/characterisation.rst). Step 4 holds the frame of H = 7.20 um for every slice, the CP-SAT placer and router, the own grid check, R redrawn by the solvers and the planted spacing fault (doc/layout.rst). The first half of step 5 holds long gates of two and three gate columns in the frame and the placer, the slice bench's rule that a failed level gives failing values while the chain and retention figures of its run stand, and the least-change search for the seeds of I and II with its results (``make seeds``, doc/readings.rst, Section 5). CI places, routes, draws and characterises R on its extracted netlist, runs the slice benches on R and on the seeds of I and II as schematics at every CI corner and runs ``signoff run signoff/sweep5v.toml``, which judges drc (Magic and KLayout), lvs, pex, lef, original, logic, liberty, arcs, rebuilt, the spec rows and the planted faults. The later steps are not built, so there is no layout of I or II, sizing loop or macro yet. Step numbers below are those of the plan's current build order. A finding whose cover belongs to a later step names that step and the row of signoff/pending that keeps it open.
 
-Section 2 carries the fifteen findings of the sweep-flop design review, Section 3 the five findings of its review of the revised build order, and Section 4 the five findings of its review of the least-change search. Section 5 carries the four cases of a second review of the plan, filed as an issue against the project. Those cases were found by reading the plan and the specification. SR-4 was then simulated on the schematic of R by the probe ``bash benches/probes/run_chain_r_edges.sh``. SR-2 and SR-3 are now covered by the step 2 benches and study, SR-4 by the step 3 characterisation of R, and SR-1 was not simulated, because the sizing loop it concerns is not built.
+Section 2 carries the fifteen findings of the sweep-flop design review, Section 3 the five findings of its review of the revised build order, Section 4 the five findings of its review of the least-change search, and Section 5 the five findings of its review of the per-slice budget and the sizing loop. Section 6 carries the four cases of a second review of the plan, filed as an issue against the project. Those cases were found by reading the plan and the specification. SR-4 was then simulated on the schematic of R by the probe ``bash benches/probes/run_chain_r_edges.sh``. SR-2 and SR-3 are now covered by the step 2 benches and study, SR-4 by the step 3 characterisation of R, and SR-1 was not simulated, because the sizing loop it concerns is not built.
 
 2. Findings of the design review
 --------------------------------
@@ -43,7 +43,7 @@ The table below gives each finding of the sweep-flop design review, Section 2, w
      - medium
      - A 25 ns dead band compared with nothing is flattered by any fast edge, so a swapped edge would pass unseen. A fixed limit of 0.3 V would fail even a sound R, whose stages each lag about 0.2 V at 25 ns edges.
      - The agreement row compares the 25 ns dead band with the quasi-static one as a share of VPWR, at most 0.16. The floor uses the quasi-static dead band. The level measurement has a sense and bound test and a planted edge swap.
-     - Spec rows agreement_r, agreement_i and agreement_ii, printed by the slice benches. agreement_r passes on R's extracted netlist in CI. The sense and bound of the level reading are tested in tests/test_measure.py on a synthetic stage, and tests/test_bench_checks.py compares R's master level at 25 ns and 25 us ramps with a second simulation, the separate deck tests/cases/level_r.sp with its own integration and measure. tests/test_level_sense.py holds the 25 ns levels read by the bench's own measurement above and below the quasi-static ones by the clock's slope times the stage delay, on a synthetic flip-flop with four unequal levels, and the fault entry edge_swapped, which reads the 25 ns run's clock on the opposite edge, is caught by it in signoff's faults check.
+     - Spec rows agreement_r, agreement_i and agreement_ii, printed by the slice benches. agreement_r passes on R's extracted netlist in CI. The sense and bound of the level reading are tested in tests/test_measure.py on a synthetic stage, and tests/simulation/test_bench_checks.py compares R's master level at 25 ns and 25 us ramps with a second simulation, the separate deck tests/cases/level_r.sp with its own integration and measure. tests/test_level_sense.py holds the 25 ns levels read by the bench's own measurement above and below the quasi-static ones by the clock's slope times the stage delay, on a synthetic flip-flop with four unequal levels, and the fault entry edge_swapped, which reads the 25 ns run's clock on the opposite edge, is caught by it in signoff's faults check.
    * - DR-5
      - high
      - Reading A sticks at 0 in its first slice at tt, 3.3 V and near 3 V at ss, 3.0 V. The level measurement then finds no crossing, the seed floor has no value and an edge search would return its lower bound.
@@ -123,7 +123,7 @@ The table below gives each finding of the sweep-flop design review, Section 4, w
      - high
      - A max_transition of 0.75 of the bisected 0 to 100% ramp, read at the kit's 20 to 80% thresholds, is a longer ramp than the one at which the chain already loses bits.
      - The limit is 0.75 of the ramp in the 20 to 80% measure, 0.45 of the ramp. The chain runs at max_transition / 0.6 at every CI corner and sample and must shift every bit, and one step past the found ramp must lose one. A corner that fails at every ramp gets no Liberty.
-     - tests/built/test_clock_limit.py in CI, and the hand check of 0.45 against each Liberty file in tests/built/test_built_figures.py (doc/characterisation.rst, Section 3.2). R at ss_100C_3v00, whose chain shifts at the longest ramp tried, is now held to the rule of DR-24. Every case of both slices passes but the step past of I at tt_025C_3v30, where the finer integrator shifts every bit (``miss:clock_step_past_i_tt_025C_3v30``).
+     - tests/built/test_clock_limit.py in CI, and the hand check of 0.45 against each Liberty file in tests/built/test_built_figures.py (doc/characterisation.rst, Section 3.2). R at ss_100C_3v00, whose chain shifts at the longest ramp tried, is now held to the rule of DR-24. Every case of both slices passes. The step past of I at tt_025C_3v30, where the finer integrator once shifted every bit that the bisection lost, passes since the bisection steps at 100 ps (DR-29).
    * - DR-18
      - high
      - The spacing fault cannot fail signoff drc, because on the routing grid a dropped spacing puts two nets on one track, where they merge.
@@ -168,7 +168,7 @@ The table below gives each finding of the sweep-flop design review, Section 5, w
      - high
      - Halving a step that is already scaled to the period need not test convergence, and rerunning only the found ramp lets a bisection that settled low on a coarse step agree with itself.
      - Both ramps that bracket the limit run again with the maximum step halved and reltol ten times tighter, and a change in either count takes the lower ramp and is reported.
-     - The bisection deck of sweepflop/characterise.py reruns both bracketing ramps at a 250 ps step and reltol 1e-5, keeps the lower ramp and writes the disagreement into the report and the datasheet table. tests/test_characterise.py has a chain whose count changes with the step in three ways (the failing ramp shifts, the good one loses bits, the failing one loses another count), and tests/built/test_clock_limit.py holds each corner's reruns in CI. Circuit I at tt_025C_3v30 is such a case (doc/characterisation.rst, Section 4). The edges benches rerun both bracketing edges with the step halved and reltol 1e-5 and print the disagreement, which reports I at ss_100C_4v50 and 1 MHz as a range (doc/study.rst, Section 5.1).
+     - The bisection deck of sweepflop/characterise.py reruns both bracketing ramps at a 50 ps step and reltol 1e-5, keeps the lower ramp and writes the disagreement into the report and the datasheet table. tests/test_characterise.py has a chain whose count changes with the step in three ways (the failing ramp shifts, the good one loses bits, the failing one loses another count), and tests/built/test_clock_limit.py holds each corner's reruns in CI. Circuit I at tt_025C_3v30 is such a case (doc/characterisation.rst, Section 4). The edges benches rerun both bracketing edges with the step halved and reltol 1e-5 and print the disagreement, which reports I at ss_100C_4v50 and 1 MHz as a range (doc/study.rst, Section 5.1).
    * - DR-24
      - medium
      - A slice that shifts every bit at the longest 10 MHz ramp tried has no ramp one step past it, so the one-step-past check fails on the best outcome.
@@ -180,7 +180,47 @@ The table below gives each finding of the sweep-flop design review, Section 5, w
      - Rows scaled from R's measured costs, characterisation cut to 6 CPU-minutes a slice, schematic benches leaving CI as each circuit is drawn, quasi-static ramps allowed on one slice.
      - Not met (``budget:characterisation``). One deck per pair of corners cut a slice's model loads from 32 to 10, but with the reruns of DR-23 and the longer windows that circuit I needs, R's characterisation costs 8.3 CPU-minutes and its bisection 5.4, and I's 6.7 and 5.1 (doc/characterisation.rst, Section 6). The schematic benches of R and I have left CI.
 
-5. Cases of the second review
+5. Findings of the review of the per-slice budget and the sizing loop
+---------------------------------------------------------------------
+
+The table below gives each finding of the sweep-flop design review, Section 6, which followed release 1 and the change of the plan that rebases the budget on measured costs, lets each search step at a fiftieth of the period where a comparison allows it, and scores the sizing loop on clock-to-Q, energy, CLK_N capacitance and the longest edge. DR-28 and DR-29 are answered at step 7, and the others name the step that will answer them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - DR-26
+     - high
+     - The seed of I misses agreement in all twelve of its runs and the seed of II at every corner, and no drawable candidate of the seed search meets it. A chosen sizing such as sweep5v_flop_i_fast would reach sign-off with agreement at its failing value, while only a seed could list a binding miss, and the locked limits have no rows for a chosen sizing.
+     - The loop measures the quasi-static dead band and agreement of each Pareto member at the four CI corners. A chosen sizing keeps its circuit's binding rows at the locked limits, named through a variable of the project's configuration, and may list only a miss that its seed has too. A new miss rejects the member, and the next by clock-to-Q is taken.
+     - Not built yet. The loop's table of Pareto members at step 9 and the chosen sizings' spec rows at step 10 will cover it (``case:chosen_sizing_rows``, ``plan:sizing_loop``, ``plan:chosen_sizings``).
+   * - DR-27
+     - high
+     - With two chosen sizings per circuit, release 2 has seven slices, 140 CPU-minutes for the per-slice stages alone and 232 in all, which is 116 minutes on two cores. Letting the budget decide how many sizings ship would drop cells to meet it.
+     - One chosen sizing per circuit, fixed before the loop runs as the member with the least clock-to-Q, so the rows count five slices.
+     - The stage times of steps 8 to 11 against their rows. Step 7 measures R and I against the row of 20 CPU-minutes a slice (``budget:per_slice``).
+   * - DR-28
+     - high
+     - The stalling arcs deck of I holds one core for 27 to 41 minutes after the stages before signoff, which already take about 60 minutes on two cores, so the run needs 100 to 105 minutes. II shares I's master and each chosen sizing its circuit's, so a second stalling deck would hold both cores and pass the 120-minute limit.
+     - The stall is budgeted as wall time on the critical path. ``make check`` starts the signoff run as soon as its views are built and runs the other simulation stages beside it. Step 7 finds the stall's mechanism from the deck, and step 8 runs II's timing decks under signoff before II's other work.
+     - ``make check`` starts ``signoff run`` right after the characterisation and runs the characterisation tests, the second simulations of the bench figures, the schematic benches of II and the slice bench runs that signoff does not make beside it (the Makefile's targets check-signoff and check-beside). The stall's mechanism is in the tool row ``sweep5v:arcs:sweep5v_flop_i/tt_025C_5v00/run``. On a rising CLK_N ramp of 83 ps with D high nothing that is on holds I's master, the ramp couples MA and MB 0.8 to 0.9 V above VPWR, and ngspice's step falls to its least value until the transient stops, so signoff falls back on its second try. The layout fix that would end it is ``case:clock_coupling_i``. The closing note of step 7 gives the stage times under ``taskset -c 0,1``.
+   * - DR-29
+     - high
+     - The step of a fiftieth of the period was compared only for R at 10 kHz and 1 MHz and I at 10 kHz at tt_025C_5v00. The 10 MHz bisection behind max_transition and I at 1 MHz are where counts already change with the integrator, and 100 MHz was never compared.
+     - A search steps at a fiftieth of its period only where both ramps of its bracket at every CI corner pass and fail alike at a fiftieth and at a thousandth of the period, for both cells and every search including the 10 MHz bisection, and at a thousandth elsewhere.
+     - The comparison of doc/study.rst, Section 8, made by ``python3 -m sweepflop.steps compare`` (``make steps``), and the rule in sweepflop/steps.py with its tests in tests/test_steps.py. The edges searches at 10 kHz, 1 MHz and 100 MHz pass and fail alike in every row and step at a fiftieth of the period. The 10 MHz bisection does not, since I at tt_025C_3v30 loses 3 bits at 26.97 ns with a 2 ns step and none with a 100 ps step, so it steps at a thousandth, 100 ps, with its reruns at 50 ps.
+   * - DR-30
+     - medium
+     - Candidate A dominates B on every figure, so B stays out of the Pareto set. A then loses a bit in one mismatch sample and drops out, and the loop reports a set without B, possibly choosing no sizing although B beats the seed.
+     - After each drop the set is formed again over the remaining candidates above the floor, and each newly admitted member is run with the samples, until every member has passed them.
+     - Not built yet. The loop's unit test in which the dominating candidate fails a sample comes with the loop at step 9 (``plan:sizing_loop``).
+
+6. Cases of the second review
 -----------------------------
 
 The second review of the plan raised four cases, here called SR-1 to SR-4. Each held for the plan as written, and each guarded a part that was not built yet, so each stands in signoff/pending under its own key until its covering test lands. The table below gives each case, the rule it adds to the description of the part concerned, and the test that will cover it.
@@ -212,7 +252,7 @@ The second review of the plan raised four cases, here called SR-1 to SR-4. Each 
      - Yes. Section 9 defines retention by parking and by the charge alone, so a drifting node or a slow disturbance passes.
      - The retention bench holds each state with CLK_N parked at each level while 10 nA pulls each storage node towards the opposite rail, until every node has settled. It then puts 10 fC within 0.1 ns on each storage node, towards the opposite rail. held = 1 needs Q at its full level and no static path from VPWR to VGND after each step. The locked row's wording leaves these terms to the bench, so the locked limits stay as they are.
      - Built. The retention runs of the slice benches follow the rule, and retention_r passes on R's extracted netlist in CI.
-     - tests/test_bench_checks.py runs the retention case of reading i_c, whose MA is held low by charge alone, and it must not hold. The planted fault feedback_cut cuts the drain of I's keeper XN1 from MB, and signoff's faults check expects retention_i to fail on the slice drawn again from it.
+     - tests/simulation/test_bench_checks.py runs the retention case of reading i_c, whose MA is held low by charge alone, and it must not hold. The planted fault feedback_cut cuts the drain of I's keeper XN1 from MB, and signoff's faults check expects retention_i to fail on the slice drawn again from it.
    * - SR-4
      - The plan reports that a chain of R at tt, 5 V loses bits from 10 ns edges. With 12 ns edges the master opens before the slave closes on the rising edge, and the new bit can reach Q half a cycle early. The planned Liberty has setup and hold against the falling edge only and no max_transition on CLK_N, so timing analysis passes the design and it loses data.
      - Yes. Section 6 of the plan names no limit on the CLK_N transition and no end for the clock slew axis, and no planned arc describes a race through both stages during one slow edge. The probe of the schematic chain of R at tt_025C_5v00 shifts every bit with edges up to 10 ns and loses 6 of 45 bits with 11 ns and 12 ns edges. At 12 ns slice 1's Q takes the next bit at the rising edge, half a cycle early, and the isolated 1 never reaches slice 2.
@@ -220,7 +260,7 @@ The second review of the plan raised four cases, here called SR-1 to SR-4. Each 
      - Built. The Liberty of R sets max_transition on CLK_N to 6.848 ns at tt_025C_5v00, 9.161 ns at ss_100C_4v50, 19.406 ns at tt_025C_3v30 and 22.050 ns at ss_100C_3v00 (doc/characterisation.rst).
      - tests/built/test_clock_limit.py runs the chain at max_transition / 0.6 at every CI corner and mismatch sample of the typical corners, and one step past the found ramp, in CI.
 
-6. Checked and held
+7. Checked and held
 -------------------
 
 The table below lists what was run or read for this document, and what it showed.

@@ -35,7 +35,7 @@ The datasheets of doc/datasheet/ gather these figures per cell and corner with t
 
 The edges bench drives the slice benches' three-slice chain, with 0.1 pF on each Q and the same 15 bits, from a clock whose rising and falling ramps last one edge time each from 0 to 100%. The chain shifts correctly when every slice holds its expected bit 2 ns before each falling edge starts. The bench searches each frequency in turn within one ngspice control block, so each corner loads the models once.
 
-Each search first runs its two ends, 1 ns and half the period. When the shortest edge loses a bit, the chain has no tolerated edge in the range. When half the period shifts every bit, the chain has no limit. Otherwise the search halves the ratio of its bracket a fixed number of times, then runs both bracketing edges again with the largest time step halved and reltol ten times tighter, 1e-5 in place of 1e-4. A top edge that shifts runs again on the same finer integrator. The searches are set as follows.
+Each search first runs its two ends, 1 ns and half the period. When the shortest edge loses a bit, the chain has no tolerated edge in the range. When half the period shifts every bit, the chain has no limit. Otherwise the search halves the ratio of its bracket a fixed number of times, then runs both bracketing edges again with the largest time step halved and reltol ten times tighter, 1e-5 in place of 1e-4. A top edge that shifts runs again on the same finer integrator. Each search's largest time step is a fiftieth of its period, since the comparison of Section 8 found both cells passing and failing alike at a fiftieth and at a thousandth at every ramp and corner. The searches are set as follows.
 
 .. list-table::
    :header-rows: 1
@@ -50,19 +50,19 @@ Each search first runs its two ends, 1 ns and half the period. When the shortest
      - 1 ns to 50 us
      - 6
      - 1.18
-     - 100 ns, 50 ns on the reruns
+     - 2 us, 1 us on the reruns
    * - 1 MHz
      - 1 ns to 500 ns
      - 5
      - 1.21
-     - 1 ns, 0.5 ns on the reruns
+     - 20 ns, 10 ns on the reruns
    * - 100 MHz
      - 1 ns to 5 ns
      - 3
      - 1.22
-     - 10 ps, 5 ps on the reruns
+     - 200 ps, 100 ps on the reruns
 
-The top edge is half the period less 1 ps, since ngspice reads a pulse of no width as one that lasts the whole run. Each step count is the least that brings the bracket within a ratio of 1.23.
+The top edge is half the period less 1 ps, since the points of the clock's piecewise-linear source must follow one another in time. Each step count is the least that brings the bracket within a ratio of 1.23.
 
 2.2 Printed figures
 ^^^^^^^^^^^^^^^^^^^
@@ -93,14 +93,41 @@ A case without a found limit never prints longest_F_ns. signoff's spec check the
 3. Energy per cycle
 -------------------
 
-The energy bench holds one slice with 0.1 pF on Q, clocked at 10 MHz with 2 ns edges. After four warm-up cycles it integrates the power drawn from VPWR over eight whole cycles, from and to the middle of a high clock phase, where CLK_N, D and Q are flat. cycle_pj is that energy per cycle with D changing a quarter period after every falling edge, so that Q toggles every cycle. clock_pj is the same with D held low, as in most slices of a scan row, which pass a single token. The charge of the ideal D and CLK_N sources is not counted, since the driving logic pays it. A run that stops early, or whose Q does not move as D asks, prints no figure.
+The energy bench holds one slice with 0.1 pF on Q, clocked at 10 MHz with 2 ns edges. After four warm-up cycles it takes the charge that VPWR delivers over eight whole cycles, from and to the middle of a high clock phase, where CLK_N, D and Q are flat, and multiplies it by VPWR. A current-controlled source feeds VPWR's current into a 1 pF capacitor, so the simulator integrates the charge on the circuit's own steps. An earlier form of the bench integrated v(vpwr) i(vpwr) over the stored points afterwards, which left an error of about 3e-4 pJ per window. That is ten times I's clock energy, and it gave I a negative clock_pj. cycle_pj is that energy per cycle with D changing a quarter period after every falling edge, so that Q toggles every cycle. clock_pj is the same with D held low, as in most slices of a scan row, which pass a single token. The charge of the ideal D and CLK_N sources is not counted, since the driving logic pays it. A run that stops early, or whose Q does not move as D asks, prints no figure.
 
-Circuit I has no clock inverter, and with D held low its stored nodes stay put, so its clock_pj is close to zero while the CLK_N source pays for its gates. R's clock_pj includes its clock inverter, which VPWR feeds.
+Circuit I has no clock inverter, and with D held low its stored nodes stay put, so its clock_pj is a few tens of attojoules while the CLK_N source pays for its gates. R's clock_pj includes its clock inverter, which VPWR feeds.
 
 4. Switching levels and the worst-case dead band
 ------------------------------------------------
 
-signoff's spec check runs the rows that carry mismatch samples at tt_025C_5v00 only, in samples 1 to 4. ``make deadband`` therefore runs the slice benches of R and I through ``signoff sim`` at all four CI corners and in samples 1 to 4 at both typical corners, twelve runs per slice, as architecture Section 11 counts them. It judges the binding rows shift, retention and agreement in every run against the locked limits, and a miss fails the stage unless signoff/pending holds the row. It writes build/deadband/figures.json and a table per cell and corner.
+The slice bench of each circuit runs as a command of signoff, ``python3 -m sweepflop.bench run``. It runs the committed deck with ngspice in the run folder, below the corner's header.spice and the cells.spice that signoff writes there, then prints every figure and keeps the same lines in the folder's post.log. The deck holds two circuits. The three-slice chain gives the shift figures at 2 ns and 25 ns edges, retention of slice 1 and the switching levels of slice 1 at 25 ns edges. After those runs the control block loads slice 1 alone with its 0.1 pF load and runs the four quasi-static ramps on it, as architecture Section 11 plans. Both circuits load the same header, so slice 1 draws the same mismatch in each, which tests/simulation/test_one_slice.py holds.
+
+The nominal runs of ``signoff sim`` with the deck before and after this change, on the extracted slices at every CI corner, compare as follows. On the one slice, the quasi-static levels of R at tt_025C_5v00 lie within 0.007 V of those that slice 1 of the chain gave on every ramp, and within 0.001 V on the 25 us ramp at which they settle. At the other corners R's quasi-static levels and dead band move by at most 0.003 V, and no other figure of R or I moves by 0.001 or more. I's quasi-static levels at tt_025C_5v00 lie within 0.003 V on the ramps up to 250 us. On the 2.5 ms ramp, I's slave passes the master's new state to Q as CLK_N rises through 3.06 V, where in the chain it held until the falling ramp reached 0.78 V. In the chain, Q also drives the next slice's master through its open pass devices. I's quasi-static levels fail to settle on either circuit at every corner, so its figures keep their failing values.
+
+signoff's spec check runs the rows that carry mismatch samples at the first typical corner only, tt_025C_5v00, in samples 1 to 4 with the seeds 1 to 4, and ``signoff sim --samples 4`` draws the same seeds. ``signoff run --only spec`` on the shift rows and ``signoff sim --samples 4`` of slice_r gave the same post.log in each of R's four samples. So ``make check`` shares the twelve runs per slice that architecture Section 11 counts between signoff and the dead band stage, as the table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 20 36
+
+   * - Corners
+     - Runs
+     - Made by
+     - Folder of each run
+   * - tt_025C_5v00
+     - samples 1 to 4
+     - signoff's spec check
+     - build/signoff/sweep5v/spec/slice_r/tt_025C_5v00_sample_N
+   * - all four CI corners
+     - nominal
+     - ``make deadband-runs``
+     - build/deadband/nominal/spec/slice_r/CORNER
+   * - tt_025C_3v30
+     - samples 1 to 4
+     - ``make deadband-runs``
+     - build/deadband/samples/spec/slice_r/tt_025C_3v30_sample_N
+
+The folders of I name slice_i in place of slice_r. ``make deadband-runs`` runs ``python3 -m sweepflop.deadband --runs-only`` beside the signoff run. ``make deadband`` then runs it with ``--gather``, which simulates nothing, reads signoff's eight runs with its own sixteen, and fails when a run of either share left no post.log or ran another deck than the committed one. It judges the binding rows shift, retention and agreement in every run against the locked limits, and a miss fails the stage unless signoff/pending holds the row. It writes build/deadband/figures.json and a table per cell and corner.
 
 The worst-case dead band of a slice is the least quasi-static dead band over those runs. A run whose level measurement failed carries the failing levels, whose dead band is -5 VPWR, so it ranks worst. ``make montecarlo`` runs 200 samples at each typical corner into build/montecarlo/ and writes doc/montecarlo_figures.rst. CI does not run it.
 
@@ -110,7 +137,7 @@ The worst-case dead band of a slice is the least quasi-static dead band over tho
 5.1 Longest tolerated edge
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The table gives the longest clock edge, from 0 to 100%, at which a chain of each slice shifted every bit. The figures come from ``signoff run signoff/sweep5v.toml --only spec`` on the 8-core machine, on the working tree that became this change. The study's Table 1 gives, in us, 0.15 at 10 kHz, "90" at 1 MHz and no limit at 100 MHz for R, and 1.5 at 10 kHz and no limit at 1 MHz and 100 MHz for I.
+The table gives the longest clock edge, from 0 to 100%, at which a chain of each slice shifted every bit. The edge figures come from ``signoff sim signoff/sweep5v.toml edges_r edges_i --corner tt_025C_5v00,ss_100C_4v50,tt_025C_3v30,ss_100C_3v00 -j 4 --out build/steps/edges`` under ``taskset -c 0-3``, with each search at the time step of Section 8, and are read by the bench's post. Every one of them equals the figure that the benches gave on main with the step at a thousandth of the period. The study's Table 1 gives, in us, 0.15 at 10 kHz, "90" at 1 MHz and no limit at 100 MHz for R, and 1.5 at 10 kHz and no limit at 1 MHz and 100 MHz for I.
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +157,7 @@ The table gives the longest clock edge, from 0 to 100%, at which a chain of each
      - 11.41
    * - tt_025C_5v00
      - I
-     - 4.58
+     - 4.58 to 5.42, the integrators' counts differ
      - 3.89
      - 2.73
      - 3.15
@@ -157,7 +184,7 @@ The table gives the longest clock edge, from 0 to 100%, at which a chain of each
      - 24.83
      - 22.36
      - fails at 1 ns
-     - 19.68
+     - 20.23
    * - ss_100C_3v00
      - R
      - 57.82
@@ -171,7 +198,7 @@ The table gives the longest clock edge, from 0 to 100%, at which a chain of each
      - fails at 1 ns
      - 29.59
 
-Each limit is the lower edge of a bracket whose upper edge, about 1.2 times longer, lost bits. At every corner and frequency, circuit I tolerates shorter clock edges than R, between a quarter and two thirds of R's at 10 kHz and 1 MHz, and it fails at the 3 V corners at 100 MHz, where its Q takes more than one period to rise. The study's claim for I, an edge a hundred times longer than R's at low frequency, does not hold for these slices in SKY130. At ss_100C_4v50 and 1 MHz the bisection lost 3 bits at 6.97 ns and the finer integrator none, so that limit is a range. The last column is the full ramp at the Liberty's max_transition, three quarters of the longest good ramp at 10 MHz (doc/characterisation.rst, Section 3.2), and it lies below every 10 kHz and 1 MHz figure of its cell and corner.
+Each limit is the lower edge of a bracket whose upper edge, about 1.2 times longer, lost bits. At every corner and frequency, circuit I tolerates shorter clock edges than R, between a quarter and two thirds of R's at 10 kHz and 1 MHz, and it fails at the 3 V corners at 100 MHz, where its Q takes more than one period to rise. The study's claim for I, an edge a hundred times longer than R's at low frequency, does not hold for these slices in SKY130. At ss_100C_4v50 and 1 MHz the bisection lost 3 bits at 6.97 ns and the finer integrator none, so that limit is a range. At tt_025C_5v00 and 10 kHz I's bisection lost 12 bits at 5.42 ns with the 2 us step and the finer integrator 6. The bench reports any changed count as a disagreement, so that limit too is printed as a range, although both runs fail. The last column is the full ramp at max_transition, three quarters of the longest good ramp at 10 MHz (doc/characterisation.rst, Section 3.2), and it lies below every 10 kHz and 1 MHz figure of its cell and corner. It comes from the 10 MHz bisection at the 100 ps step of Section 8, in ``make liberty`` on the working tree of this change. Only I at tt_025C_3v30 moved, by one bisection step. The 500 ps step lost 3 bits at 26.97 ns where the finer integrator lost none, and the 100 ps step loses none there, so the longest good ramp rose from 26.23 to 26.97 ns, and 27.70 ns loses 6 bits on both integrators. The chain's clock is a piecewise-linear source whose points the control block computes from each ramp. With a PULSE clock, R's rerun of 43.13 ns at tt_025C_3v30, at 50 ps and reltol 1e-5, stopped with ngspice's time step too small at 1.82156 us, the end of the 18th falling ramp, where two of the pulse's own breakpoints fell 6e-23 s apart. The same ramp written as 43.125e-9 in a deck of its own ran, so the breakpoints depended on the last bit of the ramp. A piecewise-linear clock has no breakpoints but its points, which lie at least the flat time apart, and with it every bisection deck of R and I runs.
 
 5.2 Switching levels and dead bands
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -299,13 +326,13 @@ The measurement code is tested as the plan asks. The table below names each test
      - R's first bracket at tt_025C_5v00 that both integrators agree on holds in a second deck with a PWL clock, read by the slice benches' reader
      -
    * - tests/built/test_energy_by_hand.py
-     - R's cycle_pj and clock_pj at tt_025C_5v00 against the load's C VPWR^2 and the Liberty's internal energies
+     - R's and I's cycle_pj at tt_025C_5v00 against the load's C VPWR^2 and the Liberty's internal energies, R's clock_pj against the Liberty's clock energies, and I's cycle_pj and clock_pj against a second deck written apart from the bench, which integrates VPWR's charge on a capacitor of its own
      -
 
 7. Cost
 -------
 
-Architecture Section 11 allows the edges and energy benches of three circuits at four corners 30 CPU-minutes, and the slice benches of seven slices at twelve runs each 21. The figures below come from the runs of Section 5 on the 8-core machine, each deck's time taken from its run folder while every core ran one deck.
+Architecture Section 11 allows the edges and energy benches of three circuits at four corners 30 CPU-minutes, and the slice benches of seven slices at twelve runs each 21. The edges rows come from the decks of Section 5.1 run once more as harness jobs of ``edges.job``, each in its own process under ``/usr/bin/time`` and ``taskset -c 0-2``, and give the user and system CPU time of each. Those runs printed the same figures as the signoff runs of Section 5.1. The other rows come from the runs of Section 5 on the 8-core machine, each deck's time taken from its run folder while every core ran one deck.
 
 .. list-table::
    :header-rows: 1
@@ -317,11 +344,11 @@ Architecture Section 11 allows the edges and energy benches of three circuits at
      - Row
    * - edges decks of R, one per corner
      - 4
-     - 30.4
+     - 11.5
      -
    * - edges decks of I, one per corner
      - 4
-     - 25.5
+     - 10.2
      -
    * - energy decks of R, I and II
      - 12
@@ -329,11 +356,96 @@ Architecture Section 11 allows the edges and energy benches of three circuits at
      -
    * - edges and energy, R and I with II's energy
      - 20
-     - 58.3
+     - 24.1
      - 30 for three circuits, 20 for two
-   * - ``make deadband``, R and I
+   * - ``make deadband`` as Section 5 ran it, R and I
      - 24
      - 15.2
      - 6 for two slices
 
-An edges deck makes at most 26 chain runs, each of 18.5 periods at a time step of a thousandth of the period, so about 20,000 time points, and the reruns at half the step cost twice as much. The two ends and the two reruns of each frequency alone make 18 of those 32 runs' worth, about 3.6 CPU-minutes a deck, so no count of bisection steps brings two circuits within the row. The steps stay at those of Section 2.1, and the miss stands in signoff/pending as budget:edges_energy. The slice benches cost about 38 s a run against the row's 15 s, and that miss stands as budget:slice_benches.
+An edges deck makes at most 26 chain runs of 18.5 periods each. With the step at a fiftieth of the period, as Section 8 allows at every frequency, R's decks took 11.5 CPU-minutes and I's 10.2, where the same control blocks at a thousandth took 37.8 and 30.9 in the same way on the same cores. The edges and energy benches of R and I, with II's energy, then take 24.1 CPU-minutes against the 20 that the row leaves two circuits, and that miss stays in signoff/pending as budget:edges_energy. The slice benches cost about 38 s a run in those runs against the row's 15 s, and that miss stands as budget:slice_benches.
+
+The table below gives where the CPU time of one slice bench run goes, for R and I at tt_025C_5v00, nominal, on the extracted netlists. It compares the deck of Section 5, whose quasi-static ramps run on the three-slice chain, with the committed deck, which runs them on one slice (Section 4). Each figure is the mean of four runs of the run.sp that ``signoff sim signoff/sweep5v.toml slice_r --corner tt_025C_5v00 --samples 0`` writes, or slice_i, copied with a ``shell`` line after each part that prints the CPU seconds of the ngspice process from /proc/PID/stat. The copies ran under ``taskset`` on core 4 or 5 with signoff's .spiceinit, the two decks of a circuit side by side, while the other six cores ran other simulations. The model load is the CPU time from the start of ngspice to the first line of its control block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Part (CPU seconds)
+     - R, ramps on the chain
+     - R, ramps on one slice
+     - I, ramps on the chain
+     - I, ramps on one slice
+   * - model load
+     - 0.65
+     - 0.73
+     - 0.66
+     - 0.64
+   * - chain at 2 ns edges
+     - 7.96
+     - 8.20
+     - 6.61
+     - 6.63
+   * - chain at 25 ns edges
+     - 7.25
+     - 7.37
+     - 5.32
+     - 4.97
+   * - levels at 25 ns edges
+     - 3.09
+     - 2.66
+     - 2.15
+     - 2.23
+   * - ramp of 2.5 us
+     - 7.04
+     - 1.70
+     - 4.58
+     - 1.26
+   * - ramp of 25 us
+     - 6.69
+     - 1.48
+     - 4.20
+     - 1.30
+   * - ramp of 250 us
+     - 6.39
+     - 1.52
+     - 4.15
+     - 1.23
+   * - ramp of 2.5 ms
+     - 5.49
+     - 1.55
+     - 4.11
+     - 1.13
+   * - retention, four cases
+     - 6.97
+     - 6.53
+     - 5.62
+     - 5.58
+   * - load of the one-slice circuit
+     - none
+     - 0.55
+     - none
+     - 0.51
+   * - end of the process
+     - 0.21
+     - 0.23
+     - 0.21
+     - 0.22
+   * - whole ngspice process
+     - 51.73
+     - 32.52
+     - 37.62
+     - 25.72
+
+A second model load costs about 0.5 s here, not the 10 s of architecture Section 11, because signoff's header includes the kit's continuous model files directly. The ramps on one slice save 19.2 s of R's run and 11.9 s of I's, so the second circuit pays for itself many times over. On an idle core and without signoff's .spiceinit, one run of the deck of Section 5 took 27.2 s for R and 19.8 s for I, about half of the figures above. The two chain runs now take half of each run and retention a fifth.
+
+``make deadband-runs`` now makes 16 runs of R and I, since signoff's spec check makes the other 8 (Section 4). ``python3 -m sweepflop.deadband --samples 4 --jobs 2 --out build/slicecost/deadband --signoff-out build/slicecost/signoff_run --runs-only``, under ``taskset -c 4,5`` and ``/usr/bin/time`` with the bench entries of Section 4 in a copy of signoff/sweep5v.toml, took 454 CPU-seconds, 7.6 CPU-minutes, with signoff sim's own work. That is about 28 s a run against the row's 15 s, so budget:slice_benches still stands.
+
+8. Time step of the chain searches
+----------------------------------
+
+Each chain search steps at a fiftieth of its period where both ramps of its bracket, for both cells at every CI corner, pass and fail alike with the largest time step at a fiftieth and at a thousandth of the period, and at a thousandth elsewhere (architecture Section 7). The searches are the edges benches' at 10 kHz, 1 MHz and 100 MHz and the 10 MHz bisection behind max_transition. ``make steps`` (``python3 -m sweepflop.steps compare --jobs 8``) ran the comparison on the extracted slices with one deck per cell and corner, run folders under build/steps/compare, reltol 1e-4 as in the searches, and the piecewise-linear clock of Section 5.1. A first run with the former PULSE clock, ``python3 -m sweepflop.steps compare --jobs 4`` under ``taskset -c 0-3``, gave the same counts in every row. It takes each search's bracket on main from sweepflop/step_brackets.toml, which names the datasheet or figures file that gave it. A search that found no bracket has its two ends run instead, since they decided its case. These are R at 100 MHz, whose top edge shifts, I at 100 MHz at the 3 V corners, whose 1 ns edge fails, and R's 10 MHz bisection at ss_100C_3v00, whose 49 ns ramp shifts. Each run's CPU seconds are the analysis time that ngspice's rusage command printed after it. The command writes the rows to sweepflop/step_comparison.csv, from which sweepflop/steps.py sets each search's step, and the tables below to doc/steps_figures.rst.
+
+.. include:: steps_figures.rst
+
+The three edges searches pass and fail alike at every row, so they step at a fiftieth of their periods, 2 us at 10 kHz, 20 ns at 1 MHz and 200 ps at 100 MHz, with reruns at half that. The 10 MHz bisection differs at one row. I's chain at tt_025C_3v30 loses 3 bits at the bracket's upper ramp of 26.969 ns with a 2 ns step and none with a 100 ps step, so that search steps at a thousandth, 100 ps in place of its former 500 ps, with reruns at 50 ps. Counts also change between the steps where both fail: I at tt_025C_5v00 and 10 kHz loses 12 bits at 5.423 ns with a 2 us step and 6 with a 100 ns step. Such a change passes the rule, but the edges bench's reruns compare counts and report it as a disagreement (Section 5.1). With the PULSE clock, R's bisection deck of the typical corners stopped on a rerun at 100 ps with ngspice's time step too small, which the piecewise-linear clock ended (Section 5.1).

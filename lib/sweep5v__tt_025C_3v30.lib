@@ -27,7 +27,7 @@ library ("sweep5v__tt_025C_3v30") {
     slew_upper_threshold_pct_rise : 80;
     slew_upper_threshold_pct_fall : 80;
     slew_derate_from_library : 1;
-    default_max_transition : 11.805;
+    default_max_transition : 12.135;
     operating_conditions ("tt_025C_3v30") {
         process : 1;
         temperature : 25;
@@ -281,15 +281,15 @@ library ("sweep5v__tt_025C_3v30") {
             fall_capacitance : 0.0105124;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            max_transition : 11.805;
+            max_transition : 12.135;
             internal_power () {
                 rise_power ("input_energy_template") {
-                    index_1 ("0.1, 0.490556, 2.40645, 11.805");
-                    values ("-0.0176483, -0.01871, -0.0221773, -0.0239389");
+                    index_1 ("0.1, 0.495085, 2.45109, 12.135");
+                    values ("-0.0176483, -0.0187974, -0.0221511, -0.023977");
                 }
                 fall_power ("input_energy_template") {
-                    index_1 ("0.1, 0.490556, 2.40645, 11.805");
-                    values ("0.038072, 0.0376166, 0.0391954, 0.0407002");
+                    index_1 ("0.1, 0.495085, 2.45109, 12.135");
+                    values ("0.038072, 0.0377885, 0.0391952, 0.040683");
                 }
             }
         }
@@ -312,24 +312,24 @@ library ("sweep5v__tt_025C_3v30") {
                 related_pin : "CLK_N";
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 2.40645, 11.805");
-                    values ("0.388509, 1.62792, 6.16875");
+                    index_1 ("0.1, 2.45109, 12.135");
+                    values ("0.388509, 1.65023, 6.33088");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 2.40645, 11.805");
-                    values ("0.196777, 1.55752, 6.96394");
+                    index_1 ("0.1, 2.45109, 12.135");
+                    values ("0.196777, 1.58813, 7.16843");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 2.40645, 11.805");
-                    values ("-0.0403646, 0.0527974, 4.09644");
+                    index_1 ("0.1, 2.45109, 12.135");
+                    values ("-0.0403646, 0.0532333, 4.31091");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 2.40645, 11.805");
-                    values ("-0.0908203, -1.34633, -6.07236");
+                    index_1 ("0.1, 2.45109, 12.135");
+                    values ("-0.0908203, -1.37519, -6.23235");
                 }
             }
         }
@@ -342,20 +342,20 @@ library ("sweep5v__tt_025C_3v30") {
             internal_power () {
                 related_pin : "CLK_N";
                 rise_power ("output_energy_template") {
-                    index_1 ("0.1, 0.490556, 2.40645, 11.805");
+                    index_1 ("0.1, 0.495085, 2.45109, 12.135");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("1.81089, 1.97707, 2.26198, 2.67398, 3.03835", \
-                            "1.80692, 1.97363, 2.25844, 2.67056, 3.03481", \
-                            "1.84402, 2.00953, 2.29504, 2.70515, 3.06851", \
-                            "2.24876, 2.41042, 2.69034, 3.09418, 3.44885");
+                            "1.80694, 1.97306, 2.25856, 2.67063, 3.03489", \
+                            "1.84548, 2.01072, 2.29629, 2.70688, 3.06983", \
+                            "2.26419, 2.42553, 2.7056, 3.10919, 3.4636");
                 }
                 fall_power ("output_energy_template") {
-                    index_1 ("0.1, 0.490556, 2.40645, 11.805");
+                    index_1 ("0.1, 0.495085, 2.45109, 12.135");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.259978, 0.270529, 0.283447, 0.299655, 0.314159", \
-                            "0.26381, 0.274769, 0.289335, 0.30656, 0.321521", \
-                            "0.327894, 0.341293, 0.359504, 0.381856, 0.400274", \
-                            "0.595661, 0.617785, 0.651462, 0.692331, 0.724254");
+                            "0.263912, 0.274897, 0.289457, 0.306709, 0.321665", \
+                            "0.32919, 0.342655, 0.361178, 0.383672, 0.401914", \
+                            "0.604299, 0.626802, 0.661076, 0.702577, 0.735118");
                 }
             }
             timing () {
@@ -363,36 +363,36 @@ library ("sweep5v__tt_025C_3v30") {
                 timing_type : "falling_edge";
                 timing_sense : "non_unate";
                 cell_rise ("delay_template") {
-                    index_1 ("0.1, 0.490556, 2.40645, 11.805");
+                    index_1 ("0.1, 0.495085, 2.45109, 12.135");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("9.0723, 10.406, 12.7663, 16.3028, 19.5802", \
-                            "9.23633, 10.5737, 12.9326, 16.4722, 19.7488", \
-                            "10.4429, 11.772, 14.134, 17.6611, 20.9329", \
-                            "17.6319, 18.9404, 21.2704, 24.7611, 27.9843");
+                            "9.24006, 10.5742, 12.9355, 16.4743, 19.7512", \
+                            "10.4738, 11.8025, 14.1645, 17.6943, 20.9634", \
+                            "17.8914, 19.1987, 21.5292, 25.0181, 28.2398");
                 }
                 cell_fall ("delay_template") {
-                    index_1 ("0.1, 0.490556, 2.40645, 11.805");
+                    index_1 ("0.1, 0.495085, 2.45109, 12.135");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.481733, 0.565733, 0.698933, 0.891533, 1.07213", \
-                            "0.626316, 0.711616, 0.846216, 1.04032, 1.22152", \
-                            "1.23991, 1.35151, 1.51481, 1.73281, 1.92901", \
-                            "2.8859, 3.1152, 3.4521, 3.8526, 4.1673");
+                            "0.628345, 0.713445, 0.848145, 1.04225, 1.22335", \
+                            "1.25051, 1.36341, 1.52791, 1.74721, 1.94291", \
+                            "2.9314, 3.166, 3.5072, 3.9154, 4.2358");
                 }
                 rise_transition ("delay_template") {
-                    index_1 ("0.1, 0.490556, 2.40645, 11.805");
+                    index_1 ("0.1, 0.495085, 2.45109, 12.135");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("4.1467, 4.9826, 6.4912, 8.7842, 10.9229", \
-                            "4.1446, 4.9835, 6.4912, 8.7841, 10.9226", \
-                            "4.1398, 4.9776, 6.4895, 8.783, 10.9225", \
-                            "4.1379, 4.9777, 6.4874, 8.7811, 10.9221");
+                            "4.1453, 4.9816, 6.4916, 8.7841, 10.9228", \
+                            "4.1408, 4.9771, 6.4895, 8.7824, 10.9224", \
+                            "4.1378, 4.9762, 6.4868, 8.7814, 10.9218");
                 }
                 fall_transition ("delay_template") {
-                    index_1 ("0.1, 0.490556, 2.40645, 11.805");
+                    index_1 ("0.1, 0.495085, 2.45109, 12.135");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.1642, 0.225, 0.3416, 0.5341, 0.7271", \
-                            "0.1641, 0.2248, 0.3414, 0.5344, 0.7291", \
-                            "0.2379, 0.2901, 0.3922, 0.5734, 0.7577", \
-                            "0.4037, 0.4723, 0.5786, 0.7397, 0.9036");
+                            "0.1641, 0.225, 0.3421, 0.5347, 0.7288", \
+                            "0.2398, 0.2918, 0.3934, 0.5732, 0.759", \
+                            "0.4072, 0.4766, 0.5826, 0.743, 0.9072");
                 }
             }
         }

@@ -5,6 +5,8 @@
 import argparse
 import dataclasses
 import os
+import re
+import subprocess
 import sys
 
 from sweepflop import harness, measure
@@ -218,16 +220,37 @@ SOURCES = (
 )
 
 
+# Files that signoff writes into a command bench's run folder: the
+# corner's models and parameters, and the cells.
+RUN_FILES = ("header.spice", "cells.spice")
+
+# The integrator of every run, set again for the one-slice circuit,
+# since an option holds for the circuit that was current when it was set.
+OPTIONS = ("option numdgt=15", "option method=gear reltol=1e-4 trtol=1")
+
+
+def one_slice(circuit):
+    """The circuit of the quasi-static ramps, as circbyline lines: slice 1 alone, with its load."""
+    lines = [f"slice_{circuit.letter} one slice", *(f".include {name}" for name in RUN_FILES)]
+    lines += [line for line in SOURCES if not line.startswith("*")]
+    lines += [f"X1          d           clk_n  q1  vpwr  vgnd  {circuit.cell}",
+              f"C1          q1          0      {_number(LOAD)}", ".end"]
+    return [f"circbyline {line}" for line in lines]
+
+
 def deck(circuit):
     nets = [net for net, _, _ in circuit.storage] + ["q1"]
     probes = " ".join(column_name(net) for net in nets)
     lines = [
-        f"slice_{circuit.letter}: three-slice chain, switching levels and retention of {circuit.about}",
+        f"slice_{circuit.letter}: three-slice chain, one slice, switching levels and retention of {circuit.about}",
         "* " + "=" * 70,
         f"* slice_{circuit.letter}.sp  chain, levels and retention of {circuit.about}",
         "* " + "=" * 70,
         "",
         "* Written by python3 -m sweepflop.bench; change the generator, not this file.",
+        "",
+        "* python3 -m sweepflop.bench run puts the includes of header.spice and",
+        "* cells.spice, which signoff writes into the run folder, below the title.",
         "",
         *SOURCES,
         "",
@@ -259,13 +282,13 @@ def deck(circuit):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option numdgt=15",
+        OPTIONS[0],
         "",
         "* Gear integration with tight error control in every run. The",
         "* trapezoidal rule rings after a latch flips and on the supply current",
         "* of a held slice, and looser Gear steps jump a latch between states",
         "* within one step of a slow ramp. Either would cross mid-supply twice.",
-        "option method=gear reltol=1e-4 trtol=1",
+        OPTIONS[1],
         "",
         "* Every run starts from its sources' first values without an operating",
         "* point, which on a latch would land on either state, and its preset",
@@ -283,19 +306,7 @@ def deck(circuit):
             f"wrdata {name}.txt v(vpwr) v(clk_n) v(d) v(q1) v(q2) v(q3)",
         ]
 
-    # level runs
-    for name, ramp, hold in [("levels_25ns", SLOW_EDGE, LEVEL_HOLD)] + [
-            (f"levels_{ramp_name(ramp)}", ramp, RAMP_HOLD) for ramp in RAMPS]:
-        clock, data, _, stop = level_timing(ramp, hold)
-        step = LEVEL_STEP if ramp == SLOW_EDGE else ramp / RAMP_POINTS
-        lines += [
-            "",
-            f"* levels with {ramp_words(ramp)} clock ramps",
-            _alter("vclock", clock),
-            _alter("vdata", data),
-            f"tran {_number(step)} {_number(stop)} 0 {_number(step)} uic",
-            f"wrdata {name}.txt v(vpwr) v(clk_n) v(d) v(x1.m) v(q1)",
-        ]
+    lines += level_run("levels_25ns", SLOW_EDGE, LEVEL_HOLD)
 
     # retention runs
     for case in HOLD_CASES:
@@ -310,8 +321,37 @@ def deck(circuit):
             f"wrdata {case.name}.txt v(vpwr) v(clk_n) i(vpwr) {probes}",
         ]
 
+    # quasi-static runs
+    lines += [
+        "",
+        "* " + "-" * 70,
+        "* One slice for the quasi-static ramps",
+        "* " + "-" * 70,
+        "* The ramps run on slice 1 alone, with its 0.1 pF load and without the",
+        "* next slice's input, at a third of the chain's cost. Its circuit loads",
+        "* the same header, whose seed gives slice 1 the same mismatch here as",
+        "* in the chain, since that slice's devices are drawn first.",
+        *one_slice(circuit),
+        *OPTIONS,
+    ]
+    for ramp in RAMPS:
+        lines += level_run(f"levels_{ramp_name(ramp)}", ramp, RAMP_HOLD)
+
     lines += [".endc", "", ".end", ""]
     return "\n".join(lines)
+
+
+def level_run(name, ramp, hold):
+    clock, data, _, stop = level_timing(ramp, hold)
+    step = LEVEL_STEP if ramp == SLOW_EDGE else ramp / RAMP_POINTS
+    return [
+        "",
+        f"* levels with {ramp_words(ramp)} clock ramps",
+        _alter("vclock", clock),
+        _alter("vdata", data),
+        f"tran {_number(step)} {_number(stop)} 0 {_number(step)} uic",
+        f"wrdata {name}.txt v(vpwr) v(clk_n) v(d) v(x1.m) v(q1)",
+    ]
 
 
 def ramp_name(ramp):
@@ -320,6 +360,53 @@ def ramp_name(ramp):
 
 def ramp_words(ramp):
     return f"{ramp * 1e9:g} ns" if ramp < 1e-6 else f"{ramp * 1e6:g} us"
+
+
+# ----------------------------------------------------------------------
+# Running
+# ----------------------------------------------------------------------
+
+# ngspice carries on after these lines, and signoff voids a deck's run
+# on them, so a run of this bench is void on them too.
+FAULT = re.compile(r"^\s*(Error|Fatal)\b|^\s*error:|simulation\(s\) aborted|timestep too small|"
+                   r"^Warning(?: from checkvalid|: (?:upper|lower) limit| : IC on non-existent node)", re.I)
+ANALYSIS = re.compile(r"^Doing analysis at TEMP = (\S+)")
+
+
+def run_text(deck_text):
+    """The deck as it runs in signoff's run folder, with the corner's models and the cells below the title."""
+    title, body = deck_text.split("\n", 1)
+    return "\n".join([title, *(f".include {name}" for name in RUN_FILES), body])
+
+
+def simulate(deck_path, folder):
+    """ngspice on the deck in the run folder, with its log in run.log; its exit status."""
+    with open(deck_path) as handle:
+        text = run_text(handle.read())
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              env=dict(os.environ, OMP_NUM_THREADS="1"))
+    return done.returncode
+
+
+def simulation_faults(log_text, temp=None):
+    """What in an ngspice log voids the run: a fallback, an error, or an analysis at another temperature."""
+    faults = []
+    line = harness.fallback(log_text)
+    if line:
+        faults.append(f"ngspice fell back from a direct operating point: {line}")
+    errors = [text.strip() for text in log_text.splitlines() if FAULT.search(text)]
+    if errors:
+        faults.append(f"ngspice: {errors[0]}" + f", and {len(errors) - 1} more" * (len(errors) > 1))
+    if temp is not None:
+        temperatures = {float(match.group(1)) for match in map(ANALYSIS.match, log_text.splitlines()) if match}
+        if not temperatures:
+            faults.append("ngspice ran no analysis")
+        elif any(abs(value - temp) > 0.01 for value in temperatures):
+            faults.append(f"ngspice ran at {sorted(temperatures)} C, not {temp:g} C")
+    return faults
 
 
 # ----------------------------------------------------------------------
@@ -418,22 +505,21 @@ class Report:
     unheld:  list       # retention cases that did not hold
 
 
-def figures(folder, circuit):
+def figures(folder, circuit, temp=None):
     """Every figure of a slice bench run, and what failed.
 
     Only a failed simulation voids the run. A level measurement that
-    fails leaves the chain and retention figures standing.
+    fails leaves the chain and retention figures standing. With temp,
+    every analysis must have run at that temperature.
     """
     report = Report({}, [], [], [])
     log = os.path.join(folder, "run.log")
     try:
         with open(log) as handle:
-            line = harness.fallback(handle.read())
+            report.void += simulation_faults(handle.read(), temp)
     except OSError as error:
         report.void.append(f"can't read {log}: {error.strerror}")
-        return report
-    if line:
-        report.void.append(f"ngspice fell back from a direct operating point: {line}")
+    if report.void:
         return report
 
     try:
@@ -471,6 +557,10 @@ def main(argv=None):
     write = commands.add_parser("write", help="write the bench deck of a circuit")
     write.add_argument("--circuit", choices=sorted(CIRCUITS), required=True)
     write.add_argument("--deck", required=True)
+    run = commands.add_parser("run", help="run the deck in signoff's run folder, then print and keep its figures")
+    run.add_argument("--circuit", choices=sorted(CIRCUITS), required=True)
+    run.add_argument("--deck", required=True)
+    run.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     post = commands.add_parser("measure", help="print the figures of a finished run")
     post.add_argument("--circuit", choices=sorted(CIRCUITS), required=True)
     post.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
@@ -484,15 +574,29 @@ def main(argv=None):
 
     if not args.folder:
         parser.error("no run folder: give --folder or set SIGNOFF_DIR")
-    report = figures(args.folder, circuit)
-    for name, value in report.figures.items():
-        print(format_figure(name, value))
-    for note in report.unheld:
-        print(f"slice_{circuit.letter}: not held, {note}", file=sys.stderr)
-    for message in report.levels:
-        print(f"slice_{circuit.letter}: level failed, {message}", file=sys.stderr)
-    for message in report.void:
-        print(f"slice_{circuit.letter}: measurement failed, {message}", file=sys.stderr)
+    temp = status = None
+    if args.command == "run":
+        try:
+            temp = float(os.environ["SIGNOFF_TEMP"])
+        except (KeyError, ValueError):
+            parser.error("run needs the corner's temperature in SIGNOFF_TEMP, as signoff sets it")
+        status = simulate(args.deck, args.folder)
+
+    report = Report({}, [f"ngspice exited {status}"], [], []) if status else figures(args.folder, circuit, temp)
+    printed = [format_figure(name, value) for name, value in report.figures.items()]
+    told = ([f"slice_{circuit.letter}: not held, {note}" for note in report.unheld]
+            + [f"slice_{circuit.letter}: level failed, {message}" for message in report.levels]
+            + [f"slice_{circuit.letter}: measurement failed, {message}" for message in report.void])
+    for line in printed:
+        print(line)
+    for line in told:
+        print(line, file=sys.stderr)
+
+    # The readers of signoff's runs find the figures in post.log, as a
+    # deck bench's post leaves them.
+    if args.command == "run":
+        with open(os.path.join(args.folder, "post.log"), "w") as handle:
+            handle.write("".join(line + "\n" for line in printed + told))
     return 1 if report.void else 0
 
 

@@ -11,7 +11,7 @@ import sys
 import time
 from pathlib import Path
 
-from sweepflop import bench, harness
+from sweepflop import bench, harness, steps
 
 # ----------------------------------------------------------------------
 # Conditions
@@ -62,7 +62,11 @@ CHAIN_PERIOD   = bench.PERIOD
 CHAIN_LOAD     = bench.LOAD
 CHAIN_SLICES   = bench.SLICES
 CHAIN_BITS     = bench.BITS
-CHAIN_STEP     = bench.CHAIN_STEP
+
+# The search's largest time step, which the max_transition check takes
+# too, is the one that the comparison of the chain searches' steps allows
+# (sweepflop/steps.py, architecture section 7).
+CHAIN_STEP     = steps.largest_step(steps.CHAIN, CHAIN_PERIOD)
 
 # Both ramps that bracket the limit run again on a finer integrator
 # (architecture section 6), the longest end alone with the step halved.
@@ -152,11 +156,12 @@ class Edge:
     output: str         # "rise", "fall" or "" where Q must stay
 
 
-def timing_run(limit_slews, slew_index, load_index, prefix=""):
+def timing_run(limit_slews, slew_index, load_index, prefix="", held=True):
     """Clock, data and windows of one run at one CLK_N slew and Q load.
 
     The run writes 1, then captures 0 (Q falls), then 1 (Q rises), then
-    clocks with D equal to Q, then moves D with the clock low.
+    clocks with D equal to Q, then moves D with the clock low. Without
+    held it ends once Q has risen.
     """
     full = ramp(limit_slews[slew_index])
     gap = full + SETTLE
@@ -191,6 +196,11 @@ def timing_run(limit_slews, slew_index, load_index, prefix=""):
     time += gap
     clock_edge(0.0, "rise", "rise")                             # Q rises
     time += gap
+    if not held:
+        # A flat point where the whole run's next clock edge starts keeps
+        # that breakpoint, so ngspice steps as in the whole run up to it.
+        clock.append((time, 0.0))
+        return clock, data, edges, time + 1e-9
     clock_edge(1.0, "clock_rise")                               # D equals Q
     time += gap
     clock_edge(0.0, "clock_fall")
@@ -260,7 +270,11 @@ def timing_block(corner, limit_slews, prefix=""):
     control, results = [], []
     for slew_index in range(len(limit_slews)):
         for load_index, load in enumerate(LOADS):
-            clock, data, edges, stop = timing_run(limit_slews, slew_index, load_index, prefix)
+            # The windows with Q held give the clock's energy and the pin
+            # capacitances, which are read at the least load alone, so the
+            # other loads' runs end once Q has risen.
+            held = load_index == 0
+            clock, data, edges, stop = timing_run(limit_slews, slew_index, load_index, prefix, held)
             control += ["",
                         f"* CLK_N slew {limit_slews[slew_index] * 1e9:.4g} ns, load {load * 1e12:g} pF",
                         f"alter @cload[capacitance] = {_n(load)}",
@@ -354,7 +368,12 @@ def constraint_trial(item, vdd, value):
 
 
 def constraint_measures(item, vdd):
-    """Both ends, then a bisection between them; prints the passing end."""
+    """The passing end, then a bisection towards the failing one; prints the passing value.
+
+    The failing end is not run. The search is bracketed when the passing
+    end passes and a trial of the bisection fails, which then lies one
+    step short of the value printed.
+    """
     fail, good = item.bounds()
     t = item.tag
     lines = ["", f"* {item.kind} of D {item.data} at CLK_N slew {item.slew * 1e9:.4g} ns",
@@ -363,9 +382,7 @@ def constraint_measures(item, vdd):
     lines += ["let reference = trial_delay",
               f"let limit = reference * {_n(1 + PUSH_OUT)}",
               f"let {t}_reference = reference",
-              f"let value = {_n(fail)}"]
-    lines += constraint_trial(item, vdd, "value")
-    lines += [f"let {t}_bracketed = (reference lt {_n(FAILED / 2)}) * (trial_delay gt limit)",
+              "let failed = 0",
               f"let fail = {_n(fail)}",
               f"let good = {_n(good)}",
               f"repeat {CONSTRAINT_STEPS}",
@@ -376,8 +393,10 @@ def constraint_measures(item, vdd):
               "    let good = value",
               "  else",
               "    let fail = value",
+              "    let failed = 1",
               "  end",
               "end",
+              f"let {t}_bracketed = (reference lt {_n(FAILED / 2)}) * failed",
               f"let {t}_value = good",
               f"let {t}_step = good - fail",
               f"print {t}_value {t}_reference {t}_bracketed {t}_step"]
@@ -454,7 +473,7 @@ def leakage_block(corner, prefix=""):
 def chain_circuit(cell, period=CHAIN_PERIOD):
     lines = ["VPWR        vpwr        0  {vdd}",
              "VGND        vgnd        0  0",
-             f"Vclock      clock_unit  0  PULSE(1 0 {_n(period)} 1n 1n {_n(period / 2 - 1e-9)} {_n(period)})",
+             f"Vclock      clock_unit  0  PWL({_pwl(bench.chain_clock(1e-9, period))[2:-2]})",
              f"Vdata       data_unit   0  PWL({_pwl(bench.chain_data(period))[2:-2]})",
              "Eclock      clk_n       0  clock_unit 0 {vdd}",
              "Edata       d           0  data_unit  0 {vdd}"]
@@ -492,6 +511,24 @@ def chain_expectations():
     return edges, expected
 
 
+def clock_points(period):
+    """Control lines that set the chain's clock to ramps of trial_ramp centred as bench.chain_clock centres them.
+
+    A PULSE clock put two of its own breakpoints 6e-23 s apart at the
+    end of the 18th falling ramp of R's chain at tt_025C_3v30, and the
+    run stopped with "Timestep too small". A PWL clock has no
+    breakpoints but its points, which lie at least the flat time apart.
+    """
+    lines, points = [], ["0", "1"]
+    centres = [(number * period + shift, level) for number in range(1, int(bench.CHAIN_SPAN) + 1)
+               for shift, level in ((0.0, 0), (period / 2, 1))]
+    for index, (centre, level) in enumerate(centres):
+        lines += [f"let clock_{index}_start = {_n(centre)} - clock_offset",
+                  f"let clock_{index}_end = {_n(centre)} + clock_offset"]
+        points += [f"$&clock_{index}_start", str(1 - level), f"$&clock_{index}_end", str(level)]
+    return lines + ["alter @vclock[pwl] = [ " + " ".join(points) + " ]"]
+
+
 def chain_trial(half, ramp_vector, step=CHAIN_STEP, period=CHAIN_PERIOD):
     """Control lines of one chain run at the ramp held in a const vector; sets `errors`.
 
@@ -504,12 +541,9 @@ def chain_trial(half, ramp_vector, step=CHAIN_STEP, period=CHAIN_PERIOD):
     lines = ["compose chain_edges values " + " ".join(str(edge) for edge in edges)]
     lines += [f"compose expected_{number} values " + " ".join(str(bit) for bit in bits)
               for number, bits in zip(slices, expected)]
-    lines += [f"let clock_delay = {_n(period)} - {ramp_vector} / 2",
-              f"let clock_width = {_n(period / 2)} - {ramp_vector}",
-              f"let trial_ramp = {ramp_vector}",
-              "alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width "
-              f"{_n(period)} ]",
-              f"let sample_shift = {ramp_vector} / 2 + 2e-9",
+    lines += [f"let trial_ramp = {ramp_vector}", "let clock_offset = trial_ramp / 2"]
+    lines += clock_points(period)
+    lines += [f"let sample_shift = {ramp_vector} / 2 + 2e-9",
               f"tran {_n(STEP)} {_n(bench.CHAIN_SPAN * period)} 0 {_n(step)} uic",
               "let wrong = 0",
               "let check = 0"]
@@ -635,6 +669,30 @@ def check_block(corner, ramp, prefix=""):
     return control, [name]
 
 
+def found_check_block(corner, prefix=""):
+    """The nominal chain at max_transition / 0.6, run in the bisection's deck after its search.
+
+    The ramp comes from the longest good ramp as read_bisection takes it,
+    read from the vectors that search_block leaves: searching, good, fail,
+    longest_shifts and rerun_good. Where the search found none, the chain
+    does not run and its count is NOT_RUN. The ramp is printed, so that
+    the characteriser can hold it to limit_ramp of the printed search.
+    """
+    names = [f"{prefix}check_ramp", f"{prefix}check_errors"]
+
+    # The floor is max_transition's. The added 1e-6 ps keeps a product that
+    # is a whole picosecond from falling a rounding error below it.
+    control = ["", f"* chain at max_transition / 0.6 at {corner.name}", "setplot const",
+               "let found_ramp = searching * good + longest_shifts * (rerun_good eq 0) * fail",
+               f"let check_ramp = floor({_n(LIMIT_SHARE * RAMP_SHARE)} * found_ramp * 1e12 + 1e-6) "
+               f"/ 1e12 / {_n(RAMP_SHARE)}",
+               f"let check_errors = {NOT_RUN}",
+               "if found_ramp gt 0"]
+    control += _indented(chain_trial(_n(corner.vdd / 2), "check_ramp") + ["let check_errors = errors"])
+    control += ["end", "setplot const"] + _recorded(names, ["check_ramp", "check_errors"])
+    return control, names
+
+
 @dataclasses.dataclass
 class Bisection:
     ramps:    list
@@ -743,7 +801,7 @@ def tables(cell, corner, bisection, limit_slews, timing, setup, hold, leakage):
         found = setup if item.kind == "setup" else hold
         if found[f"{item.tag}_bracketed"] != 1:
             raise CharacteriseError(f"{corner.name}: {item.tag} is not bracketed: the cell fails with "
-                                    "D far from the clock edge, or works with D well past it")
+                                    "D far from the clock edge, or works at every offset of the search")
 
     states = leakage_states(leakage)
     mean_leakage = sum(states.values()) / len(states)
@@ -847,7 +905,11 @@ def group_job(kind, netlist, cell, blocks, circuit, sample=0):
 
 
 def bisection_job(netlist, cell, group):
-    blocks = [(corner, bisection_block(corner, prefix(index))) for index, corner in enumerate(group)]
+    """Each corner's chain bisection, then the nominal chain at its max_transition."""
+    blocks = []
+    for index, corner in enumerate(group):
+        search, found = bisection_block(corner, prefix(index)), found_check_block(corner, prefix(index))
+        blocks.append((corner, (search[0] + found[0], search[1] + found[1])))
     return group_job("chain", netlist, cell, blocks, chain_circuit(cell))
 
 
@@ -871,19 +933,59 @@ def limit_ramp(bisection):
     return max_transition(bisection.longest) / RAMP_SHARE
 
 
-def check_jobs(netlist, cell, entries):
-    """The chain at max_transition / 0.6 for each (corner, bisection) entry of one group.
+def read_found_check(results, bisection):
+    """The bits that the nominal chain lost at max_transition / 0.6, or None where no limit was found."""
+    errors, checked = int(results["check_errors"]), results["check_ramp"]
+    if bisection.longest is None:
+        if errors != NOT_RUN:
+            raise CharacteriseError("the bisection deck ran the chain at a limit that its search did not find")
+        return None
+    if errors < 0:
+        raise CharacteriseError("the bisection deck did not run the chain at the limit that its search found")
+    expected = limit_ramp(bisection)
+    if not math.isclose(checked, expected, rel_tol=1e-9):
+        raise CharacteriseError(f"the bisection deck ran the chain at {checked * 1e9:.6f} ns ramps, "
+                                f"not at max_transition / 0.6, {expected * 1e9:.6f} ns")
+    return errors
 
-    The nominal run covers every corner, and the mismatch samples the
-    typical ones.
+
+def check_jobs(netlist, cell, entries):
+    """The chain at max_transition / 0.6 for each (corner, bisection) entry of one group, per mismatch sample.
+
+    The samples are taken at the typical corners alone. The nominal run
+    is part of the bisection's deck.
     """
+    if not entries or entries[0][0].process != "tt":
+        return []
     blocks = [(corner, check_block(corner, limit_ramp(found), prefix(index)))
               for index, (corner, found) in enumerate(entries)]
-    jobs = [group_job("check", netlist, cell, blocks, chain_circuit(cell))]
-    if entries and entries[0][0].process == "tt":
-        jobs += [group_job("check", netlist, cell, blocks, chain_circuit(cell), sample)
-                 for sample in range(1, SAMPLES + 1)]
-    return jobs
+    return [group_job("check", netlist, cell, blocks, chain_circuit(cell), sample)
+            for sample in range(1, SAMPLES + 1)]
+
+
+def cost_lines(costs, stages):
+    """CPU seconds of each deck that ran, then their sums by cell and stage.
+
+    stages gives each deck's (cell, stage) by name, and costs the CPU
+    seconds of those that ran; a deck missing from costs came from the cache.
+    """
+    lines, sums = [], {}
+    for name, (cell, stage) in stages.items():
+        seconds, ran, cached = sums.get((cell, stage), (0.0, 0, 0))
+        if name in costs:
+            lines.append(f"CPU {costs[name]:8.1f} s  {name}")
+            sums[(cell, stage)] = (seconds + costs[name], ran + 1, cached)
+        else:
+            lines.append(f"CPU      0.0 s  {name}, from the cache")
+            sums[(cell, stage)] = (seconds, ran, cached + 1)
+    for cell in dict.fromkeys(cell for cell, _ in stages.values()):
+        total = 0.0
+        for (owner, stage), (seconds, ran, cached) in sums.items():
+            if owner == cell:
+                total += seconds
+                lines.append(f"CPU {seconds:8.1f} s  {cell} {stage}, {ran} decks run, {cached} from the cache")
+        lines.append(f"CPU {total:8.1f} s  {cell} in all")
+    return lines
 
 
 @dataclasses.dataclass
@@ -900,16 +1002,19 @@ def characterise(slices, corner_list, workers, out=harness.OUT, log=print):
     outcomes in the order of corner_list.
     """
     corner_groups = groups(corner_list)
+    costs, stages = {}, {}
     started = time.monotonic()
     jobs = {(cell, group): bisection_job(netlist, cell, group) for cell, netlist in slices for group in corner_groups}
-    chain = harness.run(list(jobs.values()), workers, out)
+    stages.update({job.name: (cell, "bisection") for (cell, _), job in jobs.items()})
+    chain = harness.run(list(jobs.values()), workers, out, costs=costs)
     log(f"chain bisection: {time.monotonic() - started:.0f} s")
 
-    bisections, outcomes = {}, {}
+    bisections, nominal, outcomes = {}, {}, {}
     for (cell, group), job in jobs.items():
         for index, corner in enumerate(group):
             found = read_bisection(split(chain[job.name], index))
             bisections[(cell, corner.name)] = found
+            nominal[(cell, corner.name)] = read_found_check(split(chain[job.name], index), found)
             tried = ", ".join(f"{value * 1e9:.3g} ns: {count}" for value, count in zip(found.ramps, found.errors))
             if found.longest is None:
                 reason = found.note or f"the chain loses bits at every ramp tried ({tried})"
@@ -929,10 +1034,14 @@ def characterise(slices, corner_list, workers, out=harness.OUT, log=print):
             check_sets[(cell, kept[0].name)] = check_jobs(netlist, cell,
                                                           [(corner, bisections[(cell, corner.name)]) for corner in kept])
     later = [job for _, job in table_jobs.values()] + [job for jobs in check_sets.values() for job in jobs]
+    stages.update({job.name: (key[0], "tables") for key, (_, job) in table_jobs.items()})
+    stages.update({job.name: (key[0], "checks") for key, jobs in check_sets.items() for job in jobs})
 
     started = time.monotonic()
-    results = harness.run(later, workers, out)
+    results = harness.run(later, workers, out, costs=costs)
     log(f"tables and max_transition checks: {time.monotonic() - started:.0f} s")
+    for line in cost_lines(costs, stages):
+        log(line)
 
     for key, (kept, job) in table_jobs.items():
         cell = key[0]
@@ -941,8 +1050,9 @@ def characterise(slices, corner_list, workers, out=harness.OUT, log=print):
             figures = split(results[job.name], index)
             limit_slews = slews(max_transition(found.longest))
             tables_found = tables(cell, corner, found, limit_slews, figures, figures, figures, figures)
-            tables_found["checks"] = {f"sample{check.sample}": [int(split(results[check.name], index)["check_errors"])]
-                                      for check in check_sets[key]}
+            tables_found["checks"] = {"sample0": [nominal[(cell, corner.name)]]}
+            tables_found["checks"].update({f"sample{check.sample}": [int(split(results[check.name], index)["check_errors"])]
+                                           for check in check_sets[key]})
             tables_found["check_ramps"] = [limit_ramp(found)]
             outcomes[(cell, corner.name)] = Outcome(corner, tables_found, "")
     return {cell: [outcomes[(cell, corner.name)] for corner in corner_list] for cell, _ in slices}

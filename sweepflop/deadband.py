@@ -7,10 +7,12 @@ import dataclasses
 import json
 import os
 import re
+import resource
 import shlex
 import statistics
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -86,6 +88,7 @@ class Run:
     sample:  int        # 0 for the nominal run
     folder:  str
     result:  readings.Result = None
+    signoff: bool = False   # the run of signoff's spec check, read from its folder
 
     @property
     def place(self):
@@ -114,16 +117,107 @@ def planned(circuits, corners, samples, out, typical_only=False):
     return runs
 
 
+def signoff_share(path=LIMITS):
+    """(circuit, corner, sample) of every slice bench run that signoff's spec check makes.
+
+    A row with samples runs them at its corners or, with none named, at
+    the first typical corner, as signoff picks it, with the seeds 1 to
+    N that signoff sim --samples N also gives. A row without samples runs
+    the nominal run at its corners or at every corner.
+    """
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    corners = harness.ci_corners(path)
+    first_typical = typical_corners(corners)[:1]
+    share = set()
+    for row in data["spec"]:
+        bench_name = row["figure"].split(".", 1)[0]
+        if not bench_name.startswith("slice_"):
+            continue
+        circuit = bench_name.removeprefix("slice_")
+        samples = row.get("samples", 0)
+        names = row.get("corners") or (first_typical if samples else [corner.name for corner in corners])
+        share |= {(circuit, name, sample) for name in names for sample in (range(1, samples + 1) if samples else [0])}
+    return share
+
+
+def signoff_folder(signoff_out, circuit, corner, sample):
+    """Where signoff leaves a run: spec/BENCH/CORNER, or spec/BENCH/CORNER_sample_SEED."""
+    place = corner if sample == 0 else f"{corner}_sample_{sample}"
+    return os.path.join(signoff_out, "spec", f"slice_{circuit}", place)
+
+
+def hand_over(runs, share, signoff_out):
+    """Point every run that signoff's spec check makes at signoff's folder."""
+    for run in runs:
+        if (run.circuit, run.corner, run.sample) in share:
+            run.folder = signoff_folder(signoff_out, run.circuit, run.corner, run.sample)
+            run.signoff = True
+    return runs
+
+
+def passes(circuits, corners, samples, typical_only, share=frozenset()):
+    """The signoff sim passes of the stage's own runs, as (name, corners, samples).
+
+    A pass runs every circuit at each of its corners, so a corner joins
+    a pass unless signoff makes all of that pass's runs there. A pass
+    that would still make a run of signoff's raises ValueError.
+    """
+    found = []
+    if not typical_only:
+        found.append(("nominal", [corner.name for corner in corners], 0))
+    if samples:
+        found.append(("samples", typical_corners(corners), samples))
+    own = []
+    for name, names, count in found:
+        numbers = range(1, count + 1) if count else [0]
+        names = [corner for corner in names
+                 if not all((circuit, corner, number) in share for circuit in circuits for number in numbers)]
+        twice = [(circuit, corner, number) for circuit in circuits for corner in names for number in numbers
+                 if (circuit, corner, number) in share]
+        if twice:
+            circuit, corner, number = twice[0]
+            raise ValueError(f"the {name} pass would run slice_{circuit} at {corner}, {sample_words(number)} again, "
+                             "which signoff's spec check already runs")
+        if names:
+            own.append((name, names, count))
+    return own
+
+
 def sim_command(circuits, corners, samples, jobs, out):
     return (["signoff", "sim", CONFIG] + [f"slice_{circuit}" for circuit in circuits]
             + ["--corner", ",".join(corners), "--samples", str(samples), "-j", str(jobs), "--out", out])
 
 
 def simulate(command, log):
-    """signoff sim with its output in log, and its exit status and output."""
+    """signoff sim with its output in log and its exit status beside it; the status and output."""
     run = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     Path(log).write_text(run.stdout)
+    Path(log).with_suffix(".status").write_text(f"{run.returncode}\n")
     return run.returncode, run.stdout
+
+
+def recorded(log):
+    """The exit status and output of an earlier pass, from its log and status files."""
+    try:
+        output = Path(log).read_text()
+        status = Path(log).with_suffix(".status").read_text().strip()
+    except OSError as error:
+        raise measure.MeasureError(f"no record of the pass {log}: {error.strerror}, {error.filename}") from None
+    if not status.lstrip("-").isdigit():
+        raise measure.MeasureError(f"{Path(log).with_suffix('.status')} holds no exit status: {status!r}")
+    return int(status), output
+
+
+def deck_of(run, benches=ROOT / "benches"):
+    """A failure when the run's run.sp is not the committed deck as bench run writes it."""
+    deck = benches / f"slice_{run.circuit}.sp"
+    try:
+        made = Path(run.folder, "run.sp").read_text()
+        wanted = bench.run_text(deck.read_text())
+    except OSError as error:
+        return [f"can't read {error.filename}: {error.strerror}"]
+    return [] if made == wanted else [f"{run.folder}/run.sp is not {deck} as it stands"]
 
 
 def read_run(run):
@@ -276,8 +370,10 @@ def rst(runs, worst, misses, command):
         corners = dict.fromkeys(run.corner for run in runs if run.cell == cell)
         for corner in corners:
             here = [run for run in runs if run.cell == cell and run.corner == corner]
-            lines += [f"The table gives the figures of bench slice_{circuit} at {corner} in {runs_in_words(here)}, "
-                      "with the switching levels at 25 ns clock edges.", ""]
+            theirs = [run for run in here if run.signoff]
+            given = f", of which {runs_in_words(theirs)} come from signoff's spec check" * bool(theirs)
+            lines += [f"The table gives the figures of bench slice_{circuit} at {corner} in {runs_in_words(here)}"
+                      f"{given}, with the switching levels at 25 ns clock edges.", ""]
             lines += run_table(here) + [""]
         count = sum(run.cell == cell for run in runs)
         failing = ", the failing value of a level measurement that failed" * level_failed(worst_run)
@@ -309,7 +405,7 @@ def level_failed(run):
     return bool(run.result.level_failures) or run.result.figures.get("levels_unswitched", 0) > 0
 
 
-def summary_rst(runs, worst, command):
+def summary_rst(runs, worst, command, cost=""):
     """Per cell and typical corner, the spread of the quasi-static dead band over the mismatch samples."""
     lines = [".. Written by python3 -m sweepflop.deadband from the mismatch runs;",
              ".. change the generator or run make montecarlo again, not this file.", ""]
@@ -332,8 +428,14 @@ def summary_rst(runs, worst, command):
                       f"     - sample {least_run.sample}",
                       f"     - {statistics.fmean(measured):.3f}" if measured else "     - none measured",
                       f"     - {measure.greatest(measured):.3f}" if measured else "     - none measured"]
-    lines += ["", f"The table was written by ``{command}``.", ""]
+    lines += ["", f"The table was written by ``{command}``.{' ' + cost if cost else ''}", ""]
     return "\n".join(lines)
+
+
+def cost_words(wall, cpu, jobs):
+    """The simulation's wall and CPU time as a sentence of the summary."""
+    return (f"Its simulations took {wall / 60:.1f} minutes on {jobs} jobs and "
+            f"{cpu / 60:.1f} CPU-minutes.")
 
 
 # ----------------------------------------------------------------------
@@ -354,33 +456,45 @@ def main(argv=None):
     parser.add_argument("--summary-rst", help="write the mismatch spread of each typical corner here")
     parser.add_argument("--typical-only", action="store_true",
                         help="run the mismatch samples at the typical corners and no nominal runs")
-    parser.add_argument("--no-run", action="store_true", help="read the runs already in --out")
+    parser.add_argument("--signoff-out", metavar="FOLDER",
+                        help="the output folder of signoff run, whose spec check makes some of the runs: "
+                             "leave those to it and read them from there")
+    modes = parser.add_mutually_exclusive_group()
+    modes.add_argument("--runs-only", action="store_true",
+                       help="run the stage's own share and judge nothing, as beside the signoff run")
+    modes.add_argument("--gather", action="store_true",
+                       help="run nothing, and judge the runs of an earlier --runs-only with signoff's")
+    modes.add_argument("--no-run", action="store_true", help="read the runs already in --out")
     args = parser.parse_args(argv)
     if args.samples == 1 or args.samples < 0:
         parser.error("--samples takes 0, or 2 or more, as signoff sim does")
     if args.typical_only and not args.samples:
         parser.error("--typical-only needs mismatch samples")
+    if (args.runs_only or args.gather) and not args.signoff_out:
+        parser.error("--runs-only and --gather share the runs with signoff: give --signoff-out")
 
     command = shlex.join(["python3", "-m", "sweepflop.deadband", *argv])
     circuits = [name.removeprefix("slice_") for name in dict.fromkeys(args.benches)]
     corners = harness.ci_corners(LIMITS)
     limits = binding_limits(LIMITS)
     pending = pending_rows(PENDING)
-    runs = planned(circuits, corners, args.samples, args.out, args.typical_only)
+    share = signoff_share(LIMITS) if args.signoff_out else frozenset()
+    try:
+        own = passes(circuits, corners, args.samples, args.typical_only, share)
+    except ValueError as error:
+        parser.error(str(error))
+    runs = hand_over(planned(circuits, corners, args.samples, args.out, args.typical_only), share,
+                     args.signoff_out)
     for path in (args.json, args.rst, args.summary_rst):
         if path and os.path.exists(path):
             os.remove(path)
 
     # Simulation
-    passes = []
-    if not args.typical_only:
-        passes.append(("nominal", [corner.name for corner in corners], 0))
-    if args.samples:
-        passes.append(("samples", typical_corners(corners), args.samples))
     errors, statuses = [], {}
-    if not args.no_run:
+    started, cost = time.monotonic(), ""
+    if not (args.no_run or args.gather):
         os.makedirs(args.out, exist_ok=True)
-        for name, names, samples in passes:
+        for name, names, samples in own:
             folder = os.path.abspath(os.path.join(args.out, name))
             sim = sim_command(circuits, names, samples, args.jobs, folder)
             print(shlex.join(sim), flush=True)
@@ -389,22 +503,43 @@ def main(argv=None):
             except OSError as error:
                 print(f"can't run signoff sim: {error}", file=sys.stderr)
                 return 1
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cost = cost_words(time.monotonic() - started, usage.ru_utime + usage.ru_stime, args.jobs)
+        print(cost)
+    if args.runs_only:
+        print(f"{sum(not run.signoff for run in runs)} runs of this stage under {args.out}, "
+              f"{sum(run.signoff for run in runs)} left to signoff's spec check in {args.signoff_out}")
+        return 0
+    if args.gather:
+        try:
+            statuses = {name: recorded(os.path.join(args.out, name) + ".log") for name, _, _ in own}
+        except measure.MeasureError as error:
+            print(f"{error}, so no figures are written", file=sys.stderr)
+            return 1
+        if not os.path.isdir(os.path.join(args.signoff_out, "spec")):
+            print(f"no spec runs of signoff in {args.signoff_out}, so no figures are written", file=sys.stderr)
+            return 1
 
     # Reading and judgement
     for run in runs:
         read_run(run)
-        errors += [f"{run.cell} at {run.place}: {text}" for text in run.result.failures]
+        if args.gather:
+            run.result.failures += deck_of(run)
+        errors += [f"{run.cell} at {run.place}{' (signoff)' * run.signoff}: {text}" for text in run.result.failures]
     if errors:
         print("\n".join(errors), file=sys.stderr)
         for name, (status, _) in statuses.items():
             if status:
                 print(f"signoff sim exited {status}, see {os.path.join(args.out, name)}.log", file=sys.stderr)
-        print(f"{len(errors)} failures in the runs under {args.out}, so no figures are written", file=sys.stderr)
+        print(f"{len(errors)} failures in the runs, so no figures are written", file=sys.stderr)
         return 1
 
+    # signoff sim judged the rows of its own passes, and its judgement must
+    # agree with this stage's; signoff run judges its share in its report.
     misses = [miss for run in runs for miss in judge(run, limits, pending)]
     for name, (status, output) in statuses.items():
-        these = [miss for miss in misses if (miss.sample > 0) == (name == "samples")]
+        mine = {(run.cell, run.corner, run.sample) for run in runs if not run.signoff and (run.sample > 0) == (name == "samples")}
+        these = [miss for miss in misses if (miss.cell, miss.corner, miss.sample) in mine]
         errors += [f"{os.path.join(args.out, name)}.log: {text}" for text in unexplained(status, output, these)]
     try:
         worst = worst_cases(runs)
@@ -423,7 +558,7 @@ def main(argv=None):
     if args.rst:
         Path(args.rst).write_text(rst(runs, worst, misses, command))
     if args.summary_rst:
-        Path(args.summary_rst).write_text(summary_rst(runs, worst, command))
+        Path(args.summary_rst).write_text(summary_rst(runs, worst, command, cost))
 
     for cell, (run, volts) in worst.items():
         print(f"worst-case dead band of {cell}: {volts:.4f} V at {run.place}")
@@ -432,7 +567,8 @@ def main(argv=None):
         print(f"{miss.row} missed at {miss.corner}, {sample_words(miss.sample)}: {miss.value:g}, "
               f"{miss.limit}, {held}")
     uncovered = [miss for miss in misses if not miss.pending]
-    print(f"{len(runs)} runs, {len(misses)} binding misses, {len(uncovered)} of them not pending")
+    print(f"{len(runs)} runs, {sum(run.signoff for run in runs)} of them signoff's, "
+          f"{len(misses)} binding misses, {len(uncovered)} of them not pending")
     return 1 if uncovered else 0
 
 

@@ -7,10 +7,9 @@ import dataclasses
 import os
 import sys
 
-from sweepflop import bench, characterise, harness
+from sweepflop import bench, characterise, harness, steps
 
 SHORTEST   = 1e-9
-STEP_SHARE = 1e-3           # largest time step, as a share of the period
 TOP_GAP    = 1e-12          # flat clock left at the top edge
 
 
@@ -35,15 +34,19 @@ class EdgesError(RuntimeError):
     pass
 
 
-def search(frequency):
+def search(frequency, step=None):
     """The chain search of one frequency, from SHORTEST to half the period.
 
-    A pulse of no width is read by ngspice as one as long as the run, so
-    the top edge leaves the clock flat for TOP_GAP at each level.
+    Its largest time step is by default the one that the comparison of
+    the searches' steps allows (sweepflop/steps.py). The clock's points
+    must follow one another in time, so the top edge leaves the clock
+    flat for TOP_GAP at each level.
     """
     period = frequency.period
+    if step is None:
+        step = steps.largest_step(frequency.name, period)
     return characterise.Search(period, SHORTEST, period / 2 - TOP_GAP, frequency.steps,
-                               period * STEP_SHARE, geometric=True, top_reltol=True)
+                               step, geometric=True, top_reltol=True)
 
 
 def resolution(frequency):
@@ -60,21 +63,22 @@ def prefix(frequency):
 # Deck
 # ----------------------------------------------------------------------
 
-def control():
+def control(table=None):
     """Every frequency's search in one control block, so the models load once."""
     lines, results = ["set num_threads=1"] + list(characterise.CONTROL_HEAD), []
     for frequency in FREQUENCIES:
         data = characterise._pwl(bench.chain_data(frequency.period))
         lines += ["", "* " + "-" * 70, f"* {frequency.words}", "* " + "-" * 70,
                   f"alter @vdata[pwl] = {data}"]
-        block, names = characterise.search_block(search(frequency), None,
+        step = steps.largest_step(frequency.name, frequency.period, table)
+        block, names = characterise.search_block(search(frequency, step), None,
                                                  f"chain bisection at {frequency.words}", prefix(frequency))
         lines += block
         results += names
     return lines, results
 
 
-def deck(circuit):
+def deck(circuit, table=None):
     lines = [
         f"edges_{circuit.letter}: longest tolerated clock edge of {circuit.about}",
         "* " + "=" * 70,
@@ -82,6 +86,8 @@ def deck(circuit):
         "* " + "=" * 70,
         "",
         "* Written by python3 -m sweepflop.edges; change the generator, not this file.",
+        "* Each search's largest time step is the one that the comparison in",
+        "* sweepflop/step_comparison.csv allows (python3 -m sweepflop.steps).",
         "",
         "* " + "-" * 70,
         "* Three-slice chain",
@@ -93,7 +99,7 @@ def deck(circuit):
         "",
         ".control",
     ]
-    lines += control()[0]
+    lines += control(table)[0]
     lines += [".endc", "", ".end", ""]
     return "\n".join(lines)
 

@@ -11,14 +11,15 @@ from sweepflop import bench
 # Bench conditions
 # ----------------------------------------------------------------------
 
-PERIOD    = bench.PERIOD            # 10 MHz
-EDGE      = bench.FAST_EDGE         # the binding chain's clock edge
-DATA_EDGE = bench.DATA_EDGE
-LOAD      = bench.LOAD
-WARM_UP   = 4                       # cycles before the window
-CYCLES    = 8                       # cycles in the window, an even count
-STEP      = 50e-12                  # largest time step
-TAIL      = 10e-9                   # run on past the window
+PERIOD     = bench.PERIOD            # 10 MHz
+EDGE       = bench.FAST_EDGE         # the binding chain's clock edge
+DATA_EDGE  = bench.DATA_EDGE
+LOAD       = bench.LOAD
+WARM_UP    = 4                       # cycles before the window
+CYCLES     = 8                       # cycles in the window, an even count
+STEP       = 50e-12                  # largest time step
+CHARGE_CAP = 1e-12                  # holds VPWR's delivered charge
+TAIL       = 10e-9                   # run on past the window
 
 # The window opens and closes in the middle of a high clock phase, a
 # quarter period before a falling edge, where CLK_N, D and Q are all flat.
@@ -102,6 +103,16 @@ def circuit_text(circuit):
         "* " + "-" * 70,
         f"X1          d           clk_n  q  vpwr  vgnd  {circuit.cell}",
         f"Cload       q           0      {_number(LOAD)}",
+        "",
+        "* " + "-" * 70,
+        "* Charge drawn from VPWR",
+        "* " + "-" * 70,
+        "* VPWR's current charges Ccharge through Fcharge, so v(charge) is the",
+        "* charge that VPWR has delivered, integrated on the circuit's own steps.",
+        "* Integrating v(vpwr) * i(vpwr) over the stored points afterwards left",
+        "* an error of 3e-4 pJ per window on I, whose clock energy is 3e-5 pJ.",
+        f"Fcharge     charge      0      VPWR  1",
+        f"Ccharge     charge      0      {_number(CHARGE_CAP)}",
     ]
     return "\n".join(lines) + "\n"
 
@@ -124,9 +135,11 @@ def figure_block(figure, data):
         f"let whole = (reached ge {_number(STOP)} - 1e-12) * (abs(q_rises - {rises}) lt 0.5)"
         f" * (abs(q_falls - {falls}) lt 0.5) * (q_last eq {last})",
         "if whole",
-        "  let drawn = -v(vpwr) * i(vpwr)",
-        f"  meas tran {figure}_supply integ drawn from={_number(START)} to={_number(END)}",
-        f"  let {figure} = {figure}_supply / {CYCLES} * 1e12",
+        f"  meas tran {figure}_charge_start find v(charge) at={_number(START)}",
+        f"  meas tran {figure}_charge_end find v(charge) at={_number(END)}",
+        f"  meas tran {figure}_supply find v(vpwr) at={_number(START)}",
+        f"  let {figure} = {figure}_supply * ({figure}_charge_end - {figure}_charge_start)"
+        f" * {_number(CHARGE_CAP)} / {CYCLES} * 1e12",
         f"  print {figure}",
         "else",
         f"  echo {figure} is not printed, since the run reached $&reached s and Q rose $&q_rises and "

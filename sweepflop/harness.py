@@ -14,10 +14,11 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-ROOT    = Path(__file__).resolve().parent.parent
-LIMITS  = ROOT / "signoff" / "sweep5v.limits.toml"
-MODELS  = "libs.tech/combined/sky130.lib.spice"
-OUT     = Path("build/harness")
+ROOT       = Path(__file__).resolve().parent.parent
+LIMITS     = ROOT / "signoff" / "sweep5v.limits.toml"
+MODELS     = "libs.tech/combined/sky130.lib.spice"
+OUT        = Path("build/harness")
+CPU_RECORD = "run.cpu"
 
 
 class JobError(RuntimeError):
@@ -198,23 +199,49 @@ def parse(text, names, where="the job"):
 # ----------------------------------------------------------------------
 
 def execute(job, out, models=None):
-    """One job in its own emptied folder; its results, or JobError."""
+    """One job in its own emptied folder; its results, or JobError.
+
+    The CPU seconds of the ngspice process are written to run.cpu beside
+    run.log, whether the job passes or fails.
+    """
     folder = Path(out) / "runs" / job.name
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text(deck(job, models))
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment).returncode
+        child = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                 stderr=subprocess.STDOUT, env=environment)
+
+        # wait4 gives the usage of this child alone, where the RUSAGE_CHILDREN
+        # total would mix in the jobs of the other workers.
+        _, wait_status, usage = os.wait4(child.pid, 0)
+        child.returncode = status = os.waitstatus_to_exitcode(wait_status)
+    (folder / CPU_RECORD).write_text(f"{usage.ru_utime + usage.ru_stime:.3f}\n")
     text = (folder / "run.log").read_text(errors="replace")
     if status != 0:
         raise JobError(f"{job.name}: ngspice exit {status}, see {folder / 'run.log'}")
     return parse(text, job.results, job.name)
 
 
-def run(jobs, workers=1, out=OUT, models=None):
-    """Results of every job by name, from the cache where its key is there."""
+def cpu_seconds(job, out=OUT):
+    """The CPU seconds of a job's last run, from the record beside its run.log."""
+    record = Path(out) / "runs" / job.name / CPU_RECORD
+    try:
+        text = record.read_text().strip()
+    except OSError as error:
+        raise JobError(f"{job.name}: can't read its CPU record {record}: {error.strerror}") from None
+    if not NUMBER.match(text):
+        raise JobError(f"{job.name}: can't read the CPU record {record}: {text!r}")
+    return float(text)
+
+
+def run(jobs, workers=1, out=OUT, models=None, costs=None):
+    """Results of every job by name, from the cache where its key is there.
+
+    A dictionary given as costs receives the CPU seconds of each job that
+    ran, by name; a job taken from the cache gets no entry.
+    """
     names = [job.name for job in jobs]
     if len(set(names)) != len(names):
         raise JobError("two jobs share a name, so they would share a run folder")
@@ -237,6 +264,8 @@ def run(jobs, workers=1, out=OUT, models=None):
             job = futures[future]
             try:
                 results[job.name] = future.result()
+                if costs is not None:
+                    costs[job.name] = cpu_seconds(job, out)
             except JobError as error:
                 errors.append(str(error))
                 continue

@@ -273,7 +273,9 @@ def check(figures):
                 _numbers([figures["capacitance"][pin][edge]], 1, f"the {edge} capacitance of {pin}")
         leakage = figures["leakage"]
         if not isinstance(leakage, dict) or len(leakage) != STATES:
-            raise LibertyError(f"leakage gives {len(leakage)} states, not {STATES}")
+            given = f"{len(leakage)} states" if isinstance(leakage, dict) else f"a {type(leakage).__name__}"
+            raise LibertyError(f"leakage gives {given}, not a power for each of the {STATES} states of "
+                               "CLK_N, D and Q")
         _numbers(list(leakage.values()), STATES, "leakage")
         corner = figures["corner"]
         _numbers([corner["vdd"], corner["temp"]], 2, "the corner's conditions")

@@ -3,11 +3,12 @@
 # ======================================================================
 
 import math
+import os
 from pathlib import Path
 
 import pytest
 
-from sweepflop import bench, measure
+from sweepflop import bench, measure, readings
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -39,15 +40,58 @@ def test_deck_instantiates_three_slices_of_its_cell():
 
 
 def test_deck_feeds_every_source_from_vdd():
-    deck = bench.deck(bench.CIRCUITS["r"])
-    assert "VPWR        vpwr        0  {vdd}" in deck
-    assert deck.count("0 {vdd}") == 2
+    chain, one_slice = bench.deck(bench.CIRCUITS["r"]).split("circbyline .include cells.spice")
+    for circuit in (chain, one_slice):
+        assert "VPWR        vpwr        0  {vdd}" in circuit
+        assert circuit.count("0 {vdd}") == 2
 
 
 def test_deck_runs_skip_the_operating_point():
     tran = [line for line in bench.deck(bench.CIRCUITS["r"]).splitlines() if line.startswith("tran")]
     assert len(tran) == 2 + 1 + len(bench.RAMPS) + len(bench.HOLD_CASES)
     assert all(line.endswith(" uic") for line in tran)
+
+
+def control_lines(letter):
+    deck = bench.deck(bench.CIRCUITS[letter])
+    return deck.split(".control\n", 1)[1].split(".endc", 1)[0].splitlines()
+
+
+def tables(lines):
+    return [line.split()[1] for line in lines if line.startswith("wrdata")]
+
+
+@pytest.mark.parametrize("letter", sorted(bench.CIRCUITS))
+def test_quasi_static_ramps_run_on_one_slice(letter):
+    lines = control_lines(letter)
+    cut = lines.index("circbyline .end")
+    assert tables(lines[cut:]) == [f"levels_{bench.ramp_name(ramp)}.txt" for ramp in bench.RAMPS]
+    assert tables(lines[:cut]) == (["chain_2ns.txt", "chain_25ns.txt", "levels_25ns.txt"]
+                                   + [f"{case.name}.txt" for case in bench.HOLD_CASES])
+
+    circuit = [line.removeprefix("circbyline ") for line in lines if line.startswith("circbyline ")]
+    assert circuit[1:3] == [".include header.spice", ".include cells.spice"]
+    assert [line.split() for line in circuit if line.startswith("X")] == [
+        ["X1", "d", "clk_n", "q1", "vpwr", "vgnd", bench.CIRCUITS[letter].cell]]
+    assert [line.split() for line in circuit if line.startswith("C")] == [["C1", "q1", "0", "1e-13"]]
+    assert [line for line in bench.SOURCES if not line.startswith("*")] == circuit[3:3 + 6]
+
+
+def test_one_slice_sets_the_integrator_again():
+    lines = control_lines("r")
+    cut = lines.index("circbyline .end")
+    first_run = next(number for number, line in enumerate(lines) if line.startswith("tran"))
+    ramp_run = next(number for number, line in enumerate(lines) if number > cut and line.startswith("tran"))
+    for option in bench.OPTIONS:
+        assert option in lines[:first_run] and option in lines[cut:ramp_run]
+
+
+def test_run_text_puts_models_and_cells_below_the_title():
+    deck = bench.deck(bench.CIRCUITS["r"])
+    lines = bench.run_text(deck).splitlines()
+    assert lines[0] == deck.splitlines()[0]
+    assert lines[1:3] == [".include header.spice", ".include cells.spice"]
+    assert lines[3:] == deck.splitlines()[1:]
 
 
 # ----------------------------------------------------------------------
@@ -307,3 +351,93 @@ def test_measure_command_exits_nonzero_on_a_failed_run(tmp_path, capsys):
     (tmp_path / "run.log").write_text("")
     assert bench.main(["measure", "--circuit", "r", "--folder", str(tmp_path)]) == 1
     assert "measurement failed" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------
+# Running under signoff
+# ----------------------------------------------------------------------
+
+ANALYSES = "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n"
+
+
+@pytest.mark.parametrize("line,cause", [
+    ("Note: Starting dynamic gmin stepping", "fell back"),
+    ("Error: no such vector v(q4)", "no such vector"),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-07", "Timestep too small"),
+    ("simulation(s) aborted", "aborted"),
+    ("Warning from checkvalid: vpwr is 1e+30", "checkvalid"),
+    ("Warning : IC on non-existent node x1.mz", "non-existent node"),
+])
+def test_simulation_fault_voids_the_run(line, cause):
+    faults = bench.simulation_faults(ANALYSES + line + "\n" + ANALYSES, 25.0)
+    assert len(faults) == 1 and cause in faults[0]
+
+
+def test_clean_log_has_no_fault():
+    assert bench.simulation_faults(ANALYSES * 11 + "No. of Data Rows : 6914\n", 25.0) == []
+
+
+def test_analysis_at_another_temperature_fails():
+    [fault] = bench.simulation_faults(ANALYSES + ANALYSES.replace("25.000000", "27.000000", 1), 25.0)
+    assert "not 25 C" in fault
+
+
+def test_log_without_an_analysis_fails_a_run():
+    assert bench.simulation_faults("Circuit: slice_r\n", 25.0) == ["ngspice ran no analysis"]
+    assert bench.simulation_faults("Circuit: slice_r\n") == []
+
+
+def fake_simulation(folder, circuit, status=0, log=ANALYSES):
+    """A stand-in for simulate that leaves a synthetic run in the folder."""
+    def simulate(deck, where):
+        assert Path(where) == folder
+        write_run(folder, circuit)
+        (folder / "run.log").write_text(log)
+        return status
+    return simulate
+
+
+def test_run_prints_the_figures_and_keeps_them_in_post_log(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    monkeypatch.setattr(bench, "simulate", fake_simulation(tmp_path, bench.CIRCUITS["i"]))
+    assert bench.main(["run", "--circuit", "i", "--deck", "benches/slice_i.sp", "--folder", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert (tmp_path / "post.log").read_text().splitlines() == printed
+    result = readings.read_post(tmp_path / "post.log")
+    assert result.failures == [] and result.figures["held"] == 1 and result.figures["shift_errors"] == 0
+
+
+def test_run_with_ngspice_failing_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    monkeypatch.setattr(bench, "simulate", fake_simulation(tmp_path, bench.CIRCUITS["r"], status=1))
+    assert bench.main(["run", "--circuit", "r", "--deck", "benches/slice_r.sp", "--folder", str(tmp_path)]) == 1
+    assert readings.read_post(tmp_path / "post.log").failures == ["ngspice exited 1"]
+
+
+def test_run_at_another_temperature_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "100")
+    monkeypatch.setattr(bench, "simulate", fake_simulation(tmp_path, bench.CIRCUITS["r"]))
+    assert bench.main(["run", "--circuit", "r", "--deck", "benches/slice_r.sp", "--folder", str(tmp_path)]) == 1
+    [failure] = readings.read_post(tmp_path / "post.log").failures
+    assert "not 100 C" in failure
+
+
+def test_run_without_the_corner_temperature_is_refused(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(SystemExit):
+        bench.main(["run", "--circuit", "r", "--deck", "benches/slice_r.sp", "--folder", str(tmp_path)])
+
+
+def test_simulate_runs_the_deck_with_its_includes_in_the_folder(tmp_path, monkeypatch):
+    """A stand-in ngspice that echoes its deck and exits 3."""
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").write_text('#!/bin/sh\n[ "$1 $2" = "-b run.sp" ] && cat run.sp; echo "threads $OMP_NUM_THREADS"; exit 3\n')
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    run = tmp_path / "run"
+    run.mkdir()
+    assert bench.simulate(ROOT / "benches" / "slice_r.sp", run) == 3
+    log = (run / "run.log").read_text()
+    assert log.startswith(bench.run_text((ROOT / "benches" / "slice_r.sp").read_text()))
+    assert log.endswith("threads 1\n")

@@ -1,9 +1,11 @@
 # ======================================================================
-# test_characterise.py  characteriser decks and tables without ngspice
+# test_characterise.py  characteriser decks, tables and costs
 # ======================================================================
 
 import json
+import os
 import re
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -319,6 +321,59 @@ def test_unbracketed_constraint_raises(kind):
 
 
 # ----------------------------------------------------------------------
+# Constraint search
+# ----------------------------------------------------------------------
+
+def test_constraint_search_runs_the_passing_end_and_its_bisection():
+    control, _ = characterise.constraint_block(CORNER, SLEWS, "setup")
+    items = "\n".join(control).split("* setup of D")[1:]
+    assert len(items) == 6
+    for item in items:
+        assert len(re.findall(r"^\s*tran ", item, re.M)) == 2
+        assert f"repeat {characterise.CONSTRAINT_STEPS}" in item
+
+
+def searched(tmp_path, monkeypatch, threshold):
+    """The search's printed figures in ngspice, for a cell that works with D at least threshold early.
+
+    Each trial is a let in place of the transient: a working trial's delay
+    is 1 ns, and a failing one's 1 s.
+    """
+    def trial(item, vdd, value):
+        return [f"let trial_delay = 1e-9 + ({value} lt {characterise._n(threshold)}) * 1",
+                "setplot const"]
+
+    monkeypatch.setattr(characterise, "constraint_trial", trial)
+    item = characterise.Constraint("setup", 0.1e-9, "rise", "setup_s0_rise")
+    lines = ["search", "V1 a 0 1", "R1 a 0 1k", ".control", "option numdgt=12", "op"]
+    lines += characterise.constraint_measures(item, 5.0) + [".endc", ".end", ""]
+    (tmp_path / "search.sp").write_text("\n".join(lines))
+    result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    names = [f"setup_s0_rise_{name}" for name in ("value", "reference", "bracketed", "step")]
+    return dict(zip(("value", "reference", "bracketed", "step"), harness.parse(result.stdout, names).values()))
+
+
+# Thresholds either side of the bisection's first middle, 0.
+@pytest.mark.parametrize("threshold", [0.0101e-9, -1.2345e-9])
+def test_search_ends_one_step_past_the_threshold(tmp_path, monkeypatch, threshold):
+    figures = searched(tmp_path, monkeypatch, threshold)
+    fail, good = characterise.Constraint("setup", 0.1e-9, "rise", "x").bounds()
+    assert figures["bracketed"] == 1.0
+    assert figures["reference"] == pytest.approx(1e-9)
+    assert figures["step"] == pytest.approx((good - fail) / 2 ** characterise.CONSTRAINT_STEPS)
+    assert figures["value"] - figures["step"] < threshold <= figures["value"]
+
+
+# Every trial working leaves no failing trial below the value; the passing
+# end failing leaves no reference.
+@pytest.mark.parametrize("threshold", [-6e-9, 6e-9], ids=["works-everywhere", "fails-everywhere"])
+def test_search_without_a_failing_and_a_working_trial_is_not_bracketed(tmp_path, monkeypatch, threshold):
+    assert searched(tmp_path, monkeypatch, threshold)["bracketed"] == 0.0
+
+
+# ----------------------------------------------------------------------
 # Captured value
 # ----------------------------------------------------------------------
 
@@ -392,20 +447,119 @@ def test_split_takes_one_corner_without_its_prefix():
 def test_typical_deck_checks_four_mismatch_samples():
     entries = [(TYPICAL, found(14.484375e-9, 15.21875e-9)), (TYPICAL_LOW, found(43.125e-9, 43.859375e-9))]
     jobs = characterise.check_jobs(NETLIST, CELL, entries)
-    assert [job.sample for job in jobs] == [0, 1, 2, 3, 4]
-    assert [job.results for job in jobs] == [("c0_check_errors", "c1_check_errors")] * 5
-    assert len({job.name for job in jobs}) == 5
+    assert [job.sample for job in jobs] == [1, 2, 3, 4]
+    assert [job.results for job in jobs] == [("c0_check_errors", "c1_check_errors")] * 4
+    assert len({job.name for job in jobs}) == 4
 
 
-def test_slow_deck_checks_the_nominal_chain_only():
+# The nominal chain at the limit runs in the bisection's deck.
+def test_slow_corners_have_no_check_deck():
     jobs = characterise.check_jobs(NETLIST, CELL, [(SLOW, found(18.890625e-9, 19.625e-9)), (SLOW_LOW, found(49e-9, None))])
-    assert [job.sample for job in jobs] == [0]
+    assert jobs == []
 
 
 def test_check_ramp_is_the_ramp_of_max_transition():
     limit = characterise.limit_ramp(found(14.484375e-9, 15.21875e-9))
     assert limit == pytest.approx(0.75 * 14.484375e-9, rel=1e-3)
     assert limit <= 0.75 * 14.484375e-9
+
+
+# ----------------------------------------------------------------------
+# Nominal chain at the limit, in the bisection's deck
+# ----------------------------------------------------------------------
+
+def deck_ramp(tmp_path, left):
+    """found_ramp and check_ramp as the bisection deck computes them from what its search left."""
+    control = characterise.found_check_block(CORNER)[0]
+    lines = ["found ramp", "V1 a 0 1", "R1 a 0 1k", ".control", "option numdgt=12"]
+    lines += [f"let {name} = {characterise._n(value)}" for name, value in left.items()]
+    lines += ["op"] + control[:control.index("if found_ramp gt 0")]
+    lines += ["print found_ramp check_ramp", ".endc", ".end", ""]
+    (tmp_path / "ramp.sp").write_text("\n".join(lines))
+    result = subprocess.run(["ngspice", "-b", "ramp.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    return harness.parse(result.stdout, ["found_ramp", "check_ramp"], "ramp deck")
+
+
+# A search left good and fail; 2 ns and 49 ns give whole picoseconds of
+# max_transition, 900 and 22050, and 14.484375 ns does not.
+@pytest.mark.parametrize("left, longest", [
+    (dict(searching=1, longest_shifts=0, good=14.484375e-9, fail=15.21875e-9, rerun_good=0), 14.484375e-9),
+    (dict(searching=1, longest_shifts=0, good=14.484375e-9, fail=15.21875e-9, rerun_good=4), 14.484375e-9),
+    (dict(searching=1, longest_shifts=0, good=2e-9,         fail=2.734375e-9, rerun_good=0), 2e-9),
+    (dict(searching=0, longest_shifts=1, good=2e-9,         fail=49e-9,       rerun_good=0), 49e-9),
+], ids=["bracket", "bracket-disagrees", "shortest", "longest"])
+def test_deck_runs_the_chain_at_the_ramp_of_max_transition(tmp_path, left, longest):
+    figures = deck_ramp(tmp_path, left)
+    assert figures["found_ramp"] == pytest.approx(longest, rel=1e-12)
+    bisection = found(longest, left["fail"] if left["searching"] else None)
+    assert characterise.read_found_check({"check_ramp": figures["check_ramp"], "check_errors": 0.0}, bisection) == 0
+
+
+@pytest.mark.parametrize("left", [
+    dict(searching=0, longest_shifts=1, good=2e-9, fail=49e-9, rerun_good=2),
+    dict(searching=0, longest_shifts=0, good=2e-9, fail=49e-9, rerun_good=characterise.NOT_RUN),
+], ids=["longest-loses-at-half-step", "shortest-fails"])
+def test_deck_skips_the_chain_without_a_limit(tmp_path, left):
+    assert deck_ramp(tmp_path, left)["found_ramp"] == 0.0
+
+
+# The check reads what the search leaves, so a renamed vector must show.
+@pytest.mark.parametrize("name", ["searching", "good", "fail", "longest_shifts", "rerun_good"])
+def test_search_sets_each_vector_that_the_check_reads(name):
+    control, _ = characterise.bisection_block(CORNER)
+    assert any(re.match(rf"\s*let {name} = ", line) for line in control)
+
+
+def found_check(ramp, errors):
+    return {"check_ramp": ramp, "check_errors": float(errors)}
+
+
+LIMITED = found(14.484375e-9, 15.21875e-9)
+
+
+@pytest.mark.parametrize("errors", [0, 3])
+def test_found_check_gives_the_count(errors):
+    assert characterise.read_found_check(found_check(characterise.limit_ramp(LIMITED), errors), LIMITED) == errors
+
+
+@pytest.mark.parametrize("share, passes", [(0.5e-9, True), (2e-9, False), (-2e-9, False)])
+def test_found_check_at_another_ramp_fails(share, passes):
+    results = found_check(characterise.limit_ramp(LIMITED) * (1 + share), 0)
+    if passes:
+        assert characterise.read_found_check(results, LIMITED) == 0
+    else:
+        with pytest.raises(characterise.CharacteriseError, match="not at max_transition / 0.6"):
+            characterise.read_found_check(results, LIMITED)
+
+
+def test_found_check_not_run_at_a_limit_fails():
+    with pytest.raises(characterise.CharacteriseError, match="did not run the chain"):
+        characterise.read_found_check(found_check(0.0, characterise.NOT_RUN), LIMITED)
+
+
+def test_found_check_run_without_a_limit_fails():
+    with pytest.raises(characterise.CharacteriseError, match="did not find"):
+        characterise.read_found_check(found_check(1e-9, 0), found(None, 2e-9))
+
+
+def test_found_check_not_run_without_a_limit_gives_none():
+    assert characterise.read_found_check(found_check(0.0, characterise.NOT_RUN), found(None, 2e-9)) is None
+
+
+def test_found_check_without_its_count_fails():
+    with pytest.raises(KeyError):
+        characterise.read_found_check({"check_ramp": characterise.limit_ramp(LIMITED)}, LIMITED)
+
+
+def test_bisection_deck_prints_each_corners_check():
+    job = JOBS["bisection"]()
+    assert job.results[-2:] == ("c1_check_ramp", "c1_check_errors")
+    assert "c0_check_ramp" in job.results and "c0_check_errors" in job.results
+    text = job.control
+    assert text.index("* chain bisection at tt_025C_5v00") < text.index("* chain at max_transition / 0.6 at tt_025C_5v00") \
+        < text.index("alter vpwr dc = 3.3")
 
 
 def test_tables_deck_ends_each_corner_with_leakage_and_gives_back_the_defaults():
@@ -459,6 +613,29 @@ def test_deck_runs_ngspice_on_one_thread(kind):
     assert lines[lines.index(".control") + 1] == "set num_threads=1"
 
 
+# Only the least load's runs go on to hold Q, and a run cut short is the
+# start of the whole one.
+def test_held_windows_are_run_at_the_least_load_alone():
+    _, names = characterise.timing_block(CORNER, SLEWS)
+    held = {"_".join(name.split("_")[:2]) for name in names if "_clock_rise_" in name or "_shut_" in name}
+    assert held == {f"s{slew}_l0" for slew in range(len(SLEWS))}
+    assert len([name for name in names if name.endswith("_rise_delay")]) == len(SLEWS) * len(characterise.LOADS)
+
+
+@pytest.mark.parametrize("slew, load", [(0, 1), (3, 4)])
+def test_run_without_held_phases_is_the_start_of_the_whole_run(slew, load):
+    whole_clock, whole_data, whole_edges, whole_stop = characterise.timing_run(SLEWS, slew, load)
+    clock, data, edges, stop = characterise.timing_run(SLEWS, slew, load, held=False)
+    assert [edge.tag for edge in edges] == [f"s{slew}_l{load}_{name}"
+                                            for name in ("data_fall_open", "fall", "data_rise_open", "rise")]
+    assert edges == whole_edges[:4]
+    end = edges[-1].stop
+    assert stop == pytest.approx(end + 1e-9)
+    assert stop < whole_stop
+    assert clock == [point for point in whole_clock if point[0] <= end]
+    assert data == [point for point in whole_data if point[0] <= end]
+
+
 def test_chain_checks_cover_every_bit_of_each_slice():
     checks = characterise.chain_checks()
     assert len(checks) == 45
@@ -468,8 +645,9 @@ def test_chain_checks_cover_every_bit_of_each_slice():
 
 
 # A bisection deck writes, per corner, both ends, the halvings, the two
-# bracket reruns and the longest end's rerun, and runs only some of them.
-@pytest.mark.parametrize("kind, runs", [("bisection", 2 * (characterise.CHAIN_STEPS + 5)), ("check", 1)])
+# bracket reruns, the longest end's rerun and the chain at the limit, and
+# runs only some of them.
+@pytest.mark.parametrize("kind, runs", [("bisection", 2 * (characterise.CHAIN_STEPS + 6)), ("check", 1)])
 def test_chain_decks_read_45_bits_a_run(kind, runs):
     job = JOBS[kind]()
     assert len(re.findall(r"^\s*tran ", job.control, re.M)) == runs
@@ -551,3 +729,26 @@ def test_comparison_names_a_corner_without_liberty():
     rows = characterise.comparison_rows(outcomes_of(report_tables(), None), {"sweep5v_flop_r": 1.0, "sweep5v_flop_i": 1.0})
     assert all(values[1] == "no Liberty" for figure, _, values in rows if figure != "Area (um2)")
     assert len(rows) == 1 + 7
+
+
+# ----------------------------------------------------------------------
+# Costs
+# ----------------------------------------------------------------------
+
+STAGES = {"r_chain_tt": ("r", "bisection"), "r_chain_ss": ("r", "bisection"),
+          "r_tables_tt": ("r", "tables"), "i_chain_tt": ("i", "bisection")}
+
+
+def test_costs_sum_by_cell_and_stage():
+    lines = characterise.cost_lines({"r_chain_tt": 100.0, "r_chain_ss": 50.5, "r_tables_tt": 20.25}, STAGES)
+    assert "CPU    150.5 s  r bisection, 2 decks run, 0 from the cache" in lines
+    assert "CPU     20.2 s  r tables, 1 decks run, 0 from the cache" in lines
+    assert "CPU    170.8 s  r in all" in lines
+    assert lines.index("CPU    170.8 s  r in all") < lines.index("CPU      0.0 s  i in all")
+
+
+def test_deck_from_the_cache_costs_nothing_and_is_named():
+    lines = characterise.cost_lines({"r_chain_tt": 100.0, "r_tables_tt": 20.0}, STAGES)
+    assert "CPU      0.0 s  r_chain_ss, from the cache" in lines
+    assert "CPU    100.0 s  r bisection, 1 decks run, 1 from the cache" in lines
+    assert "CPU      0.0 s  i bisection, 0 decks run, 1 from the cache" in lines

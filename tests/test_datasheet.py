@@ -297,6 +297,25 @@ def test_edge_plot_shows_both_cells(sheets):
     assert set(sheets["sweep5v_flop_r"].edges) == {"sweep5v_flop_r", "sweep5v_flop_i"}
 
 
+def legend_sizes(plot, sheet):
+    """Font sizes of a plot's legend entries, in points."""
+    figure = plt.figure()
+    try:
+        axes = figure.add_axes([0.1, 0.1, 0.5, 0.8])
+        plot(axes, sheet)
+        return [round(text.get_fontsize(), 3) for text in axes.get_legend().get_texts()]
+    finally:
+        plt.close(figure)
+
+
+# The layout's legend stands between the plot and the page's right margin.
+def test_layout_legend_is_set_at_5_pt_as_the_other_legends(sheets):
+    sheet = sheets["sweep5v_flop_i"]
+    # every drawn layer and the outline
+    assert legend_sizes(datasheet.layout_plot, sheet) == [5.0] * (len(datasheet.LAYOUT_LAYERS) + 1)
+    assert set(legend_sizes(datasheet.level_plot, sheet) + legend_sizes(datasheet.edge_plot, sheet)) == {5.0}
+
+
 # ----------------------------------------------------------------------
 # Missing and garbled inputs
 # ----------------------------------------------------------------------
@@ -305,6 +324,13 @@ def test_no_figures_file_fails(tmp_path):
     inputs = datasheet.Inputs(INPUTS.signoff, str(tmp_path / "figures.json"), INPUTS.lib, INPUTS.gds)
     with pytest.raises(datasheet.DatasheetError, match="no dead band figures at .*sweepflop.deadband"):
         datasheet.gather("sweep5v_flop_r", inputs)
+
+
+# The default folder, build/datasheet, has no parent in a clean tree.
+def test_command_makes_the_missing_parents_of_its_folders(tmp_path):
+    out, text_folder = tmp_path / "build" / "datasheet", tmp_path / "doc" / "datasheet"
+    assert datasheet.main(arguments(INPUTS, out, text_folder) + ["--cells", "sweep5v_flop_r"]) == 0
+    assert (out / "sweep5v_flop_r.pdf").is_file() and (text_folder / "sweep5v_flop_r.rst").is_file()
 
 
 def test_command_leaves_no_page_when_an_input_is_missing(tmp_path, capsys):

@@ -3,6 +3,8 @@
 # ======================================================================
 
 import json
+import shutil
+from pathlib import Path
 
 import pytest
 
@@ -283,6 +285,14 @@ def test_summary_counts_failed_levels_apart(tmp_path):
         "tt_025C_5v00", "3", "1", "-25.000", "sample 3", "-0.300", "-0.200"]
 
 
+def test_summary_names_the_simulation_time(tmp_path):
+    runs = [run_in(tmp_path, "r", "tt_025C_5v00", sample, static_deadband_v=-0.25) for sample in (1, 2)]
+    cost = deadband.cost_words(600, 1500, 2)
+    assert cost == "Its simulations took 10.0 minutes on 2 jobs and 25.0 CPU-minutes."
+    text = deadband.summary_rst(runs, deadband.worst_cases(runs), "make montecarlo", cost)
+    assert text.rstrip().endswith("``make montecarlo``. " + cost)
+
+
 def test_no_run_writes_both_files(tmp_path, monkeypatch):
     out = tmp_path / "out"
     for corner in harness.ci_corners():
@@ -312,3 +322,168 @@ def test_no_run_with_a_missing_run_writes_nothing(tmp_path):
 def test_one_sample_is_refused(samples):
     with pytest.raises(SystemExit):
         deadband.main(["--samples", samples, "--no-run"])
+
+
+# ----------------------------------------------------------------------
+# Runs shared with signoff's spec check
+# ----------------------------------------------------------------------
+
+CORNERS = [corner.name for corner in harness.ci_corners()]
+SIGNOFF_SAMPLES = {(circuit, "tt_025C_5v00", sample) for circuit in ("r", "i", "ii") for sample in (1, 2, 3, 4)}
+
+
+def test_signoff_runs_the_samples_at_tt_025C_5v00():
+    assert deadband.signoff_share() == SIGNOFF_SAMPLES
+
+
+def test_signoff_share_follows_corners_and_samples_of_the_rows(tmp_path):
+    path = tmp_path / "limits.toml"
+    corners = "".join(f'[[corner]]\nname = "{corner.name}"\nprocess = "{corner.process}"\nvdd = {corner.vdd}\n'
+                      f"temp = {corner.temp}\n\n" for corner in harness.ci_corners())
+    path.write_text(corners + '[[spec]]\nname = "a"\nfigure = "slice_r.held"\nmin = 1\nsamples = 2\n'
+                    'corners = ["tt_025C_3v30"]\n\n[[spec]]\nname = "b"\nfigure = "slice_i.held"\nmin = 1\n\n'
+                    '[[spec]]\nname = "c"\nfigure = "edges_r.longest_10khz_ns"\nstretch = true\n')
+    assert deadband.signoff_share(path) == (
+        {("r", "tt_025C_3v30", 1), ("r", "tt_025C_3v30", 2)} | {("i", corner, 0) for corner in CORNERS})
+
+
+def test_own_passes_leave_signoff_its_samples():
+    assert deadband.passes(["r", "i"], harness.ci_corners(), 4, False, SIGNOFF_SAMPLES) == [
+        ("nominal", CORNERS, 0), ("samples", ["tt_025C_3v30"], 4)]
+
+
+def test_own_passes_without_signoff_run_everything():
+    assert deadband.passes(["r", "i"], harness.ci_corners(), 4, False) == [
+        ("nominal", CORNERS, 0), ("samples", ["tt_025C_5v00", "tt_025C_3v30"], 4)]
+    assert deadband.passes(["r"], harness.ci_corners(), 200, True) == [
+        ("samples", ["tt_025C_5v00", "tt_025C_3v30"], 200)]
+
+
+@pytest.mark.parametrize("samples", [5, 6])
+def test_more_samples_than_signoff_runs_would_run_some_twice(samples):
+    with pytest.raises(ValueError, match="slice_r at tt_025C_5v00, sample 1 again"):
+        deadband.passes(["r", "i"], harness.ci_corners(), samples, False, SIGNOFF_SAMPLES)
+
+
+def test_runs_of_signoff_are_read_from_its_folder():
+    runs = deadband.hand_over(deadband.planned(["r"], harness.ci_corners(), 4, "out"), SIGNOFF_SAMPLES, "so")
+    theirs = [(run.corner, run.sample, run.folder) for run in runs if run.signoff]
+    assert theirs == [("tt_025C_5v00", sample, f"so/spec/slice_r/tt_025C_5v00_sample_{sample}")
+                      for sample in (1, 2, 3, 4)]
+    assert len(runs) == 12 and all(run.folder.startswith("out/") for run in runs if not run.signoff)
+
+
+def shared_tree(tmp_path):
+    """Own runs and records under out, and signoff's runs of R under so, each with a good post.log."""
+    out, signoff_out = tmp_path / "out", tmp_path / "so"
+    runs = deadband.hand_over(deadband.planned(["r"], harness.ci_corners(), 4, str(out)), SIGNOFF_SAMPLES,
+                              str(signoff_out))
+    for run in runs:
+        Path(run.folder).mkdir(parents=True)
+        (Path(run.folder) / "post.log").write_text(post_text(GOOD))
+        (Path(run.folder) / "run.sp").write_text(bench.run_text((deadband.ROOT / "benches" / "slice_r.sp").read_text()))
+    for name in ("nominal", "samples"):
+        (out / f"{name}.log").write_text("row shift_r, met: 0\n")
+        (out / f"{name}.status").write_text("0\n")
+    return out, signoff_out, runs
+
+
+def gather(out, signoff_out, json_path):
+    return deadband.main(["--benches", "slice_r", "--samples", "4", "--out", str(out), "--signoff-out",
+                          str(signoff_out), "--gather", "--json", str(json_path)])
+
+
+def test_gather_judges_own_runs_and_signoffs(tmp_path):
+    out, signoff_out, _ = shared_tree(tmp_path)
+    path = tmp_path / "figures.json"
+    assert gather(out, signoff_out, path) == 0
+    data = json.loads(path.read_text())
+    assert len(data["runs"]) == 12
+    folders = {(run["corner"], run["sample"]): run["folder"] for run in data["runs"]}
+    assert folders[("tt_025C_5v00", 2)] == str(signoff_out / "spec" / "slice_r" / "tt_025C_5v00_sample_2")
+    assert folders[("tt_025C_3v30", 2)] == str(out / "samples" / "spec" / "slice_r" / "tt_025C_3v30_sample_2")
+
+
+def test_gather_fails_on_a_missing_post_log_of_signoff(tmp_path):
+    out, signoff_out, _ = shared_tree(tmp_path)
+    (signoff_out / "spec" / "slice_r" / "tt_025C_5v00_sample_3" / "post.log").unlink()
+    path = tmp_path / "figures.json"
+    assert gather(out, signoff_out, path) == 1
+    assert not path.exists()
+
+
+@pytest.mark.parametrize("change", ["other", "missing"])
+def test_gather_fails_on_a_run_of_another_deck(tmp_path, change):
+    out, signoff_out, _ = shared_tree(tmp_path)
+    deck = signoff_out / "spec" / "slice_r" / "tt_025C_5v00_sample_4" / "run.sp"
+    if change == "missing":
+        deck.unlink()
+    else:
+        deck.write_text(deck.read_text().replace("levels_2500us", "levels_250us"))
+    path = tmp_path / "figures.json"
+    assert gather(out, signoff_out, path) == 1
+    assert not path.exists()
+
+
+def test_gather_fails_on_a_missing_run_folder_of_signoff(tmp_path):
+    out, signoff_out, _ = shared_tree(tmp_path)
+    shutil.rmtree(signoff_out / "spec" / "slice_r" / "tt_025C_5v00_sample_1")
+    assert gather(out, signoff_out, tmp_path / "figures.json") == 1
+
+
+def test_gather_fails_without_signoffs_output(tmp_path):
+    out, signoff_out, _ = shared_tree(tmp_path)
+    shutil.rmtree(signoff_out)
+    assert gather(out, signoff_out, tmp_path / "figures.json") == 1
+
+
+@pytest.mark.parametrize("record,text", [("samples.status", None), ("nominal.log", None), ("nominal.status", "x\n")])
+def test_gather_fails_without_the_record_of_an_own_pass(tmp_path, record, text):
+    out, signoff_out, _ = shared_tree(tmp_path)
+    if text is None:
+        (out / record).unlink()
+    else:
+        (out / record).write_text(text)
+    assert gather(out, signoff_out, tmp_path / "figures.json") == 1
+
+
+def test_gather_fails_when_signoff_sim_exited_without_a_miss(tmp_path):
+    out, signoff_out, _ = shared_tree(tmp_path)
+    (out / "samples.status").write_text("1\n")
+    assert gather(out, signoff_out, tmp_path / "figures.json") == 1
+
+
+def test_runs_only_simulates_the_own_share(tmp_path, monkeypatch):
+    commands = []
+
+    def simulate(command, log):
+        commands.append(command)
+        return 0, ""
+
+    monkeypatch.setattr(deadband, "simulate", simulate)
+    json_path = tmp_path / "figures.json"
+    assert deadband.main(["--samples", "4", "--jobs", "2", "--out", str(tmp_path / "out"), "--signoff-out",
+                          str(tmp_path / "so"), "--runs-only", "--json", str(json_path)]) == 0
+    assert [command[command.index("--corner") + 1:command.index("--corner") + 4] for command in commands] == [
+        [",".join(CORNERS), "--samples", "0"], ["tt_025C_3v30", "--samples", "4"]]
+    assert all(command[3:5] == ["slice_r", "slice_i"] for command in commands)
+    assert not json_path.exists()
+
+
+@pytest.mark.parametrize("mode", ["--runs-only", "--gather"])
+def test_shared_modes_need_signoffs_folder(mode):
+    with pytest.raises(SystemExit):
+        deadband.main(["--samples", "4", mode])
+
+
+def test_shared_modes_refuse_samples_that_signoff_runs_in_part():
+    with pytest.raises(SystemExit):
+        deadband.main(["--samples", "6", "--signoff-out", "so", "--runs-only"])
+
+
+def test_rst_names_the_runs_of_signoff(tmp_path):
+    runs = [run_in(tmp_path, "r", "tt_025C_5v00", sample) for sample in (0, 1, 2)]
+    runs[1].signoff = runs[2].signoff = True
+    text = deadband.rst(runs, deadband.worst_cases(runs), [], "gather")
+    assert ("in the nominal run and mismatch samples 1 to 2, of which mismatch samples 1 to 2 come from "
+            "signoff's spec check, with") in text

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 import searches
 
-from sweepflop import bench, edges
+from sweepflop import bench, edges, steps
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = {frequency.name: frequency for frequency in edges.FREQUENCIES}
@@ -51,8 +51,9 @@ def test_search_runs_from_shortest_to_half_the_period(frequency):
     assert search.shortest == edges.SHORTEST
     assert search.longest == pytest.approx(frequency.period / 2, abs=2e-12)
     assert search.longest < frequency.period / 2
-    assert search.step == pytest.approx(frequency.period / 1000)
-    assert search.rerun_step == pytest.approx(frequency.period / 2000)
+    assert search.step == steps.largest_step(frequency.name, frequency.period)
+    assert search.step in (pytest.approx(frequency.period / 50), pytest.approx(frequency.period / 1000))
+    assert search.rerun_step == pytest.approx(search.step / 2)
     assert search.geometric and search.top_reltol
 
 
@@ -89,17 +90,19 @@ def test_deck_loads_the_models_once_and_runs_each_frequency():
     assert len(re.findall(r"^C\d .* 1e-13$", text, re.M)) == 3
 
 
-# Every run of a frequency keeps its time step at most a thousandth of
-# the period, and the reruns at half of that with reltol ten times tighter.
+# Every run of a frequency keeps its time step at most the one that the
+# committed comparison allows, and the reruns at half of that with reltol
+# ten times tighter.
 @pytest.mark.parametrize("frequency", edges.FREQUENCIES, ids=lambda frequency: frequency.name)
-def test_time_step_is_at_most_a_thousandth_of_the_period(frequency):
+def test_time_step_is_the_step_rules(frequency):
     text = sections(edges.deck(bench.CIRCUITS["i"]))[frequency.words]
-    steps = [float(step) for step in re.findall(r"^\s*tran \S+ \S+ 0 (\S+) uic$", text, re.M)]
-    assert len(steps) == frequency.steps + 5
-    assert max(steps) <= frequency.period / 1000 * (1 + 1e-9)
+    largest = steps.largest_step(frequency.name, frequency.period)
+    found = [float(step) for step in re.findall(r"^\s*tran \S+ \S+ 0 (\S+) uic$", text, re.M)]
+    assert len(found) == frequency.steps + 5
+    assert max(found) == pytest.approx(largest)
     reruns = text.split("* reruns on a finer integrator")[1]
     assert [float(step) for step in re.findall(r" 0 (\S+) uic$", reruns, re.M)] == \
-        [pytest.approx(frequency.period / 2000)] * 3
+        [pytest.approx(largest / 2)] * 3
     assert reruns.count("option reltol=1e-05") == 2
     assert reruns.count("option reltol=0.0001") == 2
 
@@ -176,9 +179,9 @@ def test_finer_integrator_changing_a_bracket_count_is_reported(which):
 def test_errors_that_fall_with_a_longer_edge_fail():
     results = every(LIMITS)
     head = edges.prefix(FREQUENCY["10khz"])
-    steps = [number for number in range(2, FREQUENCY["10khz"].steps + 2)
-             if results[f"{head}chain_errors_{number}"] > 0]
-    results[f"{head}chain_errors_{steps[0]}"] = 0.0
+    failing = [number for number in range(2, FREQUENCY["10khz"].steps + 2)
+               if results[f"{head}chain_errors_{number}"] > 0]
+    results[f"{head}chain_errors_{failing[0]}"] = 0.0
     with pytest.raises(edges.EdgesError, match="10 kHz"):
         edges.figures(results)
 

@@ -62,12 +62,15 @@ def windows(lines):
     """(figure, start, stop, cycles divided by) of each energy measure."""
     found = []
     for line in lines:
-        match = re.fullmatch(r"\s*meas tran (\w+)_supply integ drawn from=(\S+) to=(\S+)", line)
+        match = re.fullmatch(r"\s*meas tran (\w+)_charge_start find v\(charge\) at=(\S+)", line)
         if match:
             figure = match.group(1)
-            divide = next(re.fullmatch(rf"\s*let {figure} = {figure}_supply / (\d+) \* 1e12", other)
+            end = next(re.fullmatch(rf"\s*meas tran {figure}_charge_end find v\(charge\) at=(\S+)", other)
+                       for other in lines if f"meas tran {figure}_charge_end" in other)
+            divide = next(re.fullmatch(rf"\s*let {figure} = {figure}_supply \* \({figure}_charge_end - "
+                                       rf"{figure}_charge_start\) \* 1e-12 / (\d+) \* 1e12", other)
                           for other in lines if f"let {figure} =" in other)
-            found.append((figure, float(match.group(2)), float(match.group(3)), int(divide.group(1))))
+            found.append((figure, float(match.group(2)), float(end.group(1)), int(divide.group(1))))
     return found
 
 
@@ -109,9 +112,15 @@ def test_deck_holds_one_slice_with_its_load(letter):
     lines = deck_lines(letter)
     slices = [line.split() for line in lines if line.startswith("X")]
     assert slices == [["X1", "d", "clk_n", "q", "vpwr", "vgnd", bench.CIRCUITS[letter].cell]]
-    loads = [line.split() for line in lines if line.startswith("C")]
+    loads = [line.split() for line in lines if line.startswith("C") and not line.startswith("Ccharge")]
     assert len(loads) == 1 and loads[0][1:3] == ["q", "0"]
     assert float(loads[0][3]) == pytest.approx(0.1e-12)
+
+
+def test_charge_node_integrates_the_current_of_vpwr():
+    lines = [line.split() for line in deck_lines()]
+    assert ["Fcharge", "charge", "0", "VPWR", "1"] in lines
+    assert ["Ccharge", "charge", "0", "1e-12"] in lines
 
 
 def test_deck_feeds_every_source_from_vdd():

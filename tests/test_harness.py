@@ -212,7 +212,7 @@ def test_run_folder_is_emptied(tmp_path):
     folder.mkdir(parents=True)
     (folder / "stale.log").write_text("mid = 9\n")
     assert run(tmp_path, divider())["divider"]["mid"] == 2.5
-    assert sorted(path.name for path in folder.iterdir()) == ["run.log", "run.sp"]
+    assert sorted(path.name for path in folder.iterdir()) == ["run.cpu", "run.log", "run.sp"]
 
 
 def test_shared_name_fails(tmp_path):
@@ -246,6 +246,84 @@ def test_jobs_run_up_to_worker_count(tmp_path, monkeypatch):
     jobs = [divider(f"job{number}", sample=number) for number in range(4)]
     assert len(run(tmp_path, *jobs, workers=2)) == 4
     assert running["most"] == 2
+
+
+# ----------------------------------------------------------------------
+# CPU record
+# ----------------------------------------------------------------------
+
+# A transient of 200000 steps holds ngspice for about a second, against a
+# few milliseconds for the operating point of the divider alone.
+LONG = "tran 1n 200u 0 1n\n" + control("print top mid")
+
+
+def recorded(tmp_path, name):
+    return float((tmp_path / "harness" / "runs" / name / "run.cpu").read_text())
+
+
+def test_cost_is_the_record_beside_the_log(tmp_path):
+    costs = {}
+    harness.run([divider()], 1, tmp_path / "harness", MODELS, costs)
+    assert list(costs) == ["divider"]
+    assert costs["divider"] == recorded(tmp_path, "divider")
+    assert costs["divider"] >= 0.0
+
+
+# Each job's record is its own child's usage, whichever job runs first and
+# though both run at once.
+@pytest.mark.parametrize("order", [("short", "long"), ("long", "short")])
+def test_each_job_records_its_own_cpu(tmp_path, order):
+    commands = {"short": control("print top mid"), "long": LONG}
+    jobs = [divider(name, commands=commands[name], corner=NOMINAL if name == "short" else LOW)
+            for name in order]
+    costs = {}
+    harness.run(jobs, 2, tmp_path / "harness", MODELS, costs)
+    assert sorted(costs) == ["long", "short"]
+    assert costs["long"] > 10 * costs["short"]
+    assert costs["long"] > 0.1
+
+
+def test_cached_job_has_no_cost(tmp_path):
+    run(tmp_path, divider())
+    costs = {}
+    harness.run([divider()], 1, tmp_path / "harness", MODELS, costs)
+    assert costs == {}
+
+
+def test_failed_job_keeps_its_record(tmp_path):
+    costs = {}
+    with pytest.raises(harness.JobError, match="ngspice exit 3"):
+        harness.run([divider(commands=control("print top mid", end="quit 3"))], 1,
+                    tmp_path / "harness", MODELS, costs)
+    assert costs == {}
+    assert recorded(tmp_path, "divider") >= 0.0
+
+
+def fake_execute(record):
+    """An execute that writes the given CPU record, or none, and passes."""
+    def execute(job, out, models=None):
+        folder = Path(out) / "runs" / job.name
+        folder.mkdir(parents=True, exist_ok=True)
+        if record is not None:
+            (folder / harness.CPU_RECORD).write_text(record)
+        return {"top": 5.0, "mid": 2.5}
+    return execute
+
+
+@pytest.mark.parametrize("record, message", [(None,       "can't read its CPU record"),
+                                             ("",         "can't read the CPU record .*''"),
+                                             ("1.5 s\n", "can't read the CPU record .*'1.5 s'")],
+                         ids=["missing", "empty", "garbled"])
+def test_unreadable_record_fails_the_job(tmp_path, monkeypatch, record, message):
+    monkeypatch.setattr(harness, "execute", fake_execute(record))
+    with pytest.raises(harness.JobError, match=message):
+        harness.run([divider()], 1, tmp_path / "harness", MODELS, {})
+    assert harness.cached([divider()], tmp_path / "harness", MODELS) == 0
+
+
+def test_record_is_not_read_without_costs(tmp_path, monkeypatch):
+    monkeypatch.setattr(harness, "execute", fake_execute(None))
+    assert run(tmp_path, divider())["divider"] == {"top": 5.0, "mid": 2.5}
 
 
 # ----------------------------------------------------------------------

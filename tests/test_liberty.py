@@ -245,6 +245,16 @@ def test_leakage_needs_every_state(figures, count):
         liberty.library([(broken, AREA)], "test")
 
 
+# Eight numbers without their states are as many as the check counts,
+# so only the form of the figures refuses them.
+def test_leakage_as_a_list_fails(figures):
+    broken = copy.deepcopy(figures)
+    broken["leakage"] = list(broken["leakage"].values())
+    assert len(broken["leakage"]) == liberty.STATES
+    with pytest.raises(liberty.LibertyError, match="leakage gives a list, not a power for each of the 8 states"):
+        liberty.library([(broken, AREA)], "test")
+
+
 # ----------------------------------------------------------------------
 # Two cells in one library
 # ----------------------------------------------------------------------

@@ -15,19 +15,6 @@ CELLS   = ("sweep5v_flop_r", "sweep5v_flop_i")
 CORNERS = harness.ci_corners()
 CASES   = [pytest.param(cell, corner, id=f"{cell}-{corner.name}") for cell in CELLS for corner in CORNERS]
 
-# One step past I's limit at tt_025C_3v30 the finer integrator shifts
-# every bit that the bisection lost.
-STEP_PAST_MISSES = {("sweep5v_flop_i", "tt_025C_3v30"): "miss:clock_step_past_i_tt_025C_3v30 in signoff/pending"}
-
-
-def past_cases():
-    for cell in CELLS:
-        for corner in CORNERS:
-            reason = STEP_PAST_MISSES.get((cell, corner.name))
-            marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
-            yield pytest.param(cell, corner, id=f"{cell}-{corner.name}", marks=marks)
-
-
 def tables(cell, corner):
     path = REPORTS / cell / f"{corner.name}.json"
     assert path.is_file(), f"no characterisation report {path}; run make liberty"
@@ -67,7 +54,7 @@ def test_chain_shifts_at_the_limit(cell, corner):
 # past it: that ramp must shift again with the step halved (DR-24).
 # Elsewhere the ramp one step past loses a bit in the bisection and again
 # on the finer integrator.
-@pytest.mark.parametrize("cell, corner", list(past_cases()))
+@pytest.mark.parametrize("cell, corner", CASES)
 def test_chain_loses_a_bit_one_step_past_or_shifts_at_the_longest_ramp(cell, corner):
     found = bisection(cell, corner)
     first = dict(zip(found.ramps, found.errors))

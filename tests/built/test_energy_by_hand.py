@@ -13,7 +13,7 @@ from sweepflop import bench, characterise, energy, harness
 
 ROOT    = Path(__file__).resolve().parents[2]
 CELL    = "sweep5v_flop_r"
-NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
+CELL_I  = "sweep5v_flop_i"
 CORNER  = next(corner for corner in harness.ci_corners() if corner.name == "tt_025C_5v00")
 LIBERTY = ROOT / "build" / "lib" / f"sweep5v__{CORNER.name}.lib"
 
@@ -42,6 +42,17 @@ ALLOWANCE = 0.30
 # The constant bench holds D and Q low, where the Liberty's clock edges
 # had both high. Nothing flips in either, so the two agree both ways.
 TOLERANCE = 0.30
+
+# Circuit I has no clock inverter, and with D and Q low its clock energy
+# is some 3e-5 pJ, too little for any hand figure. It is checked against
+# a second deck that integrates VPWR's charge on a capacitor in the
+# circuit, over the same window of the same waveforms. From reltol 1e-4
+# with 50 ps steps to reltol 1e-6 with 10 ps steps that figure moved by
+# 0.4%, and the bench's own integral of VPWR's power from -2.8e-4 to
+# +1.3e-5 pJ. The second deck's sense and scale are held first to the
+# toggling figure, which both measures give within 0.1%.
+SECOND_TOLERANCE = 0.25
+SCALE_TOLERANCE  = 0.01
 
 
 # ----------------------------------------------------------------------
@@ -146,21 +157,80 @@ def clock_agrees(measured, hand):
     return abs(measured - hand) <= TOLERANCE * abs(hand)
 
 
+def second_agrees(measured, second, tolerance=SECOND_TOLERANCE):
+    return abs(measured - second) <= tolerance * abs(second)
+
+
 # ----------------------------------------------------------------------
 # Bench run
 # ----------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def measured(tmp_path_factory):
-    """The energy deck's circuit and control on the extracted netlist, run once for the module."""
-    assert NETLIST.is_file(), f"no extracted netlist {NETLIST}; run make liberty"
-    folder = tmp_path_factory.mktemp("energy")
-    job = harness.Job("energy", str(NETLIST), CORNER, 0, energy.circuit_text(bench.CIRCUITS["r"]),
-                      energy.control_text(), energy.FIGURES)
+def run(folder, job, results):
     (folder / "run.sp").write_text(harness.deck(job))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:]
-    return harness.parse(result.stdout, energy.FIGURES, "energy deck")
+    return harness.parse(result.stdout, results, job.name)
+
+
+def netlist(cell):
+    path = ROOT / "build" / "extracted" / f"{cell}.spice"
+    assert path.is_file(), f"no extracted netlist {path}; run make liberty"
+    return path
+
+
+def bench_job(letter):
+    """The energy deck's circuit and control on the extracted netlist."""
+    circuit = bench.CIRCUITS[letter]
+    return harness.Job("energy", str(netlist(circuit.cell)), CORNER, 0, energy.circuit_text(circuit),
+                       energy.control_text(), energy.FIGURES)
+
+
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory):
+    return run(tmp_path_factory.mktemp("energy"), bench_job("r"), energy.FIGURES)
+
+
+@pytest.fixture(scope="module")
+def measured_i(tmp_path_factory):
+    return run(tmp_path_factory.mktemp("energy_i"), bench_job("i"), energy.FIGURES)
+
+
+# ----------------------------------------------------------------------
+# Second simulation of I
+# ----------------------------------------------------------------------
+# The second deck is written apart from the bench. VPWR's current
+# charges a 10 pF capacitor of its own through a current-controlled
+# source, so VPWR times the change of that node over the window, times
+# 10, is the energy in pJ, integrated on the circuit's own steps. It
+# checks the bench's window, cycle count, scale and sense, not its
+# principle, which is the same.
+
+SECOND = ("second_cycle_pj", "second_clock_pj")
+
+
+def second_control():
+    def window(name, data):
+        return [energy._alter("vdata", data),
+                "destroy all",
+                f"tran {energy.STEP:.12g} {energy.STOP:.12g} 0 {energy.STEP:.12g} uic",
+                f"meas tran {name}_early find v(second_charge) at={energy.START:.12g}",
+                f"meas tran {name}_late find v(second_charge) at={energy.END:.12g}",
+                f"let {name} = {CORNER.vdd:g} * ({name}_late - {name}_early) * 10 / {energy.CYCLES}",
+                f"print {name}"]
+
+    return "\n".join(["option numdgt=15",
+                      "option method=gear reltol=1e-4 trtol=1",
+                      energy._alter("vclock", energy.clock()),
+                      *window("second_cycle_pj", energy.toggling_data()),
+                      *window("second_clock_pj", energy.constant_data())])
+
+
+@pytest.fixture(scope="module")
+def second_i(tmp_path_factory):
+    circuit = (energy.circuit_text(bench.CIRCUITS["i"])
+               + "Fsecond second_charge 0 VPWR 1\nCsecond second_charge 0 10e-12\n")
+    job = harness.Job("second", str(netlist(CELL_I)), CORNER, 0, circuit, second_control(), SECOND)
+    return run(tmp_path_factory.mktemp("second_i"), job, SECOND)
 
 
 def test_toggling_energy_lies_just_above_the_hand_calculation(measured):
@@ -174,6 +244,29 @@ def test_clock_energy_agrees_with_the_hand_calculation(measured):
 
 
 # ----------------------------------------------------------------------
+# Circuit I
+# ----------------------------------------------------------------------
+
+# The Liberty's Q rise energy of I holds the current of its output stage
+# from rail to rail while Q rises, 2.2 pJ at 0.1 pF against R's 0.95.
+def test_i_toggling_energy_lies_just_above_the_hand_calculation(measured_i):
+    hand = cycle_by_hand(energies(LIBERTY, CELL_I))
+    assert cycle_agrees(measured_i["cycle_pj"], hand), \
+        f"measured {measured_i['cycle_pj']:.4f} pJ, by hand {hand:.4f} pJ"
+
+
+def test_i_second_simulation_gives_the_toggling_energy(measured_i, second_i):
+    assert second_agrees(second_i["second_cycle_pj"], measured_i["cycle_pj"], SCALE_TOLERANCE), \
+        f"second simulation {second_i['second_cycle_pj']:.4f} pJ, bench {measured_i['cycle_pj']:.4f} pJ"
+
+
+def test_i_clock_energy_agrees_with_the_second_simulation(measured_i, second_i):
+    second = second_i["second_clock_pj"]
+    assert second_agrees(measured_i["clock_pj"], second), \
+        f"bench {measured_i['clock_pj']:.3g} pJ, second simulation {second:.3g} pJ"
+
+
+# ----------------------------------------------------------------------
 # The comparison is tight enough
 # ----------------------------------------------------------------------
 
@@ -181,6 +274,15 @@ def test_doubled_liberty_energies_fail_both_comparisons(measured):
     doubled = energies(LIBERTY).scaled(2)
     assert not cycle_agrees(measured["cycle_pj"], cycle_by_hand(doubled))
     assert not clock_agrees(measured["clock_pj"], clock_by_hand(doubled))
+
+
+# Twice, half or minus the measured figure fails every comparison of I.
+@pytest.mark.parametrize("factor", [2.0, 0.5, -1.0])
+def test_i_figures_scaled_or_turned_fail(measured_i, second_i, factor):
+    hand = cycle_by_hand(energies(LIBERTY, CELL_I))
+    assert not cycle_agrees(factor * measured_i["cycle_pj"], hand)
+    assert not second_agrees(factor * measured_i["cycle_pj"], second_i["second_cycle_pj"], SCALE_TOLERANCE)
+    assert not second_agrees(factor * second_i["second_clock_pj"], second_i["second_clock_pj"])
 
 
 def test_a_load_left_out_fails_the_toggling_comparison(measured):
@@ -214,3 +316,5 @@ def test_comparisons_stop_at_their_limits():
     assert not cycle_agrees(0.999, 1.0) and not cycle_agrees(1.301, 1.0)
     assert clock_agrees(0.701, 1.0) and clock_agrees(1.299, 1.0)
     assert not clock_agrees(0.699, 1.0) and not clock_agrees(1.301, 1.0)
+    assert second_agrees(-0.751, -1.0) and second_agrees(-1.249, -1.0)
+    assert not second_agrees(-0.749, -1.0) and not second_agrees(-1.251, -1.0)

@@ -10,7 +10,7 @@ import pytest
 
 from sweepflop import bench, measure
 
-ROOT     = Path(__file__).resolve().parent.parent
+ROOT     = Path(__file__).resolve().parents[2]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS   = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 VDD      = 5.0

@@ -28,9 +28,9 @@ The study's question is whether circuits I and II tolerate slow clock edges bett
 | Slave level, Q rising / falling (V) | 1.66 / 2.03 | 2.06 / 2.13 | 0.00 / 1.55 | 1.00 / 0.70 | `make deadband`, nominal runs |
 | Dead band at 25 ns edges (V) | -0.16 | 0.57 from Table 1 | -0.22 | 3.06 from Table 1 | `make deadband`, nominal runs |
 | Worst-case quasi-static dead band (V) | -0.26 | not given | failed, the levels never settle | not given | `make deadband`, 12 runs a slice |
-| Longest tolerated edge at 10 kHz | 14.95 ns | 0.15 us | 4.58 ns | 1.5 us | `signoff run --only spec`, edges benches |
-| Longest tolerated edge at 1 MHz | 15.16 ns | "90", as printed | 3.89 ns | no limit | `signoff run --only spec`, edges benches |
-| Longest tolerated edge at 100 MHz | no limit, 5 ns shifts | no limit | 2.73 ns | no limit | `signoff run --only spec`, edges benches |
+| Longest tolerated edge at 10 kHz | 14.95 ns | 0.15 us | 4.58 ns, a range to 5.42 ns as the integrators' counts differ | 1.5 us | `signoff sim signoff/sweep5v.toml edges_r edges_i --out build/steps/edges`, edges benches at the steps of doc/study.rst, Section 8 |
+| Longest tolerated edge at 1 MHz | 15.16 ns | "90", as printed | 3.89 ns | no limit | `signoff sim signoff/sweep5v.toml edges_r edges_i --out build/steps/edges`, edges benches at the steps of doc/study.rst, Section 8 |
+| Longest tolerated edge at 100 MHz | no limit, 5 ns shifts | no limit | 2.73 ns | no limit | `signoff sim signoff/sweep5v.toml edges_r edges_i --out build/steps/edges`, edges benches at the steps of doc/study.rst, Section 8 |
 | Energy per 10 MHz cycle, D toggling / D low (pJ) | 2.706 / 0.498 | not given | 3.294 / -0.000 | not given | `signoff run --only spec`, energy benches |
 | Area (um2) | 110.59 | not given | 110.59 | not given | the slices' LEF |
 
@@ -60,7 +60,7 @@ A second table sets the two slices' Liberty figures side by side at each CI corn
 | Hold, the greater of D rising and falling (ns) | tt_025C_3v30 | 0.020 | -0.040 |
 | Pin capacitance of D, rising / falling (fF) | tt_025C_3v30 | 8.66 / 8.63 | 9.56 / 11.74 |
 | Pin capacitance of CLK_N, rising / falling (fF) | tt_025C_3v30 | 11.36 / 11.35 | 10.14 / 10.51 |
-| max_transition on CLK_N (ns) | tt_025C_3v30 | 19.406 | 11.805 |
+| max_transition on CLK_N (ns) | tt_025C_3v30 | 19.406 | 12.135 |
 | Internal energy of a Q rise / fall at 0.1 pF (fJ) | tt_025C_3v30 | 266.8 / 249.7 | 2674.0 / 299.7 |
 | Clock-to-Q at 0.1 pF, Q rising / falling (ns) | ss_100C_3v00 | 1.654 / 0.938 | 15.791 / 1.205 |
 | Setup, the greater of D rising and falling (ns) | ss_100C_3v00 | 0.222 | 0.686 |
@@ -93,7 +93,7 @@ Two commands serve a fresh machine. Each of them first runs the `deps` target, w
 | Command | Result |
 |---------|--------|
 | `make` | builds the library: the placer's column order in build/place/, the router's track plan in build/route/, GDS with klayout.db in build/gds/, Magic views in build/mag/, LEF in build/lef/, the extracted netlist in build/extracted/, Liberty in build/lib/, Verilog in build/verilog/ and the generated documents |
-| `make check` | runs the unit tests, rebuilds every cell from source, extracts and characterises R and I, runs the tests of the built Liberty, prints the slice bench figures of the seed of II on its schematic at every CI corner, runs the slice benches of R and I at every CI corner and sample (`make deadband`), runs `signoff run signoff/sweep5v.toml` in full, draws the datasheets, runs the tests of the study's figures, then prints signoff/pending and the time of each stage |
+| `make check` | runs the unit tests, rebuilds every cell from source, extracts and characterises R and I, then starts `signoff run signoff/sweep5v.toml` in full and, beside it, runs the tests of the built Liberty, the second simulations of the bench figures, the slice bench figures of the seed of II on its schematic and the slice bench runs of R and I that signoff does not make. After the signoff run it gathers the dead band figures from both, draws the datasheets, runs the tests of the study's figures, then prints the wall and CPU time of each stage and signoff/pending |
 
 More targets renew committed views and serve the study of the circuits. CI runs only those that say so.
 
@@ -103,7 +103,9 @@ More targets renew committed views and serve the study of the circuits. CI runs 
 | `make lib` | copies the Liberty and Verilog just built into lib/ and verilog/, and the characterisation tables into doc/characterisation_figures.rst |
 | `make corners` | characterises R and I at ff_n40C_5v50, ff_n40C_3v60, sf_025C_5v00 and fs_025C_5v00 into build/lib_other/, and checks that Liberty with `signoff run signoff/sweep5v_corners.toml --only liberty,arcs` |
 | `make benches` | writes the bench decks in benches/: the slice decks from sweepflop/bench.py, the energy decks from sweepflop/energy.py and the edges decks of R and I from sweepflop/edges.py |
-| `make deadband` | runs the slice benches of R and I with `signoff sim` at every CI corner and in 4 mismatch samples at each typical corner, judges the binding rows in every run and writes the worst-case dead band to build/deadband/ (CI runs it) |
+| `make deadband-runs` | runs the slice benches of R and I with `signoff sim` at every CI corner and in 4 mismatch samples at tt_025C_3v30, the runs that signoff's spec check does not make (CI runs it beside the signoff run) |
+| `make deadband` | reads those runs and signoff's runs of the 4 samples at tt_025C_5v00, judges the binding rows in every run and writes the worst-case dead band to build/deadband/ (CI runs it after the signoff run) |
+| `make steps` | runs both ramps of each chain search's bracket at a fiftieth and at a thousandth of the period and writes the comparison that sets each search's time step (doc/study.rst) |
 | `make datasheets` | draws build/datasheet/sweep5v_flop_r.pdf and sweep5v_flop_i.pdf, one page each, and writes doc/datasheet/CELL.rst, from the Liberty, the GDS, `make deadband` and the last signoff run (CI runs it) |
 | `make montecarlo` | runs the slice benches of R and I in 200 mismatch samples at each typical corner and writes doc/montecarlo_figures.rst |
 | `make readings` | runs every reading of circuits I and II at the study's sizing and circuit R at the four CI corners, with width sweeps of the chosen readings, and writes doc/readings_figures.rst |
@@ -115,7 +117,7 @@ The Verilog model's specify block comes from the Liberty of tt_025C_5v00. Its cl
 
 `make check` fails when the sign-off verdict is SIGNOFF FAIL or SIGNOFF ERROR. It passes on SIGNOFF OPEN, but only SIGNOFF PASS means the library is signed off.
 
-CI runs .ci/run. The script installs the Debian packages and Python packages that the build uses, checks that every tool and the kit below are present, then runs `make check` and reports the time of each of its stages. It fails when `make check` fails.
+CI runs .ci/run. The script installs the Debian packages and Python packages that the build uses, checks that every tool and the kit below are present, then runs `make check`, which prints the wall and CPU time of each of its stages. It fails when `make check` fails.
 
 ## 4. Tools
 
@@ -147,7 +149,7 @@ The repository is organised as follows. Built files go to build/ and are never c
 | lib/ | committed Liberty, one file per CI corner, compared by sign-off with the ones just built |
 | doc/ | documentation, including the tables generated from the frame module and the readings study, the layout flow in doc/layout.rst, the study's figures in doc/study.rst and one datasheet per slice in doc/datasheet/ |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests with their cases and fixtures, tests of the built Liberty in tests/built/, tests of the study's figures after sign-off in tests/study/ and planted faults in tests/faults/ |
+| tests/ | unit tests with their cases and fixtures, tests of the built Liberty in tests/built/, second simulations of the bench figures in tests/simulation/, tests of the study's figures after sign-off in tests/study/ and planted faults in tests/faults/ |
 | benches/ | the slice, edges and energy bench decks that signoff runs, and probes of single questions in benches/probes/ |
 | verilog/ | Verilog models, one per cell: the slices' generated from their Liberty, the arrays' functional |
 | magic/ | the Magic script that writes .mag and LEF |
