@@ -28,9 +28,10 @@ from pypdf.errors import PdfReadError
 
 from sweepflop import bench, edges, frame, harness, liberty, measure, readings, verilog
 
-ROOT      = Path(__file__).resolve().parent.parent
-COMMAND   = "python3 -m sweepflop.datasheet"
-GENERATED = f"Written by {COMMAND}; change the generator, not this file."
+ROOT       = Path(__file__).resolve().parent.parent
+COMMAND    = "python3 -m sweepflop.datasheet"
+GENERATED  = f"Written by {COMMAND}; change the generator, not this file."
+MONTECARLO = "doc/montecarlo_figures.rst"
 
 # The pin table and the level plot are read at this corner.
 TYPICAL = "tt_025C_5v00"
@@ -825,7 +826,8 @@ def sources(sheet):
     return (f"Sources. Liberty: make liberty (python3 -m sweepflop.characterise), {paths['lib']}. "
             f"deadband: {paths['command']}, nominal runs and the worst case over every run, "
             f"{paths['deadband']}. signoff: signoff run signoff/sweep5v.toml, edges {paths['edges']}, "
-            f"energy and area {paths['values']}. Layout: make views, {paths['gds']}.")
+            f"energy and area {paths['values']}. Layout: make views, {paths['gds']}. "
+            f"Spread of the worst case over 200 mismatch samples: make montecarlo, {MONTECARLO}.")
 
 
 def render(sheet):
@@ -947,7 +949,8 @@ def rst(sheet, pdf):
               f"signoff edges_{cell.circuit} is the edges bench's {sheet.paths['edges']}, and signoff "
               f"energy_{cell.circuit} and signoff area are rows of {sheet.paths['values']}, all from "
               f"signoff run signoff/sweep5v.toml. The worst-case dead band is the least quasi-static dead "
-              "band over every corner and mismatch sample of the dead band runs.", ""]
+              "band over every corner and mismatch sample of the dead band runs. Its spread over 200 "
+              f"mismatch samples at each typical corner is in {MONTECARLO}, written by make montecarlo.", ""]
     each = [row for row in sheet.figures if len(row.values) == len(corners)]
     once = [row for row in sheet.figures if len(row.values) != len(corners)]
     lines += list_table(["Figure", "Run"] + corners + ["Study, 2 um"],

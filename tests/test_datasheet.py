@@ -126,6 +126,13 @@ def test_text_names_each_run(sheets, written):
         assert part in text
 
 
+def test_worst_case_names_the_mismatch_spread(sheets, written):
+    text = (written / "rst" / "sweep5v_flop_r.rst").read_text()
+    assert "over 200 mismatch samples at each typical corner is in doc/montecarlo_figures.rst, " \
+           "written by make montecarlo" in text
+    assert "make montecarlo, doc/montecarlo_figures.rst" in datasheet.sources(sheets["sweep5v_flop_r"])
+
+
 # ----------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------
