@@ -24,8 +24,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 14.953 / 17.708
      - 0 / 6
      - 0 / 6
-     - 11.2
-     - 36.7
+     - 13.1
+     - 36.1
      - yes
    * - 10 kHz
      - sweep5v_flop_r
@@ -33,8 +33,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 17.708 / 20.969
      - 0 / 6
      - 0 / 6
-     - 10.0
-     - 31.5
+     - 12.2
+     - 39.0
      - yes
    * - 10 kHz
      - sweep5v_flop_r
@@ -42,8 +42,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 41.235 / 48.831
      - 0 / 12
      - 0 / 12
-     - 10.4
-     - 31.5
+     - 12.4
+     - 36.5
      - yes
    * - 10 kHz
      - sweep5v_flop_r
@@ -51,8 +51,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 57.825 / 68.475
      - 0 / 6
      - 0 / 6
-     - 9.3
-     - 31.1
+     - 14.7
+     - 44.0
      - yes
    * - 10 kHz
      - sweep5v_flop_i
@@ -60,8 +60,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 4.579 / 5.423
      - 0 / 12
      - 0 / 6
-     - 10.5
-     - 32.4
+     - 10.6
+     - 32.7
      - yes
    * - 10 kHz
      - sweep5v_flop_i
@@ -69,8 +69,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 6.421 / 7.604
      - 0 / 6
      - 0 / 6
-     - 8.9
-     - 33.9
+     - 11.9
+     - 35.1
      - yes
    * - 10 kHz
      - sweep5v_flop_i
@@ -78,8 +78,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 24.832 / 29.405
      - 0 / 6
      - 0 / 6
-     - 11.5
-     - 35.6
+     - 11.8
+     - 37.0
      - yes
    * - 10 kHz
      - sweep5v_flop_i
@@ -87,8 +87,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 34.822 / 41.235
      - 0 / 6
      - 0 / 6
-     - 12.0
-     - 34.9
+     - 12.9
+     - 35.9
      - yes
    * - 1 MHz
      - sweep5v_flop_r
@@ -96,8 +96,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 15.163 / 18.414
      - 0 / 12
      - 0 / 12
-     - 16.8
-     - 45.4
+     - 15.9
+     - 43.1
      - yes
    * - 1 MHz
      - sweep5v_flop_r
@@ -105,8 +105,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 18.414 / 22.361
      - 0 / 6
      - 0 / 6
-     - 14.3
-     - 42.6
+     - 13.7
+     - 40.5
      - yes
    * - 1 MHz
      - sweep5v_flop_r
@@ -114,8 +114,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 40.042 / 48.625
      - 0 / 12
      - 0 / 12
-     - 14.3
-     - 43.0
+     - 14.5
+     - 40.6
      - yes
    * - 1 MHz
      - sweep5v_flop_r
@@ -123,8 +123,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 59.047 / 71.704
      - 0 / 12
      - 0 / 12
-     - 13.1
-     - 40.2
+     - 16.0
+     - 45.5
      - yes
    * - 1 MHz
      - sweep5v_flop_i
@@ -132,8 +132,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 3.894 / 4.729
      - 0 / 6
      - 0 / 6
-     - 11.7
-     - 30.8
+     - 13.4
+     - 38.5
      - yes
    * - 1 MHz
      - sweep5v_flop_i
@@ -141,8 +141,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 5.742 / 6.973
      - 0 / 3
      - 0 / 3
-     - 10.1
-     - 36.0
+     - 11.4
+     - 33.6
      - yes
    * - 1 MHz
      - sweep5v_flop_i
@@ -150,8 +150,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 22.361 / 27.154
      - 0 / 6
      - 0 / 6
-     - 11.4
-     - 32.6
+     - 12.2
+     - 32.5
      - yes
    * - 1 MHz
      - sweep5v_flop_i
@@ -159,8 +159,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 40.042 / 48.625
      - 0 / 6
      - 0 / 6
-     - 12.0
-     - 31.8
+     - 11.8
+     - 32.4
      - yes
    * - 100 MHz
      - sweep5v_flop_r
@@ -168,8 +168,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 4.999, the ends, as the top edge shifts
      - 0 / 0
      - 0 / 0
-     - 12.4
-     - 38.9
+     - 11.9
+     - 42.5
      - yes
    * - 100 MHz
      - sweep5v_flop_r
@@ -177,8 +177,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 4.999, the ends, as the top edge shifts
      - 0 / 0
      - 0 / 0
-     - 10.7
-     - 38.0
+     - 11.8
+     - 49.0
      - yes
    * - 100 MHz
      - sweep5v_flop_r
@@ -186,8 +186,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 4.999, the ends, as the top edge shifts
      - 0 / 0
      - 0 / 0
-     - 10.3
-     - 39.9
+     - 10.0
+     - 44.1
      - yes
    * - 100 MHz
      - sweep5v_flop_r
@@ -195,8 +195,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 4.999, the ends, as the top edge shifts
      - 0 / 0
      - 0 / 0
-     - 8.9
-     - 41.4
+     - 9.3
+     - 43.6
      - yes
    * - 100 MHz
      - sweep5v_flop_i
@@ -205,7 +205,7 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 0 / 6
      - 0 / 6
      - 8.2
-     - 33.8
+     - 34.0
      - yes
    * - 100 MHz
      - sweep5v_flop_i
@@ -213,8 +213,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.828 / 2.236
      - 0 / 6
      - 0 / 6
-     - 6.8
-     - 34.6
+     - 6.6
+     - 31.3
      - yes
    * - 100 MHz
      - sweep5v_flop_i
@@ -222,8 +222,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 4.999, the ends, as the shortest edge fails
      - 21 / 21
      - 21 / 21
-     - 5.1
-     - 30.7
+     - 5.0
+     - 31.8
      - yes
    * - 100 MHz
      - sweep5v_flop_i
@@ -231,8 +231,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 4.999, the ends, as the shortest edge fails
      - 21 / 21
      - 21 / 21
-     - 4.0
-     - 34.8
+     - 4.3
+     - 28.6
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_r
@@ -240,8 +240,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 15.219 / 15.953
      - 0 / 6
      - 0 / 6
-     - 15.8
-     - 42.2
+     - 12.9
+     - 33.2
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_r
@@ -249,8 +249,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 20.359 / 21.094
      - 0 / 6
      - 0 / 6
-     - 14.7
-     - 44.6
+     - 12.0
+     - 36.0
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_r
@@ -258,8 +258,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 43.125 / 43.859
      - 0 / 6
      - 0 / 6
-     - 13.3
-     - 48.3
+     - 10.5
+     - 41.8
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_r
@@ -267,8 +267,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 2.000 / 49.000, the ends, as the top ramp of 49 ns shifts
      - 0 / 0
      - 0 / 0
-     - 13.0
-     - 44.3
+     - 12.0
+     - 42.8
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_i
@@ -276,8 +276,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 4.203 / 4.938
      - 0 / 6
      - 0 / 6
-     - 9.5
-     - 31.3
+     - 12.2
+     - 34.4
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_i
@@ -285,8 +285,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 6.406 / 7.141
      - 0 / 6
      - 0 / 6
-     - 11.2
-     - 36.6
+     - 12.9
+     - 29.7
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_i
@@ -294,8 +294,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 26.234 / 26.969
      - 0 / 3
      - 0 / 0
-     - 13.0
-     - 35.0
+     - 12.4
+     - 35.2
      - no
    * - 10 MHz, max_transition
      - sweep5v_flop_i
@@ -303,8 +303,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 39.453 / 40.188
      - 0 / 6
      - 0 / 6
-     - 10.7
-     - 35.0
+     - 9.7
+     - 32.9
      - yes
 
 The second table gives the largest time step that each search takes by the rule of
@@ -320,21 +320,21 @@ sweepflop/steps.py, and the CPU seconds of all its runs at each step.
      - Largest time step
    * - 10 kHz
      - 16 of 16
-     - 83.8
-     - 267.5
+     - 99.6
+     - 296.2
      - 2 us, 1/50 of the period
    * - 1 MHz
      - 16 of 16
-     - 103.7
-     - 302.3
+     - 108.9
+     - 306.7
      - 20 ns, 1/50 of the period
    * - 100 MHz
      - 16 of 16
-     - 66.5
-     - 292.0
+     - 67.2
+     - 305.0
      - 200 ps, 1/50 of the period
    * - 10 MHz, max_transition
      - 15 of 16
-     - 101.2
-     - 317.4
+     - 94.4
+     - 285.9
      - 100 ps, 1/1000 of the period

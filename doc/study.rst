@@ -198,7 +198,7 @@ The table gives the longest clock edge, from 0 to 100%, at which a chain of each
      - fails at 1 ns
      - 29.59
 
-Each limit is the lower edge of a bracket whose upper edge, about 1.2 times longer, lost bits. At every corner and frequency, circuit I tolerates shorter clock edges than R, between a quarter and two thirds of R's at 10 kHz and 1 MHz, and it fails at the 3 V corners at 100 MHz, where its Q takes more than one period to rise. The study's claim for I, an edge a hundred times longer than R's at low frequency, does not hold for these slices in SKY130. At ss_100C_4v50 and 1 MHz the bisection lost 3 bits at 6.97 ns and the finer integrator none, so that limit is a range. At tt_025C_5v00 and 10 kHz I's bisection lost 12 bits at 5.42 ns with the 2 us step and the finer integrator 6. The bench reports any changed count as a disagreement, so that limit too is printed as a range, although both runs fail. The last column is the full ramp at max_transition, three quarters of the longest good ramp at 10 MHz (doc/characterisation.rst, Section 3.2), and it lies below every 10 kHz and 1 MHz figure of its cell and corner. It comes from the 10 MHz bisection at the 100 ps step of Section 8, in ``make liberty`` on the working tree of this change. Only I at tt_025C_3v30 moved, by one bisection step. The 500 ps step lost 3 bits at 26.97 ns where the finer integrator lost none, and the 100 ps step loses none there, so the longest good ramp rose from 26.23 to 26.97 ns, and 27.70 ns loses 6 bits on both integrators. The chain's clock is a piecewise-linear source whose points the control block computes from each ramp. With a PULSE clock, R's rerun of 43.13 ns at tt_025C_3v30, at 50 ps and reltol 1e-5, stopped with ngspice's time step too small at 1.82156 us, the end of the 18th falling ramp, where two of the pulse's own breakpoints fell 6e-23 s apart. The same ramp written as 43.125e-9 in a deck of its own ran, so the breakpoints depended on the last bit of the ramp. A piecewise-linear clock has no breakpoints but its points, which lie at least the flat time apart, and with it every bisection deck of R and I runs.
+Each limit is the lower edge of a bracket whose upper edge, about 1.2 times longer, lost bits. At every corner and frequency, circuit I tolerates shorter clock edges than R, between a quarter and two thirds of R's at 10 kHz and 1 MHz, and it fails at the 3 V corners at 100 MHz, where its Q takes more than one period to rise. The study's claim for I, an edge a hundred times longer than R's at low frequency, does not hold for these slices in SKY130. At ss_100C_4v50 and 1 MHz the bisection lost 3 bits at 6.97 ns and the finer integrator none, so that limit is a range. At tt_025C_5v00 and 10 kHz I's bisection lost 12 bits at 5.42 ns with the 2 us step and the finer integrator 6. The bench reports any changed count as a disagreement, so that limit too is printed as a range, although both runs fail. The last column is the full ramp at max_transition, three quarters of the longest good ramp at 10 MHz (doc/characterisation.rst, Section 3.2), and it lies below every 10 kHz and 1 MHz figure of its cell and corner. It comes from the 10 MHz bisection at the 100 ps step of Section 8, in ``make liberty`` on the working tree of this change. Only I at tt_025C_3v30 moved, by one bisection step. The 500 ps step lost 3 bits at 26.97 ns where the finer integrator lost none, and the 100 ps step loses none there, so the longest good ramp rose from 26.23 to 26.97 ns, and 27.70 ns loses 6 bits on both integrators. The 10 MHz chain's clock is a piecewise-linear source whose points the control block computes from each ramp. With a PULSE clock, R's rerun of 43.13 ns at tt_025C_3v30, at 50 ps and reltol 1e-5, stopped with ngspice's time step too small at 1.82156 us, the end of the 18th falling ramp, where two of the pulse's own breakpoints fell 6e-23 s apart. A piecewise-linear clock has no breakpoints but its points, which lie at least the flat time apart, and with it every bisection deck of R and I runs. The edges searches keep the PULSE clock. ngspice writes a computed vector into a command with six significant digits, so at 10 kHz both points of a 1 ns ramp late in the run would land on the same time, and a first CI run with a piecewise-linear clock there stopped every edges deck in its first run.
 
 5.2 Switching levels and dead bands
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -255,7 +255,7 @@ The study's dead bands are computed here from its Table 1 levels by the plan's d
 5.3 Energy per cycle
 ^^^^^^^^^^^^^^^^^^^^
 
-The energies come from the same spec run as Section 5.1. Circuit II's bench runs on its schematic.
+The energies come from the spec check of ``.ci/run`` on a clean clone of this change's first commit under ``taskset -c 2-7``, whose energy decks are those committed. Circuit II's bench runs on its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -269,35 +269,35 @@ The energies come from the same spec run as Section 5.1. Circuit II's bench runs
      - II, toggling (pJ)
      - II, D low (pJ)
    * - tt_025C_5v00
-     - 2.706
+     - 2.712
      - 0.498
-     - 3.294
-     - -0.000
-     - 3.009
-     - 0.396
+     - 3.297
+     - 0.00003
+     - 3.012
+     - 0.397
    * - ss_100C_4v50
-     - 1.953
+     - 1.956
      - 0.306
-     - 2.421
-     - -0.000
-     - 2.288
-     - 0.214
+     - 2.422
+     - 0.00010
+     - 2.290
+     - 0.215
    * - tt_025C_3v30
-     - 0.941
+     - 0.942
      - 0.134
-     - 2.163
-     - -0.000
-     - 1.564
+     - 2.164
+     - 0.00001
+     - 1.565
      - 0.079
    * - ss_100C_3v00
-     - 0.744
+     - 0.745
      - 0.095
      - 1.330
-     - -0.000
-     - 1.514
+     - 0.00004
+     - 1.515
      - 0.046
 
-Of R's 2.71 pJ at tt_025C_5v00, 1.25 pJ is the load's C VPWR^2 / 2. I draws more per toggling cycle than R at every corner, since its output stage conducts from rail to rail while its Q rises slowly (doc/characterisation.rst, Section 4). The study gives no energy and no area. Both slices are 110.59 um2.
+Of R's 2.71 pJ at tt_025C_5v00, 1.25 pJ is the load's C VPWR^2 / 2. I's energy with D low is 32 aJ a cycle at tt_025C_5v00, which its second simulation in tests/built/test_energy_by_hand.py gives too. I draws more per toggling cycle than R at every corner, since its output stage conducts from rail to rail while its Q rises slowly (doc/characterisation.rst, Section 4). The study gives no energy and no area. Both slices are 110.59 um2.
 
 6. Checks and planted faults
 ----------------------------
@@ -444,8 +444,8 @@ A second model load costs about 0.5 s here, not the 10 s of architecture Section
 8. Time step of the chain searches
 ----------------------------------
 
-Each chain search steps at a fiftieth of its period where both ramps of its bracket, for both cells at every CI corner, pass and fail alike with the largest time step at a fiftieth and at a thousandth of the period, and at a thousandth elsewhere (architecture Section 7). The searches are the edges benches' at 10 kHz, 1 MHz and 100 MHz and the 10 MHz bisection behind max_transition. ``make steps`` (``python3 -m sweepflop.steps compare --jobs 8``) ran the comparison on the extracted slices with one deck per cell and corner, run folders under build/steps/compare, reltol 1e-4 as in the searches, and the piecewise-linear clock of Section 5.1. A first run with the former PULSE clock, ``python3 -m sweepflop.steps compare --jobs 4`` under ``taskset -c 0-3``, gave the same counts in every row. It takes each search's bracket on main from sweepflop/step_brackets.toml, which names the datasheet or figures file that gave it. A search that found no bracket has its two ends run instead, since they decided its case. These are R at 100 MHz, whose top edge shifts, I at 100 MHz at the 3 V corners, whose 1 ns edge fails, and R's 10 MHz bisection at ss_100C_3v00, whose 49 ns ramp shifts. Each run's CPU seconds are the analysis time that ngspice's rusage command printed after it. The command writes the rows to sweepflop/step_comparison.csv, from which sweepflop/steps.py sets each search's step, and the tables below to doc/steps_figures.rst.
+Each chain search steps at a fiftieth of its period where both ramps of its bracket, for both cells at every CI corner, pass and fail alike with the largest time step at a fiftieth and at a thousandth of the period, and at a thousandth elsewhere (architecture Section 7). The searches are the edges benches' at 10 kHz, 1 MHz and 100 MHz and the 10 MHz bisection behind max_transition. ``make steps`` (``python3 -m sweepflop.steps compare --jobs 6``, under ``taskset -c 2-7``) ran the comparison on the extracted slices with one deck per cell and corner, run folders under build/steps/compare, reltol 1e-4 as in the searches, and each search's own clock source of Section 5.1, a PULSE source for the edges searches and a piecewise-linear one for the 10 MHz bisection. An earlier run with a PULSE clock for every search, ``python3 -m sweepflop.steps compare --jobs 4`` under ``taskset -c 0-3``, gave the same counts in every row. It takes each search's bracket on main from sweepflop/step_brackets.toml, which names the datasheet or figures file that gave it. A search that found no bracket has its two ends run instead, since they decided its case. These are R at 100 MHz, whose top edge shifts, I at 100 MHz at the 3 V corners, whose 1 ns edge fails, and R's 10 MHz bisection at ss_100C_3v00, whose 49 ns ramp shifts. Each run's CPU seconds are the analysis time that ngspice's rusage command printed after it. The command writes the rows to sweepflop/step_comparison.csv, from which sweepflop/steps.py sets each search's step, and the tables below to doc/steps_figures.rst.
 
 .. include:: steps_figures.rst
 
-The three edges searches pass and fail alike at every row, so they step at a fiftieth of their periods, 2 us at 10 kHz, 20 ns at 1 MHz and 200 ps at 100 MHz, with reruns at half that. The 10 MHz bisection differs at one row. I's chain at tt_025C_3v30 loses 3 bits at the bracket's upper ramp of 26.969 ns with a 2 ns step and none with a 100 ps step, so that search steps at a thousandth, 100 ps in place of its former 500 ps, with reruns at 50 ps. Counts also change between the steps where both fail: I at tt_025C_5v00 and 10 kHz loses 12 bits at 5.423 ns with a 2 us step and 6 with a 100 ns step. Such a change passes the rule, but the edges bench's reruns compare counts and report it as a disagreement (Section 5.1). With the PULSE clock, R's bisection deck of the typical corners stopped on a rerun at 100 ps with ngspice's time step too small, which the piecewise-linear clock ended (Section 5.1).
+The three edges searches pass and fail alike at every row, so they step at a fiftieth of their periods, 2 us at 10 kHz, 20 ns at 1 MHz and 200 ps at 100 MHz, with reruns at half that. The 10 MHz bisection differs at one row. I's chain at tt_025C_3v30 loses 3 bits at the bracket's upper ramp of 26.969 ns with a 2 ns step and none with a 100 ps step, so that search steps at a thousandth, 100 ps in place of its former 500 ps, with reruns at 50 ps. Counts also change between the steps where both fail: I at tt_025C_5v00 and 10 kHz loses 12 bits at 5.423 ns with a 2 us step and 6 with a 100 ns step. Such a change passes the rule, but the edges bench's reruns compare counts and report it as a disagreement (Section 5.1). With a PULSE clock, R's bisection deck of the typical corners stopped on a rerun at 100 ps with ngspice's time step too small, which the piecewise-linear clock of the 10 MHz chain ended (Section 5.1).

@@ -56,6 +56,9 @@ DEFAULT_ABSTOL = 1e-12
 CHAIN_SHORTEST = 2e-9
 CHAIN_LONGEST  = 49e-9          # leaves the clock 1 ns flat at 10 MHz
 CHAIN_STEPS    = 6              # after both ends, so 8 runs
+PULSE_CLOCK    = "pulse"        # the chain's clock as a PULSE source
+POINTS_CLOCK   = "points"       # as a PWL source whose points the control block computes
+CHAIN_CLOCK    = POINTS_CLOCK
 
 # The chain is the one of the slice benches' shift row.
 CHAIN_PERIOD   = bench.PERIOD
@@ -470,10 +473,14 @@ def leakage_block(corner, prefix=""):
 # Three-slice chain
 # ----------------------------------------------------------------------
 
-def chain_circuit(cell, period=CHAIN_PERIOD):
+def chain_circuit(cell, period=CHAIN_PERIOD, clock=CHAIN_CLOCK):
+    if clock == PULSE_CLOCK:
+        source = f"PULSE(1 0 {_n(period)} 1n 1n {_n(period / 2 - 1e-9)} {_n(period)})"
+    else:
+        source = f"PWL({_pwl(bench.chain_clock(1e-9, period))[2:-2]})"
     lines = ["VPWR        vpwr        0  {vdd}",
              "VGND        vgnd        0  0",
-             f"Vclock      clock_unit  0  PWL({_pwl(bench.chain_clock(1e-9, period))[2:-2]})",
+             f"Vclock      clock_unit  0  {source}",
              f"Vdata       data_unit   0  PWL({_pwl(bench.chain_data(period))[2:-2]})",
              "Eclock      clk_n       0  clock_unit 0 {vdd}",
              "Edata       d           0  data_unit  0 {vdd}"]
@@ -512,13 +519,7 @@ def chain_expectations():
 
 
 def clock_points(period):
-    """Control lines that set the chain's clock to ramps of trial_ramp centred as bench.chain_clock centres them.
-
-    A PULSE clock put two of its own breakpoints 6e-23 s apart at the
-    end of the 18th falling ramp of R's chain at tt_025C_3v30, and the
-    run stopped with "Timestep too small". A PWL clock has no
-    breakpoints but its points, which lie at least the flat time apart.
-    """
+    """Control lines that set a PWL clock to ramps of trial_ramp, centred as bench.chain_clock centres them."""
     lines, points = [], ["0", "1"]
     centres = [(number * period + shift, level) for number in range(1, int(bench.CHAIN_SPAN) + 1)
                for shift, level in ((0.0, 0), (period / 2, 1))]
@@ -529,7 +530,28 @@ def clock_points(period):
     return lines + ["alter @vclock[pwl] = [ " + " ".join(points) + " ]"]
 
 
-def chain_trial(half, ramp_vector, step=CHAIN_STEP, period=CHAIN_PERIOD):
+def clock_pulse(period):
+    """Control lines that set a PULSE clock to ramps of trial_ramp."""
+    return [f"let clock_delay = {_n(period)} - clock_offset",
+            f"let clock_width = {_n(period / 2)} - trial_ramp",
+            "alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width "
+            f"{_n(period)} ]"]
+
+
+# ngspice writes a vector into a command with six significant digits.
+# The points of a PWL clock then keep the width of a 1 ns ramp only
+# where the run lasts under 10 us or so, and the edges searches at
+# 10 kHz and 1 MHz drive a PULSE clock instead, whose delay, ramp and
+# width are each written as a number of their own. With a PULSE clock
+# two of the source's own breakpoints fell 6e-23 s apart at the end of
+# the 18th falling ramp of R's chain at tt_025C_3v30, at the 50 ps step
+# of the 10 MHz bisection's rerun, and the run stopped with "Timestep
+# too small". A PWL clock has no breakpoints but its points, so the
+# 10 MHz chain of max_transition drives one.
+CLOCK_LINES = {PULSE_CLOCK: clock_pulse, POINTS_CLOCK: clock_points}
+
+
+def chain_trial(half, ramp_vector, step=CHAIN_STEP, period=CHAIN_PERIOD, clock=CHAIN_CLOCK):
     """Control lines of one chain run at the ramp held in a const vector; sets `errors`.
 
     half is the mid-supply level as deck text; None reads it from the
@@ -542,7 +564,7 @@ def chain_trial(half, ramp_vector, step=CHAIN_STEP, period=CHAIN_PERIOD):
     lines += [f"compose expected_{number} values " + " ".join(str(bit) for bit in bits)
               for number, bits in zip(slices, expected)]
     lines += [f"let trial_ramp = {ramp_vector}", "let clock_offset = trial_ramp / 2"]
-    lines += clock_points(period)
+    lines += CLOCK_LINES[clock](period)
     lines += [f"let sample_shift = {ramp_vector} / 2 + 2e-9",
               f"tran {_n(STEP)} {_n(bench.CHAIN_SPAN * period)} 0 {_n(step)} uic",
               "let wrong = 0",
@@ -582,6 +604,7 @@ class Search:
     step:        float          # largest time step
     geometric:   bool = False   # halve the ratio of the bracket, not its width
     top_reltol:  bool = False   # the longest end's rerun tightens reltol too
+    clock:       str = CHAIN_CLOCK
 
     @property
     def runs(self):
@@ -607,7 +630,7 @@ def search_block(search, half, title, prefix=""):
     p = prefix
 
     def trial(ramp_vector, step=search.step):
-        return chain_trial(half, ramp_vector, step, search.period)
+        return chain_trial(half, ramp_vector, step, search.period, search.clock)
 
     control = ["", f"* {title}", "setplot const",
                f"let good = {_n(search.shortest)}",

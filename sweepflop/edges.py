@@ -38,15 +38,15 @@ def search(frequency, step=None):
     """The chain search of one frequency, from SHORTEST to half the period.
 
     Its largest time step is by default the one that the comparison of
-    the searches' steps allows (sweepflop/steps.py). The clock's points
-    must follow one another in time, so the top edge leaves the clock
-    flat for TOP_GAP at each level.
+    the searches' steps allows (sweepflop/steps.py). A pulse of no width
+    is read by ngspice as one as long as the run, so the top edge leaves
+    the clock flat for TOP_GAP at each level.
     """
     period = frequency.period
     if step is None:
         step = steps.largest_step(frequency.name, period)
     return characterise.Search(period, SHORTEST, period / 2 - TOP_GAP, frequency.steps,
-                               step, geometric=True, top_reltol=True)
+                               step, geometric=True, top_reltol=True, clock=characterise.PULSE_CLOCK)
 
 
 def resolution(frequency):
@@ -95,7 +95,7 @@ def deck(circuit, table=None):
         "* The slice benches' chain, with 0.1 pF on each Q and the same bits.",
         "* Each run sets the clock's ramps and period, and each frequency",
         "* its data times.",
-        characterise.chain_circuit(circuit.cell, FREQUENCIES[0].period).rstrip(),
+        characterise.chain_circuit(circuit.cell, FREQUENCIES[0].period, characterise.PULSE_CLOCK).rstrip(),
         "",
         ".control",
     ]
@@ -108,7 +108,7 @@ def job(cell, netlist, corner):
     """The deck's chain and control as a harness job, for a run outside signoff."""
     lines, results = control()
     return harness.Job(f"edges_{cell}_{corner.name}", str(netlist), corner, 0,
-                       characterise.chain_circuit(cell, FREQUENCIES[0].period),
+                       characterise.chain_circuit(cell, FREQUENCIES[0].period, characterise.PULSE_CLOCK),
                        "\n".join(line for line in lines if line != "set num_threads=1"), tuple(results))
 
 

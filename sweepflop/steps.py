@@ -240,8 +240,8 @@ def run_name(search, ramp, share):
     return f"run_{search}_{ramp}_{share}"
 
 
-def job(cell, netlist, corner, brackets):
-    """Both ramps of every search at both steps, for one cell and corner, in one deck.
+def job(cell, netlist, corner, brackets, clock):
+    """Both ramps at both steps of every search that drives this form of clock, for one cell and corner.
 
     rusage prints the session's analysis time after each run, so that
     each run's CPU seconds are the difference from the one before.
@@ -251,6 +251,8 @@ def job(cell, netlist, corner, brackets):
     half = characterise._n(corner.vdd / 2)
     control, names = list(characterise.CONTROL_HEAD), []
     for name, search in searches().items():
+        if search.clock != clock:
+            continue
         bracket = brackets[(name, cell, corner.name)]
         control += ["", "* " + "-" * 70, f"* {name}, {bracket.case}", "* " + "-" * 70,
                     f"alter @vdata[pwl] = {characterise._pwl(bench.chain_data(search.period))}"]
@@ -259,12 +261,13 @@ def job(cell, netlist, corner, brackets):
                 result = run_name(name, ramp, share)
                 control += ["", f"* {ramp} ramp, 1/{share} of the period", "setplot const",
                             f"let compare_ramp = {characterise._n(value)}"]
-                control += characterise.chain_trial(half, "compare_ramp", search.period / share, search.period)
+                control += characterise.chain_trial(half, "compare_ramp", search.period / share, search.period,
+                                                    clock)
                 control += characterise._recorded([result], ["errors"]) + ["rusage time"]
                 names.append(result)
-    circuit = characterise.chain_circuit(cell, edges.FREQUENCIES[0].period)
-    return harness.Job(f"steps_{cell}_{corner.name}", str(netlist), corner, 0, circuit, "\n".join(control),
-                       tuple(names))
+    circuit = characterise.chain_circuit(cell, edges.FREQUENCIES[0].period, clock)
+    return harness.Job(f"steps_{cell}_{corner.name}_{clock}", str(netlist), corner, 0, circuit,
+                       "\n".join(control), tuple(names))
 
 
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)$")
@@ -308,9 +311,12 @@ def execute(job, out):
 
 def compare(netlists, brackets, workers, out=OUT):
     """Every row of the comparison, in the order of searches, cells, corners, ramps and steps."""
+    from sweepflop import characterise
+
     corners = harness.ci_corners()
-    jobs = {(cell, corner.name): job(cell, netlists[cell], corner, brackets)
-            for cell in CELLS for corner in corners}
+    clocks = (characterise.PULSE_CLOCK, characterise.POINTS_CLOCK)
+    jobs = {(cell, corner.name, clock): job(cell, netlists[cell], corner, brackets, clock)
+            for cell in CELLS for corner in corners for clock in clocks}
     found, errors = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         futures = {pool.submit(execute, each, out): key for key, each in jobs.items()}
@@ -326,7 +332,7 @@ def compare(netlists, brackets, workers, out=OUT):
     for name, search in searches().items():
         for cell in CELLS:
             for corner in corners:
-                results, seconds = found[(cell, corner.name)]
+                results, seconds = found[(cell, corner.name, search.clock)]
                 bracket = brackets[(name, cell, corner.name)]
                 for ramp, value in zip(RAMPS, (bracket.lower, bracket.upper)):
                     for share in SHARES:

@@ -250,9 +250,22 @@ def test_unread_cpu_seconds_fail(text, message):
 
 def test_comparison_deck_runs_both_ramps_at_both_steps():
     corner = harness.ci_corners()[1]
-    job = steps.job("sweep5v_flop_i", "netlist.spice", corner, steps.read_brackets())
-    assert job.control.count("rusage time") == len(job.results) == 4 * 4
-    found = tran_steps(job.control)
+    pulse = steps.job("sweep5v_flop_i", "netlist.spice", corner, steps.read_brackets(), characterise.PULSE_CLOCK)
+    points = steps.job("sweep5v_flop_i", "netlist.spice", corner, steps.read_brackets(), characterise.POINTS_CLOCK)
+    assert pulse.control.count("rusage time") == len(pulse.results) == 3 * 4
+    assert points.control.count("rusage time") == len(points.results) == 4
+    assert "alter @vclock[pwl]" not in pulse.control and "alter @vclock[pulse]" not in points.control
+    found = tran_steps(pulse.control) + tran_steps(points.control)
     expected = [period / share for period in PERIODS.values() for _ in steps.RAMPS for share in steps.SHARES]
     assert found == pytest.approx(expected)
+    job = pulse
     assert "let half" not in job.control and f"lt {corner.vdd / 2:g})" in job.control
+
+
+def test_edges_drive_a_pulse_clock_and_the_bisection_a_piecewise_linear_one():
+    deck = edges.deck(bench.CIRCUITS["r"])
+    assert "alter @vclock[pulse]" in deck and "alter @vclock[pwl]" not in deck
+    assert re.search(r"^Vclock +clock_unit +0 +PULSE\(", deck, re.M)
+    job = characterise.bisection_job("netlist.spice", "sweep5v_flop_r", (harness.ci_corners()[0],))
+    assert "alter @vclock[pwl]" in job.control and "alter @vclock[pulse]" not in job.control
+    assert re.search(r"^Vclock +clock_unit +0 +PWL\(", job.circuit, re.M)

@@ -38,10 +38,10 @@ def pwl(points):
     return " ".join(f"{time:.12g} {level:.6g}" for time, level in points)
 
 
-# The bisection counts bits in an ngspice loop, on clock points that its
-# control block computes, at a fiftieth of the period. This deck writes
-# the clock from bench.chain_clock, steps at a thousandth of the period
-# and counts the bits with the slice benches' reader.
+# The edges search counts bits in an ngspice loop on a PULSE clock, at a
+# fiftieth of the period. This deck drives a PWL clock written from
+# bench.chain_clock, steps at a thousandth of the period and counts the
+# bits with the slice benches' reader.
 def test_found_bracket_holds_in_a_second_simulation(tmp_path):
     frequency, longest, failing = bracket(posted("r", CORNER))
     period, step = frequency.period, frequency.period / 1000

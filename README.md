@@ -31,10 +31,10 @@ The study's question is whether circuits I and II tolerate slow clock edges bett
 | Longest tolerated edge at 10 kHz | 14.95 ns | 0.15 us | 4.58 ns, a range to 5.42 ns as the integrators' counts differ | 1.5 us | `signoff sim signoff/sweep5v.toml edges_r edges_i --out build/steps/edges`, edges benches at the steps of doc/study.rst, Section 8 |
 | Longest tolerated edge at 1 MHz | 15.16 ns | "90", as printed | 3.89 ns | no limit | `signoff sim signoff/sweep5v.toml edges_r edges_i --out build/steps/edges`, edges benches at the steps of doc/study.rst, Section 8 |
 | Longest tolerated edge at 100 MHz | no limit, 5 ns shifts | no limit | 2.73 ns | no limit | `signoff sim signoff/sweep5v.toml edges_r edges_i --out build/steps/edges`, edges benches at the steps of doc/study.rst, Section 8 |
-| Energy per 10 MHz cycle, D toggling / D low (pJ) | 2.706 / 0.498 | not given | 3.294 / -0.000 | not given | `signoff run --only spec`, energy benches |
+| Energy per 10 MHz cycle, D toggling / D low (pJ) | 2.712 / 0.498 | not given | 3.297 / 0.00003 | not given | `.ci/run`, energy benches |
 | Area (um2) | 110.59 | not given | 110.59 | not given | the slices' LEF |
 
-The runs were made on the 8-core machine on the working tree of the change that added the study's benches. Each edge figure is the lower edge of a bracket whose upper edge, about 1.2 times longer, lost bits, and the reruns on a finer integrator agreed. I's Q rises slowly, so I draws more energy per toggling cycle, and having no clock inverter it draws almost none from VPWR with D held low.
+The level and dead band runs were made on the 8-core machine on the working tree of the change that added the study's benches, and the edge and energy runs on that of the change that set each search's time step. Each edge figure is the lower edge of a bracket whose upper edge, about 1.2 times longer, lost bits. The reruns on a finer integrator agreed at every bracket but I's at 10 kHz, where both runs of the upper edge lost bits but not the same count. I's Q rises slowly, so I draws more energy per toggling cycle, and having no clock inverter it draws 32 aJ a cycle from VPWR with D held low.
 
 A second table sets the two slices' Liberty figures side by side at each CI corner, at the 0.1 ns CLK_N slew. It repeats the comparison table of doc/characterisation_figures.rst, which `make liberty` and `make lib` wrote from the characteriser's runs on the extracted netlists on the 8-core machine, and the areas are those of the slices' LEF. I's clock-to-Q for a rising Q is 3.4 times R's at tt_025C_5v00 and 14 times at tt_025C_3v30, and its max_transition is 0.28 of R's at tt_025C_5v00. doc/characterisation.rst, Section 4, gives the cause.
 
