@@ -68,12 +68,12 @@ The table below gives each finding of the sweep-flop design review, Section 2, w
      - high
      - CI within 45 minutes holds on 8 cores only. On 2 cores it needs 79 to 154 minutes against a limit of 60.
      - The budget is counted in CPU-minutes for the whole library of release 2. Each stage's time is printed, and one run is timed on 2 cores.
-     - The runs under ``taskset -c 0,1`` at steps 3, 5, 7, 9 and 10. At step 3, with R alone characterised, ``.ci/run`` on a fresh clone under ``taskset -c 0,1`` passed in 1050 s, of which characterisation took 393 s and ``signoff run`` 261 s. Characterisation at that rate outgrows its row once seven slices are built (``budget:characterisation``).
+     - The runs under ``taskset -c 0,1`` at steps 3, 5, 7, 9 and 10. At step 3, with R alone characterised, ``.ci/run`` on a fresh clone under ``taskset -c 0,1`` passed in 1050 s, of which characterisation took 393 s and ``signoff run`` 261 s. Characterisation at that rate outgrows its row once seven slices are built, and the per-slice row stays open at step 7 (``budget:per_slice``).
    * - DR-10
      - high
      - The spec benches need 68 runs per cell, of which 11.3 CPU-minutes are model loads, and a 10 ns time step at 10 kHz alone costs 84 CPU-minutes.
      - One sampled bench deck per circuit loads the models once per corner and sample. CI uses 4 samples, and the time step is at most a thousandth of the period.
-     - The slice benches are one deck per circuit, run once per corner and mismatch sample, and CI prints their stage times. The edges bench searches all three frequencies in one deck per corner with a time step of a thousandth of the period. Its cost is not met: 58.3 CPU-minutes for two circuits against 30 for three (``budget:edges_energy``, doc/study.rst, Section 7).
+     - The slice benches are one deck per circuit, run once per corner and mismatch sample, and CI prints their stage times. The edges bench searches all three frequencies in one deck per corner, with the time step of a fiftieth of the period that the comparison of DR-29 allows, and the slice benches run their quasi-static ramps on one slice and share their runs with signoff's spec check. At step 7 the edges decks cost 11.5 CPU-minutes for R and 10.2 for I, and a slice bench run about 18 s, but a slice's stages together still take about 29 to 32 CPU-minutes against 20 (``budget:per_slice``, doc/study.rst, Section 7).
    * - DR-11
      - medium
      - Every planted fault repeats whole characterisation and bench stages inside signoff.
@@ -178,7 +178,7 @@ The table below gives each finding of the sweep-flop design review, Section 5, w
      - high
      - R's characterisation took 12.7 CPU-minutes against 4.3 a slice, and signoff's model checks 6.4 against about 2.3, so release 2 would outgrow two cores.
      - Rows scaled from R's measured costs, characterisation cut to 6 CPU-minutes a slice, schematic benches leaving CI as each circuit is drawn, quasi-static ramps allowed on one slice.
-     - Not met (``budget:characterisation``). One deck per pair of corners cut a slice's model loads from 32 to 10, but with the reruns of DR-23 and the longer windows that circuit I needs, R's characterisation costs 8.3 CPU-minutes and its bisection 5.4, and I's 6.7 and 5.1 (doc/characterisation.rst, Section 6). The schematic benches of R and I have left CI.
+     - Not met (``budget:per_slice``). One deck per pair of corners cut a slice's model loads from 32 to 10, and the nominal max_transition check inside the bisection's deck to 8. With the 10 MHz bisection at 100 ps, which DR-29's comparison requires, R's characterisation costs 15.8 CPU-minutes and I's 14.0 (doc/characterisation.rst, Section 6). The schematic benches of R and I have left CI.
 
 5. Findings of the review of the per-slice budget and the sizing loop
 ---------------------------------------------------------------------

@@ -250,7 +250,7 @@ The levels below are those of the nominal runs of ``make deadband`` (``python3 -
      - failed
      - not given
 
-The study's dead bands are computed here from its Table 1 levels by the plan's definition, the lowest master level less the highest slave level. Its own text gives 0.53 V for R and 3.36 V for I from other pairs of levels. I's slave crosses mid-supply for a rising Q only after the falling clock edge has ended, so its level reads 0 V. I's quasi-static levels never settle: the slave's level for Q rising still moves by 0.07 to 2.42 V between the 250 us and 2.5 ms ramps in every one of its twelve runs, so every quasi-static figure of I takes its failing value and the agreement row misses (signoff/pending). R's worst-case dead band is -0.255 V, at tt_025C_5v00 in sample 4, and R meets shift, retention and agreement in all twelve of its runs.
+The study's dead bands are computed here from its Table 1 levels by the plan's definition, the lowest master level less the highest slave level. Its own text gives 0.53 V for R and 3.36 V for I from other pairs of levels. I's slave crosses mid-supply for a rising Q only after the falling clock edge has ended, so its level reads 0 V. I's quasi-static levels never settle: the slave's level for Q rising still moves by 0.07 to 2.43 V between the 250 us and 2.5 ms ramps in every one of its twelve runs, so every quasi-static figure of I takes its failing value and the agreement row misses (signoff/pending). R's worst-case dead band is -0.255 V, at tt_025C_5v00 in sample 4, and R meets shift, retention and agreement in all twelve of its runs.
 
 5.3 Energy per cycle
 ^^^^^^^^^^^^^^^^^^^^
@@ -332,38 +332,38 @@ The measurement code is tested as the plan asks. The table below names each test
 7. Cost
 -------
 
-Architecture Section 11 allows the edges and energy benches of three circuits at four corners 30 CPU-minutes, and the slice benches of seven slices at twelve runs each 21. The edges rows come from the decks of Section 5.1 run once more as harness jobs of ``edges.job``, each in its own process under ``/usr/bin/time`` and ``taskset -c 0-2``, and give the user and system CPU time of each. Those runs printed the same figures as the signoff runs of Section 5.1. The other rows come from the runs of Section 5 on the 8-core machine, each deck's time taken from its run folder while every core ran one deck.
+Architecture Section 11 allows each slice 20 CPU-minutes at the four CI corners for its characterisation, chain bisection, slice benches, and edges and energy benches together. The table below gives each slice's share at this step. The characterisation rows come from ``make liberty`` with 8 jobs and an empty cache (doc/characterisation.rst, Section 6). The edges rows come from the decks of Section 5.1 run once more as harness jobs of ``edges.job``, each in its own process under ``/usr/bin/time`` and ``taskset -c 0-2``, which printed the same figures as the signoff runs. The energy rows are a third of the 2.4 CPU-minutes that the twelve energy decks of R, I and II took at the study's step, each deck's time taken from its run folder. The slice bench rows share out the 288 CPU-seconds of the stage ``slice benches at every corner`` of ``.ci/run`` on six cores, 16 runs, over the 24 runs that the stage and signoff's spec check make together.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 46 18 18 18
 
-   * - Part
-     - Runs
-     - CPU-minutes
+   * - Part (CPU-minutes)
+     - sweep5v_flop_r
+     - sweep5v_flop_i
      - Row
-   * - edges decks of R, one per corner
-     - 4
-     - 11.5
+   * - characterisation with the 10 MHz bisection
+     - 15.8
+     - 14.0
      -
-   * - edges decks of I, one per corner
-     - 4
+   * - edges decks, one per corner
+     - 11.5
      - 10.2
      -
-   * - energy decks of R, I and II
-     - 12
-     - 2.4
+   * - energy decks, one per corner
+     - 0.8
+     - 0.8
      -
-   * - edges and energy, R and I with II's energy
-     - 20
-     - 24.1
-     - 30 for three circuits, 20 for two
-   * - ``make deadband`` as Section 5 ran it, R and I
-     - 24
-     - 15.2
-     - 6 for two slices
+   * - slice benches, 12 runs
+     - 3.6
+     - 3.6
+     -
+   * - all per-slice stages
+     - 31.7
+     - 28.6
+     - 20 a slice
 
-An edges deck makes at most 26 chain runs of 18.5 periods each. With the step at a fiftieth of the period, as Section 8 allows at every frequency, R's decks took 11.5 CPU-minutes and I's 10.2, where the same control blocks at a thousandth took 37.8 and 30.9 in the same way on the same cores. The edges and energy benches of R and I, with II's energy, then take 24.1 CPU-minutes against the 20 that the row leaves two circuits, and that miss stays in signoff/pending as budget:edges_energy. The slice benches cost about 38 s a run in those runs against the row's 15 s, and that miss stands as budget:slice_benches.
+An edges deck makes at most 26 chain runs of 18.5 periods each. With the step at a fiftieth of the period, as Section 8 allows at every frequency, R's decks took 11.5 CPU-minutes and I's 10.2, where the same control blocks at a thousandth took 37.8 and 30.9 in the same way on the same cores. The 10 MHz bisection, which must step at a thousandth, now costs about two thirds of each characterisation. The row is not met, and the miss stands in signoff/pending as budget:per_slice.
 
 The table below gives where the CPU time of one slice bench run goes, for R and I at tt_025C_5v00, nominal, on the extracted netlists. It compares the deck of Section 5, whose quasi-static ramps run on the three-slice chain, with the committed deck, which runs them on one slice (Section 4). Each figure is the mean of four runs of the run.sp that ``signoff sim signoff/sweep5v.toml slice_r --corner tt_025C_5v00 --samples 0`` writes, or slice_i, copied with a ``shell`` line after each part that prints the CPU seconds of the ngspice process from /proc/PID/stat. The copies ran under ``taskset`` on core 4 or 5 with signoff's .spiceinit, the two decks of a circuit side by side, while the other six cores ran other simulations. The model load is the CPU time from the start of ngspice to the first line of its control block.
 
@@ -439,7 +439,7 @@ The table below gives where the CPU time of one slice bench run goes, for R and 
 
 A second model load costs about 0.5 s here, not the 10 s of architecture Section 11, because signoff's header includes the kit's continuous model files directly. The ramps on one slice save 19.2 s of R's run and 11.9 s of I's, so the second circuit pays for itself many times over. On an idle core and without signoff's .spiceinit, one run of the deck of Section 5 took 27.2 s for R and 19.8 s for I, about half of the figures above. The two chain runs now take half of each run and retention a fifth.
 
-``make deadband-runs`` now makes 16 runs of R and I, since signoff's spec check makes the other 8 (Section 4). ``python3 -m sweepflop.deadband --samples 4 --jobs 2 --out build/slicecost/deadband --signoff-out build/slicecost/signoff_run --runs-only``, under ``taskset -c 4,5`` and ``/usr/bin/time`` with the bench entries of Section 4 in a copy of signoff/sweep5v.toml, took 454 CPU-seconds, 7.6 CPU-minutes, with signoff sim's own work. That is about 28 s a run against the row's 15 s, so budget:slice_benches still stands.
+``make deadband-runs`` now makes 16 runs of R and I, since signoff's spec check makes the other 8 (Section 4). ``python3 -m sweepflop.deadband --samples 4 --jobs 2 --out build/slicecost/deadband --signoff-out build/slicecost/signoff_run --runs-only``, under ``taskset -c 4,5`` and ``/usr/bin/time`` with the bench entries of Section 4 in a copy of signoff/sweep5v.toml, took 454 CPU-seconds, 7.6 CPU-minutes, with signoff sim's own work. That is about 28 s a run on two loaded cores. The six-core run of ``.ci/run`` made the same 16 runs in 288 CPU-seconds, 18 s a run.
 
 8. Time step of the chain searches
 ----------------------------------

@@ -8,7 +8,7 @@ sweep5v_flop_i datasheet
 
 sweep5v_flop_i is a 5 V static D flip-flop slice of circuit I of the study, at its least-change seed. It captures D on the falling edge of CLK_N, and one 15.36 x 7.20 um slice drives one scan electrode of a display row. The slice has 14 transistors, all sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5 with L = 0.50 um. As 2 um context, Table 1 of the study gives 14 transistors and a maximum operating frequency of 200 MHz for this circuit.
 
-The numbers come from the working tree at commit 3541d38-dirty.
+The numbers come from the working tree at commit 16cc516.
 
 2. Pins
 -------
@@ -78,7 +78,7 @@ The table gives the Liberty figures of each CI corner from build/lib/sweep5v__CO
      - 0.892
      - 0.389 (D rising)
      - -0.040 (D rising)
-     - 11.805
+     - 12.135
    * - ss_100C_3v00
      - 0.100
      - 15.791
@@ -90,7 +90,7 @@ The table gives the Liberty figures of each CI corner from build/lib/sweep5v__CO
 4. The study's figures
 ----------------------
 
-The table gives every figure of architecture Section 7 at each CI corner, with the study's figure beside it as 2 um context at 5 V. The Run column names the run that made each row. deadband slice_i is the nominal run of each corner in build/deadband/nominal/spec/slice_i/CORNER, as build/deadband/figures.json records it, written by python3 -m sweepflop.deadband --samples 4 --jobs 8 --out build/deadband --json build/deadband/figures.json --rst build/deadband/figures.rst. signoff edges_i is the edges bench's build/signoff/sweep5v/spec/edges_i/CORNER/post.log, and signoff energy_i and signoff area are rows of build/signoff/sweep5v/spec/values.csv, all from signoff run signoff/sweep5v.toml. The worst-case dead band is the least quasi-static dead band over every corner and mismatch sample of the dead band runs.
+The table gives every figure of architecture Section 7 at each CI corner, with the study's figure beside it as 2 um context at 5 V. The Run column names the run that made each row. deadband slice_i is the nominal run of each corner in build/deadband/nominal/spec/slice_i/CORNER, as build/deadband/figures.json records it, written by python3 -m sweepflop.deadband --samples 4 --out build/deadband --signoff-out build/signoff/sweep5v --gather --json build/deadband/figures.json --rst build/deadband/figures.rst. signoff edges_i is the edges bench's build/signoff/sweep5v/spec/edges_i/CORNER/post.log, and signoff energy_i and signoff area are rows of build/signoff/sweep5v/spec/values.csv, all from signoff run signoff/sweep5v.toml. The worst-case dead band is the least quasi-static dead band over every corner and mismatch sample of the dead band runs. Its spread over 200 mismatch samples at each typical corner is in doc/montecarlo_figures.rst, written by make montecarlo.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +153,7 @@ The table gives every figure of architecture Section 7 at each CI corner, with t
      - not given
    * - Longest tolerated edge, 10 kHz (ns)
      - signoff edges_i
-     - 4.58
+     - 4.58 to 5.42 †
      - 6.42
      - 24.8
      - 34.8
@@ -174,17 +174,17 @@ The table gives every figure of architecture Section 7 at each CI corner, with t
      - no limit
    * - Energy per cycle, D toggling (pJ)
      - signoff energy_i
-     - 3.29
+     - 3.30
      - 2.42
      - 2.16
      - 1.33
      - not given
    * - Energy per cycle, D constant (pJ)
      - signoff energy_i
-     - -0.000284
-     - -0.000200
-     - -0.000131
-     - -0.0000600
+     - 0.0000316
+     - 0.0000989
+     - 0.0000134
+     - 0.0000437
      - not given
 
 The next table gives the figures that are one number for the cell.
@@ -215,14 +215,14 @@ A failed level is a stage that crossed mid-supply twice, never switched or had n
 
 The nominal runs reported these failed level measurements.
 
-- tt_025C_5v00, quasi-static levels: the levels have not settled at a 2500 us ramp: slave_high moved 0.129 V against 0.02 V
-- ss_100C_4v50, quasi-static levels: the levels have not settled at a 2500 us ramp: slave_high moved 0.078 V against 0.02 V
+- tt_025C_5v00, quasi-static levels: the levels have not settled at a 2500 us ramp: slave_high moved 2.414 V against 0.02 V
+- ss_100C_4v50, quasi-static levels: the levels have not settled at a 2500 us ramp: slave_high moved 0.230 V against 0.02 V
 - tt_025C_3v30, quasi-static levels: the levels have not settled at a 2500 us ramp: slave_high moved 0.071 V against 0.02 V
 - ss_100C_3v00, quasi-static levels: the levels have not settled at a 2500 us ramp: slave_high moved 0.109 V against 0.02 V
 
 The edges benches noted these outcomes of their searches, in build/signoff/sweep5v/spec/edges_i/CORNER/post.log.
 
-- tt_025C_5v00, 10 kHz: the finer integrator agrees: 0 bits lost at 4.579 ns and 6 at 5.423 ns
+- tt_025C_5v00, 10 kHz: the finer integrator disagrees: 0 bits lost at 4.579 ns (bisection 0) and 6 at 5.423 ns (bisection 12), so the limit lies between the two and is taken from the lower
 - tt_025C_5v00, 1 MHz: the finer integrator agrees: 0 bits lost at 3.894 ns and 6 at 4.729 ns
 - tt_025C_5v00, 100 MHz: the finer integrator agrees: 0 bits lost at 2.734 ns and 6 at 3.343 ns
 - ss_100C_4v50, 10 kHz: the finer integrator agrees: 0 bits lost at 6.421 ns and 6 at 7.604 ns

@@ -8,7 +8,7 @@ sweep5v_flop_r datasheet
 
 sweep5v_flop_r is a 5 V static D flip-flop slice of circuit R, the conventional master-slave flip-flop that is the library's reference. It captures D on the falling edge of CLK_N, and one 15.36 x 7.20 um slice drives one scan electrode of a display row. The slice has 18 transistors, all sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5 with L = 0.50 um. As 2 um context, Table 1 of the study gives 18 transistors and a maximum operating frequency of 500 MHz for this circuit.
 
-The numbers come from the working tree at commit 3541d38-dirty.
+The numbers come from the working tree at commit 16cc516.
 
 2. Pins
 -------
@@ -90,7 +90,7 @@ The table gives the Liberty figures of each CI corner from build/lib/sweep5v__CO
 4. The study's figures
 ----------------------
 
-The table gives every figure of architecture Section 7 at each CI corner, with the study's figure beside it as 2 um context at 5 V. The Run column names the run that made each row. deadband slice_r is the nominal run of each corner in build/deadband/nominal/spec/slice_r/CORNER, as build/deadband/figures.json records it, written by python3 -m sweepflop.deadband --samples 4 --jobs 8 --out build/deadband --json build/deadband/figures.json --rst build/deadband/figures.rst. signoff edges_r is the edges bench's build/signoff/sweep5v/spec/edges_r/CORNER/post.log, and signoff energy_r and signoff area are rows of build/signoff/sweep5v/spec/values.csv, all from signoff run signoff/sweep5v.toml. The worst-case dead band is the least quasi-static dead band over every corner and mismatch sample of the dead band runs.
+The table gives every figure of architecture Section 7 at each CI corner, with the study's figure beside it as 2 um context at 5 V. The Run column names the run that made each row. deadband slice_r is the nominal run of each corner in build/deadband/nominal/spec/slice_r/CORNER, as build/deadband/figures.json records it, written by python3 -m sweepflop.deadband --samples 4 --out build/deadband --signoff-out build/signoff/sweep5v --gather --json build/deadband/figures.json --rst build/deadband/figures.rst. signoff edges_r is the edges bench's build/signoff/sweep5v/spec/edges_r/CORNER/post.log, and signoff energy_r and signoff area are rows of build/signoff/sweep5v/spec/values.csv, all from signoff run signoff/sweep5v.toml. The worst-case dead band is the least quasi-static dead band over every corner and mismatch sample of the dead band runs. Its spread over 200 mismatch samples at each typical corner is in doc/montecarlo_figures.rst, written by make montecarlo.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +141,7 @@ The table gives every figure of architecture Section 7 at each CI corner, with t
      - deadband slice_r
      - -0.24
      - -0.25
-     - -0.14
+     - -0.13
      - -0.14
      - not given
    * - Agreement (share of VPWR)
@@ -175,16 +175,16 @@ The table gives every figure of architecture Section 7 at each CI corner, with t
    * - Energy per cycle, D toggling (pJ)
      - signoff energy_r
      - 2.71
-     - 1.95
-     - 0.941
-     - 0.744
+     - 1.96
+     - 0.942
+     - 0.745
      - not given
    * - Energy per cycle, D constant (pJ)
      - signoff energy_r
      - 0.498
      - 0.306
      - 0.134
-     - 0.0953
+     - 0.0955
      - not given
 
 The next table gives the figures that are one number for the cell.
