@@ -16,7 +16,7 @@ Every bench runs on the netlist that ``signoff extract`` writes, with the kit's 
      - Run by
      - Figures
    * - slice_r, slice_i
-     - signoff's spec check at tt_025C_5v00 in 4 mismatch samples, and ``python3 -m sweepflop.deadband`` at every CI corner
+     - signoff's spec check at tt_025C_5v00 in 4 mismatch samples, and ``python3 -m sweepflop.deadband`` at every CI corner and in 4 samples at tt_025C_3v30, reading signoff's runs with its own
      - chain errors at 2 ns and 25 ns edges, retention, switching levels, dead bands and agreement
    * - edges_r, edges_i
      - signoff's spec check, once per CI corner
