@@ -129,7 +129,7 @@ signoff's spec check runs the rows that carry mismatch samples at the first typi
 
 The folders of I name slice_i in place of slice_r. ``make deadband-runs`` runs ``python3 -m sweepflop.deadband --runs-only`` beside the signoff run. ``make deadband`` then runs it with ``--gather``, which simulates nothing, reads signoff's eight runs with its own sixteen, and fails when a run of either share left no post.log or ran another deck than the committed one. It judges the binding rows shift, retention and agreement in every run against the locked limits, and a miss fails the stage unless signoff/pending holds the row. It writes build/deadband/figures.json and a table per cell and corner.
 
-The worst-case dead band of a slice is the least quasi-static dead band over those runs. A run whose level measurement failed carries the failing levels, whose dead band is -5 VPWR, so it ranks worst. ``make montecarlo`` runs 200 samples at each typical corner into build/montecarlo/ and writes doc/montecarlo_figures.rst. CI does not run it.
+The worst-case dead band of a slice is the least quasi-static dead band over those runs. A run whose level measurement failed carries the failing levels, whose dead band is -5 VPWR, so it ranks worst. ``make montecarlo`` runs 200 samples at each typical corner into build/montecarlo/ and writes doc/montecarlo_figures.rst. CI does not run it. Its run at step 7, ``taskset -c 2-7 make montecarlo JOBS=6``, is in doc/montecarlo_figures.rst and took 58.6 minutes and 344.3 CPU-minutes. Over R's 400 samples the least quasi-static dead band is -0.279 V, at tt_025C_5v00 in sample 199, and I's levels fail to settle in 400 of its 400 samples.
 
 5. Results
 ----------
