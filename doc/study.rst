@@ -62,7 +62,7 @@ Each search first runs its two ends, 1 ns and half the period. When the shortest
      - 1.22
      - 200 ps, 100 ps on the reruns
 
-The top edge is half the period less 1 ps, since the points of the clock's piecewise-linear source must follow one another in time. Each step count is the least that brings the bracket within a ratio of 1.23.
+The top edge is half the period less 1 ps, since ngspice reads a pulse of no width as one that lasts the whole run. Each step count is the least that brings the bracket within a ratio of 1.23.
 
 2.2 Printed figures
 ^^^^^^^^^^^^^^^^^^^
