@@ -8,15 +8,15 @@ SIGNOFF ?= signoff
 STAGE   := tools/stage
 SOURCES := $(wildcard sweepflop/*.py)
 
-SLICES  := sweep5v_flop_r sweep5v_flop_i
-ARRAYS  := sweep5v_shift3_r sweep5v_shift3_i sweep5v_shift3_rir
+SLICES  := sweep5v_flop_r sweep5v_flop_i sweep5v_flop_ii
+ARRAYS  := sweep5v_shift3_r sweep5v_shift3_i sweep5v_shift3_ii sweep5v_shift3_rir sweep5v_shift3_r_ii_i
 CELLS   := $(SLICES) $(ARRAYS)
 NETLISTS := $(SLICES:%=build/extracted/%.spice)
 GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef)
 DOCS    := doc/frame.rst
 CIRCUITS := r i ii
-DRAWN   := r i
+DRAWN   := r i ii
 BENCHES := $(CIRCUITS:%=benches/slice_%.sp) $(CIRCUITS:%=benches/energy_%.sp) $(DRAWN:%=benches/edges_%.sp)
 JOBS    ?= $(shell nproc)
 
@@ -24,7 +24,7 @@ JOBS    ?= $(shell nproc)
 TIMING_CORNER := tt_025C_5v00
 VERILOG := $(SLICES:%=build/verilog/%.v)
 
-.PHONY: all deps views docs lef liberty lib corners benches readings seeds steps schematics deadband montecarlo \
+.PHONY: all deps views docs lef liberty lib corners benches readings seeds steps deadband montecarlo \
         deadband-runs test sim-test built-test signoff datasheets study-test check check-signoff check-beside clean
 .DELETE_ON_ERROR:
 
@@ -59,7 +59,8 @@ build/gds/sweep5v_flop_%.gds: build/route/sweep5v_flop_%.toml cells/flop_%.cdl $
 	$(PYTHON) -m sweepflop.draw $< --gds $@
 	$(PYTHON) -m sweepflop.gridcheck --gds $@ --cell sweep5v_flop_$*
 
-# Three slices of one circuit, and R, I, R for the seams between circuits.
+# Three slices of one circuit, then R, I, R and R, II, I for the seams
+# between circuits.
 build/gds/sweep5v_shift3_%.gds build/cdl/sweep5v_shift3_%.cdl &: build/gds/sweep5v_flop_%.gds cells/flop_%.cdl $(SOURCES)
 	$(PYTHON) -m sweepflop.macro --slice sweep5v_flop_$* --slice-gds build/gds/sweep5v_flop_$*.gds \
 	    --slice-cdl cells/flop_$*.cdl --count 3 --name sweep5v_shift3_$* \
@@ -71,6 +72,14 @@ build/gds/sweep5v_shift3_rir.gds build/cdl/sweep5v_shift3_rir.cdl &: build/gds/s
 	    --slice-gds build/gds/sweep5v_flop_r.gds build/gds/sweep5v_flop_i.gds \
 	    --slice-cdl cells/flop_r.cdl cells/flop_i.cdl --name sweep5v_shift3_rir \
 	    --gds build/gds/sweep5v_shift3_rir.gds --cdl build/cdl/sweep5v_shift3_rir.cdl
+
+build/gds/sweep5v_shift3_r_ii_i.gds build/cdl/sweep5v_shift3_r_ii_i.cdl &: build/gds/sweep5v_flop_r.gds build/gds/sweep5v_flop_ii.gds \
+                                                                         build/gds/sweep5v_flop_i.gds \
+                                                                         cells/flop_r.cdl cells/flop_ii.cdl cells/flop_i.cdl $(SOURCES)
+	$(PYTHON) -m sweepflop.macro --slices sweep5v_flop_r sweep5v_flop_ii sweep5v_flop_i \
+	    --slice-gds build/gds/sweep5v_flop_r.gds build/gds/sweep5v_flop_ii.gds build/gds/sweep5v_flop_i.gds \
+	    --slice-cdl cells/flop_r.cdl cells/flop_ii.cdl cells/flop_i.cdl --name sweep5v_shift3_r_ii_i \
+	    --gds build/gds/sweep5v_shift3_r_ii_i.gds --cdl build/cdl/sweep5v_shift3_r_ii_i.cdl
 
 build/lef/%.lef build/mag/%.mag &: build/gds/%.gds magic/views.tcl sweepflop/views.py
 	$(PYTHON) -m sweepflop.views --cell $* --gds $< --mag build/mag/$*.mag --lef build/lef/$*.lef
@@ -158,11 +167,13 @@ seeds: deps
 
 # Both ramps of each chain search's bracket at a fiftieth and a thousandth
 # of the period (architecture Section 7), which set the searches' time
-# steps through sweepflop/step_comparison.csv. CI does not run it.
+# steps through sweepflop/step_comparison.csv. STEP_CELLS, if given,
+# names the cells to run again, and the others keep their rows of the
+# table. CI does not run it.
 steps: $(NETLISTS) | deps
-	$(PYTHON) -m sweepflop.steps compare --jobs $(JOBS)
+	$(PYTHON) -m sweepflop.steps compare --jobs $(JOBS) $(if $(STEP_CELLS),--cells $(STEP_CELLS))
 
-# The slice benches of R and I at every CI corner, with 4 mismatch samples
+# The slice benches of every drawn slice at every CI corner, with 4 mismatch samples
 # at each typical one. signoff's spec check runs the sampled rows at
 # tt_025C_5v00 only, in samples 1 to 4, so deadband-runs makes the other
 # runs beside the signoff run, and deadband then reads signoff's runs with
@@ -172,7 +183,7 @@ DEADBAND := --samples 4 --out build/deadband --signoff-out build/signoff/sweep5v
 
 deadband-runs: build/deadband/runs.done
 
-build/deadband/runs.done: $(NETLISTS) benches/slice_r.sp benches/slice_i.sp signoff/sweep5v.limits.toml \
+build/deadband/runs.done: $(NETLISTS) $(DRAWN:%=benches/slice_%.sp) signoff/sweep5v.limits.toml \
                           sweepflop/deadband.py sweepflop/bench.py sweepflop/measure.py | deps
 	$(PYTHON) -m sweepflop.deadband $(DEADBAND) --jobs $(JOBS) --runs-only
 	@touch $@
@@ -188,14 +199,6 @@ build/deadband/figures.json: build/deadband/runs.done build/signoff/sweep5v/repo
 montecarlo: $(NETLISTS) | deps
 	$(PYTHON) -m sweepflop.deadband --typical-only --samples 200 --jobs $(JOBS) --out build/montecarlo \
 	    --json build/montecarlo/figures.json --summary-rst doc/montecarlo_figures.rst
-
-# Bench figures of circuit II on its schematic at every CI corner, for the
-# log, until II is drawn; signoff run judges the rows of the drawn slices
-# on their extracted netlists.
-schematics: deps
-	@mkdir -p build/log
-	set -o pipefail; $(PYTHON) -m sweepflop.readings --jobs $(JOBS) --readings ii_one \
-	    --out build/schematics --text | tee build/log/schematics.txt
 
 # ----------------------------------------------------------------------
 # Datasheets
@@ -263,7 +266,6 @@ check-signoff:
 check-beside:
 	@$(STAGE) "characterisation tests" $(MAKE) --no-print-directory built-test
 	@$(STAGE) "simulation tests" $(MAKE) --no-print-directory sim-test
-	@$(STAGE) "schematic benches" $(MAKE) --no-print-directory schematics
 	@$(STAGE) "slice benches at every corner" $(MAKE) --no-print-directory deadband-runs
 
 clean:

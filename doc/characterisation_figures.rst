@@ -13,122 +13,152 @@ The table sets the cells side by side at each corner, at the 0.1 ns CLK_N slew.
      - Corner
      - sweep5v_flop_r
      - sweep5v_flop_i
+     - sweep5v_flop_ii
    * - Area (um2)
      - every corner
+     - 110.59
      - 110.59
      - 110.59
    * - Clock-to-Q at 0.1 pF, Q rising / falling (ns)
      - tt_025C_5v00
      - 0.803 / 0.497
      - 2.765 / 0.646
+     - 0.878 / 1.411
    * - Setup, the greater of D rising and falling (ns)
      - tt_025C_5v00
      - 0.116
      - 0.212
+     - 0.237
    * - Hold, the greater of D rising and falling (ns)
      - tt_025C_5v00
      - 0.025
+     - -0.045
      - -0.045
    * - Pin capacitance of D, rising / falling (fF)
      - tt_025C_5v00
      - 8.75 / 8.74
      - 10.09 / 11.88
+     - 11.96 / 10.83
    * - Pin capacitance of CLK_N, rising / falling (fF)
      - tt_025C_5v00
      - 11.45 / 11.45
      - 10.13 / 10.56
+     - 8.74 / 9.05
    * - max_transition on CLK_N (ns)
      - tt_025C_5v00
      - 6.848
      - 1.891
+     - 22.050
    * - Internal energy of a Q rise / fall at 0.1 pF (fJ)
      - tt_025C_5v00
      - 701.1 / 614.9
      - 2038.8 / 728.4
+     - 949.8 / 1750.2
    * - Clock-to-Q at 0.1 pF, Q rising / falling (ns)
      - ss_100C_4v50
      - 1.069 / 0.657
      - 3.773 / 0.832
+     - 1.179 / 2.197
    * - Setup, the greater of D rising and falling (ns)
      - ss_100C_4v50
      - 0.146
      - 0.303
+     - 0.353
    * - Hold, the greater of D rising and falling (ns)
      - ss_100C_4v50
      - 0.025
      - -0.056
+     - -0.066
    * - Pin capacitance of D, rising / falling (fF)
      - ss_100C_4v50
      - 8.79 / 8.78
      - 9.84 / 11.92
+     - 12.17 / 10.81
    * - Pin capacitance of CLK_N, rising / falling (fF)
      - ss_100C_4v50
      - 11.35 / 11.33
      - 10.03 / 10.45
+     - 8.66 / 8.97
    * - max_transition on CLK_N (ns)
      - ss_100C_4v50
      - 9.161
      - 2.882
+     - 22.050
    * - Internal energy of a Q rise / fall at 0.1 pF (fJ)
      - ss_100C_4v50
      - 548.1 / 487.5
      - 1543.8 / 555.4
+     - 757.7 / 1556.5
    * - Clock-to-Q at 0.1 pF, Q rising / falling (ns)
      - tt_025C_3v30
      - 1.182 / 0.673
      - 16.303 / 0.892
+     - 1.272 / 4.790
    * - Setup, the greater of D rising and falling (ns)
      - tt_025C_3v30
      - 0.161
      - 0.389
+     - 0.671
    * - Hold, the greater of D rising and falling (ns)
      - tt_025C_3v30
      - 0.020
      - -0.040
+     - -0.050
    * - Pin capacitance of D, rising / falling (fF)
      - tt_025C_3v30
      - 8.66 / 8.63
      - 9.56 / 11.74
+     - 17.00 / 10.69
    * - Pin capacitance of CLK_N, rising / falling (fF)
      - tt_025C_3v30
      - 11.36 / 11.35
      - 10.14 / 10.51
+     - 8.65 / 8.99
    * - max_transition on CLK_N (ns)
      - tt_025C_3v30
      - 19.406
      - 12.135
+     - 22.050
    * - Internal energy of a Q rise / fall at 0.1 pF (fJ)
      - tt_025C_3v30
      - 266.8 / 249.7
      - 2674.0 / 299.7
+     - 395.5 / 1767.4
    * - Clock-to-Q at 0.1 pF, Q rising / falling (ns)
      - ss_100C_3v00
      - 1.654 / 0.938
      - 15.791 / 1.205
+     - 1.799 / 10.931
    * - Setup, the greater of D rising and falling (ns)
      - ss_100C_3v00
      - 0.222
      - 0.686
+     - 1.448
    * - Hold, the greater of D rising and falling (ns)
      - ss_100C_3v00
      - 0.020
      - -0.061
+     - -0.066
    * - Pin capacitance of D, rising / falling (fF)
      - ss_100C_3v00
      - 8.69 / 8.70
      - 9.47 / 11.82
+     - 21.48 / 10.71
    * - Pin capacitance of CLK_N, rising / falling (fF)
      - ss_100C_3v00
      - 11.25 / 11.22
      - 10.03 / 10.42
+     - 8.57 / 8.90
    * - max_transition on CLK_N (ns)
      - ss_100C_3v00
      - 22.050
      - 17.753
+     - 22.050
    * - Internal energy of a Q rise / fall at 0.1 pF (fJ)
      - ss_100C_3v00
      - 218.0 / 205.9
      - 1329.9 / 235.9
+     - 325.6 / 2188.6
 
 tt_025C_5v00
 ^^^^^^^^^^^^
@@ -245,6 +275,63 @@ The table gives the figures of sweep5v_flop_i at this corner.
      - ns
    * - max_transition on CLK_N, 0.45 of the ramp
      - 1.891
+     - ns
+
+The table gives the figures of sweep5v_flop_ii at this corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Unit
+   * - Clock-to-Q, Q rising, 0.1 pF, 0.1 ns CLK_N slew
+     - 0.878
+     - ns
+   * - Clock-to-Q, Q falling, 0.1 pF, 0.1 ns CLK_N slew
+     - 1.411
+     - ns
+   * - Q slew, rising, 0.1 pF, 0.1 ns CLK_N slew
+     - 0.758
+     - ns
+   * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
+     - 0.877
+     - ns
+   * - Setup, D rising / falling, 0.1 ns CLK_N slew
+     - 0.237 / 0.121
+     - ns
+   * - Hold, D rising / falling, 0.1 ns CLK_N slew
+     - -0.045 / -0.081
+     - ns
+   * - Pin capacitance of D, rising / falling
+     - 11.96 / 10.83
+     - fF
+   * - Pin capacitance of CLK_N, rising / falling
+     - 8.74 / 9.05
+     - fF
+   * - Internal energy of a Q rise / fall, 0.1 pF, 0.1 ns CLK_N slew
+     - 949.8 / 1750.2
+     - fJ
+   * - Internal energy of a CLK_N rise / fall with Q held, 0.1 ns slew
+     - -36.7 / 220.4
+     - fJ
+   * - Leakage, least / mean / greatest of 8 states
+     - 88.7 / 132.4 / 191.6
+     - pW
+   * - Longest good 0 to 100% CLK_N ramp of the chain
+     - 49.00
+     - ns
+   * - Ramp one bisection step past it
+     - none, the longest ramp shifts
+     - ns
+   * - Bits lost on the finer integrator, by ramp
+     - 49.00 ns: 0
+     - 
+   * - Ramps tried that shifted every bit
+     - 2.00, 49.00
+     - ns
+   * - max_transition on CLK_N, 0.45 of the ramp
+     - 22.050
      - ns
 
 ss_100C_4v50
@@ -364,6 +451,63 @@ The table gives the figures of sweep5v_flop_i at this corner.
      - 2.882
      - ns
 
+The table gives the figures of sweep5v_flop_ii at this corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Unit
+   * - Clock-to-Q, Q rising, 0.1 pF, 0.1 ns CLK_N slew
+     - 1.179
+     - ns
+   * - Clock-to-Q, Q falling, 0.1 pF, 0.1 ns CLK_N slew
+     - 2.197
+     - ns
+   * - Q slew, rising, 0.1 pF, 0.1 ns CLK_N slew
+     - 1.016
+     - ns
+   * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
+     - 1.333
+     - ns
+   * - Setup, D rising / falling, 0.1 ns CLK_N slew
+     - 0.353 / 0.146
+     - ns
+   * - Hold, D rising / falling, 0.1 ns CLK_N slew
+     - -0.066 / -0.096
+     - ns
+   * - Pin capacitance of D, rising / falling
+     - 12.17 / 10.81
+     - fF
+   * - Pin capacitance of CLK_N, rising / falling
+     - 8.66 / 8.97
+     - fF
+   * - Internal energy of a Q rise / fall, 0.1 pF, 0.1 ns CLK_N slew
+     - 757.7 / 1556.5
+     - fJ
+   * - Internal energy of a CLK_N rise / fall with Q held, 0.1 ns slew
+     - -31.2 / 176.6
+     - fJ
+   * - Leakage, least / mean / greatest of 8 states
+     - 1006.7 / 1453.4 / 2086.9
+     - pW
+   * - Longest good 0 to 100% CLK_N ramp of the chain
+     - 49.00
+     - ns
+   * - Ramp one bisection step past it
+     - none, the longest ramp shifts
+     - ns
+   * - Bits lost on the finer integrator, by ramp
+     - 49.00 ns: 0
+     - 
+   * - Ramps tried that shifted every bit
+     - 2.00, 49.00
+     - ns
+   * - max_transition on CLK_N, 0.45 of the ramp
+     - 22.050
+     - ns
+
 tt_025C_3v30
 ^^^^^^^^^^^^
 
@@ -481,6 +625,63 @@ The table gives the figures of sweep5v_flop_i at this corner.
      - 12.135
      - ns
 
+The table gives the figures of sweep5v_flop_ii at this corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Unit
+   * - Clock-to-Q, Q rising, 0.1 pF, 0.1 ns CLK_N slew
+     - 1.272
+     - ns
+   * - Clock-to-Q, Q falling, 0.1 pF, 0.1 ns CLK_N slew
+     - 4.790
+     - ns
+   * - Q slew, rising, 0.1 pF, 0.1 ns CLK_N slew
+     - 1.064
+     - ns
+   * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
+     - 2.038
+     - ns
+   * - Setup, D rising / falling, 0.1 ns CLK_N slew
+     - 0.671 / 0.156
+     - ns
+   * - Hold, D rising / falling, 0.1 ns CLK_N slew
+     - -0.050 / -0.106
+     - ns
+   * - Pin capacitance of D, rising / falling
+     - 17.00 / 10.69
+     - fF
+   * - Pin capacitance of CLK_N, rising / falling
+     - 8.65 / 8.99
+     - fF
+   * - Internal energy of a Q rise / fall, 0.1 pF, 0.1 ns CLK_N slew
+     - 395.5 / 1767.4
+     - fJ
+   * - Internal energy of a CLK_N rise / fall with Q held, 0.1 ns slew
+     - -11.9 / 88.9
+     - fJ
+   * - Leakage, least / mean / greatest of 8 states
+     - 34.0 / 50.2 / 72.4
+     - pW
+   * - Longest good 0 to 100% CLK_N ramp of the chain
+     - 49.00
+     - ns
+   * - Ramp one bisection step past it
+     - none, the longest ramp shifts
+     - ns
+   * - Bits lost on the finer integrator, by ramp
+     - 49.00 ns: 0
+     - 
+   * - Ramps tried that shifted every bit
+     - 2.00, 49.00
+     - ns
+   * - max_transition on CLK_N, 0.45 of the ramp
+     - 22.050
+     - ns
+
 ss_100C_3v00
 ^^^^^^^^^^^^
 
@@ -596,4 +797,61 @@ The table gives the figures of sweep5v_flop_i at this corner.
      - ns
    * - max_transition on CLK_N, 0.45 of the ramp
      - 17.753
+     - ns
+
+The table gives the figures of sweep5v_flop_ii at this corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Unit
+   * - Clock-to-Q, Q rising, 0.1 pF, 0.1 ns CLK_N slew
+     - 1.799
+     - ns
+   * - Clock-to-Q, Q falling, 0.1 pF, 0.1 ns CLK_N slew
+     - 10.931
+     - ns
+   * - Q slew, rising, 0.1 pF, 0.1 ns CLK_N slew
+     - 1.489
+     - ns
+   * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
+     - 3.892
+     - ns
+   * - Setup, D rising / falling, 0.1 ns CLK_N slew
+     - 1.448 / 0.207
+     - ns
+   * - Hold, D rising / falling, 0.1 ns CLK_N slew
+     - -0.066 / -0.126
+     - ns
+   * - Pin capacitance of D, rising / falling
+     - 21.48 / 10.71
+     - fF
+   * - Pin capacitance of CLK_N, rising / falling
+     - 8.57 / 8.90
+     - fF
+   * - Internal energy of a Q rise / fall, 0.1 pF, 0.1 ns CLK_N slew
+     - 325.6 / 2188.6
+     - fJ
+   * - Internal energy of a CLK_N rise / fall with Q held, 0.1 ns slew
+     - -10.1 / 73.7
+     - fJ
+   * - Leakage, least / mean / greatest of 8 states
+     - 445.1 / 638.5 / 912.6
+     - pW
+   * - Longest good 0 to 100% CLK_N ramp of the chain
+     - 49.00
+     - ns
+   * - Ramp one bisection step past it
+     - none, the longest ramp shifts
+     - ns
+   * - Bits lost on the finer integrator, by ramp
+     - 49.00 ns: 0
+     - 
+   * - Ramps tried that shifted every bit
+     - 2.00, 49.00
+     - ns
+   * - max_transition on CLK_N, 0.45 of the ramp
+     - 22.050
      - ns

@@ -239,9 +239,41 @@ The table below gives circuit I at its seed as ``make views`` draws it on this s
    * - Time of ``python3 -m sweepflop.route`` on I
      - about 27 s on one core, most of it in the placer's listings
 
-9. Planted faults
------------------
+9. Result for sweep5v_flop_ii
+----------------------------
+
+The table below gives circuit II at its seed, reading ii_one at the study's sizing, as ``make views`` draws it on this step's closing commit. Every device is 0.50 um long, and the four forward devices XN2, XP3, XN4 and XP5 fold into two fingers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Value
+   * - Placer, first search
+     - OPTIMAL, 876 conflicts of 400,000
+   * - Orders refused by the router
+     - 7 better orders, each proved INFEASIBLE
+   * - Order drawn
+     - the 8th, channel density 3, 13 of 14 gate columns, 4 shared poly gates (XT2 with XP1 and XNCK with XPCK on CLK_N, XT4 with XP6 on CKB, XN3 with XP4 on Q), found by a listing of 1,607 conflicts
+   * - Router
+     - OPTIMAL, wire 138 grid steps, 7 tracks on channel rows 0, 1, 2, 3 and 5
+   * - Tracks
+     - MB and Q on row 0, M on row 1, CKB on row 2, SB on row 3, MA and SA on row 5
+   * - Height and area
+     - 7.20 um and 110.59 um2, the same as R and I
+   * - Drawn transistors
+     - 20 for the 16 of the schematic, the four forward devices as two fingers each
+   * - signoff drc, lvs, pex and original
+     - pass on sweep5v_flop_ii, on sweep5v_shift3_ii and on sweep5v_shift3_r_ii_i, which abuts R, II and I so that every seam between the circuits is judged with sweep5v_shift3_rir
+   * - Time of ``python3 -m sweepflop.route`` on II
+     - about 9 s on one core
+
+10. Planted faults
+------------------
 
 The patch tests/faults/spacing_dropped.patch removes the router's met1 spacing constraint between different nets on one row. Without it the router puts the tracks of M, MA, Q and SA of R on row 1 at the same wire length of 94 steps. On the routing grid they merge into one met1 shape, which DRC cannot see, and the grid check passes it too. Two fault entries of signoff/sweep5v.toml catch it. spacing_dropped_lvs redraws R with the patched router and fails signoff lvs on sweep5v_flop_r. spacing_dropped_router_test runs the router's test on tests/cases/route_spacing.toml, where two crossing nets are cheapest on one row (37 steps) and the spacing puts them on two (39 steps).
 
 Two faults test circuit I, and each draws the slice again from a patched schematic in a copy of the project. tests/faults/d_clk_swapped.patch moves every device terminal of I on D to CLK_N and every one on CLK_N to D, and leaves the port list as it is. The generator draws that too, since D may then reach its pin through a gate contact on the data row and CLK_N its met2 track through a via stack at a diffusion contact on the clock row. lvs matches the patched layout to the patched schematic, and the fault entry d_clk_swapped_logic expects signoff logic to fail on sweep5v_flop_i. tests/faults/feedback_cut.patch cuts the drain of keeper XN1 from MB, the master node that it holds low, and the fault entry feedback_cut expects spec retention_i to fail on the extracted slice. ``signoff run``'s faults check applies both.
+
+tests/faults/ii_slave_on_clk_n.patch gives the pass pair XT3 and XT4 and the clock gate XP6 of II's slave CLK_N in place of CKB, so that both stages are transparent while CLK_N is high and the clock inverter drives nothing. The patched schematic places and routes in the frame, and the fault entry ii_slave_on_clk_n_logic expects signoff logic to fail on sweep5v_flop_ii.

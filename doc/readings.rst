@@ -211,4 +211,4 @@ The study's sizing of ii_two already fills all 14 gate columns of each row. No k
 6. Open items
 -------------
 
-Both seeds miss the agreement row on their schematics at every corner and sample, with case:reading_choice. Circuit I is now drawn at its seed (doc/layout.rst, Section 8), and its extracted slice misses agreement_i in the same way, which signoff/pending lists with its numbers. The seed of II keeps agreement_ii/schematic there until II is drawn.
+Both seeds miss the agreement row on their schematics at every corner and sample, with case:reading_choice. Circuit I is now drawn at its seed (doc/layout.rst, Section 8), and its extracted slice misses agreement_i in the same way, which signoff/pending lists with its numbers. Circuit II is drawn at its seed too (Layout generation of the sweep5v slices, Section 9), and its extracted slice misses agreement_ii in the same way.

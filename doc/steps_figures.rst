@@ -90,6 +90,42 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 12.9
      - 35.9
      - yes
+   * - 10 kHz
+     - sweep5v_flop_ii
+     - tt_025C_5v00
+     - 159.456 / 188.827
+     - 0 / 2
+     - 0 / 2
+     - 17.5
+     - 38.2
+     - yes
+   * - 10 kHz
+     - sweep5v_flop_ii
+     - ss_100C_4v50
+     - 188.827 / 223.607
+     - 0 / 2
+     - 0 / 2
+     - 17.9
+     - 38.1
+     - yes
+   * - 10 kHz
+     - sweep5v_flop_ii
+     - tt_025C_3v30
+     - 439.714 / 520.705
+     - 0 / 3
+     - 0 / 5
+     - 14.1
+     - 32.5
+     - yes
+   * - 10 kHz
+     - sweep5v_flop_ii
+     - ss_100C_3v00
+     - 439.714 / 520.705
+     - 0 / 2
+     - 0 / 2
+     - 17.1
+     - 35.5
+     - yes
    * - 1 MHz
      - sweep5v_flop_r
      - tt_025C_5v00
@@ -162,6 +198,42 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 11.8
      - 32.4
      - yes
+   * - 1 MHz
+     - sweep5v_flop_ii
+     - tt_025C_5v00
+     - 155.924 / 189.346
+     - 0 / 2
+     - 0 / 2
+     - 17.2
+     - 34.4
+     - yes
+   * - 1 MHz
+     - sweep5v_flop_ii
+     - ss_100C_4v50
+     - 189.346 / 229.931
+     - 0 / 2
+     - 0 / 2
+     - 14.8
+     - 36.7
+     - yes
+   * - 1 MHz
+     - sweep5v_flop_ii
+     - tt_025C_3v30
+     - 1.000 / 499.999, the ends, as the top edge shifts
+     - 0 / 0
+     - 0 / 0
+     - 13.9
+     - 32.1
+     - yes
+   * - 1 MHz
+     - sweep5v_flop_ii
+     - ss_100C_3v00
+     - 411.743 / 499.999
+     - 0 / 2
+     - 0 / 0
+     - 10.7
+     - 34.9
+     - no
    * - 100 MHz
      - sweep5v_flop_r
      - tt_025C_5v00
@@ -234,13 +306,49 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 4.3
      - 28.6
      - yes
+   * - 100 MHz
+     - sweep5v_flop_ii
+     - tt_025C_5v00
+     - 1.000 / 4.999, the ends, as the top edge shifts
+     - 0 / 0
+     - 0 / 0
+     - 9.6
+     - 29.4
+     - yes
+   * - 100 MHz
+     - sweep5v_flop_ii
+     - ss_100C_4v50
+     - 1.000 / 4.999, the ends, as the top edge shifts
+     - 0 / 0
+     - 0 / 0
+     - 9.2
+     - 32.6
+     - yes
+   * - 100 MHz
+     - sweep5v_flop_ii
+     - tt_025C_3v30
+     - 1.000 / 4.999, the ends, as the shortest edge fails
+     - 21 / 21
+     - 21 / 21
+     - 5.1
+     - 27.7
+     - yes
+   * - 100 MHz
+     - sweep5v_flop_ii
+     - ss_100C_3v00
+     - 1.000 / 4.999, the ends, as the shortest edge fails
+     - 21 / 21
+     - 21 / 21
+     - 4.4
+     - 24.0
+     - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_r
      - tt_025C_5v00
      - 15.219 / 15.953
      - 0 / 6
      - 0 / 6
-     - 12.9
+     - 12.8
      - 33.2
      - yes
    * - 10 MHz, max_transition
@@ -306,6 +414,42 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 9.7
      - 32.9
      - yes
+   * - 10 MHz, max_transition
+     - sweep5v_flop_ii
+     - tt_025C_5v00
+     - 2.000 / 49.000, the ends, as the top ramp of 49 ns shifts
+     - 0 / 0
+     - 0 / 0
+     - 11.6
+     - 31.6
+     - yes
+   * - 10 MHz, max_transition
+     - sweep5v_flop_ii
+     - ss_100C_4v50
+     - 2.000 / 49.000, the ends, as the top ramp of 49 ns shifts
+     - 0 / 0
+     - 0 / 0
+     - 11.6
+     - 32.4
+     - yes
+   * - 10 MHz, max_transition
+     - sweep5v_flop_ii
+     - tt_025C_3v30
+     - 2.000 / 49.000, the ends, as the top ramp of 49 ns shifts
+     - 0 / 0
+     - 0 / 0
+     - 11.4
+     - 27.1
+     - yes
+   * - 10 MHz, max_transition
+     - sweep5v_flop_ii
+     - ss_100C_3v00
+     - 2.000 / 49.000, the ends, as the top ramp of 49 ns shifts
+     - 0 / 0
+     - 0 / 0
+     - 10.1
+     - 29.2
+     - yes
 
 The second table gives the largest time step that each search takes by the rule of
 sweepflop/steps.py, and the CPU seconds of all its runs at each step.
@@ -319,22 +463,22 @@ sweepflop/steps.py, and the CPU seconds of all its runs at each step.
      - CPU s at 1/1000
      - Largest time step
    * - 10 kHz
-     - 16 of 16
-     - 99.6
-     - 296.2
+     - 24 of 24
+     - 166.2
+     - 440.5
      - 2 us, 1/50 of the period
    * - 1 MHz
-     - 16 of 16
-     - 108.9
-     - 306.7
-     - 20 ns, 1/50 of the period
+     - 23 of 24
+     - 165.7
+     - 444.7
+     - 1000 ps, 1/1000 of the period
    * - 100 MHz
-     - 16 of 16
-     - 67.2
-     - 305.0
+     - 24 of 24
+     - 95.5
+     - 418.7
      - 200 ps, 1/50 of the period
    * - 10 MHz, max_transition
-     - 15 of 16
-     - 94.4
-     - 285.9
+     - 23 of 24
+     - 139.0
+     - 406.1
      - 100 ps, 1/1000 of the period

@@ -397,4 +397,175 @@ library ("sweep5v__ss_100C_3v00") {
             }
         }
     }
+    cell ("sweep5v_flop_ii") {
+        area : 110.592;
+        cell_leakage_power : 0.638498;
+        leakage_power () {
+            value : 0.561428;
+            when : "!CLK_N&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.912642;
+            when : "!CLK_N&!D&Q";
+        }
+        leakage_power () {
+            value : 0.729509;
+            when : "!CLK_N&D&!Q";
+        }
+        leakage_power () {
+            value : 0.583111;
+            when : "!CLK_N&D&Q";
+        }
+        leakage_power () {
+            value : 0.466697;
+            when : "CLK_N&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.841841;
+            when : "CLK_N&!D&Q";
+        }
+        leakage_power () {
+            value : 0.567644;
+            when : "CLK_N&D&!Q";
+        }
+        leakage_power () {
+            value : 0.445108;
+            when : "CLK_N&D&Q";
+        }
+        ff ("IQ", "IQ_N") {
+            clocked_on : "!CLK_N";
+            next_state : "D";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pin ("CLK_N") {
+            direction : "input";
+            clock : "true";
+            capacitance : 0.00873899;
+            rise_capacitance : 0.00857408;
+            fall_capacitance : 0.0089039;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_transition : 22.05;
+            internal_power () {
+                rise_power ("input_energy_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    values ("-0.0101038, -0.0102764, 0.0149476, 0.231595");
+                }
+                fall_power ("input_energy_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    values ("0.0737143, 0.0771752, 0.11067, 0.330129");
+                }
+            }
+        }
+        pin ("D") {
+            direction : "input";
+            capacitance : 0.0160941;
+            rise_capacitance : 0.021483;
+            fall_capacitance : 0.0107052;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("scalar") {
+                    values ("-0.00210968");
+                }
+                fall_power ("scalar") {
+                    values ("0.00208264");
+                }
+            }
+            timing () {
+                related_pin : "CLK_N";
+                timing_type : "setup_falling";
+                rise_constraint ("constraint_template") {
+                    index_1 ("0.1, 3.64983, 22.05");
+                    values ("1.44808, 4.94624, 23.4028");
+                }
+                fall_constraint ("constraint_template") {
+                    index_1 ("0.1, 3.64983, 22.05");
+                    values ("0.206868, 2.94393, 16.4717");
+                }
+            }
+            timing () {
+                related_pin : "CLK_N";
+                timing_type : "hold_falling";
+                rise_constraint ("constraint_template") {
+                    index_1 ("0.1, 3.64983, 22.05");
+                    values ("-0.0655924, 0.389638, 3.79175");
+                }
+                fall_constraint ("constraint_template") {
+                    index_1 ("0.1, 3.64983, 22.05");
+                    values ("-0.126139, -2.35948, -12.9653");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+            max_capacitance : 0.15;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "CLK_N";
+                rise_power ("output_energy_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.236504, 0.253403, 0.281647, 0.325558, 0.368946", \
+                            "0.237924, 0.254802, 0.28313, 0.326852, 0.370194", \
+                            "0.280188, 0.297566, 0.326649, 0.369681, 0.413038", \
+                            "0.548792, 0.568091, 0.598481, 0.644411, 0.68948");
+                }
+                fall_power ("output_energy_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.536333, 0.833247, 1.36953, 2.18855, 2.96723", \
+                            "0.543105, 0.838746, 1.37811, 2.20192, 2.98407", \
+                            "0.633721, 0.925429, 1.46362, 2.29789, 3.09073", \
+                            "1.49619, 1.77347, 2.27988, 3.09174, 3.87916");
+                }
+            }
+            timing () {
+                related_pin : "CLK_N";
+                timing_type : "falling_edge";
+                timing_sense : "non_unate";
+                cell_rise ("delay_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.8077, 0.9787, 1.2921, 1.799, 2.3006", \
+                            "0.984965, 1.15476, 1.46886, 1.97506, 2.47626", \
+                            "1.82449, 1.99849, 2.31589, 2.82619, 3.32679", \
+                            "5.2262, 5.4213, 5.7545, 6.2795, 6.7919");
+                }
+                cell_fall ("delay_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("2.38363, 3.88643, 6.64493, 10.9313, 15.0521", \
+                            "2.58686, 4.08406, 6.85716, 11.1672, 15.3039", \
+                            "3.62028, 5.10328, 7.86978, 12.2286, 16.4139", \
+                            "9.7967, 11.2279, 13.8636, 18.1343, 22.2962");
+                }
+                rise_transition ("delay_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.1988, 0.3959, 0.8037, 1.4892, 2.17", \
+                            "0.1982, 0.3958, 0.804, 1.4888, 2.1684", \
+                            "0.2047, 0.3999, 0.8045, 1.4866, 2.1711", \
+                            "0.232, 0.4182, 0.8164, 1.4989, 2.1812");
+                }
+                fall_transition ("delay_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.6331, 1.171, 2.1979, 3.8919, 5.5638", \
+                            "0.6338, 1.1699, 2.2015, 3.8962, 5.5689", \
+                            "0.6382, 1.1782, 2.2034, 3.9035, 5.5791", \
+                            "0.6795, 1.1999, 2.2197, 3.9258, 5.5951");
+                }
+            }
+        }
+    }
 }

@@ -397,4 +397,175 @@ library ("sweep5v__ss_100C_4v50") {
             }
         }
     }
+    cell ("sweep5v_flop_ii") {
+        area : 110.592;
+        cell_leakage_power : 1.45341;
+        leakage_power () {
+            value : 1.27512;
+            when : "!CLK_N&!D&!Q";
+        }
+        leakage_power () {
+            value : 2.08685;
+            when : "!CLK_N&!D&Q";
+        }
+        leakage_power () {
+            value : 1.65704;
+            when : "!CLK_N&D&!Q";
+        }
+        leakage_power () {
+            value : 1.33156;
+            when : "!CLK_N&D&Q";
+        }
+        leakage_power () {
+            value : 1.063;
+            when : "CLK_N&!D&!Q";
+        }
+        leakage_power () {
+            value : 1.91745;
+            when : "CLK_N&!D&Q";
+        }
+        leakage_power () {
+            value : 1.28955;
+            when : "CLK_N&D&!Q";
+        }
+        leakage_power () {
+            value : 1.00669;
+            when : "CLK_N&D&Q";
+        }
+        ff ("IQ", "IQ_N") {
+            clocked_on : "!CLK_N";
+            next_state : "D";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pin ("CLK_N") {
+            direction : "input";
+            clock : "true";
+            capacitance : 0.0088167;
+            rise_capacitance : 0.00866416;
+            fall_capacitance : 0.00896924;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_transition : 22.05;
+            internal_power () {
+                rise_power ("input_energy_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    values ("-0.0312021, -0.0115416, 0.195537, 1.61116");
+                }
+                fall_power ("input_energy_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    values ("0.176605, 0.204382, 0.428775, 1.85236");
+                }
+            }
+        }
+        pin ("D") {
+            direction : "input";
+            capacitance : 0.0114914;
+            rise_capacitance : 0.0121711;
+            fall_capacitance : 0.0108117;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("scalar") {
+                    values ("-0.00469989");
+                }
+                fall_power ("scalar") {
+                    values ("0.00466805");
+                }
+            }
+            timing () {
+                related_pin : "CLK_N";
+                timing_type : "setup_falling";
+                rise_constraint ("constraint_template") {
+                    index_1 ("0.1, 3.64983, 22.05");
+                    values ("0.35319, 2.82488, 15.9417");
+                }
+                fall_constraint ("constraint_template") {
+                    index_1 ("0.1, 3.64983, 22.05");
+                    values ("0.146322, 2.25124, 12.313");
+                }
+            }
+            timing () {
+                related_pin : "CLK_N";
+                timing_type : "hold_falling";
+                rise_constraint ("constraint_template") {
+                    index_1 ("0.1, 3.64983, 22.05");
+                    values ("-0.0655924, 0.476225, 6.44189");
+                }
+                fall_constraint ("constraint_template") {
+                    index_1 ("0.1, 3.64983, 22.05");
+                    values ("-0.0958659, -1.82914, -10.9675");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+            max_capacitance : 0.15;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "CLK_N";
+                rise_power ("output_energy_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.540359, 0.577964, 0.647915, 0.757659, 0.866951", \
+                            "0.568403, 0.606844, 0.677131, 0.786805, 0.896317", \
+                            "0.837538, 0.879028, 0.951183, 1.06403, 1.1707", \
+                            "2.44987, 2.50996, 2.59539, 2.71708, 2.83394");
+                }
+                fall_power ("output_energy_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.628392, 0.785194, 1.07991, 1.5565, 2.02613", \
+                            "0.670332, 0.826602, 1.1231, 1.60178, 2.07293", \
+                            "1.09537, 1.257, 1.55337, 2.03738, 2.51381", \
+                            "3.98678, 4.29352, 4.77002, 5.41736, 5.98129");
+                }
+            }
+            timing () {
+                related_pin : "CLK_N";
+                timing_type : "falling_edge";
+                timing_sense : "non_unate";
+                cell_rise ("delay_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.5188, 0.6309, 0.8397, 1.1789, 1.5148", \
+                            "0.695365, 0.807865, 1.01666, 1.35626, 1.69086", \
+                            "1.52769, 1.64869, 1.86319, 2.20589, 2.54339", \
+                            "5.0469, 5.2332, 5.4905, 5.8638, 6.2196");
+                }
+                cell_fall ("delay_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.710033, 0.957833, 1.42833, 2.19683, 2.95873", \
+                            "0.902158, 1.14976, 1.62226, 2.39336, 3.15566", \
+                            "1.92738, 2.18958, 2.66718, 3.44708, 4.21698", \
+                            "7.4725, 7.962, 8.7305, 9.7781, 10.6921");
+                }
+                rise_transition ("delay_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.1374, 0.2711, 0.5471, 1.0155, 1.4846", \
+                            "0.1372, 0.2705, 0.547, 1.016, 1.4804", \
+                            "0.1526, 0.2785, 0.5526, 1.0187, 1.4829", \
+                            "0.225, 0.3289, 0.5785, 1.0345, 1.5035");
+                }
+                fall_transition ("delay_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.2211, 0.3985, 0.7515, 1.3325, 1.9141", \
+                            "0.2211, 0.3991, 0.7515, 1.3353, 1.9146", \
+                            "0.2567, 0.4244, 0.7622, 1.341, 1.9213", \
+                            "0.472, 0.7124, 1.1043, 1.6669, 2.197");
+                }
+            }
+        }
+    }
 }

@@ -397,4 +397,175 @@ library ("sweep5v__tt_025C_3v30") {
             }
         }
     }
+    cell ("sweep5v_flop_ii") {
+        area : 110.592;
+        cell_leakage_power : 0.0501786;
+        leakage_power () {
+            value : 0.0458053;
+            when : "!CLK_N&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.0723801;
+            when : "!CLK_N&!D&Q";
+        }
+        leakage_power () {
+            value : 0.0579404;
+            when : "!CLK_N&D&!Q";
+        }
+        leakage_power () {
+            value : 0.0481218;
+            when : "!CLK_N&D&Q";
+        }
+        leakage_power () {
+            value : 0.0363539;
+            when : "CLK_N&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.060925;
+            when : "CLK_N&!D&Q";
+        }
+        leakage_power () {
+            value : 0.0458641;
+            when : "CLK_N&D&!Q";
+        }
+        leakage_power () {
+            value : 0.0340379;
+            when : "CLK_N&D&Q";
+        }
+        ff ("IQ", "IQ_N") {
+            clocked_on : "!CLK_N";
+            next_state : "D";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pin ("CLK_N") {
+            direction : "input";
+            clock : "true";
+            capacitance : 0.00882074;
+            rise_capacitance : 0.00864863;
+            fall_capacitance : 0.00899285;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_transition : 22.05;
+            internal_power () {
+                rise_power ("input_energy_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    values ("-0.0119034, -0.010273, 0.0515495, 0.506978");
+                }
+                fall_power ("input_energy_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    values ("0.0888848, 0.0995438, 0.170654, 0.629329");
+                }
+            }
+        }
+        pin ("D") {
+            direction : "input";
+            capacitance : 0.0138442;
+            rise_capacitance : 0.0169962;
+            fall_capacitance : 0.0106922;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("scalar") {
+                    values ("-0.00251969");
+                }
+                fall_power ("scalar") {
+                    values ("0.00246814");
+                }
+            }
+            timing () {
+                related_pin : "CLK_N";
+                timing_type : "setup_falling";
+                rise_constraint ("constraint_template") {
+                    index_1 ("0.1, 3.64983, 22.05");
+                    values ("0.671061, 3.79897, 20.6304");
+                }
+                fall_constraint ("constraint_template") {
+                    index_1 ("0.1, 3.64983, 22.05");
+                    values ("0.156413, 2.73829, 15.5747");
+                }
+            }
+            timing () {
+                related_pin : "CLK_N";
+                timing_type : "hold_falling";
+                rise_constraint ("constraint_template") {
+                    index_1 ("0.1, 3.64983, 22.05");
+                    values ("-0.0504557, 0.465401, 5.21875");
+                }
+                fall_constraint ("constraint_template") {
+                    index_1 ("0.1, 3.64983, 22.05");
+                    values ("-0.105957, -2.13219, -12.3538");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+            max_capacitance : 0.15;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "CLK_N";
+                rise_power ("output_energy_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.286243, 0.306726, 0.341969, 0.395501, 0.450288", \
+                            "0.293741, 0.314377, 0.349739, 0.403594, 0.457992", \
+                            "0.380602, 0.401971, 0.438246, 0.49326, 0.545011", \
+                            "0.919509, 0.943562, 0.981917, 1.03882, 1.09538");
+                }
+                fall_power ("output_energy_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.491905, 0.714257, 1.12221, 1.76738, 2.39575", \
+                            "0.507466, 0.726761, 1.13628, 1.7861, 2.41688", \
+                            "0.663378, 0.880513, 1.29878, 1.95769, 2.59856", \
+                            "2.17946, 2.44053, 2.87213, 3.5231, 4.1546");
+                }
+            }
+            timing () {
+                related_pin : "CLK_N";
+                timing_type : "falling_edge";
+                timing_sense : "non_unate";
+                cell_rise ("delay_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.5611, 0.6817, 0.907, 1.272, 1.6352", \
+                            "0.743865, 0.864665, 1.08946, 1.45506, 1.81766", \
+                            "1.57409, 1.69869, 1.92649, 2.29369, 2.65739", \
+                            "5.2428, 5.3846, 5.6271, 6.0083, 6.3807");
+                }
+                cell_fall ("delay_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("1.17503, 1.79353, 2.94473, 4.79003, 6.60293", \
+                            "1.37586, 1.98806, 3.14296, 4.99946, 6.81906", \
+                            "2.35368, 2.96478, 4.14148, 6.01948, 7.86168", \
+                            "8.6025, 9.3364, 10.5569, 12.4221, 14.2454");
+                }
+                rise_transition ("delay_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.1384, 0.2805, 0.5736, 1.0639, 1.5563", \
+                            "0.1383, 0.2804, 0.5732, 1.0652, 1.5563", \
+                            "0.1445, 0.2828, 0.5747, 1.0672, 1.5581", \
+                            "0.1691, 0.3004, 0.5848, 1.0748, 1.5666");
+                }
+                fall_transition ("delay_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.3247, 0.6076, 1.1451, 2.0379, 2.9333", \
+                            "0.3247, 0.6083, 1.1452, 2.04, 2.9355", \
+                            "0.3314, 0.6163, 1.1519, 2.045, 2.941", \
+                            "0.4075, 0.6822, 1.1872, 2.0568, 2.9509");
+                }
+            }
+        }
+    }
 }

@@ -397,4 +397,175 @@ library ("sweep5v__tt_025C_5v00") {
             }
         }
     }
+    cell ("sweep5v_flop_ii") {
+        area : 110.592;
+        cell_leakage_power : 0.132372;
+        leakage_power () {
+            value : 0.119426;
+            when : "!CLK_N&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.191606;
+            when : "!CLK_N&!D&Q";
+        }
+        leakage_power () {
+            value : 0.150849;
+            when : "!CLK_N&D&!Q";
+        }
+        leakage_power () {
+            value : 0.128945;
+            when : "!CLK_N&D&Q";
+        }
+        leakage_power () {
+            value : 0.0982769;
+            when : "CLK_N&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.160345;
+            when : "CLK_N&!D&Q";
+        }
+        leakage_power () {
+            value : 0.120779;
+            when : "CLK_N&D&!Q";
+        }
+        leakage_power () {
+            value : 0.0887491;
+            when : "CLK_N&D&Q";
+        }
+        ff ("IQ", "IQ_N") {
+            clocked_on : "!CLK_N";
+            next_state : "D";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pin ("CLK_N") {
+            direction : "input";
+            clock : "true";
+            capacitance : 0.0088953;
+            rise_capacitance : 0.00873774;
+            fall_capacitance : 0.00905286;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            max_transition : 22.05;
+            internal_power () {
+                rise_power ("input_energy_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    values ("-0.0366822, 0.00928447, 0.438185, 3.21965");
+                }
+                fall_power ("input_energy_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    values ("0.220419, 0.285795, 0.734294, 3.52644");
+                }
+            }
+        }
+        pin ("D") {
+            direction : "input";
+            capacitance : 0.0113921;
+            rise_capacitance : 0.0119576;
+            fall_capacitance : 0.0108267;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                rise_power ("scalar") {
+                    values ("-0.00574714");
+                }
+                fall_power ("scalar") {
+                    values ("0.00568432");
+                }
+            }
+            timing () {
+                related_pin : "CLK_N";
+                timing_type : "setup_falling";
+                rise_constraint ("constraint_template") {
+                    index_1 ("0.1, 3.64983, 22.05");
+                    values ("0.237142, 2.47853, 14.3108");
+                }
+                fall_constraint ("constraint_template") {
+                    index_1 ("0.1, 3.64983, 22.05");
+                    values ("0.121094, 2.0456, 11.2937");
+                }
+            }
+            timing () {
+                related_pin : "CLK_N";
+                timing_type : "hold_falling";
+                rise_constraint ("constraint_template") {
+                    index_1 ("0.1, 3.64983, 22.05");
+                    values ("-0.0454102, 0.75763, 7.66504");
+                }
+                fall_constraint ("constraint_template") {
+                    index_1 ("0.1, 3.64983, 22.05");
+                    values ("-0.0807292, -1.71008, -10.3967");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+            max_capacitance : 0.15;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            internal_power () {
+                related_pin : "CLK_N";
+                rise_power ("output_energy_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.672843, 0.71955, 0.808219, 0.949847, 1.08768", \
+                            "0.74172, 0.78911, 0.877997, 1.01877, 1.15686", \
+                            "1.2711, 1.32429, 1.41521, 1.55914, 1.69957", \
+                            "4.36131, 4.4439, 4.55759, 4.71462, 4.86114");
+                }
+                fall_power ("output_energy_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.745328, 0.915391, 1.23345, 1.75019, 2.26136", \
+                            "0.840751, 1.00849, 1.32766, 1.84646, 2.36089", \
+                            "1.64837, 1.84656, 2.18839, 2.71213, 3.22446", \
+                            "6.68762, 7.092, 7.72177, 8.57225, 9.30901");
+                }
+            }
+            timing () {
+                related_pin : "CLK_N";
+                timing_type : "falling_edge";
+                timing_sense : "non_unate";
+                cell_rise ("delay_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.3826, 0.4654, 0.6221, 0.8781, 1.1319", \
+                            "0.565065, 0.648265, 0.805065, 1.06116, 1.31456", \
+                            "1.40939, 1.50199, 1.66349, 1.92269, 2.17789", \
+                            "5.135, 5.2933, 5.4979, 5.785, 6.0558");
+                }
+                cell_fall ("delay_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.485433, 0.640333, 0.932933, 1.41103, 1.88593", \
+                            "0.683958, 0.838458, 1.13096, 1.61006, 2.08746", \
+                            "1.72558, 1.91298, 2.23028, 2.71568, 3.19398", \
+                            "7.2763, 7.6423, 8.2205, 9.0067, 9.6906");
+                }
+                rise_transition ("delay_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.0997, 0.2003, 0.407, 0.7581, 1.1075", \
+                            "0.1003, 0.2004, 0.4076, 0.7585, 1.1058", \
+                            "0.1172, 0.2083, 0.4117, 0.7616, 1.1092", \
+                            "0.19, 0.2621, 0.4361, 0.7736, 1.1199");
+                }
+                fall_transition ("delay_template") {
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
+                    values ("0.1461, 0.2607, 0.4922, 0.8765, 1.2596", \
+                            "0.148, 0.2622, 0.493, 0.8769, 1.2615", \
+                            "0.1952, 0.3099, 0.519, 0.8864, 1.2658", \
+                            "0.3628, 0.5468, 0.842, 1.2673, 1.6562");
+                }
+            }
+        }
+    }
 }

@@ -7,6 +7,7 @@ import csv
 import dataclasses
 import json
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -26,9 +27,10 @@ from matplotlib.lines import Line2D
 from pypdf import PdfReader
 from pypdf.errors import PdfReadError
 
-from sweepflop import bench, edges, frame, harness, liberty, measure, readings, verilog
+from sweepflop import bench, edges, frame, harness, liberty, measure, netlist, readings, verilog
 
 ROOT       = Path(__file__).resolve().parent.parent
+SCHEMATICS = ROOT / "cells"
 COMMAND    = "python3 -m sweepflop.datasheet"
 GENERATED  = f"Written by {COMMAND}; change the generator, not this file."
 MONTECARLO = "doc/montecarlo_figures.rst"
@@ -70,6 +72,11 @@ CELLS = {
         "sweep5v_flop_i is a 5 V static D flip-flop slice of circuit I of the study, "
         "at its least-change seed.",
         14, "200 MHz", {"10khz": "1.5 us", "1mhz": "no limit", "100mhz": "no limit"}, "3.06 (a)"),
+    "sweep5v_flop_ii": Cell(
+        "sweep5v_flop_ii", "ii",
+        "sweep5v_flop_ii is a 5 V static D flip-flop slice of circuit II of the study, "
+        "at its seed, which is the study's sizing.",
+        16, "200 MHz", {"10khz": "no limit", "1mhz": "no limit", "100mhz": "no limit"}, "4.20 (a)"),
 }
 
 # (key of the edges figures, words, clock frequency in Hz) of each search
@@ -87,9 +94,9 @@ DISAGREE  = "\u2020"
 # (mark, text) of each note below the study table
 NOTES = {
     "band": ("(a)", "The study's dead band by the plan's definition, from the levels of its Table 1 "
-                    "(R 2.70 - 2.13 V, I 4.06 - 1.00 V). The study's own text gives 0.53 V for R beside "
-                    "the same pair and 3.36 V for I from 4.06 - 0.70 V, which pairs the master's D-rising "
-                    "level with the slave's Q-falling one."),
+                    "(R 2.70 - 2.13 V, I 4.06 - 1.00 V, II 4.50 - 0.30 V). The study's own text gives 0.53 V "
+                    "for R beside the same pair and 3.36 V for I from 4.06 - 0.70 V, which pairs the master's "
+                    "D-rising level with the slave's Q-falling one."),
     "ninety": ("(b)", "Table 1 of the study prints 90 for R at 1 MHz in a column headed in us, which is "
                       "longer than the 0.5 us half period. It is shown as printed."),
     "edges": ("", "An edge that shifts every bit at half the period means no limit. The edges are in ns, "
@@ -152,8 +159,10 @@ class Sheet:
     paths:     dict     # input: path, CORNER standing for each corner's name
     commit:    str
     waves:     dict     # trace name: (clock, output, level or None), and "vdd"
-    edges:     dict     # cell: corner: frequency key: Edge, for every drawn cell
+    edges:     dict     # cell: corner: frequency key: Edge, for every cell in the edge plot
     layout:    dict     # layer name: polygons, and "outline"
+    lengths:   str      # gate lengths of the schematic's devices, in words
+    spread:    bool     # whether the mismatch spread file holds the cell
 
 
 def volts(value):
@@ -172,6 +181,61 @@ def number(value, what):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise DatasheetError(f"{what} is {value!r}, not a finite number")
     return float(value)
+
+
+# ----------------------------------------------------------------------
+# Schematic
+# ----------------------------------------------------------------------
+
+def schematic(cell):
+    return SCHEMATICS / f"flop_{cell.circuit}.cdl"
+
+
+def shown_path(path):
+    """A path from the project root where it lies inside it."""
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def listed(words):
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
+def numbered(name):
+    """Sort key of a device by its number, so that N1, P2, N3 and P4 read in the plan's order."""
+    found = re.search(r"(\d+)$", name)
+    return (int(found[1]) if found else 0, name)
+
+
+def gate_lengths(path, name, transistors):
+    """The gate lengths of a schematic's devices in words, the most common length first."""
+    try:
+        circuit = netlist.read(path, name)
+    except OSError as error:
+        raise DatasheetError(f"can't read the schematic {path}: {error.strerror}") from None
+    except ValueError as error:
+        raise DatasheetError(f"can't read the device sizes of {name} in {path}: {error}") from None
+    if len(circuit.devices) != transistors:
+        raise DatasheetError(f"{path}: {name} has {len(circuit.devices)} devices, not {transistors}")
+
+    groups = {}
+    for device in circuit.devices.values():
+        if not math.isfinite(device.length) or device.length <= 0:
+            raise DatasheetError(f"{path}: {device.name} of {name} has length {device.length} um")
+        groups.setdefault(f"{device.length:.2f}", []).append(device.name)
+    common = max(groups, key=lambda length: (len(groups[length]), -float(length)))
+    if len(groups) == 1:
+        return f"L = {common} um for every device"
+    others = [f"{listed(sorted(groups[length], key=numbered))} at {length} um"
+              for length in sorted(groups, key=float) if length != common]
+    return f"L = {common} um except " + ", and ".join(others)
+
+
+def devices(sheet):
+    """The design section's sentence on the transistors and their lengths."""
+    return (f"The slice has {sheet.cell.transistors} transistors, each a sky130_fd_pr__nfet_g5v0d10v5 or "
+            f"sky130_fd_pr__pfet_g5v0d10v5, and its schematic {sheet.paths['schematic']} gives "
+            f"{sheet.lengths}.")
 
 
 # ----------------------------------------------------------------------
@@ -608,11 +672,18 @@ def study_rows(cell, data, table, edges, corners, path):
     return rows, failures, runs
 
 
-def gather(name, inputs):
+def gather(name, inputs, cells=tuple(CELLS)):
     """Everything that one cell's datasheet shows, or a DatasheetError naming the missing input."""
-    if name not in CELLS:
-        raise DatasheetError(f"no datasheet is defined for {name}; the drawn cells are {', '.join(CELLS)}")
+    for each in [name, *cells]:
+        if each not in CELLS:
+            raise DatasheetError(f"no datasheet is defined for {each}; the drawn cells are {', '.join(CELLS)}")
     cell = CELLS[name]
+
+    # The edge plot sets the cell beside every other cell given a datasheet with it.
+    plotted = [other for other in CELLS.values() if other.name in cells or other.name == name]
+    path = schematic(cell)
+    lengths = gate_lengths(path, cell.name, cell.transistors)
+
     try:
         corners = list(harness.ci_corners())
     except harness.JobError as error:
@@ -627,7 +698,7 @@ def gather(name, inputs):
     data = read_json(inputs.deadband)
     table = values_table(inputs.signoff)
     edges, searches = {}, {}
-    for other in CELLS.values():
+    for other in plotted:
         edges[other.name], searches[other.name] = edges_of(inputs.signoff, other, corners)
     rows, failures, runs = study_rows(cell, data, table, edges[cell.name], corners, inputs.deadband)
 
@@ -648,17 +719,19 @@ def gather(name, inputs):
     if not isinstance(command, str) or not command.strip():
         raise DatasheetError(f"{inputs.deadband} names no command that made it")
     spec = Path(inputs.signoff) / "spec"
-    paths = {"lib":      str(Path(inputs.lib) / liberty.file_name("CORNER")),
-             "deadband": str(inputs.deadband),
-             "command":  command,
-             "nominal":  str(folder.parent / "CORNER"),
-             "levels":   str(folder / "levels_25ns.txt"),
-             "signoff":  str(inputs.signoff),
-             "edges":    str(spec / f"edges_{cell.circuit}" / "CORNER" / "post.log"),
-             "values":   str(spec / "values.csv"),
-             "gds":      str(Path(inputs.gds) / f"{cell.name}.gds")}
+    paths = {"lib":       str(Path(inputs.lib) / liberty.file_name("CORNER")),
+             "deadband":  str(inputs.deadband),
+             "command":   command,
+             "nominal":   str(folder.parent / "CORNER"),
+             "levels":    str(folder / "levels_25ns.txt"),
+             "signoff":   str(inputs.signoff),
+             "edges":     str(spec / f"edges_{cell.circuit}" / "CORNER" / "post.log"),
+             "values":    str(spec / "values.csv"),
+             "gds":       str(Path(inputs.gds) / f"{cell.name}.gds"),
+             "schematic": shown_path(path)}
     return Sheet(cell, corners, pins, timing, rows, notes, misses_of(data, cell, inputs.deadband), failures,
-                 searches[cell.name], paths, describe(), waves, edges, layout_shapes(inputs.gds, cell))
+                 searches[cell.name], paths, describe(), waves, edges, layout_shapes(inputs.gds, cell), lengths,
+                 in_spread(cell))
 
 
 # ----------------------------------------------------------------------
@@ -671,7 +744,19 @@ TEXT          = 7.0             # body size, points
 SMALL         = 6.2
 LINE          = 0.118           # one line of table text, inches
 CORNER_COLOURS = ("#1b6fb5", "#d9541e", "#2a9d4a", "#8a3ab9")
-CELL_STYLES    = {"r": "-", "i": "--"}
+
+
+@dataclasses.dataclass(frozen=True)
+class Style:
+    line:  str      # line style
+    fill:  str      # marker fill style, any empty half white
+    shift: float    # factor on the clock frequency, so that the circuits stand apart
+    words: str      # legend text after the circuit's name
+
+
+CELL_STYLES = {"r":  Style("-",  "full",   0.7,  "filled, left"),
+               "i":  Style("--", "none",   1.0,  "open, middle"),
+               "ii": Style("-.", "bottom", 1.43, "half filled, right")}
 
 
 class Page:
@@ -761,36 +846,51 @@ def level_plot(axes, sheet):
                 borderaxespad=0)
 
 
+def marker_fill(style, colour):
+    return {"fillstyle": style.fill, "markerfacecolor": colour, "markerfacecoloralt": "white"}
+
+
+def circuits(sheet):
+    """The circuits of the edge plot, as R, I and II."""
+    return listed([CELLS[name].circuit.upper() for name in sheet.edges])
+
+
+def edge_title(sheet):
+    return f"Longest tolerated edge, {circuits(sheet)}"
+
+
 def edge_plot(axes, sheet):
     frequencies = [frequency for _, _, frequency in FREQUENCIES]
     axes.plot(frequencies, [0.5e9 / frequency for frequency in frequencies], color="grey",
               linestyle=":", linewidth=0.8)
-    for cell in CELLS.values():
-        shift = 0.88 if cell.circuit == "r" else 1.12
+    for name in sheet.edges:
+        style = CELL_STYLES[CELLS[name].circuit]
         for colour, corner in zip(CORNER_COLOURS, sheet.corners):
-            cases = [sheet.edges[cell.name][corner.name][key] for key, _, _ in FREQUENCIES]
-            places = [frequency * shift for frequency in frequencies]
-            axes.plot(places, [case.plotted() for case in cases], color=colour,
-                      linestyle=CELL_STYLES[cell.circuit], linewidth=0.9)
+            cases = [sheet.edges[name][corner.name][key] for key, _, _ in FREQUENCIES]
+            places = [frequency * style.shift for frequency in frequencies]
+            axes.plot(places, [case.plotted() for case in cases], color=colour, linestyle=style.line,
+                      linewidth=0.9)
             for place, case in zip(places, cases):
                 marker = {"no_limit": "^", "fails_shortest": "v"}.get(case.kind, "o")
                 axes.plot([place], [case.plotted()], marker=marker, color=colour, markersize=4,
-                          markerfacecolor=colour if cell.circuit == "r" else "white")
+                          **marker_fill(style, colour))
                 if case.kind == "range":
                     axes.plot([place, place], [case.longest, case.failing], color=colour, linewidth=2.2)
     axes.set_xscale("log")
     axes.set_yscale("log")
     axes.set_xlabel("Clock frequency (Hz)", fontsize=SMALL + 0.5)
     axes.set_ylabel("Longest tolerated CLK_N edge (ns)", fontsize=SMALL + 0.5)
-    axes.set_title("Longest tolerated edge, R beside I", fontsize=TEXT)
+    axes.set_title(edge_title(sheet), fontsize=TEXT)
     axes.tick_params(labelsize=SMALL)
 
     handles = [Line2D([], [], color=colour, label=corner.name)
                for colour, corner in zip(CORNER_COLOURS, sheet.corners)]
-    handles += [Line2D([], [], color="black", linestyle=CELL_STYLES["r"], marker="o", label="R, filled, left"),
-                Line2D([], [], color="black", linestyle=CELL_STYLES["i"], marker="o", markerfacecolor="white",
-                       label="I, open, right"),
-                Line2D([], [], color="black", linestyle="", marker="^", label="no limit, drawn at half the period"),
+    for name in sheet.edges:
+        circuit = CELLS[name].circuit
+        style = CELL_STYLES[circuit]
+        handles.append(Line2D([], [], color="black", linestyle=style.line, marker="o",
+                              label=f"{circuit.upper()}, {style.words}", **marker_fill(style, "black")))
+    handles += [Line2D([], [], color="black", linestyle="", marker="^", label="no limit, drawn at half the period"),
                 Line2D([], [], color="black", linestyle="", marker="v", label="fails at the shortest edge tried"),
                 Line2D([], [], color="black", linewidth=2.2, label="range where reruns disagree"),
                 Line2D([], [], color="grey", linestyle=":", label="half the period")]
@@ -821,13 +921,34 @@ def layout_plot(axes, sheet):
                 borderaxespad=0)
 
 
+def in_spread(cell, path=None):
+    """Whether the committed mismatch spread lists the cell in its table."""
+    path = Path(path or ROOT / MONTECARLO)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DatasheetError(f"can't read {path}: {error.strerror}") from None
+    if "list-table::" not in text:
+        raise DatasheetError(f"{path} holds no table")
+    return re.search(rf"^   \* - {re.escape(cell.name)}$", text, re.M) is not None
+
+
+def spread_words(sheet):
+    if sheet.spread:
+        return (f"Its spread over 200 mismatch samples at each typical corner is in {MONTECARLO}, "
+                "written by make montecarlo.")
+    return (f"make montecarlo has not been run on this cell since it was drawn, so {MONTECARLO} "
+            "does not give its spread.")
+
+
 def sources(sheet):
     paths = sheet.paths
+    spread = (f"Spread of the worst case over 200 mismatch samples: make montecarlo, {MONTECARLO}."
+              if sheet.spread else f"{MONTECARLO} does not give this cell's spread yet.")
     return (f"Sources. Liberty: make liberty (python3 -m sweepflop.characterise), {paths['lib']}. "
             f"deadband: {paths['command']}, nominal runs and the worst case over every run, "
             f"{paths['deadband']}. signoff: signoff run signoff/sweep5v.toml, edges {paths['edges']}, "
-            f"energy and area {paths['values']}. Layout: make views, {paths['gds']}. "
-            f"Spread of the worst case over 200 mismatch samples: make montecarlo, {MONTECARLO}.")
+            f"energy and area {paths['values']}. Layout: make views, {paths['gds']}. {spread}")
 
 
 def render(sheet):
@@ -843,10 +964,8 @@ def render(sheet):
 
     # design
     y = page.heading(0.8, "1  Design")
-    y = page.paragraph(y, f"{cell.about} {SLICE} The slice has {cell.transistors} transistors, all "
-                          "sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5 with L = 0.50 um. "
-                          f"Study, 2 um context: {cell.transistors} transistors and a maximum operating "
-                          f"frequency of {cell.frequency} (Table 1).")
+    y = page.paragraph(y, f"{cell.about} {SLICE} {devices(sheet)} Study, 2 um context: {cell.transistors} "
+                          f"transistors and a maximum operating frequency of {cell.frequency} (Table 1).")
 
     # pins, with the layout beside them
     y = page.heading(y + 0.04, "2  Pins")
@@ -922,8 +1041,7 @@ def rst(sheet, pdf):
     lines = [f".. {GENERATED}", "", title, "=" * len(title), ""]
 
     lines += section(1, "Design")
-    lines += [f"{cell.about} {SLICE} The slice has {cell.transistors} transistors, all "
-              "sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5 with L = 0.50 um. "
+    lines += [f"{cell.about} {SLICE} {devices(sheet)} "
               f"As 2 um context, Table 1 of the study gives {cell.transistors} transistors and a maximum "
               f"operating frequency of {cell.frequency} for this circuit.", "",
               f"The numbers come from the working tree at commit {sheet.commit}.", ""]
@@ -949,8 +1067,7 @@ def rst(sheet, pdf):
               f"signoff edges_{cell.circuit} is the edges bench's {sheet.paths['edges']}, and signoff "
               f"energy_{cell.circuit} and signoff area are rows of {sheet.paths['values']}, all from "
               f"signoff run signoff/sweep5v.toml. The worst-case dead band is the least quasi-static dead "
-              "band over every corner and mismatch sample of the dead band runs. Its spread over 200 "
-              f"mismatch samples at each typical corner is in {MONTECARLO}, written by make montecarlo.", ""]
+              f"band over every corner and mismatch sample of the dead band runs. {spread_words(sheet)}", ""]
     each = [row for row in sheet.figures if len(row.values) == len(corners)]
     once = [row for row in sheet.figures if len(row.values) != len(corners)]
     lines += list_table(["Figure", "Run"] + corners + ["Study, 2 um"],
@@ -975,7 +1092,7 @@ def rst(sheet, pdf):
     lines += [f"The plots are in the PDF only, {pdf}. They show each stage's "
               f"output against the clock level on the 25 ns edges of the nominal {TYPICAL} run "
               f"({sheet.paths['levels']}), the longest tolerated edge against clock frequency at each "
-              f"corner for R and I, and the slice's layout drawn from {sheet.paths['gds']}.", ""]
+              f"corner for {circuits(sheet)}, and the slice's layout drawn from {sheet.paths['gds']}.", ""]
     return "\n".join(lines)
 
 
@@ -984,7 +1101,7 @@ def rst(sheet, pdf):
 # ----------------------------------------------------------------------
 
 PLOT_WORDS = ("Stage outputs on 25 ns CLK_N edges", "Clock level v(CLK_N) (V)", "VPWR/2",
-              "Longest tolerated edge, R beside I", "Clock frequency (Hz)", "x (um)")
+              "Clock frequency (Hz)", "x (um)")
 
 
 def shown(sheet):
@@ -1011,7 +1128,8 @@ def pdf_problems(path, sheet):
     except (PdfReadError, ValueError) as error:
         return [f"{path} is not a readable PDF: {error}"]
     problems = [] if pages == 1 else [f"{path} has {pages} pages, not one"]
-    words = shown(sheet) + list(PLOT_WORDS) + [f"Layout of {sheet.cell.name}", sheet.cell.name]
+    words = shown(sheet) + list(PLOT_WORDS) + [edge_title(sheet), f"Layout of {sheet.cell.name}",
+                                               sheet.cell.name, devices(sheet)]
     problems += [f"{path} lacks {word!r}" for word in words if squeezed(word) not in text]
     return problems
 
@@ -1024,6 +1142,8 @@ def rst_problems(path, sheet):
     except OSError as error:
         return [f"can't read {path}: {error.strerror}"]
     problems = [] if text.startswith(f".. {GENERATED}\n") else [f"{path} does not begin by naming its generator"]
+    if devices(sheet) not in text:
+        problems.append(f"{path} lacks the gate lengths of {sheet.paths['schematic']}")
     titles = ["1. Design", "2. Pins", "3. Timing", "4. The study's figures", "5. Plots"]
     places = [text.find(f"\n{title}\n") for title in titles]
     if -1 in places or places != sorted(places):
@@ -1058,7 +1178,7 @@ def main(argv=None):
     out, text_folder = Path(args.out), Path(args.rst_folder)
     shutil.rmtree(out, ignore_errors=True)
     try:
-        sheets = [gather(name, inputs) for name in args.cells]
+        sheets = [gather(name, inputs, args.cells) for name in args.cells]
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -24,7 +24,7 @@ LIMITS   = readings.LIMITS
 PENDING  = ROOT / "signoff" / "pending"
 LIBRARY  = "sweep5v"
 OUT      = "build/deadband"
-DRAWN    = ("slice_r", "slice_i")
+DRAWN    = ("slice_r", "slice_i", "slice_ii")
 TYPICAL  = "tt"
 
 # Every run must print these, since the tables and the judgement read them.

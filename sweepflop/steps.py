@@ -24,10 +24,11 @@ OUT      = Path("build/steps/compare")
 COMMAND  = "python3 -m sweepflop.steps compare (make steps)"
 
 CHAIN    = "10mhz"          # max_transition's bisection
+SEARCHES = ("10khz", "1mhz", "100mhz", CHAIN)
 COARSE   = 50               # steps per period where the comparison agrees
 FINE     = 1000             # steps per period elsewhere
 SHARES   = (COARSE, FINE)
-CELLS    = ("sweep5v_flop_r", "sweep5v_flop_i")
+CELLS    = ("sweep5v_flop_r", "sweep5v_flop_i", "sweep5v_flop_ii")
 RAMPS    = ("lower", "upper")
 CASES    = ("bracket", "ends")
 COLUMNS  = ("search", "cell", "corner", "case", "ramp", "ramp_ns", "per_period", "step_ns", "bits_lost", "cpu_s")
@@ -310,13 +311,14 @@ def execute(job, out):
 
 
 def compare(netlists, brackets, workers, out=OUT):
-    """Every row of the comparison, in the order of searches, cells, corners, ramps and steps."""
+    """Every row of the comparison for the cells of netlists, in the order of searches, cells, corners, ramps and steps."""
     from sweepflop import characterise
 
     corners = harness.ci_corners()
     clocks = (characterise.PULSE_CLOCK, characterise.POINTS_CLOCK)
+    cells = list(netlists)
     jobs = {(cell, corner.name, clock): job(cell, netlists[cell], corner, brackets, clock)
-            for cell in CELLS for corner in corners for clock in clocks}
+            for cell in cells for corner in corners for clock in clocks}
     found, errors = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         futures = {pool.submit(execute, each, out): key for key, each in jobs.items()}
@@ -330,7 +332,7 @@ def compare(netlists, brackets, workers, out=OUT):
 
     rows = []
     for name, search in searches().items():
-        for cell in CELLS:
+        for cell in cells:
             for corner in corners:
                 results, seconds = found[(cell, corner.name, search.clock)]
                 bracket = brackets[(name, cell, corner.name)]
@@ -340,6 +342,19 @@ def compare(netlists, brackets, workers, out=OUT):
                         rows.append(Row(name, cell, corner.name, bracket.case, ramp, value * 1e9, share,
                                         search.period / share * 1e9, int(results[result]), seconds[result]))
     return rows
+
+
+def merged(kept, fresh):
+    """The rows of both in the comparison's order, where fresh holds the cells that were run again."""
+    again = {row.cell for row in fresh}
+    rows = [row for row in kept if row.cell not in again] + list(fresh)
+    corners = list(corner_names())
+
+    def place(row):
+        return (SEARCHES.index(row.search), CELLS.index(row.cell), corners.index(row.corner),
+                RAMPS.index(row.ramp), SHARES.index(row.per_period))
+
+    return sorted(rows, key=place)
 
 
 # ----------------------------------------------------------------------
@@ -431,6 +446,8 @@ def main(argv=None):
     run.add_argument("--out", default=str(OUT), help="run folders")
     run.add_argument("--table", default=str(TABLE), help="CSV of the rows, which the step rule reads")
     run.add_argument("--rst", default=str(RST))
+    run.add_argument("--cells", nargs="+", choices=CELLS, default=list(CELLS),
+                     help="cells to run again; the other cells keep their rows of --table")
     show = commands.add_parser("show", help="print the largest time step of each search")
     show.add_argument("--table", default=str(TABLE))
     args = parser.parse_args(argv)
@@ -445,17 +462,21 @@ def main(argv=None):
             return 1
         return 0
 
-    netlists = {cell: Path(args.netlists) / f"{cell}.spice" for cell in CELLS}
+    netlists = {cell: Path(args.netlists) / f"{cell}.spice" for cell in dict.fromkeys(args.cells)}
     try:
         for cell, netlist in netlists.items():
             if not netlist.is_file():
                 raise StepsError(f"no netlist of {cell} at {netlist}")
         brackets = read_brackets(args.brackets)
-        rows = compare(netlists, brackets, args.jobs, args.out)
+        kept = read_table(args.table) if len(netlists) < len(CELLS) else []
+        fresh = compare(netlists, brackets, args.jobs, args.out)
+        rows = merged(kept, fresh)
+        for name in searches():
+            agrees(name, rows)
     except (StepsError, harness.JobError) as error:
         print(f"steps: {error}", file=sys.stderr)
         return 1
-    for row in rows:
+    for row in fresh:
         print(f"{row.search} {row.cell} {row.corner} {row.ramp} {row.ramp_ns:.3f} ns "
               f"1/{row.per_period}: {row.bits_lost} bits lost, {row.cpu_s:.2f} CPU s")
     Path(args.table).write_text(csv_text(rows))

@@ -16,7 +16,9 @@ from matplotlib.backends.backend_pdf import PdfPages
 from sweepflop import datasheet, measure
 
 CASES  = Path(__file__).resolve().parent / "cases" / "datasheet"
-CELLS  = list(datasheet.CELLS)
+
+# The cases hold the inputs of R and I, whose pages plot the two of them.
+CELLS  = ["sweep5v_flop_r", "sweep5v_flop_i"]
 
 
 def layouts(folder):
@@ -44,12 +46,16 @@ INPUTS = datasheet.Inputs(str(CASES / "signoff"), str(CASES / "deadband" / "figu
 
 def arguments(inputs, out, text_folder):
     return ["--signoff", inputs.signoff, "--deadband", inputs.deadband, "--lib", inputs.lib,
-            "--gds", inputs.gds, "--out", str(out), "--rst-folder", str(text_folder)]
+            "--gds", inputs.gds, "--out", str(out), "--rst-folder", str(text_folder), "--cells", *CELLS]
+
+
+def gather(name, inputs=INPUTS):
+    return datasheet.gather(name, inputs, CELLS)
 
 
 @pytest.fixture(scope="module")
 def sheets():
-    return {name: datasheet.gather(name, INPUTS) for name in CELLS}
+    return {name: gather(name) for name in CELLS}
 
 
 @pytest.fixture(scope="module")
@@ -131,6 +137,64 @@ def test_worst_case_names_the_mismatch_spread(sheets, written):
     assert "over 200 mismatch samples at each typical corner is in doc/montecarlo_figures.rst, " \
            "written by make montecarlo" in text
     assert "make montecarlo, doc/montecarlo_figures.rst" in datasheet.sources(sheets["sweep5v_flop_r"])
+
+
+# ----------------------------------------------------------------------
+# Design
+# ----------------------------------------------------------------------
+
+def schematic(name):
+    return datasheet.schematic(datasheet.CELLS[name])
+
+
+@pytest.mark.parametrize("name, words", [
+    ("sweep5v_flop_r",  "L = 0.50 um for every device"),
+    ("sweep5v_flop_i",  "L = 0.50 um except XN1, XP2, XN3 and XP4 at 2.42 um"),
+    ("sweep5v_flop_ii", "L = 0.50 um for every device"),
+])
+def test_lengths_come_from_the_schematic(name, words):
+    assert datasheet.gate_lengths(schematic(name), name, datasheet.CELLS[name].transistors) == words
+
+
+def test_each_length_names_its_devices(tmp_path):
+    path = tmp_path / "flop_i.cdl"
+    path.write_text(schematic("sweep5v_flop_i").read_text().replace("lkeep_hold=2.42", "lkeep_hold=1.46"))
+    assert datasheet.gate_lengths(path, "sweep5v_flop_i", 14) == \
+        "L = 0.50 um except XP2 and XN3 at 1.46 um, and XN1 and XP4 at 2.42 um"
+
+
+@pytest.mark.parametrize("change, transistors, message", [
+    (lambda text: text.replace(" lkeep_hold=2.42", ""), 14,
+     "can't read the device sizes of sweep5v_flop_i in .*flop_i.cdl: can't read the size 'lkeep_hold'"),
+    (lambda text: text.replace("l={lgate}\nXT2", "\nXT2"), 14, "can't read the size ''"),
+    (lambda text: text.replace("XT2    D", "XT2    D D"), 14, "not a 5 V device line"),
+    (lambda text: text, 16, "sweep5v_flop_i has 14 devices, not 16"),
+])
+def test_unresolved_lengths_fail(tmp_path, change, transistors, message):
+    path = tmp_path / "flop_i.cdl"
+    path.write_text(change(schematic("sweep5v_flop_i").read_text()))
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.gate_lengths(path, "sweep5v_flop_i", transistors)
+
+
+def test_missing_schematic_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="can't read the schematic .*flop_x.cdl: No such file"):
+        datasheet.gate_lengths(tmp_path / "flop_x.cdl", "sweep5v_flop_x", 16)
+
+
+def test_circuit_ii_has_the_study_figures():
+    cell = datasheet.CELLS["sweep5v_flop_ii"]
+    assert (cell.circuit, cell.transistors, cell.frequency, cell.band) == ("ii", 16, "200 MHz", "4.20 (a)")
+    assert cell.edges == {"10khz": "no limit", "1mhz": "no limit", "100mhz": "no limit"}
+
+
+def test_design_gives_the_lengths(sheets, written, tmp_path):
+    text = (written / "rst" / "sweep5v_flop_i.rst").read_text()
+    assert "its schematic cells/flop_i.cdl gives L = 0.50 um except XN1, XP2, XN3 and XP4 at 2.42 um." in text
+    path = tmp_path / "stale.rst"
+    path.write_text(text.replace("except XN1, XP2, XN3 and XP4 at 2.42 um", "for every device"))
+    assert datasheet.rst_problems(path, sheets["sweep5v_flop_i"]) == \
+        [f"{path} lacks the gate lengths of cells/flop_i.cdl"]
 
 
 # ----------------------------------------------------------------------
@@ -300,19 +364,44 @@ def test_layout_holds_each_drawn_layer(sheets):
     assert (outline.width(), outline.height()) == pytest.approx((15.36, 7.2))
 
 
-def test_edge_plot_shows_both_cells(sheets):
-    assert set(sheets["sweep5v_flop_r"].edges) == {"sweep5v_flop_r", "sweep5v_flop_i"}
-
-
-def legend_sizes(plot, sheet):
-    """Font sizes of a plot's legend entries, in points."""
+def drawn(plot, sheet):
+    """A plot's title and the text and font size in points of each legend entry."""
     figure = plt.figure()
     try:
         axes = figure.add_axes([0.1, 0.1, 0.5, 0.8])
         plot(axes, sheet)
-        return [round(text.get_fontsize(), 3) for text in axes.get_legend().get_texts()]
+        return axes.get_title(), [(text.get_text(), round(text.get_fontsize(), 3))
+                                  for text in axes.get_legend().get_texts()]
     finally:
         plt.close(figure)
+
+
+def legend_sizes(plot, sheet):
+    return [size for _, size in drawn(plot, sheet)[1]]
+
+
+def test_edge_plot_shows_both_cells_of_the_cases(sheets, written):
+    sheet = sheets["sweep5v_flop_r"]
+    assert list(sheet.edges) == CELLS
+    assert drawn(datasheet.edge_plot, sheet)[0] == "Longest tolerated edge, R and I"
+    assert "at each corner for R and I," in (written / "rst" / "sweep5v_flop_r.rst").read_text()
+
+
+def test_edge_plot_shows_every_cell_with_a_datasheet(tmp_path):
+    folder = copied(tmp_path, "signoff")
+    for log in (folder / "spec" / "edges_i").glob("*/post.log"):
+        copy = folder / "spec" / "edges_ii" / log.parent.name / "post.log"
+        copy.parent.mkdir(parents=True)
+        copy.write_text(log.read_text().replace("edges_i: ", "edges_ii: "))
+    sheet = datasheet.gather("sweep5v_flop_r", with_signoff(folder), list(datasheet.CELLS))
+    assert list(sheet.edges) == list(datasheet.CELLS)
+
+    title, legend = drawn(datasheet.edge_plot, sheet)
+    assert title == "Longest tolerated edge, R, I and II"
+    assert {"R, filled, left", "I, open, middle", "II, half filled, right"} <= {text for text, _ in legend}
+    assert "at each corner for R, I and II," in datasheet.rst(sheet, "sweep5v_flop_r.pdf")
+    styles = datasheet.CELL_STYLES.values()
+    assert len({style.line for style in styles}) == len({style.fill for style in styles}) == 3
 
 
 # The layout's legend stands between the plot and the page's right margin.
@@ -330,7 +419,7 @@ def test_layout_legend_is_set_at_5_pt_as_the_other_legends(sheets):
 def test_no_figures_file_fails(tmp_path):
     inputs = datasheet.Inputs(INPUTS.signoff, str(tmp_path / "figures.json"), INPUTS.lib, INPUTS.gds)
     with pytest.raises(datasheet.DatasheetError, match="no dead band figures at .*sweepflop.deadband"):
-        datasheet.gather("sweep5v_flop_r", inputs)
+        gather("sweep5v_flop_r", inputs)
 
 
 # The default folder, build/datasheet, has no parent in a clean tree.
@@ -376,7 +465,7 @@ def nominal(data, cell, corner):
 ])
 def test_garbled_figures_fail(tmp_path, change, message):
     with pytest.raises(datasheet.DatasheetError, match=message):
-        datasheet.gather("sweep5v_flop_r", broken_figures(tmp_path, change))
+        gather("sweep5v_flop_r", broken_figures(tmp_path, change))
 
 
 def test_figures_that_are_not_json_fail(tmp_path):
@@ -384,7 +473,7 @@ def test_figures_that_are_not_json_fail(tmp_path):
         (tmp_path / "figures.json").write_text(text)
         inputs = datasheet.Inputs(INPUTS.signoff, str(tmp_path / "figures.json"), INPUTS.lib, INPUTS.gds)
         with pytest.raises(datasheet.DatasheetError, match=message):
-            datasheet.gather("sweep5v_flop_r", inputs)
+            gather("sweep5v_flop_r", inputs)
 
 
 def test_misses_in_brief_group_by_corner():
@@ -400,7 +489,7 @@ def test_missing_waveform_fails(tmp_path):
     inputs = broken_figures(tmp_path, lambda data: nominal(data, "sweep5v_flop_i", "tt_025C_5v00").update(
         folder=str(tmp_path / "nowhere")))
     with pytest.raises(datasheet.DatasheetError, match="can't read .*nowhere/levels_25ns.txt"):
-        datasheet.gather("sweep5v_flop_i", inputs)
+        gather("sweep5v_flop_i", inputs)
 
 
 def with_signoff(folder):
@@ -411,7 +500,7 @@ def test_corner_missing_from_the_edges_fails(tmp_path):
     folder = copied(tmp_path, "signoff")
     shutil.rmtree(folder / "spec" / "edges_i" / "tt_025C_3v30")
     with pytest.raises(datasheet.DatasheetError, match="edges_i/tt_025C_3v30/post.log: the run left no measurement"):
-        datasheet.gather("sweep5v_flop_r", with_signoff(folder))
+        gather("sweep5v_flop_r", with_signoff(folder))
 
 
 @pytest.mark.parametrize("line, message", [
@@ -425,7 +514,7 @@ def test_garbled_edges_line_fails(tmp_path, line, message):
     path = folder / "spec" / "edges_i" / "ss_100C_4v50" / "post.log"
     path.write_text(path.read_text() + line + "\n")
     with pytest.raises(datasheet.DatasheetError, match=message):
-        datasheet.gather("sweep5v_flop_r", with_signoff(folder))
+        gather("sweep5v_flop_r", with_signoff(folder))
 
 
 def test_search_notes_reach_the_text(written):
@@ -447,14 +536,14 @@ def test_garbled_values_fail(tmp_path, change, message):
     path = folder / "spec" / "values.csv"
     path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
     with pytest.raises(datasheet.DatasheetError, match=message):
-        datasheet.gather("sweep5v_flop_r", with_signoff(folder))
+        gather("sweep5v_flop_r", with_signoff(folder))
 
 
 def test_no_values_fails(tmp_path):
     folder = copied(tmp_path, "signoff")
     (folder / "spec" / "values.csv").unlink()
     with pytest.raises(datasheet.DatasheetError, match="no values at .*run signoff run"):
-        datasheet.gather("sweep5v_flop_i", with_signoff(folder))
+        gather("sweep5v_flop_i", with_signoff(folder))
 
 
 def test_liberty_without_the_cell_fails(tmp_path):
@@ -463,7 +552,7 @@ def test_liberty_without_the_cell_fails(tmp_path):
     path.write_text(path.read_text().replace('cell ("sweep5v_flop_i")', 'cell ("sweep5v_flop_x")'))
     inputs = datasheet.Inputs(INPUTS.signoff, INPUTS.deadband, str(folder), INPUTS.gds)
     with pytest.raises(datasheet.DatasheetError, match="has no cell sweep5v_flop_i"):
-        datasheet.gather("sweep5v_flop_i", inputs)
+        gather("sweep5v_flop_i", inputs)
 
 
 def test_missing_liberty_fails(tmp_path):
@@ -471,7 +560,7 @@ def test_missing_liberty_fails(tmp_path):
     (folder / "sweep5v__tt_025C_3v30.lib").unlink()
     inputs = datasheet.Inputs(INPUTS.signoff, INPUTS.deadband, str(folder), INPUTS.gds)
     with pytest.raises(datasheet.DatasheetError, match="can't read .*sweep5v__tt_025C_3v30.lib"):
-        datasheet.gather("sweep5v_flop_r", inputs)
+        gather("sweep5v_flop_r", inputs)
 
 
 def test_layout_without_the_cell_fails(tmp_path):
@@ -479,9 +568,42 @@ def test_layout_without_the_cell_fails(tmp_path):
     shutil.copy(folder / "sweep5v_flop_i.gds", folder / "sweep5v_flop_r.gds")
     inputs = datasheet.Inputs(INPUTS.signoff, INPUTS.deadband, INPUTS.lib, str(folder))
     with pytest.raises(datasheet.DatasheetError, match="has no cell sweep5v_flop_r"):
-        datasheet.gather("sweep5v_flop_r", inputs)
+        gather("sweep5v_flop_r", inputs)
 
 
 def test_unknown_cell_fails():
     with pytest.raises(datasheet.DatasheetError, match="no datasheet is defined for nocell"):
-        datasheet.gather("nocell", INPUTS)
+        gather("nocell", INPUTS)
+
+
+# ----------------------------------------------------------------------
+# Mismatch spread
+# ----------------------------------------------------------------------
+
+SPREAD = """.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+   * - sweep5v_flop_r
+     - tt_025C_5v00
+"""
+
+
+def test_spread_names_only_the_cells_of_its_table(tmp_path):
+    path = tmp_path / "spread.rst"
+    path.write_text(SPREAD)
+    assert datasheet.in_spread(datasheet.CELLS["sweep5v_flop_r"], path)
+    assert not datasheet.in_spread(datasheet.CELLS["sweep5v_flop_ii"], path)
+
+
+def test_spread_without_a_table_fails(tmp_path):
+    path = tmp_path / "spread.rst"
+    path.write_text("sweep5v_flop_r\n")
+    with pytest.raises(datasheet.DatasheetError, match="no table"):
+        datasheet.in_spread(datasheet.CELLS["sweep5v_flop_r"], path)
+
+
+def test_missing_spread_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="can't read"):
+        datasheet.in_spread(datasheet.CELLS["sweep5v_flop_r"], tmp_path / "none.rst")

@@ -126,6 +126,33 @@ def test_garbled_table_fails(tmp_path, damage):
         steps.largest_step("10khz", 1e-4, table)
 
 
+def test_rerun_cell_replaces_only_its_own_rows():
+    kept = rows()
+    fresh = [dataclasses.replace(row, bits_lost=0, cpu_s=9.0) for row in kept if row.cell == steps.CELLS[-1]]
+    found = steps.merged(kept, fresh)
+    assert len(found) == len(kept)
+    assert {row for row in found if row.cell != steps.CELLS[-1]} == {row for row in kept if row.cell != steps.CELLS[-1]}
+    assert {row for row in found if row.cell == steps.CELLS[-1]} == set(fresh)
+
+
+def test_merged_rows_keep_the_comparisons_order_either_way():
+    kept = rows()
+    fresh = [row for row in kept if row.cell == steps.CELLS[0]]
+    others = [row for row in kept if row.cell != steps.CELLS[0]]
+    assert steps.merged(others, fresh) == kept
+    assert steps.merged(list(reversed(others)), list(reversed(fresh))) == kept
+
+
+def test_rerun_of_one_cell_without_the_others_rows_fails(tmp_path):
+    fresh = [row for row in rows() if row.cell == steps.CELLS[-1]]
+    with pytest.raises(steps.StepsError, match="no row of"):
+        steps.agrees(steps.CHAIN, steps.merged([], fresh))
+
+
+def test_searches_are_in_the_comparisons_order():
+    assert tuple(steps.searches()) == steps.SEARCHES
+
+
 def test_committed_table_sets_the_searches():
     for frequency in edges.FREQUENCIES:
         assert edges.search(frequency).step == steps.largest_step(frequency.name, frequency.period)

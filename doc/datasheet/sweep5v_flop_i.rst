@@ -6,9 +6,9 @@ sweep5v_flop_i datasheet
 1. Design
 ---------
 
-sweep5v_flop_i is a 5 V static D flip-flop slice of circuit I of the study, at its least-change seed. It captures D on the falling edge of CLK_N, and one 15.36 x 7.20 um slice drives one scan electrode of a display row. The slice has 14 transistors, all sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5 with L = 0.50 um. As 2 um context, Table 1 of the study gives 14 transistors and a maximum operating frequency of 200 MHz for this circuit.
+sweep5v_flop_i is a 5 V static D flip-flop slice of circuit I of the study, at its least-change seed. It captures D on the falling edge of CLK_N, and one 15.36 x 7.20 um slice drives one scan electrode of a display row. The slice has 14 transistors, each a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5, and its schematic cells/flop_i.cdl gives L = 0.50 um except XN1, XP2, XN3 and XP4 at 2.42 um. As 2 um context, Table 1 of the study gives 14 transistors and a maximum operating frequency of 200 MHz for this circuit.
 
-The numbers come from the working tree at commit 16cc516.
+The numbers come from the working tree at commit b04d269-dirty.
 
 2. Pins
 -------
@@ -205,7 +205,7 @@ The next table gives the figures that are one number for the cell.
      - failed at tt_025C_5v00, nominal
      - not given
 
-Note (a). The study's dead band by the plan's definition, from the levels of its Table 1 (R 2.70 - 2.13 V, I 4.06 - 1.00 V). The study's own text gives 0.53 V for R beside the same pair and 3.36 V for I from 4.06 - 0.70 V, which pairs the master's D-rising level with the slave's Q-falling one.
+Note (a). The study's dead band by the plan's definition, from the levels of its Table 1 (R 2.70 - 2.13 V, I 4.06 - 1.00 V, II 4.50 - 0.30 V). The study's own text gives 0.53 V for R beside the same pair and 3.36 V for I from 4.06 - 0.70 V, which pairs the master's D-rising level with the slave's Q-falling one.
 
 An edge that shifts every bit at half the period means no limit. The edges are in ns, the study's in us.
 
@@ -251,4 +251,4 @@ The dead band runs found these binding misses, each held in signoff/pending.
 5. Plots
 --------
 
-The plots are in the PDF only, build/datasheet/sweep5v_flop_i.pdf. They show each stage's output against the clock level on the 25 ns edges of the nominal tt_025C_5v00 run (build/deadband/nominal/spec/slice_i/tt_025C_5v00/levels_25ns.txt), the longest tolerated edge against clock frequency at each corner for R and I, and the slice's layout drawn from build/gds/sweep5v_flop_i.gds.
+The plots are in the PDF only, build/datasheet/sweep5v_flop_i.pdf. They show each stage's output against the clock level on the 25 ns edges of the nominal tt_025C_5v00 run (build/deadband/nominal/spec/slice_i/tt_025C_5v00/levels_25ns.txt), the longest tolerated edge against clock frequency at each corner for R, I and II, and the slice's layout drawn from build/gds/sweep5v_flop_i.gds.

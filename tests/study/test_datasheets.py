@@ -5,6 +5,7 @@
 from pathlib import Path
 
 import pytest
+from pypdf import PdfReader
 
 from sweepflop import datasheet
 
@@ -48,11 +49,19 @@ def test_text_holds_the_same_numbers(name, sheets):
 @pytest.mark.parametrize("name", CELLS)
 def test_page_is_newer_than_its_inputs(name):
     written = page(name).stat().st_mtime
-    inputs = [Path(INPUTS.deadband), Path(INPUTS.signoff) / "spec" / "values.csv", Path(INPUTS.gds) / f"{name}.gds"]
+    inputs = [Path(INPUTS.deadband), Path(INPUTS.signoff) / "spec" / "values.csv", Path(INPUTS.gds) / f"{name}.gds",
+              datasheet.schematic(datasheet.CELLS[name])]
     inputs += sorted(Path(INPUTS.lib).glob("*.lib"))
     for path in inputs:
         assert path.is_file(), f"no input {path}"
         assert path.stat().st_mtime <= written, f"{path} is newer than {page(name)}; run make datasheets"
+
+
+def test_long_keepers_of_i_stand_on_its_page():
+    words = "L = 0.50 um except XN1, XP2, XN3 and XP4 at 2.42 um"
+    assert words in (TEXTS / "sweep5v_flop_i.rst").read_text()
+    text = "".join(leaf.extract_text() for leaf in PdfReader(page("sweep5v_flop_i")).pages)
+    assert datasheet.squeezed(words) in datasheet.squeezed(text)
 
 
 # ----------------------------------------------------------------------

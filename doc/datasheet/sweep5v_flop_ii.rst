@@ -1,0 +1,254 @@
+.. Written by python3 -m sweepflop.datasheet; change the generator, not this file.
+
+sweep5v_flop_ii datasheet
+=========================
+
+1. Design
+---------
+
+sweep5v_flop_ii is a 5 V static D flip-flop slice of circuit II of the study, at its seed, which is the study's sizing. It captures D on the falling edge of CLK_N, and one 15.36 x 7.20 um slice drives one scan electrode of a display row. The slice has 16 transistors, each a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5, and its schematic cells/flop_ii.cdl gives L = 0.50 um for every device. As 2 um context, Table 1 of the study gives 16 transistors and a maximum operating frequency of 200 MHz for this circuit.
+
+The numbers come from the working tree at commit b04d269-dirty.
+
+2. Pins
+-------
+
+The table gives the pins in port order, with the pin capacitance of D and CLK_N from the Liberty of tt_025C_5v00, build/lib/sweep5v__tt_025C_5v00.lib, written by make liberty (python3 -m sweepflop.characterise).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Use
+     - Capacitance (fF)
+   * - D
+     - input
+     - data, captured on the falling CLK_N edge
+     - 11.39
+   * - CLK_N
+     - input
+     - clock, acting on its falling edge
+     - 8.90
+   * - Q
+     - output
+     - flip-flop output to one scan electrode
+     - load up to 150.00
+   * - VPWR
+     - power
+     - supply, 3.00 to 5.00 V
+     - supply
+   * - VGND
+     - ground
+     - ground
+     - supply
+
+3. Timing
+---------
+
+The table gives the Liberty figures of each CI corner from build/lib/sweep5v__CORNER.lib, written by make liberty (python3 -m sweepflop.characterise). Clock-to-Q is read at the first CLK_N slew and 0.1 pF on Q. Setup and hold are read at the first CLK_N slew, and each gives the larger of its D rising and D falling constraints with the edge that sets it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CLK_N slew (ns)
+     - Clock-to-Q, Q rising (ns)
+     - Clock-to-Q, Q falling (ns)
+     - Setup, larger edge (ns)
+     - Hold, larger edge (ns)
+     - max_transition, CLK_N (ns)
+   * - tt_025C_5v00
+     - 0.100
+     - 0.878
+     - 1.411
+     - 0.237 (D rising)
+     - -0.045 (D rising)
+     - 22.050
+   * - ss_100C_4v50
+     - 0.100
+     - 1.179
+     - 2.197
+     - 0.353 (D rising)
+     - -0.066 (D rising)
+     - 22.050
+   * - tt_025C_3v30
+     - 0.100
+     - 1.272
+     - 4.790
+     - 0.671 (D rising)
+     - -0.050 (D rising)
+     - 22.050
+   * - ss_100C_3v00
+     - 0.100
+     - 1.799
+     - 10.931
+     - 1.448 (D rising)
+     - -0.066 (D rising)
+     - 22.050
+
+4. The study's figures
+----------------------
+
+The table gives every figure of architecture Section 7 at each CI corner, with the study's figure beside it as 2 um context at 5 V. The Run column names the run that made each row. deadband slice_ii is the nominal run of each corner in build/deadband/nominal/spec/slice_ii/CORNER, as build/deadband/figures.json records it, written by python3 -m sweepflop.deadband --samples 4 --out build/deadband --signoff-out build/signoff/sweep5v --gather --json build/deadband/figures.json --rst build/deadband/figures.rst. signoff edges_ii is the edges bench's build/signoff/sweep5v/spec/edges_ii/CORNER/post.log, and signoff energy_ii and signoff area are rows of build/signoff/sweep5v/spec/values.csv, all from signoff run signoff/sweep5v.toml. The worst-case dead band is the least quasi-static dead band over every corner and mismatch sample of the dead band runs. make montecarlo has not been run on this cell since it was drawn, so doc/montecarlo_figures.rst does not give its spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - tt_025C_5v00
+     - ss_100C_4v50
+     - tt_025C_3v30
+     - ss_100C_3v00
+     - Study, 2 um
+   * - Master level, D rising (V)
+     - deadband slice_ii
+     - 4.18
+     - 3.91
+     - 3.21
+     - 3.00
+     - 4.50
+   * - Master level, D falling (V)
+     - deadband slice_ii
+     - 1.99
+     - 1.90
+     - 1.54
+     - 1.50
+     - 4.76
+   * - Slave level, Q rising (V)
+     - deadband slice_ii
+     - 1.60
+     - 1.41
+     - 1.03
+     - 0.89
+     - 0.30
+   * - Slave level, Q falling (V)
+     - deadband slice_ii
+     - 1.15
+     - 0.91
+     - 0.34
+     - 0.00
+     - 0.00
+   * - Dead band, 25 ns edges (V)
+     - deadband slice_ii
+     - 0.38
+     - 0.48
+     - 0.52
+     - 0.62
+     - 4.20 (a)
+   * - Quasi-static dead band (V)
+     - deadband slice_ii
+     - failed
+     - failed
+     - failed
+     - failed
+     - not given
+   * - Agreement (share of VPWR)
+     - deadband slice_ii
+     - failed
+     - failed
+     - failed
+     - failed
+     - not given
+   * - Longest tolerated edge, 10 kHz (ns)
+     - signoff edges_ii
+     - 159
+     - 189
+     - 440 to 521 †
+     - 440
+     - no limit
+   * - Longest tolerated edge, 1 MHz (ns)
+     - signoff edges_ii
+     - 156
+     - 189
+     - no limit (500 ns shifts)
+     - no limit (500 ns shifts)
+     - no limit
+   * - Longest tolerated edge, 100 MHz (ns)
+     - signoff edges_ii
+     - no limit (5.00 ns shifts)
+     - no limit (5.00 ns shifts)
+     - fails at 1.00 ns
+     - fails at 1.00 ns
+     - no limit
+   * - Energy per cycle, D toggling (pJ)
+     - signoff energy_ii
+     - 3.42
+     - 2.66
+     - 1.83
+     - 1.85
+     - not given
+   * - Energy per cycle, D constant (pJ)
+     - signoff energy_ii
+     - 0.445
+     - 0.260
+     - 0.106
+     - 0.0716
+     - not given
+
+The next table gives the figures that are one number for the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - Value
+     - Study, 2 um
+   * - Area (um2)
+     - signoff area
+     - 110.59
+     - not given
+   * - Worst-case dead band, every corner and sample (V)
+     - deadband, all runs
+     - failed at tt_025C_5v00, nominal
+     - not given
+
+Note (a). The study's dead band by the plan's definition, from the levels of its Table 1 (R 2.70 - 2.13 V, I 4.06 - 1.00 V, II 4.50 - 0.30 V). The study's own text gives 0.53 V for R beside the same pair and 3.36 V for I from 4.06 - 0.70 V, which pairs the master's D-rising level with the slave's Q-falling one.
+
+An edge that shifts every bit at half the period means no limit. The edges are in ns, the study's in us.
+
+† marks an edge on which the finer integrator disagreed. A limit then lies between the two ramps shown, and an edge of no limit lost bits when run again with the step halved.
+
+A failed level is a stage that crossed mid-supply twice, never switched or had not settled at 2.5 ms, and it fails the agreement row.
+
+The nominal runs reported these failed level measurements.
+
+- tt_025C_5v00, quasi-static levels: the levels have not settled at a 2500 us ramp: master_high moved 0.073 V against 0.02 V
+- ss_100C_4v50, quasi-static levels: the levels have not settled at a 2500 us ramp: master_high moved 0.099 V against 0.02 V
+- tt_025C_3v30, quasi-static levels: the levels have not settled at a 2500 us ramp: master_high moved 0.051 V against 0.02 V
+- ss_100C_3v00, quasi-static levels: the levels have not settled at a 2500 us ramp: master_high moved 0.082 V against 0.02 V
+
+The edges benches noted these outcomes of their searches, in build/signoff/sweep5v/spec/edges_ii/CORNER/post.log.
+
+- tt_025C_5v00, 10 kHz: the finer integrator agrees: 0 bits lost at 159.456 ns and 2 at 188.827 ns
+- tt_025C_5v00, 1 MHz: the finer integrator agrees: 0 bits lost at 155.924 ns and 2 at 189.346 ns
+- tt_025C_5v00, 100 MHz: shifts every bit at 5 ns with the step halved too
+- ss_100C_4v50, 10 kHz: the finer integrator agrees: 0 bits lost at 188.827 ns and 2 at 223.607 ns
+- ss_100C_4v50, 1 MHz: the finer integrator agrees: 0 bits lost at 189.346 ns and 2 at 229.931 ns
+- ss_100C_4v50, 100 MHz: shifts every bit at 5 ns with the step halved too
+- tt_025C_3v30, 10 kHz: the finer integrator disagrees: 0 bits lost at 439.714 ns (bisection 0) and 0 at 520.705 ns (bisection 3), so the limit lies between the two and is taken from the lower
+- tt_025C_3v30, 1 MHz: shifts every bit at 500 ns with the step halved too
+- ss_100C_3v00, 10 kHz: the finer integrator agrees: 0 bits lost at 439.714 ns and 2 at 520.705 ns
+- ss_100C_3v00, 1 MHz: shifts every bit at 500 ns with the step halved too
+
+The dead band runs found these binding misses, each held in signoff/pending.
+
+- agreement_ii at tt_025C_5v00, nominal, 3.0, held by sweep5v:spec:agreement_ii
+- agreement_ii at tt_025C_5v00, sample 1, 3.0, held by sweep5v:spec:agreement_ii
+- agreement_ii at tt_025C_5v00, sample 2, 3.0, held by sweep5v:spec:agreement_ii
+- agreement_ii at tt_025C_5v00, sample 3, 3.0, held by sweep5v:spec:agreement_ii
+- agreement_ii at tt_025C_5v00, sample 4, 3.0, held by sweep5v:spec:agreement_ii
+- agreement_ii at ss_100C_4v50, nominal, 3.0, held by sweep5v:spec:agreement_ii
+- agreement_ii at tt_025C_3v30, nominal, 3.0, held by sweep5v:spec:agreement_ii
+- agreement_ii at tt_025C_3v30, sample 1, 3.0, held by sweep5v:spec:agreement_ii
+- agreement_ii at tt_025C_3v30, sample 2, 3.0, held by sweep5v:spec:agreement_ii
+- agreement_ii at tt_025C_3v30, sample 3, 3.0, held by sweep5v:spec:agreement_ii
+- agreement_ii at tt_025C_3v30, sample 4, 3.0, held by sweep5v:spec:agreement_ii
+- agreement_ii at ss_100C_3v00, nominal, 3.0, held by sweep5v:spec:agreement_ii
+
+5. Plots
+--------
+
+The plots are in the PDF only, build/datasheet/sweep5v_flop_ii.pdf. They show each stage's output against the clock level on the 25 ns edges of the nominal tt_025C_5v00 run (build/deadband/nominal/spec/slice_ii/tt_025C_5v00/levels_25ns.txt), the longest tolerated edge against clock frequency at each corner for R, I and II, and the slice's layout drawn from build/gds/sweep5v_flop_ii.gds.

@@ -1,0 +1,16 @@
+// ======================================================================
+// sweep5v_shift3_ii.v  functional model of three abutted II slices
+// ======================================================================
+
+module sweep5v_shift3_ii (D, CLK_N, OUT, VPWR, VGND);
+    input        D;
+    input        CLK_N;
+    output [2:0] OUT;
+    inout        VPWR;
+    inout        VGND;
+
+    reg [2:0] OUT;
+
+    always @(negedge CLK_N)
+        OUT <= {OUT[1:0], D};
+endmodule
