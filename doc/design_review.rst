@@ -6,7 +6,7 @@ Review table of sweep-flop
 
 sweep-flop is a library of 5 V static D flip-flop slices for SKY130, one slice per display scan electrode at a pitch of 15.36 um. This table follows each finding against the plan, the sweep-flop architecture, to the fix it led to and to the test or run that covers it.
 
-Build steps 1 to 4 of the plan are in place. Step 1 holds the slice frame in numbers with its tests, circuit R as hand-written CDL, the generator that draws a slice with klayout.db, the Magic step for .mag and LEF, and the three-slice array sweep5v_shift3_r. Step 2 holds the slice benches of R, I and II with their measurement code, the readings of I and II as hand-written CDL, and the schematic study of doc/readings.rst. Step 3 holds the ngspice harness, the characteriser with its chain bisection for max_transition, the Liberty of R at the four CI corners and its Verilog model generated from the Liberty (doc/characterisation.rst). Step 4 holds the frame of H = 7.20 um for every slice, the CP-SAT placer and router, the own grid check, R redrawn by the solvers and the planted spacing fault (doc/layout.rst). The first half of step 5 holds long gates of two and three gate columns in the frame and the placer, the slice bench's rule that a failed level gives failing values while the chain and retention figures of its run stand, and the least-change search for the seeds of I and II with its results (``make seeds``, doc/readings.rst, Section 5). CI places, routes, draws and characterises R on its extracted netlist, runs the slice benches on R and on the seeds of I and II as schematics at every CI corner and runs ``signoff run signoff/sweep5v.toml``, which judges drc (Magic and KLayout), lvs, pex, lef, original, logic, liberty, arcs, rebuilt, the spec rows and the planted faults. The later steps are not built, so there is no layout of I or II, sizing loop or macro yet. Step numbers below are those of the plan's current build order. A finding whose cover belongs to a later step names that step and the row of signoff/pending that keeps it open.
+Build steps 1 to 8 of the plan are in place. Step 1 holds the slice frame in numbers with its tests, circuit R as hand-written CDL, the generator that draws a slice with klayout.db, the Magic step for .mag and LEF, and the three-slice array sweep5v_shift3_r. Step 2 holds the slice benches of R, I and II with their measurement code, the readings of I and II as hand-written CDL, and the schematic study of doc/readings.rst. Step 3 holds the ngspice harness, the characteriser with its chain bisection for max_transition, the Liberty of R at the four CI corners and its Verilog model generated from the Liberty (doc/characterisation.rst). Step 4 holds the frame of H = 7.20 um for every slice, the CP-SAT placer and router, the own grid check, R redrawn by the solvers and the planted spacing fault (doc/layout.rst). The first half of step 5 holds long gates of two and three gate columns in the frame and the placer, the slice bench's rule that a failed level gives failing values while the chain and retention figures of its run stand, and the least-change search for the seeds of I and II with its results (``make seeds``, doc/readings.rst, Section 5). The rest of step 5 drew and characterised I, step 6 added the study's benches and the datasheets, step 7 brought the per-slice cost down and found the mechanism of the stalling deck, and step 8 drew and characterised II. CI places, routes, draws and characterises R, I and II on their extracted netlists, runs their slice, edges and energy benches at every CI corner and runs ``signoff run signoff/sweep5v.toml``, which judges drc (Magic and KLayout), lvs, pex, lef, original, logic, liberty, arcs, rebuilt, the spec rows and the planted faults. Steps 9 to 12 are not built, so there is no sizing loop, chosen sizing, macro or block yet. Step numbers below are those of the plan's current build order. A finding whose cover belongs to a later step names that step and the row of signoff/pending that keeps it open.
 
 Section 2 carries the fifteen findings of the sweep-flop design review, Section 3 the five findings of its review of the revised build order, Section 4 the five findings of its review of the least-change search, and Section 5 the five findings of its review of the per-slice budget and the sizing loop. Section 6 carries the four cases of a second review of the plan, filed as an issue against the project. Those cases were found by reading the plan and the specification. SR-4 was then simulated on the schematic of R by the probe ``bash benches/probes/run_chain_r_edges.sh``. SR-2 and SR-3 are now covered by the step 2 benches and study, SR-4 by the step 3 characterisation of R, and SR-1 was not simulated, because the sizing loop it concerns is not built.
 
@@ -183,7 +183,7 @@ The table below gives each finding of the sweep-flop design review, Section 5, w
 5. Findings of the review of the per-slice budget and the sizing loop
 ---------------------------------------------------------------------
 
-The table below gives each finding of the sweep-flop design review, Section 6, which followed release 1 and the change of the plan that rebases the budget on measured costs, lets each search step at a fiftieth of the period where a comparison allows it, and scores the sizing loop on clock-to-Q, energy, CLK_N capacitance and the longest edge. DR-28 and DR-29 are answered at step 7, and the others name the step that will answer them.
+The table below gives each finding of the sweep-flop design review, Section 6, which followed release 1 and the change of the plan that rebases the budget on measured costs, lets each search step at a fiftieth of the period where a comparison allows it, and scores the sizing loop on clock-to-Q, energy, CLK_N capacitance and the longest edge. DR-28 and DR-29 are answered at step 7 and again at step 8, when circuit II was drawn, and the others name the step that will answer them.
 
 .. list-table::
    :header-rows: 1
@@ -208,12 +208,12 @@ The table below gives each finding of the sweep-flop design review, Section 6, w
      - high
      - The stalling arcs deck of I holds one core for 27 to 41 minutes after the stages before signoff, which already take about 60 minutes on two cores, so the run needs 100 to 105 minutes. II shares I's master and each chosen sizing its circuit's, so a second stalling deck would hold both cores and pass the 120-minute limit.
      - The stall is budgeted as wall time on the critical path. ``make check`` starts the signoff run as soon as its views are built and runs the other simulation stages beside it. Step 7 finds the stall's mechanism from the deck, and step 8 runs II's timing decks under signoff before II's other work.
-     - ``make check`` starts ``signoff run`` right after the characterisation and runs the characterisation tests, the second simulations of the bench figures, the schematic benches of II and the slice bench runs that signoff does not make beside it (the Makefile's targets check-signoff and check-beside). The stall's mechanism is in the tool row ``sweep5v:arcs:sweep5v_flop_i/tt_025C_5v00/run``. On a rising CLK_N ramp of 83 ps with D high nothing that is on holds I's master, the ramp couples MA and MB 0.8 to 0.9 V above VPWR, and ngspice's step falls to its least value until the transient stops, so signoff falls back on its second try. The layout fix that would end it is ``case:clock_coupling_i``. ``.ci/run`` on a clean clone of 16cc516 passed in 3511 s (58.5 minutes) under ``taskset -c 0,1``, with the signoff run taking 2173 s of it beside the other stages, and in 2629 s under ``taskset -c 2-7``.
+     - ``make check`` starts ``signoff run`` right after the characterisation and runs the characterisation tests, the second simulations of the bench figures and the slice bench runs that signoff does not make beside it (the Makefile's targets check-signoff and check-beside). The stall's mechanism is in the tool row ``sweep5v:arcs:sweep5v_flop_i/tt_025C_5v00/run``. On a rising CLK_N ramp of 83 ps with D high nothing that is on holds I's master, the ramp couples MA and MB 0.8 to 0.9 V above VPWR, and ngspice's step falls to its least value until the transient stops, so signoff falls back on its second try. The layout fix that would end it is ``case:clock_coupling_i``. ``.ci/run`` on a clean clone of 16cc516 passed in 3511 s (58.5 minutes) under ``taskset -c 0,1``, with the signoff run taking 2173 s of it beside the other stages, and in 2629 s under ``taskset -c 2-7``. At step 8 II's timing decks ran under signoff as soon as II had its first Liberty, on a configuration that listed II alone. All 68 arcs items passed in 10 s, so none of II's decks stalls, and II's schematic benches left CI. ``.ci/run`` on a clean clone of fa51683, with II drawn, passed in 2991 s (49.9 minutes, 171 CPU-minutes) on the 8-core machine, against the 40 minutes of architecture Section 11 (``budget:eight_cores``), with the signoff run taking 1983 s of it after a characterisation of 749 s.
    * - DR-29
      - high
      - The step of a fiftieth of the period was compared only for R at 10 kHz and 1 MHz and I at 10 kHz at tt_025C_5v00. The 10 MHz bisection behind max_transition and I at 1 MHz are where counts already change with the integrator, and 100 MHz was never compared.
      - A search steps at a fiftieth of its period only where both ramps of its bracket at every CI corner pass and fail alike at a fiftieth and at a thousandth of the period, for both cells and every search including the 10 MHz bisection, and at a thousandth elsewhere.
-     - The comparison of doc/study.rst, Section 8, made by ``python3 -m sweepflop.steps compare`` (``make steps``), and the rule in sweepflop/steps.py with its tests in tests/test_steps.py. The edges searches at 10 kHz, 1 MHz and 100 MHz pass and fail alike in every row and step at a fiftieth of the period. The 10 MHz bisection does not, since I at tt_025C_3v30 loses 3 bits at 26.97 ns with a 2 ns step and none with a 100 ps step, so it steps at a thousandth, 100 ps, with its reruns at 50 ps.
+     - The comparison of doc/study.rst, Section 8, made by ``python3 -m sweepflop.steps compare`` (``make steps``), and the rule in sweepflop/steps.py with its tests in tests/test_steps.py. The edges searches at 10 kHz, 1 MHz and 100 MHz pass and fail alike in every row and step at a fiftieth of the period. The 10 MHz bisection does not, since I at tt_025C_3v30 loses 3 bits at 26.97 ns with a 2 ns step and none with a 100 ps step, so it steps at a thousandth, 100 ps, with its reruns at 50 ps. At step 8 II's rows joined the comparison. II's top edge at 1 MHz and ss_100C_3v00 loses 2 bits with a 20 ns step and none with a 1 ns step, so the 1 MHz search steps at a thousandth too, 1 ns, which raised R's edges decks from 11.5 to 20.9 CPU-minutes.
    * - DR-30
      - medium
      - Candidate A dominates B on every figure, so B stays out of the Pareto set. A then loses a bit in one mismatch sample and drops out, and the loop reports a set without B, possibly choosing no sizing although B beats the seed.
