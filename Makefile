@@ -25,7 +25,7 @@ TIMING_CORNER := tt_025C_5v00
 VERILOG := $(SLICES:%=build/verilog/%.v)
 
 .PHONY: all deps views docs lef liberty lib corners benches readings seeds steps deadband montecarlo \
-        deadband-runs test sim-test built-test signoff datasheets study-test check check-signoff check-beside clean
+        deadband-runs cold test sim-test built-test signoff datasheets study-test check check-signoff check-beside clean
 .DELETE_ON_ERROR:
 
 # The column orders and track plans come from pattern rules, and make
@@ -128,6 +128,13 @@ corners: $(NETLISTS) $(SLICES:%=build/lef/%.lef) | deps
 	@mkdir -p build/log
 	$(SIGNOFF) run signoff/sweep5v_corners.toml --only liberty,arcs | tee build/log/corners.txt
 	@tail -n 1 build/log/corners.txt | grep -Eq '^SIGNOFF (PASS|PARTIAL)'
+
+# Circuit I's chain and retention at the cold and slow 3 V corners that
+# the CI corners leave out, checked by a third configuration.
+cold: build/gds/sweep5v_flop_i.gds | deps
+	@mkdir -p build/log
+	$(SIGNOFF) run signoff/sweep5v_cold.toml --only spec | tee build/log/cold.txt
+	@tail -n 1 build/log/cold.txt | grep -Eq '^SIGNOFF (PASS|PARTIAL)'
 
 # ----------------------------------------------------------------------
 # Generated documents
@@ -267,6 +274,7 @@ check-beside:
 	@$(STAGE) "characterisation tests" $(MAKE) --no-print-directory built-test
 	@$(STAGE) "simulation tests" $(MAKE) --no-print-directory sim-test
 	@$(STAGE) "slice benches at every corner" $(MAKE) --no-print-directory deadband-runs
+	@$(STAGE) "chains at the cold corners" $(MAKE) --no-print-directory cold
 
 clean:
 	rm -rf build
