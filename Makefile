@@ -263,10 +263,9 @@ check: deps
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# signoff's arcs check holds one core for half an hour on one deck of I
-# (signoff/pending), so the signoff run starts as soon as the views and
-# Liberty that it judges are built, and the other simulation stages run
-# beside it.
+# The signoff run is the longest stage, so it starts as soon as the views
+# and Liberty that it judges are built, and the other simulation stages
+# run beside it.
 check-signoff:
 	@$(STAGE) "signoff run" $(MAKE) --no-print-directory signoff
 

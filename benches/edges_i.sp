@@ -55,7 +55,7 @@ let clock_delay = 0.0001 - clock_offset
 let clock_width = 5e-05 - trial_ramp
 alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 0.0001 ]
 let sample_shift = good / 2 + 2e-9
-tran 1e-11 0.00185 0 2e-06 uic
+tran 1e-11 0.00185 0 1e-07 uic
 let wrong = 0
 let check = 0
 let half = mean(v(vpwr)) / 2
@@ -90,7 +90,7 @@ let clock_delay = 0.0001 - clock_offset
 let clock_width = 5e-05 - trial_ramp
 alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 0.0001 ]
 let sample_shift = fail / 2 + 2e-9
-tran 1e-11 0.00185 0 2e-06 uic
+tran 1e-11 0.00185 0 1e-07 uic
 let wrong = 0
 let check = 0
 let half = mean(v(vpwr)) / 2
@@ -131,7 +131,7 @@ if searching
   let clock_width = 5e-05 - trial_ramp
   alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 0.0001 ]
   let sample_shift = middle / 2 + 2e-9
-  tran 1e-11 0.00185 0 2e-06 uic
+  tran 1e-11 0.00185 0 1e-07 uic
   let wrong = 0
   let check = 0
   let half = mean(v(vpwr)) / 2
@@ -177,7 +177,7 @@ if searching
   let clock_width = 5e-05 - trial_ramp
   alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 0.0001 ]
   let sample_shift = middle / 2 + 2e-9
-  tran 1e-11 0.00185 0 2e-06 uic
+  tran 1e-11 0.00185 0 1e-07 uic
   let wrong = 0
   let check = 0
   let half = mean(v(vpwr)) / 2
@@ -223,7 +223,7 @@ if searching
   let clock_width = 5e-05 - trial_ramp
   alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 0.0001 ]
   let sample_shift = middle / 2 + 2e-9
-  tran 1e-11 0.00185 0 2e-06 uic
+  tran 1e-11 0.00185 0 1e-07 uic
   let wrong = 0
   let check = 0
   let half = mean(v(vpwr)) / 2
@@ -269,7 +269,7 @@ if searching
   let clock_width = 5e-05 - trial_ramp
   alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 0.0001 ]
   let sample_shift = middle / 2 + 2e-9
-  tran 1e-11 0.00185 0 2e-06 uic
+  tran 1e-11 0.00185 0 1e-07 uic
   let wrong = 0
   let check = 0
   let half = mean(v(vpwr)) / 2
@@ -315,7 +315,7 @@ if searching
   let clock_width = 5e-05 - trial_ramp
   alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 0.0001 ]
   let sample_shift = middle / 2 + 2e-9
-  tran 1e-11 0.00185 0 2e-06 uic
+  tran 1e-11 0.00185 0 1e-07 uic
   let wrong = 0
   let check = 0
   let half = mean(v(vpwr)) / 2
@@ -361,7 +361,7 @@ if searching
   let clock_width = 5e-05 - trial_ramp
   alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 0.0001 ]
   let sample_shift = middle / 2 + 2e-9
-  tran 1e-11 0.00185 0 2e-06 uic
+  tran 1e-11 0.00185 0 1e-07 uic
   let wrong = 0
   let check = 0
   let half = mean(v(vpwr)) / 2
@@ -409,7 +409,7 @@ if searching
   let clock_width = 5e-05 - trial_ramp
   alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 0.0001 ]
   let sample_shift = good / 2 + 2e-9
-  tran 1e-11 0.00185 0 1e-06 uic
+  tran 1e-11 0.00185 0 5e-08 uic
   let wrong = 0
   let check = 0
   let half = mean(v(vpwr)) / 2
@@ -438,7 +438,7 @@ if searching
   let clock_width = 5e-05 - trial_ramp
   alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 0.0001 ]
   let sample_shift = fail / 2 + 2e-9
-  tran 1e-11 0.00185 0 1e-06 uic
+  tran 1e-11 0.00185 0 5e-08 uic
   let wrong = 0
   let check = 0
   let half = mean(v(vpwr)) / 2
@@ -474,7 +474,7 @@ if longest_shifts
   let clock_width = 5e-05 - trial_ramp
   alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 0.0001 ]
   let sample_shift = fail / 2 + 2e-9
-  tran 1e-11 0.00185 0 1e-06 uic
+  tran 1e-11 0.00185 0 5e-08 uic
   let wrong = 0
   let check = 0
   let half = mean(v(vpwr)) / 2
@@ -949,7 +949,7 @@ let clock_delay = 1e-08 - clock_offset
 let clock_width = 5e-09 - trial_ramp
 alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 1e-08 ]
 let sample_shift = good / 2 + 2e-9
-tran 1e-11 1.85e-07 0 2e-10 uic
+tran 1e-11 1.85e-07 0 1e-11 uic
 let wrong = 0
 let check = 0
 let half = mean(v(vpwr)) / 2
@@ -984,7 +984,7 @@ let clock_delay = 1e-08 - clock_offset
 let clock_width = 5e-09 - trial_ramp
 alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 1e-08 ]
 let sample_shift = fail / 2 + 2e-9
-tran 1e-11 1.85e-07 0 2e-10 uic
+tran 1e-11 1.85e-07 0 1e-11 uic
 let wrong = 0
 let check = 0
 let half = mean(v(vpwr)) / 2
@@ -1025,7 +1025,7 @@ if searching
   let clock_width = 5e-09 - trial_ramp
   alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 1e-08 ]
   let sample_shift = middle / 2 + 2e-9
-  tran 1e-11 1.85e-07 0 2e-10 uic
+  tran 1e-11 1.85e-07 0 1e-11 uic
   let wrong = 0
   let check = 0
   let half = mean(v(vpwr)) / 2
@@ -1071,7 +1071,7 @@ if searching
   let clock_width = 5e-09 - trial_ramp
   alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 1e-08 ]
   let sample_shift = middle / 2 + 2e-9
-  tran 1e-11 1.85e-07 0 2e-10 uic
+  tran 1e-11 1.85e-07 0 1e-11 uic
   let wrong = 0
   let check = 0
   let half = mean(v(vpwr)) / 2
@@ -1117,7 +1117,7 @@ if searching
   let clock_width = 5e-09 - trial_ramp
   alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 1e-08 ]
   let sample_shift = middle / 2 + 2e-9
-  tran 1e-11 1.85e-07 0 2e-10 uic
+  tran 1e-11 1.85e-07 0 1e-11 uic
   let wrong = 0
   let check = 0
   let half = mean(v(vpwr)) / 2
@@ -1165,7 +1165,7 @@ if searching
   let clock_width = 5e-09 - trial_ramp
   alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 1e-08 ]
   let sample_shift = good / 2 + 2e-9
-  tran 1e-11 1.85e-07 0 1e-10 uic
+  tran 1e-11 1.85e-07 0 5e-12 uic
   let wrong = 0
   let check = 0
   let half = mean(v(vpwr)) / 2
@@ -1194,7 +1194,7 @@ if searching
   let clock_width = 5e-09 - trial_ramp
   alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 1e-08 ]
   let sample_shift = fail / 2 + 2e-9
-  tran 1e-11 1.85e-07 0 1e-10 uic
+  tran 1e-11 1.85e-07 0 5e-12 uic
   let wrong = 0
   let check = 0
   let half = mean(v(vpwr)) / 2
@@ -1230,7 +1230,7 @@ if longest_shifts
   let clock_width = 5e-09 - trial_ramp
   alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 1e-08 ]
   let sample_shift = fail / 2 + 2e-9
-  tran 1e-11 1.85e-07 0 1e-10 uic
+  tran 1e-11 1.85e-07 0 5e-12 uic
   let wrong = 0
   let check = 0
   let half = mean(v(vpwr)) / 2

@@ -6,13 +6,20 @@
 * holds MA high and N1 holds MB low, and P1 joins MA to MB while CLK_N
 * is low, so each node reaches its other keeper through P1.
 
-* The defaults are the seed of the least-change search: all four
-* keepers at 2.42 um, the longest gate of three gate columns, where the
+* The keepers are those of the seed of the least-change search, all
+* four at 2.42 um, the longest gate of three gate columns, where the
 * study's sizing has 0.5 um (doc/readings.rst, Section 5). lkeep_write
 * sets N1 and P4, the keepers that the pass devices overpower, and
-* lkeep_hold sets P2 and N3. Every width is the study's.
+* lkeep_hold sets P2 and N3.
 
-.subckt sweep5v_flop_i D CLK_N Q VPWR VGND wpass=0.84 wgate=0.84 wkeep=0.42 wfwd=1.68 lgate=0.5 lkeep_write=2.42 lkeep_hold=2.42
+* wdown and ldown size XN4, which pulls Q down. The PMOS pass pair can
+* take SB only to a PMOS threshold above the low M, and at 3 V with cold
+* or slow transistors a study-sized XN4 then holds Q low against XP5.
+* XN4 is therefore 0.42 um wide and 1.46 um long, the longest gate of
+* two columns, where the study has 1.68 um and 0.5 um. Every other
+* width is the study's.
+
+.subckt sweep5v_flop_i D CLK_N Q VPWR VGND wpass=0.84 wgate=0.84 wkeep=0.42 wfwd=1.68 lgate=0.5 lkeep_write=2.42 lkeep_hold=2.42 wdown=0.42 ldown=1.46
 
 * ----------------------------------------------------------------------
 * Master
@@ -34,6 +41,6 @@ XN5    SA    CLK_N SB    VGND sky130_fd_pr__nfet_g5v0d10v5 w={wgate} l={lgate}
 XP4    SA    Q     VPWR  VPWR sky130_fd_pr__pfet_g5v0d10v5 w={wkeep} l={lkeep_write}
 XN3    SB    Q     VGND  VGND sky130_fd_pr__nfet_g5v0d10v5 w={wkeep} l={lkeep_hold}
 XP5    Q     SA    VPWR  VPWR sky130_fd_pr__pfet_g5v0d10v5 w={wfwd}  l={lgate}
-XN4    Q     SB    VGND  VGND sky130_fd_pr__nfet_g5v0d10v5 w={wfwd}  l={lgate}
+XN4    Q     SB    VGND  VGND sky130_fd_pr__nfet_g5v0d10v5 w={wdown} l={ldown}
 
 .ends sweep5v_flop_i

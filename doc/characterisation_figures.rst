@@ -22,7 +22,7 @@ The table sets the cells side by side at each corner, at the 0.1 ns CLK_N slew.
    * - Clock-to-Q at 0.1 pF, Q rising / falling (ns)
      - tt_025C_5v00
      - 0.803 / 0.497
-     - 2.765 / 0.646
+     - 1.631 / 2.862
      - 0.878 / 1.411
    * - Setup, the greater of D rising and falling (ns)
      - tt_025C_5v00
@@ -32,132 +32,132 @@ The table sets the cells side by side at each corner, at the 0.1 ns CLK_N slew.
    * - Hold, the greater of D rising and falling (ns)
      - tt_025C_5v00
      - 0.025
-     - -0.045
+     - -0.076
      - -0.045
    * - Pin capacitance of D, rising / falling (fF)
      - tt_025C_5v00
      - 8.75 / 8.74
-     - 10.09 / 11.88
+     - 9.42 / 11.01
      - 11.96 / 10.83
    * - Pin capacitance of CLK_N, rising / falling (fF)
      - tt_025C_5v00
      - 11.45 / 11.45
-     - 10.13 / 10.56
+     - 10.42 / 10.85
      - 8.74 / 9.05
    * - max_transition on CLK_N (ns)
      - tt_025C_5v00
      - 6.848
-     - 1.891
+     - 4.535
      - 22.050
    * - Internal energy of a Q rise / fall at 0.1 pF (fJ)
      - tt_025C_5v00
      - 701.1 / 614.9
-     - 2038.8 / 728.4
+     - 685.7 / 1412.8
      - 949.8 / 1750.2
    * - Clock-to-Q at 0.1 pF, Q rising / falling (ns)
      - ss_100C_4v50
      - 1.069 / 0.657
-     - 3.773 / 0.832
+     - 2.307 / 4.198
      - 1.179 / 2.197
    * - Setup, the greater of D rising and falling (ns)
      - ss_100C_4v50
      - 0.146
-     - 0.303
+     - 0.298
      - 0.353
    * - Hold, the greater of D rising and falling (ns)
      - ss_100C_4v50
      - 0.025
-     - -0.056
+     - -0.086
      - -0.066
    * - Pin capacitance of D, rising / falling (fF)
      - ss_100C_4v50
      - 8.79 / 8.78
-     - 9.84 / 11.92
+     - 9.19 / 11.02
      - 12.17 / 10.81
    * - Pin capacitance of CLK_N, rising / falling (fF)
      - ss_100C_4v50
      - 11.35 / 11.33
-     - 10.03 / 10.45
+     - 10.31 / 10.75
      - 8.66 / 8.97
    * - max_transition on CLK_N (ns)
      - ss_100C_4v50
      - 9.161
-     - 2.882
+     - 6.517
      - 22.050
    * - Internal energy of a Q rise / fall at 0.1 pF (fJ)
      - ss_100C_4v50
      - 548.1 / 487.5
-     - 1543.8 / 555.4
+     - 544.5 / 1058.5
      - 757.7 / 1556.5
    * - Clock-to-Q at 0.1 pF, Q rising / falling (ns)
      - tt_025C_3v30
      - 1.182 / 0.673
-     - 16.303 / 0.892
+     - 4.339 / 4.194
      - 1.272 / 4.790
    * - Setup, the greater of D rising and falling (ns)
      - tt_025C_3v30
      - 0.161
-     - 0.389
+     - 0.383
      - 0.671
    * - Hold, the greater of D rising and falling (ns)
      - tt_025C_3v30
      - 0.020
-     - -0.040
+     - -0.091
      - -0.050
    * - Pin capacitance of D, rising / falling (fF)
      - tt_025C_3v30
      - 8.66 / 8.63
-     - 9.56 / 11.74
+     - 8.95 / 10.83
      - 17.00 / 10.69
    * - Pin capacitance of CLK_N, rising / falling (fF)
      - tt_025C_3v30
      - 11.36 / 11.35
-     - 10.14 / 10.51
+     - 10.42 / 10.80
      - 8.65 / 8.99
    * - max_transition on CLK_N (ns)
      - tt_025C_3v30
      - 19.406
-     - 12.135
+     - 14.779
      - 22.050
    * - Internal energy of a Q rise / fall at 0.1 pF (fJ)
      - tt_025C_3v30
      - 266.8 / 249.7
-     - 2674.0 / 299.7
+     - 347.2 / 550.0
      - 395.5 / 1767.4
    * - Clock-to-Q at 0.1 pF, Q rising / falling (ns)
      - ss_100C_3v00
      - 1.654 / 0.938
-     - 15.791 / 1.205
+     - 6.276 / 6.483
      - 1.799 / 10.931
    * - Setup, the greater of D rising and falling (ns)
      - ss_100C_3v00
      - 0.222
-     - 0.686
+     - 0.661
      - 1.448
    * - Hold, the greater of D rising and falling (ns)
      - ss_100C_3v00
      - 0.020
-     - -0.061
+     - -0.111
      - -0.066
    * - Pin capacitance of D, rising / falling (fF)
      - ss_100C_3v00
      - 8.69 / 8.70
-     - 9.47 / 11.82
+     - 8.85 / 10.88
      - 21.48 / 10.71
    * - Pin capacitance of CLK_N, rising / falling (fF)
      - ss_100C_3v00
      - 11.25 / 11.22
-     - 10.03 / 10.42
+     - 10.31 / 10.69
      - 8.57 / 8.90
    * - max_transition on CLK_N (ns)
      - ss_100C_3v00
      - 22.050
-     - 17.753
+     - 22.050
      - 22.050
    * - Internal energy of a Q rise / fall at 0.1 pF (fJ)
      - ss_100C_3v00
      - 218.0 / 205.9
-     - 1329.9 / 235.9
+     - 278.4 / 427.3
      - 325.6 / 2188.6
 
 tt_025C_5v00
@@ -229,52 +229,52 @@ The table gives the figures of sweep5v_flop_i at this corner.
      - Value
      - Unit
    * - Clock-to-Q, Q rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 2.765
+     - 1.631
      - ns
    * - Clock-to-Q, Q falling, 0.1 pF, 0.1 ns CLK_N slew
-     - 0.646
+     - 2.862
      - ns
    * - Q slew, rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 2.139
+     - 1.618
      - ns
    * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
-     - 0.426
+     - 2.896
      - ns
    * - Setup, D rising / falling, 0.1 ns CLK_N slew
-     - 0.212 / 0.136
+     - 0.212 / 0.111
      - ns
    * - Hold, D rising / falling, 0.1 ns CLK_N slew
-     - -0.045 / -0.071
+     - -0.096 / -0.076
      - ns
    * - Pin capacitance of D, rising / falling
-     - 10.09 / 11.88
+     - 9.42 / 11.01
      - fF
    * - Pin capacitance of CLK_N, rising / falling
-     - 10.13 / 10.56
+     - 10.42 / 10.85
      - fF
    * - Internal energy of a Q rise / fall, 0.1 pF, 0.1 ns CLK_N slew
-     - 2038.8 / 728.4
+     - 685.7 / 1412.8
      - fJ
    * - Internal energy of a CLK_N rise / fall with Q held, 0.1 ns slew
-     - -50.6 / 90.7
+     - -47.9 / 81.9
      - fJ
    * - Leakage, least / mean / greatest of 8 states
-     - 4.4 / 78.0 / 129.6
+     - 3.2 / 46.7 / 96.9
      - pW
    * - Longest good 0 to 100% CLK_N ramp of the chain
-     - 4.20
+     - 10.08
      - ns
    * - Ramp one bisection step past it
-     - 4.94
+     - 10.81
      - ns
    * - Bits lost on the finer integrator, by ramp
-     - 4.20 ns: 0; 4.94 ns: 6
+     - 10.08 ns: 0; 10.81 ns: 6
      - 
    * - Ramps tried that shifted every bit
-     - 2.00, 3.47, 4.20
+     - 2.00, 7.87, 9.34, 10.08
      - ns
    * - max_transition on CLK_N, 0.45 of the ramp
-     - 1.891
+     - 4.535
      - ns
 
 The table gives the figures of sweep5v_flop_ii at this corner.
@@ -403,52 +403,52 @@ The table gives the figures of sweep5v_flop_i at this corner.
      - Value
      - Unit
    * - Clock-to-Q, Q rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 3.773
+     - 2.307
      - ns
    * - Clock-to-Q, Q falling, 0.1 pF, 0.1 ns CLK_N slew
-     - 0.832
+     - 4.198
      - ns
    * - Q slew, rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 3.052
+     - 2.318
      - ns
    * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
-     - 0.558
+     - 4.455
      - ns
    * - Setup, D rising / falling, 0.1 ns CLK_N slew
-     - 0.303 / 0.182
+     - 0.298 / 0.136
      - ns
    * - Hold, D rising / falling, 0.1 ns CLK_N slew
-     - -0.056 / -0.086
+     - -0.126 / -0.086
      - ns
    * - Pin capacitance of D, rising / falling
-     - 9.84 / 11.92
+     - 9.19 / 11.02
      - fF
    * - Pin capacitance of CLK_N, rising / falling
-     - 10.03 / 10.45
+     - 10.31 / 10.75
      - fF
    * - Internal energy of a Q rise / fall, 0.1 pF, 0.1 ns CLK_N slew
-     - 1543.8 / 555.4
+     - 544.5 / 1058.5
      - fJ
    * - Internal energy of a CLK_N rise / fall with Q held, 0.1 ns slew
-     - -40.0 / 72.4
+     - -38.2 / 65.3
      - fJ
    * - Leakage, least / mean / greatest of 8 states
-     - 54.3 / 931.1 / 1543.1
+     - 40.9 / 557.7 / 1170.1
      - pW
    * - Longest good 0 to 100% CLK_N ramp of the chain
-     - 6.41
+     - 14.48
      - ns
    * - Ramp one bisection step past it
-     - 7.14
+     - 15.22
      - ns
    * - Bits lost on the finer integrator, by ramp
-     - 6.41 ns: 0; 7.14 ns: 6
+     - 14.48 ns: 0; 15.22 ns: 6
      - 
    * - Ramps tried that shifted every bit
-     - 2.00, 4.94, 6.41
+     - 2.00, 13.75, 14.48
      - ns
    * - max_transition on CLK_N, 0.45 of the ramp
-     - 2.882
+     - 6.517
      - ns
 
 The table gives the figures of sweep5v_flop_ii at this corner.
@@ -577,52 +577,52 @@ The table gives the figures of sweep5v_flop_i at this corner.
      - Value
      - Unit
    * - Clock-to-Q, Q rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 16.303
+     - 4.339
      - ns
    * - Clock-to-Q, Q falling, 0.1 pF, 0.1 ns CLK_N slew
-     - 0.892
+     - 4.194
      - ns
    * - Q slew, rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 8.784
+     - 3.927
      - ns
    * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
-     - 0.534
+     - 4.166
      - ns
    * - Setup, D rising / falling, 0.1 ns CLK_N slew
-     - 0.389 / 0.197
+     - 0.383 / 0.156
      - ns
    * - Hold, D rising / falling, 0.1 ns CLK_N slew
-     - -0.040 / -0.091
+     - -0.091 / -0.096
      - ns
    * - Pin capacitance of D, rising / falling
-     - 9.56 / 11.74
+     - 8.95 / 10.83
      - fF
    * - Pin capacitance of CLK_N, rising / falling
-     - 10.14 / 10.51
+     - 10.42 / 10.80
      - fF
    * - Internal energy of a Q rise / fall, 0.1 pF, 0.1 ns CLK_N slew
-     - 2674.0 / 299.7
+     - 347.2 / 550.0
      - fJ
    * - Internal energy of a CLK_N rise / fall with Q held, 0.1 ns slew
-     - -17.6 / 38.1
+     - -14.6 / 34.2
      - fJ
    * - Leakage, least / mean / greatest of 8 states
-     - 0.4 / 29.1 / 48.8
+     - 0.4 / 17.1 / 36.6
      - pW
    * - Longest good 0 to 100% CLK_N ramp of the chain
-     - 26.97
+     - 32.84
      - ns
    * - Ramp one bisection step past it
-     - 27.70
+     - 33.58
      - ns
    * - Bits lost on the finer integrator, by ramp
-     - 26.97 ns: 0; 27.70 ns: 6
+     - 32.84 ns: 0; 33.58 ns: 6
      - 
    * - Ramps tried that shifted every bit
-     - 2.00, 25.50, 26.97
+     - 2.00, 25.50, 31.38, 32.84
      - ns
    * - max_transition on CLK_N, 0.45 of the ramp
-     - 12.135
+     - 14.779
      - ns
 
 The table gives the figures of sweep5v_flop_ii at this corner.
@@ -751,52 +751,52 @@ The table gives the figures of sweep5v_flop_i at this corner.
      - Value
      - Unit
    * - Clock-to-Q, Q rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 15.791
+     - 6.276
      - ns
    * - Clock-to-Q, Q falling, 0.1 pF, 0.1 ns CLK_N slew
-     - 1.205
+     - 6.483
      - ns
    * - Q slew, rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 9.941
+     - 5.721
      - ns
    * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
-     - 0.743
+     - 6.772
      - ns
    * - Setup, D rising / falling, 0.1 ns CLK_N slew
-     - 0.686 / 0.267
+     - 0.661 / 0.197
      - ns
    * - Hold, D rising / falling, 0.1 ns CLK_N slew
-     - -0.061 / -0.106
+     - -0.146 / -0.111
      - ns
    * - Pin capacitance of D, rising / falling
-     - 9.47 / 11.82
+     - 8.85 / 10.88
      - fF
    * - Pin capacitance of CLK_N, rising / falling
-     - 10.03 / 10.42
+     - 10.31 / 10.69
      - fF
    * - Internal energy of a Q rise / fall, 0.1 pF, 0.1 ns CLK_N slew
-     - 1329.9 / 235.9
+     - 278.4 / 427.3
      - fJ
    * - Internal energy of a CLK_N rise / fall with Q held, 0.1 ns slew
-     - -14.6 / 30.9
+     - -12.3 / 27.6
      - fJ
    * - Leakage, least / mean / greatest of 8 states
-     - 27.5 / 409.8 / 677.1
+     - 23.1 / 247.6 / 515.3
      - pW
    * - Longest good 0 to 100% CLK_N ramp of the chain
-     - 39.45
+     - 49.00
      - ns
    * - Ramp one bisection step past it
-     - 40.19
+     - none, the longest ramp shifts
      - ns
    * - Bits lost on the finer integrator, by ramp
-     - 39.45 ns: 0; 40.19 ns: 6
+     - 49.00 ns: 0
      - 
    * - Ramps tried that shifted every bit
-     - 2.00, 25.50, 37.25, 38.72, 39.45
+     - 2.00, 49.00
      - ns
    * - max_transition on CLK_N, 0.45 of the ramp
-     - 17.753
+     - 22.050
      - ns
 
 The table gives the figures of sweep5v_flop_ii at this corner.

@@ -73,7 +73,7 @@ The table below gives each finding of the sweep-flop design review, Section 2, w
      - high
      - The spec benches need 68 runs per cell, of which 11.3 CPU-minutes are model loads, and a 10 ns time step at 10 kHz alone costs 84 CPU-minutes.
      - One sampled bench deck per circuit loads the models once per corner and sample. CI uses 4 samples, and the time step is at most a thousandth of the period.
-     - The slice benches are one deck per circuit, run once per corner and mismatch sample, and CI prints their stage times. The edges bench searches all three frequencies in one deck per corner, with the time step of a fiftieth of the period that the comparison of DR-29 allows, and the slice benches run their quasi-static ramps on one slice and share their runs with signoff's spec check. At step 7 the edges decks cost 11.5 CPU-minutes for R and 10.2 for I, and a slice bench run about 18 s, but a slice's stages together still take about 29 to 32 CPU-minutes against 20 (``budget:per_slice``, doc/study.rst, Section 7).
+     - The slice benches are one deck per circuit, run once per corner and mismatch sample, and CI prints their stage times. The edges bench searches all three frequencies in one deck per corner, with the time step that the comparison of DR-29 allows, and the slice benches run their quasi-static ramps on one slice and share their runs with signoff's spec check. At step 7 the edges decks cost 11.5 CPU-minutes for R and 10.2 for I, and a slice bench run about 18 s, but a slice's stages together still take about 29 to 32 CPU-minutes against 20 (``budget:per_slice``, doc/study.rst, Section 7).
    * - DR-11
      - medium
      - Every planted fault repeats whole characterisation and bench stages inside signoff.
@@ -208,12 +208,12 @@ The table below gives each finding of the sweep-flop design review, Section 6, w
      - high
      - The stalling arcs deck of I holds one core for 27 to 41 minutes after the stages before signoff, which already take about 60 minutes on two cores, so the run needs 100 to 105 minutes. II shares I's master and each chosen sizing its circuit's, so a second stalling deck would hold both cores and pass the 120-minute limit.
      - The stall is budgeted as wall time on the critical path. ``make check`` starts the signoff run as soon as its views are built and runs the other simulation stages beside it. Step 7 finds the stall's mechanism from the deck, and step 8 runs II's timing decks under signoff before II's other work.
-     - ``make check`` starts ``signoff run`` right after the characterisation and runs the characterisation tests, the second simulations of the bench figures and the slice bench runs that signoff does not make beside it (the Makefile's targets check-signoff and check-beside). The stall's mechanism is in the tool row ``sweep5v:arcs:sweep5v_flop_i/tt_025C_5v00/run``. On a rising CLK_N ramp of 83 ps with D high nothing that is on holds I's master, the ramp couples MA and MB 0.8 to 0.9 V above VPWR, and ngspice's step falls to its least value until the transient stops, so signoff falls back on its second try. The layout fix that would end it is ``case:clock_coupling_i``. ``.ci/run`` on a clean clone of 16cc516 passed in 3511 s (58.5 minutes) under ``taskset -c 0,1``, with the signoff run taking 2173 s of it beside the other stages, and in 2629 s under ``taskset -c 2-7``. At step 8 II's timing decks ran under signoff as soon as II had its first Liberty, on a configuration that listed II alone. All 68 arcs items passed in 10 s, so none of II's decks stalls, and II's schematic benches left CI. ``.ci/run`` on a clean clone of fa51683, with II drawn, passed in 2991 s (49.9 minutes, 171 CPU-minutes) on the 8-core machine, against the 40 minutes of architecture Section 11 (``budget:eight_cores``), with the signoff run taking 1983 s of it after a characterisation of 749 s. Under ``taskset -c 0,1`` a clean clone of the same commit passed in 5429 s (90.5 minutes, 172 CPU-minutes), within the 100 minutes of the row, with the characterisation taking 1789 s and the signoff run 3368 s beside the other simulation stages. Two more slices at the per-slice cost of step 8, about 35 CPU-minutes each, would add about 35 minutes on two cores and pass the 120-minute limit, so the per-slice cost must come down before step 10 adds the chosen sizings.
+     - ``make check`` starts ``signoff run`` right after the characterisation and runs the characterisation tests, the second simulations of the bench figures and the slice bench runs that signoff does not make beside it (the Makefile's targets check-signoff and check-beside). The stall's mechanism is in doc/characterisation.rst, Section 5. On a rising CLK_N ramp of 83 ps with D high nothing that is on holds I's master, the ramp couples MA and MB 0.7 to 0.9 V above VPWR, and ngspice's step falls towards its least value. I's slice drawn with its narrowed XN4 couples less CLK_N wiring to MA, and its deck finishes, but the layout fix that would end the trap is still ``case:clock_coupling_i``. ``.ci/run`` on a clean clone of 16cc516 passed in 3511 s (58.5 minutes) under ``taskset -c 0,1``, with the signoff run taking 2173 s of it beside the other stages, and in 2629 s under ``taskset -c 2-7``. At step 8 II's timing decks ran under signoff as soon as II had its first Liberty, on a configuration that listed II alone. All 68 arcs items passed in 10 s, so none of II's decks stalls, and II's schematic benches left CI. ``.ci/run`` on a clean clone of fa51683, with II drawn, passed in 2991 s (49.9 minutes, 171 CPU-minutes) on the 8-core machine, against the 40 minutes of architecture Section 11 (``budget:eight_cores``), with the signoff run taking 1983 s of it after a characterisation of 749 s. Under ``taskset -c 0,1`` a clean clone of the same commit passed in 5429 s (90.5 minutes, 172 CPU-minutes), within the 100 minutes of the row, with the characterisation taking 1789 s and the signoff run 3368 s beside the other simulation stages. Two more slices at the per-slice cost of step 8, about 35 CPU-minutes each, would add about 35 minutes on two cores and pass the 120-minute limit, so the per-slice cost must come down before step 10 adds the chosen sizings.
    * - DR-29
      - high
      - The step of a fiftieth of the period was compared only for R at 10 kHz and 1 MHz and I at 10 kHz at tt_025C_5v00. The 10 MHz bisection behind max_transition and I at 1 MHz are where counts already change with the integrator, and 100 MHz was never compared.
      - A search steps at a fiftieth of its period only where both ramps of its bracket at every CI corner pass and fail alike at a fiftieth and at a thousandth of the period, for both cells and every search including the 10 MHz bisection, and at a thousandth elsewhere.
-     - The comparison of doc/study.rst, Section 8, made by ``python3 -m sweepflop.steps compare`` (``make steps``), and the rule in sweepflop/steps.py with its tests in tests/test_steps.py. The edges searches at 10 kHz, 1 MHz and 100 MHz pass and fail alike in every row and step at a fiftieth of the period. The 10 MHz bisection does not, since I at tt_025C_3v30 loses 3 bits at 26.97 ns with a 2 ns step and none with a 100 ps step, so it steps at a thousandth, 100 ps, with its reruns at 50 ps. At step 8 II's rows joined the comparison. II's top edge at 1 MHz and ss_100C_3v00 loses 2 bits with a 20 ns step and none with a 1 ns step, so the 1 MHz search steps at a thousandth too, 1 ns, which raised R's edges decks from 11.5 to 20.9 CPU-minutes.
+     - The comparison of doc/study.rst, Section 8, made by ``python3 -m sweepflop.steps compare`` (``make steps``), and the rule in sweepflop/steps.py with its tests in tests/test_steps.py. At step 8 II's rows joined the comparison, and II's top edge at 1 MHz and ss_100C_3v00 loses 2 bits with a 20 ns step and none with a 1 ns step, so the 1 MHz search steps at a thousandth, 1 ns. With I's XN4 narrowed, the comparison finds one row of I that differs at 10 kHz and one at 100 MHz, so those searches step at a thousandth too, and the 10 MHz bisection alike at every row, so it steps at a fiftieth, 2 ns (doc/study.rst, Section 8).
    * - DR-30
      - medium
      - Candidate A dominates B on every figure, so B stays out of the Pareto set. A then loses a bit in one mismatch sample and drops out, and the loop reports a set without B, possibly choosing no sizing although B beats the seed.
@@ -293,6 +293,9 @@ The table below lists what was run or read for this document, and what it showed
    * - Seeds of I and II (DR-21, SR-2)
      - ``make seeds``, the least-change search over every reading of I and II, 236 bench runs in 17.2 minutes on 8 cores. The tables are in doc/readings_figures.rst and the findings in doc/readings.rst, Section 5.
      - No drawable candidate of any reading meets agreement at every corner. The seeds are i_a with all four keepers at 2.42 um and ii_one at the study's sizing, each of which shifts and holds in every run at the four corners and the 8 mismatch samples.
+   * - Chain of I at cold 3 V corners
+     - ``make cold``, signoff/sweep5v_cold.toml
+     - With a study-sized XN4, I lost every 1 and failed retention at ss_025C_3v00, tt_n40C_3v30 and ss_n40C_3v00. With XN4 0.42 um wide and 1.46 um long both rows pass.
    * - Integration method of the slice benches
      - Level runs of R, i_a, ii_one and ii_two at the corners and ramps where a first run had crossed mid-supply more than once, repeated with the trapezoidal rule, with Gear at default tolerances and with Gear at reltol = 1e-4 and trtol = 1, each with 250, 1000 and 2000 points per ramp. The waveforms around each crossing were printed and read.
      - The extra crossings with the trapezoidal rule were ringing after a flip, and those with Gear at default tolerances were jumps between states within one step. Gear at reltol = 1e-4 and trtol = 1 with 1000 points per ramp crossed once in every repeated case, and the benches use it.

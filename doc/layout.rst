@@ -212,7 +212,7 @@ The channel density and the wire length are the solvers' own figures. tests/test
 8. Result for sweep5v_flop_i
 ---------------------------
 
-The table below gives circuit I at its seed as ``make views`` draws it on this step's closing commit. Its four keepers are 2.42 um long, so each covers three gate columns, and the forward devices XN2, XP3, XN4 and XP5 fold into two fingers each.
+The table below gives circuit I at its seed as ``make views`` draws it on this step's closing commit. Its four keepers are 2.42 um long, so each covers three gate columns. Its Q pull-down XN4 is 0.42 um wide and 1.46 um long and covers two (doc/readings.rst, Section 5.5). The other forward devices XN2, XP3 and XP5 fold into two fingers each.
 
 .. list-table::
    :header-rows: 1
@@ -221,23 +221,23 @@ The table below gives circuit I at its seed as ``make views`` draws it on this s
    * - Item
      - Value
    * - Placer, first search
-     - OPTIMAL, 789 conflicts of 400,000, channel density 4 in 14 columns
+     - OPTIMAL, 406 conflicts of 400,000
    * - Orders refused by the router
-     - 80 better orders, every one of density 4 and the first of those of density 5, each proved INFEASIBLE
+     - 70 better orders, each proved INFEASIBLE
    * - Order drawn
-     - the 81st, channel density 5, 14 of 14 gate columns, 2 shared poly gates (XT2 with XT4 and XT1 with XT3, on CLK_N), found by a listing of 2,830 conflicts
+     - the 71st, channel density 5, 14 of 14 gate columns, no shared poly gates, found by a listing of 2,244 conflicts
    * - Router
-     - OPTIMAL, wire 187 grid steps, 7 tracks on all six channel rows
+     - OPTIMAL, wire 178 grid steps, 6 tracks on channel rows 0, 1, 2, 4 and 5
    * - Tracks
-     - MB on row 0, MA on row 1, Q on row 2, SB on row 3, M on row 4, CLK_N and SA on row 5
+     - MB and SB on row 1, Q on row 2, M on row 4, MA and SA on row 5
    * - Height and area
      - 7.20 um and 110.59 um2, the same as R
    * - Drawn transistors
-     - 18 for the 14 of the schematic, with l = 2.42 on XN1, XP2, XN3 and XP4 in the extracted netlist
+     - 17 for the 14 of the schematic, with l = 2.42 on XN1, XP2, XN3 and XP4 and l = 1.46 on XN4 in the extracted netlist
    * - signoff drc, lvs and pex
-     - pass on sweep5v_flop_i, on sweep5v_shift3_i and on sweep5v_shift3_rir
+     - pass on sweep5v_flop_i, on sweep5v_shift3_i, on sweep5v_shift3_rir and on sweep5v_shift3_r_ii_i
    * - Time of ``python3 -m sweepflop.route`` on I
-     - about 27 s on one core, most of it in the placer's listings
+     - about 11 s on one core, most of it in the placer's listings
 
 9. Result for sweep5v_flop_ii
 ----------------------------
@@ -274,6 +274,6 @@ The table below gives circuit II at its seed, reading ii_one at the study's sizi
 
 The patch tests/faults/spacing_dropped.patch removes the router's met1 spacing constraint between different nets on one row. Without it the router puts the tracks of M, MA, Q and SA of R on row 1 at the same wire length of 94 steps. On the routing grid they merge into one met1 shape, which DRC cannot see, and the grid check passes it too. Two fault entries of signoff/sweep5v.toml catch it. spacing_dropped_lvs redraws R with the patched router and fails signoff lvs on sweep5v_flop_r. spacing_dropped_router_test runs the router's test on tests/cases/route_spacing.toml, where two crossing nets are cheapest on one row (37 steps) and the spacing puts them on two (39 steps).
 
-Two faults test circuit I, and each draws the slice again from a patched schematic in a copy of the project. tests/faults/d_clk_swapped.patch moves every device terminal of I on D to CLK_N and every one on CLK_N to D, and leaves the port list as it is. The generator draws that too, since D may then reach its pin through a gate contact on the data row and CLK_N its met2 track through a via stack at a diffusion contact on the clock row. lvs matches the patched layout to the patched schematic, and the fault entry d_clk_swapped_logic expects signoff logic to fail on sweep5v_flop_i. tests/faults/feedback_cut.patch cuts the drain of keeper XN1 from MB, the master node that it holds low, and the fault entry feedback_cut expects spec retention_i to fail on the extracted slice. ``signoff run``'s faults check applies both.
+Two faults test circuit I, and each draws the slice again from a patched schematic in a copy of the project. tests/faults/d_clk_swapped.patch moves every device terminal of I on D to CLK_N and every one on CLK_N to D, and leaves the port list as it is. The generator draws that too, since D may then reach its pin through a gate contact on the data row and CLK_N its met2 track through a via stack at a diffusion contact on the clock row. lvs matches the patched layout to the patched schematic, and the fault entry d_clk_swapped_logic expects signoff logic to fail on sweep5v_flop_i. tests/faults/feedback_cut.patch moves the drain of keeper XN1 from MB, the master node that it holds low, to VGND, and the fault entry feedback_cut expects spec retention_i to fail on the extracted slice. ``signoff run``'s faults check applies both.
 
 tests/faults/ii_slave_on_clk_n.patch gives the pass pair XT3 and XT4 and the clock gate XP6 of II's slave CLK_N in place of CKB, so that both stages are transparent while CLK_N is high and the clock inverter drives nothing. The patched schematic places and routes in the frame, and the fault entry ii_slave_on_clk_n_logic expects signoff logic to fail on sweep5v_flop_ii.

@@ -50,4 +50,4 @@ The table gives, for each cell and typical corner, the quasi-static dead band ov
      - none measured
      - none measured
 
-The table was written by ``python3 -m sweepflop.deadband --typical-only --samples 200 --jobs 6 --out build/montecarlo --json build/montecarlo/figures.json --summary-rst doc/montecarlo_figures.rst``. Its simulations took 58.6 minutes on 6 jobs and 344.3 CPU-minutes.
+The table was written by ``python3 -m sweepflop.deadband --typical-only --samples 200 --jobs 6 --benches slice_r slice_i --out build/montecarlo --json build/montecarlo/figures.json --summary-rst doc/montecarlo_figures.rst``. Its simulations took 30.3 minutes on 6 jobs and 180.5 CPU-minutes.

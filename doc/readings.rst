@@ -177,7 +177,7 @@ Both readings of II reach the fallback with no change. Reading ii_one is taken f
 5.3 The seeds
 ^^^^^^^^^^^^^
 
-The seeds are the following, and cells/flop_i.cdl and cells/flop_ii.cdl hold them in their .param defaults with the study's sizing named beside them.
+The seeds are the following. cells/flop_ii.cdl holds II's seed in its .param defaults, and cells/flop_i.cdl holds I's with the narrower and longer pull-down of Section 5.5, each with the study's sizing named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -207,6 +207,11 @@ Circuit II's seed is its study's sizing, so its table lists the runs without mis
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The study's sizing of ii_two already fills all 14 gate columns of each row. No keeper, pass pair or forward inverter option of ii_two fits the frame. With the overpowered keepers at 1.46 um its devices cover 14 N columns, and the placer proves that the diffusion breaks do not fit (INFEASIBLE). Every option at 2.42 um, and every pass pair and wider forward inverter, needs 16 to 20 N columns and is refused before the solver runs. Reading ii_one has 13 columns at the study's sizing and fits the overpowered keepers and all keepers at 1.46 um, but none of its placed candidates has settled quasi-static levels. So no drawable candidate of circuit II meets the agreement row in this frame, which is a finding for the frame. The frame's numbers are unchanged.
+
+5.5 The pull-down of circuit I
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The search ran at the four CI corners, whose only 3 V corners are tt_025C_3v30 and ss_100C_3v00. At 3.0 V with slow transistors at 25 C, and at 3.0 to 3.3 V at -40 C, the search's seed of I loses every 1 of the chain at 10 MHz. Its slave's PMOS pass pair takes SA and SB only to a PMOS threshold above the low M, and a cold threshold leaves SB high enough that the study-sized XN4, 1.68 um wide and 0.50 um long, holds Q low against XP5. The library's I therefore has XN4 0.42 um wide and 1.46 um long, the longest gate of two columns, which takes 0.23 um2 off the seed's gate area. ``make cold`` holds its chain and retention at ss_025C_3v00, tt_n40C_3v30 and ss_n40C_3v00 (signoff/sweep5v_cold.toml). A copy of that configuration with 8 mismatch samples on the chain row, run with ``signoff sim`` at ss_n40C_3v00 on the extracted slice, lost no bit in any sample. The tables of Section 3 give the search's seed, with XN4 at the study's sizing.
 
 6. Open items
 -------------

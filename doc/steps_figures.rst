@@ -24,8 +24,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 14.953 / 17.708
      - 0 / 6
      - 0 / 6
-     - 13.1
-     - 36.1
+     - 6.5
+     - 22.9
      - yes
    * - 10 kHz
      - sweep5v_flop_r
@@ -33,8 +33,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 17.708 / 20.969
      - 0 / 6
      - 0 / 6
-     - 12.2
-     - 39.0
+     - 6.5
+     - 22.6
      - yes
    * - 10 kHz
      - sweep5v_flop_r
@@ -42,8 +42,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 41.235 / 48.831
      - 0 / 12
      - 0 / 12
-     - 12.4
-     - 36.5
+     - 7.5
+     - 19.5
      - yes
    * - 10 kHz
      - sweep5v_flop_r
@@ -51,44 +51,44 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 57.825 / 68.475
      - 0 / 6
      - 0 / 6
-     - 14.7
-     - 44.0
+     - 7.3
+     - 19.5
      - yes
    * - 10 kHz
      - sweep5v_flop_i
      - tt_025C_5v00
-     - 4.579 / 5.423
-     - 0 / 12
+     - 9.005 / 10.663
+     - 3 / 6
      - 0 / 6
-     - 10.6
-     - 32.7
-     - yes
+     - 3.8
+     - 13.2
+     - no
    * - 10 kHz
      - sweep5v_flop_i
      - ss_100C_4v50
-     - 6.421 / 7.604
+     - 12.628 / 14.953
      - 0 / 6
      - 0 / 6
-     - 11.9
-     - 35.1
+     - 4.7
+     - 15.0
      - yes
    * - 10 kHz
      - sweep5v_flop_i
      - tt_025C_3v30
-     - 24.832 / 29.405
+     - 29.405 / 34.822
      - 0 / 6
      - 0 / 6
-     - 11.8
-     - 37.0
+     - 4.9
+     - 17.0
      - yes
    * - 10 kHz
      - sweep5v_flop_i
      - ss_100C_3v00
-     - 34.822 / 41.235
+     - 48.831 / 57.825
      - 0 / 6
      - 0 / 6
-     - 12.9
-     - 35.9
+     - 5.0
+     - 13.5
      - yes
    * - 10 kHz
      - sweep5v_flop_ii
@@ -96,8 +96,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 159.456 / 188.827
      - 0 / 2
      - 0 / 2
-     - 17.5
-     - 38.2
+     - 9.9
+     - 18.1
      - yes
    * - 10 kHz
      - sweep5v_flop_ii
@@ -105,8 +105,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 188.827 / 223.607
      - 0 / 2
      - 0 / 2
-     - 17.9
-     - 38.1
+     - 8.3
+     - 18.8
      - yes
    * - 10 kHz
      - sweep5v_flop_ii
@@ -114,8 +114,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 439.714 / 520.705
      - 0 / 3
      - 0 / 5
-     - 14.1
-     - 32.5
+     - 7.6
+     - 16.9
      - yes
    * - 10 kHz
      - sweep5v_flop_ii
@@ -123,8 +123,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 439.714 / 520.705
      - 0 / 2
      - 0 / 2
-     - 17.1
-     - 35.5
+     - 7.2
+     - 15.9
      - yes
    * - 1 MHz
      - sweep5v_flop_r
@@ -132,8 +132,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 15.163 / 18.414
      - 0 / 12
      - 0 / 12
-     - 15.9
-     - 43.1
+     - 7.6
+     - 17.8
      - yes
    * - 1 MHz
      - sweep5v_flop_r
@@ -141,8 +141,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 18.414 / 22.361
      - 0 / 6
      - 0 / 6
-     - 13.7
-     - 40.5
+     - 5.8
+     - 15.8
      - yes
    * - 1 MHz
      - sweep5v_flop_r
@@ -150,8 +150,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 40.042 / 48.625
      - 0 / 12
      - 0 / 12
-     - 14.5
-     - 40.6
+     - 6.8
+     - 16.9
      - yes
    * - 1 MHz
      - sweep5v_flop_r
@@ -159,44 +159,44 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 59.047 / 71.704
      - 0 / 12
      - 0 / 12
-     - 16.0
-     - 45.5
+     - 6.5
+     - 17.6
      - yes
    * - 1 MHz
      - sweep5v_flop_i
      - tt_025C_5v00
-     - 3.894 / 4.729
+     - 10.283 / 12.487
      - 0 / 6
      - 0 / 6
-     - 13.4
-     - 38.5
+     - 4.4
+     - 12.4
      - yes
    * - 1 MHz
      - sweep5v_flop_i
      - ss_100C_4v50
-     - 5.742 / 6.973
-     - 0 / 3
-     - 0 / 3
-     - 11.4
-     - 33.6
+     - 12.487 / 15.163
+     - 0 / 6
+     - 0 / 6
+     - 6.2
+     - 16.2
      - yes
    * - 1 MHz
      - sweep5v_flop_i
      - tt_025C_3v30
-     - 22.361 / 27.154
+     - 32.974 / 40.042
      - 0 / 6
      - 0 / 6
-     - 12.2
-     - 32.5
+     - 4.7
+     - 12.3
      - yes
    * - 1 MHz
      - sweep5v_flop_i
      - ss_100C_3v00
-     - 40.042 / 48.625
+     - 48.625 / 59.047
      - 0 / 6
      - 0 / 6
-     - 11.8
-     - 32.4
+     - 4.2
+     - 10.6
      - yes
    * - 1 MHz
      - sweep5v_flop_ii
@@ -204,8 +204,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 155.924 / 189.346
      - 0 / 2
      - 0 / 2
-     - 17.2
-     - 34.4
+     - 7.8
+     - 15.2
      - yes
    * - 1 MHz
      - sweep5v_flop_ii
@@ -213,8 +213,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 189.346 / 229.931
      - 0 / 2
      - 0 / 2
-     - 14.8
-     - 36.7
+     - 7.5
+     - 14.7
      - yes
    * - 1 MHz
      - sweep5v_flop_ii
@@ -222,17 +222,17 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 499.999, the ends, as the top edge shifts
      - 0 / 0
      - 0 / 0
-     - 13.9
-     - 32.1
+     - 5.9
+     - 14.8
      - yes
    * - 1 MHz
      - sweep5v_flop_ii
      - ss_100C_3v00
-     - 411.743 / 499.999
+     - 1.000 / 499.999, the ends, as the top edge shifts
      - 0 / 2
      - 0 / 0
-     - 10.7
-     - 34.9
+     - 5.5
+     - 14.5
      - no
    * - 100 MHz
      - sweep5v_flop_r
@@ -240,8 +240,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 4.999, the ends, as the top edge shifts
      - 0 / 0
      - 0 / 0
-     - 11.9
-     - 42.5
+     - 5.5
+     - 19.2
      - yes
    * - 100 MHz
      - sweep5v_flop_r
@@ -249,8 +249,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 4.999, the ends, as the top edge shifts
      - 0 / 0
      - 0 / 0
-     - 11.8
-     - 49.0
+     - 4.8
+     - 17.4
      - yes
    * - 100 MHz
      - sweep5v_flop_r
@@ -258,8 +258,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 4.999, the ends, as the top edge shifts
      - 0 / 0
      - 0 / 0
-     - 10.0
-     - 44.1
+     - 6.1
+     - 18.3
      - yes
    * - 100 MHz
      - sweep5v_flop_r
@@ -267,44 +267,44 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 4.999, the ends, as the top edge shifts
      - 0 / 0
      - 0 / 0
-     - 9.3
-     - 43.6
+     - 4.9
+     - 24.4
      - yes
    * - 100 MHz
      - sweep5v_flop_i
      - tt_025C_5v00
-     - 2.734 / 3.343
-     - 0 / 6
-     - 0 / 6
-     - 8.2
-     - 34.0
+     - 1.000 / 4.999, the ends, as the top edge shifts
+     - 0 / 0
+     - 0 / 0
+     - 3.3
+     - 15.1
      - yes
    * - 100 MHz
      - sweep5v_flop_i
      - ss_100C_4v50
-     - 1.828 / 2.236
-     - 0 / 6
-     - 0 / 6
-     - 6.6
-     - 31.3
+     - 4.088 / 4.999
+     - 0 / 16
+     - 0 / 16
+     - 2.6
+     - 14.3
      - yes
    * - 100 MHz
      - sweep5v_flop_i
      - tt_025C_3v30
-     - 1.000 / 4.999, the ends, as the shortest edge fails
-     - 21 / 21
-     - 21 / 21
-     - 5.0
-     - 31.8
-     - yes
+     - 1.000 / 1.223
+     - 0 / 0
+     - 0 / 1
+     - 2.2
+     - 11.7
+     - no
    * - 100 MHz
      - sweep5v_flop_i
      - ss_100C_3v00
      - 1.000 / 4.999, the ends, as the shortest edge fails
      - 21 / 21
      - 21 / 21
-     - 4.3
-     - 28.6
+     - 1.5
+     - 11.2
      - yes
    * - 100 MHz
      - sweep5v_flop_ii
@@ -312,8 +312,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 4.999, the ends, as the top edge shifts
      - 0 / 0
      - 0 / 0
-     - 9.6
-     - 29.4
+     - 3.7
+     - 12.2
      - yes
    * - 100 MHz
      - sweep5v_flop_ii
@@ -321,8 +321,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 4.999, the ends, as the top edge shifts
      - 0 / 0
      - 0 / 0
-     - 9.2
-     - 32.6
+     - 3.4
+     - 12.1
      - yes
    * - 100 MHz
      - sweep5v_flop_ii
@@ -330,8 +330,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 4.999, the ends, as the shortest edge fails
      - 21 / 21
      - 21 / 21
-     - 5.1
-     - 27.7
+     - 2.3
+     - 12.5
      - yes
    * - 100 MHz
      - sweep5v_flop_ii
@@ -339,8 +339,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 4.999, the ends, as the shortest edge fails
      - 21 / 21
      - 21 / 21
-     - 4.4
-     - 24.0
+     - 1.9
+     - 13.2
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_r
@@ -348,8 +348,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 15.219 / 15.953
      - 0 / 6
      - 0 / 6
-     - 12.8
-     - 33.2
+     - 8.9
+     - 20.8
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_r
@@ -357,8 +357,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 20.359 / 21.094
      - 0 / 6
      - 0 / 6
-     - 12.0
-     - 36.0
+     - 6.0
+     - 18.2
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_r
@@ -366,8 +366,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 43.125 / 43.859
      - 0 / 6
      - 0 / 6
-     - 10.5
-     - 41.8
+     - 5.6
+     - 21.9
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_r
@@ -375,44 +375,44 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 2.000 / 49.000, the ends, as the top ramp of 49 ns shifts
      - 0 / 0
      - 0 / 0
-     - 12.0
-     - 42.8
+     - 5.8
+     - 20.6
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_i
      - tt_025C_5v00
-     - 4.203 / 4.938
+     - 10.078 / 10.812
      - 0 / 6
      - 0 / 6
-     - 12.2
-     - 34.4
+     - 3.9
+     - 11.2
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_i
      - ss_100C_4v50
-     - 6.406 / 7.141
+     - 14.484 / 15.219
      - 0 / 6
      - 0 / 6
-     - 12.9
-     - 29.7
+     - 3.6
+     - 13.0
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_i
      - tt_025C_3v30
-     - 26.234 / 26.969
-     - 0 / 3
-     - 0 / 0
-     - 12.4
-     - 35.2
-     - no
+     - 32.844 / 33.578
+     - 0 / 6
+     - 0 / 6
+     - 4.7
+     - 13.7
+     - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_i
      - ss_100C_3v00
-     - 39.453 / 40.188
-     - 0 / 6
-     - 0 / 6
-     - 9.7
-     - 32.9
+     - 2.000 / 49.000, the ends, as the top ramp of 49 ns shifts
+     - 0 / 0
+     - 0 / 0
+     - 3.5
+     - 12.3
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_ii
@@ -420,8 +420,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 2.000 / 49.000, the ends, as the top ramp of 49 ns shifts
      - 0 / 0
      - 0 / 0
-     - 11.6
-     - 31.6
+     - 6.3
+     - 15.7
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_ii
@@ -429,8 +429,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 2.000 / 49.000, the ends, as the top ramp of 49 ns shifts
      - 0 / 0
      - 0 / 0
-     - 11.6
-     - 32.4
+     - 6.1
+     - 18.9
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_ii
@@ -438,8 +438,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 2.000 / 49.000, the ends, as the top ramp of 49 ns shifts
      - 0 / 0
      - 0 / 0
-     - 11.4
-     - 27.1
+     - 4.9
+     - 13.9
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_ii
@@ -447,8 +447,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 2.000 / 49.000, the ends, as the top ramp of 49 ns shifts
      - 0 / 0
      - 0 / 0
-     - 10.1
-     - 29.2
+     - 4.6
+     - 14.0
      - yes
 
 The second table gives the largest time step that each search takes by the rule of
@@ -463,22 +463,22 @@ sweepflop/steps.py, and the CPU seconds of all its runs at each step.
      - CPU s at 1/1000
      - Largest time step
    * - 10 kHz
-     - 24 of 24
-     - 166.2
-     - 440.5
-     - 2 us, 1/50 of the period
+     - 23 of 24
+     - 79.1
+     - 212.8
+     - 100 ns, 1/1000 of the period
    * - 1 MHz
      - 23 of 24
-     - 165.7
-     - 444.7
+     - 72.8
+     - 178.9
      - 1000 ps, 1/1000 of the period
    * - 100 MHz
-     - 24 of 24
-     - 95.5
-     - 418.7
-     - 200 ps, 1/50 of the period
-   * - 10 MHz, max_transition
      - 23 of 24
-     - 139.0
-     - 406.1
-     - 100 ps, 1/1000 of the period
+     - 42.1
+     - 181.5
+     - 10 ps, 1/1000 of the period
+   * - 10 MHz, max_transition
+     - 24 of 24
+     - 64.1
+     - 194.3
+     - 2 ns, 1/50 of the period

@@ -35,7 +35,7 @@ The datasheets of doc/datasheet/ gather these figures per cell and corner with t
 
 The edges bench drives the slice benches' three-slice chain, with 0.1 pF on each Q and the same 15 bits, from a clock whose rising and falling ramps last one edge time each from 0 to 100%. The chain shifts correctly when every slice holds its expected bit 2 ns before each falling edge starts. The bench searches each frequency in turn within one ngspice control block, so each corner loads the models once.
 
-Each search first runs its two ends, 1 ns and half the period. When the shortest edge loses a bit, the chain has no tolerated edge in the range. When half the period shifts every bit, the chain has no limit. Otherwise the search halves the ratio of its bracket a fixed number of times, then runs both bracketing edges again with the largest time step halved and reltol ten times tighter, 1e-5 in place of 1e-4. A top edge that shifts runs again on the same finer integrator. The searches at 10 kHz and 100 MHz step at a fiftieth of their period, since the comparison of Section 8 found every cell passing and failing alike at a fiftieth and at a thousandth at every ramp and corner. The search at 1 MHz steps at a thousandth, since II's top edge at ss_100C_3v00 lost 2 bits at a fiftieth and none at a thousandth. The searches are set as follows.
+Each search first runs its two ends, 1 ns and half the period. When the shortest edge loses a bit, the chain has no tolerated edge in the range. When half the period shifts every bit, the chain has no limit. Otherwise the search halves the ratio of its bracket a fixed number of times, then runs both bracketing edges again with the largest time step halved and reltol ten times tighter, 1e-5 in place of 1e-4. A top edge that shifts runs again on the same finer integrator. Each search steps at a thousandth of its period, since the comparison of Section 8 found one ramp of each that loses a different count at a fiftieth, I's at 10 kHz and tt_025C_5v00, II's top edge at 1 MHz and ss_100C_3v00 and I's at 100 MHz and tt_025C_3v30. The searches are set as follows.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,7 @@ Each search first runs its two ends, 1 ns and half the period. When the shortest
      - 1 ns to 50 us
      - 6
      - 1.18
-     - 2 us, 1 us on the reruns
+     - 100 ns, 50 ns on the reruns
    * - 1 MHz
      - 1 ns to 500 ns
      - 5
@@ -60,7 +60,7 @@ Each search first runs its two ends, 1 ns and half the period. When the shortest
      - 1 ns to 5 ns
      - 3
      - 1.22
-     - 200 ps, 100 ps on the reruns
+     - 10 ps, 5 ps on the reruns
 
 The top edge is half the period less 1 ps, since ngspice reads a pulse of no width as one that lasts the whole run. Each step count is the least that brings the bracket within a ratio of 1.23.
 
@@ -88,7 +88,7 @@ The bench's post, ``python3 -m sweepflop.edges measure``, reads the search from 
    * - shortest_F_ns, top_F_ns
      - the two ends tried
 
-A case without a found limit never prints longest_F_ns. signoff's spec check then reports that row as not measured, and as it counts a row measured only when every corner gives a value, it also leaves out the corners where a limit was found. At 100 MHz that holds for every cell, since R has no limit at any corner, and I and II fail at 1 ns at the 3 V corners where II has no limit at the 5 V ones. The datasheets read every corner's case from the bench's post.log and give it in words. Where the finer integrator disagrees, the limit is reported as the range from longest_F_ns to failing_F_ns.
+A case without a found limit never prints longest_F_ns. signoff's spec check then reports that row as not measured, and as it counts a row measured only when every corner gives a value, it also leaves out the corners where a limit was found. At 100 MHz that holds for every cell, since R has no limit at any corner, I has a limit at ss_100C_4v50 and tt_025C_3v30 alone, and II fails at 1 ns at the 3 V corners and has no limit at the 5 V ones. The datasheets read every corner's case from the bench's post.log and give it in words. Where the finer integrator disagrees, the limit is reported as the range from longest_F_ns to failing_F_ns.
 
 3. Energy per cycle
 -------------------
@@ -129,7 +129,7 @@ signoff's spec check runs the rows that carry mismatch samples at the first typi
 
 The folders of I name slice_i in place of slice_r. ``make deadband-runs`` runs ``python3 -m sweepflop.deadband --runs-only`` beside the signoff run. ``make deadband`` then runs it with ``--gather``, which simulates nothing, reads signoff's eight runs with its own sixteen, and fails when a run of either share left no post.log or ran another deck than the committed one. It judges the binding rows shift, retention and agreement in every run against the locked limits, and a miss fails the stage unless signoff/pending holds the row. It writes build/deadband/figures.json and a table per cell and corner.
 
-The worst-case dead band of a slice is the least quasi-static dead band over those runs. A run whose level measurement failed carries the failing levels, whose dead band is -5 VPWR, so it ranks worst. ``make montecarlo`` runs 200 samples at each typical corner into build/montecarlo/ and writes doc/montecarlo_figures.rst. CI does not run it. Its run at step 7, ``taskset -c 2-7 make montecarlo JOBS=6``, is in doc/montecarlo_figures.rst and took 58.6 minutes and 344.3 CPU-minutes. Over R's 400 samples the least quasi-static dead band is -0.279 V, at tt_025C_5v00 in sample 199, and I's levels fail to settle in 400 of its 400 samples.
+The worst-case dead band of a slice is the least quasi-static dead band over those runs. A run whose level measurement failed carries the failing levels, whose dead band is -5 VPWR, so it ranks worst. ``make montecarlo`` runs 200 samples at each typical corner into build/montecarlo/ and writes doc/montecarlo_figures.rst. CI does not run it. Its run on the working tree of the change that narrowed I's XN4 covers R and I, with ``--benches slice_r slice_i`` under ``taskset -c 2-7`` and 6 jobs, is in doc/montecarlo_figures.rst and took 30.3 minutes and 180.5 CPU-minutes. Over R's 400 samples the least quasi-static dead band is -0.279 V, at tt_025C_5v00 in sample 199, and I's levels fail to settle in 400 of its 400 samples.
 
 5. Results
 ----------
@@ -137,7 +137,7 @@ The worst-case dead band of a slice is the least quasi-static dead band over tho
 5.1 Longest tolerated edge
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The table gives the longest clock edge, from 0 to 100%, at which a chain of each slice shifted every bit. The edge figures come from the spec check of ``make check`` on the 8-core machine on the working tree of the change that drew circuit II, with each search at the time step of Section 8, and are read by the bench's post from build/signoff/sweep5v/spec/edges_CIRCUIT/CORNER/post.log. R's and I's figures equal those of the runs before the 1 MHz search moved to a thousandth of its period. The study's Table 1 gives, in us, 0.15 at 10 kHz, "90" at 1 MHz and no limit at 100 MHz for R, 1.5 at 10 kHz and no limit at 1 MHz and 100 MHz for I, and no limit at any of the three for II.
+The table gives the longest clock edge, from 0 to 100%, at which a chain of each slice shifted every bit. The edge figures come from the spec check of ``make check`` on the 8-core machine on the working tree of the change that narrowed I's XN4, with each search at the time step of Section 8, a thousandth of the period at all three frequencies, and are read by the bench's post from build/signoff/sweep5v/spec/edges_CIRCUIT/CORNER/post.log. R's and II's figures equal those of the runs before the 10 kHz and 100 MHz searches moved to a thousandth of their periods. The study's Table 1 gives, in us, 0.15 at 10 kHz, "90" at 1 MHz and no limit at 100 MHz for R, 1.5 at 10 kHz and no limit at 1 MHz and 100 MHz for I, and no limit at any of the three for II.
 
 .. list-table::
    :header-rows: 1
@@ -157,10 +157,10 @@ The table gives the longest clock edge, from 0 to 100%, at which a chain of each
      - 11.41
    * - tt_025C_5v00
      - I
-     - 4.58 to 5.42, the integrators' counts differ
-     - 3.89
-     - 2.73
-     - 3.15
+     - 9.00
+     - 10.28
+     - no limit, 5 ns shifts
+     - 7.56
    * - tt_025C_5v00
      - II
      - 159.46
@@ -175,10 +175,10 @@ The table gives the longest clock edge, from 0 to 100%, at which a chain of each
      - 15.27
    * - ss_100C_4v50
      - I
-     - 6.42
-     - 5.74 to 6.97, the integrators disagree
-     - 1.83
-     - 4.80
+     - 12.63
+     - 12.49
+     - 4.09
+     - 10.86
    * - ss_100C_4v50
      - II
      - 188.83
@@ -193,10 +193,10 @@ The table gives the longest clock edge, from 0 to 100%, at which a chain of each
      - 32.34
    * - tt_025C_3v30
      - I
-     - 24.83
-     - 22.36
-     - fails at 1 ns
-     - 20.23
+     - 29.41
+     - 32.97
+     - 1.00
+     - 24.63
    * - tt_025C_3v30
      - II
      - 439.71 to 520.71, the integrators disagree
@@ -211,10 +211,10 @@ The table gives the longest clock edge, from 0 to 100%, at which a chain of each
      - 36.75
    * - ss_100C_3v00
      - I
-     - 34.82
-     - 40.04
+     - 48.83
+     - 48.62
      - fails at 1 ns
-     - 29.59
+     - 36.75
    * - ss_100C_3v00
      - II
      - 439.71
@@ -222,9 +222,9 @@ The table gives the longest clock edge, from 0 to 100%, at which a chain of each
      - fails at 1 ns
      - 36.75
 
-Each limit is the lower edge of a bracket whose upper edge, about 1.2 times longer, lost bits. At every corner and frequency, circuit I tolerates shorter clock edges than R, between a quarter and two thirds of R's at 10 kHz and 1 MHz, and it fails at the 3 V corners at 100 MHz, where its Q takes more than one period to rise. The study's claim for I, an edge a hundred times longer than R's at low frequency, does not hold for these slices in SKY130. At ss_100C_4v50 and 1 MHz the bisection lost 3 bits at 6.97 ns and the finer integrator none, so that limit is a range. At tt_025C_5v00 and 10 kHz I's bisection lost 12 bits at 5.42 ns with the 2 us step and the finer integrator 6. The bench reports any changed count as a disagreement, so that limit too is printed as a range, although both runs fail. The last column is the full ramp at max_transition, three quarters of the longest good ramp at 10 MHz (doc/characterisation.rst, Section 3.2), and it lies below every 10 kHz and 1 MHz figure of its cell and corner. It comes from the 10 MHz bisection at the 100 ps step of Section 8, in ``make liberty`` on the working tree of this change. Only I at tt_025C_3v30 moved, by one bisection step. The 500 ps step lost 3 bits at 26.97 ns where the finer integrator lost none, and the 100 ps step loses none there, so the longest good ramp rose from 26.23 to 26.97 ns, and 27.70 ns loses 6 bits on both integrators. The 10 MHz chain's clock is a piecewise-linear source whose points the control block computes from each ramp. With a PULSE clock, R's rerun of 43.13 ns at tt_025C_3v30, at 50 ps and reltol 1e-5, stopped with ngspice's time step too small at 1.82156 us, the end of the 18th falling ramp, where two of the pulse's own breakpoints fell 6e-23 s apart. A piecewise-linear clock has no breakpoints but its points, which lie at least the flat time apart, and with it every bisection deck of R and I runs. The edges searches keep the PULSE clock. ngspice writes a computed vector into a command with six significant digits, so at 10 kHz both points of a 1 ns ramp late in the run would land on the same time, and a first CI run with a piecewise-linear clock there stopped every edges deck in its first run.
+Each limit is the lower edge of a bracket whose upper edge, about 1.2 times longer, lost bits. At 10 kHz and 1 MHz circuit I tolerates shorter clock edges than R at every corner, between 0.60 and 0.84 of R's. At 100 MHz it shifts every bit at the top edge of 5 ns at tt_025C_5v00, as R does, but loses bits from 4.999 ns at ss_100C_4v50 and from 1.223 ns at tt_025C_3v30, and at 1 ns at ss_100C_3v00, where its Q takes 6.3 ns to rise and 6.5 ns to fall at 0.1 pF against the 5 ns half period. The study's claim for I, an edge a hundred times longer than R's at low frequency, does not hold for these slices in SKY130. The finer integrator gave every count of I's searches again. The last column is the full ramp at max_transition, three quarters of the longest good ramp at 10 MHz (doc/characterisation.rst, Section 3.2), and it lies below every 10 kHz and 1 MHz figure of its cell and corner. It comes from the 10 MHz bisection at the 2 ns step of Section 8, in ``make liberty`` on the working tree of the change that narrowed I's XN4, and every figure of the column equals that of the bisection at 100 ps on the same slices. The 10 MHz chain's clock is a piecewise-linear source whose points the control block computes from each ramp. With a PULSE clock, R's rerun of 43.13 ns at tt_025C_3v30, at 50 ps and reltol 1e-5, stopped with ngspice's time step too small at 1.82156 us, the end of the 18th falling ramp, where two of the pulse's own breakpoints fell 6e-23 s apart. A piecewise-linear clock has no breakpoints but its points, which lie at least the flat time apart, and with it every bisection deck of R and I runs. The edges searches keep the PULSE clock. ngspice writes a computed vector into a command with six significant digits, so at 10 kHz both points of a 1 ns ramp late in the run would land on the same time, and a first CI run with a piecewise-linear clock there stopped every edges deck in its first run.
 
-Circuit II answers the study's question the other way. At 10 kHz and 1 MHz its chain shifts edges 7.6 to 10.7 times longer than R's at every CI corner, and at 1 MHz at the 3 V corners it shifts every bit at the top edge of 500 ns, half the period. At 10 MHz it shifts every bit at the bisection's longest ramp of 49 ns at every corner, so its max_transition is the search's top. At 100 MHz it shifts every bit at the 5 V corners and fails at 1 ns at the 3 V ones, where its Q takes 4.8 and 10.9 ns to fall at 0.1 pF against the 5 ns half period. The study's claim for II, no limit at any frequency, does not hold in full, since a limit of 159 to 440 ns remains at 10 kHz, but II's gain over R is about the tenfold that the study's conclusion gives. At tt_025C_3v30 and 10 kHz II's bisection lost 3 bits at 520.71 ns and the finer integrator none, so that limit is a range.
+Circuit II answers the study's question the other way. At 10 kHz and 1 MHz its chain shifts edges 7.6 to 10.7 times longer than R's at every CI corner, and at 1 MHz at the 3 V corners it shifts every bit at the top edge of 500 ns, half the period. At 10 MHz it shifts every bit at the bisection's longest ramp of 49 ns at every corner, so its max_transition is the search's top. At 100 MHz it shifts every bit at the 5 V corners and fails at 1 ns at the 3 V ones, where its Q takes 4.8 and 10.9 ns to fall at 0.1 pF against the 5 ns half period. The study's claim for II, no limit at any frequency, does not hold in full, since a limit of 159 to 440 ns remains at 10 kHz, but II's gain over R is about the tenfold that the study's conclusion gives. At tt_025C_3v30 and 10 kHz II's bisection lost 5 bits at 520.71 ns and the finer integrator none, so that limit is a range.
 
 5.2 Switching levels and dead bands
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -245,7 +245,7 @@ The levels below are those of the nominal runs of ``make deadband`` (``python3 -
    * - master level, D rising
      - 2.18
      - 2.70
-     - 3.54
+     - 3.55
      - 4.06
      - 4.18
      - 4.50
@@ -259,21 +259,21 @@ The levels below are those of the nominal runs of ``make deadband`` (``python3 -
    * - slave level, Q rising
      - 1.66
      - 2.06
-     - 0.00
+     - 0.69
      - 1.00
      - 1.60
      - 0.30
    * - slave level, Q falling
      - 2.03
      - 2.13
-     - 1.55
+     - 1.95
      - 0.70
      - 1.15
      - 0.00
    * - dead band at 25 ns edges
      - -0.16
      - 0.57
-     - -0.22
+     - -0.61
      - 3.06
      - 0.38
      - 4.20
@@ -292,12 +292,12 @@ The levels below are those of the nominal runs of ``make deadband`` (``python3 -
      - failed
      - not given
 
-The study's dead bands are computed here from its Table 1 levels by the plan's definition, the lowest master level less the highest slave level. Its own text gives 0.53 V for R and 3.36 V for I from other pairs of levels, and nothing for II. I's slave crosses mid-supply for a rising Q only after the falling clock edge has ended, so its level reads 0 V. I's quasi-static levels never settle: the slave's level for Q rising still moves by 0.07 to 2.43 V between the 250 us and 2.5 ms ramps in every one of its twelve runs, so every quasi-static figure of I takes its failing value and the agreement row misses (signoff/pending). R's worst-case dead band is -0.255 V, at tt_025C_5v00 in sample 4, and R meets shift, retention and agreement in all twelve of its runs. II's 25 ns dead band is positive, 0.38 V, where R's and I's are negative, since the lower of its master's levels, 1.99 V for a falling D, lies above the higher of its slave's, 1.60 V for a rising Q. The study's band for II by the same definition is 4.20 V, eleven times II's in SKY130. II's quasi-static levels never settle either: between the 250 us and 2.5 ms ramps the master's level for D rising moves 0.051 to 0.099 V in the nominal runs, and in two samples at tt_025C_3v30 the master's output crosses mid-supply more than once, so every quasi-static figure of II takes its failing value and agreement_ii misses (signoff/pending). II meets shift and retention in all twelve of its runs.
+The study's dead bands are computed here from its Table 1 levels by the plan's definition, the lowest master level less the highest slave level. Its own text gives 0.53 V for R and 3.36 V for I from other pairs of levels, and nothing for II. At the 3 V corners I's slave crosses mid-supply for a rising Q only after the falling clock edge has ended, so its level there reads 0 V. I's quasi-static levels never settle: the slave's level for Q rising still moves by 0.05 to 1.73 V between the 250 us and 2.5 ms ramps in every one of its twelve runs, so every quasi-static figure of I takes its failing value and the agreement row misses (signoff/pending). R's worst-case dead band is -0.255 V, at tt_025C_5v00 in sample 4, and R meets shift, retention and agreement in all twelve of its runs. II's 25 ns dead band is positive, 0.38 V, where R's and I's are negative, since the lower of its master's levels, 1.99 V for a falling D, lies above the higher of its slave's, 1.60 V for a rising Q. The study's band for II by the same definition is 4.20 V, eleven times II's in SKY130. II's quasi-static levels never settle either: between the 250 us and 2.5 ms ramps the master's level for D rising moves 0.051 to 0.099 V in the nominal runs, and in two samples at tt_025C_3v30 the master's output crosses mid-supply more than once, so every quasi-static figure of II takes its failing value and agreement_ii misses (signoff/pending). II meets shift and retention in all twelve of its runs.
 
 5.3 Energy per cycle
 ^^^^^^^^^^^^^^^^^^^^
 
-The energies come from the spec check of ``make check`` on the 8-core machine on the working tree of the change that drew circuit II, on the extracted slices. R's and I's equal those of the runs at step 7 to the digits shown, and II's were taken on its schematic before it was drawn.
+The energies come from the spec check of ``make check`` on the 8-core machine on the working tree of the change that narrowed I's XN4, on the extracted slices. R's and II's equal those of the runs at step 8 to the digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -313,33 +313,33 @@ The energies come from the spec check of ``make check`` on the 8-core machine on
    * - tt_025C_5v00
      - 2.712
      - 0.498
-     - 3.297
+     - 2.899
      - 0.00003
      - 3.420
      - 0.445
    * - ss_100C_4v50
      - 1.956
      - 0.306
-     - 2.422
+     - 2.153
      - 0.00010
      - 2.661
      - 0.260
    * - tt_025C_3v30
      - 0.942
      - 0.134
-     - 2.164
+     - 1.126
      - 0.00001
      - 1.830
      - 0.106
    * - ss_100C_3v00
      - 0.745
      - 0.095
-     - 1.330
+     - 0.899
      - 0.00004
      - 1.854
      - 0.072
 
-Of R's 2.71 pJ at tt_025C_5v00, 1.25 pJ is the load's C VPWR^2 / 2. I's energy with D low is 32 aJ a cycle at tt_025C_5v00, which its second simulation in tests/built/test_energy_by_hand.py gives too. I draws more per toggling cycle than R at every corner, since its output stage conducts from rail to rail while its Q rises slowly (doc/characterisation.rst, Section 4). The study gives no energy and no area. Every slice is 110.59 um2. II draws 0.445 pJ a cycle at tt_025C_5v00 with D held low, 11% less than R. Its clock inverter drives three gates of the slave, where R's drives one gate of each of its four transmission gates. Drawn and extracted, II draws 12 to 22% more per toggling cycle than its schematic did, and 12 to 56% more with D held low.
+Of R's 2.71 pJ at tt_025C_5v00, 1.25 pJ is the load's C VPWR^2 / 2. I's energy with D low is 32 aJ a cycle at tt_025C_5v00, which its second simulation in tests/built/test_energy_by_hand.py gives too. I draws 7 to 21% more per toggling cycle than R. The internal energy of its Q fall, where the narrow XN4 pulls Q down slowly, is 2.1 to 2.3 times R's (doc/characterisation.rst, Section 4). The study gives no energy and no area. Every slice is 110.59 um2. II draws 0.445 pJ a cycle at tt_025C_5v00 with D held low, 11% less than R. Its clock inverter drives three gates of the slave, where R's drives one gate of each of its four transmission gates. Drawn and extracted, II draws 12 to 22% more per toggling cycle than its schematic did, and 12 to 56% more with D held low.
 
 6. Checks and planted faults
 ----------------------------
@@ -416,7 +416,7 @@ Architecture Section 11 allows each slice 20 CPU-minutes at the four CI corners 
      - 34.4
      - 20 a slice
 
-An edges deck makes at most 26 chain runs of 18.5 periods each. With the step at a fiftieth of the period, as Section 8 allowed at every frequency at step 7, R's decks took 11.5 CPU-minutes and I's 10.2, where the same control blocks at a thousandth took 37.8 and 30.9 in the same way on the same cores. Since step 8 the 1 MHz search steps at a thousandth (Section 8), and the decks of R, I and II take 20.9, 13.3 and 15.4 CPU-minutes. The 10 MHz bisection, which must step at a thousandth, now costs about two thirds of each characterisation. The row is not met, and the miss stands in signoff/pending as budget:per_slice.
+An edges deck makes at most 26 chain runs of 18.5 periods each. With the step at a fiftieth of the period, as Section 8 allowed at every frequency at step 7, R's decks took 11.5 CPU-minutes and I's 10.2, where the same control blocks at a thousandth took 37.8 and 30.9 in the same way on the same cores. Since step 8 the 1 MHz search steps at a thousandth (Section 8), and the decks of R, I and II take 20.9, 13.3 and 15.4 CPU-minutes. With I's XN4 narrowed, the rule of Section 8 moved the 10 kHz and 100 MHz searches to a thousandth of their periods and the 10 MHz bisection to a fiftieth. In ``make check`` on the 8-core machine the characterisation with an empty cache and the bisection at 100 ps took 637, 488 and 434 CPU-seconds for R, I and II, and with the bisection at 2 ns the bisection and its checks take 211, 154 and 131 CPU-seconds beside tables of 153, 119 and 154, about 6.1, 4.5 and 4.8 CPU-minutes a slice. ``signoff sim signoff/sweep5v.toml edges_CIRCUIT -j 2`` of each cell in turn, under ``taskset -c 0,1`` and ``/usr/bin/time`` with folders under build/edgecost, took 16.0, 13.2 and 12.4 CPU-minutes for the edges decks of R, I and II. With the slice benches and energy decks of step 8, a slice now takes about 27.1, 22.7 and 22.2 CPU-minutes. The row is not met, and the miss stands in signoff/pending as budget:per_slice.
 
 The table below gives where the CPU time of one slice bench run goes, for R and I at tt_025C_5v00, nominal, on the extracted netlists. It compares the deck of Section 5, whose quasi-static ramps run on the three-slice chain, with the committed deck, which runs them on one slice (Section 4). Each figure is the mean of four runs of the run.sp that ``signoff sim signoff/sweep5v.toml slice_r --corner tt_025C_5v00 --samples 0`` writes, or slice_i, copied with a ``shell`` line after each part that prints the CPU seconds of the ngspice process from /proc/PID/stat. The copies ran under ``taskset`` on core 4 or 5 with signoff's .spiceinit, the two decks of a circuit side by side, while the other six cores ran other simulations. The model load is the CPU time from the start of ngspice to the first line of its control block.
 
@@ -497,8 +497,8 @@ A second model load costs about 0.5 s here, not the 10 s of architecture Section
 8. Time step of the chain searches
 ----------------------------------
 
-Each chain search steps at a fiftieth of its period where both ramps of its bracket, for every drawn cell at every CI corner, pass and fail alike with the largest time step at a fiftieth and at a thousandth of the period, and at a thousandth elsewhere (architecture Section 7). The searches are the edges benches' at 10 kHz, 1 MHz and 100 MHz and the 10 MHz bisection behind max_transition. ``make steps`` (``python3 -m sweepflop.steps compare --jobs 6``, under ``taskset -c 2-7``) ran the comparison on the extracted slices with one deck per cell and corner, run folders under build/steps/compare, reltol 1e-4 as in the searches, and each search's own clock source of Section 5.1, a PULSE source for the edges searches and a piecewise-linear one for the 10 MHz bisection. An earlier run with a PULSE clock for every search, ``python3 -m sweepflop.steps compare --jobs 4`` under ``taskset -c 0-3``, gave the same counts in every row. It takes each search's bracket on main from sweepflop/step_brackets.toml, which names the datasheet or figures file that gave it. A search that found no bracket has its two ends run instead, since they decided its case. These are R at 100 MHz, whose top edge shifts, I and II at 100 MHz at the 3 V corners, whose 1 ns edge fails, II at 100 MHz at the 5 V corners and at 1 MHz at tt_025C_3v30, whose top edge shifts, and the 10 MHz bisection of R at ss_100C_3v00 and of II at every corner, whose 49 ns ramp shifts. Each run's CPU seconds are the analysis time that ngspice's rusage command printed after it. The command writes the rows to sweepflop/step_comparison.csv, from which sweepflop/steps.py sets each search's step, and the tables below to doc/steps_figures.rst.
+Each chain search steps at a fiftieth of its period where both ramps of its bracket, for every drawn cell at every CI corner, pass and fail alike with the largest time step at a fiftieth and at a thousandth of the period, and at a thousandth elsewhere (architecture Section 7). The searches are the edges benches' at 10 kHz, 1 MHz and 100 MHz and the 10 MHz bisection behind max_transition. ``make steps JOBS=8`` (``python3 -m sweepflop.steps compare --jobs 8``, 2.9 minutes and 19.1 CPU-minutes on the 8-core machine) ran the comparison on the extracted slices with one deck per cell and corner, run folders under build/steps/compare, reltol 1e-4 as in the searches, and each search's own clock source of Section 5.1, a PULSE source for the edges searches and a piecewise-linear one for the 10 MHz bisection. An earlier run with a PULSE clock for every search, ``python3 -m sweepflop.steps compare --jobs 4`` under ``taskset -c 0-3``, gave the same counts in every row. It takes each search's bracket on main from sweepflop/step_brackets.toml, which names the datasheet or figures file that gave it. A search that found no bracket has its two ends run instead, since they decided its case. These are R at 100 MHz, I at 100 MHz at tt_025C_5v00 and II at 100 MHz at the 5 V corners and at 1 MHz at the 3 V corners, whose top edge shifts, I at 100 MHz at ss_100C_3v00 and II at 100 MHz at the 3 V corners, whose 1 ns edge fails, and the 10 MHz bisection of R and I at ss_100C_3v00 and of II at every corner, whose 49 ns ramp shifts. Each run's CPU seconds are the analysis time that ngspice's rusage command printed after it. The command writes the rows to sweepflop/step_comparison.csv, from which sweepflop/steps.py sets each search's step, and the tables below to doc/steps_figures.rst.
 
 .. include:: steps_figures.rst
 
-The first comparison, of R and I, found the three edges searches alike at every row. When II was drawn at step 8, its rows were added and those of R and I kept. ``make steps STEP_CELLS=sweep5v_flop_ii`` can do that only once the table holds a row of II, since the characteriser and the edges benches take their steps from the table when they load and the rule fails for a listed cell without rows. II's first rows were therefore made by steps.compare and steps.merged called from a one-off script while the rule still listed R and I, and then the rule took II into its list. II's top edge at 1 MHz and ss_100C_3v00, 499.999 ns, loses 2 bits with a 20 ns step and none with a 1 ns step, so the 1 MHz search now steps at a thousandth, 1 ns, with reruns at 0.5 ns. The searches at 10 kHz and 100 MHz stay alike at every row and step at a fiftieth of their periods, 2 us and 200 ps, with reruns at half that. II's counts at 10 kHz and tt_025C_3v30 differ at the upper ramp of 520.705 ns, 3 bits with a 2 us step and 5 with a 100 ns step, which the rule passes. The 10 MHz bisection differs at one row. I's chain at tt_025C_3v30 loses 3 bits at the bracket's upper ramp of 26.969 ns with a 2 ns step and none with a 100 ps step, so that search steps at a thousandth, 100 ps in place of its former 500 ps, with reruns at 50 ps. Counts also change between the steps where both fail: I at tt_025C_5v00 and 10 kHz loses 12 bits at 5.423 ns with a 2 us step and 6 with a 100 ns step. Such a change passes the rule, but the edges bench's reruns compare counts and report it as a disagreement (Section 5.1). With a PULSE clock, R's bisection deck of the typical corners stopped on a rerun at 100 ps with ngspice's time step too small, which the piecewise-linear clock of the 10 MHz chain ended (Section 5.1).
+The first comparison, of R and I, found the three edges searches alike at every row. When II was drawn at step 8, its rows were added and those of R and I kept. ``make steps STEP_CELLS=sweep5v_flop_ii`` can do that only once the table holds a row of II, since the characteriser and the edges benches take their steps from the table when they load and the rule fails for a listed cell without rows. II's first rows were therefore made by steps.compare and steps.merged called from a one-off script while the rule still listed R and I, and then the rule took II into its list. When I's XN4 was narrowed, ``make steps STEP_CELLS=sweep5v_flop_i`` ran I's rows at the brackets of the new slice, and once the searches had run at the steps that it gave, ``make steps JOBS=8`` ran every cell at the brackets that they found. The tables above are that second run, whose rule gives the same steps as the first. Three searches differ, each at one row, and step at a thousandth of their periods. At 10 kHz I's chain at tt_025C_5v00 loses 3 bits at the bracket's lower ramp of 9.005 ns with a 2 us step and none with a 100 ns step, so that search steps at 100 ns, with reruns at 50 ns. At 1 MHz II's top edge at ss_100C_3v00, 499.999 ns, loses 2 bits with a 20 ns step and none with a 1 ns step, so that search steps at 1 ns, with reruns at 0.5 ns. At 100 MHz I's chain at tt_025C_3v30 shifts every bit at 1.223 ns with a 200 ps step and loses 1 with a 10 ps step, so that search steps at 10 ps, with reruns at 5 ps. The 10 MHz bisection is alike at every row and steps at a fiftieth, 2 ns, with reruns at 1 ns. II's counts at 10 kHz and tt_025C_3v30 differ at the upper ramp of 520.705 ns, 3 bits with a 2 us step and 5 with a 100 ns step, which the rule passes, since both fail. With a PULSE clock, R's bisection deck of the typical corners stopped on a rerun at 100 ps with ngspice's time step too small, which the piecewise-linear clock of the 10 MHz chain ended (Section 5.1).

@@ -27,7 +27,7 @@ library ("sweep5v__ss_100C_3v00") {
     slew_upper_threshold_pct_rise : 80;
     slew_upper_threshold_pct_fall : 80;
     slew_derate_from_library : 1;
-    default_max_transition : 17.753;
+    default_max_transition : 22.05;
     operating_conditions ("ss_100C_3v00") {
         process : 1;
         temperature : 100;
@@ -228,21 +228,21 @@ library ("sweep5v__ss_100C_3v00") {
     }
     cell ("sweep5v_flop_i") {
         area : 110.592;
-        cell_leakage_power : 0.409843;
+        cell_leakage_power : 0.247611;
         leakage_power () {
-            value : 0.345316;
+            value : 0.345314;
             when : "!CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 0.677063;
+            value : 0.352603;
             when : "!CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 0.515326;
+            value : 0.515324;
             when : "!CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 0.347527;
+            value : 0.0230651;
             when : "!CLK_N&D&Q";
         }
         leakage_power () {
@@ -250,15 +250,15 @@ library ("sweep5v__ss_100C_3v00") {
             when : "CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 0.673195;
+            value : 0.348733;
             when : "CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 0.0275014;
+            value : 0.0274989;
             when : "CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 0.347515;
+            value : 0.0230516;
             when : "CLK_N&D&Q";
         }
         ff ("IQ", "IQ_N") {
@@ -276,60 +276,60 @@ library ("sweep5v__ss_100C_3v00") {
         pin ("CLK_N") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0102226;
-            rise_capacitance : 0.0100268;
-            fall_capacitance : 0.0104185;
+            capacitance : 0.0105022;
+            rise_capacitance : 0.0103137;
+            fall_capacitance : 0.0106906;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            max_transition : 17.753;
+            max_transition : 22.05;
             internal_power () {
                 rise_power ("input_energy_template") {
-                    index_1 ("0.1, 0.562027, 3.15874, 17.753");
-                    values ("-0.014586, -0.015398, -0.0178111, -0.0196087");
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    values ("-0.0122512, -0.0128547, -0.0155128, -0.0171944");
                 }
                 fall_power ("input_energy_template") {
-                    index_1 ("0.1, 0.562027, 3.15874, 17.753");
-                    values ("0.0308731, 0.0309728, 0.0319674, 0.0332775");
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    values ("0.0276405, 0.0280244, 0.0290866, 0.0303399");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0106436;
-            rise_capacitance : 0.0094694;
-            fall_capacitance : 0.0118177;
+            capacitance : 0.00986463;
+            rise_capacitance : 0.00885001;
+            fall_capacitance : 0.0108793;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.00360867");
+                    values ("-0.00172742");
                 }
                 fall_power ("scalar") {
-                    values ("0.00304962");
+                    values ("0.00114078");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 3.15874, 17.753");
-                    values ("0.686198, 2.48595, 10.7751");
+                    index_1 ("0.1, 3.64983, 22.05");
+                    values ("0.66097, 2.80323, 13.21");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 3.15874, 17.753");
-                    values ("0.267415, 2.19526, 11.1804");
+                    index_1 ("0.1, 3.64983, 22.05");
+                    values ("0.196777, 2.42442, 13.1284");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 3.15874, 17.753");
-                    values ("-0.0605469, 0.10024, 7.39731");
+                    index_1 ("0.1, 3.64983, 22.05");
+                    values ("-0.146322, -1.46114, 1.50854");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 3.15874, 17.753");
-                    values ("-0.105957, -1.88451, -9.59286");
+                    index_1 ("0.1, 3.64983, 22.05");
+                    values ("-0.111003, -2.16466, -11.8237");
                 }
             }
         }
@@ -342,20 +342,20 @@ library ("sweep5v__ss_100C_3v00") {
             internal_power () {
                 related_pin : "CLK_N";
                 rise_power ("output_energy_template") {
-                    index_1 ("0.1, 0.562027, 3.15874, 17.753");
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.891981, 0.976864, 1.12401, 1.32988, 1.51001", \
-                            "0.890307, 0.974876, 1.12227, 1.32744, 1.50744", \
-                            "0.920739, 1.00412, 1.14979, 1.35337, 1.53195", \
-                            "1.26472, 1.34533, 1.48479, 1.67823, 1.84716");
+                    values ("0.192695, 0.209599, 0.237843, 0.278397, 0.316762", \
+                            "0.192306, 0.209718, 0.238852, 0.280286, 0.318931", \
+                            "0.224474, 0.238767, 0.266557, 0.308789, 0.348249", \
+                            "0.469097, 0.489616, 0.516837, 0.551086, 0.584316");
                 }
                 fall_power ("output_energy_template") {
-                    index_1 ("0.1, 0.562027, 3.15874, 17.753");
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.209695, 0.216993, 0.225514, 0.235891, 0.245128", \
-                            "0.210206, 0.218018, 0.227644, 0.238774, 0.248346", \
-                            "0.249477, 0.2588, 0.271148, 0.285892, 0.297765", \
-                            "0.43938, 0.456035, 0.480038, 0.50801, 0.529711");
+                    values ("0.242658, 0.276974, 0.334371, 0.42731, 0.520191", \
+                            "0.242755, 0.276966, 0.336376, 0.430803, 0.524368", \
+                            "0.307143, 0.339459, 0.399721, 0.496619, 0.591865", \
+                            "0.653261, 0.697607, 0.775361, 0.891252, 0.99977");
                 }
             }
             timing () {
@@ -363,36 +363,36 @@ library ("sweep5v__ss_100C_3v00") {
                 timing_type : "falling_edge";
                 timing_sense : "non_unate";
                 cell_rise ("delay_template") {
-                    index_1 ("0.1, 0.562027, 3.15874, 17.753");
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("7.6503, 9.1388, 11.8016, 15.7914, 19.4945", \
-                            "7.849, 9.3367, 12.0022, 15.9852, 19.6874", \
-                            "9.52042, 10.9907, 13.6376, 17.6042, 21.2922", \
-                            "20.6754, 22.1218, 24.7054, 28.5681, 32.1603");
+                    values ("1.571, 2.3769, 3.8729, 6.2762, 8.643", \
+                            "1.79556, 2.61006, 4.11896, 6.53086, 8.90146", \
+                            "3.68779, 4.47979, 5.98279, 8.40679, 10.7877", \
+                            "15.141, 16.3758, 18.1764, 20.561, 22.8883");
                 }
                 cell_fall ("delay_template") {
-                    index_1 ("0.1, 0.562027, 3.15874, 17.753");
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.657433, 0.769633, 0.947833, 1.20503, 1.44573", \
-                            "0.82052, 0.93562, 1.11672, 1.37572, 1.61742", \
-                            "1.60446, 1.75246, 1.96656, 2.25416, 2.51346", \
-                            "3.55917, 3.89777, 4.36877, 4.91327, 5.33797");
+                    values ("1.64773, 2.45763, 3.97893, 6.48283, 8.98363", \
+                            "1.81916, 2.62946, 4.16736, 6.68656, 9.19676", \
+                            "2.88898, 3.68878, 5.22898, 7.76308, 10.2835", \
+                            "7.0476, 8.0525, 9.8884, 12.7374, 15.4667");
                 }
                 rise_transition ("delay_template") {
-                    index_1 ("0.1, 0.562027, 3.15874, 17.753");
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("4.1417, 5.1652, 7.051, 9.9414, 12.6848", \
-                            "4.1377, 5.162, 7.0497, 9.9399, 12.6839", \
-                            "4.1148, 5.1417, 7.0361, 9.9322, 12.6792", \
-                            "4.1015, 5.1309, 7.0278, 9.9275, 12.6767");
+                    values ("1.1206, 1.8956, 3.3648, 5.7207, 8.0412", \
+                            "1.1204, 1.8955, 3.3642, 5.7206, 8.0411", \
+                            "1.131, 1.8971, 3.364, 5.7205, 8.0408", \
+                            "2.1998, 2.8991, 3.9468, 5.8584, 8.052");
                 }
                 fall_transition ("delay_template") {
-                    index_1 ("0.1, 0.562027, 3.15874, 17.753");
+                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.2273, 0.3125, 0.4751, 0.7429, 1.0117", \
-                            "0.2287, 0.3144, 0.4774, 0.7452, 1.0148", \
-                            "0.3268, 0.3974, 0.5441, 0.7954, 1.0543", \
-                            "0.6004, 0.6913, 0.8323, 1.0535, 1.2788");
+                    values ("1.0645, 1.964, 3.7668, 6.7722, 9.7824", \
+                            "1.0682, 1.9706, 3.7717, 6.7805, 9.7913", \
+                            "1.1001, 1.9854, 3.7716, 6.7818, 9.7933", \
+                            "1.2397, 2.1149, 3.9063, 6.9162, 9.9172");
                 }
             }
         }

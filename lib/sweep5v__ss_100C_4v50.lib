@@ -27,7 +27,7 @@ library ("sweep5v__ss_100C_4v50") {
     slew_upper_threshold_pct_rise : 80;
     slew_upper_threshold_pct_fall : 80;
     slew_derate_from_library : 1;
-    default_max_transition : 2.882;
+    default_max_transition : 6.517;
     operating_conditions ("ss_100C_4v50") {
         process : 1;
         temperature : 100;
@@ -228,13 +228,13 @@ library ("sweep5v__ss_100C_4v50") {
     }
     cell ("sweep5v_flop_i") {
         area : 110.592;
-        cell_leakage_power : 0.93115;
+        cell_leakage_power : 0.557685;
         leakage_power () {
-            value : 0.784442;
+            value : 0.784437;
             when : "!CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 1.54312;
+            value : 0.796194;
             when : "!CLK_N&!D&Q";
         }
         leakage_power () {
@@ -242,23 +242,23 @@ library ("sweep5v__ss_100C_4v50") {
             when : "!CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 0.787831;
+            value : 0.0409051;
             when : "!CLK_N&D&Q";
         }
         leakage_power () {
-            value : 0.784373;
+            value : 0.784367;
             when : "CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 1.53724;
+            value : 0.790307;
             when : "CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 0.0542896;
+            value : 0.0542889;
             when : "CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 0.78779;
+            value : 0.0408676;
             when : "CLK_N&D&Q";
         }
         ff ("IQ", "IQ_N") {
@@ -276,60 +276,60 @@ library ("sweep5v__ss_100C_4v50") {
         pin ("CLK_N") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0102423;
-            rise_capacitance : 0.01003;
-            fall_capacitance : 0.0104546;
+            capacitance : 0.0105275;
+            rise_capacitance : 0.0103072;
+            fall_capacitance : 0.0107478;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            max_transition : 2.882;
+            max_transition : 6.517;
             internal_power () {
                 rise_power ("input_energy_template") {
-                    index_1 ("0.1, 0.306595, 0.940003, 2.882");
-                    values ("-0.0400108, -0.0444024, -0.0453823, -0.0486698");
+                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
+                    values ("-0.038183, -0.0389905, -0.0407802, -0.0447668");
                 }
                 fall_power ("input_energy_template") {
-                    index_1 ("0.1, 0.306595, 0.940003, 2.882");
-                    values ("0.0724016, 0.0723978, 0.0720838, 0.0733579");
+                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
+                    values ("0.065288, 0.0652057, 0.0655738, 0.0683095");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0108789;
-            rise_capacitance : 0.00984105;
-            fall_capacitance : 0.0119168;
+            capacitance : 0.0101075;
+            rise_capacitance : 0.00919332;
+            fall_capacitance : 0.0110218;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.00795842");
+                    values ("-0.00371527");
                 }
                 fall_power ("scalar") {
-                    values ("0.0071508");
+                    values ("0.00286847");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 0.940003, 2.882");
-                    values ("0.302734, 0.698991, 1.42646");
+                    index_1 ("0.1, 1.61944, 6.517");
+                    values ("0.297689, 0.977421, 2.6023");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 0.940003, 2.882");
-                    values ("0.181641, 0.622038, 1.76154");
+                    index_1 ("0.1, 1.61944, 6.517");
+                    values ("0.13623, 0.909753, 3.36131");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 0.940003, 2.882");
-                    values ("-0.0555013, 0.00641277, 0.919062");
+                    index_1 ("0.1, 1.61944, 6.517");
+                    values ("-0.126139, -0.563897, 0.325288");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 0.940003, 2.882");
-                    values ("-0.0857747, -0.480957, -1.31158");
+                    index_1 ("0.1, 1.61944, 6.517");
+                    values ("-0.0857747, -0.781937, -2.80367");
                 }
             }
         }
@@ -342,20 +342,20 @@ library ("sweep5v__ss_100C_4v50") {
             internal_power () {
                 related_pin : "CLK_N";
                 rise_power ("output_energy_template") {
-                    index_1 ("0.1, 0.306595, 0.940003, 2.882");
+                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("1.13377, 1.20778, 1.3375, 1.54379, 1.73824", \
-                            "1.13183, 1.20567, 1.3314, 1.53818, 1.73276", \
-                            "1.18392, 1.25436, 1.37439, 1.57204, 1.76049", \
-                            "1.49207, 1.55511, 1.65948, 1.83343, 2.00051");
+                    values ("0.425477, 0.449885, 0.486902, 0.544487, 0.600527", \
+                            "0.424295, 0.44946, 0.488525, 0.547123, 0.603832", \
+                            "0.484152, 0.500777, 0.534032, 0.590486, 0.646541", \
+                            "0.758121, 0.786645, 0.823157, 0.871323, 0.914802");
                 }
                 fall_power ("output_energy_template") {
-                    index_1 ("0.1, 0.306595, 0.940003, 2.882");
+                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.488376, 0.501946, 0.524338, 0.555362, 0.584297", \
-                            "0.490548, 0.504825, 0.529054, 0.561625, 0.591031", \
-                            "0.521003, 0.537669, 0.565254, 0.601451, 0.632949", \
-                            "0.626105, 0.643751, 0.675447, 0.719501, 0.757944");
+                    values ("0.553712, 0.647354, 0.806357, 1.05854, 1.30849", \
+                            "0.558666, 0.651244, 0.813714, 1.06928, 1.32099", \
+                            "0.64973, 0.742328, 0.906948, 1.16752, 1.42212", \
+                            "0.979878, 1.09652, 1.28876, 1.57479, 1.84506");
                 }
             }
             timing () {
@@ -363,36 +363,36 @@ library ("sweep5v__ss_100C_4v50") {
                 timing_type : "falling_edge";
                 timing_sense : "non_unate";
                 cell_rise ("delay_template") {
-                    index_1 ("0.1, 0.306595, 0.940003, 2.882");
+                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("1.5368, 1.9363, 2.6577, 3.7731, 4.8379", \
-                            "1.62404, 2.02334, 2.74044, 3.85654, 4.92064", \
-                            "1.99558, 2.38968, 3.09808, 4.19908, 5.25398", \
-                            "3.3546, 3.737, 4.4201, 5.484, 6.5048");
+                    values ("0.6268, 0.9163, 1.4502, 2.307, 3.1519", \
+                            "0.753229, 1.04593, 1.58333, 2.44253, 3.28853", \
+                            "1.37789, 1.66609, 2.19849, 3.05609, 3.90159", \
+                            "3.4646, 3.9837, 4.7481, 5.6911, 6.523");
                 }
                 cell_fall ("delay_template") {
-                    index_1 ("0.1, 0.306595, 0.940003, 2.882");
+                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.416433, 0.499833, 0.635333, 0.832233, 1.01773", \
-                            "0.474022, 0.558022, 0.694522, 0.892522, 1.07872", \
-                            "0.61962, 0.71452, 0.86032, 1.06372, 1.25122", \
-                            "0.715467, 0.861767, 1.06757, 1.32257, 1.54107");
+                    values ("1.04753, 1.57863, 2.57373, 4.19833, 5.81653", \
+                            "1.12854, 1.65784, 2.66074, 4.29434, 5.91804", \
+                            "1.43443, 1.96463, 2.97053, 4.61133, 6.23993", \
+                            "1.99983, 2.65013, 3.78563, 5.53393, 7.21433");
                 }
                 rise_transition ("delay_template") {
-                    index_1 ("0.1, 0.306595, 0.940003, 2.882");
+                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("1.0621, 1.397, 2.0251, 3.0516, 4.0562", \
-                            "1.0609, 1.396, 2.0214, 3.0485, 4.0563", \
-                            "1.057, 1.3913, 2.0162, 3.0455, 4.0538", \
-                            "1.0504, 1.3847, 2.012, 3.0414, 4.0485");
+                    values ("0.4509, 0.7605, 1.3534, 2.3178, 3.2691", \
+                            "0.4514, 0.7607, 1.3536, 2.3179, 3.2691", \
+                            "0.5338, 0.7899, 1.3574, 2.3183, 3.2692", \
+                            "1.1384, 1.4452, 1.8932, 2.5828, 3.376");
                 }
                 fall_transition ("delay_template") {
-                    index_1 ("0.1, 0.306595, 0.940003, 2.882");
+                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.1636, 0.229, 0.3535, 0.5576, 0.7636", \
-                            "0.1645, 0.2301, 0.3543, 0.5587, 0.765", \
-                            "0.2064, 0.2624, 0.3737, 0.568, 0.77", \
-                            "0.3438, 0.3942, 0.4856, 0.654, 0.8398");
+                    values ("0.7135, 1.3041, 2.4869, 4.4552, 6.4236", \
+                            "0.7155, 1.3075, 2.4918, 4.4589, 6.4287", \
+                            "0.735, 1.3139, 2.489, 4.4572, 6.4284", \
+                            "0.8322, 1.3912, 2.5537, 4.5006, 6.4472");
                 }
             }
         }

@@ -27,7 +27,7 @@ library ("sweep5v__tt_025C_3v30") {
     slew_upper_threshold_pct_rise : 80;
     slew_upper_threshold_pct_fall : 80;
     slew_derate_from_library : 1;
-    default_max_transition : 12.135;
+    default_max_transition : 14.779;
     operating_conditions ("tt_025C_3v30") {
         process : 1;
         temperature : 25;
@@ -228,37 +228,37 @@ library ("sweep5v__tt_025C_3v30") {
     }
     cell ("sweep5v_flop_i") {
         area : 110.592;
-        cell_leakage_power : 0.0290559;
+        cell_leakage_power : 0.0170782;
         leakage_power () {
-            value : 0.0244822;
+            value : 0.0244818;
             when : "!CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 0.0487881;
+            value : 0.0248346;
             when : "!CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 0.0366744;
+            value : 0.0366475;
             when : "!CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 0.024527;
+            value : 0.000573974;
             when : "!CLK_N&D&Q";
         }
         leakage_power () {
-            value : 0.0244012;
+            value : 0.0244195;
             when : "CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 0.0487302;
+            value : 0.024778;
             when : "CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 0.000387779;
+            value : 0.000388962;
             when : "CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 0.0244564;
+            value : 0.000501068;
             when : "CLK_N&D&Q";
         }
         ff ("IQ", "IQ_N") {
@@ -276,60 +276,60 @@ library ("sweep5v__tt_025C_3v30") {
         pin ("CLK_N") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0103281;
-            rise_capacitance : 0.0101439;
-            fall_capacitance : 0.0105124;
+            capacitance : 0.0106119;
+            rise_capacitance : 0.0104212;
+            fall_capacitance : 0.0108026;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            max_transition : 12.135;
+            max_transition : 14.779;
             internal_power () {
                 rise_power ("input_energy_template") {
-                    index_1 ("0.1, 0.495085, 2.45109, 12.135");
-                    values ("-0.0176483, -0.0187974, -0.0221511, -0.023977");
+                    index_1 ("0.1, 0.528707, 2.79531, 14.779");
+                    values ("-0.0145997, -0.015724, -0.0193362, -0.0209224");
                 }
                 fall_power ("input_energy_template") {
-                    index_1 ("0.1, 0.495085, 2.45109, 12.135");
-                    values ("0.038072, 0.0377885, 0.0391952, 0.040683");
+                    index_1 ("0.1, 0.528707, 2.79531, 14.779");
+                    values ("0.034216, 0.0343359, 0.0357937, 0.0371466");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0106504;
-            rise_capacitance : 0.00955912;
-            fall_capacitance : 0.0117416;
+            capacitance : 0.00989208;
+            rise_capacitance : 0.00895047;
+            fall_capacitance : 0.0108337;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.00432087");
+                    values ("-0.00204846");
                 }
                 fall_power ("scalar") {
-                    values ("0.00376618");
+                    values ("0.00141722");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 2.45109, 12.135");
-                    values ("0.388509, 1.65023, 6.33088");
+                    index_1 ("0.1, 2.79531, 14.779");
+                    values ("0.383464, 1.83933, 7.61048");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 2.45109, 12.135");
-                    values ("0.196777, 1.58813, 7.16843");
+                    index_1 ("0.1, 2.79531, 14.779");
+                    values ("0.156413, 1.73557, 8.24709");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 2.45109, 12.135");
-                    values ("-0.0403646, 0.0532333, 4.31091");
+                    index_1 ("0.1, 2.79531, 14.779");
+                    values ("-0.0908203, -0.848922, 0.781304");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 2.45109, 12.135");
-                    values ("-0.0908203, -1.37519, -6.23235");
+                    index_1 ("0.1, 2.79531, 14.779");
+                    values ("-0.0958659, -1.55636, -7.5526");
                 }
             }
         }
@@ -342,20 +342,20 @@ library ("sweep5v__tt_025C_3v30") {
             internal_power () {
                 related_pin : "CLK_N";
                 rise_power ("output_energy_template") {
-                    index_1 ("0.1, 0.495085, 2.45109, 12.135");
+                    index_1 ("0.1, 0.528707, 2.79531, 14.779");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("1.81089, 1.97707, 2.26198, 2.67398, 3.03835", \
-                            "1.80694, 1.97306, 2.25856, 2.67063, 3.03489", \
-                            "1.84548, 2.01072, 2.29629, 2.70688, 3.06983", \
-                            "2.26419, 2.42553, 2.7056, 3.10919, 3.4636");
+                    values ("0.234864, 0.257224, 0.292751, 0.347247, 0.397728", \
+                            "0.235651, 0.258036, 0.294713, 0.350403, 0.401473", \
+                            "0.28486, 0.301843, 0.335186, 0.390462, 0.442197", \
+                            "0.586394, 0.611359, 0.64372, 0.686896, 0.728821");
                 }
                 fall_power ("output_energy_template") {
-                    index_1 ("0.1, 0.495085, 2.45109, 12.135");
+                    index_1 ("0.1, 0.528707, 2.79531, 14.779");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.259978, 0.270529, 0.283447, 0.299655, 0.314159", \
-                            "0.263912, 0.274897, 0.289457, 0.306709, 0.321665", \
-                            "0.32919, 0.342655, 0.361178, 0.383672, 0.401914", \
-                            "0.604299, 0.626802, 0.661076, 0.702577, 0.735118");
+                    values ("0.3059, 0.35128, 0.427432, 0.549961, 0.672487", \
+                            "0.310448, 0.355317, 0.43426, 0.559147, 0.682742", \
+                            "0.418382, 0.460559, 0.540396, 0.668159, 0.793712", \
+                            "0.911158, 0.972554, 1.08083, 1.23772, 1.38264");
                 }
             }
             timing () {
@@ -363,36 +363,36 @@ library ("sweep5v__tt_025C_3v30") {
                 timing_type : "falling_edge";
                 timing_sense : "non_unate";
                 cell_rise ("delay_template") {
-                    index_1 ("0.1, 0.495085, 2.45109, 12.135");
+                    index_1 ("0.1, 0.528707, 2.79531, 14.779");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("9.0723, 10.406, 12.7663, 16.3028, 19.5802", \
-                            "9.24006, 10.5742, 12.9355, 16.4743, 19.7512", \
-                            "10.4738, 11.8025, 14.1645, 17.6943, 20.9634", \
-                            "17.8914, 19.1987, 21.5292, 25.0181, 28.2398");
+                    values ("1.0897, 1.6483, 2.6802, 4.3386, 5.9709", \
+                            "1.292, 1.855, 2.8957, 4.5608, 6.1966", \
+                            "2.73147, 3.26867, 4.29497, 5.96067, 7.60137", \
+                            "10.2778, 11.0903, 12.2833, 13.9006, 15.4917");
                 }
                 cell_fall ("delay_template") {
-                    index_1 ("0.1, 0.495085, 2.45109, 12.135");
+                    index_1 ("0.1, 0.528707, 2.79531, 14.779");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.481733, 0.565733, 0.698933, 0.891533, 1.07213", \
-                            "0.628345, 0.713445, 0.848145, 1.04225, 1.22335", \
-                            "1.25051, 1.36341, 1.52791, 1.74721, 1.94291", \
-                            "2.9314, 3.166, 3.5072, 3.9154, 4.2358");
+                    values ("1.12353, 1.64043, 2.60733, 4.19443, 5.77883", \
+                            "1.27705, 1.79265, 2.77125, 4.36985, 5.96075", \
+                            "2.16857, 2.67587, 3.65447, 5.26147, 6.85877", \
+                            "5.51723, 6.18433, 7.39633, 9.23493, 10.9789");
                 }
                 rise_transition ("delay_template") {
-                    index_1 ("0.1, 0.495085, 2.45109, 12.135");
+                    index_1 ("0.1, 0.528707, 2.79531, 14.779");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("4.1467, 4.9826, 6.4912, 8.7842, 10.9229", \
-                            "4.1453, 4.9816, 6.4916, 8.7841, 10.9228", \
-                            "4.1408, 4.9771, 6.4895, 8.7824, 10.9224", \
-                            "4.1378, 4.9762, 6.4868, 8.7814, 10.9218");
+                    values ("0.7762, 1.3059, 2.3086, 3.9275, 5.5194", \
+                            "0.7758, 1.3057, 2.3075, 3.9269, 5.5198", \
+                            "0.7894, 1.3085, 2.3081, 3.9265, 5.5198", \
+                            "1.4832, 1.956, 2.6773, 4.0089, 5.526");
                 }
                 fall_transition ("delay_template") {
-                    index_1 ("0.1, 0.495085, 2.45109, 12.135");
+                    index_1 ("0.1, 0.528707, 2.79531, 14.779");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.1642, 0.225, 0.3416, 0.5341, 0.7271", \
-                            "0.1641, 0.225, 0.3421, 0.5347, 0.7288", \
-                            "0.2398, 0.2918, 0.3934, 0.5732, 0.759", \
-                            "0.4072, 0.4766, 0.5826, 0.743, 0.9072");
+                    values ("0.6663, 1.2189, 2.327, 4.1658, 6.0083", \
+                            "0.6683, 1.2208, 2.3311, 4.1713, 6.0141", \
+                            "0.6912, 1.233, 2.3319, 4.1716, 6.0142", \
+                            "0.7765, 1.3127, 2.4137, 4.25, 6.0838");
                 }
             }
         }

@@ -27,7 +27,7 @@ library ("sweep5v__tt_025C_5v00") {
     slew_upper_threshold_pct_rise : 80;
     slew_upper_threshold_pct_fall : 80;
     slew_derate_from_library : 1;
-    default_max_transition : 1.891;
+    default_max_transition : 4.535;
     operating_conditions ("tt_025C_5v00") {
         process : 1;
         temperature : 25;
@@ -228,37 +228,37 @@ library ("sweep5v__tt_025C_5v00") {
     }
     cell ("sweep5v_flop_i") {
         area : 110.592;
-        cell_leakage_power : 0.0780227;
+        cell_leakage_power : 0.0467251;
         leakage_power () {
-            value : 0.0653962;
+            value : 0.0653925;
             when : "!CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 0.128442;
+            value : 0.0658407;
             when : "!CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 0.0969756;
+            value : 0.0969251;
             when : "!CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 0.065781;
+            value : 0.00318163;
             when : "!CLK_N&D&Q";
         }
         leakage_power () {
-            value : 0.0661438;
+            value : 0.0661667;
             when : "CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 0.129628;
+            value : 0.0670522;
             when : "CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 0.00441691;
+            value : 0.00442207;
             when : "CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 0.0673979;
+            value : 0.00481946;
             when : "CLK_N&D&Q";
         }
         ff ("IQ", "IQ_N") {
@@ -276,60 +276,60 @@ library ("sweep5v__tt_025C_5v00") {
         pin ("CLK_N") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0103476;
-            rise_capacitance : 0.0101329;
-            fall_capacitance : 0.0105622;
+            capacitance : 0.0106321;
+            rise_capacitance : 0.0104163;
+            fall_capacitance : 0.0108479;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            max_transition : 1.891;
+            max_transition : 4.535;
             internal_power () {
                 rise_power ("input_energy_template") {
-                    index_1 ("0.1, 0.266418, 0.709786, 1.891");
-                    values ("-0.0506066, -0.0559882, -0.056691, -0.0611206");
+                    index_1 ("0.1, 0.356609, 1.2717, 4.535");
+                    values ("-0.0478581, -0.0485215, -0.051589, -0.0566296");
                 }
                 fall_power ("input_energy_template") {
-                    index_1 ("0.1, 0.266418, 0.709786, 1.891");
-                    values ("0.090714, 0.0904676, 0.0888677, 0.0911452");
+                    index_1 ("0.1, 0.356609, 1.2717, 4.535");
+                    values ("0.0818935, 0.0816318, 0.0818455, 0.085293");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0109849;
-            rise_capacitance : 0.0100854;
-            fall_capacitance : 0.0118844;
+            capacitance : 0.0102115;
+            rise_capacitance : 0.00941572;
+            fall_capacitance : 0.0110073;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.00978374");
+                    values ("-0.00449129");
                 }
                 fall_power ("scalar") {
-                    values ("0.00875967");
+                    values ("0.00353416");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 0.709786, 1.891");
-                    values ("0.211914, 0.470969, 0.843825");
+                    index_1 ("0.1, 1.2717, 4.535");
+                    values ("0.211914, 0.660501, 1.55753");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 0.709786, 1.891");
-                    values ("0.13623, 0.440779, 1.0906");
+                    index_1 ("0.1, 1.2717, 4.535");
+                    values ("0.111003, 0.660501, 2.17073");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 0.709786, 1.891");
-                    values ("-0.0454102, 0.0181142, 0.533361");
+                    index_1 ("0.1, 1.2717, 4.535");
+                    values ("-0.0958659, -0.354585, 0.294336");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 0.709786, 1.891");
-                    values ("-0.070638, -0.338132, -0.811982");
+                    index_1 ("0.1, 1.2717, 4.535");
+                    values ("-0.0756836, -0.563164, -1.82734");
                 }
             }
         }
@@ -342,20 +342,20 @@ library ("sweep5v__tt_025C_5v00") {
             internal_power () {
                 related_pin : "CLK_N";
                 rise_power ("output_energy_template") {
-                    index_1 ("0.1, 0.266418, 0.709786, 1.891");
+                    index_1 ("0.1, 0.356609, 1.2717, 4.535");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("1.45476, 1.56249, 1.75082, 2.0388, 2.31323", \
-                            "1.45548, 1.56281, 1.74888, 2.03398, 2.3063", \
-                            "1.53344, 1.63666, 1.81759, 2.08873, 2.35201", \
-                            "1.88572, 1.98238, 2.14749, 2.39259, 2.63217");
+                    values ("0.529133, 0.561729, 0.611802, 0.685657, 0.761442", \
+                            "0.531443, 0.563024, 0.614466, 0.689926, 0.766615", \
+                            "0.631656, 0.649716, 0.68867, 0.757128, 0.830919", \
+                            "0.988267, 1.02565, 1.07149, 1.12761, 1.18241");
                 }
                 fall_power ("output_energy_template") {
-                    index_1 ("0.1, 0.266418, 0.709786, 1.891");
+                    index_1 ("0.1, 0.356609, 1.2717, 4.535");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.62168, 0.641779, 0.677571, 0.728357, 0.775896", \
-                            "0.62935, 0.650235, 0.688274, 0.740942, 0.789214", \
-                            "0.677017, 0.701584, 0.743348, 0.800343, 0.850937", \
-                            "0.820483, 0.845939, 0.891153, 0.956995, 1.0148");
+                    values ("0.710885, 0.839812, 1.06205, 1.41275, 1.75992", \
+                            "0.728103, 0.855117, 1.08192, 1.4375, 1.78736", \
+                            "0.876503, 1.00587, 1.2354, 1.5967, 1.95", \
+                            "1.33772, 1.50629, 1.77582, 2.17265, 2.54813");
                 }
             }
             timing () {
@@ -363,36 +363,36 @@ library ("sweep5v__tt_025C_5v00") {
                 timing_type : "falling_edge";
                 timing_sense : "non_unate";
                 cell_rise ("delay_template") {
-                    index_1 ("0.1, 0.266418, 0.709786, 1.891");
+                    index_1 ("0.1, 0.356609, 1.2717, 4.535");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("1.1452, 1.4386, 1.9628, 2.765, 3.5336", \
-                            "1.21906, 1.51226, 2.03466, 2.83486, 3.60126", \
-                            "1.4844, 1.7743, 2.2918, 3.0793, 3.8384", \
-                            "2.3095, 2.5925, 3.096, 3.8605, 4.5989");
+                    values ("0.447, 0.651, 1.0271, 1.6307, 2.2259", \
+                            "0.557432, 0.761932, 1.14003, 1.74523, 2.34133", \
+                            "1.02925, 1.23115, 1.60085, 2.20095, 2.79475", \
+                            "2.4156, 2.7665, 3.2891, 3.9433, 4.5232");
                 }
                 cell_fall ("delay_template") {
-                    index_1 ("0.1, 0.266418, 0.709786, 1.891");
+                    index_1 ("0.1, 0.356609, 1.2717, 4.535");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.317633, 0.382733, 0.489433, 0.645633, 0.793133", \
-                            "0.364324, 0.429624, 0.537124, 0.693924, 0.841724", \
-                            "0.464957, 0.539757, 0.654957, 0.815857, 0.965057", \
-                            "0.543833, 0.652233, 0.808633, 1.00603, 1.17543");
+                    values ("0.738033, 1.09693, 1.76813, 2.86183, 3.94953", \
+                            "0.809529, 1.16663, 1.84293, 2.94303, 4.03463", \
+                            "1.06025, 1.42295, 2.10145, 3.20615, 4.30065", \
+                            "1.54037, 2.00157, 2.77787, 3.96057, 5.09327");
                 }
                 rise_transition ("delay_template") {
-                    index_1 ("0.1, 0.266418, 0.709786, 1.891");
+                    index_1 ("0.1, 0.356609, 1.2717, 4.535");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.7332, 0.9686, 1.416, 2.1385, 2.8467", \
-                            "0.7329, 0.9677, 1.4153, 2.1384, 2.8448", \
-                            "0.7306, 0.9655, 1.4137, 2.1355, 2.8428", \
-                            "0.7246, 0.9617, 1.4106, 2.1328, 2.8408");
+                    values ("0.3151, 0.5298, 0.944, 1.6179, 2.2894", \
+                            "0.3164, 0.5305, 0.944, 1.6183, 2.2894", \
+                            "0.3961, 0.5659, 0.9492, 1.6187, 2.2894", \
+                            "0.7848, 1.0021, 1.3233, 1.8132, 2.3718");
                 }
                 fall_transition ("delay_template") {
-                    index_1 ("0.1, 0.266418, 0.709786, 1.891");
+                    index_1 ("0.1, 0.356609, 1.2717, 4.535");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.125, 0.1747, 0.2694, 0.4256, 0.5838", \
-                            "0.1262, 0.1757, 0.27, 0.4261, 0.5841", \
-                            "0.1616, 0.2027, 0.286, 0.4332, 0.5878", \
-                            "0.2542, 0.2937, 0.3641, 0.4921, 0.6329");
+                    values ("0.4718, 0.8525, 1.6222, 2.8959, 4.1717", \
+                            "0.4728, 0.8547, 1.6212, 2.8993, 4.1744", \
+                            "0.4882, 0.8611, 1.6219, 2.9001, 4.1725", \
+                            "0.5618, 0.9152, 1.664, 2.923, 4.1838");
                 }
             }
         }

@@ -70,7 +70,8 @@ CELLS = {
     "sweep5v_flop_i": Cell(
         "sweep5v_flop_i", "i",
         "sweep5v_flop_i is a 5 V static D flip-flop slice of circuit I of the study, "
-        "at its least-change seed.",
+        "at its least-change seed with a narrow, long Q pull-down XN4, which lets the slave "
+        "write a 1 at 3 V with cold or slow transistors.",
         14, "200 MHz", {"10khz": "1.5 us", "1mhz": "no limit", "100mhz": "no limit"}, "3.06 (a)"),
     "sweep5v_flop_ii": Cell(
         "sweep5v_flop_ii", "ii",

@@ -63,6 +63,7 @@ READINGS = (
 STUDY_SIZING = {"wpass": 0.84, "wgate": 0.84, "wkeep": 0.42, "wfwd": 1.68, "lgate": 0.5,
                 "lkeep_write": 0.5, "lkeep_hold": 0.5}
 STUDY_CLOCK  = {"wclk": 0.42}
+STUDY_DOWN   = {"wdown": 1.68, "ldown": 0.5}
 
 # Table 1 of the study, 2 um CMOS at 5 V, 10 MHz and 25 ns edges.
 STUDY = {
@@ -91,7 +92,11 @@ COLUMNS = (
 def study_sizing(schematic):
     """The study's sizing of a reading's .param defaults."""
     text = (ROOT / "cells" / f"{schematic}.cdl").read_text()
-    return {**STUDY_SIZING, **(STUDY_CLOCK if re.search(r"\.subckt [^\n]*\bwclk=", text) else {})}
+    found = dict(STUDY_SIZING)
+    for extra in (STUDY_CLOCK, STUDY_DOWN):
+        if re.search(rf"\.subckt [^\n]*\b{next(iter(extra))}=", text):
+            found.update(extra)
+    return found
 
 
 def sized_text(schematic, parameters):

@@ -56,7 +56,8 @@ def options(parameters):
             Option("keepers", f"all keepers at {triple:.2f} um", (("lkeep_write", triple), ("lkeep_hold", triple))),
         ],
         "pass pair": [Option("pass pair", "pass pair at 1.68 um", (("wpass", 1.68),))],
-        "forward inverters": [Option("forward inverters", f"forward inverters at {width:.2f} um", (("wfwd", width),))
+        "forward inverters": [Option("forward inverters", f"forward inverters at {width:.2f} um",
+                                     (("wfwd", width),) + ((("wdown", width),) if "wdown" in parameters else ()))
                               for width in (2.52, 3.36)],
     }
     if "wclk" in parameters:

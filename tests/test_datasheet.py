@@ -149,7 +149,7 @@ def schematic(name):
 
 @pytest.mark.parametrize("name, words", [
     ("sweep5v_flop_r",  "L = 0.50 um for every device"),
-    ("sweep5v_flop_i",  "L = 0.50 um except XN1, XP2, XN3 and XP4 at 2.42 um"),
+    ("sweep5v_flop_i",  "L = 0.50 um except XN4 at 1.46 um, and XN1, XP2, XN3 and XP4 at 2.42 um"),
     ("sweep5v_flop_ii", "L = 0.50 um for every device"),
 ])
 def test_lengths_come_from_the_schematic(name, words):
@@ -160,7 +160,7 @@ def test_each_length_names_its_devices(tmp_path):
     path = tmp_path / "flop_i.cdl"
     path.write_text(schematic("sweep5v_flop_i").read_text().replace("lkeep_hold=2.42", "lkeep_hold=1.46"))
     assert datasheet.gate_lengths(path, "sweep5v_flop_i", 14) == \
-        "L = 0.50 um except XP2 and XN3 at 1.46 um, and XN1 and XP4 at 2.42 um"
+        "L = 0.50 um except XP2, XN3 and XN4 at 1.46 um, and XN1 and XP4 at 2.42 um"
 
 
 @pytest.mark.parametrize("change, transistors, message", [
@@ -190,9 +190,10 @@ def test_circuit_ii_has_the_study_figures():
 
 def test_design_gives_the_lengths(sheets, written, tmp_path):
     text = (written / "rst" / "sweep5v_flop_i.rst").read_text()
-    assert "its schematic cells/flop_i.cdl gives L = 0.50 um except XN1, XP2, XN3 and XP4 at 2.42 um." in text
+    assert "its schematic cells/flop_i.cdl gives L = 0.50 um except XN4 at 1.46 um, " \
+           "and XN1, XP2, XN3 and XP4 at 2.42 um." in text
     path = tmp_path / "stale.rst"
-    path.write_text(text.replace("except XN1, XP2, XN3 and XP4 at 2.42 um", "for every device"))
+    path.write_text(text.replace("except XN4 at 1.46 um, and XN1, XP2, XN3 and XP4 at 2.42 um", "for every device"))
     assert datasheet.rst_problems(path, sheets["sweep5v_flop_i"]) == \
         [f"{path} lacks the gate lengths of cells/flop_i.cdl"]
 

@@ -94,14 +94,28 @@ def test_sweep_table_title_is_underlined_to_its_length():
     assert underline == "^" * len(title)
 
 
-def test_study_copy_holds_the_study_sizing_whatever_the_schematic_defaults(tmp_path):
-    reading = next(reading for reading in readings.READINGS if reading.name == "ii_two")
-    copy = readings.at_study_sizing(reading, tmp_path)
-    header = next(line for line in (readings.ROOT / "cells" / f"{copy.schematic}.cdl").read_text().splitlines()
-                  if line.startswith(".subckt"))
-    for name, value in {**readings.STUDY_SIZING, **readings.STUDY_CLOCK}.items():
-        assert f" {name}={value:g}" in header
-    assert copy.name == "ii_two"
+def study_copy_header(name, folder):
+    """The .subckt line of a reading's copy at the study's sizing."""
+    reading = next(reading for reading in readings.READINGS if reading.name == name)
+    copy = readings.at_study_sizing(reading, folder)
+    assert copy.name == name
+    return next(line for line in (readings.ROOT / "cells" / f"{copy.schematic}.cdl").read_text().splitlines()
+                if line.startswith(".subckt"))
+
+
+@pytest.mark.parametrize("name, extra, absent", [
+    ("ii_two", readings.STUDY_CLOCK, " wdown="),
+    ("i_a",    readings.STUDY_DOWN,  " wclk="),
+])
+def test_study_copy_holds_the_study_sizing_whatever_the_schematic_defaults(tmp_path, name, extra, absent):
+    header = study_copy_header(name, tmp_path)
+    for parameter, value in {**readings.STUDY_SIZING, **extra}.items():
+        assert f" {parameter}={value:g}" in header
+    assert absent not in header
+
+
+def test_study_sizing_of_a_reading_without_a_pull_down_has_none():
+    assert "wdown" not in readings.study_sizing("readings/flop_i_b")
 
 
 def test_level_failure_is_kept_apart_from_a_void_run(tmp_path):

@@ -369,8 +369,9 @@ def test_circuit_i_routes_and_draws_with_its_four_long_keepers():
     routed = route.route(circuit, layout)
     routed.check(circuit)
     assert spacing_faults(routed, circuit) == []
-    under = [column.n_contact for column in routed.columns if column.n == "XN2"]
-    assert under and set(under) <= set(route.clear_rows(frames.fixed(), "p"))
+    assert sorted(name for name, device in circuit.devices.items() if frames.span(device.length) == 2) == ["XN4"]
+    under = [column.n_contact for column in routed.columns if column.n in ("XT2", "XN1")]
+    assert len(under) == 2 and set(under) <= set(route.clear_rows(frames.fixed(), "p"))
     draw.slice_sketch(circuit, routed)
 
 

@@ -81,6 +81,13 @@ def test_clock_inverter_options_only_where_the_circuit_has_one():
     assert sum(len(candidate.changes) == 1 for candidate in seeds.candidates(two)) == 9
 
 
+def test_forward_inverters_of_i_widen_its_pull_down_as_the_study_sized_it():
+    i_a = next(reading for reading in readings.READINGS if reading.name == "i_a")
+    wider = next(candidate for candidate in seeds.candidates(i_a) if candidate.label == "forward inverters at 2.52 um")
+    assert wider.parameters == {"wfwd": 2.52, "wdown": 2.52}
+    assert seeds.added_area(i_a, wider.parameters) == pytest.approx(4 * 0.84 * 0.5)
+
+
 # ----------------------------------------------------------------------
 # Choice
 # ----------------------------------------------------------------------

@@ -30,7 +30,7 @@ module sweep5v_flop_i (D, CLK_N, Q, VPWR, VGND);
         Q <= D;
 
     specify
-        (negedge CLK_N => (Q +: D)) = (2.765, 0.645633);
-        $setuphold(negedge CLK_N, D, 0.211914, -0.0454102);
+        (negedge CLK_N => (Q +: D)) = (1.6307, 2.86183);
+        $setuphold(negedge CLK_N, D, 0.211914, -0.0756836);
     endspecify
 endmodule

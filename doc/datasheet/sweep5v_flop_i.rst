@@ -6,9 +6,9 @@ sweep5v_flop_i datasheet
 1. Design
 ---------
 
-sweep5v_flop_i is a 5 V static D flip-flop slice of circuit I of the study, at its least-change seed. It captures D on the falling edge of CLK_N, and one 15.36 x 7.20 um slice drives one scan electrode of a display row. The slice has 14 transistors, each a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5, and its schematic cells/flop_i.cdl gives L = 0.50 um except XN1, XP2, XN3 and XP4 at 2.42 um. As 2 um context, Table 1 of the study gives 14 transistors and a maximum operating frequency of 200 MHz for this circuit.
+sweep5v_flop_i is a 5 V static D flip-flop slice of circuit I of the study, at its least-change seed with a narrow, long Q pull-down XN4, which lets the slave write a 1 at 3 V with cold or slow transistors. It captures D on the falling edge of CLK_N, and one 15.36 x 7.20 um slice drives one scan electrode of a display row. The slice has 14 transistors, each a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5, and its schematic cells/flop_i.cdl gives L = 0.50 um except XN4 at 1.46 um, and XN1, XP2, XN3 and XP4 at 2.42 um. As 2 um context, Table 1 of the study gives 14 transistors and a maximum operating frequency of 200 MHz for this circuit.
 
-The numbers come from the working tree at commit b04d269-dirty.
+The numbers come from the working tree at commit 43ca23f-dirty.
 
 2. Pins
 -------
@@ -25,11 +25,11 @@ The table gives the pins in port order, with the pin capacitance of D and CLK_N 
    * - D
      - input
      - data, captured on the falling CLK_N edge
-     - 10.98
+     - 10.21
    * - CLK_N
      - input
      - clock, acting on its falling edge
-     - 10.35
+     - 10.63
    * - Q
      - output
      - flip-flop output to one scan electrode
@@ -60,32 +60,32 @@ The table gives the Liberty figures of each CI corner from build/lib/sweep5v__CO
      - max_transition, CLK_N (ns)
    * - tt_025C_5v00
      - 0.100
-     - 2.765
-     - 0.646
+     - 1.631
+     - 2.862
      - 0.212 (D rising)
-     - -0.045 (D rising)
-     - 1.891
+     - -0.076 (D falling)
+     - 4.535
    * - ss_100C_4v50
      - 0.100
-     - 3.773
-     - 0.832
-     - 0.303 (D rising)
-     - -0.056 (D rising)
-     - 2.882
+     - 2.307
+     - 4.198
+     - 0.298 (D rising)
+     - -0.086 (D falling)
+     - 6.517
    * - tt_025C_3v30
      - 0.100
-     - 16.303
-     - 0.892
-     - 0.389 (D rising)
-     - -0.040 (D rising)
-     - 12.135
+     - 4.339
+     - 4.194
+     - 0.383 (D rising)
+     - -0.091 (D rising)
+     - 14.779
    * - ss_100C_3v00
      - 0.100
-     - 15.791
-     - 1.205
-     - 0.686 (D rising)
-     - -0.061 (D rising)
-     - 17.753
+     - 6.276
+     - 6.483
+     - 0.661 (D rising)
+     - -0.111 (D falling)
+     - 22.050
 
 4. The study's figures
 ----------------------
@@ -104,9 +104,9 @@ The table gives every figure of architecture Section 7 at each CI corner, with t
      - Study, 2 um
    * - Master level, D rising (V)
      - deadband slice_i
-     - 3.54
-     - 3.34
-     - 2.73
+     - 3.55
+     - 3.35
+     - 2.74
      - 2.64
      - 4.06
    * - Master level, D falling (V)
@@ -114,28 +114,28 @@ The table gives every figure of architecture Section 7 at each CI corner, with t
      - 1.33
      - 1.33
      - 1.20
-     - 1.20
+     - 1.19
      - 4.73
    * - Slave level, Q rising (V)
      - deadband slice_i
-     - 0.00
-     - 0.00
+     - 0.69
+     - 0.44
      - 0.00
      - 0.00
      - 1.00
    * - Slave level, Q falling (V)
      - deadband slice_i
-     - 1.55
-     - 1.60
-     - 1.06
-     - 0.96
+     - 1.95
+     - 2.13
+     - 0.42
+     - 0.18
      - 0.70
    * - Dead band, 25 ns edges (V)
      - deadband slice_i
-     - -0.22
-     - -0.27
-     - 0.14
-     - 0.24
+     - -0.61
+     - -0.80
+     - 0.78
+     - 1.02
      - 3.06 (a)
    * - Quasi-static dead band (V)
      - deadband slice_i
@@ -153,31 +153,31 @@ The table gives every figure of architecture Section 7 at each CI corner, with t
      - not given
    * - Longest tolerated edge, 10 kHz (ns)
      - signoff edges_i
-     - 4.58 to 5.42 †
-     - 6.42
-     - 24.8
-     - 34.8
+     - 9.00
+     - 12.6
+     - 29.4
+     - 48.8
      - 1.5 us
    * - Longest tolerated edge, 1 MHz (ns)
      - signoff edges_i
-     - 3.89
-     - 5.74 to 6.97 †
-     - 22.4
-     - 40.0
+     - 10.3
+     - 12.5
+     - 33.0
+     - 48.6
      - no limit
    * - Longest tolerated edge, 100 MHz (ns)
      - signoff edges_i
-     - 2.73
-     - 1.83
-     - fails at 1.00 ns
+     - no limit (5.00 ns shifts)
+     - 4.09
+     - 1.00
      - fails at 1.00 ns
      - no limit
    * - Energy per cycle, D toggling (pJ)
      - signoff energy_i
-     - 3.30
-     - 2.42
-     - 2.16
-     - 1.33
+     - 2.90
+     - 2.15
+     - 1.13
+     - 0.899
      - not given
    * - Energy per cycle, D constant (pJ)
      - signoff energy_i
@@ -209,29 +209,28 @@ Note (a). The study's dead band by the plan's definition, from the levels of its
 
 An edge that shifts every bit at half the period means no limit. The edges are in ns, the study's in us.
 
-† marks an edge on which the finer integrator disagreed. A limit then lies between the two ramps shown, and an edge of no limit lost bits when run again with the step halved.
-
 A failed level is a stage that crossed mid-supply twice, never switched or had not settled at 2.5 ms, and it fails the agreement row.
 
 The nominal runs reported these failed level measurements.
 
-- tt_025C_5v00, quasi-static levels: the levels have not settled at a 2500 us ramp: slave_high moved 2.414 V against 0.02 V
-- ss_100C_4v50, quasi-static levels: the levels have not settled at a 2500 us ramp: slave_high moved 0.230 V against 0.02 V
-- tt_025C_3v30, quasi-static levels: the levels have not settled at a 2500 us ramp: slave_high moved 0.071 V against 0.02 V
-- ss_100C_3v00, quasi-static levels: the levels have not settled at a 2500 us ramp: slave_high moved 0.109 V against 0.02 V
+- tt_025C_5v00, quasi-static levels: the levels have not settled at a 2500 us ramp: slave_high moved 1.177 V against 0.02 V
+- ss_100C_4v50, quasi-static levels: the levels have not settled at a 2500 us ramp: slave_high moved 0.947 V against 0.02 V
+- tt_025C_3v30, quasi-static levels: the levels have not settled at a 2500 us ramp: slave_high moved 1.727 V against 0.02 V
+- ss_100C_3v00, quasi-static levels: the levels have not settled at a 2500 us ramp: slave_high moved 0.122 V against 0.02 V
 
 The edges benches noted these outcomes of their searches, in build/signoff/sweep5v/spec/edges_i/CORNER/post.log.
 
-- tt_025C_5v00, 10 kHz: the finer integrator disagrees: 0 bits lost at 4.579 ns (bisection 0) and 6 at 5.423 ns (bisection 12), so the limit lies between the two and is taken from the lower
-- tt_025C_5v00, 1 MHz: the finer integrator agrees: 0 bits lost at 3.894 ns and 6 at 4.729 ns
-- tt_025C_5v00, 100 MHz: the finer integrator agrees: 0 bits lost at 2.734 ns and 6 at 3.343 ns
-- ss_100C_4v50, 10 kHz: the finer integrator agrees: 0 bits lost at 6.421 ns and 6 at 7.604 ns
-- ss_100C_4v50, 1 MHz: the finer integrator disagrees: 0 bits lost at 5.742 ns (bisection 0) and 0 at 6.973 ns (bisection 3), so the limit lies between the two and is taken from the lower
-- ss_100C_4v50, 100 MHz: the finer integrator agrees: 0 bits lost at 1.828 ns and 6 at 2.236 ns
-- tt_025C_3v30, 10 kHz: the finer integrator agrees: 0 bits lost at 24.832 ns and 6 at 29.405 ns
-- tt_025C_3v30, 1 MHz: the finer integrator agrees: 0 bits lost at 22.361 ns and 6 at 27.154 ns
-- ss_100C_3v00, 10 kHz: the finer integrator agrees: 0 bits lost at 34.822 ns and 6 at 41.235 ns
-- ss_100C_3v00, 1 MHz: the finer integrator agrees: 0 bits lost at 40.042 ns and 6 at 48.625 ns
+- tt_025C_5v00, 10 kHz: the finer integrator agrees: 0 bits lost at 9.005 ns and 6 at 10.663 ns
+- tt_025C_5v00, 1 MHz: the finer integrator agrees: 0 bits lost at 10.283 ns and 6 at 12.487 ns
+- tt_025C_5v00, 100 MHz: shifts every bit at 5 ns with the step halved too
+- ss_100C_4v50, 10 kHz: the finer integrator agrees: 0 bits lost at 12.628 ns and 6 at 14.953 ns
+- ss_100C_4v50, 1 MHz: the finer integrator agrees: 0 bits lost at 12.487 ns and 6 at 15.163 ns
+- ss_100C_4v50, 100 MHz: the finer integrator agrees: 0 bits lost at 4.088 ns and 16 at 4.999 ns
+- tt_025C_3v30, 10 kHz: the finer integrator agrees: 0 bits lost at 29.405 ns and 6 at 34.822 ns
+- tt_025C_3v30, 1 MHz: the finer integrator agrees: 0 bits lost at 32.974 ns and 6 at 40.042 ns
+- tt_025C_3v30, 100 MHz: the finer integrator agrees: 0 bits lost at 1.000 ns and 1 at 1.223 ns
+- ss_100C_3v00, 10 kHz: the finer integrator agrees: 0 bits lost at 48.831 ns and 6 at 57.825 ns
+- ss_100C_3v00, 1 MHz: the finer integrator agrees: 0 bits lost at 48.625 ns and 6 at 59.047 ns
 
 The dead band runs found these binding misses, each held in signoff/pending.
 

@@ -8,7 +8,7 @@ sweep5v_flop_ii datasheet
 
 sweep5v_flop_ii is a 5 V static D flip-flop slice of circuit II of the study, at its seed, which is the study's sizing. It captures D on the falling edge of CLK_N, and one 15.36 x 7.20 um slice drives one scan electrode of a display row. The slice has 16 transistors, each a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5, and its schematic cells/flop_ii.cdl gives L = 0.50 um for every device. As 2 um context, Table 1 of the study gives 16 transistors and a maximum operating frequency of 200 MHz for this circuit.
 
-The numbers come from the working tree at commit b04d269-dirty.
+The numbers come from the working tree at commit 43ca23f-dirty.
 
 2. Pins
 -------
@@ -228,7 +228,7 @@ The edges benches noted these outcomes of their searches, in build/signoff/sweep
 - ss_100C_4v50, 10 kHz: the finer integrator agrees: 0 bits lost at 188.827 ns and 2 at 223.607 ns
 - ss_100C_4v50, 1 MHz: the finer integrator agrees: 0 bits lost at 189.346 ns and 2 at 229.931 ns
 - ss_100C_4v50, 100 MHz: shifts every bit at 5 ns with the step halved too
-- tt_025C_3v30, 10 kHz: the finer integrator disagrees: 0 bits lost at 439.714 ns (bisection 0) and 0 at 520.705 ns (bisection 3), so the limit lies between the two and is taken from the lower
+- tt_025C_3v30, 10 kHz: the finer integrator disagrees: 0 bits lost at 439.714 ns (bisection 0) and 0 at 520.705 ns (bisection 5), so the limit lies between the two and is taken from the lower
 - tt_025C_3v30, 1 MHz: shifts every bit at 500 ns with the step halved too
 - ss_100C_3v00, 10 kHz: the finer integrator agrees: 0 bits lost at 439.714 ns and 2 at 520.705 ns
 - ss_100C_3v00, 1 MHz: shifts every bit at 500 ns with the step halved too

@@ -13,69 +13,73 @@ schematic = "cells/flop_i.cdl"
 
 [[column]]
 gate      = 1
-n         = "XN2"
-n_left    = "VGND"
-p         = "XP1"
-p_left    = "MB"
+n         = "XN5"
+n_left    = "SA"
+p         = "XT4"
+p_left    = "SB"
 
 [[column]]
 gate      = 2
-n         = "XN2"
-n_left    = "M"
-p         = "XP2"
-p_left    = "MA"
-
-[[column]]
-gate      = 3
-n         = "XN1"
-n_left    = "VGND"
-
-[[column]]
-gate      = 5
-p         = "XP3"
-p_left    = "VPWR"
-
-[[column]]
-gate      = 6
-n         = "XT2"
-n_left    = "MB"
-p         = "XP3"
+n         = "XN3"
+n_left    = "SB"
+p         = "XT3"
 p_left    = "M"
 
 [[column]]
-gate      = 7
-n         = "XT1"
-n_left    = "CLK_N"
+gate      = 3
 p         = "XP4"
+p_left    = "SA"
+
+[[column]]
+gate      = 5
+n         = "XN4"
+n_left    = "VGND"
+
+[[column]]
+gate      = 6
+p         = "XP5"
+p_left    = "VPWR"
+
+[[column]]
+gate      = 7
+p         = "XP5"
+p_left    = "Q"
+
+[[column]]
+gate      = 8
+n         = "XN2"
+n_left    = "VGND"
+p         = "XP3"
 p_left    = "VPWR"
 
 [[column]]
 gate      = 9
-n         = "XN5"
-n_left    = "SA"
-
-[[column]]
-gate      = 10
-n         = "XN3"
-n_left    = "SB"
-p         = "XT3"
-p_left    = "SA"
-
-[[column]]
-gate      = 11
-p         = "XT4"
+n         = "XN2"
+n_left    = "M"
+p         = "XP3"
 p_left    = "M"
 
 [[column]]
-gate      = 13
-n         = "XN4"
+gate      = 10
+n         = "XN1"
 n_left    = "VGND"
-p         = "XP5"
-p_left    = "VPWR"
+
+[[column]]
+gate      = 11
+p         = "XP1"
+p_left    = "MB"
+
+[[column]]
+gate      = 12
+p         = "XP2"
+p_left    = "MA"
+
+[[column]]
+gate      = 13
+n         = "XT2"
+n_left    = "MB"
 
 [[column]]
 gate      = 14
-n         = "XN4"
-n_left    = "Q"
-p         = "XP5"
-p_left    = "Q"
+n         = "XT1"
+n_left    = "CLK_N"

@@ -58,7 +58,7 @@ def test_page_is_newer_than_its_inputs(name):
 
 
 def test_long_keepers_of_i_stand_on_its_page():
-    words = "L = 0.50 um except XN1, XP2, XN3 and XP4 at 2.42 um"
+    words = "L = 0.50 um except XN4 at 1.46 um, and XN1, XP2, XN3 and XP4 at 2.42 um"
     assert words in (TEXTS / "sweep5v_flop_i.rst").read_text()
     text = "".join(leaf.extract_text() for leaf in PdfReader(page("sweep5v_flop_i")).pages)
     assert datasheet.squeezed(words) in datasheet.squeezed(text)
