@@ -91,11 +91,12 @@ COLUMNS = (
 
 def study_sizing(schematic):
     """The study's sizing of a reading's .param defaults."""
-    text = (ROOT / "cells" / f"{schematic}.cdl").read_text()
+    header = re.search(r"^\.subckt [^\n]*", (ROOT / "cells" / f"{schematic}.cdl").read_text(), re.M)
+    defaults = set(re.findall(r"\b(\w+)=", header.group(0) if header else ""))
     found = dict(STUDY_SIZING)
-    for extra in (STUDY_CLOCK, STUDY_DOWN):
-        if re.search(rf"\.subckt [^\n]*\b{next(iter(extra))}=", text):
-            found.update(extra)
+    for group in (STUDY_CLOCK, STUDY_DOWN):
+        if defaults & group.keys():
+            found.update(group)
     return found
 
 
