@@ -129,9 +129,9 @@ corners: $(NETLISTS) $(SLICES:%=build/lef/%.lef) | deps
 	$(SIGNOFF) run signoff/sweep5v_corners.toml --only liberty,arcs | tee build/log/corners.txt
 	@tail -n 1 build/log/corners.txt | grep -Eq '^SIGNOFF (PASS|PARTIAL)'
 
-# Circuit I's chain and retention at the cold and slow 3 V corners that
-# the CI corners leave out, checked by a third configuration.
-cold: build/gds/sweep5v_flop_i.gds | deps
+# The chains and retention of circuits I and II at the cold and slow 3 V
+# corners that the CI corners leave out, checked by a third configuration.
+cold: build/gds/sweep5v_flop_i.gds build/gds/sweep5v_flop_ii.gds | deps
 	@mkdir -p build/log
 	$(SIGNOFF) run signoff/sweep5v_cold.toml --only spec | tee build/log/cold.txt
 	@tail -n 1 build/log/cold.txt | grep -Eq '^SIGNOFF (PASS|PARTIAL)'

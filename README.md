@@ -104,7 +104,7 @@ More targets renew committed views and serve the study of the circuits. CI runs 
 | `make lib` | copies the Liberty and Verilog just built into lib/ and verilog/, and the characterisation tables into doc/characterisation_figures.rst |
 | `make corners` | characterises R, I and II at ff_n40C_5v50, ff_n40C_3v60, sf_025C_5v00 and fs_025C_5v00 into build/lib_other/, and checks that Liberty with `signoff run signoff/sweep5v_corners.toml --only liberty,arcs` |
 | `make benches` | writes the bench decks in benches/: the slice decks from sweepflop/bench.py, the energy decks from sweepflop/energy.py and the edges decks from sweepflop/edges.py |
-| `make cold` | runs the chain and retention rows of sweep5v_flop_i at ss_025C_3v00, tt_n40C_3v30 and ss_n40C_3v00 with `signoff run signoff/sweep5v_cold.toml --only spec` (CI runs it beside the signoff run) |
+| `make cold` | runs the chain and retention rows of sweep5v_flop_i and sweep5v_flop_ii at ss_025C_3v00, tt_n40C_3v30 and ss_n40C_3v00 with `signoff run signoff/sweep5v_cold.toml --only spec` (CI runs it beside the signoff run) |
 | `make deadband-runs` | runs the slice benches of R, I and II with `signoff sim` at every CI corner and in 4 mismatch samples at tt_025C_3v30, the runs that signoff's spec check does not make (CI runs it beside the signoff run) |
 | `make deadband` | reads those runs and signoff's runs of the 4 samples at tt_025C_5v00, judges the binding rows in every run and writes the worst-case dead band to build/deadband/ (CI runs it after the signoff run) |
 | `make steps` | runs both ramps of each chain search's bracket at a fiftieth and at a thousandth of the period and writes the comparison that sets each search's time step (doc/study.rst), and with `STEP_CELLS=CELL` runs that cell alone and keeps the other cells' rows |
