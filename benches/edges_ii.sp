@@ -525,7 +525,7 @@ let clock_delay = 1e-06 - clock_offset
 let clock_width = 5e-07 - trial_ramp
 alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 1e-06 ]
 let sample_shift = good / 2 + 2e-9
-tran 1e-11 1.85e-05 0 1e-09 uic
+tran 1e-11 1.85e-05 0 2e-08 uic
 let wrong = 0
 let check = 0
 let half = mean(v(vpwr)) / 2
@@ -560,7 +560,7 @@ let clock_delay = 1e-06 - clock_offset
 let clock_width = 5e-07 - trial_ramp
 alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 1e-06 ]
 let sample_shift = fail / 2 + 2e-9
-tran 1e-11 1.85e-05 0 1e-09 uic
+tran 1e-11 1.85e-05 0 2e-08 uic
 let wrong = 0
 let check = 0
 let half = mean(v(vpwr)) / 2
@@ -601,7 +601,7 @@ if searching
   let clock_width = 5e-07 - trial_ramp
   alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 1e-06 ]
   let sample_shift = middle / 2 + 2e-9
-  tran 1e-11 1.85e-05 0 1e-09 uic
+  tran 1e-11 1.85e-05 0 2e-08 uic
   let wrong = 0
   let check = 0
   let half = mean(v(vpwr)) / 2
@@ -647,7 +647,7 @@ if searching
   let clock_width = 5e-07 - trial_ramp
   alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 1e-06 ]
   let sample_shift = middle / 2 + 2e-9
-  tran 1e-11 1.85e-05 0 1e-09 uic
+  tran 1e-11 1.85e-05 0 2e-08 uic
   let wrong = 0
   let check = 0
   let half = mean(v(vpwr)) / 2
@@ -693,7 +693,7 @@ if searching
   let clock_width = 5e-07 - trial_ramp
   alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 1e-06 ]
   let sample_shift = middle / 2 + 2e-9
-  tran 1e-11 1.85e-05 0 1e-09 uic
+  tran 1e-11 1.85e-05 0 2e-08 uic
   let wrong = 0
   let check = 0
   let half = mean(v(vpwr)) / 2
@@ -739,7 +739,7 @@ if searching
   let clock_width = 5e-07 - trial_ramp
   alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 1e-06 ]
   let sample_shift = middle / 2 + 2e-9
-  tran 1e-11 1.85e-05 0 1e-09 uic
+  tran 1e-11 1.85e-05 0 2e-08 uic
   let wrong = 0
   let check = 0
   let half = mean(v(vpwr)) / 2
@@ -785,7 +785,7 @@ if searching
   let clock_width = 5e-07 - trial_ramp
   alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 1e-06 ]
   let sample_shift = middle / 2 + 2e-9
-  tran 1e-11 1.85e-05 0 1e-09 uic
+  tran 1e-11 1.85e-05 0 2e-08 uic
   let wrong = 0
   let check = 0
   let half = mean(v(vpwr)) / 2
@@ -833,7 +833,7 @@ if searching
   let clock_width = 5e-07 - trial_ramp
   alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 1e-06 ]
   let sample_shift = good / 2 + 2e-9
-  tran 1e-11 1.85e-05 0 5e-10 uic
+  tran 1e-11 1.85e-05 0 1e-08 uic
   let wrong = 0
   let check = 0
   let half = mean(v(vpwr)) / 2
@@ -862,7 +862,7 @@ if searching
   let clock_width = 5e-07 - trial_ramp
   alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 1e-06 ]
   let sample_shift = fail / 2 + 2e-9
-  tran 1e-11 1.85e-05 0 5e-10 uic
+  tran 1e-11 1.85e-05 0 1e-08 uic
   let wrong = 0
   let check = 0
   let half = mean(v(vpwr)) / 2
@@ -898,7 +898,7 @@ if longest_shifts
   let clock_width = 5e-07 - trial_ramp
   alter @vclock[pulse] = [ 1 0 $&clock_delay $&trial_ramp $&trial_ramp $&clock_width 1e-06 ]
   let sample_shift = fail / 2 + 2e-9
-  tran 1e-11 1.85e-05 0 5e-10 uic
+  tran 1e-11 1.85e-05 0 1e-08 uic
   let wrong = 0
   let check = 0
   let half = mean(v(vpwr)) / 2

@@ -23,27 +23,27 @@ The table sets the cells side by side at each corner, at the 0.1 ns CLK_N slew.
      - tt_025C_5v00
      - 0.803 / 0.497
      - 1.631 / 2.862
-     - 0.878 / 1.411
+     - 0.984 / 1.244
    * - Setup, the greater of D rising and falling (ns)
      - tt_025C_5v00
      - 0.116
      - 0.212
-     - 0.237
+     - 0.161
    * - Hold, the greater of D rising and falling (ns)
      - tt_025C_5v00
      - 0.025
      - -0.076
-     - -0.045
+     - -0.086
    * - Pin capacitance of D, rising / falling (fF)
      - tt_025C_5v00
      - 8.75 / 8.74
      - 9.42 / 11.01
-     - 11.96 / 10.83
+     - 9.71 / 11.52
    * - Pin capacitance of CLK_N, rising / falling (fF)
      - tt_025C_5v00
      - 11.45 / 11.45
      - 10.42 / 10.85
-     - 8.74 / 9.05
+     - 10.50 / 10.83
    * - max_transition on CLK_N (ns)
      - tt_025C_5v00
      - 6.848
@@ -53,32 +53,32 @@ The table sets the cells side by side at each corner, at the 0.1 ns CLK_N slew.
      - tt_025C_5v00
      - 701.1 / 614.9
      - 685.7 / 1412.8
-     - 949.8 / 1750.2
+     - 1113.2 / 1288.6
    * - Clock-to-Q at 0.1 pF, Q rising / falling (ns)
      - ss_100C_4v50
      - 1.069 / 0.657
      - 2.307 / 4.198
-     - 1.179 / 2.197
+     - 1.329 / 1.790
    * - Setup, the greater of D rising and falling (ns)
      - ss_100C_4v50
      - 0.146
      - 0.298
-     - 0.353
+     - 0.222
    * - Hold, the greater of D rising and falling (ns)
      - ss_100C_4v50
      - 0.025
      - -0.086
-     - -0.066
+     - -0.101
    * - Pin capacitance of D, rising / falling (fF)
      - ss_100C_4v50
      - 8.79 / 8.78
      - 9.19 / 11.02
-     - 12.17 / 10.81
+     - 9.47 / 11.49
    * - Pin capacitance of CLK_N, rising / falling (fF)
      - ss_100C_4v50
      - 11.35 / 11.33
      - 10.31 / 10.75
-     - 8.66 / 8.97
+     - 10.41 / 10.73
    * - max_transition on CLK_N (ns)
      - ss_100C_4v50
      - 9.161
@@ -88,32 +88,32 @@ The table sets the cells side by side at each corner, at the 0.1 ns CLK_N slew.
      - ss_100C_4v50
      - 548.1 / 487.5
      - 544.5 / 1058.5
-     - 757.7 / 1556.5
+     - 891.6 / 1026.1
    * - Clock-to-Q at 0.1 pF, Q rising / falling (ns)
      - tt_025C_3v30
      - 1.182 / 0.673
      - 4.339 / 4.194
-     - 1.272 / 4.790
+     - 1.438 / 2.516
    * - Setup, the greater of D rising and falling (ns)
      - tt_025C_3v30
      - 0.161
      - 0.383
-     - 0.671
+     - 0.298
    * - Hold, the greater of D rising and falling (ns)
      - tt_025C_3v30
      - 0.020
      - -0.091
-     - -0.050
+     - -0.091
    * - Pin capacitance of D, rising / falling (fF)
      - tt_025C_3v30
      - 8.66 / 8.63
      - 8.95 / 10.83
-     - 17.00 / 10.69
+     - 9.53 / 11.29
    * - Pin capacitance of CLK_N, rising / falling (fF)
      - tt_025C_3v30
      - 11.36 / 11.35
      - 10.42 / 10.80
-     - 8.65 / 8.99
+     - 10.43 / 10.76
    * - max_transition on CLK_N (ns)
      - tt_025C_3v30
      - 19.406
@@ -123,32 +123,32 @@ The table sets the cells side by side at each corner, at the 0.1 ns CLK_N slew.
      - tt_025C_3v30
      - 266.8 / 249.7
      - 347.2 / 550.0
-     - 395.5 / 1767.4
+     - 467.3 / 674.8
    * - Clock-to-Q at 0.1 pF, Q rising / falling (ns)
      - ss_100C_3v00
      - 1.654 / 0.938
      - 6.276 / 6.483
-     - 1.799 / 10.931
+     - 2.042 / 4.464
    * - Setup, the greater of D rising and falling (ns)
      - ss_100C_3v00
      - 0.222
      - 0.661
-     - 1.448
+     - 0.505
    * - Hold, the greater of D rising and falling (ns)
      - ss_100C_3v00
      - 0.020
      - -0.111
-     - -0.066
+     - -0.136
    * - Pin capacitance of D, rising / falling (fF)
      - ss_100C_3v00
      - 8.69 / 8.70
      - 8.85 / 10.88
-     - 21.48 / 10.71
+     - 9.48 / 11.31
    * - Pin capacitance of CLK_N, rising / falling (fF)
      - ss_100C_3v00
      - 11.25 / 11.22
      - 10.31 / 10.69
-     - 8.57 / 8.90
+     - 10.33 / 10.67
    * - max_transition on CLK_N (ns)
      - ss_100C_3v00
      - 22.050
@@ -158,7 +158,7 @@ The table sets the cells side by side at each corner, at the 0.1 ns CLK_N slew.
      - ss_100C_3v00
      - 218.0 / 205.9
      - 278.4 / 427.3
-     - 325.6 / 2188.6
+     - 385.7 / 624.1
 
 tt_025C_5v00
 ^^^^^^^^^^^^
@@ -286,37 +286,37 @@ The table gives the figures of sweep5v_flop_ii at this corner.
      - Value
      - Unit
    * - Clock-to-Q, Q rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 0.878
+     - 0.984
      - ns
    * - Clock-to-Q, Q falling, 0.1 pF, 0.1 ns CLK_N slew
-     - 1.411
+     - 1.244
      - ns
    * - Q slew, rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 0.758
+     - 0.783
      - ns
    * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
-     - 0.877
+     - 0.739
      - ns
    * - Setup, D rising / falling, 0.1 ns CLK_N slew
-     - 0.237 / 0.121
+     - 0.161 / 0.106
      - ns
    * - Hold, D rising / falling, 0.1 ns CLK_N slew
-     - -0.045 / -0.081
+     - -0.146 / -0.086
      - ns
    * - Pin capacitance of D, rising / falling
-     - 11.96 / 10.83
+     - 9.71 / 11.52
      - fF
    * - Pin capacitance of CLK_N, rising / falling
-     - 8.74 / 9.05
+     - 10.50 / 10.83
      - fF
    * - Internal energy of a Q rise / fall, 0.1 pF, 0.1 ns CLK_N slew
-     - 949.8 / 1750.2
+     - 1113.2 / 1288.6
      - fJ
    * - Internal energy of a CLK_N rise / fall with Q held, 0.1 ns slew
-     - -36.7 / 220.4
+     - -20.8 / 282.2
      - fJ
    * - Leakage, least / mean / greatest of 8 states
-     - 88.7 / 132.4 / 191.6
+     - 65.7 / 105.7 / 161.2
      - pW
    * - Longest good 0 to 100% CLK_N ramp of the chain
      - 49.00
@@ -460,37 +460,37 @@ The table gives the figures of sweep5v_flop_ii at this corner.
      - Value
      - Unit
    * - Clock-to-Q, Q rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 1.179
+     - 1.329
      - ns
    * - Clock-to-Q, Q falling, 0.1 pF, 0.1 ns CLK_N slew
-     - 2.197
+     - 1.790
      - ns
    * - Q slew, rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 1.016
+     - 1.049
      - ns
    * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
-     - 1.333
+     - 1.085
      - ns
    * - Setup, D rising / falling, 0.1 ns CLK_N slew
-     - 0.353 / 0.146
+     - 0.222 / 0.126
      - ns
    * - Hold, D rising / falling, 0.1 ns CLK_N slew
-     - -0.066 / -0.096
+     - -0.202 / -0.101
      - ns
    * - Pin capacitance of D, rising / falling
-     - 12.17 / 10.81
+     - 9.47 / 11.49
      - fF
    * - Pin capacitance of CLK_N, rising / falling
-     - 8.66 / 8.97
+     - 10.41 / 10.73
      - fF
    * - Internal energy of a Q rise / fall, 0.1 pF, 0.1 ns CLK_N slew
-     - 757.7 / 1556.5
+     - 891.6 / 1026.1
      - fJ
    * - Internal energy of a CLK_N rise / fall with Q held, 0.1 ns slew
-     - -31.2 / 176.6
+     - -17.1 / 228.7
      - fJ
    * - Leakage, least / mean / greatest of 8 states
-     - 1006.7 / 1453.4 / 2086.9
+     - 804.7 / 1225.3 / 1917.4
      - pW
    * - Longest good 0 to 100% CLK_N ramp of the chain
      - 49.00
@@ -634,37 +634,37 @@ The table gives the figures of sweep5v_flop_ii at this corner.
      - Value
      - Unit
    * - Clock-to-Q, Q rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 1.272
+     - 1.438
      - ns
    * - Clock-to-Q, Q falling, 0.1 pF, 0.1 ns CLK_N slew
-     - 4.790
+     - 2.516
      - ns
    * - Q slew, rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 1.064
+     - 1.100
      - ns
    * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
-     - 2.038
+     - 1.406
      - ns
    * - Setup, D rising / falling, 0.1 ns CLK_N slew
-     - 0.671 / 0.156
+     - 0.298 / 0.146
      - ns
    * - Hold, D rising / falling, 0.1 ns CLK_N slew
-     - -0.050 / -0.106
+     - -0.091 / -0.116
      - ns
    * - Pin capacitance of D, rising / falling
-     - 17.00 / 10.69
+     - 9.53 / 11.29
      - fF
    * - Pin capacitance of CLK_N, rising / falling
-     - 8.65 / 8.99
+     - 10.43 / 10.76
      - fF
    * - Internal energy of a Q rise / fall, 0.1 pF, 0.1 ns CLK_N slew
-     - 395.5 / 1767.4
+     - 467.3 / 674.8
      - fJ
    * - Internal energy of a CLK_N rise / fall with Q held, 0.1 ns slew
-     - -11.9 / 88.9
+     - -6.0 / 119.0
      - fJ
    * - Leakage, least / mean / greatest of 8 states
-     - 34.0 / 50.2 / 72.4
+     - 24.6 / 39.8 / 60.9
      - pW
    * - Longest good 0 to 100% CLK_N ramp of the chain
      - 49.00
@@ -808,37 +808,37 @@ The table gives the figures of sweep5v_flop_ii at this corner.
      - Value
      - Unit
    * - Clock-to-Q, Q rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 1.799
+     - 2.042
      - ns
    * - Clock-to-Q, Q falling, 0.1 pF, 0.1 ns CLK_N slew
-     - 10.931
+     - 4.464
      - ns
    * - Q slew, rising, 0.1 pF, 0.1 ns CLK_N slew
-     - 1.489
+     - 1.535
      - ns
    * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
-     - 3.892
+     - 2.498
      - ns
    * - Setup, D rising / falling, 0.1 ns CLK_N slew
-     - 1.448 / 0.207
+     - 0.505 / 0.177
      - ns
    * - Hold, D rising / falling, 0.1 ns CLK_N slew
-     - -0.066 / -0.126
+     - -0.151 / -0.136
      - ns
    * - Pin capacitance of D, rising / falling
-     - 21.48 / 10.71
+     - 9.48 / 11.31
      - fF
    * - Pin capacitance of CLK_N, rising / falling
-     - 8.57 / 8.90
+     - 10.33 / 10.67
      - fF
    * - Internal energy of a Q rise / fall, 0.1 pF, 0.1 ns CLK_N slew
-     - 325.6 / 2188.6
+     - 385.7 / 624.1
      - fJ
    * - Internal energy of a CLK_N rise / fall with Q held, 0.1 ns slew
-     - -10.1 / 73.7
+     - -4.4 / 98.8
      - fJ
    * - Leakage, least / mean / greatest of 8 states
-     - 445.1 / 638.5 / 912.6
+     - 357.5 / 541.2 / 841.8
      - pW
    * - Longest good 0 to 100% CLK_N ramp of the chain
      - 49.00

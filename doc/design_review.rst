@@ -296,6 +296,9 @@ The table below lists what was run or read for this document, and what it showed
    * - Chain of I at cold 3 V corners
      - ``make cold``, signoff/sweep5v_cold.toml
      - With a study-sized XN4, I lost every 1 and failed retention at ss_025C_3v00, tt_n40C_3v30 and ss_n40C_3v00. With XN4 0.42 um wide and 1.46 um long both rows pass.
+   * - Chain of II, cold 3 V
+     - ``make cold``, signoff/sweep5v_cold.toml
+     - Short N1 and N3 lost 14 bits at ss_n40C_3v00, N3 alone at 1.46 um failed in the next master, and both at 1.46 um with N3 0.63 um wide shift every bit.
    * - Integration method of the slice benches
      - Level runs of R, i_a, ii_one and ii_two at the corners and ramps where a first run had crossed mid-supply more than once, repeated with the trapezoidal rule, with Gear at default tolerances and with Gear at reltol = 1e-4 and trtol = 1, each with 250, 1000 and 2000 points per ramp. The waveforms around each crossing were printed and read.
      - The extra crossings with the trapezoidal rule were ringing after a flip, and those with Gear at default tolerances were jumps between states within one step. Gear at reltol = 1e-4 and trtol = 1 with 1000 points per ramp crossed once in every repeated case, and the benches use it.

@@ -242,7 +242,7 @@ The table below gives circuit I at its seed as ``make views`` draws it on this s
 9. Result for sweep5v_flop_ii
 ----------------------------
 
-The table below gives circuit II at its seed, reading ii_one at the study's sizing, as ``make views`` draws it on this step's closing commit. Every device is 0.50 um long, and the four forward devices XN2, XP3, XN4 and XP5 fold into two fingers each.
+The table below gives circuit II as ``make views`` draws it, reading ii_one at the study's sizing with its keepers N1 and N3 1.46 um long and N3 0.63 um wide (doc/readings.rst, Section 5.6), so that each keeper covers two gate columns. Every other device is 0.50 um long, and the four forward devices XN2, XP3, XN4 and XP5 fold into two fingers each.
 
 .. list-table::
    :header-rows: 1
@@ -251,23 +251,23 @@ The table below gives circuit II at its seed, reading ii_one at the study's sizi
    * - Item
      - Value
    * - Placer, first search
-     - OPTIMAL, 876 conflicts of 400,000
+     - OPTIMAL, 846 conflicts of 400,000
    * - Orders refused by the router
-     - 7 better orders, each proved INFEASIBLE
+     - 829 better orders, each proved INFEASIBLE, of the 1,000 that the build allows
    * - Order drawn
-     - the 8th, channel density 3, 13 of 14 gate columns, 4 shared poly gates (XT2 with XP1 and XNCK with XPCK on CLK_N, XT4 with XP6 on CKB, XN3 with XP4 on Q), found by a listing of 1,607 conflicts
+     - the 830th, channel density 4, 14 of 14 gate columns, 1 shared poly gate (XNCK with XPCK on CLK_N), found by a listing of 12,451 conflicts
    * - Router
-     - OPTIMAL, wire 138 grid steps, 7 tracks on channel rows 0, 1, 2, 3 and 5
+     - OPTIMAL, wire 205 grid steps, 10 tracks on channel rows 0, 1, 3, 4 and 5
    * - Tracks
-     - MB and Q on row 0, M on row 1, CKB on row 2, SB on row 3, MA and SA on row 5
+     - MB and SB on row 0, CKB and Q on row 1, CLK_N, MA and SA on row 3, CKB on row 4, M and Q on row 5
    * - Height and area
      - 7.20 um and 110.59 um2, the same as R and I
    * - Drawn transistors
-     - 20 for the 16 of the schematic, the four forward devices as two fingers each
+     - 20 for the 16 of the schematic, the four forward devices as two fingers each, with l = 1.46 on XN1 and XN3 and w = 0.63 on XN3 in the extracted netlist
    * - signoff drc, lvs, pex and original
      - pass on sweep5v_flop_ii, on sweep5v_shift3_ii and on sweep5v_shift3_r_ii_i, which abuts R, II and I so that every seam between the circuits is judged with sweep5v_shift3_rir
    * - Time of ``python3 -m sweepflop.route`` on II
-     - about 9 s on one core
+     - 3.7 to 6.1 minutes on one core in four runs, nearly all of it in the router's proofs of the 829 orders
 
 10. Planted faults
 ------------------

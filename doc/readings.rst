@@ -177,7 +177,7 @@ Both readings of II reach the fallback with no change. Reading ii_one is taken f
 5.3 The seeds
 ^^^^^^^^^^^^^
 
-The seeds are the following. cells/flop_ii.cdl holds II's seed in its .param defaults, and cells/flop_i.cdl holds I's with the narrower and longer pull-down of Section 5.5, each with the study's sizing named beside it.
+The seeds are the following. cells/flop_i.cdl holds I's seed in its .param defaults with the narrower and longer pull-down of Section 5.5, and cells/flop_ii.cdl holds II's with the longer keepers of Section 5.6, each with the study's sizing named beside it.
 
 .. list-table::
    :header-rows: 1
@@ -212,6 +212,26 @@ The study's sizing of ii_two already fills all 14 gate columns of each row. No k
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 The search ran at the four CI corners, whose only 3 V corners are tt_025C_3v30 and ss_100C_3v00. At 3.0 V with slow transistors at 25 C, and at 3.0 to 3.3 V at -40 C, the search's seed of I loses every 1 of the chain at 10 MHz. Its slave's PMOS pass pair takes SA and SB only to a PMOS threshold above the low M, and a cold threshold leaves SB high enough that the study-sized XN4, 1.68 um wide and 0.50 um long, holds Q low against XP5. The library's I therefore has XN4 0.42 um wide and 1.46 um long, the longest gate of two columns, which takes 0.23 um2 off the seed's gate area. ``make cold`` holds its chain and retention at ss_025C_3v00, tt_n40C_3v30 and ss_n40C_3v00 (signoff/sweep5v_cold.toml). A copy of that configuration with 8 mismatch samples on the chain row, run with ``signoff sim`` at ss_n40C_3v00 on the extracted slice, lost no bit in any sample. The tables of Section 3 give the search's seed, with XN4 at the study's sizing.
+
+5.6 The keepers of circuit II
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+At 3.0 V with slow transistors at -40 C the search's seed of II loses 14 of 45 bits of the extracted chain at 10 MHz, keeping Q high where a 0 is written. The slave's NMOS pass pair XT3 and XT4 lifts SB only to 0.84 V against the keeper N3, which is on while Q is high, so XN4 stays off until CLK_N rises. The library's II therefore has N1 and N3 1.46 um long, the longest gate of two columns, and N3 0.63 um wide, which adds 1.11 um2 of gate area to the seed. The table gives the extracted chain at each step towards that sizing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Keepers
+     - Extracted chain
+   * - N3 1.46 um long
+     - The slave writes, but the chain still loses 14 bits at ss_n40C_3v00 at 10 MHz, since the master of the second slice fails the same way. Its pass device XT2 lifts MB only to 0.85 V against N1 and pulls the first slice's Q down to 2.53 V.
+   * - N1 and N3 1.46 um long, the search's option of overpowered keepers
+     - The chain shifts every bit at the three cold corners, but at 10 kHz and tt_025C_5v00 its longest tolerated edge falls from the seed's 159 ns to 41 ns (``make check``). The weak N3 lets the pass pair write so early in a slow falling CLK_N edge that Q changes while the next slice's master is still open.
+   * - N1 and N3 1.46 um long, N3 0.63 um wide
+     - The chain shifts every bit at the three cold corners, and at 10 kHz and tt_025C_5v00 it tolerates the seed's 159 ns edge again.
+
+N3's width was chosen by one-off chain runs on the schematic at widths from 0.42 to 0.84 um, in which the 5 V edge grew and the cold write slowed as N3 widened, and on slices drawn at 0.63 and 0.66 um. At 0.63 um the extracted chain at ss_n40C_3v00 brought Q down 8.5 ns after the falling clock edge, and the one at 2.8 V, below the datasheet's supply range, still shifted. ``make cold`` holds the library's II to its chain and retention at ss_025C_3v00, tt_n40C_3v30 and ss_n40C_3v00 (signoff/sweep5v_cold.toml). A copy of that configuration with 8 mismatch samples on the chain row, run with ``signoff sim`` at ss_n40C_3v00 on the extracted slice, lost no bit in any sample. The tables of Section 3 give the search's seed, with N1 and N3 at the study's sizing.
 
 6. Open items
 -------------

@@ -94,38 +94,38 @@ fails at both. Where a search found no bracket, its two ends were run.
      - sweep5v_flop_ii
      - tt_025C_5v00
      - 159.456 / 188.827
-     - 0 / 2
-     - 0 / 2
-     - 9.9
-     - 18.1
+     - 0 / 6
+     - 0 / 6
+     - 8.2
+     - 16.6
      - yes
    * - 10 kHz
      - sweep5v_flop_ii
      - ss_100C_4v50
-     - 188.827 / 223.607
-     - 0 / 2
-     - 0 / 2
-     - 8.3
-     - 18.8
+     - 616.614 / 730.188
+     - 0 / 6
+     - 0 / 6
+     - 8.8
+     - 17.7
      - yes
    * - 10 kHz
      - sweep5v_flop_ii
      - tt_025C_3v30
-     - 439.714 / 520.705
+     - 2823.619 / 3343.701
+     - 0 / 0
      - 0 / 3
-     - 0 / 5
-     - 7.6
-     - 16.9
-     - yes
+     - 10.3
+     - 17.9
+     - no
    * - 10 kHz
      - sweep5v_flop_ii
      - ss_100C_3v00
-     - 439.714 / 520.705
+     - 10918.861 / 12930.007
+     - 0 / 0
      - 0 / 2
-     - 0 / 2
-     - 7.2
-     - 15.9
-     - yes
+     - 9.0
+     - 17.2
+     - no
    * - 1 MHz
      - sweep5v_flop_r
      - tt_025C_5v00
@@ -202,19 +202,19 @@ fails at both. Where a search found no bracket, its two ends were run.
      - sweep5v_flop_ii
      - tt_025C_5v00
      - 155.924 / 189.346
-     - 0 / 2
-     - 0 / 2
-     - 7.8
-     - 15.2
+     - 0 / 6
+     - 0 / 6
+     - 7.1
+     - 14.8
      - yes
    * - 1 MHz
      - sweep5v_flop_ii
      - ss_100C_4v50
-     - 189.346 / 229.931
-     - 0 / 2
-     - 0 / 2
-     - 7.5
-     - 14.7
+     - 1.000 / 499.999, the ends, as the top edge shifts
+     - 0 / 0
+     - 0 / 0
+     - 6.1
+     - 15.4
      - yes
    * - 1 MHz
      - sweep5v_flop_ii
@@ -222,18 +222,18 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 499.999, the ends, as the top edge shifts
      - 0 / 0
      - 0 / 0
-     - 5.9
-     - 14.8
+     - 6.3
+     - 15.2
      - yes
    * - 1 MHz
      - sweep5v_flop_ii
      - ss_100C_3v00
      - 1.000 / 499.999, the ends, as the top edge shifts
-     - 0 / 2
      - 0 / 0
-     - 5.5
-     - 14.5
-     - no
+     - 0 / 0
+     - 5.3
+     - 14.2
+     - yes
    * - 100 MHz
      - sweep5v_flop_r
      - tt_025C_5v00
@@ -312,8 +312,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 4.999, the ends, as the top edge shifts
      - 0 / 0
      - 0 / 0
-     - 3.7
-     - 12.2
+     - 3.9
+     - 13.1
      - yes
    * - 100 MHz
      - sweep5v_flop_ii
@@ -322,25 +322,25 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 0 / 0
      - 0 / 0
      - 3.4
-     - 12.1
+     - 12.8
      - yes
    * - 100 MHz
      - sweep5v_flop_ii
      - tt_025C_3v30
-     - 1.000 / 4.999, the ends, as the shortest edge fails
-     - 21 / 21
-     - 21 / 21
-     - 2.3
-     - 12.5
+     - 1.000 / 4.999, the ends, as the top edge shifts
+     - 0 / 0
+     - 0 / 0
+     - 3.6
+     - 13.3
      - yes
    * - 100 MHz
      - sweep5v_flop_ii
      - ss_100C_3v00
-     - 1.000 / 4.999, the ends, as the shortest edge fails
-     - 21 / 21
-     - 21 / 21
-     - 1.9
-     - 13.2
+     - 2.236 / 2.734
+     - 0 / 16
+     - 0 / 16
+     - 2.6
+     - 13.9
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_r
@@ -420,8 +420,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 2.000 / 49.000, the ends, as the top ramp of 49 ns shifts
      - 0 / 0
      - 0 / 0
-     - 6.3
-     - 15.7
+     - 5.2
+     - 14.2
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_ii
@@ -429,8 +429,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 2.000 / 49.000, the ends, as the top ramp of 49 ns shifts
      - 0 / 0
      - 0 / 0
-     - 6.1
-     - 18.9
+     - 5.1
+     - 13.5
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_ii
@@ -438,8 +438,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 2.000 / 49.000, the ends, as the top ramp of 49 ns shifts
      - 0 / 0
      - 0 / 0
-     - 4.9
-     - 13.9
+     - 5.2
+     - 14.8
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_ii
@@ -447,7 +447,7 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 2.000 / 49.000, the ends, as the top ramp of 49 ns shifts
      - 0 / 0
      - 0 / 0
-     - 4.6
+     - 5.0
      - 14.0
      - yes
 
@@ -463,22 +463,22 @@ sweepflop/steps.py, and the CPU seconds of all its runs at each step.
      - CPU s at 1/1000
      - Largest time step
    * - 10 kHz
-     - 23 of 24
-     - 79.1
-     - 212.8
+     - 21 of 24
+     - 82.5
+     - 212.6
      - 100 ns, 1/1000 of the period
    * - 1 MHz
-     - 23 of 24
-     - 72.8
-     - 178.9
-     - 1000 ps, 1/1000 of the period
+     - 24 of 24
+     - 71.0
+     - 179.3
+     - 20 ns, 1/50 of the period
    * - 100 MHz
      - 23 of 24
-     - 42.1
-     - 181.5
+     - 44.3
+     - 184.6
      - 10 ps, 1/1000 of the period
    * - 10 MHz, max_transition
      - 24 of 24
-     - 64.1
-     - 194.3
+     - 62.6
+     - 188.3
      - 2 ns, 1/50 of the period

@@ -35,7 +35,7 @@ The datasheets of doc/datasheet/ gather these figures per cell and corner with t
 
 The edges bench drives the slice benches' three-slice chain, with 0.1 pF on each Q and the same 15 bits, from a clock whose rising and falling ramps last one edge time each from 0 to 100%. The chain shifts correctly when every slice holds its expected bit 2 ns before each falling edge starts. The bench searches each frequency in turn within one ngspice control block, so each corner loads the models once.
 
-Each search first runs its two ends, 1 ns and half the period. When the shortest edge loses a bit, the chain has no tolerated edge in the range. When half the period shifts every bit, the chain has no limit. Otherwise the search halves the ratio of its bracket a fixed number of times, then runs both bracketing edges again with the largest time step halved and reltol ten times tighter, 1e-5 in place of 1e-4. A top edge that shifts runs again on the same finer integrator. Each search steps at a thousandth of its period, since the comparison of Section 8 found one ramp of each that loses a different count at a fiftieth, I's at 10 kHz and tt_025C_5v00, II's top edge at 1 MHz and ss_100C_3v00 and I's at 100 MHz and tt_025C_3v30. The searches are set as follows.
+Each search first runs its two ends, 1 ns and half the period. When the shortest edge loses a bit, the chain has no tolerated edge in the range. When half the period shifts every bit, the chain has no limit. Otherwise the search halves the ratio of its bracket a fixed number of times, then runs both bracketing edges again with the largest time step halved and reltol ten times tighter, 1e-5 in place of 1e-4. A top edge that shifts runs again on the same finer integrator. The 10 kHz and 100 MHz searches step at a thousandth of their periods, since the comparison of Section 8 found one ramp of each that loses a different count at a fiftieth, I's at 10 kHz and tt_025C_5v00 and I's at 100 MHz and tt_025C_3v30. The 1 MHz search steps at a fiftieth, since every ramp of its comparison passes and fails alike at both steps. The searches are set as follows.
 
 .. list-table::
    :header-rows: 1
@@ -137,7 +137,7 @@ The worst-case dead band of a slice is the least quasi-static dead band over tho
 5.1 Longest tolerated edge
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The table gives the longest clock edge, from 0 to 100%, at which a chain of each slice shifted every bit. The edge figures come from the spec check of ``make check`` on the 8-core machine on the working tree of the change that narrowed I's XN4, with each search at the time step of Section 8, a thousandth of the period at all three frequencies, and are read by the bench's post from build/signoff/sweep5v/spec/edges_CIRCUIT/CORNER/post.log. R's and II's figures equal those of the runs before the 10 kHz and 100 MHz searches moved to a thousandth of their periods. The study's Table 1 gives, in us, 0.15 at 10 kHz, "90" at 1 MHz and no limit at 100 MHz for R, 1.5 at 10 kHz and no limit at 1 MHz and 100 MHz for I, and no limit at any of the three for II.
+The table gives the longest clock edge, from 0 to 100%, at which a chain of each slice shifted every bit. The edge figures come from the spec check of ``make check`` on the 8-core machine on the working tree of the change that lengthened II's keepers, with each search at the time step of Section 8, a thousandth of the period at 10 kHz and 100 MHz and a fiftieth at 1 MHz, and are read by the bench's post from build/signoff/sweep5v/spec/edges_CIRCUIT/CORNER/post.log. R's and I's figures equal those of the run on the change that narrowed I's XN4, whose 1 MHz search stepped at a thousandth of its period. The study's Table 1 gives, in us, 0.15 at 10 kHz, "90" at 1 MHz and no limit at 100 MHz for R, 1.5 at 10 kHz and no limit at 1 MHz and 100 MHz for I, and no limit at any of the three for II.
 
 .. list-table::
    :header-rows: 1
@@ -181,8 +181,8 @@ The table gives the longest clock edge, from 0 to 100%, at which a chain of each
      - 10.86
    * - ss_100C_4v50
      - II
-     - 188.83
-     - 189.35
+     - 616.61
+     - no limit, the top edge shifts
      - no limit, 5 ns shifts
      - 36.75
    * - tt_025C_3v30
@@ -199,9 +199,9 @@ The table gives the longest clock edge, from 0 to 100%, at which a chain of each
      - 24.63
    * - tt_025C_3v30
      - II
-     - 439.71 to 520.71, the integrators disagree
+     - 2823.62 to 3343.70, the integrators disagree
      - no limit, the top edge shifts
-     - fails at 1 ns
+     - no limit, 5 ns shifts
      - 36.75
    * - ss_100C_3v00
      - R
@@ -217,14 +217,14 @@ The table gives the longest clock edge, from 0 to 100%, at which a chain of each
      - 36.75
    * - ss_100C_3v00
      - II
-     - 439.71
+     - 10918.86 to 12930.01, the integrators disagree
      - no limit, the top edge shifts
-     - fails at 1 ns
+     - 2.24
      - 36.75
 
 Each limit is the lower edge of a bracket whose upper edge, about 1.2 times longer, lost bits. At 10 kHz and 1 MHz circuit I tolerates shorter clock edges than R at every corner, between 0.60 and 0.84 of R's. At 100 MHz it shifts every bit at the top edge of 5 ns at tt_025C_5v00, as R does, but loses bits from 4.999 ns at ss_100C_4v50 and from 1.223 ns at tt_025C_3v30, and at 1 ns at ss_100C_3v00, where its Q takes 6.3 ns to rise and 6.5 ns to fall at 0.1 pF against the 5 ns half period. The study's claim for I, an edge a hundred times longer than R's at low frequency, does not hold for these slices in SKY130. The finer integrator gave every count of I's searches again. The last column is the full ramp at max_transition, three quarters of the longest good ramp at 10 MHz (doc/characterisation.rst, Section 3.2), and it lies below every 10 kHz and 1 MHz figure of its cell and corner. It comes from the 10 MHz bisection at the 2 ns step of Section 8, in ``make liberty`` on the working tree of the change that narrowed I's XN4, and every figure of the column equals that of the bisection at 100 ps on the same slices. The 10 MHz chain's clock is a piecewise-linear source whose points the control block computes from each ramp. With a PULSE clock, R's rerun of 43.13 ns at tt_025C_3v30, at 50 ps and reltol 1e-5, stopped with ngspice's time step too small at 1.82156 us, the end of the 18th falling ramp, where two of the pulse's own breakpoints fell 6e-23 s apart. A piecewise-linear clock has no breakpoints but its points, which lie at least the flat time apart, and with it every bisection deck of R and I runs. The edges searches keep the PULSE clock. ngspice writes a computed vector into a command with six significant digits, so at 10 kHz both points of a 1 ns ramp late in the run would land on the same time, and a first CI run with a piecewise-linear clock there stopped every edges deck in its first run.
 
-Circuit II answers the study's question the other way. At 10 kHz and 1 MHz its chain shifts edges 7.6 to 10.7 times longer than R's at every CI corner, and at 1 MHz at the 3 V corners it shifts every bit at the top edge of 500 ns, half the period. At 10 MHz it shifts every bit at the bisection's longest ramp of 49 ns at every corner, so its max_transition is the search's top. At 100 MHz it shifts every bit at the 5 V corners and fails at 1 ns at the 3 V ones, where its Q takes 4.8 and 10.9 ns to fall at 0.1 pF against the 5 ns half period. The study's claim for II, no limit at any frequency, does not hold in full, since a limit of 159 to 440 ns remains at 10 kHz, but II's gain over R is about the tenfold that the study's conclusion gives. At tt_025C_3v30 and 10 kHz II's bisection lost 5 bits at 520.71 ns and the finer integrator none, so that limit is a range.
+Circuit II answers the study's question the other way. At 10 kHz its chain shifts edges 10.7 times longer than R's at tt_025C_5v00, 35 times at ss_100C_4v50 and 68 and 189 times at the 3 V corners. At 1 MHz it shifts edges 10.3 times longer than R's at tt_025C_5v00 and every bit at the top edge of 500 ns, half the period, at the other three corners. At 10 MHz it shifts every bit at the bisection's longest ramp of 49 ns at every corner, so its max_transition is the search's top. At 100 MHz it shifts every bit at the top edge of 5 ns at three corners and loses bits from 2.73 ns at ss_100C_3v00, where its Q takes 4.5 ns to fall at 0.1 pF against the 5 ns half period. The study's claim for II, no limit at any frequency, does not hold in full, since a limit of 159 ns to 10.9 us remains at 10 kHz, but II's gain over R is at least the tenfold that the study's conclusion gives. At 10 kHz at the 3 V corners the finer integrator shifted every bit at the failing ramps, so those limits are ranges. II's keepers N1 and N3 are 1.46 um long and N3 is 0.63 um wide (doc/readings.rst, Section 5.6), and at tt_025C_5v00 the chain keeps the edges of the study's sizing at 10 kHz and 1 MHz, 159.46 and 155.92 ns.
 
 5.2 Switching levels and dead bands
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -247,35 +247,35 @@ The levels below are those of the nominal runs of ``make deadband`` (``python3 -
      - 2.70
      - 3.55
      - 4.06
-     - 4.18
+     - 3.63
      - 4.50
    * - master level, D falling
      - 1.87
      - 2.80
      - 1.33
      - 4.73
-     - 1.99
+     - 1.93
      - 4.76
    * - slave level, Q rising
      - 1.66
      - 2.06
      - 0.69
      - 1.00
-     - 1.60
+     - 1.57
      - 0.30
    * - slave level, Q falling
      - 2.03
      - 2.13
      - 1.95
      - 0.70
-     - 1.15
+     - 1.30
      - 0.00
    * - dead band at 25 ns edges
      - -0.16
      - 0.57
      - -0.61
      - 3.06
-     - 0.38
+     - 0.36
      - 4.20
    * - quasi-static dead band
      - -0.24
@@ -292,12 +292,12 @@ The levels below are those of the nominal runs of ``make deadband`` (``python3 -
      - failed
      - not given
 
-The study's dead bands are computed here from its Table 1 levels by the plan's definition, the lowest master level less the highest slave level. Its own text gives 0.53 V for R and 3.36 V for I from other pairs of levels, and nothing for II. At the 3 V corners I's slave crosses mid-supply for a rising Q only after the falling clock edge has ended, so its level there reads 0 V. I's quasi-static levels never settle: the slave's level for Q rising still moves by 0.05 to 1.73 V between the 250 us and 2.5 ms ramps in every one of its twelve runs, so every quasi-static figure of I takes its failing value and the agreement row misses (signoff/pending). R's worst-case dead band is -0.255 V, at tt_025C_5v00 in sample 4, and R meets shift, retention and agreement in all twelve of its runs. II's 25 ns dead band is positive, 0.38 V, where R's and I's are negative, since the lower of its master's levels, 1.99 V for a falling D, lies above the higher of its slave's, 1.60 V for a rising Q. The study's band for II by the same definition is 4.20 V, eleven times II's in SKY130. II's quasi-static levels never settle either: between the 250 us and 2.5 ms ramps the master's level for D rising moves 0.051 to 0.099 V in the nominal runs, and in two samples at tt_025C_3v30 the master's output crosses mid-supply more than once, so every quasi-static figure of II takes its failing value and agreement_ii misses (signoff/pending). II meets shift and retention in all twelve of its runs.
+The study's dead bands are computed here from its Table 1 levels by the plan's definition, the lowest master level less the highest slave level. Its own text gives 0.53 V for R and 3.36 V for I from other pairs of levels, and nothing for II. At the 3 V corners I's slave crosses mid-supply for a rising Q only after the falling clock edge has ended, so its level there reads 0 V. I's quasi-static levels never settle: the slave's level for Q rising still moves by 0.05 to 1.73 V between the 250 us and 2.5 ms ramps in every one of its twelve runs, so every quasi-static figure of I takes its failing value and the agreement row misses (signoff/pending). R's worst-case dead band is -0.255 V, at tt_025C_5v00 in sample 4, and R meets shift, retention and agreement in all twelve of its runs. II's 25 ns dead band is positive, 0.36 V, where R's and I's are negative, since the lower of its master's levels, 1.93 V for a falling D, lies above the higher of its slave's, 1.57 V for a rising Q. The study's band for II by the same definition is 4.20 V, about twelve times II's in SKY130. II's quasi-static levels never settle either. Between the 250 us and 2.5 ms ramps the slave's level for Q rising moves 1.20 V in the nominal run at tt_025C_5v00, and a master or slave level moves 0.038 to 0.173 V in every other run at tt_025C_5v00, ss_100C_4v50 and tt_025C_3v30. At ss_100C_3v00 the master's output crosses mid-supply four times on the 2.5 ms ramp. So every quasi-static figure of II takes its failing value and agreement_ii misses (signoff/pending). II meets shift and retention in all twelve of its runs.
 
 5.3 Energy per cycle
 ^^^^^^^^^^^^^^^^^^^^
 
-The energies come from the spec check of ``make check`` on the 8-core machine on the working tree of the change that narrowed I's XN4, on the extracted slices. R's and II's equal those of the runs at step 8 to the digits shown.
+The energies come from the spec check of ``make check`` on the 8-core machine on the working tree of the change that lengthened II's keepers, on the extracted slices. R's and I's equal those of the run on the change that narrowed I's XN4 to the digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -315,31 +315,31 @@ The energies come from the spec check of ``make check`` on the 8-core machine on
      - 0.498
      - 2.899
      - 0.00003
-     - 3.420
-     - 0.445
+     - 3.335
+     - 0.497
    * - ss_100C_4v50
      - 1.956
      - 0.306
      - 2.153
      - 0.00010
-     - 2.661
-     - 0.260
+     - 2.503
+     - 0.307
    * - tt_025C_3v30
      - 0.942
      - 0.134
      - 1.126
      - 0.00001
-     - 1.830
-     - 0.106
+     - 1.326
+     - 0.134
    * - ss_100C_3v00
      - 0.745
      - 0.095
      - 0.899
      - 0.00004
-     - 1.854
-     - 0.072
+     - 1.097
+     - 0.096
 
-Of R's 2.71 pJ at tt_025C_5v00, 1.25 pJ is the load's C VPWR^2 / 2. I's energy with D low is 32 aJ a cycle at tt_025C_5v00, which its second simulation in tests/built/test_energy_by_hand.py gives too. I draws 7 to 21% more per toggling cycle than R. The internal energy of its Q fall, where the narrow XN4 pulls Q down slowly, is 2.1 to 2.3 times R's (doc/characterisation.rst, Section 4). The study gives no energy and no area. Every slice is 110.59 um2. II draws 0.445 pJ a cycle at tt_025C_5v00 with D held low, 11% less than R. Its clock inverter drives three gates of the slave, where R's drives one gate of each of its four transmission gates. Drawn and extracted, II draws 12 to 22% more per toggling cycle than its schematic did, and 12 to 56% more with D held low.
+Of R's 2.71 pJ at tt_025C_5v00, 1.25 pJ is the load's C VPWR^2 / 2. I's energy with D low is 32 aJ a cycle at tt_025C_5v00, which its second simulation in tests/built/test_energy_by_hand.py gives too. I draws 7 to 21% more per toggling cycle than R. The internal energy of its Q fall, where the narrow XN4 pulls Q down slowly, is 2.1 to 2.3 times R's (doc/characterisation.rst, Section 4). The study gives no energy and no area. Every slice is 110.59 um2. II draws 0.497 pJ a cycle at tt_025C_5v00 with D held low, as much as R. Its clock inverter drives three gates of the slave, where R's drives one gate of each of its four transmission gates. Per toggling cycle II draws 23 to 28% more than R at the 5 V corners and 41 to 47% more at the 3 V corners.
 
 6. Checks and planted faults
 ----------------------------
@@ -501,4 +501,4 @@ Each chain search steps at a fiftieth of its period where both ramps of its brac
 
 .. include:: steps_figures.rst
 
-The first comparison, of R and I, found the three edges searches alike at every row. When II was drawn at step 8, its rows were added and those of R and I kept. ``make steps STEP_CELLS=sweep5v_flop_ii`` can do that only once the table holds a row of II, since the characteriser and the edges benches take their steps from the table when they load and the rule fails for a listed cell without rows. II's first rows were therefore made by steps.compare and steps.merged called from a one-off script while the rule still listed R and I, and then the rule took II into its list. When I's XN4 was narrowed, ``make steps STEP_CELLS=sweep5v_flop_i`` ran I's rows at the brackets of the new slice, and once the searches had run at the steps that it gave, ``make steps JOBS=8`` ran every cell at the brackets that they found. The tables above are that second run, whose rule gives the same steps as the first. Three searches differ, each at one row, and step at a thousandth of their periods. At 10 kHz I's chain at tt_025C_5v00 loses 3 bits at the bracket's lower ramp of 9.005 ns with a 2 us step and none with a 100 ns step, so that search steps at 100 ns, with reruns at 50 ns. At 1 MHz II's top edge at ss_100C_3v00, 499.999 ns, loses 2 bits with a 20 ns step and none with a 1 ns step, so that search steps at 1 ns, with reruns at 0.5 ns. At 100 MHz I's chain at tt_025C_3v30 shifts every bit at 1.223 ns with a 200 ps step and loses 1 with a 10 ps step, so that search steps at 10 ps, with reruns at 5 ps. The 10 MHz bisection is alike at every row and steps at a fiftieth, 2 ns, with reruns at 1 ns. II's counts at 10 kHz and tt_025C_3v30 differ at the upper ramp of 520.705 ns, 3 bits with a 2 us step and 5 with a 100 ns step, which the rule passes, since both fail. With a PULSE clock, R's bisection deck of the typical corners stopped on a rerun at 100 ps with ngspice's time step too small, which the piecewise-linear clock of the 10 MHz chain ended (Section 5.1).
+The first comparison, of R and I, found the three edges searches alike at every row. When II was drawn at step 8, its rows were added and those of R and I kept. ``make steps STEP_CELLS=sweep5v_flop_ii`` can do that only once the table holds a row of II, since the characteriser and the edges benches take their steps from the table when they load and the rule fails for a listed cell without rows. II's first rows were therefore made by steps.compare and steps.merged called from a one-off script while the rule still listed R and I, and then the rule took II into its list. When I's XN4 was narrowed, ``make steps STEP_CELLS=sweep5v_flop_i`` ran I's rows at the brackets of the new slice, and once the searches had run at the steps that it gave, ``make steps JOBS=8`` ran every cell at the brackets that they found. The tables above hold R's and I's rows of that second run, whose rule gives the same steps as the first, and II's rows of the run described below. Two searches differ and step at a thousandth of their periods. At 10 kHz I's chain at tt_025C_5v00 loses 3 bits at the bracket's lower ramp of 9.005 ns with a 2 us step and none with a 100 ns step, so that search steps at 100 ns, with reruns at 50 ns. At 100 MHz I's chain at tt_025C_3v30 shifts every bit at 1.223 ns with a 200 ps step and loses 1 with a 10 ps step, so that search steps at 10 ps, with reruns at 5 ps. When II's keepers were lengthened, ``make steps STEP_CELLS=sweep5v_flop_ii JOBS=8`` ran II's rows again at the brackets of the new slice. II's top edge at 1 MHz and ss_100C_3v00, 499.999 ns, which had lost 2 bits with a 20 ns step and none with a 1 ns step, now shifts at both, so every row of the 1 MHz search is alike and it steps at 20 ns, with reruns at 10 ns. At 10 kHz II's upper ramps at tt_025C_3v30 and ss_100C_3v00, 3343.70 and 12930.01 ns, shift with a 2 us step and lose 3 and 2 bits with a 100 ns step, so that search would step at a thousandth for II alone too. The 10 MHz bisection is alike at every row and steps at a fiftieth, 2 ns, with reruns at 1 ns. With a PULSE clock, R's bisection deck of the typical corners stopped on a rerun at 100 ps with ngspice's time step too small, which the piecewise-linear clock of the 10 MHz chain ended (Section 5.1).

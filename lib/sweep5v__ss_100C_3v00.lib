@@ -399,37 +399,37 @@ library ("sweep5v__ss_100C_3v00") {
     }
     cell ("sweep5v_flop_ii") {
         area : 110.592;
-        cell_leakage_power : 0.638498;
+        cell_leakage_power : 0.541165;
         leakage_power () {
-            value : 0.561428;
+            value : 0.475888;
             when : "!CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 0.912642;
+            value : 0.803493;
             when : "!CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 0.729509;
+            value : 0.644034;
             when : "!CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 0.583111;
+            value : 0.473959;
             when : "!CLK_N&D&Q";
         }
         leakage_power () {
-            value : 0.466697;
+            value : 0.359634;
             when : "CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 0.841841;
+            value : 0.841778;
             when : "CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 0.567644;
+            value : 0.373034;
             when : "CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 0.445108;
+            value : 0.357498;
             when : "CLK_N&D&Q";
         }
         ff ("IQ", "IQ_N") {
@@ -447,36 +447,36 @@ library ("sweep5v__ss_100C_3v00") {
         pin ("CLK_N") {
             direction : "input";
             clock : "true";
-            capacitance : 0.00873899;
-            rise_capacitance : 0.00857408;
-            fall_capacitance : 0.0089039;
+            capacitance : 0.0105014;
+            rise_capacitance : 0.0103284;
+            fall_capacitance : 0.0106744;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 22.05;
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
-                    values ("-0.0101038, -0.0102764, 0.0149476, 0.231595");
+                    values ("-0.004402, -0.0072073, 0.0161679, 0.229235");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
-                    values ("0.0737143, 0.0771752, 0.11067, 0.330129");
+                    values ("0.0987844, 0.100529, 0.129892, 0.344394");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0160941;
-            rise_capacitance : 0.021483;
-            fall_capacitance : 0.0107052;
+            capacitance : 0.0103971;
+            rise_capacitance : 0.00948319;
+            fall_capacitance : 0.011311;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.00210968");
+                    values ("-0.00485966");
                 }
                 fall_power ("scalar") {
-                    values ("0.00208264");
+                    values ("0.00488154");
                 }
             }
             timing () {
@@ -484,11 +484,11 @@ library ("sweep5v__ss_100C_3v00") {
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("1.44808, 4.94624, 23.4028");
+                    values ("0.504557, 2.84652, 14.9224");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("0.206868, 2.94393, 16.4717");
+                    values ("0.176595, 2.91146, 16.3494");
                 }
             }
             timing () {
@@ -496,11 +496,11 @@ library ("sweep5v__ss_100C_3v00") {
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("-0.0655924, 0.389638, 3.79175");
+                    values ("-0.151367, -1.34209, -4.97412");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("-0.126139, -2.35948, -12.9653");
+                    values ("-0.13623, -2.87899, -13.0061");
                 }
             }
         }
@@ -515,18 +515,18 @@ library ("sweep5v__ss_100C_3v00") {
                 rise_power ("output_energy_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.236504, 0.253403, 0.281647, 0.325558, 0.368946", \
-                            "0.237924, 0.254802, 0.28313, 0.326852, 0.370194", \
-                            "0.280188, 0.297566, 0.326649, 0.369681, 0.413038", \
-                            "0.548792, 0.568091, 0.598481, 0.644411, 0.68948");
+                    values ("0.29553, 0.312885, 0.341841, 0.385742, 0.428991", \
+                            "0.294304, 0.311594, 0.340249, 0.384519, 0.427703", \
+                            "0.33627, 0.354021, 0.38292, 0.426409, 0.470494", \
+                            "0.602649, 0.62143, 0.652032, 0.698635, 0.743821");
                 }
                 fall_power ("output_energy_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.536333, 0.833247, 1.36953, 2.18855, 2.96723", \
-                            "0.543105, 0.838746, 1.37811, 2.20192, 2.98407", \
-                            "0.633721, 0.925429, 1.46362, 2.29789, 3.09073", \
-                            "1.49619, 1.77347, 2.27988, 3.09174, 3.87916");
+                    values ("0.313712, 0.367107, 0.46717, 0.624089, 0.773783", \
+                            "0.312816, 0.366038, 0.466299, 0.623468, 0.773481", \
+                            "0.377502, 0.43148, 0.531615, 0.689386, 0.83991", \
+                            "0.787758, 0.855375, 0.970879, 1.1376, 1.29123");
                 }
             }
             timing () {
@@ -536,34 +536,34 @@ library ("sweep5v__ss_100C_3v00") {
                 cell_rise ("delay_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.8077, 0.9787, 1.2921, 1.799, 2.3006", \
-                            "0.984965, 1.15476, 1.46886, 1.97506, 2.47626", \
-                            "1.82449, 1.99849, 2.31589, 2.82619, 3.32679", \
-                            "5.2262, 5.4213, 5.7545, 6.2795, 6.7919");
+                    values ("1.0479, 1.2192, 1.5347, 2.0425, 2.5437", \
+                            "1.21036, 1.38126, 1.69566, 2.20476, 2.70616", \
+                            "2.11579, 2.29059, 2.60919, 3.11929, 3.62359", \
+                            "5.6534, 5.8461, 6.1814, 6.708, 7.2224");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("2.38363, 3.88643, 6.64493, 10.9313, 15.0521", \
-                            "2.58686, 4.08406, 6.85716, 11.1672, 15.3039", \
-                            "3.62028, 5.10328, 7.86978, 12.2286, 16.4139", \
-                            "9.7967, 11.2279, 13.8636, 18.1343, 22.2962");
+                    values ("1.66433, 2.13103, 3.02283, 4.46443, 5.87413", \
+                            "1.83076, 2.29836, 3.19206, 4.63536, 6.04606", \
+                            "2.89718, 3.37718, 4.27188, 5.71718, 7.12978", \
+                            "7.525, 8.1236, 9.1536, 10.6763, 12.116");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.1988, 0.3959, 0.8037, 1.4892, 2.17", \
-                            "0.1982, 0.3958, 0.804, 1.4888, 2.1684", \
-                            "0.2047, 0.3999, 0.8045, 1.4866, 2.1711", \
-                            "0.232, 0.4182, 0.8164, 1.4989, 2.1812");
+                    values ("0.2466, 0.4445, 0.85, 1.535, 2.2174", \
+                            "0.2467, 0.4444, 0.852, 1.5333, 2.2183", \
+                            "0.2535, 0.4497, 0.8534, 1.5374, 2.2196", \
+                            "0.2891, 0.4745, 0.8719, 1.5513, 2.2336");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.6331, 1.171, 2.1979, 3.8919, 5.5638", \
-                            "0.6338, 1.1699, 2.2015, 3.8962, 5.5689", \
-                            "0.6382, 1.1782, 2.2034, 3.9035, 5.5791", \
-                            "0.6795, 1.1999, 2.2197, 3.9258, 5.5951");
+                    values ("0.4927, 0.8161, 1.4557, 2.4983, 3.5324", \
+                            "0.4932, 0.8188, 1.4546, 2.4999, 3.533", \
+                            "0.523, 0.8444, 1.4611, 2.5001, 3.5325", \
+                            "0.6876, 1.0194, 1.6125, 2.5933, 3.5909");
                 }
             }
         }

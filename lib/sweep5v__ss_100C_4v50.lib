@@ -399,37 +399,37 @@ library ("sweep5v__ss_100C_4v50") {
     }
     cell ("sweep5v_flop_ii") {
         area : 110.592;
-        cell_leakage_power : 1.45341;
+        cell_leakage_power : 1.22529;
         leakage_power () {
-            value : 1.27512;
+            value : 1.07633;
             when : "!CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 2.08685;
+            value : 1.8292;
             when : "!CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 1.65704;
+            value : 1.45835;
             when : "!CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 1.33156;
+            value : 1.07391;
             when : "!CLK_N&D&Q";
         }
         leakage_power () {
-            value : 1.063;
+            value : 0.808899;
             when : "CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 1.91745;
+            value : 1.91737;
             when : "CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 1.28955;
+            value : 0.833541;
             when : "CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 1.00669;
+            value : 0.804691;
             when : "CLK_N&D&Q";
         }
         ff ("IQ", "IQ_N") {
@@ -447,36 +447,36 @@ library ("sweep5v__ss_100C_4v50") {
         pin ("CLK_N") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0088167;
-            rise_capacitance : 0.00866416;
-            fall_capacitance : 0.00896924;
+            capacitance : 0.0105692;
+            rise_capacitance : 0.01041;
+            fall_capacitance : 0.0107284;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 22.05;
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
-                    values ("-0.0312021, -0.0115416, 0.195537, 1.61116");
+                    values ("-0.0170533, -0.00717236, 0.193511, 1.59903");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
-                    values ("0.176605, 0.204382, 0.428775, 1.85236");
+                    values ("0.228713, 0.252313, 0.465606, 1.88087");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0114914;
-            rise_capacitance : 0.0121711;
-            fall_capacitance : 0.0108117;
+            capacitance : 0.0104768;
+            rise_capacitance : 0.00946755;
+            fall_capacitance : 0.0114861;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.00469989");
+                    values ("-0.0108938");
                 }
                 fall_power ("scalar") {
-                    values ("0.00466805");
+                    values ("0.0109316");
                 }
             }
             timing () {
@@ -484,11 +484,11 @@ library ("sweep5v__ss_100C_4v50") {
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("0.35319, 2.82488, 15.9417");
+                    values ("0.222005, 1.69926, 8.7251");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("0.146322, 2.25124, 12.313");
+                    values ("0.126139, 2.21877, 12.1907");
                 }
             }
             timing () {
@@ -496,11 +496,11 @@ library ("sweep5v__ss_100C_4v50") {
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("-0.0655924, 0.476225, 6.44189");
+                    values ("-0.201823, -0.7901, -3.66943");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("-0.0958659, -1.82914, -10.9675");
+                    values ("-0.100911, -1.86161, -10.9268");
                 }
             }
         }
@@ -515,18 +515,18 @@ library ("sweep5v__ss_100C_4v50") {
                 rise_power ("output_energy_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.540359, 0.577964, 0.647915, 0.757659, 0.866951", \
-                            "0.568403, 0.606844, 0.677131, 0.786805, 0.896317", \
-                            "0.837538, 0.879028, 0.951183, 1.06403, 1.1707", \
-                            "2.44987, 2.50996, 2.59539, 2.71708, 2.83394");
+                    values ("0.666992, 0.70831, 0.780643, 0.891634, 1.00225", \
+                            "0.688618, 0.729678, 0.801926, 0.913399, 1.02381", \
+                            "0.955486, 0.999142, 1.07316, 1.18661, 1.29439", \
+                            "2.56696, 2.62823, 2.71758, 2.84213, 2.96143");
                 }
                 fall_power ("output_energy_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.628392, 0.785194, 1.07991, 1.5565, 2.02613", \
-                            "0.670332, 0.826602, 1.1231, 1.60178, 2.07293", \
-                            "1.09537, 1.257, 1.55337, 2.03738, 2.51381", \
-                            "3.98678, 4.29352, 4.77002, 5.41736, 5.98129");
+                    values ("0.633354, 0.700667, 0.826186, 1.02613, 1.22245", \
+                            "0.659045, 0.725757, 0.851499, 1.05223, 1.24916", \
+                            "1.00239, 1.06991, 1.19489, 1.39561, 1.59569", \
+                            "3.13831, 3.27418, 3.49682, 3.80926, 4.08379");
                 }
             }
             timing () {
@@ -536,34 +536,34 @@ library ("sweep5v__ss_100C_4v50") {
                 cell_rise ("delay_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.5188, 0.6309, 0.8397, 1.1789, 1.5148", \
-                            "0.695365, 0.807865, 1.01666, 1.35626, 1.69086", \
-                            "1.52769, 1.64869, 1.86319, 2.20589, 2.54339", \
-                            "5.0469, 5.2332, 5.4905, 5.8638, 6.2196");
+                    values ("0.6624, 0.7768, 0.9881, 1.3286, 1.665", \
+                            "0.831865, 0.946465, 1.15766, 1.49806, 1.83416", \
+                            "1.70499, 1.82709, 2.04339, 2.38769, 2.72569", \
+                            "5.3147, 5.501, 5.7648, 6.1436, 6.5025");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.710033, 0.957833, 1.42833, 2.19683, 2.95873", \
-                            "0.902158, 1.14976, 1.62226, 2.39336, 3.15566", \
-                            "1.92738, 2.18958, 2.66718, 3.44708, 4.21698", \
-                            "7.4725, 7.962, 8.7305, 9.7781, 10.6921");
+                    values ("0.807433, 0.975533, 1.28703, 1.79043, 2.28843", \
+                            "0.985758, 1.15326, 1.46586, 1.96986, 2.46816", \
+                            "1.98928, 2.16958, 2.49098, 3.00268, 3.50718", \
+                            "6.7674, 7.0936, 7.635, 8.399, 9.0735");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.1374, 0.2711, 0.5471, 1.0155, 1.4846", \
-                            "0.1372, 0.2705, 0.547, 1.016, 1.4804", \
-                            "0.1526, 0.2785, 0.5526, 1.0187, 1.4829", \
-                            "0.225, 0.3289, 0.5785, 1.0345, 1.5035");
+                    values ("0.172, 0.3054, 0.5814, 1.0494, 1.5158", \
+                            "0.172, 0.3052, 0.5815, 1.0491, 1.5136", \
+                            "0.1898, 0.3147, 0.5878, 1.0505, 1.5186", \
+                            "0.276, 0.3784, 0.6205, 1.0738, 1.5401");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.2211, 0.3985, 0.7515, 1.3325, 1.9141", \
-                            "0.2211, 0.3991, 0.7515, 1.3353, 1.9146", \
-                            "0.2567, 0.4244, 0.7622, 1.341, 1.9213", \
-                            "0.472, 0.7124, 1.1043, 1.6669, 2.197");
+                    values ("0.232, 0.3639, 0.6311, 1.0846, 1.5375", \
+                            "0.2328, 0.3643, 0.6313, 1.0847, 1.5387", \
+                            "0.2691, 0.3985, 0.654, 1.1001, 1.5513", \
+                            "0.5258, 0.7241, 1.0562, 1.5463, 1.996");
                 }
             }
         }

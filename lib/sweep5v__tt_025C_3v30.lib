@@ -399,37 +399,37 @@ library ("sweep5v__tt_025C_3v30") {
     }
     cell ("sweep5v_flop_ii") {
         area : 110.592;
-        cell_leakage_power : 0.0501786;
+        cell_leakage_power : 0.0397847;
         leakage_power () {
-            value : 0.0458053;
+            value : 0.0363873;
             when : "!CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 0.0723801;
+            value : 0.0609196;
             when : "!CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 0.0579404;
+            value : 0.0485266;
             when : "!CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 0.0481218;
+            value : 0.0366606;
             when : "!CLK_N&D&Q";
         }
         leakage_power () {
-            value : 0.0363539;
+            value : 0.0249316;
             when : "CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 0.060925;
+            value : 0.0609343;
             when : "CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 0.0458641;
+            value : 0.0252943;
             when : "CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 0.0340379;
+            value : 0.0246229;
             when : "CLK_N&D&Q";
         }
         ff ("IQ", "IQ_N") {
@@ -447,36 +447,36 @@ library ("sweep5v__tt_025C_3v30") {
         pin ("CLK_N") {
             direction : "input";
             clock : "true";
-            capacitance : 0.00882074;
-            rise_capacitance : 0.00864863;
-            fall_capacitance : 0.00899285;
+            capacitance : 0.0105931;
+            rise_capacitance : 0.0104261;
+            fall_capacitance : 0.01076;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 22.05;
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
-                    values ("-0.0119034, -0.010273, 0.0515495, 0.506978");
+                    values ("-0.00599126, -0.00720899, 0.0523894, 0.502761");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
-                    values ("0.0888848, 0.0995438, 0.170654, 0.629329");
+                    values ("0.11897, 0.126406, 0.191676, 0.645203");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0138442;
-            rise_capacitance : 0.0169962;
-            fall_capacitance : 0.0106922;
+            capacitance : 0.0104125;
+            rise_capacitance : 0.00953374;
+            fall_capacitance : 0.0112913;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.00251969");
+                    values ("-0.00583677");
                 }
                 fall_power ("scalar") {
-                    values ("0.00246814");
+                    values ("0.00579348");
                 }
             }
             timing () {
@@ -484,11 +484,11 @@ library ("sweep5v__tt_025C_3v30") {
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("0.671061, 3.79897, 20.6304");
+                    values ("0.297689, 2.40277, 12.9653");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("0.156413, 2.73829, 15.5747");
+                    values ("0.146322, 2.71665, 15.4524");
                 }
             }
             timing () {
@@ -496,11 +496,11 @@ library ("sweep5v__tt_025C_3v30") {
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("-0.0504557, 0.465401, 5.21875");
+                    values ("-0.0908203, -0.638574, -2.854");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("-0.105957, -2.13219, -12.3538");
+                    values ("-0.116048, -2.68418, -12.3538");
                 }
             }
         }
@@ -515,18 +515,18 @@ library ("sweep5v__tt_025C_3v30") {
                 rise_power ("output_energy_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.286243, 0.306726, 0.341969, 0.395501, 0.450288", \
-                            "0.293741, 0.314377, 0.349739, 0.403594, 0.457992", \
-                            "0.380602, 0.401971, 0.438246, 0.49326, 0.545011", \
-                            "0.919509, 0.943562, 0.981917, 1.03882, 1.09538");
+                    values ("0.356735, 0.378184, 0.414064, 0.467342, 0.522574", \
+                            "0.360641, 0.381974, 0.417642, 0.471805, 0.5261", \
+                            "0.447373, 0.469068, 0.505461, 0.560054, 0.613006", \
+                            "0.984238, 1.00816, 1.0469, 1.10366, 1.16119");
                 }
                 fall_power ("output_energy_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.491905, 0.714257, 1.12221, 1.76738, 2.39575", \
-                            "0.507466, 0.726761, 1.13628, 1.7861, 2.41688", \
-                            "0.663378, 0.880513, 1.29878, 1.95769, 2.59856", \
-                            "2.17946, 2.44053, 2.87213, 3.5231, 4.1546");
+                    values ("0.362529, 0.416675, 0.517525, 0.674827, 0.828063", \
+                            "0.367903, 0.421682, 0.522361, 0.679954, 0.83338", \
+                            "0.484779, 0.538655, 0.641397, 0.804886, 0.959422", \
+                            "1.28306, 1.37188, 1.51601, 1.71575, 1.89012");
                 }
             }
             timing () {
@@ -536,34 +536,34 @@ library ("sweep5v__tt_025C_3v30") {
                 cell_rise ("delay_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.5611, 0.6817, 0.907, 1.272, 1.6352", \
-                            "0.743865, 0.864665, 1.08946, 1.45506, 1.81766", \
-                            "1.57409, 1.69869, 1.92649, 2.29369, 2.65739", \
-                            "5.2428, 5.3846, 5.6271, 6.0083, 6.3807");
+                    values ("0.7234, 0.8451, 1.0716, 1.4379, 1.8005", \
+                            "0.898565, 1.01976, 1.24566, 1.61236, 1.97496", \
+                            "1.77529, 1.90009, 2.12869, 2.49699, 2.86079", \
+                            "5.5475, 5.6889, 5.933, 6.3161, 6.6899");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("1.17503, 1.79353, 2.94473, 4.79003, 6.60293", \
-                            "1.37586, 1.98806, 3.14296, 4.99946, 6.81906", \
-                            "2.35368, 2.96478, 4.14148, 6.01948, 7.86168", \
-                            "8.6025, 9.3364, 10.5569, 12.4221, 14.2454");
+                    values ("1.02773, 1.27733, 1.75163, 2.51583, 3.27113", \
+                            "1.20906, 1.45696, 1.93086, 2.69446, 3.45306", \
+                            "2.18898, 2.44528, 2.93188, 3.71318, 4.47268", \
+                            "7.0161, 7.4208, 8.0858, 9.024, 9.859");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.1384, 0.2805, 0.5736, 1.0639, 1.5563", \
-                            "0.1383, 0.2804, 0.5732, 1.0652, 1.5563", \
-                            "0.1445, 0.2828, 0.5747, 1.0672, 1.5581", \
-                            "0.1691, 0.3004, 0.5848, 1.0748, 1.5666");
+                    values ("0.1719, 0.3144, 0.6067, 1.0998, 1.5922", \
+                            "0.1723, 0.314, 0.6071, 1.0978, 1.5879", \
+                            "0.1796, 0.3189, 0.6098, 1.0991, 1.5914", \
+                            "0.2123, 0.3414, 0.6232, 1.1123, 1.6045");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.3247, 0.6076, 1.1451, 2.0379, 2.9333", \
-                            "0.3247, 0.6083, 1.1452, 2.04, 2.9355", \
-                            "0.3314, 0.6163, 1.1519, 2.045, 2.941", \
-                            "0.4075, 0.6822, 1.1872, 2.0568, 2.9509");
+                    values ("0.2764, 0.4545, 0.8142, 1.4063, 1.9976", \
+                            "0.2772, 0.455, 0.8144, 1.4071, 1.9963", \
+                            "0.2941, 0.4718, 0.8326, 1.4222, 1.9989", \
+                            "0.4616, 0.6742, 1.0437, 1.5918, 2.1284");
                 }
             }
         }

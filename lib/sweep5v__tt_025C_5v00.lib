@@ -399,37 +399,37 @@ library ("sweep5v__tt_025C_5v00") {
     }
     cell ("sweep5v_flop_ii") {
         area : 110.592;
-        cell_leakage_power : 0.132372;
+        cell_leakage_power : 0.105749;
         leakage_power () {
-            value : 0.119426;
+            value : 0.0963944;
             when : "!CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 0.191606;
+            value : 0.161223;
             when : "!CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 0.150849;
+            value : 0.127827;
             when : "!CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 0.128945;
+            value : 0.0985608;
             when : "!CLK_N&D&Q";
         }
         leakage_power () {
-            value : 0.0982769;
+            value : 0.0680007;
             when : "CLK_N&!D&!Q";
         }
         leakage_power () {
-            value : 0.160345;
+            value : 0.160355;
             when : "CLK_N&!D&Q";
         }
         leakage_power () {
-            value : 0.120779;
+            value : 0.0679034;
             when : "CLK_N&D&!Q";
         }
         leakage_power () {
-            value : 0.0887491;
+            value : 0.0657311;
             when : "CLK_N&D&Q";
         }
         ff ("IQ", "IQ_N") {
@@ -447,36 +447,36 @@ library ("sweep5v__tt_025C_5v00") {
         pin ("CLK_N") {
             direction : "input";
             clock : "true";
-            capacitance : 0.0088953;
-            rise_capacitance : 0.00873774;
-            fall_capacitance : 0.00905286;
+            capacitance : 0.0106637;
+            rise_capacitance : 0.0104973;
+            fall_capacitance : 0.01083;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             max_transition : 22.05;
             internal_power () {
                 rise_power ("input_energy_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
-                    values ("-0.0366822, 0.00928447, 0.438185, 3.21965");
+                    values ("-0.0208412, 0.0132955, 0.432784, 3.2027");
                 }
                 fall_power ("input_energy_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
-                    values ("0.220419, 0.285795, 0.734294, 3.52644");
+                    values ("0.282248, 0.341983, 0.777035, 3.56084");
                 }
             }
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.0113921;
-            rise_capacitance : 0.0119576;
-            fall_capacitance : 0.0108267;
+            capacitance : 0.0106131;
+            rise_capacitance : 0.00970739;
+            fall_capacitance : 0.0115188;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 rise_power ("scalar") {
-                    values ("-0.00574714");
+                    values ("-0.0134573");
                 }
                 fall_power ("scalar") {
-                    values ("0.00568432");
+                    values ("0.0134967");
                 }
             }
             timing () {
@@ -484,11 +484,11 @@ library ("sweep5v__tt_025C_5v00") {
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("0.237142, 2.47853, 14.3108");
+                    values ("0.161458, 1.3962, 7.37964");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("0.121094, 2.0456, 11.2937");
+                    values ("0.105957, 2.00231, 11.2529");
                 }
             }
             timing () {
@@ -496,11 +496,11 @@ library ("sweep5v__tt_025C_5v00") {
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("-0.0454102, 0.75763, 7.66504");
+                    values ("-0.146322, -0.270582, -1.63086");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("-0.0807292, -1.71008, -10.3967");
+                    values ("-0.0857747, -1.73173, -10.356");
                 }
             }
         }
@@ -515,18 +515,18 @@ library ("sweep5v__tt_025C_5v00") {
                 rise_power ("output_energy_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.672843, 0.71955, 0.808219, 0.949847, 1.08768", \
-                            "0.74172, 0.78911, 0.877997, 1.01877, 1.15686", \
-                            "1.2711, 1.32429, 1.41521, 1.55914, 1.69957", \
-                            "4.36131, 4.4439, 4.55759, 4.71462, 4.86114");
+                    values ("0.826933, 0.878426, 0.970799, 1.11321, 1.25081", \
+                            "0.88931, 0.940948, 1.03242, 1.17663, 1.31346", \
+                            "1.41634, 1.47147, 1.56528, 1.71243, 1.85247", \
+                            "4.50791, 4.59148, 4.7099, 4.87333, 5.02095");
                 }
                 fall_power ("output_energy_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.745328, 0.915391, 1.23345, 1.75019, 2.26136", \
-                            "0.840751, 1.00849, 1.32766, 1.84646, 2.36089", \
-                            "1.64837, 1.84656, 2.18839, 2.71213, 3.22446", \
-                            "6.68762, 7.092, 7.72177, 8.57225, 9.30901");
+                    values ("0.789913, 0.87462, 1.03364, 1.28857, 1.54077", \
+                            "0.863137, 0.94658, 1.10515, 1.36095, 1.61359", \
+                            "1.54167, 1.63408, 1.79811, 2.05543, 2.30715", \
+                            "5.48618, 5.68778, 6.02011, 6.48589, 6.89665");
                 }
             }
             timing () {
@@ -536,34 +536,34 @@ library ("sweep5v__tt_025C_5v00") {
                 cell_rise ("delay_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.3826, 0.4654, 0.6221, 0.8781, 1.1319", \
-                            "0.565065, 0.648265, 0.805065, 1.06116, 1.31456", \
-                            "1.40939, 1.50199, 1.66349, 1.92269, 2.17789", \
-                            "5.135, 5.2933, 5.4979, 5.785, 6.0558");
+                    values ("0.4838, 0.5685, 0.727, 0.9839, 1.2382", \
+                            "0.664565, 0.749665, 0.908265, 1.16536, 1.41986", \
+                            "1.54359, 1.63659, 1.79949, 2.05989, 2.31629", \
+                            "5.3397, 5.4982, 5.7094, 6.0021, 6.2763");
                 }
                 cell_fall ("delay_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.485433, 0.640333, 0.932933, 1.41103, 1.88593", \
-                            "0.683958, 0.838458, 1.13096, 1.61006, 2.08746", \
-                            "1.72558, 1.91298, 2.23028, 2.71568, 3.19398", \
-                            "7.2763, 7.6423, 8.2205, 9.0067, 9.6906");
+                    values ("0.572033, 0.687033, 0.900133, 1.24373, 1.58463", \
+                            "0.763058, 0.878258, 1.09076, 1.43496, 1.77646", \
+                            "1.77908, 1.91238, 2.14208, 2.49478, 2.83908", \
+                            "6.6541, 6.9077, 7.3316, 7.9298, 8.4602");
                 }
                 rise_transition ("delay_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.0997, 0.2003, 0.407, 0.7581, 1.1075", \
-                            "0.1003, 0.2004, 0.4076, 0.7585, 1.1058", \
-                            "0.1172, 0.2083, 0.4117, 0.7616, 1.1092", \
-                            "0.19, 0.2621, 0.4361, 0.7736, 1.1199");
+                    values ("0.1252, 0.2247, 0.4325, 0.7826, 1.1337", \
+                            "0.1262, 0.2257, 0.433, 0.7822, 1.1335", \
+                            "0.1462, 0.2357, 0.4373, 0.7845, 1.1371", \
+                            "0.2326, 0.3034, 0.4735, 0.8021, 1.1504");
                 }
                 fall_transition ("delay_template") {
                     index_1 ("0.1, 0.604138, 3.64983, 22.05");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
-                    values ("0.1461, 0.2607, 0.4922, 0.8765, 1.2596", \
-                            "0.148, 0.2622, 0.493, 0.8769, 1.2615", \
-                            "0.1952, 0.3099, 0.519, 0.8864, 1.2658", \
-                            "0.3628, 0.5468, 0.842, 1.2673, 1.6562");
+                    values ("0.1587, 0.2476, 0.4293, 0.7394, 1.0509", \
+                            "0.1598, 0.2485, 0.4294, 0.7392, 1.0513", \
+                            "0.2039, 0.2946, 0.4647, 0.7586, 1.0633", \
+                            "0.4072, 0.5602, 0.8177, 1.1906, 1.5339");
                 }
             }
         }

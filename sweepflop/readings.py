@@ -64,6 +64,7 @@ STUDY_SIZING = {"wpass": 0.84, "wgate": 0.84, "wkeep": 0.42, "wfwd": 1.68, "lgat
                 "lkeep_write": 0.5, "lkeep_hold": 0.5}
 STUDY_CLOCK  = {"wclk": 0.42}
 STUDY_DOWN   = {"wdown": 1.68, "ldown": 0.5}
+STUDY_SLAVE  = {"wkeep_slave": 0.42}
 
 # Table 1 of the study, 2 um CMOS at 5 V, 10 MHz and 25 ns edges.
 STUDY = {
@@ -94,7 +95,7 @@ def study_sizing(schematic):
     header = re.search(r"^\.subckt [^\n]*", (ROOT / "cells" / f"{schematic}.cdl").read_text(), re.M)
     defaults = set(re.findall(r"\b(\w+)=", header.group(0) if header else ""))
     found = dict(STUDY_SIZING)
-    for group in (STUDY_CLOCK, STUDY_DOWN):
+    for group in (STUDY_CLOCK, STUDY_DOWN, STUDY_SLAVE):
         if defaults & group.keys():
             found.update(group)
     return found

@@ -150,7 +150,7 @@ def schematic(name):
 @pytest.mark.parametrize("name, words", [
     ("sweep5v_flop_r",  "L = 0.50 um for every device"),
     ("sweep5v_flop_i",  "L = 0.50 um except XN4 at 1.46 um, and XN1, XP2, XN3 and XP4 at 2.42 um"),
-    ("sweep5v_flop_ii", "L = 0.50 um for every device"),
+    ("sweep5v_flop_ii", "L = 0.50 um except XN1 and XN3 at 1.46 um"),
 ])
 def test_lengths_come_from_the_schematic(name, words):
     assert datasheet.gate_lengths(schematic(name), name, datasheet.CELLS[name].transistors) == words

@@ -106,6 +106,7 @@ def study_copy_header(name, folder):
 @pytest.mark.parametrize("name, extra, absent", [
     ("ii_two", readings.STUDY_CLOCK, " wdown="),
     ("i_a",    readings.STUDY_DOWN,  " wclk="),
+    ("ii_one", {**readings.STUDY_CLOCK, **readings.STUDY_SLAVE}, " wdown="),
 ])
 def test_study_copy_holds_the_study_sizing_whatever_the_schematic_defaults(tmp_path, name, extra, absent):
     header = study_copy_header(name, tmp_path)
@@ -116,6 +117,10 @@ def test_study_copy_holds_the_study_sizing_whatever_the_schematic_defaults(tmp_p
 
 def test_study_sizing_of_a_reading_without_a_pull_down_has_none():
     assert "wdown" not in readings.study_sizing("readings/flop_i_b")
+
+
+def test_study_sizing_of_a_reading_without_a_slave_keeper_width_has_none():
+    assert "wkeep_slave" not in readings.study_sizing("readings/flop_ii_two")
 
 
 def test_level_failure_is_kept_apart_from_a_void_run(tmp_path):

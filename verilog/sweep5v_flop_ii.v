@@ -30,7 +30,7 @@ module sweep5v_flop_ii (D, CLK_N, Q, VPWR, VGND);
         Q <= D;
 
     specify
-        (negedge CLK_N => (Q +: D)) = (0.8781, 1.41103);
-        $setuphold(negedge CLK_N, D, 0.237142, -0.0454102);
+        (negedge CLK_N => (Q +: D)) = (0.9839, 1.24373);
+        $setuphold(negedge CLK_N, D, 0.161458, -0.0857747);
     endspecify
 endmodule

@@ -6,9 +6,9 @@ sweep5v_flop_ii datasheet
 1. Design
 ---------
 
-sweep5v_flop_ii is a 5 V static D flip-flop slice of circuit II of the study, at its seed, which is the study's sizing. It captures D on the falling edge of CLK_N, and one 15.36 x 7.20 um slice drives one scan electrode of a display row. The slice has 16 transistors, each a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5, and its schematic cells/flop_ii.cdl gives L = 0.50 um for every device. As 2 um context, Table 1 of the study gives 16 transistors and a maximum operating frequency of 200 MHz for this circuit.
+sweep5v_flop_ii is a 5 V static D flip-flop slice of circuit II of the study, at the study's sizing with the two keepers that its NMOS pass pairs overpower 1.46 um long and the slave's 0.63 um wide, which lets the pass pairs write a high level at 3 V with cold slow transistors and keeps the study sizing's slow clock edges at 5 V. It captures D on the falling edge of CLK_N, and one 15.36 x 7.20 um slice drives one scan electrode of a display row. The slice has 16 transistors, each a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5, and its schematic cells/flop_ii.cdl gives L = 0.50 um except XN1 and XN3 at 1.46 um. As 2 um context, Table 1 of the study gives 16 transistors and a maximum operating frequency of 200 MHz for this circuit.
 
-The numbers come from the working tree at commit 43ca23f-dirty.
+The numbers come from the working tree at commit fb46940-dirty.
 
 2. Pins
 -------
@@ -25,11 +25,11 @@ The table gives the pins in port order, with the pin capacitance of D and CLK_N 
    * - D
      - input
      - data, captured on the falling CLK_N edge
-     - 11.39
+     - 10.61
    * - CLK_N
      - input
      - clock, acting on its falling edge
-     - 8.90
+     - 10.66
    * - Q
      - output
      - flip-flop output to one scan electrode
@@ -60,31 +60,31 @@ The table gives the Liberty figures of each CI corner from build/lib/sweep5v__CO
      - max_transition, CLK_N (ns)
    * - tt_025C_5v00
      - 0.100
-     - 0.878
-     - 1.411
-     - 0.237 (D rising)
-     - -0.045 (D rising)
+     - 0.984
+     - 1.244
+     - 0.161 (D rising)
+     - -0.086 (D falling)
      - 22.050
    * - ss_100C_4v50
      - 0.100
-     - 1.179
-     - 2.197
-     - 0.353 (D rising)
-     - -0.066 (D rising)
+     - 1.329
+     - 1.790
+     - 0.222 (D rising)
+     - -0.101 (D falling)
      - 22.050
    * - tt_025C_3v30
      - 0.100
-     - 1.272
-     - 4.790
-     - 0.671 (D rising)
-     - -0.050 (D rising)
+     - 1.438
+     - 2.516
+     - 0.298 (D rising)
+     - -0.091 (D rising)
      - 22.050
    * - ss_100C_3v00
      - 0.100
-     - 1.799
-     - 10.931
-     - 1.448 (D rising)
-     - -0.066 (D rising)
+     - 2.042
+     - 4.464
+     - 0.505 (D rising)
+     - -0.136 (D falling)
      - 22.050
 
 4. The study's figures
@@ -104,38 +104,38 @@ The table gives every figure of architecture Section 7 at each CI corner, with t
      - Study, 2 um
    * - Master level, D rising (V)
      - deadband slice_ii
-     - 4.18
-     - 3.91
-     - 3.21
-     - 3.00
+     - 3.63
+     - 3.41
+     - 2.81
+     - 2.70
      - 4.50
    * - Master level, D falling (V)
      - deadband slice_ii
-     - 1.99
-     - 1.90
-     - 1.54
-     - 1.50
+     - 1.93
+     - 1.86
+     - 1.56
+     - 1.51
      - 4.76
    * - Slave level, Q rising (V)
      - deadband slice_ii
-     - 1.60
-     - 1.41
-     - 1.03
-     - 0.89
+     - 1.57
+     - 1.37
+     - 0.99
+     - 0.84
      - 0.30
    * - Slave level, Q falling (V)
      - deadband slice_ii
-     - 1.15
-     - 0.91
-     - 0.34
-     - 0.00
+     - 1.30
+     - 1.08
+     - 0.72
+     - 0.44
      - 0.00
    * - Dead band, 25 ns edges (V)
      - deadband slice_ii
-     - 0.38
-     - 0.48
-     - 0.52
-     - 0.62
+     - 0.36
+     - 0.49
+     - 0.57
+     - 0.67
      - 4.20 (a)
    * - Quasi-static dead band (V)
      - deadband slice_ii
@@ -154,14 +154,14 @@ The table gives every figure of architecture Section 7 at each CI corner, with t
    * - Longest tolerated edge, 10 kHz (ns)
      - signoff edges_ii
      - 159
-     - 189
-     - 440 to 521 †
-     - 440
+     - 617
+     - 2824 to 3344 †
+     - 10919 to 12930 †
      - no limit
    * - Longest tolerated edge, 1 MHz (ns)
      - signoff edges_ii
      - 156
-     - 189
+     - no limit (500 ns shifts)
      - no limit (500 ns shifts)
      - no limit (500 ns shifts)
      - no limit
@@ -169,22 +169,22 @@ The table gives every figure of architecture Section 7 at each CI corner, with t
      - signoff edges_ii
      - no limit (5.00 ns shifts)
      - no limit (5.00 ns shifts)
-     - fails at 1.00 ns
-     - fails at 1.00 ns
+     - no limit (5.00 ns shifts)
+     - 2.24
      - no limit
    * - Energy per cycle, D toggling (pJ)
      - signoff energy_ii
-     - 3.42
-     - 2.66
-     - 1.83
-     - 1.85
+     - 3.34
+     - 2.50
+     - 1.33
+     - 1.10
      - not given
    * - Energy per cycle, D constant (pJ)
      - signoff energy_ii
-     - 0.445
-     - 0.260
-     - 0.106
-     - 0.0716
+     - 0.497
+     - 0.307
+     - 0.134
+     - 0.0964
      - not given
 
 The next table gives the figures that are one number for the cell.
@@ -215,23 +215,25 @@ A failed level is a stage that crossed mid-supply twice, never switched or had n
 
 The nominal runs reported these failed level measurements.
 
-- tt_025C_5v00, quasi-static levels: the levels have not settled at a 2500 us ramp: master_high moved 0.073 V against 0.02 V
-- ss_100C_4v50, quasi-static levels: the levels have not settled at a 2500 us ramp: master_high moved 0.099 V against 0.02 V
-- tt_025C_3v30, quasi-static levels: the levels have not settled at a 2500 us ramp: master_high moved 0.051 V against 0.02 V
-- ss_100C_3v00, quasi-static levels: the levels have not settled at a 2500 us ramp: master_high moved 0.082 V against 0.02 V
+- tt_025C_5v00, quasi-static levels: the levels have not settled at a 2500 us ramp: slave_high moved 1.202 V against 0.02 V
+- ss_100C_4v50, quasi-static levels: the levels have not settled at a 2500 us ramp: master_high moved 0.124 V against 0.02 V
+- tt_025C_3v30, quasi-static levels: the levels have not settled at a 2500 us ramp: slave_low moved 0.173 V against 0.02 V
+- ss_100C_3v00, quasi-static levels: v(x1.m) in levels_2500us.txt crosses mid-supply 4 times between 7500700.0 and 12501200.0 ns
 
 The edges benches noted these outcomes of their searches, in build/signoff/sweep5v/spec/edges_ii/CORNER/post.log.
 
-- tt_025C_5v00, 10 kHz: the finer integrator agrees: 0 bits lost at 159.456 ns and 2 at 188.827 ns
-- tt_025C_5v00, 1 MHz: the finer integrator agrees: 0 bits lost at 155.924 ns and 2 at 189.346 ns
+- tt_025C_5v00, 10 kHz: the finer integrator agrees: 0 bits lost at 159.456 ns and 6 at 188.827 ns
+- tt_025C_5v00, 1 MHz: the finer integrator agrees: 0 bits lost at 155.924 ns and 6 at 189.346 ns
 - tt_025C_5v00, 100 MHz: shifts every bit at 5 ns with the step halved too
-- ss_100C_4v50, 10 kHz: the finer integrator agrees: 0 bits lost at 188.827 ns and 2 at 223.607 ns
-- ss_100C_4v50, 1 MHz: the finer integrator agrees: 0 bits lost at 189.346 ns and 2 at 229.931 ns
+- ss_100C_4v50, 10 kHz: the finer integrator agrees: 0 bits lost at 616.614 ns and 6 at 730.188 ns
+- ss_100C_4v50, 1 MHz: shifts every bit at 500 ns with the step halved too
 - ss_100C_4v50, 100 MHz: shifts every bit at 5 ns with the step halved too
-- tt_025C_3v30, 10 kHz: the finer integrator disagrees: 0 bits lost at 439.714 ns (bisection 0) and 0 at 520.705 ns (bisection 5), so the limit lies between the two and is taken from the lower
+- tt_025C_3v30, 10 kHz: the finer integrator disagrees: 0 bits lost at 2823.619 ns (bisection 0) and 0 at 3343.701 ns (bisection 3), so the limit lies between the two and is taken from the lower
 - tt_025C_3v30, 1 MHz: shifts every bit at 500 ns with the step halved too
-- ss_100C_3v00, 10 kHz: the finer integrator agrees: 0 bits lost at 439.714 ns and 2 at 520.705 ns
+- tt_025C_3v30, 100 MHz: shifts every bit at 5 ns with the step halved too
+- ss_100C_3v00, 10 kHz: the finer integrator disagrees: 0 bits lost at 10918.861 ns (bisection 0) and 0 at 12930.007 ns (bisection 2), so the limit lies between the two and is taken from the lower
 - ss_100C_3v00, 1 MHz: shifts every bit at 500 ns with the step halved too
+- ss_100C_3v00, 100 MHz: the finer integrator agrees: 0 bits lost at 2.236 ns and 16 at 2.734 ns
 
 The dead band runs found these binding misses, each held in signoff/pending.
 
