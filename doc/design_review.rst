@@ -208,7 +208,7 @@ The table below gives each finding of the sweep-flop design review, Section 6, w
      - high
      - The stalling arcs deck of I holds one core for 27 to 41 minutes after the stages before signoff, which already take about 60 minutes on two cores, so the run needs 100 to 105 minutes. II shares I's master and each chosen sizing its circuit's, so a second stalling deck would hold both cores and pass the 120-minute limit.
      - The stall is budgeted as wall time on the critical path. ``make check`` starts the signoff run as soon as its views are built and runs the other simulation stages beside it. Step 7 finds the stall's mechanism from the deck, and step 8 runs II's timing decks under signoff before II's other work.
-     - ``make check`` starts ``signoff run`` right after the characterisation and runs the characterisation tests, the second simulations of the bench figures and the slice bench runs that signoff does not make beside it (the Makefile's targets check-signoff and check-beside). The stall's mechanism is in doc/characterisation.rst, Section 5. On a rising CLK_N ramp of 83 ps with D high nothing that is on holds I's master, the ramp couples MA and MB 0.7 to 0.9 V above VPWR, and ngspice's step falls towards its least value. I's slice drawn with its narrowed XN4 couples less CLK_N wiring to MA, and its deck finishes, but the layout fix that would end the trap is still ``case:clock_coupling_i``. ``.ci/run`` on a clean clone of 16cc516 passed in 3511 s (58.5 minutes) under ``taskset -c 0,1``, with the signoff run taking 2173 s of it beside the other stages, and in 2629 s under ``taskset -c 2-7``. At step 8 II's timing decks ran under signoff as soon as II had its first Liberty, on a configuration that listed II alone. All 68 arcs items passed in 10 s, so none of II's decks stalls, and II's schematic benches left CI. ``.ci/run`` on a clean clone of fa51683, with II drawn, passed in 2991 s (49.9 minutes, 171 CPU-minutes) on the 8-core machine, against the 40 minutes of architecture Section 11 (``budget:eight_cores``), with the signoff run taking 1983 s of it after a characterisation of 749 s. Under ``taskset -c 0,1`` a clean clone of the same commit passed in 5429 s (90.5 minutes, 172 CPU-minutes), within the 100 minutes of the row, with the characterisation taking 1789 s and the signoff run 3368 s beside the other simulation stages. With I's XN4 narrowed, no deck of I stalls under signoff, and ``.ci/run`` on a clean clone of 12eabce passed in 2431 s (40.5 minutes, 78 CPU-minutes) under ``taskset -c 0,1`` and in 1030 s (17.2 minutes, 81 CPU-minutes) under ``taskset -c 2-7``, the two runs side by side on the 8-core machine. Two more slices at about 23 to 27 CPU-minutes each would keep the run within the rows of architecture Section 11.
+     - ``make check`` starts ``signoff run`` right after the characterisation and runs the characterisation tests, the second simulations of the bench figures and the slice bench runs that signoff does not make beside it (the Makefile's targets check-signoff and check-beside). The stall's mechanism is in doc/characterisation.rst, Section 5. On a rising CLK_N ramp of 83 ps with D high nothing that is on holds I's master, the ramp couples MA and MB 0.7 to 0.9 V above VPWR, and ngspice's step falls towards its least value. I's slice drawn with its narrowed XN4 couples less CLK_N wiring to MA, and its deck finishes, but the layout fix that would end the trap is still ``case:clock_coupling_i``. ``.ci/run`` on a clean clone of 16cc516 passed in 3511 s (58.5 minutes) under ``taskset -c 0,1``, with the signoff run taking 2173 s of it beside the other stages, and in 2629 s under ``taskset -c 2-7``. At step 8 II's timing decks ran under signoff as soon as II had its first Liberty, on a configuration that listed II alone. All 68 arcs items passed in 10 s, so none of II's decks stalls, and II's schematic benches left CI. ``.ci/run`` on a clean clone of fa51683, with II drawn, passed in 2991 s (49.9 minutes, 171 CPU-minutes) on the 8-core machine, against the 40 minutes of architecture Section 11 (``budget:eight_cores``), with the signoff run taking 1983 s of it after a characterisation of 749 s. Under ``taskset -c 0,1`` a clean clone of the same commit passed in 5429 s (90.5 minutes, 172 CPU-minutes), within the 100 minutes of the row, with the characterisation taking 1789 s and the signoff run 3368 s beside the other simulation stages. With I's XN4 narrowed, no deck of I stalls under signoff, and ``.ci/run`` on a clean clone of 12eabce passed in 2431 s (40.5 minutes, 78 CPU-minutes) under ``taskset -c 0,1`` and in 1030 s (17.2 minutes, 81 CPU-minutes) under ``taskset -c 2-7``, the two runs side by side on the 8-core machine. With II's keepers lengthened, the layout stage takes 267 s, most of it routing II, and the 1 MHz search steps at a fiftieth of its period again, and ``.ci/run`` on a clean clone of e839090 passed in 2410 s (40.2 minutes, 72 CPU-minutes) under ``taskset -c 0,1``. Two more slices at about 18 to 21 CPU-minutes each would keep the run within the rows of architecture Section 11.
    * - DR-29
      - high
      - The step of a fiftieth of the period was compared only for R at 10 kHz and 1 MHz and I at 10 kHz at tt_025C_5v00. The 10 MHz bisection behind max_transition and I at 1 MHz are where counts already change with the integrator, and 100 MHz was never compared.

@@ -6,7 +6,7 @@ Readings of circuits I and II
 
 The study, 'The Study on the Design of Static Flip-Flop Circuits for the Driving of Matrix Type Electrodes', describes circuits I and II in words in its Section IV, and the copy lacks the figures that draw them. Each circuit is therefore a reading of the text, kept as a CDL schematic that is derived from no layout, with the port order D CLK_N Q VPWR VGND. The study's sizing, which the sweep-flop architecture, Section 2, takes as its starting point, has every device an nfet or pfet_g5v0d10v5 with L = 0.5 um, keepers at 0.42 um, pass devices and feedback clock gates at 0.84 um and forward inverters at 1.68 um. All readings capture on the falling edge of CLK_N, with the master transparent while CLK_N is high.
 
-The readings below were written and measured. The chosen reading of each circuit is the library's schematic, with the seed of Section 5 in its .param defaults, and the others are kept as study inputs at the study's sizing. Every reading carries two keeper lengths. lkeep_write sets the keepers that a pass device overpowers when it writes (N1 and P4 in I, N1 and N3 in II) and lkeep_hold the other two.
+The readings below were written and measured. The chosen reading of each circuit is the library's schematic, with the seed of Section 5 and the changes of Sections 5.5 and 5.6 in its .param defaults, and the others are kept as study inputs at the study's sizing. Every reading carries two keeper lengths. lkeep_write sets the keepers that a pass device overpowers when it writes (N1 and P4 in I, N1 and N3 in II) and lkeep_hold the other two.
 
 .. list-table::
    :header-rows: 1
@@ -236,4 +236,4 @@ N3's width was chosen by one-off chain runs on the schematic at widths from 0.42
 6. Open items
 -------------
 
-Both seeds miss the agreement row on their schematics at every corner and sample, with case:reading_choice. Circuit I is now drawn at its seed (doc/layout.rst, Section 8), and its extracted slice misses agreement_i in the same way, which signoff/pending lists with its numbers. Circuit II is drawn at its seed too (Layout generation of the sweep5v slices, Section 9), and its extracted slice misses agreement_ii in the same way.
+Both seeds miss the agreement row on their schematics at every corner and sample, with case:reading_choice. Circuit I is now drawn at its seed with the pull-down of Section 5.5 (doc/layout.rst, Section 8), and its extracted slice misses agreement_i in the same way, which signoff/pending lists with its numbers. Circuit II is drawn at its seed with the keepers of Section 5.6 (Layout generation of the sweep5v slices, Section 9), and its extracted slice misses agreement_ii in the same way.
