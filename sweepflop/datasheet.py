@@ -76,10 +76,9 @@ CELLS = {
     "sweep5v_flop_ii": Cell(
         "sweep5v_flop_ii", "ii",
         "sweep5v_flop_ii is a 5 V static D flip-flop slice of circuit II of the study, "
-        "at the study's sizing with the two keepers that its NMOS pass pairs overpower "
-        "1.46 um long and the slave's 0.63 um wide, which lets the pass pairs write a high "
-        "level at 3 V with cold slow transistors and keeps the study sizing's slow clock "
-        "edges at 5 V.",
+        "at the study's sizing with long keepers N1 and N3 and a wider N3, which let its "
+        "NMOS pass pairs write a high level at 3 V with cold slow transistors and keep the "
+        "study sizing's slow clock edges at 5 V.",
         16, "200 MHz", {"10khz": "no limit", "1mhz": "no limit", "100mhz": "no limit"}, "4.20 (a)"),
 }
 

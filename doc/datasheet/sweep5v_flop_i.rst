@@ -8,7 +8,7 @@ sweep5v_flop_i datasheet
 
 sweep5v_flop_i is a 5 V static D flip-flop slice of circuit I of the study, at its least-change seed with a narrow, long Q pull-down XN4, which lets the slave write a 1 at 3 V with cold or slow transistors. It captures D on the falling edge of CLK_N, and one 15.36 x 7.20 um slice drives one scan electrode of a display row. The slice has 14 transistors, each a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5, and its schematic cells/flop_i.cdl gives L = 0.50 um except XN4 at 1.46 um, and XN1, XP2, XN3 and XP4 at 2.42 um. As 2 um context, Table 1 of the study gives 14 transistors and a maximum operating frequency of 200 MHz for this circuit.
 
-The numbers come from the working tree at commit fb46940-dirty.
+The numbers come from the working tree at commit 6f75336-dirty.
 
 2. Pins
 -------

@@ -6,9 +6,9 @@ sweep5v_flop_ii datasheet
 1. Design
 ---------
 
-sweep5v_flop_ii is a 5 V static D flip-flop slice of circuit II of the study, at the study's sizing with the two keepers that its NMOS pass pairs overpower 1.46 um long and the slave's 0.63 um wide, which lets the pass pairs write a high level at 3 V with cold slow transistors and keeps the study sizing's slow clock edges at 5 V. It captures D on the falling edge of CLK_N, and one 15.36 x 7.20 um slice drives one scan electrode of a display row. The slice has 16 transistors, each a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5, and its schematic cells/flop_ii.cdl gives L = 0.50 um except XN1 and XN3 at 1.46 um. As 2 um context, Table 1 of the study gives 16 transistors and a maximum operating frequency of 200 MHz for this circuit.
+sweep5v_flop_ii is a 5 V static D flip-flop slice of circuit II of the study, at the study's sizing with long keepers N1 and N3 and a wider N3, which let its NMOS pass pairs write a high level at 3 V with cold slow transistors and keep the study sizing's slow clock edges at 5 V. It captures D on the falling edge of CLK_N, and one 15.36 x 7.20 um slice drives one scan electrode of a display row. The slice has 16 transistors, each a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5, and its schematic cells/flop_ii.cdl gives L = 0.50 um except XN1 and XN3 at 1.46 um. As 2 um context, Table 1 of the study gives 16 transistors and a maximum operating frequency of 200 MHz for this circuit.
 
-The numbers come from the working tree at commit fb46940-dirty.
+The numbers come from the working tree at commit 6f75336-dirty.
 
 2. Pins
 -------

@@ -8,7 +8,7 @@ sweep5v_flop_r datasheet
 
 sweep5v_flop_r is a 5 V static D flip-flop slice of circuit R, the conventional master-slave flip-flop that is the library's reference. It captures D on the falling edge of CLK_N, and one 15.36 x 7.20 um slice drives one scan electrode of a display row. The slice has 18 transistors, each a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5, and its schematic cells/flop_r.cdl gives L = 0.50 um for every device. As 2 um context, Table 1 of the study gives 18 transistors and a maximum operating frequency of 500 MHz for this circuit.
 
-The numbers come from the working tree at commit fb46940-dirty.
+The numbers come from the working tree at commit 6f75336-dirty.
 
 2. Pins
 -------
