@@ -46,9 +46,9 @@ The table sets the cells side by side at each corner, at the 0.1 ns CLK_N slew.
      - 10.50 / 10.83
    * - max_transition on CLK_N (ns)
      - tt_025C_5v00
-     - 6.848
-     - 4.535
-     - 22.050
+     - 5.196
+     - 1.560
+     - 18.084
    * - Internal energy of a Q rise / fall at 0.1 pF (fJ)
      - tt_025C_5v00
      - 701.1 / 614.9
@@ -81,8 +81,8 @@ The table sets the cells side by side at each corner, at the 0.1 ns CLK_N slew.
      - 10.41 / 10.73
    * - max_transition on CLK_N (ns)
      - ss_100C_4v50
-     - 9.161
-     - 6.517
+     - 7.178
+     - 2.221
      - 22.050
    * - Internal energy of a Q rise / fall at 0.1 pF (fJ)
      - ss_100C_4v50
@@ -116,8 +116,8 @@ The table sets the cells side by side at each corner, at the 0.1 ns CLK_N slew.
      - 10.43 / 10.76
    * - max_transition on CLK_N (ns)
      - tt_025C_3v30
-     - 19.406
-     - 14.779
+     - 16.432
+     - 4.204
      - 22.050
    * - Internal energy of a Q rise / fall at 0.1 pF (fJ)
      - tt_025C_3v30
@@ -152,7 +152,7 @@ The table sets the cells side by side at each corner, at the 0.1 ns CLK_N slew.
    * - max_transition on CLK_N (ns)
      - ss_100C_3v00
      - 22.050
-     - 22.050
+     - 6.517
      - 22.050
    * - Internal energy of a Q rise / fall at 0.1 pF (fJ)
      - ss_100C_3v00
@@ -204,20 +204,20 @@ The table gives the figures of sweep5v_flop_r at this corner.
    * - Leakage, least / mean / greatest of 8 states
      - 98.0 / 129.2 / 161.3
      - pW
-   * - Longest good 0 to 100% CLK_N ramp of the chain
-     - 15.22
+   * - Longest good 0 to 100% CLK_N ramp of the chain, 0.005 and 0.15 pF on each Q
+     - 11.55
      - ns
    * - Ramp one bisection step past it
-     - 15.95
+     - 12.28
      - ns
    * - Bits lost on the finer integrator, by ramp
-     - 15.22 ns: 0; 15.95 ns: 6
+     - 11.55 ns: 0; 12.28 ns: 6
      - 
    * - Ramps tried that shifted every bit
-     - 2.00, 13.75, 15.22
+     - 2.00, 7.87, 10.81, 11.55
      - ns
    * - max_transition on CLK_N, 0.45 of the ramp
-     - 6.848
+     - 5.196
      - ns
 
 The table gives the figures of sweep5v_flop_i at this corner.
@@ -261,20 +261,20 @@ The table gives the figures of sweep5v_flop_i at this corner.
    * - Leakage, least / mean / greatest of 8 states
      - 3.2 / 46.7 / 96.9
      - pW
-   * - Longest good 0 to 100% CLK_N ramp of the chain
-     - 10.08
+   * - Longest good 0 to 100% CLK_N ramp of the chain, 0.005 and 0.15 pF on each Q
+     - 3.47
      - ns
    * - Ramp one bisection step past it
-     - 10.81
+     - 4.20
      - ns
    * - Bits lost on the finer integrator, by ramp
-     - 10.08 ns: 0; 10.81 ns: 6
+     - 3.47 ns: 0; 4.20 ns: 6
      - 
    * - Ramps tried that shifted every bit
-     - 2.00, 7.87, 9.34, 10.08
+     - 2.00, 3.47
      - ns
    * - max_transition on CLK_N, 0.45 of the ramp
-     - 4.535
+     - 1.560
      - ns
 
 The table gives the figures of sweep5v_flop_ii at this corner.
@@ -318,20 +318,20 @@ The table gives the figures of sweep5v_flop_ii at this corner.
    * - Leakage, least / mean / greatest of 8 states
      - 65.7 / 105.7 / 161.2
      - pW
-   * - Longest good 0 to 100% CLK_N ramp of the chain
-     - 49.00
+   * - Longest good 0 to 100% CLK_N ramp of the chain, 0.005 and 0.15 pF on each Q
+     - 40.19
      - ns
    * - Ramp one bisection step past it
-     - none, the longest ramp shifts
+     - 40.92
      - ns
    * - Bits lost on the finer integrator, by ramp
-     - 49.00 ns: 0
+     - 40.19 ns: 0; 40.92 ns: 0
      - 
    * - Ramps tried that shifted every bit
-     - 2.00, 49.00
+     - 2.00, 25.50, 37.25, 40.19
      - ns
    * - max_transition on CLK_N, 0.45 of the ramp
-     - 22.050
+     - 18.084
      - ns
 
 ss_100C_4v50
@@ -378,20 +378,20 @@ The table gives the figures of sweep5v_flop_r at this corner.
    * - Leakage, least / mean / greatest of 8 states
      - 972.9 / 1390.1 / 1924.6
      - pW
-   * - Longest good 0 to 100% CLK_N ramp of the chain
-     - 20.36
+   * - Longest good 0 to 100% CLK_N ramp of the chain, 0.005 and 0.15 pF on each Q
+     - 15.95
      - ns
    * - Ramp one bisection step past it
-     - 21.09
+     - 16.69
      - ns
    * - Bits lost on the finer integrator, by ramp
-     - 20.36 ns: 0; 21.09 ns: 6
+     - 15.95 ns: 0; 16.69 ns: 6
      - 
    * - Ramps tried that shifted every bit
-     - 2.00, 13.75, 19.62, 20.36
+     - 2.00, 13.75, 15.22, 15.95
      - ns
    * - max_transition on CLK_N, 0.45 of the ramp
-     - 9.161
+     - 7.178
      - ns
 
 The table gives the figures of sweep5v_flop_i at this corner.
@@ -435,20 +435,20 @@ The table gives the figures of sweep5v_flop_i at this corner.
    * - Leakage, least / mean / greatest of 8 states
      - 40.9 / 557.7 / 1170.1
      - pW
-   * - Longest good 0 to 100% CLK_N ramp of the chain
-     - 14.48
+   * - Longest good 0 to 100% CLK_N ramp of the chain, 0.005 and 0.15 pF on each Q
+     - 4.94
      - ns
    * - Ramp one bisection step past it
-     - 15.22
+     - 5.67
      - ns
    * - Bits lost on the finer integrator, by ramp
-     - 14.48 ns: 0; 15.22 ns: 6
+     - 4.94 ns: 0; 5.67 ns: 6
      - 
    * - Ramps tried that shifted every bit
-     - 2.00, 13.75, 14.48
+     - 2.00, 4.94
      - ns
    * - max_transition on CLK_N, 0.45 of the ramp
-     - 6.517
+     - 2.221
      - ns
 
 The table gives the figures of sweep5v_flop_ii at this corner.
@@ -492,7 +492,7 @@ The table gives the figures of sweep5v_flop_ii at this corner.
    * - Leakage, least / mean / greatest of 8 states
      - 804.7 / 1225.3 / 1917.4
      - pW
-   * - Longest good 0 to 100% CLK_N ramp of the chain
+   * - Longest good 0 to 100% CLK_N ramp of the chain, 0.005 and 0.15 pF on each Q
      - 49.00
      - ns
    * - Ramp one bisection step past it
@@ -552,20 +552,20 @@ The table gives the figures of sweep5v_flop_r at this corner.
    * - Leakage, least / mean / greatest of 8 states
      - 36.1 / 48.3 / 61.0
      - pW
-   * - Longest good 0 to 100% CLK_N ramp of the chain
-     - 43.12
+   * - Longest good 0 to 100% CLK_N ramp of the chain, 0.005 and 0.15 pF on each Q
+     - 36.52
      - ns
    * - Ramp one bisection step past it
-     - 43.86
+     - 37.25
      - ns
    * - Bits lost on the finer integrator, by ramp
-     - 43.12 ns: 0; 43.86 ns: 6
+     - 36.52 ns: 0; 37.25 ns: 6
      - 
    * - Ramps tried that shifted every bit
-     - 2.00, 25.50, 37.25, 43.12
+     - 2.00, 25.50, 31.38, 34.31, 35.78, 36.52
      - ns
    * - max_transition on CLK_N, 0.45 of the ramp
-     - 19.406
+     - 16.432
      - ns
 
 The table gives the figures of sweep5v_flop_i at this corner.
@@ -609,20 +609,20 @@ The table gives the figures of sweep5v_flop_i at this corner.
    * - Leakage, least / mean / greatest of 8 states
      - 0.4 / 17.1 / 36.6
      - pW
-   * - Longest good 0 to 100% CLK_N ramp of the chain
-     - 32.84
+   * - Longest good 0 to 100% CLK_N ramp of the chain, 0.005 and 0.15 pF on each Q
+     - 9.34
      - ns
    * - Ramp one bisection step past it
-     - 33.58
+     - 10.08
      - ns
    * - Bits lost on the finer integrator, by ramp
-     - 32.84 ns: 0; 33.58 ns: 6
+     - 9.34 ns: 0; 10.08 ns: 6
      - 
    * - Ramps tried that shifted every bit
-     - 2.00, 25.50, 31.38, 32.84
+     - 2.00, 7.87, 9.34
      - ns
    * - max_transition on CLK_N, 0.45 of the ramp
-     - 14.779
+     - 4.204
      - ns
 
 The table gives the figures of sweep5v_flop_ii at this corner.
@@ -666,7 +666,7 @@ The table gives the figures of sweep5v_flop_ii at this corner.
    * - Leakage, least / mean / greatest of 8 states
      - 24.6 / 39.8 / 60.9
      - pW
-   * - Longest good 0 to 100% CLK_N ramp of the chain
+   * - Longest good 0 to 100% CLK_N ramp of the chain, 0.005 and 0.15 pF on each Q
      - 49.00
      - ns
    * - Ramp one bisection step past it
@@ -726,7 +726,7 @@ The table gives the figures of sweep5v_flop_r at this corner.
    * - Leakage, least / mean / greatest of 8 states
      - 426.0 / 609.1 / 844.4
      - pW
-   * - Longest good 0 to 100% CLK_N ramp of the chain
+   * - Longest good 0 to 100% CLK_N ramp of the chain, 0.005 and 0.15 pF on each Q
      - 49.00
      - ns
    * - Ramp one bisection step past it
@@ -783,20 +783,20 @@ The table gives the figures of sweep5v_flop_i at this corner.
    * - Leakage, least / mean / greatest of 8 states
      - 23.1 / 247.6 / 515.3
      - pW
-   * - Longest good 0 to 100% CLK_N ramp of the chain
-     - 49.00
+   * - Longest good 0 to 100% CLK_N ramp of the chain, 0.005 and 0.15 pF on each Q
+     - 14.48
      - ns
    * - Ramp one bisection step past it
-     - none, the longest ramp shifts
+     - 15.22
      - ns
    * - Bits lost on the finer integrator, by ramp
-     - 49.00 ns: 0
+     - 14.48 ns: 0; 15.22 ns: 6
      - 
    * - Ramps tried that shifted every bit
-     - 2.00, 49.00
+     - 2.00, 13.75, 14.48
      - ns
    * - max_transition on CLK_N, 0.45 of the ramp
-     - 22.050
+     - 6.517
      - ns
 
 The table gives the figures of sweep5v_flop_ii at this corner.
@@ -840,7 +840,7 @@ The table gives the figures of sweep5v_flop_ii at this corner.
    * - Leakage, least / mean / greatest of 8 states
      - 357.5 / 541.2 / 841.8
      - pW
-   * - Longest good 0 to 100% CLK_N ramp of the chain
+   * - Longest good 0 to 100% CLK_N ramp of the chain, 0.005 and 0.15 pF on each Q
      - 49.00
      - ns
    * - Ramp one bisection step past it

@@ -257,8 +257,8 @@ The second review of the plan raised four cases, here called SR-1 to SR-4. Each 
      - The plan reports that a chain of R at tt, 5 V loses bits from 10 ns edges. With 12 ns edges the master opens before the slave closes on the rising edge, and the new bit can reach Q half a cycle early. The planned Liberty has setup and hold against the falling edge only and no max_transition on CLK_N, so timing analysis passes the design and it loses data.
      - Yes. Section 6 of the plan names no limit on the CLK_N transition and no end for the clock slew axis, and no planned arc describes a race through both stages during one slow edge. The probe of the schematic chain of R at tt_025C_5v00 shifts every bit with edges up to 10 ns and loses 6 of 45 bits with 11 ns and 12 ns edges. At 12 ns slice 1's Q takes the next bit at the rising edge, half a cycle early, and the isolated 1 never reaches slice 2.
      - The Liberty file of each cell and corner sets max_transition on CLK_N from the longest edge at which a three-slice chain of that cell shifts every bit at that corner, in the file's own slew thresholds. The CLK_N slew axis ends at that value. The plan's DR-17 fixed the rule as 0.45 of the longest good 0 to 100% ramp at 10 MHz, checked at every mismatch sample.
-     - Built. The Liberty of R sets max_transition on CLK_N to 6.848 ns at tt_025C_5v00, 9.161 ns at ss_100C_4v50, 19.406 ns at tt_025C_3v30 and 22.050 ns at ss_100C_3v00 (doc/characterisation.rst).
-     - tests/built/test_clock_limit.py runs the chain at max_transition / 0.6 at every CI corner and mismatch sample of the typical corners, and one step past the found ramp, in CI.
+     - Built. The chain runs with 0.005 pF and with 0.15 pF on each Q, the ends of the tables' load range. The Liberty of R sets max_transition on CLK_N to 5.196 ns at tt_025C_5v00, 7.178 ns at ss_100C_4v50, 16.432 ns at tt_025C_3v30 and 22.050 ns at ss_100C_3v00 (doc/characterisation.rst).
+     - tests/built/test_clock_limit.py reads the chain at max_transition / 0.6 at every CI corner with every load of the axis and in each mismatch sample of the typical corners with both ends, and one step past the found ramp, for all three cells in CI. Its two cases of II at tt_025C_5v00 fail and stand in signoff/pending.
 
 7. Checked and held
 -------------------
@@ -299,18 +299,21 @@ The table below lists what was run or read for this document, and what it showed
    * - Chain of II, cold 3 V
      - ``make cold``, signoff/sweep5v_cold.toml
      - Short N1 and N3 lost 14 bits at ss_n40C_3v00, N3 alone at 1.46 um failed in the next master, and both at 1.46 um with N3 0.63 um wide shift every bit.
+   * - Liberty limits of I's chain
+     - ``signoff sim signoff/sweep5v.toml limit_i``, rows limit_light_i and limit_heavy_i
+     - Searched with 0.1 pF alone, I's max_transition lost 6 bits with 0.005 pF at every CI corner. Searched at both ends of the load range, it is 0.26 to 0.31 of R's, and both rows pass.
    * - Integration method of the slice benches
      - Level runs of R, i_a, ii_one and ii_two at the corners and ramps where a first run had crossed mid-supply more than once, repeated with the trapezoidal rule, with Gear at default tolerances and with Gear at reltol = 1e-4 and trtol = 1, each with 250, 1000 and 2000 points per ramp. The waveforms around each crossing were printed and read.
      - The extra crossings with the trapezoidal rule were ringing after a flip, and those with Gear at default tolerances were jumps between states within one step. Gear at reltol = 1e-4 and trtol = 1 with 1000 points per ramp crossed once in every repeated case, and the benches use it.
    * - Characterisation of R (DR-17, SR-4)
      - ``make liberty``, the characteriser on build/extracted/sweep5v_flop_r.spice at the four CI corners with 8 jobs, then ``signoff run signoff/sweep5v.toml --only liberty,arcs``.
-     - On R as the solvers draw it, the longest good chain ramps are 15.22, 20.36, 43.13 and 49.00 ns at tt_025C_5v00, ss_100C_4v50, tt_025C_3v30 and ss_100C_3v00, and the liberty and arcs checks pass at every corner. Tables are in doc/characterisation_figures.rst.
+     - On R as the solvers draw it, with 0.005 pF and 0.15 pF on each Q, the longest good chain ramps are 11.55, 15.95, 36.52 and 49.00 ns at tt_025C_5v00, ss_100C_4v50, tt_025C_3v30 and ss_100C_3v00, and the liberty and arcs checks pass at every corner. Tables are in doc/characterisation_figures.rst.
    * - Placement and routing of R (DR-16, DR-18, DR-20)
      - ``make views``, then ``signoff run signoff/sweep5v.toml`` in full.
      - The placer and router end OPTIMAL after 2,878 and 268 of 400,000 conflicts. R uses 12 of 14 gate columns at a channel density of 4, its forward devices fold into two fingers each, and the slice is 7.20 um tall with an area of 110.59 um2. drc, lvs, pex, lef, original and logic pass on R and its array, and both spacing fault entries are caught.
    * - The corners that CI leaves out
      - ``make corners``, the characteriser at ff_n40C_5v50, ff_n40C_3v60, sf_025C_5v00 and fs_025C_5v00, checked by ``signoff run signoff/sweep5v_corners.toml --only liberty,arcs``.
-     - On R as the solvers draw it, the longest good chain ramps are 11.55, 28.44, 16.69 and 13.75 ns, and liberty (73 items) and arcs (147 items) pass over all eight corners.
+     - With 0.005 pF and 0.15 pF on each Q, R's longest good chain ramps are 7.88, 23.30, 11.55 and 10.81 ns, and liberty (155 items) and arcs (414 items) pass over all eight corners for the three cells.
    * - The ss-left-out fault (DR-8)
      - tests/faults/ss_left_out.patch applied with ``patch -p1`` to a copy of the project with its built outputs, then ``make liberty``, ``signoff run --only liberty``, ``signoff run --only rebuilt`` and the corner test in the copy.
      - The copy's build/lib held only the two tt files, signoff liberty failed on the missing ss file, signoff rebuilt failed on lib/*.lib, and the corner test failed.

@@ -24,8 +24,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 14.953 / 17.708
      - 0 / 6
      - 0 / 6
-     - 6.5
-     - 22.9
+     - 9.4
+     - 24.0
      - yes
    * - 10 kHz
      - sweep5v_flop_r
@@ -33,8 +33,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 17.708 / 20.969
      - 0 / 6
      - 0 / 6
-     - 6.5
-     - 22.6
+     - 8.0
+     - 25.0
      - yes
    * - 10 kHz
      - sweep5v_flop_r
@@ -42,8 +42,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 41.235 / 48.831
      - 0 / 12
      - 0 / 12
-     - 7.5
-     - 19.5
+     - 8.5
+     - 19.6
      - yes
    * - 10 kHz
      - sweep5v_flop_r
@@ -51,8 +51,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 57.825 / 68.475
      - 0 / 6
      - 0 / 6
-     - 7.3
-     - 19.5
+     - 8.4
+     - 23.4
      - yes
    * - 10 kHz
      - sweep5v_flop_i
@@ -60,8 +60,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 9.005 / 10.663
      - 3 / 6
      - 0 / 6
-     - 3.8
-     - 13.2
+     - 6.7
+     - 23.3
      - no
    * - 10 kHz
      - sweep5v_flop_i
@@ -69,8 +69,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 12.628 / 14.953
      - 0 / 6
      - 0 / 6
-     - 4.7
-     - 15.0
+     - 7.1
+     - 21.5
      - yes
    * - 10 kHz
      - sweep5v_flop_i
@@ -78,8 +78,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 29.405 / 34.822
      - 0 / 6
      - 0 / 6
-     - 4.9
-     - 17.0
+     - 4.4
+     - 12.1
      - yes
    * - 10 kHz
      - sweep5v_flop_i
@@ -87,8 +87,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 48.831 / 57.825
      - 0 / 6
      - 0 / 6
-     - 5.0
-     - 13.5
+     - 7.4
+     - 14.1
      - yes
    * - 10 kHz
      - sweep5v_flop_ii
@@ -96,8 +96,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 159.456 / 188.827
      - 0 / 6
      - 0 / 6
-     - 8.2
-     - 16.6
+     - 11.4
+     - 21.3
      - yes
    * - 10 kHz
      - sweep5v_flop_ii
@@ -105,8 +105,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 616.614 / 730.188
      - 0 / 6
      - 0 / 6
-     - 8.8
-     - 17.7
+     - 12.6
+     - 22.4
      - yes
    * - 10 kHz
      - sweep5v_flop_ii
@@ -114,8 +114,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 2823.619 / 3343.701
      - 0 / 0
      - 0 / 3
-     - 10.3
-     - 17.9
+     - 12.7
+     - 21.9
      - no
    * - 10 kHz
      - sweep5v_flop_ii
@@ -123,8 +123,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 10918.861 / 12930.007
      - 0 / 0
      - 0 / 2
-     - 9.0
-     - 17.2
+     - 9.6
+     - 17.5
      - no
    * - 1 MHz
      - sweep5v_flop_r
@@ -132,8 +132,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 15.163 / 18.414
      - 0 / 12
      - 0 / 12
-     - 7.6
-     - 17.8
+     - 10.0
+     - 26.7
      - yes
    * - 1 MHz
      - sweep5v_flop_r
@@ -141,8 +141,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 18.414 / 22.361
      - 0 / 6
      - 0 / 6
-     - 5.8
-     - 15.8
+     - 10.6
+     - 31.9
      - yes
    * - 1 MHz
      - sweep5v_flop_r
@@ -150,8 +150,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 40.042 / 48.625
      - 0 / 12
      - 0 / 12
-     - 6.8
-     - 16.9
+     - 10.7
+     - 28.5
      - yes
    * - 1 MHz
      - sweep5v_flop_r
@@ -159,8 +159,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 59.047 / 71.704
      - 0 / 12
      - 0 / 12
-     - 6.5
-     - 17.6
+     - 10.1
+     - 26.7
      - yes
    * - 1 MHz
      - sweep5v_flop_i
@@ -168,8 +168,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 10.283 / 12.487
      - 0 / 6
      - 0 / 6
-     - 4.4
-     - 12.4
+     - 5.0
+     - 17.8
      - yes
    * - 1 MHz
      - sweep5v_flop_i
@@ -177,8 +177,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 12.487 / 15.163
      - 0 / 6
      - 0 / 6
-     - 6.2
-     - 16.2
+     - 6.0
+     - 16.0
      - yes
    * - 1 MHz
      - sweep5v_flop_i
@@ -186,8 +186,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 32.974 / 40.042
      - 0 / 6
      - 0 / 6
-     - 4.7
-     - 12.3
+     - 4.3
+     - 15.4
      - yes
    * - 1 MHz
      - sweep5v_flop_i
@@ -196,7 +196,7 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 0 / 6
      - 0 / 6
      - 4.2
-     - 10.6
+     - 12.7
      - yes
    * - 1 MHz
      - sweep5v_flop_ii
@@ -204,8 +204,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 155.924 / 189.346
      - 0 / 6
      - 0 / 6
-     - 7.1
-     - 14.8
+     - 8.9
+     - 18.4
      - yes
    * - 1 MHz
      - sweep5v_flop_ii
@@ -213,8 +213,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 499.999, the ends, as the top edge shifts
      - 0 / 0
      - 0 / 0
-     - 6.1
-     - 15.4
+     - 6.8
+     - 16.8
      - yes
    * - 1 MHz
      - sweep5v_flop_ii
@@ -222,8 +222,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 499.999, the ends, as the top edge shifts
      - 0 / 0
      - 0 / 0
-     - 6.3
-     - 15.2
+     - 5.7
+     - 14.7
      - yes
    * - 1 MHz
      - sweep5v_flop_ii
@@ -231,8 +231,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 499.999, the ends, as the top edge shifts
      - 0 / 0
      - 0 / 0
-     - 5.3
-     - 14.2
+     - 5.4
+     - 14.3
      - yes
    * - 100 MHz
      - sweep5v_flop_r
@@ -240,8 +240,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 4.999, the ends, as the top edge shifts
      - 0 / 0
      - 0 / 0
-     - 5.5
-     - 19.2
+     - 8.9
+     - 24.0
      - yes
    * - 100 MHz
      - sweep5v_flop_r
@@ -249,8 +249,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 4.999, the ends, as the top edge shifts
      - 0 / 0
      - 0 / 0
-     - 4.8
-     - 17.4
+     - 10.5
+     - 21.4
      - yes
    * - 100 MHz
      - sweep5v_flop_r
@@ -258,8 +258,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 4.999, the ends, as the top edge shifts
      - 0 / 0
      - 0 / 0
-     - 6.1
-     - 18.3
+     - 7.7
+     - 24.2
      - yes
    * - 100 MHz
      - sweep5v_flop_r
@@ -267,8 +267,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 4.999, the ends, as the top edge shifts
      - 0 / 0
      - 0 / 0
-     - 4.9
-     - 24.4
+     - 6.4
+     - 32.1
      - yes
    * - 100 MHz
      - sweep5v_flop_i
@@ -276,8 +276,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 4.999, the ends, as the top edge shifts
      - 0 / 0
      - 0 / 0
-     - 3.3
-     - 15.1
+     - 3.9
+     - 18.0
      - yes
    * - 100 MHz
      - sweep5v_flop_i
@@ -285,8 +285,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 4.088 / 4.999
      - 0 / 16
      - 0 / 16
-     - 2.6
-     - 14.3
+     - 2.7
+     - 17.9
      - yes
    * - 100 MHz
      - sweep5v_flop_i
@@ -294,8 +294,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 1.223
      - 0 / 0
      - 0 / 1
-     - 2.2
-     - 11.7
+     - 4.3
+     - 17.9
      - no
    * - 100 MHz
      - sweep5v_flop_i
@@ -303,8 +303,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 4.999, the ends, as the shortest edge fails
      - 21 / 21
      - 21 / 21
-     - 1.5
-     - 11.2
+     - 1.8
+     - 17.5
      - yes
    * - 100 MHz
      - sweep5v_flop_ii
@@ -312,8 +312,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 4.999, the ends, as the top edge shifts
      - 0 / 0
      - 0 / 0
-     - 3.9
-     - 13.1
+     - 3.8
+     - 13.0
      - yes
    * - 100 MHz
      - sweep5v_flop_ii
@@ -322,7 +322,7 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 0 / 0
      - 0 / 0
      - 3.4
-     - 12.8
+     - 12.7
      - yes
    * - 100 MHz
      - sweep5v_flop_ii
@@ -330,8 +330,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 1.000 / 4.999, the ends, as the top edge shifts
      - 0 / 0
      - 0 / 0
-     - 3.6
-     - 13.3
+     - 3.2
+     - 12.7
      - yes
    * - 100 MHz
      - sweep5v_flop_ii
@@ -339,35 +339,35 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 2.236 / 2.734
      - 0 / 16
      - 0 / 16
-     - 2.6
-     - 13.9
+     - 2.5
+     - 12.6
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_r
      - tt_025C_5v00
-     - 15.219 / 15.953
+     - 11.547 / 12.281
      - 0 / 6
      - 0 / 6
-     - 8.9
-     - 20.8
+     - 8.5
+     - 40.0
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_r
      - ss_100C_4v50
-     - 20.359 / 21.094
+     - 15.953 / 16.688
      - 0 / 6
      - 0 / 6
-     - 6.0
-     - 18.2
+     - 9.8
+     - 42.9
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_r
      - tt_025C_3v30
-     - 43.125 / 43.859
+     - 36.516 / 37.250
      - 0 / 6
      - 0 / 6
-     - 5.6
-     - 21.9
+     - 7.6
+     - 44.3
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_r
@@ -375,53 +375,53 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 2.000 / 49.000, the ends, as the top ramp of 49 ns shifts
      - 0 / 0
      - 0 / 0
-     - 5.8
-     - 20.6
+     - 13.2
+     - 51.2
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_i
      - tt_025C_5v00
-     - 10.078 / 10.812
+     - 3.469 / 4.203
      - 0 / 6
      - 0 / 6
-     - 3.9
-     - 11.2
+     - 8.0
+     - 27.6
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_i
      - ss_100C_4v50
+     - 4.938 / 5.672
+     - 0 / 6
+     - 0 / 6
+     - 8.3
+     - 24.8
+     - yes
+   * - 10 MHz, max_transition
+     - sweep5v_flop_i
+     - tt_025C_3v30
+     - 9.344 / 10.078
+     - 0 / 6
+     - 0 / 6
+     - 8.4
+     - 19.0
+     - yes
+   * - 10 MHz, max_transition
+     - sweep5v_flop_i
+     - ss_100C_3v00
      - 14.484 / 15.219
      - 0 / 6
      - 0 / 6
-     - 3.6
-     - 13.0
-     - yes
-   * - 10 MHz, max_transition
-     - sweep5v_flop_i
-     - tt_025C_3v30
-     - 32.844 / 33.578
-     - 0 / 6
-     - 0 / 6
-     - 4.7
-     - 13.7
-     - yes
-   * - 10 MHz, max_transition
-     - sweep5v_flop_i
-     - ss_100C_3v00
-     - 2.000 / 49.000, the ends, as the top ramp of 49 ns shifts
-     - 0 / 0
-     - 0 / 0
-     - 3.5
-     - 12.3
+     - 6.8
+     - 18.5
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_ii
      - tt_025C_5v00
-     - 2.000 / 49.000, the ends, as the top ramp of 49 ns shifts
-     - 0 / 0
-     - 0 / 0
-     - 5.2
-     - 14.2
+     - 40.188 / 40.922
+     - 0 / 6
+     - 0 / 6
+     - 9.9
+     - 29.7
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_ii
@@ -429,8 +429,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 2.000 / 49.000, the ends, as the top ramp of 49 ns shifts
      - 0 / 0
      - 0 / 0
-     - 5.1
      - 13.5
+     - 32.7
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_ii
@@ -438,8 +438,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 2.000 / 49.000, the ends, as the top ramp of 49 ns shifts
      - 0 / 0
      - 0 / 0
-     - 5.2
-     - 14.8
+     - 11.6
+     - 32.8
      - yes
    * - 10 MHz, max_transition
      - sweep5v_flop_ii
@@ -447,8 +447,8 @@ fails at both. Where a search found no bracket, its two ends were run.
      - 2.000 / 49.000, the ends, as the top ramp of 49 ns shifts
      - 0 / 0
      - 0 / 0
-     - 5.0
-     - 14.0
+     - 10.0
+     - 29.7
      - yes
 
 The second table gives the largest time step that each search takes by the rule of
@@ -464,21 +464,21 @@ sweepflop/steps.py, and the CPU seconds of all its runs at each step.
      - Largest time step
    * - 10 kHz
      - 21 of 24
-     - 82.5
-     - 212.6
+     - 106.3
+     - 246.1
      - 100 ns, 1/1000 of the period
    * - 1 MHz
      - 24 of 24
-     - 71.0
-     - 179.3
+     - 87.7
+     - 240.0
      - 20 ns, 1/50 of the period
    * - 100 MHz
      - 23 of 24
-     - 44.3
-     - 184.6
+     - 58.9
+     - 224.1
      - 10 ps, 1/1000 of the period
    * - 10 MHz, max_transition
      - 24 of 24
-     - 62.6
-     - 188.3
+     - 115.6
+     - 393.0
      - 2 ns, 1/50 of the period

@@ -154,31 +154,31 @@ The table gives the longest clock edge, from 0 to 100%, at which a chain of each
      - 14.95
      - 15.16
      - no limit, 5 ns shifts
-     - 11.41
+     - 8.66
    * - tt_025C_5v00
      - I
      - 9.00
      - 10.28
      - no limit, 5 ns shifts
-     - 7.56
+     - 2.60
    * - tt_025C_5v00
      - II
      - 159.46
      - 155.92
      - no limit, 5 ns shifts
-     - 36.75
+     - 30.14
    * - ss_100C_4v50
      - R
      - 17.71
      - 18.41
      - no limit, 5 ns shifts
-     - 15.27
+     - 11.96
    * - ss_100C_4v50
      - I
      - 12.63
      - 12.49
      - 4.09
-     - 10.86
+     - 3.70
    * - ss_100C_4v50
      - II
      - 616.61
@@ -190,13 +190,13 @@ The table gives the longest clock edge, from 0 to 100%, at which a chain of each
      - 41.24
      - 40.04
      - no limit, 5 ns shifts
-     - 32.34
+     - 27.39
    * - tt_025C_3v30
      - I
      - 29.41
      - 32.97
      - 1.00
-     - 24.63
+     - 7.01
    * - tt_025C_3v30
      - II
      - 2823.62 to 3343.70, the integrators disagree
@@ -214,7 +214,7 @@ The table gives the longest clock edge, from 0 to 100%, at which a chain of each
      - 48.83
      - 48.62
      - fails at 1 ns
-     - 36.75
+     - 10.86
    * - ss_100C_3v00
      - II
      - 10918.86 to 12930.01, the integrators disagree
@@ -222,9 +222,9 @@ The table gives the longest clock edge, from 0 to 100%, at which a chain of each
      - 2.24
      - 36.75
 
-Each limit is the lower edge of a bracket whose upper edge, about 1.2 times longer, lost bits. At 10 kHz and 1 MHz circuit I tolerates shorter clock edges than R at every corner, between 0.60 and 0.84 of R's. At 100 MHz it shifts every bit at the top edge of 5 ns at tt_025C_5v00, as R does, but loses bits from 4.999 ns at ss_100C_4v50 and from 1.223 ns at tt_025C_3v30, and at 1 ns at ss_100C_3v00, where its Q takes 6.3 ns to rise and 6.5 ns to fall at 0.1 pF against the 5 ns half period. The study's claim for I, an edge a hundred times longer than R's at low frequency, does not hold for these slices in SKY130. The finer integrator gave every count of I's searches again. The last column is the full ramp at max_transition, three quarters of the longest good ramp at 10 MHz (doc/characterisation.rst, Section 3.2), and it lies below every 10 kHz and 1 MHz figure of its cell and corner. It comes from the 10 MHz bisection at the 2 ns step of Section 8, in ``make liberty`` on the working tree of the change that narrowed I's XN4, and every figure of the column equals that of the bisection at 100 ps on the same slices. The 10 MHz chain's clock is a piecewise-linear source whose points the control block computes from each ramp. With a PULSE clock, R's rerun of 43.13 ns at tt_025C_3v30, at 50 ps and reltol 1e-5, stopped with ngspice's time step too small at 1.82156 us, the end of the 18th falling ramp, where two of the pulse's own breakpoints fell 6e-23 s apart. A piecewise-linear clock has no breakpoints but its points, which lie at least the flat time apart, and with it every bisection deck of R and I runs. The edges searches keep the PULSE clock. ngspice writes a computed vector into a command with six significant digits, so at 10 kHz both points of a 1 ns ramp late in the run would land on the same time, and a first CI run with a piecewise-linear clock there stopped every edges deck in its first run.
+Each limit is the lower edge of a bracket whose upper edge, about 1.2 times longer, lost bits. At 10 kHz and 1 MHz circuit I tolerates shorter clock edges than R at every corner, between 0.60 and 0.84 of R's. At 100 MHz it shifts every bit at the top edge of 5 ns at tt_025C_5v00, as R does, but loses bits from 4.999 ns at ss_100C_4v50 and from 1.223 ns at tt_025C_3v30, and at 1 ns at ss_100C_3v00, where its Q takes 6.3 ns to rise and 6.5 ns to fall at 0.1 pF against the 5 ns half period. The study's claim for I, an edge a hundred times longer than R's at low frequency, does not hold for these slices in SKY130. The finer integrator gave every count of I's searches again. The last column is the full ramp at max_transition, three quarters of the longest good ramp at 10 MHz with 0.005 pF and with 0.15 pF on each Q (doc/characterisation.rst, Section 3.2), and it lies below every 10 kHz and 1 MHz figure of its cell and corner. The lighter load binds at every bracket, and I's column is 0.26 to 0.31 of R's. The column comes from the 10 MHz bisection at the 2 ns step of Section 8, in the characteriser's run on the change that ran that search at both ends of the load axis, and the comparison of Section 8 found both ramps of every bracket alike at 2 ns and at 100 ps. The 10 MHz chain's clock is a piecewise-linear source whose points the control block computes from each ramp. With a PULSE clock, R's rerun of 43.13 ns at tt_025C_3v30, at 50 ps and reltol 1e-5, stopped with ngspice's time step too small at 1.82156 us, the end of the 18th falling ramp, where two of the pulse's own breakpoints fell 6e-23 s apart. A piecewise-linear clock has no breakpoints but its points, which lie at least the flat time apart, and with it every bisection deck of R and I runs. The edges searches keep the PULSE clock. ngspice writes a computed vector into a command with six significant digits, so at 10 kHz both points of a 1 ns ramp late in the run would land on the same time, and a first CI run with a piecewise-linear clock there stopped every edges deck in its first run.
 
-Circuit II answers the study's question the other way. At 10 kHz its chain shifts edges 10.7 times longer than R's at tt_025C_5v00, 35 times at ss_100C_4v50 and 68 and 189 times at the 3 V corners. At 1 MHz it shifts edges 10.3 times longer than R's at tt_025C_5v00 and every bit at the top edge of 500 ns, half the period, at the other three corners. At 10 MHz it shifts every bit at the bisection's longest ramp of 49 ns at every corner, so its max_transition is the search's top. At 100 MHz it shifts every bit at the top edge of 5 ns at three corners and loses bits from 2.73 ns at ss_100C_3v00, where its Q takes 4.5 ns to fall at 0.1 pF against the 5 ns half period. The study's claim for II, no limit at any frequency, does not hold in full, since a limit of 159 ns to 10.9 us remains at 10 kHz, but II's gain over R is at least the tenfold that the study's conclusion gives. At 10 kHz at the 3 V corners the finer integrator shifted every bit at the failing ramps, so those limits are ranges. II's keepers N1 and N3 are 1.46 um long and N3 is 0.63 um wide (doc/readings.rst, Section 5.6), and at tt_025C_5v00 the chain keeps the edges of the study's sizing at 10 kHz and 1 MHz, 159.46 and 155.92 ns.
+Circuit II answers the study's question the other way. At 10 kHz its chain shifts edges 10.7 times longer than R's at tt_025C_5v00, 35 times at ss_100C_4v50 and 68 and 189 times at the 3 V corners. At 1 MHz it shifts edges 10.3 times longer than R's at tt_025C_5v00 and every bit at the top edge of 500 ns, half the period, at the other three corners. At 10 MHz it shifts every bit at the bisection's longest ramp of 49 ns with either load at three corners, so its max_transition there is the search's top. At tt_025C_5v00 the chain with 0.005 pF loses bits from 40.92 ns, 3.3 times R's failing ramp, and one of the four mismatch samples loses bits at the check's ramp of 30.14 ns (doc/characterisation.rst, Section 4). At 100 MHz it shifts every bit at the top edge of 5 ns at three corners and loses bits from 2.73 ns at ss_100C_3v00, where its Q takes 4.5 ns to fall at 0.1 pF against the 5 ns half period. The study's claim for II, no limit at any frequency, does not hold in full, since a limit of 159 ns to 10.9 us remains at 10 kHz, but II's gain over R is at least the tenfold that the study's conclusion gives. At 10 kHz at the 3 V corners the finer integrator shifted every bit at the failing ramps, so those limits are ranges. II's keepers N1 and N3 are 1.46 um long and N3 is 0.63 um wide (doc/readings.rst, Section 5.6), and at tt_025C_5v00 the chain keeps the edges of the study's sizing at 10 kHz and 1 MHz, 159.46 and 155.92 ns.
 
 5.2 Switching levels and dead bands
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -416,7 +416,7 @@ Architecture Section 11 allows each slice 20 CPU-minutes at the four CI corners 
      - 34.4
      - 20 a slice
 
-An edges deck makes at most 26 chain runs of 18.5 periods each. With the step at a fiftieth of the period, as Section 8 allowed at every frequency at step 7, R's decks took 11.5 CPU-minutes and I's 10.2, where the same control blocks at a thousandth took 37.8 and 30.9 in the same way on the same cores. Since step 8 the 1 MHz search steps at a thousandth (Section 8), and the decks of R, I and II take 20.9, 13.3 and 15.4 CPU-minutes. With I's XN4 narrowed, the rule of Section 8 moved the 10 kHz and 100 MHz searches to a thousandth of their periods and the 10 MHz bisection to a fiftieth. In ``make check`` on the 8-core machine the characterisation with an empty cache and the bisection at 100 ps took 637, 488 and 434 CPU-seconds for R, I and II, and with the bisection at 2 ns the bisection and its checks take 211, 154 and 131 CPU-seconds beside tables of 153, 119 and 154, about 6.1, 4.5 and 4.8 CPU-minutes a slice. ``signoff sim signoff/sweep5v.toml edges_CIRCUIT -j 2`` of each cell in turn, under ``taskset -c 0,1`` and ``/usr/bin/time`` with folders under build/edgecost, took 16.0, 13.2 and 12.4 CPU-minutes for the edges decks of R, I and II. With II's keepers lengthened, the comparison of Section 8 moved the 1 MHz search back to a fiftieth of its period, and the same command under ``taskset -c 6,7``, while other runs held the other cores, took 10.1, 8.3 and 9.6 CPU-minutes. With the slice benches and energy decks of step 8, a slice now takes about 21.2, 17.8 and 19.4 CPU-minutes. R's share is over the row, and the miss stands in signoff/pending as budget:per_slice.
+An edges deck makes at most 26 chain runs of 18.5 periods each. With the step at a fiftieth of the period, as Section 8 allowed at every frequency at step 7, R's decks took 11.5 CPU-minutes and I's 10.2, where the same control blocks at a thousandth took 37.8 and 30.9 in the same way on the same cores. Since step 8 the 1 MHz search steps at a thousandth (Section 8), and the decks of R, I and II take 20.9, 13.3 and 15.4 CPU-minutes. With I's XN4 narrowed, the rule of Section 8 moved the 10 kHz and 100 MHz searches to a thousandth of their periods and the 10 MHz bisection to a fiftieth. In ``make check`` on the 8-core machine the characterisation with an empty cache and the bisection at 100 ps took 637, 488 and 434 CPU-seconds for R, I and II, and with the bisection at 2 ns the bisection and its checks take 211, 154 and 131 CPU-seconds beside tables of 153, 119 and 154, about 6.1, 4.5 and 4.8 CPU-minutes a slice. ``signoff sim signoff/sweep5v.toml edges_CIRCUIT -j 2`` of each cell in turn, under ``taskset -c 0,1`` and ``/usr/bin/time`` with folders under build/edgecost, took 16.0, 13.2 and 12.4 CPU-minutes for the edges decks of R, I and II. With II's keepers lengthened, the comparison of Section 8 moved the 1 MHz search back to a fiftieth of its period, and the same command under ``taskset -c 6,7``, while other runs held the other cores, took 10.1, 8.3 and 9.6 CPU-minutes. The 10 MHz bisection at both ends of the load axis and its checks brought the characterisation to 6.5, 4.6 and 5.8 CPU-minutes (doc/characterisation.rst, Section 6), and I's limit bench adds 0.3. With the slice benches and energy decks of step 8, a slice now takes about 21.6, 18.3 and 20.4 CPU-minutes. R's and II's shares are over the row, and the miss stands in signoff/pending as budget:per_slice.
 
 The table below gives where the CPU time of one slice bench run goes, for R and I at tt_025C_5v00, nominal, on the extracted netlists. It compares the deck of Section 5, whose quasi-static ramps run on the three-slice chain, with the committed deck, which runs them on one slice (Section 4). Each figure is the mean of four runs of the run.sp that ``signoff sim signoff/sweep5v.toml slice_r --corner tt_025C_5v00 --samples 0`` writes, or slice_i, copied with a ``shell`` line after each part that prints the CPU seconds of the ngspice process from /proc/PID/stat. The copies ran under ``taskset`` on core 4 or 5 with signoff's .spiceinit, the two decks of a circuit side by side, while the other six cores ran other simulations. The model load is the CPU time from the start of ngspice to the first line of its control block.
 
@@ -497,8 +497,8 @@ A second model load costs about 0.5 s here, not the 10 s of architecture Section
 8. Time step of the chain searches
 ----------------------------------
 
-Each chain search steps at a fiftieth of its period where both ramps of its bracket, for every drawn cell at every CI corner, pass and fail alike with the largest time step at a fiftieth and at a thousandth of the period, and at a thousandth elsewhere (architecture Section 7). The searches are the edges benches' at 10 kHz, 1 MHz and 100 MHz and the 10 MHz bisection behind max_transition. ``make steps JOBS=8`` (``python3 -m sweepflop.steps compare --jobs 8``, 2.9 minutes and 19.1 CPU-minutes on the 8-core machine) ran the comparison on the extracted slices with one deck per cell and corner, run folders under build/steps/compare, reltol 1e-4 as in the searches, and each search's own clock source of Section 5.1, a PULSE source for the edges searches and a piecewise-linear one for the 10 MHz bisection. An earlier run with a PULSE clock for every search, ``python3 -m sweepflop.steps compare --jobs 4`` under ``taskset -c 0-3``, gave the same counts in every row. It takes each search's bracket on main from sweepflop/step_brackets.toml, which names the datasheet or figures file that gave it. A search that found no bracket has its two ends run instead, since they decided its case. These are R at 100 MHz, I at 100 MHz at tt_025C_5v00 and II at 100 MHz at the 5 V corners and at 1 MHz at the 3 V corners, whose top edge shifts, I at 100 MHz at ss_100C_3v00 and II at 100 MHz at the 3 V corners, whose 1 ns edge fails, and the 10 MHz bisection of R and I at ss_100C_3v00 and of II at every corner, whose 49 ns ramp shifts. Each run's CPU seconds are the analysis time that ngspice's rusage command printed after it. The command writes the rows to sweepflop/step_comparison.csv, from which sweepflop/steps.py sets each search's step, and the tables below to doc/steps_figures.rst.
+Each chain search steps at a fiftieth of its period where both ramps of its bracket, for every drawn cell at every CI corner, pass and fail alike with the largest time step at a fiftieth and at a thousandth of the period, and at a thousandth elsewhere (architecture Section 7). The searches are the edges benches' at 10 kHz, 1 MHz and 100 MHz and the 10 MHz bisection behind max_transition. ``make steps JOBS=8`` (``python3 -m sweepflop.steps compare --jobs 8``, about 4 minutes and 24.5 CPU-minutes of ngspice analysis on the 8-core machine in its last run) runs the comparison on the extracted slices with one deck per cell and corner, run folders under build/steps/compare, reltol 1e-4 as in the searches, and each search's own clock source of Section 5.1, a PULSE source for the edges searches and a piecewise-linear one for the 10 MHz bisection. An earlier run with a PULSE clock for every search, ``python3 -m sweepflop.steps compare --jobs 4`` under ``taskset -c 0-3``, gave the same counts in every row. It takes each search's bracket on main from sweepflop/step_brackets.toml, which names the datasheet or figures file that gave it. A search that found no bracket has its two ends run instead, since they decided its case. These are R at 100 MHz, I at 100 MHz at tt_025C_5v00 and II at 100 MHz at the 5 V corners and at 1 MHz at the 3 V corners, whose top edge shifts, I at 100 MHz at ss_100C_3v00 and II at 100 MHz at the 3 V corners, whose 1 ns edge fails, and the 10 MHz bisection of R at ss_100C_3v00 and of II at the three corners other than tt_025C_5v00, whose 49 ns ramp shifts. Each ramp of the 10 MHz bisection runs with 0.005 pF and then with 0.15 pF on each Q, as its search runs it, and its row counts the bits of the first load that lost any. Each run's CPU seconds are the analysis time that ngspice's rusage command printed after it. The command writes the rows to sweepflop/step_comparison.csv, from which sweepflop/steps.py sets each search's step, and the tables below to doc/steps_figures.rst.
 
 .. include:: steps_figures.rst
 
-The first comparison, of R and I, found the three edges searches alike at every row. When II was drawn at step 8, its rows were added and those of R and I kept. ``make steps STEP_CELLS=sweep5v_flop_ii`` can do that only once the table holds a row of II, since the characteriser and the edges benches take their steps from the table when they load and the rule fails for a listed cell without rows. II's first rows were therefore made by steps.compare and steps.merged called from a one-off script while the rule still listed R and I, and then the rule took II into its list. When I's XN4 was narrowed, ``make steps STEP_CELLS=sweep5v_flop_i`` ran I's rows at the brackets of the new slice, and once the searches had run at the steps that it gave, ``make steps JOBS=8`` ran every cell at the brackets that they found. The tables above hold R's and I's rows of that second run, whose rule gives the same steps as the first, and II's rows of the run described below. Two searches differ and step at a thousandth of their periods. At 10 kHz I's chain at tt_025C_5v00 loses 3 bits at the bracket's lower ramp of 9.005 ns with a 2 us step and none with a 100 ns step, so that search steps at 100 ns, with reruns at 50 ns. At 100 MHz I's chain at tt_025C_3v30 shifts every bit at 1.223 ns with a 200 ps step and loses 1 with a 10 ps step, so that search steps at 10 ps, with reruns at 5 ps. When II's keepers were lengthened, ``make steps STEP_CELLS=sweep5v_flop_ii JOBS=8`` ran II's rows again at the brackets of the new slice. II's top edge at 1 MHz and ss_100C_3v00, 499.999 ns, which had lost 2 bits with a 20 ns step and none with a 1 ns step, now shifts at both, so every row of the 1 MHz search is alike and it steps at 20 ns, with reruns at 10 ns. At 10 kHz II's upper ramps at tt_025C_3v30 and ss_100C_3v00, 3343.70 and 12930.01 ns, shift with a 2 us step and lose 3 and 2 bits with a 100 ns step, so that search would step at a thousandth for II alone too. The 10 MHz bisection is alike at every row and steps at a fiftieth, 2 ns, with reruns at 1 ns. With a PULSE clock, R's bisection deck of the typical corners stopped on a rerun at 100 ps with ngspice's time step too small, which the piecewise-linear clock of the 10 MHz chain ended (Section 5.1).
+The first comparison, of R and I, found the three edges searches alike at every row. When II was drawn at step 8, its rows were added and those of R and I kept. ``make steps STEP_CELLS=sweep5v_flop_ii`` can do that only once the table holds a row of II, since the characteriser and the edges benches take their steps from the table when they load and the rule fails for a listed cell without rows. II's first rows were therefore made by steps.compare and steps.merged called from a one-off script while the rule still listed R and I, and then the rule took II into its list. When I's XN4 was narrowed, ``make steps STEP_CELLS=sweep5v_flop_i`` ran I's rows at the brackets of the new slice, and once the searches had run at the steps that it gave, ``make steps JOBS=8`` ran every cell at the brackets that they found. The tables above hold the rows of the last run, described at the end of this section. Two searches differ and step at a thousandth of their periods. At 10 kHz I's chain at tt_025C_5v00 loses 3 bits at the bracket's lower ramp of 9.005 ns with a 2 us step and none with a 100 ns step, so that search steps at 100 ns, with reruns at 50 ns. At 100 MHz I's chain at tt_025C_3v30 shifts every bit at 1.223 ns with a 200 ps step and loses 1 with a 10 ps step, so that search steps at 10 ps, with reruns at 5 ps. When II's keepers were lengthened, ``make steps STEP_CELLS=sweep5v_flop_ii JOBS=8`` ran II's rows again at the brackets of the new slice. II's top edge at 1 MHz and ss_100C_3v00, 499.999 ns, which had lost 2 bits with a 20 ns step and none with a 1 ns step, now shifts at both, so every row of the 1 MHz search is alike and it steps at 20 ns, with reruns at 10 ns. At 10 kHz II's upper ramps at tt_025C_3v30 and ss_100C_3v00, 3343.70 and 12930.01 ns, shift with a 2 us step and lose 3 and 2 bits with a 100 ns step, so that search would step at a thousandth for II alone too. The 10 MHz bisection is alike at every row and steps at a fiftieth, 2 ns, with reruns at 1 ns. With a PULSE clock, R's bisection deck of the typical corners stopped on a rerun at 100 ps with ngspice's time step too small, which the piecewise-linear clock of the 10 MHz chain ended (Section 5.1). When the 10 MHz bisection came to run both ends of the Liberty's load axis, ``python3 -m sweepflop.steps compare --jobs 8`` ran every cell at the brackets that the new search found. Every row of the edges searches lost the same count as in the run before, and every row of the 10 MHz bisection is alike at both steps, so no search changed its step.

@@ -27,7 +27,7 @@ library ("sweep5v__ss_100C_3v00") {
     slew_upper_threshold_pct_rise : 80;
     slew_upper_threshold_pct_fall : 80;
     slew_derate_from_library : 1;
-    default_max_transition : 22.05;
+    default_max_transition : 6.517;
     operating_conditions ("ss_100C_3v00") {
         process : 1;
         temperature : 100;
@@ -281,15 +281,15 @@ library ("sweep5v__ss_100C_3v00") {
             fall_capacitance : 0.0106906;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            max_transition : 22.05;
+            max_transition : 6.517;
             internal_power () {
                 rise_power ("input_energy_template") {
-                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
-                    values ("-0.0122512, -0.0128547, -0.0155128, -0.0171944");
+                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
+                    values ("-0.0122512, -0.0126713, -0.0141844, -0.0162701");
                 }
                 fall_power ("input_energy_template") {
-                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
-                    values ("0.0276405, 0.0280244, 0.0290866, 0.0303399");
+                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
+                    values ("0.0276405, 0.0279058, 0.0284253, 0.029679");
                 }
             }
         }
@@ -312,24 +312,24 @@ library ("sweep5v__ss_100C_3v00") {
                 related_pin : "CLK_N";
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 3.64983, 22.05");
-                    values ("0.66097, 2.80323, 13.21");
+                    index_1 ("0.1, 1.61944, 6.517");
+                    values ("0.66097, 1.55635, 4.47658");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 3.64983, 22.05");
-                    values ("0.196777, 2.42442, 13.1284");
+                    index_1 ("0.1, 1.61944, 6.517");
+                    values ("0.196777, 1.18042, 4.12032");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 3.64983, 22.05");
-                    values ("-0.146322, -1.46114, 1.50854");
+                    index_1 ("0.1, 1.61944, 6.517");
+                    values ("-0.146322, -0.834567, -1.95173");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 3.64983, 22.05");
-                    values ("-0.111003, -2.16466, -11.8237");
+                    index_1 ("0.1, 1.61944, 6.517");
+                    values ("-0.111003, -1.03757, -3.70209");
                 }
             }
         }
@@ -342,20 +342,20 @@ library ("sweep5v__ss_100C_3v00") {
             internal_power () {
                 related_pin : "CLK_N";
                 rise_power ("output_energy_template") {
-                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.192695, 0.209599, 0.237843, 0.278397, 0.316762", \
-                            "0.192306, 0.209718, 0.238852, 0.280286, 0.318931", \
-                            "0.224474, 0.238767, 0.266557, 0.308789, 0.348249", \
-                            "0.469097, 0.489616, 0.516837, 0.551086, 0.584316");
+                            "0.19201, 0.209443, 0.238256, 0.279359, 0.317896", \
+                            "0.199698, 0.21645, 0.245911, 0.288181, 0.327347", \
+                            "0.264645, 0.276691, 0.301675, 0.342031, 0.380991");
                 }
                 fall_power ("output_energy_template") {
-                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.242658, 0.276974, 0.334371, 0.42731, 0.520191", \
-                            "0.242755, 0.276966, 0.336376, 0.430803, 0.524368", \
-                            "0.307143, 0.339459, 0.399721, 0.496619, 0.591865", \
-                            "0.653261, 0.697607, 0.775361, 0.891252, 0.99977");
+                            "0.241914, 0.276222, 0.334837, 0.428579, 0.521822", \
+                            "0.261975, 0.295079, 0.355245, 0.451312, 0.545653", \
+                            "0.367393, 0.400313, 0.462781, 0.561819, 0.658338");
                 }
             }
             timing () {
@@ -363,36 +363,36 @@ library ("sweep5v__ss_100C_3v00") {
                 timing_type : "falling_edge";
                 timing_sense : "non_unate";
                 cell_rise ("delay_template") {
-                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("1.571, 2.3769, 3.8729, 6.2762, 8.643", \
-                            "1.79556, 2.61006, 4.11896, 6.53086, 8.90146", \
-                            "3.68779, 4.47979, 5.98279, 8.40679, 10.7877", \
-                            "15.141, 16.3758, 18.1764, 20.561, 22.8883");
+                            "1.69533, 2.50843, 4.01283, 6.42143, 8.79053", \
+                            "2.38309, 3.19549, 4.71089, 7.13379, 9.51049", \
+                            "5.5891, 6.368, 7.8466, 10.2542, 12.6306");
                 }
                 cell_fall ("delay_template") {
-                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("1.64773, 2.45763, 3.97893, 6.48283, 8.98363", \
-                            "1.81916, 2.62946, 4.16736, 6.68656, 9.19676", \
-                            "2.88898, 3.68878, 5.22898, 7.76308, 10.2835", \
-                            "7.0476, 8.0525, 9.8884, 12.7374, 15.4667");
+                            "1.75084, 2.56214, 4.09404, 6.60754, 9.11454", \
+                            "2.20423, 3.00583, 4.54833, 7.07963, 9.59633", \
+                            "3.69493, 4.51393, 6.09033, 8.64543, 11.1777");
                 }
                 rise_transition ("delay_template") {
-                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("1.1206, 1.8956, 3.3648, 5.7207, 8.0412", \
-                            "1.1204, 1.8955, 3.3642, 5.7206, 8.0411", \
-                            "1.131, 1.8971, 3.364, 5.7205, 8.0408", \
-                            "2.1998, 2.8991, 3.9468, 5.8584, 8.052");
+                            "1.1198, 1.8958, 3.3643, 5.7206, 8.0407", \
+                            "1.1202, 1.895, 3.3644, 5.7202, 8.0406", \
+                            "1.2582, 1.9224, 3.365, 5.721, 8.0411");
                 }
                 fall_transition ("delay_template") {
-                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("1.0645, 1.964, 3.7668, 6.7722, 9.7824", \
-                            "1.0682, 1.9706, 3.7717, 6.7805, 9.7913", \
-                            "1.1001, 1.9854, 3.7716, 6.7818, 9.7933", \
-                            "1.2397, 2.1149, 3.9063, 6.9162, 9.9172");
+                            "1.0672, 1.9695, 3.7708, 6.7789, 9.7891", \
+                            "1.0706, 1.9718, 3.7717, 6.7821, 9.7942", \
+                            "1.1331, 2.0174, 3.7992, 6.7846, 9.7934");
                 }
             }
         }

@@ -27,7 +27,7 @@ library ("sweep5v__ss_100C_4v50") {
     slew_upper_threshold_pct_rise : 80;
     slew_upper_threshold_pct_fall : 80;
     slew_derate_from_library : 1;
-    default_max_transition : 6.517;
+    default_max_transition : 2.221;
     operating_conditions ("ss_100C_4v50") {
         process : 1;
         temperature : 100;
@@ -38,22 +38,22 @@ library ("sweep5v__ss_100C_4v50") {
     lu_table_template ("delay_template") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("0.1, 0.450797, 2.03218, 9.161");
+        index_1 ("0.1, 0.415593, 1.72717, 7.178");
         index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
     }
     lu_table_template ("constraint_template") {
         variable_1 : "related_pin_transition";
-        index_1 ("0.1, 2.03218, 9.161");
+        index_1 ("0.1, 1.72717, 7.178");
     }
     power_lut_template ("output_energy_template") {
         variable_1 : "input_transition_time";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("0.1, 0.450797, 2.03218, 9.161");
+        index_1 ("0.1, 0.415593, 1.72717, 7.178");
         index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
     }
     power_lut_template ("input_energy_template") {
         variable_1 : "input_transition_time";
-        index_1 ("0.1, 0.450797, 2.03218, 9.161");
+        index_1 ("0.1, 0.415593, 1.72717, 7.178");
     }
     cell ("sweep5v_flop_r") {
         area : 110.592;
@@ -110,15 +110,15 @@ library ("sweep5v__ss_100C_4v50") {
             fall_capacitance : 0.0113278;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            max_transition : 9.161;
+            max_transition : 7.178;
             internal_power () {
                 rise_power ("input_energy_template") {
-                    index_1 ("0.1, 0.450797, 2.03218, 9.161");
-                    values ("-0.022748, -0.0167069, 0.0825579, 0.616077");
+                    index_1 ("0.1, 0.415593, 1.72717, 7.178");
+                    values ("-0.022748, -0.0180845, 0.0611319, 0.464621");
                 }
                 fall_power ("input_energy_template") {
-                    index_1 ("0.1, 0.450797, 2.03218, 9.161");
-                    values ("0.20422, 0.218179, 0.327098, 0.865922");
+                    index_1 ("0.1, 0.415593, 1.72717, 7.178");
+                    values ("0.20422, 0.216346, 0.305868, 0.713701");
                 }
             }
         }
@@ -141,24 +141,24 @@ library ("sweep5v__ss_100C_4v50") {
                 related_pin : "CLK_N";
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 2.03218, 9.161");
-                    values ("0.0201823, -0.0982847, -1.04904");
+                    index_1 ("0.1, 1.72717, 7.178");
+                    values ("0.0201823, -0.0692457, -0.762025");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 2.03218, 9.161");
-                    values ("0.146322, 1.08113, 4.49308");
+                    index_1 ("0.1, 1.72717, 7.178");
+                    values ("0.146322, 0.93097, 3.52851");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 2.03218, 9.161");
-                    values ("0.0252279, 0.507805, 4.27535");
+                    index_1 ("0.1, 1.72717, 7.178");
+                    values ("0.0252279, 0.400086, 3.13093");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 2.03218, 9.161");
-                    values ("-0.0958659, -1.00742, -4.37432");
+                    index_1 ("0.1, 1.72717, 7.178");
+                    values ("-0.0958659, -0.861724, -3.44568");
                 }
             }
         }
@@ -171,20 +171,20 @@ library ("sweep5v__ss_100C_4v50") {
             internal_power () {
                 related_pin : "CLK_N";
                 rise_power ("output_energy_template") {
-                    index_1 ("0.1, 0.450797, 2.03218, 9.161");
+                    index_1 ("0.1, 0.415593, 1.72717, 7.178");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.536053, 0.52915, 0.529526, 0.548115, 0.575686", \
-                            "0.555965, 0.549414, 0.551062, 0.569232, 0.597194", \
-                            "0.763855, 0.756945, 0.756766, 0.771065, 0.795261", \
-                            "1.69362, 1.68152, 1.68126, 1.70569, 1.7436");
+                            "0.552427, 0.54594, 0.547477, 0.566237, 0.593664", \
+                            "0.723095, 0.716189, 0.715609, 0.730959, 0.755921", \
+                            "1.44001, 1.42889, 1.42906, 1.45237, 1.48661");
                 }
                 fall_power ("output_energy_template") {
-                    index_1 ("0.1, 0.450797, 2.03218, 9.161");
+                    index_1 ("0.1, 0.415593, 1.72717, 7.178");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.492832, 0.482891, 0.481228, 0.487543, 0.498237", \
-                            "0.532014, 0.519257, 0.51607, 0.521643, 0.531703", \
-                            "0.856888, 0.829675, 0.809815, 0.804959, 0.808574", \
-                            "2.10909, 2.09641, 2.07984, 2.07165, 2.07471");
+                            "0.525939, 0.513386, 0.510733, 0.516525, 0.526782", \
+                            "0.796639, 0.769848, 0.751577, 0.747922, 0.75229", \
+                            "1.78048, 1.76274, 1.74269, 1.73358, 1.73721");
                 }
             }
             timing () {
@@ -192,36 +192,36 @@ library ("sweep5v__ss_100C_4v50") {
                 timing_type : "falling_edge";
                 timing_sense : "non_unate";
                 cell_rise ("delay_template") {
-                    index_1 ("0.1, 0.450797, 2.03218, 9.161");
+                    index_1 ("0.1, 0.415593, 1.72717, 7.178");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.5019, 0.5952, 0.7723, 1.0687, 1.3676", \
-                            "0.623023, 0.716323, 0.893923, 1.19072, 1.48902", \
-                            "1.11866, 1.21256, 1.38916, 1.68406, 1.98036", \
-                            "2.6355, 2.7344, 2.9162, 3.2181, 3.5203");
+                            "0.609455, 0.703055, 0.880555, 1.17736, 1.47576", \
+                            "1.03601, 1.12991, 1.30661, 1.60151, 1.89831", \
+                            "2.253, 2.3508, 2.5311, 2.8309, 3.131");
                 }
                 cell_fall ("delay_template") {
-                    index_1 ("0.1, 0.450797, 2.03218, 9.161");
+                    index_1 ("0.1, 0.415593, 1.72717, 7.178");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.311133, 0.381633, 0.493533, 0.656733, 0.811633", \
-                            "0.417579, 0.488179, 0.599779, 0.762679, 0.917479", \
-                            "0.794788, 0.875388, 0.997488, 1.16759, 1.32439", \
-                            "1.89867, 2.01477, 2.18707, 2.40897, 2.60057");
+                            "0.407264, 0.477164, 0.588764, 0.751964, 0.906664", \
+                            "0.731949, 0.810049, 0.929349, 1.09725, 1.25335", \
+                            "1.62737, 1.73567, 1.89727, 2.10677, 2.28837");
                 }
                 rise_transition ("delay_template") {
-                    index_1 ("0.1, 0.450797, 2.03218, 9.161");
+                    index_1 ("0.1, 0.415593, 1.72717, 7.178");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.1471, 0.2712, 0.529, 0.9773, 1.4255", \
-                            "0.1465, 0.2709, 0.5291, 0.9747, 1.4231", \
-                            "0.1506, 0.2744, 0.5313, 0.9772, 1.4263", \
-                            "0.179, 0.2977, 0.5532, 0.9982, 1.4509");
+                            "0.1466, 0.2709, 0.5299, 0.9774, 1.4248", \
+                            "0.1495, 0.2733, 0.5304, 0.9767, 1.4241", \
+                            "0.172, 0.292, 0.5488, 0.9949, 1.4429");
                 }
                 fall_transition ("delay_template") {
-                    index_1 ("0.1, 0.450797, 2.03218, 9.161");
+                    index_1 ("0.1, 0.415593, 1.72717, 7.178");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.1108, 0.1702, 0.2837, 0.4724, 0.6645", \
-                            "0.1206, 0.1761, 0.2866, 0.4737, 0.665", \
-                            "0.1879, 0.24, 0.3385, 0.51, 0.6919", \
-                            "0.3377, 0.409, 0.5156, 0.6817, 0.8497");
+                            "0.1186, 0.1748, 0.2859, 0.4731, 0.6649", \
+                            "0.1764, 0.2277, 0.327, 0.5018, 0.6857", \
+                            "0.3081, 0.3742, 0.4769, 0.6408, 0.8109");
                 }
             }
         }
@@ -281,15 +281,15 @@ library ("sweep5v__ss_100C_4v50") {
             fall_capacitance : 0.0107478;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            max_transition : 6.517;
+            max_transition : 2.221;
             internal_power () {
                 rise_power ("input_energy_template") {
-                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
-                    values ("-0.038183, -0.0389905, -0.0407802, -0.0447668");
+                    index_1 ("0.1, 0.281093, 0.790131, 2.221");
+                    values ("-0.038183, -0.0389386, -0.039181, -0.0418823");
                 }
                 fall_power ("input_energy_template") {
-                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
-                    values ("0.065288, 0.0652057, 0.0655738, 0.0683095");
+                    index_1 ("0.1, 0.281093, 0.790131, 2.221");
+                    values ("0.065288, 0.0651991, 0.0651917, 0.0662197");
                 }
             }
         }
@@ -312,24 +312,24 @@ library ("sweep5v__ss_100C_4v50") {
                 related_pin : "CLK_N";
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 1.61944, 6.517");
-                    values ("0.297689, 0.977421, 2.6023");
+                    index_1 ("0.1, 0.790131, 2.221");
+                    values ("0.297689, 0.63539, 1.19818");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 1.61944, 6.517");
-                    values ("0.13623, 0.909753, 3.36131");
+                    index_1 ("0.1, 0.790131, 2.221");
+                    values ("0.13623, 0.499675, 1.19818");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 1.61944, 6.517");
-                    values ("-0.126139, -0.563897, 0.325288");
+                    index_1 ("0.1, 0.790131, 2.221");
+                    values ("-0.126139, -0.425649, -0.586343");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 1.61944, 6.517");
-                    values ("-0.0857747, -0.781937, -2.80367");
+                    index_1 ("0.1, 0.790131, 2.221");
+                    values ("-0.0857747, -0.413312, -1.03672");
                 }
             }
         }
@@ -342,20 +342,20 @@ library ("sweep5v__ss_100C_4v50") {
             internal_power () {
                 related_pin : "CLK_N";
                 rise_power ("output_energy_template") {
-                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
+                    index_1 ("0.1, 0.281093, 0.790131, 2.221");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.425477, 0.449885, 0.486902, 0.544487, 0.600527", \
-                            "0.424295, 0.44946, 0.488525, 0.547123, 0.603832", \
-                            "0.484152, 0.500777, 0.534032, 0.590486, 0.646541", \
-                            "0.758121, 0.786645, 0.823157, 0.871323, 0.914802");
+                            "0.423406, 0.448641, 0.487254, 0.54548, 0.601924", \
+                            "0.436628, 0.45941, 0.497926, 0.557064, 0.613923", \
+                            "0.522178, 0.536948, 0.566162, 0.619488, 0.674037");
                 }
                 fall_power ("output_energy_template") {
-                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
+                    index_1 ("0.1, 0.281093, 0.790131, 2.221");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.553712, 0.647354, 0.806357, 1.05854, 1.30849", \
-                            "0.558666, 0.651244, 0.813714, 1.06928, 1.32099", \
-                            "0.64973, 0.742328, 0.906948, 1.16752, 1.42212", \
-                            "0.979878, 1.09652, 1.28876, 1.57479, 1.84506");
+                            "0.554754, 0.647743, 0.809061, 1.06313, 1.31426", \
+                            "0.58359, 0.675387, 0.839563, 1.09763, 1.35073", \
+                            "0.694968, 0.789438, 0.956502, 1.21869, 1.47422");
                 }
             }
             timing () {
@@ -363,36 +363,36 @@ library ("sweep5v__ss_100C_4v50") {
                 timing_type : "falling_edge";
                 timing_sense : "non_unate";
                 cell_rise ("delay_template") {
-                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
+                    index_1 ("0.1, 0.281093, 0.790131, 2.221");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.6268, 0.9163, 1.4502, 2.307, 3.1519", \
-                            "0.753229, 1.04593, 1.58333, 2.44253, 3.28853", \
-                            "1.37789, 1.66609, 2.19849, 3.05609, 3.90159", \
-                            "3.4646, 3.9837, 4.7481, 5.6911, 6.523");
+                            "0.699105, 0.991005, 1.5273, 2.3857, 3.2313", \
+                            "0.943018, 1.23382, 1.77172, 2.63232, 3.47892", \
+                            "1.6767, 1.9877, 2.5178, 3.3712, 4.2147");
                 }
                 cell_fall ("delay_template") {
-                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
+                    index_1 ("0.1, 0.281093, 0.790131, 2.221");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("1.04753, 1.57863, 2.57373, 4.19833, 5.81653", \
-                            "1.12854, 1.65784, 2.66074, 4.29434, 5.91804", \
-                            "1.43443, 1.96463, 2.97053, 4.61133, 6.23993", \
-                            "1.99983, 2.65013, 3.78563, 5.53393, 7.21433");
+                            "1.09618, 1.62648, 2.62718, 4.25728, 5.87928", \
+                            "1.23539, 1.76249, 2.76789, 4.40639, 6.03299", \
+                            "1.54563, 2.08903, 3.10083, 4.74573, 6.37643");
                 }
                 rise_transition ("delay_template") {
-                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
+                    index_1 ("0.1, 0.281093, 0.790131, 2.221");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.4509, 0.7605, 1.3534, 2.3178, 3.2691", \
-                            "0.4514, 0.7607, 1.3536, 2.3179, 3.2691", \
-                            "0.5338, 0.7899, 1.3574, 2.3183, 3.2692", \
-                            "1.1384, 1.4452, 1.8932, 2.5828, 3.376");
+                            "0.451, 0.7605, 1.3535, 2.3179, 3.2692", \
+                            "0.4567, 0.7627, 1.3537, 2.3179, 3.2691", \
+                            "0.6261, 0.8506, 1.3688, 2.3183, 3.2697");
                 }
                 fall_transition ("delay_template") {
-                    index_1 ("0.1, 0.402423, 1.61944, 6.517");
+                    index_1 ("0.1, 0.281093, 0.790131, 2.221");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.7135, 1.3041, 2.4869, 4.4552, 6.4236", \
-                            "0.7155, 1.3075, 2.4918, 4.4589, 6.4287", \
-                            "0.735, 1.3139, 2.489, 4.4572, 6.4284", \
-                            "0.8322, 1.3912, 2.5537, 4.5006, 6.4472");
+                            "0.7158, 1.3065, 2.4896, 4.4582, 6.4273", \
+                            "0.717, 1.3069, 2.492, 4.4591, 6.4303", \
+                            "0.7459, 1.3227, 2.4908, 4.4583, 6.4274");
                 }
             }
         }

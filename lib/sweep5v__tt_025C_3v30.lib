@@ -27,7 +27,7 @@ library ("sweep5v__tt_025C_3v30") {
     slew_upper_threshold_pct_rise : 80;
     slew_upper_threshold_pct_fall : 80;
     slew_derate_from_library : 1;
-    default_max_transition : 14.779;
+    default_max_transition : 4.204;
     operating_conditions ("tt_025C_3v30") {
         process : 1;
         temperature : 25;
@@ -38,22 +38,22 @@ library ("sweep5v__tt_025C_3v30") {
     lu_table_template ("delay_template") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("0.1, 0.578956, 3.3519, 19.406");
+        index_1 ("0.1, 0.547726, 3.00004, 16.432");
         index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
     }
     lu_table_template ("constraint_template") {
         variable_1 : "related_pin_transition";
-        index_1 ("0.1, 3.3519, 19.406");
+        index_1 ("0.1, 3.00004, 16.432");
     }
     power_lut_template ("output_energy_template") {
         variable_1 : "input_transition_time";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("0.1, 0.578956, 3.3519, 19.406");
+        index_1 ("0.1, 0.547726, 3.00004, 16.432");
         index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
     }
     power_lut_template ("input_energy_template") {
         variable_1 : "input_transition_time";
-        index_1 ("0.1, 0.578956, 3.3519, 19.406");
+        index_1 ("0.1, 0.547726, 3.00004, 16.432");
     }
     cell ("sweep5v_flop_r") {
         area : 110.592;
@@ -110,15 +110,15 @@ library ("sweep5v__tt_025C_3v30") {
             fall_capacitance : 0.0113492;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            max_transition : 19.406;
+            max_transition : 16.432;
             internal_power () {
                 rise_power ("input_energy_template") {
-                    index_1 ("0.1, 0.578956, 3.3519, 19.406");
-                    values ("-0.0115492, -0.0111217, 0.0459317, 0.440976");
+                    index_1 ("0.1, 0.547726, 3.00004, 16.432");
+                    values ("-0.0115492, -0.0113925, 0.0378619, 0.366506");
                 }
                 fall_power ("input_energy_template") {
-                    index_1 ("0.1, 0.578956, 3.3519, 19.406");
-                    values ("0.10834, 0.114091, 0.175341, 0.570396");
+                    index_1 ("0.1, 0.547726, 3.00004, 16.432");
+                    values ("0.10834, 0.113374, 0.167197, 0.495988");
                 }
             }
         }
@@ -141,24 +141,24 @@ library ("sweep5v__tt_025C_3v30") {
                 related_pin : "CLK_N";
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 3.3519, 19.406");
-                    values ("0.0201823, 0.0516919, -0.984639");
+                    index_1 ("0.1, 3.00004, 16.432");
+                    values ("0.0201823, 0.0585941, -0.727435");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 3.3519, 19.406");
-                    values ("0.161458, 1.96429, 10.5028");
+                    index_1 ("0.1, 3.00004, 16.432");
+                    values ("0.161458, 1.77736, 8.95061");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 3.3519, 19.406");
-                    values ("0.0201823, 0.32049, 4.1209");
+                    index_1 ("0.1, 3.00004, 16.432");
+                    values ("0.0201823, 0.273439, 3.19439");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 3.3519, 19.406");
-                    values ("-0.111003, -1.93328, -10.3934");
+                    index_1 ("0.1, 3.00004, 16.432");
+                    values ("-0.111003, -1.73829, -8.88736");
                 }
             }
         }
@@ -171,20 +171,20 @@ library ("sweep5v__tt_025C_3v30") {
             internal_power () {
                 related_pin : "CLK_N";
                 rise_power ("output_energy_template") {
-                    index_1 ("0.1, 0.578956, 3.3519, 19.406");
+                    index_1 ("0.1, 0.547726, 3.00004, 16.432");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.261315, 0.259032, 0.259837, 0.266819, 0.278068", \
-                            "0.271094, 0.269675, 0.270843, 0.278122, 0.288937", \
-                            "0.382326, 0.380324, 0.381554, 0.388344, 0.397303", \
-                            "1.02408, 1.0204, 1.02202, 1.03474, 1.05286");
+                            "0.27004, 0.268522, 0.269863, 0.276764, 0.287788", \
+                            "0.368095, 0.36617, 0.367578, 0.373678, 0.38346", \
+                            "0.906712, 0.903299, 0.904943, 0.917294, 0.934696");
                 }
                 fall_power ("output_energy_template") {
-                    index_1 ("0.1, 0.578956, 3.3519, 19.406");
+                    index_1 ("0.1, 0.547726, 3.00004, 16.432");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.247728, 0.24697, 0.247796, 0.249676, 0.252484", \
-                            "0.260466, 0.257992, 0.258839, 0.260863, 0.263581", \
-                            "0.427726, 0.41513, 0.40883, 0.407819, 0.409158", \
-                            "1.28204, 1.27446, 1.26604, 1.26141, 1.26232");
+                            "0.258886, 0.256511, 0.25745, 0.259564, 0.262099", \
+                            "0.406753, 0.39444, 0.388615, 0.387848, 0.389472", \
+                            "1.13173, 1.12283, 1.11323, 1.10883, 1.1101");
                 }
             }
             timing () {
@@ -192,36 +192,36 @@ library ("sweep5v__tt_025C_3v30") {
                 timing_type : "falling_edge";
                 timing_sense : "non_unate";
                 cell_rise ("delay_template") {
-                    index_1 ("0.1, 0.578956, 3.3519, 19.406");
+                    index_1 ("0.1, 0.547726, 3.00004, 16.432");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.5548, 0.6574, 0.8538, 1.1816, 1.5094", \
-                            "0.729532, 0.833232, 1.02943, 1.35743, 1.68553", \
-                            "1.50327, 1.60787, 1.80447, 2.13147, 2.45847", \
-                            "4.5635, 4.6801, 4.8838, 5.2191, 5.5533");
+                            "0.717454, 0.820754, 1.01775, 1.34545, 1.67325", \
+                            "1.4199, 1.5243, 1.7203, 2.048, 2.375", \
+                            "4.0457, 4.1604, 4.3628, 4.697, 5.0298");
                 }
                 cell_fall ("delay_template") {
-                    index_1 ("0.1, 0.578956, 3.3519, 19.406");
+                    index_1 ("0.1, 0.547726, 3.00004, 16.432");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.334733, 0.405533, 0.515533, 0.673133, 0.822033", \
-                            "0.489485, 0.560885, 0.671585, 0.829585, 0.978085", \
-                            "1.10486, 1.19276, 1.32066, 1.49186, 1.64446", \
-                            "3.49297, 3.62807, 3.82727, 4.07557, 4.28287");
+                            "0.480308, 0.551108, 0.661708, 0.819708, 0.967708", \
+                            "1.03754, 1.12344, 1.24864, 1.41724, 1.56894", \
+                            "3.09603, 3.22513, 3.41393, 3.65283, 3.85003");
                 }
                 rise_transition ("delay_template") {
-                    index_1 ("0.1, 0.578956, 3.3519, 19.406");
+                    index_1 ("0.1, 0.547726, 3.00004, 16.432");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.1496, 0.2802, 0.5576, 1.0295, 1.5073", \
-                            "0.149, 0.2799, 0.5566, 1.0315, 1.5077", \
-                            "0.1561, 0.2842, 0.5583, 1.0342, 1.5086", \
-                            "0.1936, 0.3181, 0.5825, 1.0554, 1.5328");
+                            "0.149, 0.2798, 0.5574, 1.0332, 1.5085", \
+                            "0.1551, 0.2838, 0.5578, 1.0311, 1.5058", \
+                            "0.1883, 0.3129, 0.578, 1.0484, 1.5299");
                 }
                 fall_transition ("delay_template") {
-                    index_1 ("0.1, 0.578956, 3.3519, 19.406");
+                    index_1 ("0.1, 0.547726, 3.00004, 16.432");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.1055, 0.1643, 0.2722, 0.4496, 0.6305", \
-                            "0.1166, 0.1722, 0.2766, 0.4512, 0.6311", \
-                            "0.1972, 0.2498, 0.3438, 0.5019, 0.6682", \
-                            "0.3849, 0.4655, 0.581, 0.7395, 0.8946");
+                            "0.1151, 0.1705, 0.2757, 0.451, 0.6308", \
+                            "0.1887, 0.2401, 0.3352, 0.4948, 0.6633", \
+                            "0.3627, 0.4392, 0.5491, 0.7086, 0.8635");
                 }
             }
         }
@@ -281,15 +281,15 @@ library ("sweep5v__tt_025C_3v30") {
             fall_capacitance : 0.0108026;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            max_transition : 14.779;
+            max_transition : 4.204;
             internal_power () {
                 rise_power ("input_energy_template") {
-                    index_1 ("0.1, 0.528707, 2.79531, 14.779");
-                    values ("-0.0145997, -0.015724, -0.0193362, -0.0209224");
+                    index_1 ("0.1, 0.347713, 1.20904, 4.204");
+                    values ("-0.0145997, -0.0152883, -0.0173751, -0.019998");
                 }
                 fall_power ("input_energy_template") {
-                    index_1 ("0.1, 0.528707, 2.79531, 14.779");
-                    values ("0.034216, 0.0343359, 0.0357937, 0.0371466");
+                    index_1 ("0.1, 0.347713, 1.20904, 4.204");
+                    values ("0.034216, 0.0343621, 0.0347722, 0.036304");
                 }
             }
         }
@@ -312,24 +312,24 @@ library ("sweep5v__tt_025C_3v30") {
                 related_pin : "CLK_N";
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 2.79531, 14.779");
-                    values ("0.383464, 1.83933, 7.61048");
+                    index_1 ("0.1, 1.20904, 4.204");
+                    values ("0.383464, 1.0002, 2.54438");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 2.79531, 14.779");
-                    values ("0.156413, 1.73557, 8.24709");
+                    index_1 ("0.1, 1.20904, 4.204");
+                    values ("0.156413, 0.822079, 2.52093");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 2.79531, 14.779");
-                    values ("-0.0908203, -0.848922, 0.781304");
+                    index_1 ("0.1, 1.20904, 4.204");
+                    values ("-0.0908203, -0.479546, -1.04355");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 2.79531, 14.779");
-                    values ("-0.0958659, -1.55636, -7.5526");
+                    index_1 ("0.1, 1.20904, 4.204");
+                    values ("-0.0958659, -0.72617, -2.2747");
                 }
             }
         }
@@ -342,20 +342,20 @@ library ("sweep5v__tt_025C_3v30") {
             internal_power () {
                 related_pin : "CLK_N";
                 rise_power ("output_energy_template") {
-                    index_1 ("0.1, 0.528707, 2.79531, 14.779");
+                    index_1 ("0.1, 0.347713, 1.20904, 4.204");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.234864, 0.257224, 0.292751, 0.347247, 0.397728", \
-                            "0.235651, 0.258036, 0.294713, 0.350403, 0.401473", \
-                            "0.28486, 0.301843, 0.335186, 0.390462, 0.442197", \
-                            "0.586394, 0.611359, 0.64372, 0.686896, 0.728821");
+                            "0.234423, 0.256892, 0.293282, 0.348553, 0.399381", \
+                            "0.246704, 0.267505, 0.304034, 0.360435, 0.41209", \
+                            "0.322156, 0.337236, 0.367721, 0.420799, 0.471639");
                 }
                 fall_power ("output_energy_template") {
-                    index_1 ("0.1, 0.528707, 2.79531, 14.779");
+                    index_1 ("0.1, 0.347713, 1.20904, 4.204");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.3059, 0.35128, 0.427432, 0.549961, 0.672487", \
-                            "0.310448, 0.355317, 0.43426, 0.559147, 0.682742", \
-                            "0.418382, 0.460559, 0.540396, 0.668159, 0.793712", \
-                            "0.911158, 0.972554, 1.08083, 1.23772, 1.38264");
+                            "0.306513, 0.351608, 0.429567, 0.553462, 0.676639", \
+                            "0.341137, 0.384416, 0.463787, 0.590048, 0.71454", \
+                            "0.483062, 0.525868, 0.608501, 0.738997, 0.866048");
                 }
             }
             timing () {
@@ -363,36 +363,36 @@ library ("sweep5v__tt_025C_3v30") {
                 timing_type : "falling_edge";
                 timing_sense : "non_unate";
                 cell_rise ("delay_template") {
-                    index_1 ("0.1, 0.528707, 2.79531, 14.779");
+                    index_1 ("0.1, 0.347713, 1.20904, 4.204");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("1.0897, 1.6483, 2.6802, 4.3386, 5.9709", \
-                            "1.292, 1.855, 2.8957, 4.5608, 6.1966", \
-                            "2.73147, 3.26867, 4.29497, 5.96067, 7.60137", \
-                            "10.2778, 11.0903, 12.2833, 13.9006, 15.4917");
+                            "1.19745, 1.75945, 2.79725, 4.46065, 6.09465", \
+                            "1.69798, 2.25378, 3.29558, 4.96608, 6.60568", \
+                            "3.6725, 4.2019, 5.2139, 6.868, 8.5043");
                 }
                 cell_fall ("delay_template") {
-                    index_1 ("0.1, 0.528707, 2.79531, 14.779");
+                    index_1 ("0.1, 0.347713, 1.20904, 4.204");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("1.12353, 1.64043, 2.60733, 4.19443, 5.77883", \
-                            "1.27705, 1.79265, 2.77125, 4.36985, 5.96075", \
-                            "2.16857, 2.67587, 3.65447, 5.26147, 6.85877", \
-                            "5.51723, 6.18433, 7.39633, 9.23493, 10.9789");
+                            "1.2089, 1.7254, 2.7003, 4.2949, 5.8839", \
+                            "1.56272, 2.07092, 3.05052, 4.65422, 6.24872", \
+                            "2.64223, 3.15853, 4.15853, 5.77863, 7.38243");
                 }
                 rise_transition ("delay_template") {
-                    index_1 ("0.1, 0.528707, 2.79531, 14.779");
+                    index_1 ("0.1, 0.347713, 1.20904, 4.204");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.7762, 1.3059, 2.3086, 3.9275, 5.5194", \
-                            "0.7758, 1.3057, 2.3075, 3.9269, 5.5198", \
-                            "0.7894, 1.3085, 2.3081, 3.9265, 5.5198", \
-                            "1.4832, 1.956, 2.6773, 4.0089, 5.526");
+                            "0.776, 1.3063, 2.3085, 3.9272, 5.5202", \
+                            "0.7766, 1.3059, 2.3085, 3.9262, 5.5197", \
+                            "0.853, 1.3186, 2.3103, 3.9265, 5.5201");
                 }
                 fall_transition ("delay_template") {
-                    index_1 ("0.1, 0.528707, 2.79531, 14.779");
+                    index_1 ("0.1, 0.347713, 1.20904, 4.204");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.6663, 1.2189, 2.327, 4.1658, 6.0083", \
-                            "0.6683, 1.2208, 2.3311, 4.1713, 6.0141", \
-                            "0.6912, 1.233, 2.3319, 4.1716, 6.0142", \
-                            "0.7765, 1.3127, 2.4137, 4.25, 6.0838");
+                            "0.6677, 1.2202, 2.3307, 4.1693, 6.0133", \
+                            "0.6693, 1.2211, 2.3311, 4.1724, 6.0158", \
+                            "0.7046, 1.2494, 2.344, 4.1711, 6.0138");
                 }
             }
         }

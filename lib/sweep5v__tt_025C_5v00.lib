@@ -27,7 +27,7 @@ library ("sweep5v__tt_025C_5v00") {
     slew_upper_threshold_pct_rise : 80;
     slew_upper_threshold_pct_fall : 80;
     slew_derate_from_library : 1;
-    default_max_transition : 4.535;
+    default_max_transition : 1.56;
     operating_conditions ("tt_025C_5v00") {
         process : 1;
         temperature : 25;
@@ -38,22 +38,22 @@ library ("sweep5v__tt_025C_5v00") {
     lu_table_template ("delay_template") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("0.1, 0.409124, 1.67382, 6.848");
+        index_1 ("0.1, 0.373155, 1.39245, 5.196");
         index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
     }
     lu_table_template ("constraint_template") {
         variable_1 : "related_pin_transition";
-        index_1 ("0.1, 1.67382, 6.848");
+        index_1 ("0.1, 1.39245, 5.196");
     }
     power_lut_template ("output_energy_template") {
         variable_1 : "input_transition_time";
         variable_2 : "total_output_net_capacitance";
-        index_1 ("0.1, 0.409124, 1.67382, 6.848");
+        index_1 ("0.1, 0.373155, 1.39245, 5.196");
         index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
     }
     power_lut_template ("input_energy_template") {
         variable_1 : "input_transition_time";
-        index_1 ("0.1, 0.409124, 1.67382, 6.848");
+        index_1 ("0.1, 0.373155, 1.39245, 5.196");
     }
     cell ("sweep5v_flop_r") {
         area : 110.592;
@@ -110,15 +110,15 @@ library ("sweep5v__tt_025C_5v00") {
             fall_capacitance : 0.0114462;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            max_transition : 6.848;
+            max_transition : 5.196;
             internal_power () {
                 rise_power ("input_energy_template") {
-                    index_1 ("0.1, 0.409124, 1.67382, 6.848");
-                    values ("-0.0289413, -0.00913771, 0.156359, 0.919633");
+                    index_1 ("0.1, 0.373155, 1.39245, 5.196");
+                    values ("-0.0289413, -0.0128187, 0.116879, 0.672089");
                 }
                 fall_power ("input_energy_template") {
-                    index_1 ("0.1, 0.409124, 1.67382, 6.848");
-                    values ("0.254333, 0.286289, 0.463005, 1.23271");
+                    index_1 ("0.1, 0.373155, 1.39245, 5.196");
+                    values ("0.254333, 0.281719, 0.422539, 0.984063");
                 }
             }
         }
@@ -141,24 +141,24 @@ library ("sweep5v__tt_025C_5v00") {
                 related_pin : "CLK_N";
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 1.67382, 6.848");
-                    values ("0.0100911, -0.167357, -1.08995");
+                    index_1 ("0.1, 1.39245, 5.196");
+                    values ("0.0100911, -0.121536, -0.773711");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 1.67382, 6.848");
-                    values ("0.116048, 0.836784, 3.23779");
+                    index_1 ("0.1, 1.39245, 5.196");
+                    values ("0.116048, 0.707768, 2.46787");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 1.67382, 6.848");
-                    values ("0.0252279, 0.540106, 3.62247");
+                    index_1 ("0.1, 1.39245, 5.196");
+                    values ("0.0252279, 0.414652, 2.58793");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 1.67382, 6.848");
-                    values ("-0.0807292, -0.783535, -3.14161");
+                    index_1 ("0.1, 1.39245, 5.196");
+                    values ("-0.0807292, -0.657724, -2.40117");
                 }
             }
         }
@@ -171,20 +171,20 @@ library ("sweep5v__tt_025C_5v00") {
             internal_power () {
                 related_pin : "CLK_N";
                 rise_power ("output_energy_template") {
-                    index_1 ("0.1, 0.409124, 1.67382, 6.848");
+                    index_1 ("0.1, 0.373155, 1.39245, 5.196");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.678752, 0.670576, 0.673632, 0.701076, 0.738181", \
-                            "0.727639, 0.720297, 0.723998, 0.751484, 0.788141", \
-                            "1.06393, 1.05463, 1.05645, 1.07615, 1.10792", \
-                            "2.38085, 2.36663, 2.3689, 2.40598, 2.4569");
+                            "0.719536, 0.711929, 0.716231, 0.743703, 0.780455", \
+                            "0.988716, 0.980113, 0.980968, 1.00327, 1.03336", \
+                            "1.96865, 1.95562, 1.95847, 1.99382, 2.04151");
                 }
                 fall_power ("output_energy_template") {
-                    index_1 ("0.1, 0.409124, 1.67382, 6.848");
+                    index_1 ("0.1, 0.373155, 1.39245, 5.196");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.620358, 0.605659, 0.604092, 0.614904, 0.631677", \
-                            "0.710838, 0.689761, 0.683703, 0.69137, 0.706459", \
-                            "1.21779, 1.18225, 1.15465, 1.14655, 1.15226", \
-                            "2.96429, 2.95413, 2.93641, 2.92768, 2.93358");
+                            "0.69673, 0.677168, 0.671742, 0.680171, 0.695522", \
+                            "1.10924, 1.0738, 1.04766, 1.04146, 1.04777", \
+                            "2.43329, 2.41471, 2.39039, 2.37896, 2.38377");
                 }
             }
             timing () {
@@ -192,36 +192,36 @@ library ("sweep5v__tt_025C_5v00") {
                 timing_type : "falling_edge";
                 timing_sense : "non_unate";
                 cell_rise ("delay_template") {
-                    index_1 ("0.1, 0.409124, 1.67382, 6.848");
+                    index_1 ("0.1, 0.373155, 1.39245, 5.196");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.3735, 0.4427, 0.5767, 0.8032, 1.0313", \
-                            "0.486073, 0.555573, 0.689673, 0.916273, 1.14427", \
-                            "0.894038, 0.963538, 1.09664, 1.32124, 1.54714", \
-                            "2.097, 2.1694, 2.3057, 2.5343, 2.7639");
+                            "0.472035, 0.541435, 0.675935, 0.902435, 1.13043", \
+                            "0.813529, 0.882829, 1.01633, 1.24093, 1.46743", \
+                            "1.7424, 1.8138, 1.9493, 2.1768, 2.4049");
                 }
                 cell_fall ("delay_template") {
-                    index_1 ("0.1, 0.409124, 1.67382, 6.848");
+                    index_1 ("0.1, 0.373155, 1.39245, 5.196");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.234933, 0.287733, 0.372633, 0.497433, 0.616833", \
-                            "0.330918, 0.384018, 0.468718, 0.593118, 0.712018", \
-                            "0.643543, 0.704543, 0.797243, 0.927343, 1.04784", \
-                            "1.52547, 1.61217, 1.73987, 1.90647, 2.05207");
+                            "0.320286, 0.373086, 0.457686, 0.582086, 0.700986", \
+                            "0.582227, 0.641127, 0.731327, 0.859327, 0.978727", \
+                            "1.2703, 1.3503, 1.4691, 1.6258, 1.7636");
                 }
                 rise_transition ("delay_template") {
-                    index_1 ("0.1, 0.409124, 1.67382, 6.848");
+                    index_1 ("0.1, 0.373155, 1.39245, 5.196");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.1066, 0.2, 0.395, 0.7313, 1.068", \
-                            "0.1067, 0.1999, 0.3959, 0.7314, 1.068", \
-                            "0.11, 0.2025, 0.3973, 0.7321, 1.0683", \
-                            "0.1289, 0.2175, 0.4108, 0.7474, 1.0861");
+                            "0.1064, 0.1998, 0.3954, 0.7312, 1.0657", \
+                            "0.1088, 0.2016, 0.3964, 0.7317, 1.0676", \
+                            "0.1239, 0.2131, 0.408, 0.743, 1.0818");
                 }
                 fall_transition ("delay_template") {
-                    index_1 ("0.1, 0.409124, 1.67382, 6.848");
+                    index_1 ("0.1, 0.373155, 1.39245, 5.196");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.0826, 0.1264, 0.2113, 0.3532, 0.4985", \
-                            "0.0935, 0.1347, 0.2155, 0.3552, 0.4993", \
-                            "0.1474, 0.186, 0.2578, 0.3857, 0.521", \
-                            "0.2569, 0.3113, 0.3917, 0.5152, 0.6418");
+                            "0.0918, 0.1331, 0.2147, 0.3544, 0.4991", \
+                            "0.1367, 0.175, 0.2476, 0.3775, 0.5149", \
+                            "0.2312, 0.2811, 0.3571, 0.4784, 0.606");
                 }
             }
         }
@@ -281,15 +281,15 @@ library ("sweep5v__tt_025C_5v00") {
             fall_capacitance : 0.0108479;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            max_transition : 4.535;
+            max_transition : 1.56;
             internal_power () {
                 rise_power ("input_energy_template") {
-                    index_1 ("0.1, 0.356609, 1.2717, 4.535");
-                    values ("-0.0478581, -0.0485215, -0.051589, -0.0566296");
+                    index_1 ("0.1, 0.249867, 0.624333, 1.56");
+                    values ("-0.0478581, -0.0484836, -0.0488281, -0.0527001");
                 }
                 fall_power ("input_energy_template") {
-                    index_1 ("0.1, 0.356609, 1.2717, 4.535");
-                    values ("0.0818935, 0.0816318, 0.0818455, 0.085293");
+                    index_1 ("0.1, 0.249867, 0.624333, 1.56");
+                    values ("0.0818935, 0.0818524, 0.0809606, 0.0824602");
                 }
             }
         }
@@ -312,24 +312,24 @@ library ("sweep5v__tt_025C_5v00") {
                 related_pin : "CLK_N";
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 1.2717, 4.535");
-                    values ("0.211914, 0.660501, 1.55753");
+                    index_1 ("0.1, 0.624333, 1.56");
+                    values ("0.211914, 0.436525, 0.749609");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 1.2717, 4.535");
-                    values ("0.111003, 0.660501, 2.17073");
+                    index_1 ("0.1, 0.624333, 1.56");
+                    values ("0.111003, 0.359838, 0.786719");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 1.2717, 4.535");
-                    values ("-0.0958659, -0.354585, 0.294336");
+                    index_1 ("0.1, 0.624333, 1.56");
+                    values ("-0.0958659, -0.283151, -0.35625");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 1.2717, 4.535");
-                    values ("-0.0756836, -0.563164, -1.82734");
+                    index_1 ("0.1, 0.624333, 1.56");
+                    values ("-0.0756836, -0.300848, -0.682813");
                 }
             }
         }
@@ -342,20 +342,20 @@ library ("sweep5v__tt_025C_5v00") {
             internal_power () {
                 related_pin : "CLK_N";
                 rise_power ("output_energy_template") {
-                    index_1 ("0.1, 0.356609, 1.2717, 4.535");
+                    index_1 ("0.1, 0.249867, 0.624333, 1.56");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.529133, 0.561729, 0.611802, 0.685657, 0.761442", \
-                            "0.531443, 0.563024, 0.614466, 0.689926, 0.766615", \
-                            "0.631656, 0.649716, 0.68867, 0.757128, 0.830919", \
-                            "0.988267, 1.02565, 1.07149, 1.12761, 1.18241");
+                            "0.527854, 0.560647, 0.612061, 0.686969, 0.763181", \
+                            "0.553546, 0.580373, 0.629444, 0.7045, 0.780802", \
+                            "0.667772, 0.684978, 0.720157, 0.784572, 0.856544");
                 }
                 fall_power ("output_energy_template") {
-                    index_1 ("0.1, 0.356609, 1.2717, 4.535");
+                    index_1 ("0.1, 0.249867, 0.624333, 1.56");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.710885, 0.839812, 1.06205, 1.41275, 1.75992", \
-                            "0.728103, 0.855117, 1.08192, 1.4375, 1.78736", \
-                            "0.876503, 1.00587, 1.2354, 1.5967, 1.95", \
-                            "1.33772, 1.50629, 1.77582, 2.17265, 2.54813");
+                            "0.717064, 0.844896, 1.07024, 1.4241, 1.77287", \
+                            "0.768941, 0.895306, 1.12307, 1.48115, 1.8323", \
+                            "0.922267, 1.05377, 1.28562, 1.64887, 2.00305");
                 }
             }
             timing () {
@@ -363,36 +363,36 @@ library ("sweep5v__tt_025C_5v00") {
                 timing_type : "falling_edge";
                 timing_sense : "non_unate";
                 cell_rise ("delay_template") {
-                    index_1 ("0.1, 0.356609, 1.2717, 4.535");
+                    index_1 ("0.1, 0.249867, 0.624333, 1.56");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.447, 0.651, 1.0271, 1.6307, 2.2259", \
-                            "0.557432, 0.761932, 1.14003, 1.74523, 2.34133", \
-                            "1.02925, 1.23115, 1.60085, 2.20095, 2.79475", \
-                            "2.4156, 2.7665, 3.2891, 3.9433, 4.5232");
+                            "0.508401, 0.713401, 1.0911, 1.6958, 2.2915", \
+                            "0.691101, 0.892501, 1.2692, 1.8743, 2.4703", \
+                            "1.1703, 1.385, 1.7532, 2.3502, 2.9425");
                 }
                 cell_fall ("delay_template") {
-                    index_1 ("0.1, 0.356609, 1.2717, 4.535");
+                    index_1 ("0.1, 0.249867, 0.624333, 1.56");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.738033, 1.09693, 1.76813, 2.86183, 3.94953", \
-                            "0.809529, 1.16663, 1.84293, 2.94303, 4.03463", \
-                            "1.06025, 1.42295, 2.10145, 3.20615, 4.30065", \
-                            "1.54037, 2.00157, 2.77787, 3.96057, 5.09327");
+                            "0.778789, 1.13679, 1.81159, 2.90969, 4.00009", \
+                            "0.890312, 1.24611, 1.92311, 3.02541, 4.11841", \
+                            "1.1235, 1.4925, 2.1749, 3.2817, 4.3776");
                 }
                 rise_transition ("delay_template") {
-                    index_1 ("0.1, 0.356609, 1.2717, 4.535");
+                    index_1 ("0.1, 0.249867, 0.624333, 1.56");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.3151, 0.5298, 0.944, 1.6179, 2.2894", \
-                            "0.3164, 0.5305, 0.944, 1.6183, 2.2894", \
-                            "0.3961, 0.5659, 0.9492, 1.6187, 2.2894", \
-                            "0.7848, 1.0021, 1.3233, 1.8132, 2.3718");
+                            "0.3156, 0.53, 0.944, 1.6182, 2.2888", \
+                            "0.3217, 0.5324, 0.9445, 1.6193, 2.2892", \
+                            "0.4412, 0.5983, 0.9586, 1.6194, 2.2892");
                 }
                 fall_transition ("delay_template") {
-                    index_1 ("0.1, 0.356609, 1.2717, 4.535");
+                    index_1 ("0.1, 0.249867, 0.624333, 1.56");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.4718, 0.8525, 1.6222, 2.8959, 4.1717", \
-                            "0.4728, 0.8547, 1.6212, 2.8993, 4.1744", \
-                            "0.4882, 0.8611, 1.6219, 2.9001, 4.1725", \
-                            "0.5618, 0.9152, 1.664, 2.923, 4.1838");
+                            "0.4726, 0.8529, 1.6208, 2.8993, 4.1727", \
+                            "0.4737, 0.8548, 1.6214, 2.901, 4.1746", \
+                            "0.4948, 0.8657, 1.6247, 2.8988, 4.1734");
                 }
             }
         }
@@ -452,15 +452,15 @@ library ("sweep5v__tt_025C_5v00") {
             fall_capacitance : 0.01083;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            max_transition : 22.05;
+            max_transition : 18.084;
             internal_power () {
                 rise_power ("input_energy_template") {
-                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
-                    values ("-0.0208412, 0.0132955, 0.432784, 3.2027");
+                    index_1 ("0.1, 0.565499, 3.19789, 18.084");
+                    values ("-0.0208412, 0.00904981, 0.367036, 2.60116");
                 }
                 fall_power ("input_energy_template") {
-                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
-                    values ("0.282248, 0.341983, 0.777035, 3.56084");
+                    index_1 ("0.1, 0.565499, 3.19789, 18.084");
+                    values ("0.282248, 0.33677, 0.710314, 2.95826");
                 }
             }
         }
@@ -483,24 +483,24 @@ library ("sweep5v__tt_025C_5v00") {
                 related_pin : "CLK_N";
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 3.64983, 22.05");
-                    values ("0.161458, 1.3962, 7.37964");
+                    index_1 ("0.1, 3.19789, 18.084");
+                    values ("0.161458, 1.25088, 6.074");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 3.64983, 22.05");
-                    values ("0.105957, 2.00231, 11.2529");
+                    index_1 ("0.1, 3.19789, 18.084");
+                    values ("0.105957, 1.77544, 9.26543");
                 }
             }
             timing () {
                 related_pin : "CLK_N";
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
-                    index_1 ("0.1, 3.64983, 22.05");
-                    values ("-0.146322, -0.270582, -1.63086");
+                    index_1 ("0.1, 3.19789, 18.084");
+                    values ("-0.146322, -0.272368, -1.26971");
                 }
                 fall_constraint ("constraint_template") {
-                    index_1 ("0.1, 3.64983, 22.05");
-                    values ("-0.0857747, -1.73173, -10.356");
+                    index_1 ("0.1, 3.19789, 18.084");
+                    values ("-0.0857747, -1.52324, -8.51047");
                 }
             }
         }
@@ -513,20 +513,20 @@ library ("sweep5v__tt_025C_5v00") {
             internal_power () {
                 related_pin : "CLK_N";
                 rise_power ("output_energy_template") {
-                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_1 ("0.1, 0.565499, 3.19789, 18.084");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.826933, 0.878426, 0.970799, 1.11321, 1.25081", \
-                            "0.88931, 0.940948, 1.03242, 1.17663, 1.31346", \
-                            "1.41634, 1.47147, 1.56528, 1.71243, 1.85247", \
-                            "4.50791, 4.59148, 4.7099, 4.87333, 5.02095");
+                            "0.882927, 0.934361, 1.02638, 1.16936, 1.30682", \
+                            "1.33754, 1.39222, 1.48609, 1.63229, 1.76869", \
+                            "3.85266, 3.93103, 4.04419, 4.20263, 4.34867");
                 }
                 fall_power ("output_energy_template") {
-                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_1 ("0.1, 0.565499, 3.19789, 18.084");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.789913, 0.87462, 1.03364, 1.28857, 1.54077", \
-                            "0.863137, 0.94658, 1.10515, 1.36095, 1.61359", \
-                            "1.54167, 1.63408, 1.79811, 2.05543, 2.30715", \
-                            "5.48618, 5.68778, 6.02011, 6.48589, 6.89665");
+                            "0.854921, 0.939216, 1.09748, 1.35343, 1.6059", \
+                            "1.43757, 1.52604, 1.68747, 1.94255, 2.19422", \
+                            "4.64897, 4.83308, 5.13949, 5.57013, 5.95398");
                 }
             }
             timing () {
@@ -534,36 +534,36 @@ library ("sweep5v__tt_025C_5v00") {
                 timing_type : "falling_edge";
                 timing_sense : "non_unate";
                 cell_rise ("delay_template") {
-                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_1 ("0.1, 0.565499, 3.19789, 18.084");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.4838, 0.5685, 0.727, 0.9839, 1.2382", \
-                            "0.664565, 0.749665, 0.908265, 1.16536, 1.41986", \
-                            "1.54359, 1.63659, 1.79949, 2.05989, 2.31629", \
-                            "5.3397, 5.4982, 5.7094, 6.0021, 6.2763");
+                            "0.650661, 0.735561, 0.894161, 1.15136, 1.40566", \
+                            "1.42875, 1.52005, 1.68225, 1.94215, 2.19785", \
+                            "4.5837, 4.7285, 4.9282, 5.213, 5.4833");
                 }
                 cell_fall ("delay_template") {
-                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_1 ("0.1, 0.565499, 3.19789, 18.084");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.572033, 0.687033, 0.900133, 1.24373, 1.58463", \
-                            "0.763058, 0.878258, 1.09076, 1.43496, 1.77646", \
-                            "1.77908, 1.91238, 2.14208, 2.49478, 2.83908", \
-                            "6.6541, 6.9077, 7.3316, 7.9298, 8.4602");
+                            "0.747456, 0.863056, 1.07576, 1.41986, 1.76106", \
+                            "1.63957, 1.76837, 1.99307, 2.34247, 2.68687", \
+                            "5.6486, 5.884, 6.2772, 6.8357, 7.3328");
                 }
                 rise_transition ("delay_template") {
-                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_1 ("0.1, 0.565499, 3.19789, 18.084");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.1252, 0.2247, 0.4325, 0.7826, 1.1337", \
-                            "0.1262, 0.2257, 0.433, 0.7822, 1.1335", \
-                            "0.1462, 0.2357, 0.4373, 0.7845, 1.1371", \
-                            "0.2326, 0.3034, 0.4735, 0.8021, 1.1504");
+                            "0.126, 0.2254, 0.4326, 0.7828, 1.1339", \
+                            "0.143, 0.2339, 0.4363, 0.7862, 1.1334", \
+                            "0.2168, 0.2889, 0.4636, 0.7975, 1.1489");
                 }
                 fall_transition ("delay_template") {
-                    index_1 ("0.1, 0.604138, 3.64983, 22.05");
+                    index_1 ("0.1, 0.565499, 3.19789, 18.084");
                     index_2 ("0.005, 0.02, 0.05, 0.1, 0.15");
                     values ("0.1587, 0.2476, 0.4293, 0.7394, 1.0509", \
-                            "0.1598, 0.2485, 0.4294, 0.7392, 1.0513", \
-                            "0.2039, 0.2946, 0.4647, 0.7586, 1.0633", \
-                            "0.4072, 0.5602, 0.8177, 1.1906, 1.5339");
+                            "0.1595, 0.2482, 0.4296, 0.7391, 1.0512", \
+                            "0.1954, 0.2839, 0.4552, 0.7536, 1.0609", \
+                            "0.3736, 0.5177, 0.7615, 1.1198, 1.4492");
                 }
             }
         }

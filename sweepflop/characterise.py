@@ -37,6 +37,13 @@ STEP          = 10e-12
 LARGEST_STEP  = 200e-12
 RELTOL        = 1e-4
 
+# Each table run goes on 37 ps past the end of its windows. Its
+# breakpoints lie on the decimal grid of the slews, and a run of I's hold
+# search at sf_025C_5v00 that ended 306.5 steps of 200 ps after its last
+# data point stopped with ngspice's time step too small at its final
+# point. 37 ps is no multiple of the 10 ps print step.
+RUN_TAIL      = 37e-12
+
 PUSH_OUT          = 0.10        # setup and hold: clock-to-Q grows by this share
 CONSTRAINT_LOAD   = 0.1e-12
 CONSTRAINT_STEPS  = 11
@@ -60,9 +67,15 @@ PULSE_CLOCK    = "pulse"        # the chain's clock as a PULSE source
 POINTS_CLOCK   = "points"       # as a PWL source whose points the control block computes
 CHAIN_CLOCK    = POINTS_CLOCK
 
-# The chain is the one of the slice benches' shift row.
+# The chain is the one of the slice benches' shift row, whose load the
+# circuit carries. The search runs it at both ends of the Liberty's load
+# axis, the lighter first, since that end loses bits first on a slow edge
+# and the heavier then need not run. The nominal check at the limit runs
+# every load of the axis.
 CHAIN_PERIOD   = bench.PERIOD
 CHAIN_LOAD     = bench.LOAD
+CHAIN_LOADS    = (LOADS[0], LOADS[-1])
+CHECK_LOADS    = LOADS
 CHAIN_SLICES   = bench.SLICES
 CHAIN_BITS     = bench.BITS
 
@@ -283,7 +296,7 @@ def timing_block(corner, limit_slews, prefix=""):
                         f"alter @cload[capacitance] = {_n(load)}",
                         f"alter @vclock[pwl] = {_pwl(clock)}",
                         f"alter @vdata[pwl] = {_pwl(data)}",
-                        f"tran {_n(STEP)} {_n(stop)} 0 {_n(LARGEST_STEP)} uic"]
+                        f"tran {_n(STEP)} {_n(stop + RUN_TAIL)} 0 {_n(LARGEST_STEP)} uic"]
             for edge in edges:
                 control += edge_measures(edge, corner.vdd)
                 results += edge_results(edge)
@@ -353,7 +366,7 @@ def constraint_trial(item, vdd, value):
     window = f"from={_n(capture - full / 2)} to={_n(stop)}"
     settled = f"(after gt {_n(half)})" if new else f"(after lt {_n(half)})"
     lines += [
-        f"tran {_n(STEP)} {_n(stop)} 0 {_n(LARGEST_STEP)} uic",
+        f"tran {_n(STEP)} {_n(stop + RUN_TAIL)} 0 {_n(LARGEST_STEP)} uic",
         f"meas tran after find v(q) at={_n(stop - 1e-9)}",
         f"let settled = {settled}",
         "if settled",
@@ -551,12 +564,19 @@ def clock_pulse(period):
 CLOCK_LINES = {PULSE_CLOCK: clock_pulse, POINTS_CLOCK: clock_points}
 
 
-def chain_trial(half, ramp_vector, step=CHAIN_STEP, period=CHAIN_PERIOD, clock=CHAIN_CLOCK):
-    """Control lines of one chain run at the ramp held in a const vector; sets `errors`.
+def load_lines(load):
+    return [f"alter c{number} = {_n(load)}" for number in range(1, CHAIN_SLICES + 1)]
+
+
+def chain_trial(half, ramp_vector, step=CHAIN_STEP, period=CHAIN_PERIOD, clock=CHAIN_CLOCK, loads=None):
+    """Control lines of chain runs at the ramp held in a const vector; sets `errors`.
 
     half is the mid-supply level as deck text; None reads it from the
     run's own supply, for a deck that serves every corner. The bits are
-    read in a loop over the sampled edges, each Q at each edge.
+    read in a loop over the sampled edges, each Q at each edge. Without
+    loads the chain runs once with the circuit's own. With loads it runs
+    with each in turn until one loses a bit, whose count `errors` then
+    holds, and the circuit's own load is set again after the last run.
     """
     edges, expected = chain_expectations()
     slices = range(1, CHAIN_SLICES + 1)
@@ -565,10 +585,23 @@ def chain_trial(half, ramp_vector, step=CHAIN_STEP, period=CHAIN_PERIOD, clock=C
               for number, bits in zip(slices, expected)]
     lines += [f"let trial_ramp = {ramp_vector}", "let clock_offset = trial_ramp / 2"]
     lines += CLOCK_LINES[clock](period)
-    lines += [f"let sample_shift = {ramp_vector} / 2 + 2e-9",
-              f"tran {_n(STEP)} {_n(bench.CHAIN_SPAN * period)} 0 {_n(step)} uic",
-              "let wrong = 0",
-              "let check = 0"]
+    lines += [f"let sample_shift = {ramp_vector} / 2 + 2e-9"]
+    if loads is None:
+        return lines + chain_run(half, step, period)
+
+    lines += load_lines(loads[0]) + chain_run(half, step, period)
+    for load in loads[1:]:
+        lines += ["if errors eq 0"] + _indented(load_lines(load) + chain_run(half, step, period)) + ["end"]
+    return lines + load_lines(CHAIN_LOAD)
+
+
+def chain_run(half, step, period):
+    """One transient of the chain and its count of wrong bits, into `errors`."""
+    edges, _ = chain_expectations()
+    slices = range(1, CHAIN_SLICES + 1)
+    lines = [f"tran {_n(STEP)} {_n(bench.CHAIN_SPAN * period)} 0 {_n(step)} uic",
+             "let wrong = 0",
+             "let check = 0"]
     if half is None:
         lines.append("let half = mean(v(vpwr)) / 2")
         half = "half"
@@ -605,6 +638,7 @@ class Search:
     geometric:   bool = False   # halve the ratio of the bracket, not its width
     top_reltol:  bool = False   # the longest end's rerun tightens reltol too
     clock:       str = CHAIN_CLOCK
+    loads:       tuple = None   # Q loads that a ramp must shift at, else the circuit's own
 
     @property
     def runs(self):
@@ -616,7 +650,7 @@ class Search:
 
 
 # max_transition's search at 10 MHz (architecture section 6).
-CHAIN_SEARCH = Search(CHAIN_PERIOD, CHAIN_SHORTEST, CHAIN_LONGEST, CHAIN_STEPS, CHAIN_STEP)
+CHAIN_SEARCH = Search(CHAIN_PERIOD, CHAIN_SHORTEST, CHAIN_LONGEST, CHAIN_STEPS, CHAIN_STEP, loads=CHAIN_LOADS)
 
 
 def search_block(search, half, title, prefix=""):
@@ -630,7 +664,7 @@ def search_block(search, half, title, prefix=""):
     p = prefix
 
     def trial(ramp_vector, step=search.step):
-        return chain_trial(half, ramp_vector, step, search.period, search.clock)
+        return chain_trial(half, ramp_vector, step, search.period, search.clock, search.loads)
 
     control = ["", f"* {title}", "setplot const",
                f"let good = {_n(search.shortest)}",
@@ -682,26 +716,42 @@ def bisection_block(corner, prefix=""):
     return search_block(CHAIN_SEARCH, _n(corner.vdd / 2), f"chain bisection at {corner.name}", prefix)
 
 
+def check_names(loads, prefix=""):
+    return [f"{prefix}check_errors_{index}" for index in range(len(loads))]
+
+
+def load_checks(corner, loads):
+    """The chain at check_ramp with each load in turn, each count into check_errors_N."""
+    control = []
+    for index, load in enumerate(loads):
+        control += [f"* {load * 1e12:g} pF on each Q"]
+        control += chain_trial(_n(corner.vdd / 2), "check_ramp", loads=(load,))
+        control += [f"let check_errors_{index} = errors"]
+    return control
+
+
 def check_block(corner, ramp, prefix=""):
-    """The chain at one ramp, for the test of max_transition."""
-    name = f"{prefix}check_errors"
+    """The chain at one ramp with each of CHAIN_LOADS, for the test of max_transition."""
+    names = check_names(CHAIN_LOADS, prefix)
     control = ["", f"* chain at {ramp * 1e9:.4g} ns ramps at {corner.name}", "setplot const",
                f"let check_ramp = {_n(ramp)}"]
-    control += chain_trial(_n(corner.vdd / 2), "check_ramp")
-    control += _recorded([name], ["errors"])
-    return control, [name]
+    control += load_checks(corner, CHAIN_LOADS)
+    control += _recorded(names, check_names(CHAIN_LOADS))
+    return control, names
 
 
 def found_check_block(corner, prefix=""):
     """The nominal chain at max_transition / 0.6, run in the bisection's deck after its search.
 
-    The ramp comes from the longest good ramp as read_bisection takes it,
-    read from the vectors that search_block leaves: searching, good, fail,
-    longest_shifts and rerun_good. Where the search found none, the chain
-    does not run and its count is NOT_RUN. The ramp is printed, so that
-    the characteriser can hold it to limit_ramp of the printed search.
+    It runs once with each of CHECK_LOADS. The ramp comes from the longest
+    good ramp as read_bisection takes it, read from the vectors that
+    search_block leaves: searching, good, fail, longest_shifts and
+    rerun_good. Where the search found none, the chain does not run and
+    each count is NOT_RUN. The ramp is printed, so that the characteriser
+    can hold it to limit_ramp of the printed search.
     """
-    names = [f"{prefix}check_ramp", f"{prefix}check_errors"]
+    counts = check_names(CHECK_LOADS)
+    names = [f"{prefix}check_ramp"] + check_names(CHECK_LOADS, prefix)
 
     # The floor is max_transition's. The added 1e-6 ps keeps a product that
     # is a whole picosecond from falling a rounding error below it.
@@ -709,10 +759,10 @@ def found_check_block(corner, prefix=""):
                "let found_ramp = searching * good + longest_shifts * (rerun_good eq 0) * fail",
                f"let check_ramp = floor({_n(LIMIT_SHARE * RAMP_SHARE)} * found_ramp * 1e12 + 1e-6) "
                f"/ 1e12 / {_n(RAMP_SHARE)}",
-               f"let check_errors = {NOT_RUN}",
+               *(f"let {count} = {NOT_RUN}" for count in counts),
                "if found_ramp gt 0"]
-    control += _indented(chain_trial(_n(corner.vdd / 2), "check_ramp") + ["let check_errors = errors"])
-    control += ["end", "setplot const"] + _recorded(names, ["check_ramp", "check_errors"])
+    control += _indented(load_checks(corner, CHECK_LOADS))
+    control += ["end", "setplot const"] + _recorded(names, ["check_ramp"] + counts)
     return control, names
 
 
@@ -863,6 +913,7 @@ def tables(cell, corner, bisection, limit_slews, timing, setup, hold, leakage):
         "cell":             cell,
         "corner":           dataclasses.asdict(corner),
         "chain":            dataclasses.asdict(bisection),
+        "chain_loads":      list(CHAIN_LOADS),
         "max_transition":   limit_slews[-1],
         "slews":            list(limit_slews),
         "loads":            list(LOADS),
@@ -956,14 +1007,22 @@ def limit_ramp(bisection):
     return max_transition(bisection.longest) / RAMP_SHARE
 
 
+def read_checks(results, loads):
+    """The count of each load's check run, in the order of loads."""
+    return [int(results[name]) for name in check_names(loads)]
+
+
 def read_found_check(results, bisection):
-    """The bits that the nominal chain lost at max_transition / 0.6, or None where no limit was found."""
-    errors, checked = int(results["check_errors"]), results["check_ramp"]
+    """The bits that the nominal chain lost at max_transition / 0.6 with each of CHECK_LOADS.
+
+    None where the search found no limit.
+    """
+    errors, checked = read_checks(results, CHECK_LOADS), results["check_ramp"]
     if bisection.longest is None:
-        if errors != NOT_RUN:
+        if any(count != NOT_RUN for count in errors):
             raise CharacteriseError("the bisection deck ran the chain at a limit that its search did not find")
         return None
-    if errors < 0:
+    if any(count < 0 for count in errors):
         raise CharacteriseError("the bisection deck did not run the chain at the limit that its search found")
     expected = limit_ramp(bisection)
     if not math.isclose(checked, expected, rel_tol=1e-9):
@@ -1073,9 +1132,12 @@ def characterise(slices, corner_list, workers, out=harness.OUT, log=print):
             figures = split(results[job.name], index)
             limit_slews = slews(max_transition(found.longest))
             tables_found = tables(cell, corner, found, limit_slews, figures, figures, figures, figures)
-            tables_found["checks"] = {"sample0": [nominal[(cell, corner.name)]]}
-            tables_found["checks"].update({f"sample{check.sample}": [int(split(results[check.name], index)["check_errors"])]
+            tables_found["checks"] = {"sample0": nominal[(cell, corner.name)]}
+            tables_found["checks"].update({f"sample{check.sample}": read_checks(split(results[check.name], index),
+                                                                                CHAIN_LOADS)
                                            for check in check_sets[key]})
+            tables_found["check_loads"] = {sample: list(CHECK_LOADS if sample == "sample0" else CHAIN_LOADS)
+                                           for sample in tables_found["checks"]}
             tables_found["check_ramps"] = [limit_ramp(found)]
             outcomes[(cell, corner.name)] = Outcome(corner, tables_found, "")
     return {cell: [outcomes[(cell, corner.name)] for corner in corner_list] for cell, _ in slices}
@@ -1094,6 +1156,7 @@ def figure_rows(found):
                       if count == 0)
     past = f"{chain['failing'] * 1e9:.2f}" if chain["failing"] else "none, the longest ramp shifts"
     reruns = "; ".join(f"{ramp * 1e9:.2f} ns: {count}" for ramp, count in chain["reruns"])
+    loads = " and ".join(f"{load * 1e12:g}" for load in found["chain_loads"])
     return [
         ("Clock-to-Q, Q rising, 0.1 pF, 0.1 ns CLK_N slew",  f"{found['delay']['rise'][0][load] * 1e9:.3f}", "ns"),
         ("Clock-to-Q, Q falling, 0.1 pF, 0.1 ns CLK_N slew", f"{found['delay']['fall'][0][load] * 1e9:.3f}", "ns"),
@@ -1115,7 +1178,8 @@ def figure_rows(found):
          f"{found['clock_energy']['rise'][0] * 1e15:.1f} / {found['clock_energy']['fall'][0] * 1e15:.1f}", "fJ"),
         ("Leakage, least / mean / greatest of 8 states",
          f"{min(leakage) * 1e12:.1f} / {sum(leakage) / len(leakage) * 1e12:.1f} / {max(leakage) * 1e12:.1f}", "pW"),
-        ("Longest good 0 to 100% CLK_N ramp of the chain",   f"{chain['longest'] * 1e9:.2f}", "ns"),
+        (f"Longest good 0 to 100% CLK_N ramp of the chain, {loads} pF on each Q",
+         f"{chain['longest'] * 1e9:.2f}", "ns"),
         ("Ramp one bisection step past it",                  past, "ns"),
         ("Bits lost on the finer integrator, by ramp",        reruns, ""),
         ("Ramps tried that shifted every bit",               tried, "ns"),

@@ -263,7 +263,7 @@ def job(cell, netlist, corner, brackets, clock):
                 control += ["", f"* {ramp} ramp, 1/{share} of the period", "setplot const",
                             f"let compare_ramp = {characterise._n(value)}"]
                 control += characterise.chain_trial(half, "compare_ramp", search.period / share, search.period,
-                                                    clock)
+                                                    clock, search.loads)
                 control += characterise._recorded([result], ["errors"]) + ["rusage time"]
                 names.append(result)
     circuit = characterise.chain_circuit(cell, edges.FREQUENCIES[0].period, clock)

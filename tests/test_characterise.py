@@ -448,7 +448,8 @@ def test_typical_deck_checks_four_mismatch_samples():
     entries = [(TYPICAL, found(14.484375e-9, 15.21875e-9)), (TYPICAL_LOW, found(43.125e-9, 43.859375e-9))]
     jobs = characterise.check_jobs(NETLIST, CELL, entries)
     assert [job.sample for job in jobs] == [1, 2, 3, 4]
-    assert [job.results for job in jobs] == [("c0_check_errors", "c1_check_errors")] * 4
+    assert [job.results for job in jobs] == [("c0_check_errors_0", "c0_check_errors_1",
+                                              "c1_check_errors_0", "c1_check_errors_1")] * 4
     assert len({job.name for job in jobs}) == 4
 
 
@@ -494,7 +495,7 @@ def test_deck_runs_the_chain_at_the_ramp_of_max_transition(tmp_path, left, longe
     figures = deck_ramp(tmp_path, left)
     assert figures["found_ramp"] == pytest.approx(longest, rel=1e-12)
     bisection = found(longest, left["fail"] if left["searching"] else None)
-    assert characterise.read_found_check({"check_ramp": figures["check_ramp"], "check_errors": 0.0}, bisection) == 0
+    assert characterise.read_found_check(found_check(figures["check_ramp"], 0), bisection) == [0] * 5
 
 
 @pytest.mark.parametrize("left", [
@@ -513,22 +514,31 @@ def test_search_sets_each_vector_that_the_check_reads(name):
 
 
 def found_check(ramp, errors):
-    return {"check_ramp": ramp, "check_errors": float(errors)}
+    """The nominal check's results, with one count for every load or a count per load."""
+    counts = errors if isinstance(errors, list) else [errors] * len(characterise.CHECK_LOADS)
+    return {"check_ramp": ramp, **{f"check_errors_{index}": float(count) for index, count in enumerate(counts)}}
 
 
 LIMITED = found(14.484375e-9, 15.21875e-9)
 
 
-@pytest.mark.parametrize("errors", [0, 3])
-def test_found_check_gives_the_count(errors):
+# Each load keeps its own count, whichever end loses bits.
+@pytest.mark.parametrize("errors", [[0, 0, 0, 0, 0], [6, 0, 0, 0, 0], [0, 0, 0, 0, 2]])
+def test_found_check_gives_the_count_of_each_load(errors):
     assert characterise.read_found_check(found_check(characterise.limit_ramp(LIMITED), errors), LIMITED) == errors
+
+
+def test_found_check_with_one_load_not_run_fails():
+    errors = [0, 0, characterise.NOT_RUN, 0, 0]
+    with pytest.raises(characterise.CharacteriseError, match="did not run the chain"):
+        characterise.read_found_check(found_check(characterise.limit_ramp(LIMITED), errors), LIMITED)
 
 
 @pytest.mark.parametrize("share, passes", [(0.5e-9, True), (2e-9, False), (-2e-9, False)])
 def test_found_check_at_another_ramp_fails(share, passes):
     results = found_check(characterise.limit_ramp(LIMITED) * (1 + share), 0)
     if passes:
-        assert characterise.read_found_check(results, LIMITED) == 0
+        assert characterise.read_found_check(results, LIMITED) == [0] * len(characterise.CHECK_LOADS)
     else:
         with pytest.raises(characterise.CharacteriseError, match="not at max_transition / 0.6"):
             characterise.read_found_check(results, LIMITED)
@@ -551,15 +561,38 @@ def test_found_check_not_run_without_a_limit_gives_none():
 def test_found_check_without_its_count_fails():
     with pytest.raises(KeyError):
         characterise.read_found_check({"check_ramp": characterise.limit_ramp(LIMITED)}, LIMITED)
+    results = found_check(characterise.limit_ramp(LIMITED), 0)
+    del results["check_errors_4"]
+    with pytest.raises(KeyError):
+        characterise.read_found_check(results, LIMITED)
 
 
 def test_bisection_deck_prints_each_corners_check():
     job = JOBS["bisection"]()
-    assert job.results[-2:] == ("c1_check_ramp", "c1_check_errors")
-    assert "c0_check_ramp" in job.results and "c0_check_errors" in job.results
+    counts = len(characterise.CHECK_LOADS)
+    assert job.results[-1 - counts:] == ("c1_check_ramp",) + tuple(f"c1_check_errors_{index}" for index in range(counts))
+    assert "c0_check_ramp" in job.results and "c0_check_errors_4" in job.results
     text = job.control
     assert text.index("* chain bisection at tt_025C_5v00") < text.index("* chain at max_transition / 0.6 at tt_025C_5v00") \
         < text.index("alter vpwr dc = 3.3")
+
+
+# Every delay, setup and hold run goes on RUN_TAIL past the end of its
+# windows, and a setup or hold run reads Q 1 ns before that end.
+def test_table_runs_end_past_their_windows():
+    control, _ = characterise.timing_block(CORNER, SLEWS)
+    stops = [float(line.split()[2]) for line in control if line.startswith("tran ")]
+    ends = [characterise.timing_run(SLEWS, slew, load, held=load == 0)[3]
+            for slew in range(len(SLEWS)) for load in range(len(characterise.LOADS))]
+    assert stops == pytest.approx([end + characterise.RUN_TAIL for end in ends], abs=1e-16)
+
+    lines = characterise.constraint_block(CORNER, SLEWS, "hold")[0]
+    runs = [number for number, line in enumerate(lines) if line.lstrip().startswith("tran ")]
+    assert runs
+    for number in runs:
+        stop = float(lines[number].split()[2])
+        read = float(lines[number + 1].split("at=")[1])
+        assert stop - read == pytest.approx(1e-9 + characterise.RUN_TAIL, abs=1e-16)
 
 
 def test_tables_deck_ends_each_corner_with_leakage_and_gives_back_the_defaults():
@@ -645,9 +678,13 @@ def test_chain_checks_cover_every_bit_of_each_slice():
 
 
 # A bisection deck writes, per corner, both ends, the halvings, the two
-# bracket reruns, the longest end's rerun and the chain at the limit, and
-# runs only some of them.
-@pytest.mark.parametrize("kind, runs", [("bisection", 2 * (characterise.CHAIN_STEPS + 6)), ("check", 1)])
+# bracket reruns and the longest end's rerun, each at both ends of the
+# load axis, and the chain at the limit at every load, and runs only some
+# of them. A sample's deck runs both ends of the axis.
+SEARCH_RUNS = (2 + characterise.CHAIN_STEPS + 3) * len(characterise.CHAIN_LOADS) + len(characterise.CHECK_LOADS)
+
+
+@pytest.mark.parametrize("kind, runs", [("bisection", 2 * SEARCH_RUNS), ("check", len(characterise.CHAIN_LOADS))])
 def test_chain_decks_read_45_bits_a_run(kind, runs):
     job = JOBS[kind]()
     assert len(re.findall(r"^\s*tran ", job.control, re.M)) == runs
@@ -666,17 +703,80 @@ def test_chain_expectations_hold_each_bit_once_at_its_edge():
         assert tuple(read) == characterise.CHAIN_BITS
         assert bits.index(read[0]) == slice_number - 1
     compose = [line for line in JOBS["check"]().control.splitlines() if line.startswith("compose expected_")]
-    assert len(compose) == 3 and all(len(line.split()) == 3 + 17 for line in compose)
+    assert len(compose) == 3 * len(characterise.CHAIN_LOADS) and all(len(line.split()) == 3 + 17 for line in compose)
 
 
 def test_reruns_halve_the_step_and_tighten_reltol_tenfold():
     job = JOBS["bisection"]()
     block = job.control.split("* reruns on a finer integrator")[1].split("* supply of")[0]
     step = characterise._n(characterise.CHAIN_STEP / 2)
-    assert block.count(f" 0 {step} uic") == 3
+    assert block.count(f" 0 {step} uic") == 3 * len(characterise.CHAIN_LOADS)
     assert "option reltol=1e-05" in block
     assert block.index("option reltol=1e-05") < block.index("if longest_shifts")
     assert "option reltol=0.0001" in block.split("if longest_shifts")[0]
+
+
+# ----------------------------------------------------------------------
+# Chain runs at several loads
+# ----------------------------------------------------------------------
+
+def test_trial_without_loads_keeps_the_circuits_own():
+    lines = characterise.chain_trial("2.5", "ramp")
+    assert not any(line.lstrip().startswith("alter c") for line in lines)
+    assert len([line for line in lines if line.startswith("tran ")]) == 1
+
+
+def test_trial_runs_the_second_load_only_after_the_first_shifts():
+    lines = characterise.chain_trial("2.5", "ramp", loads=(5e-15, 1.5e-13))
+    runs = [number for number, line in enumerate(lines) if line.lstrip().startswith("tran ")]
+    assert len(runs) == 2
+    gate = lines.index("if errors eq 0")
+    assert runs[0] < gate < runs[1]
+    assert lines[gate + 1:gate + 4] == [f"  alter c{number} = 1.5e-13" for number in (1, 2, 3)]
+    assert lines[runs[0] - 3:runs[0]] == [f"alter c{number} = 5e-15" for number in (1, 2, 3)]
+    assert lines[-3:] == [f"alter c{number} = {characterise._n(characterise.CHAIN_LOAD)}" for number in (1, 2, 3)]
+
+
+def test_search_runs_the_lighter_end_of_the_load_axis_first():
+    assert characterise.CHAIN_LOADS == (min(characterise.LOADS), max(characterise.LOADS))
+    assert characterise.CHAIN_SEARCH.loads == characterise.CHAIN_LOADS
+    assert characterise.CHECK_LOADS == characterise.LOADS
+
+
+def stand_in_chain():
+    """Sources that hold each Q at its expected bit, each through 1 Mohm to its load."""
+    lines = ["VPWR vpwr 0 5", "Vclock clock_unit 0 PWL(0 1)", "Rclock clock_unit 0 1k"]
+    for number in range(1, characterise.CHAIN_SLICES + 1):
+        points = [(0.0, 0.0)]
+        for period in range(1, int(characterise.bench.CHAIN_SPAN) + 1):
+            bit = period - number + 1
+            level = 5.0 * characterise.CHAIN_BITS[bit - 1] if 1 <= bit <= len(characterise.CHAIN_BITS) else 0.0
+            start = period * PERIOD
+            points += [(start, points[-1][1]), (start + 0.1e-9, level)]
+        lines += [f"Vsource{number} source{number} 0 PWL({characterise._pwl(points)[2:-2]})",
+                  f"Rsource{number} source{number} q{number} 1meg",
+                  f"C{number} q{number} 0 {characterise._n(characterise.CHAIN_LOAD)}"]
+    return lines
+
+
+# With 1 nF each Q never leaves 0 V, so the 21 ones of the three slices
+# are lost; with 5 fF every bit arrives.
+@pytest.mark.parametrize("loads, errors, runs", [
+    ((5e-15, 1e-9), 21, 2),
+    ((1e-9, 5e-15), 21, 1),
+    ((5e-15, 5e-15), 0, 2),
+], ids=["heavy-last", "heavy-first", "both-light"])
+def test_trial_counts_the_first_load_that_loses_bits(tmp_path, loads, errors, runs):
+    control = ["option numdgt=12", "let ramp = 2e-9"]
+    control += characterise.chain_trial("2.5", "ramp", 2e-9, PERIOD, characterise.POINTS_CLOCK, loads)
+    control += ["print errors"]
+    deck = ["loads", *stand_in_chain(), ".control", *control, ".endc", ".end", ""]
+    (tmp_path / "loads.sp").write_text("\n".join(deck))
+    result = subprocess.run(["ngspice", "-b", "loads.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert harness.parse(result.stdout, ["errors"], "loads deck")["errors"] == errors
+    assert result.stdout.count("Doing analysis at TEMP") == runs
 
 
 def level_at(points, time):

@@ -199,9 +199,10 @@ def test_bisection_deck_steps_by_the_table(tmp_path, differs):
     text = "\n".join(control)
     share = 1000 if differs else 50
     found = tran_steps(text)
-    assert len(found) == characterise.CHAIN_STEPS + 5
+    loads = len(characterise.CHAIN_LOADS)
+    assert len(found) == (characterise.CHAIN_STEPS + 5) * loads
     assert max(found) == pytest.approx(100e-9 / share)
-    assert tran_steps(text.split("* reruns on a finer integrator")[1]) == [pytest.approx(100e-9 / share / 2)] * 3
+    assert tran_steps(text.split("* reruns on a finer integrator")[1]) == [pytest.approx(100e-9 / share / 2)] * 3 * loads
 
 
 def test_characterisers_bisection_deck_takes_the_committed_step():
@@ -218,7 +219,7 @@ def test_committed_brackets_lie_on_each_searchs_ramps():
     found = steps.read_brackets()
     assert len(found) == 4 * len(steps.CELLS) * len(CORNERS)
     bisection = found[(steps.CHAIN, "sweep5v_flop_r", "tt_025C_5v00")]
-    assert (bisection.lower, bisection.upper) == (pytest.approx(15.21875e-9), pytest.approx(15.953125e-9))
+    assert (bisection.lower, bisection.upper) == (pytest.approx(11.546875e-9), pytest.approx(12.28125e-9))
     top = found[("100mhz", "sweep5v_flop_r", "tt_025C_5v00")]
     assert top.case == "ends" and (top.lower, top.upper) == (1e-9, pytest.approx(5e-9 - edges.TOP_GAP))
 
@@ -282,9 +283,13 @@ def test_comparison_deck_runs_both_ramps_at_both_steps():
     assert pulse.control.count("rusage time") == len(pulse.results) == 3 * 4
     assert points.control.count("rusage time") == len(points.results) == 4
     assert "alter @vclock[pwl]" not in pulse.control and "alter @vclock[pulse]" not in points.control
+    # The bisection's ramps run at both ends of the load axis, as its search does.
     found = tran_steps(pulse.control) + tran_steps(points.control)
-    expected = [period / share for period in PERIODS.values() for _ in steps.RAMPS for share in steps.SHARES]
+    runs = {steps.CHAIN: len(characterise.CHAIN_LOADS)}
+    expected = [period / share for name, period in PERIODS.items() for _ in steps.RAMPS for share in steps.SHARES
+                for _ in range(runs.get(name, 1))]
     assert found == pytest.approx(expected)
+    assert "alter c1" not in pulse.control and "alter c1 = 5e-15" in points.control
     job = pulse
     assert "let half" not in job.control and f"lt {corner.vdd / 2:g})" in job.control
 

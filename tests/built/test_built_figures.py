@@ -79,9 +79,14 @@ def test_max_transition_is_045_of_the_found_ramp(corner):
 # Chain bisection, by a second deck and the slice benches' reader
 # ----------------------------------------------------------------------
 
+# The search's ramp shifts every bit at both ends of the load axis, and
+# the ramp one step past loses a bit at one of them.
 def test_bisection_bracket_holds_in_a_second_simulation(tmp_path):
     found = report(TYPICAL)["chain"]
-    runs = {"found": found["longest"], "past": found["failing"]}
+    loads = report(TYPICAL)["chain_loads"]
+    assert loads == pytest.approx(list(characterise.CHAIN_LOADS))
+    runs = {f"{name}_{index}": (ramp, load) for name, ramp in (("found", found["longest"]), ("past", found["failing"]))
+            for index, load in enumerate(loads)}
     circuit = [
         "VPWR vpwr 0 {vdd}",
         "VGND vgnd 0 0",
@@ -96,19 +101,20 @@ def test_bisection_bracket_holds_in_a_second_simulation(tmp_path):
     ]
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=15",
                "option method=gear reltol=1e-4 trtol=1"]
-    for name, ramp in runs.items():
+    for name, (ramp, load) in runs.items():
+        control += [f"alter c{number} = {load:.6g}" for number in (1, 2, 3)]
         control += [f"alter @vclock[pwl] = [ {pwl(bench.chain_clock(ramp))} ]",
                     f"tran 10p {bench.CHAIN_STOP:.6g} 0 500p uic",
                     f"wrdata {name}.txt v(clk_n) v(q1) v(q2) v(q3)"]
     simulate(tmp_path, TYPICAL, "\n".join(circuit), "\n".join(control))
 
     errors = {}
-    for name, ramp in runs.items():
+    for name, (ramp, _) in runs.items():
         table = measure.read_table(tmp_path / f"{name}.txt")
         errors[name], checked = measure.shift_errors(table, TYPICAL.vdd, bench.BITS, bench.PERIOD, ramp)
         assert checked == 45
-    assert errors["found"] == 0
-    assert errors["past"] > 0
+    assert [errors[f"found_{index}"] for index in range(len(loads))] == [0] * len(loads)
+    assert any(errors[f"past_{index}"] > 0 for index in range(len(loads)))
 
 
 # ----------------------------------------------------------------------

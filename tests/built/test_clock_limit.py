@@ -11,9 +11,26 @@ from sweepflop import characterise, harness
 
 ROOT    = Path(__file__).resolve().parents[2]
 REPORTS = ROOT / "build" / "characterise"
-CELLS   = ("sweep5v_flop_r", "sweep5v_flop_i")
+CELLS   = ("sweep5v_flop_r", "sweep5v_flop_i", "sweep5v_flop_ii")
 CORNERS = harness.ci_corners()
-CASES   = [pytest.param(cell, corner, id=f"{cell}-{corner.name}") for cell in CELLS for corner in CORNERS]
+
+# Cases that fail stand in signoff/pending under these rows, and a case
+# that starts to pass fails until its row is removed.
+MISSES  = {
+    ("samples", "sweep5v_flop_ii", "tt_025C_5v00"):   "miss:clock_limit_samples_ii",
+    ("step_past", "sweep5v_flop_ii", "tt_025C_5v00"): "miss:clock_limit_step_past_ii",
+}
+
+
+def cases(test):
+    found = []
+    for cell in CELLS:
+        for corner in CORNERS:
+            row = MISSES.get((test, cell, corner.name))
+            marks = [pytest.mark.xfail(strict=True, reason=f"signoff/pending {row}")] if row else []
+            found.append(pytest.param(cell, corner, id=f"{cell}-{corner.name}", marks=marks))
+    return found
+
 
 def tables(cell, corner):
     path = REPORTS / cell / f"{corner.name}.json"
@@ -28,10 +45,10 @@ def bisection(cell, corner):
 
 
 # ----------------------------------------------------------------------
-# Every bit at max_transition / 0.6
+# Every bit at max_transition / 0.6, at every load checked
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("cell, corner", CASES)
+@pytest.mark.parametrize("cell, corner", cases("samples"))
 def test_chain_shifts_at_the_limit(cell, corner):
     found = tables(cell, corner)
     longest = found["chain"]["longest"]
@@ -42,8 +59,12 @@ def test_chain_shifts_at_the_limit(cell, corner):
     samples = ["sample0"] + ([f"sample{number}" for number in range(1, characterise.SAMPLES + 1)]
                              if corner.process == "tt" else [])
     assert sorted(found["checks"]) == sorted(samples)
+    assert found["chain_loads"] == pytest.approx(list(characterise.CHAIN_LOADS))
     for sample in samples:
-        assert found["checks"][sample] == [0], f"{sample} loses bits at {limit_ramp * 1e9:.3f} ns"
+        loads = characterise.CHECK_LOADS if sample == "sample0" else characterise.CHAIN_LOADS
+        assert found["check_loads"][sample] == pytest.approx(list(loads))
+        assert found["checks"][sample] == [0] * len(loads), \
+            f"{sample} loses bits at {limit_ramp * 1e9:.3f} ns with {loads} F"
 
 
 # ----------------------------------------------------------------------
@@ -54,7 +75,7 @@ def test_chain_shifts_at_the_limit(cell, corner):
 # past it: that ramp must shift again with the step halved (DR-24).
 # Elsewhere the ramp one step past loses a bit in the bisection and again
 # on the finer integrator.
-@pytest.mark.parametrize("cell, corner", CASES)
+@pytest.mark.parametrize("cell, corner", cases("step_past"))
 def test_chain_loses_a_bit_one_step_past_or_shifts_at_the_longest_ramp(cell, corner):
     found = bisection(cell, corner)
     first = dict(zip(found.ramps, found.errors))

@@ -23,7 +23,7 @@ The library now builds the following cells.
 
 Every slice is 15.36 um by 7.20 um, drawn in the one frame of doc/frame.rst. The CP-SAT placer and router give each slice its column order and track plan, and doc/layout.rst describes the flow and its results. Every slice has Liberty at the four CI corners in lib/, one file per corner named as the kit names its libraries (for example lib/sweep5v__tt_025C_5v00.lib), and a Verilog model each with specify timing in verilog/. doc/characterisation.rst describes how they were made and gives their figures. The arrays have functional Verilog models and no Liberty.
 
-The study's question is whether circuits I and II tolerate slow clock edges better than R. In SKY130 circuit I does not: at 10 kHz and 1 MHz its chain loses bits from shorter clock edges than R's at every CI corner, 0.60 to 0.84 of R's, and at 100 MHz it shifts as R does only at tt_025C_5v00. Circuit II does: at 10 kHz and 1 MHz its chain shifts edges at least ten times longer than R's at every CI corner, and at 10 MHz it shifts every bit at the longest ramp tried, 49 ns. The table below sets the three slices beside the study's Table 1 at tt_025C_5v00, the study's 5 V condition, and names the run behind each figure. The study's figures come from a 2 um process and are context only. doc/study.rst gives every corner, the methods and the causes, and doc/datasheet/ holds one datasheet per slice.
+The study's question is whether circuits I and II tolerate slow clock edges better than R. In SKY130 circuit I does not: at 10 kHz and 1 MHz its chain loses bits from shorter clock edges than R's at every CI corner, 0.60 to 0.84 of R's, and at 100 MHz it shifts as R does only at tt_025C_5v00. Circuit II does: at 10 kHz and 1 MHz its chain shifts edges at least ten times longer than R's at every CI corner. At 10 MHz, with 0.005 pF or 0.15 pF on each Q, it shifts every bit at the longest ramp tried, 49 ns, at three CI corners, and up to 40.19 ns at tt_025C_5v00, where R's shifts up to 11.55 ns. The table below sets the three slices beside the study's Table 1 at tt_025C_5v00, the study's 5 V condition, and names the run behind each figure. The study's figures come from a 2 um process and are context only. doc/study.rst gives every corner, the methods and the causes, and doc/datasheet/ holds one datasheet per slice.
 
 | Figure at tt_025C_5v00 | sweep5v_flop_r | R in the study | sweep5v_flop_i | I in the study | sweep5v_flop_ii | II in the study | Run |
 |--------|----------------|----------------|----------------|----------------|-----------------|-----------------|-----|
@@ -39,7 +39,7 @@ The study's question is whether circuits I and II tolerate slow clock edges bett
 
 Every figure of the table comes from `make check` on the 8-core machine on the working tree of the change that lengthened II's keepers N1 and N3. Each edge figure is the lower edge of a bracket whose upper edge, about 1.2 times longer, lost bits. The reruns on a finer integrator agreed at every bracket of the table. II's 25 ns dead band is positive where R's and I's are negative, but like I its quasi-static levels never settle, so both miss the agreement row. I's Q falls slowly through its narrow XN4, and I draws 7% more energy than R per toggling cycle. Having no clock inverter, I draws 32 aJ a cycle from VPWR with D held low. II's clock inverter draws 0.497 pJ a cycle with D held low, as much as R's.
 
-A second table sets the three slices' Liberty figures side by side at each CI corner, at the 0.1 ns CLK_N slew. It repeats the comparison table of doc/characterisation_figures.rst, which `make liberty` and `make lib` wrote from the characteriser's runs on the extracted netlists on the 8-core machine, and the areas are those of the slices' LEF. I's Q rises in 2.0 times R's clock-to-Q and falls in 5.8 times R's at tt_025C_5v00, and in 3.7 and 6.2 times at tt_025C_3v30, and its max_transition is 0.66 of R's at tt_025C_5v00 and equal to it at ss_100C_3v00. II's Q rises 1.2 times slower than R's and falls 2.5 times slower at tt_025C_5v00 and 4.8 times slower at ss_100C_3v00, and its chain at 10 MHz shifts every bit at the longest ramp tried at every corner, so its max_transition is the search's top, 22.050 ns. doc/characterisation.rst, Section 4, gives the causes.
+A second table sets the three slices' Liberty figures side by side at each CI corner, at the 0.1 ns CLK_N slew. It repeats the comparison table of doc/characterisation_figures.rst, which `make liberty` and `make lib` wrote from the characteriser's runs on the extracted netlists on the 8-core machine, and the areas are those of the slices' LEF. I's Q rises in 2.0 times R's clock-to-Q and falls in 5.8 times R's at tt_025C_5v00, and in 3.7 and 6.2 times at tt_025C_3v30, and its max_transition is 0.26 to 0.31 of R's at each corner. Each max_transition comes from the chain with 0.005 pF and with 0.15 pF on each Q, the ends of the Liberty's load range, and the lighter load binds at every corner. II's Q rises 1.2 times slower than R's and falls 2.5 times slower at tt_025C_5v00 and 4.8 times slower at ss_100C_3v00. II's max_transition is the search's top, 22.050 ns, at three corners and 18.084 ns at tt_025C_5v00, where one of the four mismatch samples loses bits at the check's ramp with 0.005 pF, a miss that stands in signoff/pending. doc/characterisation.rst, Section 4, gives the causes.
 
 | Figure | Corner | sweep5v_flop_r | sweep5v_flop_i | sweep5v_flop_ii |
 |--------|--------|--------|--------|--------|
@@ -49,28 +49,28 @@ A second table sets the three slices' Liberty figures side by side at each CI co
 | Hold, the greater of D rising and falling (ns) | tt_025C_5v00 | 0.025 | -0.076 | -0.086 |
 | Pin capacitance of D, rising / falling (fF) | tt_025C_5v00 | 8.75 / 8.74 | 9.42 / 11.01 | 9.71 / 11.52 |
 | Pin capacitance of CLK_N, rising / falling (fF) | tt_025C_5v00 | 11.45 / 11.45 | 10.42 / 10.85 | 10.50 / 10.83 |
-| max_transition on CLK_N (ns) | tt_025C_5v00 | 6.848 | 4.535 | 22.050 |
+| max_transition on CLK_N (ns) | tt_025C_5v00 | 5.196 | 1.560 | 18.084 |
 | Internal energy of a Q rise / fall at 0.1 pF (fJ) | tt_025C_5v00 | 701.1 / 614.9 | 685.7 / 1412.8 | 1113.2 / 1288.6 |
 | Clock-to-Q at 0.1 pF, Q rising / falling (ns) | ss_100C_4v50 | 1.069 / 0.657 | 2.307 / 4.198 | 1.329 / 1.790 |
 | Setup, the greater of D rising and falling (ns) | ss_100C_4v50 | 0.146 | 0.298 | 0.222 |
 | Hold, the greater of D rising and falling (ns) | ss_100C_4v50 | 0.025 | -0.086 | -0.101 |
 | Pin capacitance of D, rising / falling (fF) | ss_100C_4v50 | 8.79 / 8.78 | 9.19 / 11.02 | 9.47 / 11.49 |
 | Pin capacitance of CLK_N, rising / falling (fF) | ss_100C_4v50 | 11.35 / 11.33 | 10.31 / 10.75 | 10.41 / 10.73 |
-| max_transition on CLK_N (ns) | ss_100C_4v50 | 9.161 | 6.517 | 22.050 |
+| max_transition on CLK_N (ns) | ss_100C_4v50 | 7.178 | 2.221 | 22.050 |
 | Internal energy of a Q rise / fall at 0.1 pF (fJ) | ss_100C_4v50 | 548.1 / 487.5 | 544.5 / 1058.5 | 891.6 / 1026.1 |
 | Clock-to-Q at 0.1 pF, Q rising / falling (ns) | tt_025C_3v30 | 1.182 / 0.673 | 4.339 / 4.194 | 1.438 / 2.516 |
 | Setup, the greater of D rising and falling (ns) | tt_025C_3v30 | 0.161 | 0.383 | 0.298 |
 | Hold, the greater of D rising and falling (ns) | tt_025C_3v30 | 0.020 | -0.091 | -0.091 |
 | Pin capacitance of D, rising / falling (fF) | tt_025C_3v30 | 8.66 / 8.63 | 8.95 / 10.83 | 9.53 / 11.29 |
 | Pin capacitance of CLK_N, rising / falling (fF) | tt_025C_3v30 | 11.36 / 11.35 | 10.42 / 10.80 | 10.43 / 10.76 |
-| max_transition on CLK_N (ns) | tt_025C_3v30 | 19.406 | 14.779 | 22.050 |
+| max_transition on CLK_N (ns) | tt_025C_3v30 | 16.432 | 4.204 | 22.050 |
 | Internal energy of a Q rise / fall at 0.1 pF (fJ) | tt_025C_3v30 | 266.8 / 249.7 | 347.2 / 550.0 | 467.3 / 674.8 |
 | Clock-to-Q at 0.1 pF, Q rising / falling (ns) | ss_100C_3v00 | 1.654 / 0.938 | 6.276 / 6.483 | 2.042 / 4.464 |
 | Setup, the greater of D rising and falling (ns) | ss_100C_3v00 | 0.222 | 0.661 | 0.505 |
 | Hold, the greater of D rising and falling (ns) | ss_100C_3v00 | 0.020 | -0.111 | -0.136 |
 | Pin capacitance of D, rising / falling (fF) | ss_100C_3v00 | 8.69 / 8.70 | 8.85 / 10.88 | 9.48 / 11.31 |
 | Pin capacitance of CLK_N, rising / falling (fF) | ss_100C_3v00 | 11.25 / 11.22 | 10.31 / 10.69 | 10.33 / 10.67 |
-| max_transition on CLK_N (ns) | ss_100C_3v00 | 22.050 | 22.050 | 22.050 |
+| max_transition on CLK_N (ns) | ss_100C_3v00 | 22.050 | 6.517 | 22.050 |
 | Internal energy of a Q rise / fall at 0.1 pF (fJ) | ss_100C_3v00 | 218.0 / 205.9 | 278.4 / 427.3 | 385.7 / 624.1 |
 
 The flip-flop slice has these ports, in the order of its schematic.
