@@ -204,6 +204,22 @@ def _alter(source, points):
     return f"alter @{source}[pwl] = [ {_vector(points)} ]"
 
 
+def chain_lines(cell, load=LOAD):
+    """The chain's slices, each Q to the next D, then a load on each Q."""
+    lines = []
+    for number in range(1, SLICES + 1):
+        data = "d" if number == 1 else f"q{number - 1}"
+        lines.append(f"X{number}          {data:<11} clk_n  q{number}  vpwr  vgnd  {cell}")
+    for number in range(1, SLICES + 1):
+        lines.append(f"C{number}          q{number}          0      {_number(load)}")
+    return lines
+
+
+def load_lines(load):
+    """Control lines that set the load on each Q of the chain."""
+    return [f"alter c{number} = {_number(load)}" for number in range(1, SLICES + 1)]
+
+
 # Supplies and unit sources of a bench deck, which the energy decks share.
 SOURCES = (
     "* " + "-" * 70,
@@ -257,12 +273,8 @@ def deck(circuit):
         "* " + "-" * 70,
         "* Three-slice chain",
         "* " + "-" * 70,
+        *chain_lines(circuit.cell),
     ]
-    for number in range(1, SLICES + 1):
-        data = "d" if number == 1 else f"q{number - 1}"
-        lines.append(f"X{number}          {data:<11} clk_n  q{number}  vpwr  vgnd  {circuit.cell}")
-    for number in range(1, SLICES + 1):
-        lines.append(f"C{number}          q{number}          0      {_number(LOAD)}")
 
     lines += [
         "",

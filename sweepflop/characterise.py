@@ -497,12 +497,7 @@ def chain_circuit(cell, period=CHAIN_PERIOD, clock=CHAIN_CLOCK):
              f"Vdata       data_unit   0  PWL({_pwl(bench.chain_data(period))[2:-2]})",
              "Eclock      clk_n       0  clock_unit 0 {vdd}",
              "Edata       d           0  data_unit  0 {vdd}"]
-    for number in range(1, CHAIN_SLICES + 1):
-        data = "d" if number == 1 else f"q{number - 1}"
-        lines.append(f"X{number}          {data:<11} clk_n  q{number}  vpwr  vgnd  {cell}")
-    for number in range(1, CHAIN_SLICES + 1):
-        lines.append(f"C{number}          q{number}          0      {_n(CHAIN_LOAD)}")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + bench.chain_lines(cell, CHAIN_LOAD)) + "\n"
 
 
 def chain_checks():
@@ -564,10 +559,6 @@ def clock_pulse(period):
 CLOCK_LINES = {PULSE_CLOCK: clock_pulse, POINTS_CLOCK: clock_points}
 
 
-def load_lines(load):
-    return [f"alter c{number} = {_n(load)}" for number in range(1, CHAIN_SLICES + 1)]
-
-
 def chain_trial(half, ramp_vector, step=CHAIN_STEP, period=CHAIN_PERIOD, clock=CHAIN_CLOCK, loads=None):
     """Control lines of chain runs at the ramp held in a const vector; sets `errors`.
 
@@ -589,10 +580,10 @@ def chain_trial(half, ramp_vector, step=CHAIN_STEP, period=CHAIN_PERIOD, clock=C
     if loads is None:
         return lines + chain_run(half, step, period)
 
-    lines += load_lines(loads[0]) + chain_run(half, step, period)
+    lines += bench.load_lines(loads[0]) + chain_run(half, step, period)
     for load in loads[1:]:
-        lines += ["if errors eq 0"] + _indented(load_lines(load) + chain_run(half, step, period)) + ["end"]
-    return lines + load_lines(CHAIN_LOAD)
+        lines += ["if errors eq 0"] + _indented(bench.load_lines(load) + chain_run(half, step, period)) + ["end"]
+    return lines + bench.load_lines(CHAIN_LOAD)
 
 
 def chain_run(half, step, period):

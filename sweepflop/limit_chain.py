@@ -92,10 +92,6 @@ def read_limits(path, cell):
 # Deck
 # ----------------------------------------------------------------------
 
-def _number(value):
-    return f"{value:.12g}"
-
-
 def deck(cell, corner, limits):
     """The slice benches' chain at the limit ramp, once with each end of the load range."""
     lines = [
@@ -106,12 +102,8 @@ def deck(cell, corner, limits):
         "",
         *bench.SOURCES,
         "",
+        *bench.chain_lines(cell, limits.least),
     ]
-    for number in range(1, bench.SLICES + 1):
-        data = "d" if number == 1 else f"q{number - 1}"
-        lines.append(f"X{number}          {data:<11} clk_n  q{number}  vpwr  vgnd  {cell}")
-    for number in range(1, bench.SLICES + 1):
-        lines.append(f"C{number}          q{number}          0      {_number(limits.least)}")
 
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *bench.OPTIONS,
               f"* CLK_N ramps of {limits.ramp * 1e9:.4f} ns, whose slew is max_transition",
@@ -119,8 +111,9 @@ def deck(cell, corner, limits):
               bench._alter("vdata", bench.chain_data())]
     for name, load in zip(RUNS, (limits.least, limits.greatest)):
         lines += ["", f"* {load * 1e12:g} pF on each Q"]
-        lines += [f"alter c{number} = {_number(load)}" for number in range(1, bench.SLICES + 1)]
-        lines += [f"tran {_number(bench.CHAIN_STEP)} {_number(bench.CHAIN_STOP)} 0 {_number(bench.CHAIN_STEP)} uic",
+        lines += bench.load_lines(load)
+        lines += [f"tran {bench._number(bench.CHAIN_STEP)} {bench._number(bench.CHAIN_STOP)} 0 "
+                  f"{bench._number(bench.CHAIN_STEP)} uic",
                   f"wrdata {name}.txt v(vpwr) v(clk_n) v(q1) v(q2) v(q3)"]
     lines += [".endc", "", ".end", ""]
     return "\n".join(lines)
