@@ -183,10 +183,10 @@ The table gives the figures of sweep5v_flop_r at this corner.
    * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
      - 0.353
      - ns
-   * - Setup, D rising / falling, 0.1 ns CLK_N slew
+   * - Setup, D rising / falling, 0.1 ns CLK_N and D slews
      - 0.010 / 0.116
      - ns
-   * - Hold, D rising / falling, 0.1 ns CLK_N slew
+   * - Hold, D rising / falling, 0.1 ns CLK_N and D slews
      - 0.025 / -0.081
      - ns
    * - Pin capacitance of D, rising / falling
@@ -240,10 +240,10 @@ The table gives the figures of sweep5v_flop_i at this corner.
    * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
      - 2.896
      - ns
-   * - Setup, D rising / falling, 0.1 ns CLK_N slew
+   * - Setup, D rising / falling, 0.1 ns CLK_N and D slews
      - 0.212 / 0.111
      - ns
-   * - Hold, D rising / falling, 0.1 ns CLK_N slew
+   * - Hold, D rising / falling, 0.1 ns CLK_N and D slews
      - -0.096 / -0.076
      - ns
    * - Pin capacitance of D, rising / falling
@@ -297,10 +297,10 @@ The table gives the figures of sweep5v_flop_ii at this corner.
    * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
      - 0.739
      - ns
-   * - Setup, D rising / falling, 0.1 ns CLK_N slew
+   * - Setup, D rising / falling, 0.1 ns CLK_N and D slews
      - 0.161 / 0.106
      - ns
-   * - Hold, D rising / falling, 0.1 ns CLK_N slew
+   * - Hold, D rising / falling, 0.1 ns CLK_N and D slews
      - -0.146 / -0.086
      - ns
    * - Pin capacitance of D, rising / falling
@@ -357,10 +357,10 @@ The table gives the figures of sweep5v_flop_r at this corner.
    * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
      - 0.472
      - ns
-   * - Setup, D rising / falling, 0.1 ns CLK_N slew
+   * - Setup, D rising / falling, 0.1 ns CLK_N and D slews
      - 0.020 / 0.146
      - ns
-   * - Hold, D rising / falling, 0.1 ns CLK_N slew
+   * - Hold, D rising / falling, 0.1 ns CLK_N and D slews
      - 0.025 / -0.096
      - ns
    * - Pin capacitance of D, rising / falling
@@ -414,10 +414,10 @@ The table gives the figures of sweep5v_flop_i at this corner.
    * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
      - 4.455
      - ns
-   * - Setup, D rising / falling, 0.1 ns CLK_N slew
+   * - Setup, D rising / falling, 0.1 ns CLK_N and D slews
      - 0.298 / 0.136
      - ns
-   * - Hold, D rising / falling, 0.1 ns CLK_N slew
+   * - Hold, D rising / falling, 0.1 ns CLK_N and D slews
      - -0.126 / -0.086
      - ns
    * - Pin capacitance of D, rising / falling
@@ -471,10 +471,10 @@ The table gives the figures of sweep5v_flop_ii at this corner.
    * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
      - 1.085
      - ns
-   * - Setup, D rising / falling, 0.1 ns CLK_N slew
+   * - Setup, D rising / falling, 0.1 ns CLK_N and D slews
      - 0.222 / 0.126
      - ns
-   * - Hold, D rising / falling, 0.1 ns CLK_N slew
+   * - Hold, D rising / falling, 0.1 ns CLK_N and D slews
      - -0.202 / -0.101
      - ns
    * - Pin capacitance of D, rising / falling
@@ -531,10 +531,10 @@ The table gives the figures of sweep5v_flop_r at this corner.
    * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
      - 0.450
      - ns
-   * - Setup, D rising / falling, 0.1 ns CLK_N slew
+   * - Setup, D rising / falling, 0.1 ns CLK_N and D slews
      - 0.020 / 0.161
      - ns
-   * - Hold, D rising / falling, 0.1 ns CLK_N slew
+   * - Hold, D rising / falling, 0.1 ns CLK_N and D slews
      - 0.020 / -0.111
      - ns
    * - Pin capacitance of D, rising / falling
@@ -588,10 +588,10 @@ The table gives the figures of sweep5v_flop_i at this corner.
    * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
      - 4.166
      - ns
-   * - Setup, D rising / falling, 0.1 ns CLK_N slew
+   * - Setup, D rising / falling, 0.1 ns CLK_N and D slews
      - 0.383 / 0.156
      - ns
-   * - Hold, D rising / falling, 0.1 ns CLK_N slew
+   * - Hold, D rising / falling, 0.1 ns CLK_N and D slews
      - -0.091 / -0.096
      - ns
    * - Pin capacitance of D, rising / falling
@@ -645,10 +645,10 @@ The table gives the figures of sweep5v_flop_ii at this corner.
    * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
      - 1.406
      - ns
-   * - Setup, D rising / falling, 0.1 ns CLK_N slew
+   * - Setup, D rising / falling, 0.1 ns CLK_N and D slews
      - 0.298 / 0.146
      - ns
-   * - Hold, D rising / falling, 0.1 ns CLK_N slew
+   * - Hold, D rising / falling, 0.1 ns CLK_N and D slews
      - -0.091 / -0.116
      - ns
    * - Pin capacitance of D, rising / falling
@@ -705,10 +705,10 @@ The table gives the figures of sweep5v_flop_r at this corner.
    * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
      - 0.634
      - ns
-   * - Setup, D rising / falling, 0.1 ns CLK_N slew
+   * - Setup, D rising / falling, 0.1 ns CLK_N and D slews
      - 0.030 / 0.222
      - ns
-   * - Hold, D rising / falling, 0.1 ns CLK_N slew
+   * - Hold, D rising / falling, 0.1 ns CLK_N and D slews
      - 0.020 / -0.136
      - ns
    * - Pin capacitance of D, rising / falling
@@ -762,10 +762,10 @@ The table gives the figures of sweep5v_flop_i at this corner.
    * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
      - 6.772
      - ns
-   * - Setup, D rising / falling, 0.1 ns CLK_N slew
+   * - Setup, D rising / falling, 0.1 ns CLK_N and D slews
      - 0.661 / 0.197
      - ns
-   * - Hold, D rising / falling, 0.1 ns CLK_N slew
+   * - Hold, D rising / falling, 0.1 ns CLK_N and D slews
      - -0.146 / -0.111
      - ns
    * - Pin capacitance of D, rising / falling
@@ -819,10 +819,10 @@ The table gives the figures of sweep5v_flop_ii at this corner.
    * - Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew
      - 2.498
      - ns
-   * - Setup, D rising / falling, 0.1 ns CLK_N slew
+   * - Setup, D rising / falling, 0.1 ns CLK_N and D slews
      - 0.505 / 0.177
      - ns
-   * - Hold, D rising / falling, 0.1 ns CLK_N slew
+   * - Hold, D rising / falling, 0.1 ns CLK_N and D slews
      - -0.151 / -0.136
      - ns
    * - Pin capacitance of D, rising / falling

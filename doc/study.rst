@@ -416,7 +416,7 @@ Architecture Section 11 allows each slice 20 CPU-minutes at the four CI corners 
      - 34.4
      - 20 a slice
 
-An edges deck makes at most 26 chain runs of 18.5 periods each. With the step at a fiftieth of the period, as Section 8 allowed at every frequency at step 7, R's decks took 11.5 CPU-minutes and I's 10.2, where the same control blocks at a thousandth took 37.8 and 30.9 in the same way on the same cores. Since step 8 the 1 MHz search steps at a thousandth (Section 8), and the decks of R, I and II take 20.9, 13.3 and 15.4 CPU-minutes. With I's XN4 narrowed, the rule of Section 8 moved the 10 kHz and 100 MHz searches to a thousandth of their periods and the 10 MHz bisection to a fiftieth. In ``make check`` on the 8-core machine the characterisation with an empty cache and the bisection at 100 ps took 637, 488 and 434 CPU-seconds for R, I and II, and with the bisection at 2 ns the bisection and its checks take 211, 154 and 131 CPU-seconds beside tables of 153, 119 and 154, about 6.1, 4.5 and 4.8 CPU-minutes a slice. ``signoff sim signoff/sweep5v.toml edges_CIRCUIT -j 2`` of each cell in turn, under ``taskset -c 0,1`` and ``/usr/bin/time`` with folders under build/edgecost, took 16.0, 13.2 and 12.4 CPU-minutes for the edges decks of R, I and II. With II's keepers lengthened, the comparison of Section 8 moved the 1 MHz search back to a fiftieth of its period, and the same command under ``taskset -c 6,7``, while other runs held the other cores, took 10.1, 8.3 and 9.6 CPU-minutes. The 10 MHz bisection at both ends of the load axis and its checks brought the characterisation to 6.5, 4.6 and 5.8 CPU-minutes (doc/characterisation.rst, Section 6), and I's limit bench adds 0.3. With the slice benches and energy decks of step 8, a slice now takes about 21.6, 18.3 and 20.4 CPU-minutes. R's and II's shares are over the row, and the miss stands in signoff/pending as budget:per_slice.
+An edges deck makes at most 26 chain runs of 18.5 periods each. With the step at a fiftieth of the period, as Section 8 allowed at every frequency at step 7, R's decks took 11.5 CPU-minutes and I's 10.2, where the same control blocks at a thousandth took 37.8 and 30.9 in the same way on the same cores. Since step 8 the 1 MHz search steps at a thousandth (Section 8), and the decks of R, I and II take 20.9, 13.3 and 15.4 CPU-minutes. With I's XN4 narrowed, the rule of Section 8 moved the 10 kHz and 100 MHz searches to a thousandth of their periods and the 10 MHz bisection to a fiftieth. In ``make check`` on the 8-core machine the characterisation with an empty cache and the bisection at 100 ps took 637, 488 and 434 CPU-seconds for R, I and II, and with the bisection at 2 ns the bisection and its checks take 211, 154 and 131 CPU-seconds beside tables of 153, 119 and 154, about 6.1, 4.5 and 4.8 CPU-minutes a slice. ``signoff sim signoff/sweep5v.toml edges_CIRCUIT -j 2`` of each cell in turn, under ``taskset -c 0,1`` and ``/usr/bin/time`` with folders under build/edgecost, took 16.0, 13.2 and 12.4 CPU-minutes for the edges decks of R, I and II. With II's keepers lengthened, the comparison of Section 8 moved the 1 MHz search back to a fiftieth of its period, and the same command under ``taskset -c 6,7``, while other runs held the other cores, took 10.1, 8.3 and 9.6 CPU-minutes. With the 10 MHz bisection at both ends of the load axis and D's slew as a second axis of the setup and hold tables, the characterisation takes about 10.9, 7.6 and 10.4 CPU-minutes (doc/characterisation.rst, Section 6). I's limit bench adds 0.3 and each fast_data bench 0.2. With the slice benches and energy decks of step 8, a slice now takes about 26.2, 21.5 and 25.2 CPU-minutes. All three shares are over the row, and the miss stands in signoff/pending as budget:per_slice.
 
 The table below gives where the CPU time of one slice bench run goes, for R and I at tt_025C_5v00, nominal, on the extracted netlists. It compares the deck of Section 5, whose quasi-static ramps run on the three-slice chain, with the committed deck, which runs them on one slice (Section 4). Each figure is the mean of four runs of the run.sp that ``signoff sim signoff/sweep5v.toml slice_r --corner tt_025C_5v00 --samples 0`` writes, or slice_i, copied with a ``shell`` line after each part that prints the CPU seconds of the ngspice process from /proc/PID/stat. The copies ran under ``taskset`` on core 4 or 5 with signoff's .spiceinit, the two decks of a circuit side by side, while the other six cores ran other simulations. The model load is the CPU time from the start of ngspice to the first line of its control block.
 

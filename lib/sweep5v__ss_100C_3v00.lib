@@ -43,7 +43,9 @@ library ("sweep5v__ss_100C_3v00") {
     }
     lu_table_template ("constraint_template") {
         variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
         index_1 ("0.1, 3.64983, 22.05");
+        index_2 ("0.1, 3.64983, 22.05");
     }
     power_lut_template ("output_energy_template") {
         variable_1 : "input_transition_time";
@@ -142,11 +144,17 @@ library ("sweep5v__ss_100C_3v00") {
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("0.0302734, 0.216466, -0.203857");
+                    index_2 ("0.1, 3.64983, 22.05");
+                    values ("0.0302734, 0.206295, -1.3516", \
+                            "-0.62682, 0.216466, -0.438556", \
+                            "-3.20719, -1.67683, -0.203857");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("0.222005, 2.26207, 11.783");
+                    index_2 ("0.1, 3.64983, 22.05");
+                    values ("0.222005, 1.23777, 5.49805", \
+                            "0.190426, 2.26207, 7.71342", \
+                            "-1.48905, 1.05769, 11.783");
                 }
             }
             timing () {
@@ -154,11 +162,17 @@ library ("sweep5v__ss_100C_3v00") {
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("0.0201823, 0.173173, 3.83252");
+                    index_2 ("0.1, 3.64983, 22.05");
+                    values ("0.0201823, 0.69823, 5.08569", \
+                            "0.634754, 0.173173, 4.9015", \
+                            "3.13847, 1.78002, 3.83252");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("-0.13623, -2.1863, -11.416");
+                    index_2 ("0.1, 3.64983, 22.05");
+                    values ("-0.13623, -0.666492, -2.65739", \
+                            "0.0714099, -2.1863, -4.35976", \
+                            "3.09265, 0.361163, -11.416");
                 }
             }
         }
@@ -313,11 +327,17 @@ library ("sweep5v__ss_100C_3v00") {
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 1.61944, 6.517");
-                    values ("0.66097, 1.55635, 4.47658");
+                    index_2 ("0.1, 1.61944, 6.517");
+                    values ("0.66097, 0.647056, 0.564726", \
+                            "1.58937, 1.55635, 1.38051", \
+                            "4.69236, 4.67073, 4.47658");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 1.61944, 6.517");
-                    values ("0.196777, 1.18042, 4.12032");
+                    index_2 ("0.1, 1.61944, 6.517");
+                    values ("0.196777, 0.77898, 1.879", \
+                            "0.276412, 1.18042, 2.48492", \
+                            "-0.41071, 0.690256, 4.12032");
                 }
             }
             timing () {
@@ -325,11 +345,17 @@ library ("sweep5v__ss_100C_3v00") {
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 1.61944, 6.517");
-                    values ("-0.146322, -0.834567, -1.95173");
+                    index_2 ("0.1, 1.61944, 6.517");
+                    values ("-0.146322, 0.0879494, 0.86249", \
+                            "-1.06796, -0.834567, -0.184068", \
+                            "-3.02898, -2.74952, -1.95173");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 1.61944, 6.517");
-                    values ("-0.111003, -1.03757, -3.70209");
+                    index_2 ("0.1, 1.61944, 6.517");
+                    values ("-0.111003, -0.402054, -0.749545", \
+                            "-0.0439747, -1.03757, -2.03625", \
+                            "0.86249, -0.264598, -3.70209");
                 }
             }
         }
@@ -484,11 +510,17 @@ library ("sweep5v__ss_100C_3v00") {
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("0.504557, 2.84652, 14.9224");
+                    index_2 ("0.1, 3.64983, 22.05");
+                    values ("0.504557, 0.507804, -0.320719", \
+                            "2.84846, 2.84652, 1.90901", \
+                            "14.2033, 14.7045, 14.9224");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("0.176595, 2.91146, 16.3494");
+                    index_2 ("0.1, 3.64983, 22.05");
+                    values ("0.176595, 1.27744, 5.08569", \
+                            "0.349115, 2.91146, 7.24907", \
+                            "-0.893433, 1.88321, 16.3494");
                 }
             }
             timing () {
@@ -496,11 +528,17 @@ library ("sweep5v__ss_100C_3v00") {
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("-0.151367, -1.34209, -4.97412");
+                    index_2 ("0.1, 3.64983, 22.05");
+                    values ("-0.151367, 0.222164, 2.13049", \
+                            "-1.95187, -1.34209, 0.928706", \
+                            "-8.61361, -7.97139, -4.97412");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("-0.13623, -2.87899, -13.0061");
+                    index_2 ("0.1, 3.64983, 22.05");
+                    values ("-0.13623, -1.07115, -4.5588", \
+                            "-0.269771, -2.87899, -7.19747", \
+                            "3.96318, 1.23827, -13.0061");
                 }
             }
         }

@@ -43,7 +43,9 @@ library ("sweep5v__ss_100C_4v50") {
     }
     lu_table_template ("constraint_template") {
         variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
         index_1 ("0.1, 1.72717, 7.178");
+        index_2 ("0.1, 1.72717, 7.178");
     }
     power_lut_template ("output_energy_template") {
         variable_1 : "input_transition_time";
@@ -142,11 +144,17 @@ library ("sweep5v__ss_100C_4v50") {
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 1.72717, 7.178");
-                    values ("0.0201823, -0.0692457, -0.762025");
+                    index_2 ("0.1, 1.72717, 7.178");
+                    values ("0.0201823, 0.0636977, -0.497061", \
+                            "-0.331228, -0.0692457, -0.400285", \
+                            "-1.31829, -0.776311, -0.762025");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 1.72717, 7.178");
-                    values ("0.146322, 0.93097, 3.52851");
+                    index_2 ("0.1, 1.72717, 7.178");
+                    values ("0.146322, 0.681565, 2.21516", \
+                            "0.101916, 0.93097, 2.97182", \
+                            "-0.486255, 0.594363, 3.52851");
                 }
             }
             timing () {
@@ -154,11 +162,17 @@ library ("sweep5v__ss_100C_4v50") {
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 1.72717, 7.178");
-                    values ("0.0252279, 0.400086, 3.13093");
+                    index_2 ("0.1, 1.72717, 7.178");
+                    values ("0.0252279, 0.401295, 1.97744", \
+                            "0.363077, 0.400086, 2.38958", \
+                            "1.3399, 1.00678, 3.13093");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 1.72717, 7.178");
-                    values ("-0.0958659, -0.861724, -3.44568");
+                    index_2 ("0.1, 1.72717, 7.178");
+                    values ("-0.0958659, -0.363077, -1.09137", \
+                            "0.101916, -0.861724, -1.77096", \
+                            "1.44796, 0.194078, -3.44568");
                 }
             }
         }
@@ -313,11 +327,17 @@ library ("sweep5v__ss_100C_4v50") {
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 0.790131, 2.221");
-                    values ("0.297689, 0.63539, 1.19818");
+                    index_2 ("0.1, 0.790131, 2.221");
+                    values ("0.297689, 0.28036, 0.237008", \
+                            "0.678472, 0.63539, 0.535329", \
+                            "1.38142, 1.31999, 1.19818");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 0.790131, 2.221");
-                    values ("0.13623, 0.499675, 1.19818");
+                    index_2 ("0.1, 0.790131, 2.221");
+                    values ("0.13623, 0.392504, 0.778739", \
+                            "0.145787, 0.499675, 0.938659", \
+                            "-0.108346, 0.351997, 1.19818");
                 }
             }
             timing () {
@@ -325,11 +345,17 @@ library ("sweep5v__ss_100C_4v50") {
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 0.790131, 2.221");
-                    values ("-0.126139, -0.425649, -0.586343");
+                    index_2 ("0.1, 0.790131, 2.221");
+                    values ("-0.126139, -0.0504648, 0.142205", \
+                            "-0.515863, -0.425649, -0.249331", \
+                            "-0.920944, -0.80666, -0.586343");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 0.790131, 2.221");
-                    values ("-0.0857747, -0.413312, -1.03672");
+                    index_2 ("0.1, 0.790131, 2.221");
+                    values ("-0.0857747, -0.207467, -0.318267", \
+                            "-0.0112144, -0.413312, -0.762661", \
+                            "0.365669, -0.117332, -1.03672");
                 }
             }
         }
@@ -484,11 +510,17 @@ library ("sweep5v__ss_100C_4v50") {
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("0.222005, 1.69926, 8.7251");
+                    index_2 ("0.1, 3.64983, 22.05");
+                    values ("0.222005, -0.00793443, -2.19922", \
+                            "1.88046, 1.69926, -0.335366", \
+                            "9.00305, 9.44184, 8.7251");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("0.126139, 2.21877, 12.1907");
+                    index_2 ("0.1, 3.64983, 22.05");
+                    values ("0.126139, 1.00767, 4.65043", \
+                            "-0.245967, 2.21877, 6.9395", \
+                            "-3.757, -1.08349, 12.1907");
                 }
             }
             timing () {
@@ -496,11 +528,17 @@ library ("sweep5v__ss_100C_4v50") {
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("-0.201823, -0.7901, -3.66943");
+                    index_2 ("0.1, 3.64983, 22.05");
+                    values ("-0.201823, 0.055541, 2.29085", \
+                            "-1.35679, -0.7901, 1.59944", \
+                            "-6.29985, -5.9334, -3.66943");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("-0.100911, -1.86161, -10.9268");
+                    index_2 ("0.1, 3.64983, 22.05");
+                    values ("-0.100911, -0.936263, -4.44425", \
+                            "0.595082, -1.86161, -6.9137", \
+                            "5.3606, 2.70873, -10.9268");
                 }
             }
         }

@@ -43,7 +43,9 @@ library ("sweep5v__tt_025C_3v30") {
     }
     lu_table_template ("constraint_template") {
         variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
         index_1 ("0.1, 3.00004, 16.432");
+        index_2 ("0.1, 3.00004, 16.432");
     }
     power_lut_template ("output_energy_template") {
         variable_1 : "input_transition_time";
@@ -142,11 +144,17 @@ library ("sweep5v__tt_025C_3v30") {
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 3.00004, 16.432");
-                    values ("0.0201823, 0.0585941, -0.727435");
+                    index_2 ("0.1, 3.00004, 16.432");
+                    values ("0.0201823, 0.0222169, -1.46693", \
+                            "-0.562828, 0.0585941, -0.724383", \
+                            "-2.78716, -1.61434, -0.727435");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 3.00004, 16.432");
-                    values ("0.161458, 1.77736, 8.95061");
+                    index_2 ("0.1, 3.00004, 16.432");
+                    values ("0.161458, 0.984949, 4.1074", \
+                            "0.0222169, 1.77736, 5.93994", \
+                            "-1.63196, 0.49672, 8.95061");
                 }
             }
             timing () {
@@ -154,11 +162,17 @@ library ("sweep5v__tt_025C_3v30") {
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 3.00004, 16.432");
-                    values ("0.0201823, 0.273439, 3.19439");
+                    index_2 ("0.1, 3.00004, 16.432");
+                    values ("0.0201823, 0.585045, 3.79567", \
+                            "0.570234, 0.273439, 4.01515", \
+                            "2.73215, 1.73852, 3.19439");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 3.00004, 16.432");
-                    values ("-0.111003, -1.73829, -8.88736");
+                    index_2 ("0.1, 3.00004, 16.432");
+                    values ("-0.111003, -0.562828, -2.29207", \
+                            "0.17033, -1.73829, -3.66331", \
+                            "2.75049, 0.517416, -8.88736");
                 }
             }
         }
@@ -313,11 +327,17 @@ library ("sweep5v__tt_025C_3v30") {
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 1.20904, 4.204");
-                    values ("0.383464, 1.0002, 2.54438");
+                    index_2 ("0.1, 1.20904, 4.204");
+                    values ("0.383464, 0.356887, 0.243177", \
+                            "1.05282, 1.0002, 0.798764", \
+                            "2.78396, 2.73995, 2.54438");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 1.20904, 4.204");
-                    values ("0.156413, 0.822079, 2.52093");
+                    index_2 ("0.1, 1.20904, 4.204");
+                    values ("0.156413, 0.576967, 1.3249", \
+                            "0.172495, 0.822079, 1.6997", \
+                            "-0.352187, 0.445822, 2.52093");
                 }
             }
             timing () {
@@ -325,11 +345,17 @@ library ("sweep5v__tt_025C_3v30") {
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 1.20904, 4.204");
-                    values ("-0.0908203, -0.479546, -1.04355");
+                    index_2 ("0.1, 1.20904, 4.204");
+                    values ("-0.0908203, 0.107066, 0.679219", \
+                            "-0.684033, -0.479546, 0", \
+                            "-1.77771, -1.57895, -1.04355");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 1.20904, 4.204");
-                    values ("-0.0958659, -0.72617, -2.2747");
+                    index_2 ("0.1, 1.20904, 4.204");
+                    values ("-0.0958659, -0.279561, -0.536667", \
+                            "0, -0.72617, -1.41177", \
+                            "0.628906, -0.185759, -2.2747");
                 }
             }
         }
@@ -484,11 +510,17 @@ library ("sweep5v__tt_025C_3v30") {
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("0.297689, 2.40277, 12.9653");
+                    index_2 ("0.1, 3.64983, 22.05");
+                    values ("0.297689, 0.174557, -1.42033", \
+                            "2.46761, 2.40277, 0.825516", \
+                            "12.5768, 13.1567, 12.9653");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("0.146322, 2.71665, 15.4524");
+                    index_2 ("0.1, 3.64983, 22.05");
+                    values ("0.146322, 1.16636, 4.92533", \
+                            "0.0952132, 2.71665, 6.99109", \
+                            "-1.97013, 0.851314, 15.4524");
                 }
             }
             timing () {
@@ -496,11 +528,17 @@ library ("sweep5v__tt_025C_3v30") {
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("-0.0908203, -0.638574, -2.854");
+                    index_2 ("0.1, 3.64983, 22.05");
+                    values ("-0.0908203, 0.452263, 3.27592", \
+                            "-1.43613, -0.638574, 2.73452", \
+                            "-6.9871, -6.26876, -2.854");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 3.64983, 22.05");
-                    values ("-0.116048, -2.68418, -12.3538");
+                    index_2 ("0.1, 3.64983, 22.05");
+                    values ("-0.116048, -0.960066, -4.37553", \
+                            "-0.0158689, -2.68418, -6.96529", \
+                            "4.78788, 2.03799, -12.3538");
                 }
             }
         }

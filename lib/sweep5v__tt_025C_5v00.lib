@@ -43,7 +43,9 @@ library ("sweep5v__tt_025C_5v00") {
     }
     lu_table_template ("constraint_template") {
         variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
         index_1 ("0.1, 1.39245, 5.196");
+        index_2 ("0.1, 1.39245, 5.196");
     }
     power_lut_template ("output_energy_template") {
         variable_1 : "input_transition_time";
@@ -142,11 +144,17 @@ library ("sweep5v__tt_025C_5v00") {
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 1.39245, 5.196");
-                    values ("0.0100911, -0.121536, -0.773711");
+                    index_2 ("0.1, 1.39245, 5.196");
+                    values ("0.0100911, 0.0121947, -0.450443", \
+                            "-0.286576, -0.121536, -0.40978", \
+                            "-1.06635, -0.686382, -0.773711");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 1.39245, 5.196");
-                    values ("0.116048, 0.707768, 2.46787");
+                    index_2 ("0.1, 1.39245, 5.196");
+                    values ("0.116048, 0.548763, 1.65469", \
+                            "0.0365842, 0.707768, 2.18208", \
+                            "-0.459635, 0.399536, 2.46787");
                 }
             }
             timing () {
@@ -154,11 +162,17 @@ library ("sweep5v__tt_025C_5v00") {
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 1.39245, 5.196");
-                    values ("0.0252279, 0.414652, 2.58793");
+                    index_2 ("0.1, 1.39245, 5.196");
+                    values ("0.0252279, 0.341453, 1.48003", \
+                            "0.310966, 0.414652, 1.89523", \
+                            "1.07555, 0.922006, 2.58793");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 1.39245, 5.196");
-                    values ("-0.0807292, -0.657724, -2.40117");
+                    index_2 ("0.1, 1.39245, 5.196");
+                    values ("-0.0807292, -0.310966, -0.8825", \
+                            "0.121947, -0.657724, -1.37276", \
+                            "1.12151, 0.143423, -2.40117");
                 }
             }
         }
@@ -313,11 +327,17 @@ library ("sweep5v__tt_025C_5v00") {
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 0.624333, 1.56");
-                    values ("0.211914, 0.436525, 0.749609");
+                    index_2 ("0.1, 0.624333, 1.56");
+                    values ("0.211914, 0.19153, 0.149609", \
+                            "0.48156, 0.436525, 0.359663", \
+                            "0.897656, 0.839214, 0.749609");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 0.624333, 1.56");
-                    values ("0.111003, 0.359838, 0.786719");
+                    index_2 ("0.1, 0.624333, 1.56");
+                    values ("0.111003, 0.306447, 0.573503", \
+                            "0.098501, 0.359838, 0.666043", \
+                            "-0.0935059, 0.253096, 0.786719");
                 }
             }
             timing () {
@@ -325,11 +345,17 @@ library ("sweep5v__tt_025C_5v00") {
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 0.624333, 1.56");
-                    values ("-0.0958659, -0.283151, -0.35625");
+                    index_2 ("0.1, 0.624333, 1.56");
+                    values ("-0.0958659, -0.0328337, 0.105973", \
+                            "-0.36117, -0.283151, -0.166511", \
+                            "-0.592204, -0.499532, -0.35625");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 0.624333, 1.56");
-                    values ("-0.0756836, -0.300848, -0.682813");
+                    index_2 ("0.1, 0.624333, 1.56");
+                    values ("-0.0756836, -0.158696, -0.26805", \
+                            "0, -0.300848, -0.552815", \
+                            "0.274284, -0.093246, -0.682813");
                 }
             }
         }
@@ -484,11 +510,17 @@ library ("sweep5v__tt_025C_5v00") {
                 timing_type : "setup_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 3.19789, 18.084");
-                    values ("0.161458, 1.25088, 6.074");
+                    index_2 ("0.1, 3.19789, 18.084");
+                    values ("0.161458, -0.105933, -2.12555", \
+                            "1.44523, 1.25088, -0.532849", \
+                            "6.55377, 6.88264, 6.074");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 3.19789, 18.084");
-                    values ("0.105957, 1.77544, 9.26543");
+                    index_2 ("0.1, 3.19789, 18.084");
+                    values ("0.105957, 0.885297, 3.97556", \
+                            "-0.340499, 1.77544, 5.86134", \
+                            "-3.58194, -1.26552, 9.26543");
                 }
             }
             timing () {
@@ -496,11 +528,17 @@ library ("sweep5v__tt_025C_5v00") {
                 timing_type : "hold_falling";
                 rise_constraint ("constraint_template") {
                     index_1 ("0.1, 3.19789, 18.084");
-                    values ("-0.146322, -0.272368, -1.26971");
+                    index_2 ("0.1, 3.19789, 18.084");
+                    values ("-0.146322, 0.143766, 2.22395", \
+                            "-0.862597, -0.272368, 2.24241", \
+                            "-3.9362, -3.48572, -1.26971");
                 }
                 fall_constraint ("constraint_template") {
                     index_1 ("0.1, 3.19789, 18.084");
-                    values ("-0.0857747, -1.52324, -8.51047");
+                    index_2 ("0.1, 3.19789, 18.084");
+                    values ("-0.0857747, -0.83233, -3.83779", \
+                            "0.658298, -1.52324, -5.83914", \
+                            "4.68408, 2.37562, -8.51047");
                 }
             }
         }

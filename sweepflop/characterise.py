@@ -310,10 +310,11 @@ def timing_block(corner, limit_slews, prefix=""):
 
 @dataclasses.dataclass(frozen=True)
 class Constraint:
-    kind:     str       # setup or hold
-    slew:     float
-    data:     str       # the constrained edge of D, as Liberty names it
-    tag:      str
+    kind:       str     # setup or hold
+    slew:       float   # of CLK_N, the related pin
+    data:       str     # the constrained edge of D, as Liberty names it
+    tag:        str
+    data_slew:  float   # of D, the constrained pin
 
     @property
     def captured(self):
@@ -329,23 +330,38 @@ class Constraint:
     def full(self):
         return ramp(self.slew)
 
+    @property
+    def data_full(self):
+        return ramp(self.data_slew)
+
+    @property
+    def longest(self):
+        return max(self.full, self.data_full)
+
     def bounds(self):
-        """Times from the clock's middle that must fail (first) and pass (second)."""
-        reach = self.full + CONSTRAINT_MARGIN
+        """Times from the clock's middle that must fail (first) and pass (second).
+
+        At either end D's edge lies wholly apart from the clock's, by the margin.
+        """
+        reach = (self.full + self.data_full) / 2 + CONSTRAINT_MARGIN
         return -reach, reach
 
     def timing(self):
-        """Preset start, clock rise, capture middle and end of the capture window."""
-        full = self.full
+        """Preset start, clock rise, capture middle and end of the capture window.
+
+        The phases are spaced by the longer of the two ramps, so that D's
+        edges fit whichever pin is slower.
+        """
+        full, longest = self.full, self.longest
         rise = 1e-9 + full + SETTLE
-        capture = rise + full + 3.5 * full + SETTLE + CONSTRAINT_MARGIN
-        stop = capture + 2 * full + SETTLE + CONSTRAINT_MARGIN
+        capture = rise + full + 3.5 * longest + SETTLE + CONSTRAINT_MARGIN
+        stop = capture + 2 * longest + SETTLE + CONSTRAINT_MARGIN
         return rise, capture, stop
 
 
 def constraint_trial(item, vdd, value):
     """Control lines of one run at the offset held in the vector `value`."""
-    full = item.full
+    full, data_full = item.full, item.data_full
     new = item.captured
     old = 1.0 - new
     rise, capture, stop = item.timing()
@@ -354,15 +370,15 @@ def constraint_trial(item, vdd, value):
     half = vdd / 2
     lines = [f"alter @vclock[pwl] = {_pwl(clock)}"]
     if item.kind == "setup":
-        lines += [f"let edge_start = {_n(capture - full / 2)} - {value}",
-                  f"let edge_stop = {_n(capture + full / 2)} - {value}",
+        lines += [f"let edge_start = {_n(capture - data_full / 2)} - {value}",
+                  f"let edge_stop = {_n(capture + data_full / 2)} - {value}",
                   f"alter @vdata[pwl] = [ 0 {old:g} $&edge_start {old:g} $&edge_stop {new:g} ]"]
     else:
-        early = capture - 2 * full - 10e-9 - CONSTRAINT_MARGIN
-        lines += [f"let edge_start = {_n(capture - full / 2)} + {value}",
-                  f"let edge_stop = {_n(capture + full / 2)} + {value}",
-                  f"alter @vdata[pwl] = [ 0 {old:g} {_n(early - full / 2)} {old:g} "
-                  f"{_n(early + full / 2)} {new:g} $&edge_start {new:g} $&edge_stop {old:g} ]"]
+        early = capture - 2 * item.longest - 10e-9 - CONSTRAINT_MARGIN
+        lines += [f"let edge_start = {_n(capture - data_full / 2)} + {value}",
+                  f"let edge_stop = {_n(capture + data_full / 2)} + {value}",
+                  f"alter @vdata[pwl] = [ 0 {old:g} {_n(early - data_full / 2)} {old:g} "
+                  f"{_n(early + data_full / 2)} {new:g} $&edge_start {new:g} $&edge_stop {old:g} ]"]
     window = f"from={_n(capture - full / 2)} to={_n(stop)}"
     settled = f"(after gt {_n(half)})" if new else f"(after lt {_n(half)})"
     lines += [
@@ -392,7 +408,8 @@ def constraint_measures(item, vdd):
     """
     fail, good = item.bounds()
     t = item.tag
-    lines = ["", f"* {item.kind} of D {item.data} at CLK_N slew {item.slew * 1e9:.4g} ns",
+    lines = ["", f"* {item.kind} of D {item.data} at CLK_N slew {item.slew * 1e9:.4g} ns, "
+                 f"D slew {item.data_slew * 1e9:.4g} ns",
              "setplot const", f"let value = {_n(good)}"]
     lines += constraint_trial(item, vdd, "value")
     lines += ["let reference = trial_delay",
@@ -420,10 +437,13 @@ def constraint_measures(item, vdd):
 
 
 def constraint_items(limit_slews, kind, prefix=""):
+    """One search for each CLK_N slew, D slew and D edge; D's slews are CLK_N's own."""
     items = []
     for index in CONSTRAINT_AT:
-        for data in ("rise", "fall"):
-            items.append(Constraint(kind, limit_slews[index], data, f"{prefix}{kind}_s{index}_{data}"))
+        for data_index in CONSTRAINT_AT:
+            for data in ("rise", "fall"):
+                tag = f"{prefix}{kind}_s{index}_d{data_index}_{data}"
+                items.append(Constraint(kind, limit_slews[index], data, tag, limit_slews[data_index]))
     return items
 
 
@@ -897,8 +917,10 @@ def tables(cell, corner, bisection, limit_slews, timing, setup, hold, leakage):
                   "fall": charge("data", ["data_fall_open", "data_fall_shut"])},
     }
 
+    # A row for each CLK_N slew, a column for each D slew.
     def constraint(found, kind, edge):
-        return [found[f"{kind}_s{index}_{edge}_value"] for index in CONSTRAINT_AT]
+        return [[found[f"{kind}_s{index}_d{data_index}_{edge}_value"] for data_index in CONSTRAINT_AT]
+                for index in CONSTRAINT_AT]
 
     return {
         "cell":             cell,
@@ -1153,10 +1175,10 @@ def figure_rows(found):
         ("Clock-to-Q, Q falling, 0.1 pF, 0.1 ns CLK_N slew", f"{found['delay']['fall'][0][load] * 1e9:.3f}", "ns"),
         ("Q slew, rising, 0.1 pF, 0.1 ns CLK_N slew",        f"{found['transition']['rise'][0][load] * 1e9:.3f}", "ns"),
         ("Q slew, falling, 0.1 pF, 0.1 ns CLK_N slew",       f"{found['transition']['fall'][0][load] * 1e9:.3f}", "ns"),
-        ("Setup, D rising / falling, 0.1 ns CLK_N slew",
-         f"{found['setup']['rise'][0] * 1e9:.3f} / {found['setup']['fall'][0] * 1e9:.3f}", "ns"),
-        ("Hold, D rising / falling, 0.1 ns CLK_N slew",
-         f"{found['hold']['rise'][0] * 1e9:.3f} / {found['hold']['fall'][0] * 1e9:.3f}", "ns"),
+        ("Setup, D rising / falling, 0.1 ns CLK_N and D slews",
+         f"{found['setup']['rise'][0][0] * 1e9:.3f} / {found['setup']['fall'][0][0] * 1e9:.3f}", "ns"),
+        ("Hold, D rising / falling, 0.1 ns CLK_N and D slews",
+         f"{found['hold']['rise'][0][0] * 1e9:.3f} / {found['hold']['fall'][0][0] * 1e9:.3f}", "ns"),
         ("Pin capacitance of D, rising / falling",
          f"{found['capacitance']['D']['rise'] * 1e15:.2f} / {found['capacitance']['D']['fall'] * 1e15:.2f}", "fF"),
         ("Pin capacitance of CLK_N, rising / falling",
@@ -1190,9 +1212,9 @@ def comparison_rows(outcomes, areas):
         ("Clock-to-Q at 0.1 pF, Q rising / falling (ns)",
          lambda found: pair(found["delay"]["rise"][0][load], found["delay"]["fall"][0][load], 1e9, 3)),
         ("Setup, the greater of D rising and falling (ns)",
-         lambda found: f"{max(found['setup']['rise'][0], found['setup']['fall'][0]) * 1e9:.3f}"),
+         lambda found: f"{max(found['setup']['rise'][0][0], found['setup']['fall'][0][0]) * 1e9:.3f}"),
         ("Hold, the greater of D rising and falling (ns)",
-         lambda found: f"{max(found['hold']['rise'][0], found['hold']['fall'][0]) * 1e9:.3f}"),
+         lambda found: f"{max(found['hold']['rise'][0][0], found['hold']['fall'][0][0]) * 1e9:.3f}"),
         ("Pin capacitance of D, rising / falling (fF)",
          lambda found: pair(found["capacitance"]["D"]["rise"], found["capacitance"]["D"]["fall"], 1e15, 2)),
         ("Pin capacitance of CLK_N, rising / falling (fF)",
@@ -1279,8 +1301,8 @@ def summary(cell, outcome):
             f"(ramp {found['chain']['longest'] * 1e9:6.3f} ns), "
             f"clock-to-Q at 0.1 pF rise {found['delay']['rise'][0][load] * 1e9:.3f} ns "
             f"fall {found['delay']['fall'][0][load] * 1e9:.3f} ns, "
-            f"setup {max(found['setup']['rise'][0], found['setup']['fall'][0]) * 1e9:.3f} ns, "
-            f"hold {max(found['hold']['rise'][0], found['hold']['fall'][0]) * 1e9:.3f} ns")
+            f"setup {max(found['setup']['rise'][0][0], found['setup']['fall'][0][0]) * 1e9:.3f} ns, "
+            f"hold {max(found['hold']['rise'][0][0], found['hold']['fall'][0][0]) * 1e9:.3f} ns")
 
 
 def main(argv=None):

@@ -266,7 +266,7 @@ def liberty_figures(folder, cell, corner):
             arc = verilog.timing_group(pins[flop.data], flop.clock, f"{check}_falling", f"{where} pin D")
             values = {}
             for table, edge in (("rise_constraint", "D rising"), ("fall_constraint", "D falling")):
-                found = verilog.read_table(library, arc, table, verilog.CONSTRAINT_VARIABLES, f"{where} pin D")
+                found = verilog.read_constraint(library, arc, table, f"{where} pin D")
                 values[edge] = found.rows[0][0] * scale
             edge = max(values, key=values.get)
             larger[check] = (values[edge], edge)
@@ -981,8 +981,8 @@ def render(sheet):
     # timing
     y = page.heading(y + 0.02, "3  Timing")
     y = page.paragraph(y, "Liberty figures at each CI corner, at the first CLK_N slew and 0.1 pF on Q. "
-                          "Setup and hold give the larger of the D rising and D falling constraints and "
-                          "name that edge. max_transition comes from a 10 MHz chain with 0.005 pF and with "
+                          "Setup and hold, read at the first D slew too, give the larger of the D rising "
+                          "and D falling constraints and name that edge. max_transition comes from a 10 MHz chain with 0.005 pF and with "
                           "0.15 pF on each Q.")
     y = page.table(y, [wrapped(title, 13) for title in TIMING_COLUMNS], sheet.timing,
                    [0.95, 0.75, 0.95, 0.95, 1.3, 1.3, 1.1])
@@ -1059,8 +1059,9 @@ def rst(sheet, pdf):
     lines += section(3, "Timing")
     lines += [f"The table gives the Liberty figures of each CI corner from {sheet.paths['lib']}, written by "
               "make liberty (python3 -m sweepflop.characterise). Clock-to-Q is read at the first CLK_N slew "
-              "and 0.1 pF on Q. Setup and hold are read at the first CLK_N slew, and each gives the larger "
-              "of its D rising and D falling constraints with the edge that sets it. max_transition comes "
+              "and 0.1 pF on Q. Setup and hold are read at the first CLK_N slew and the first D slew, and "
+              "each gives the larger of its D rising and D falling constraints with the edge that sets it. "
+              "Their Liberty tables have D's slew as a second axis. max_transition comes "
               "from a chain of three slices at 10 MHz that shifts every bit with 0.005 pF and with 0.15 pF "
               "on each Q, the ends of the tables' load range.", ""]
     lines += list_table(TIMING_COLUMNS, sheet.timing)

@@ -1,5 +1,5 @@
 # ======================================================================
-# fast_data.py  a Liberty's setup and hold met by a fast D
+# fast_data.py  a Liberty's setup and hold against fast and slow D
 # ======================================================================
 
 import argparse
@@ -13,7 +13,9 @@ from sweepflop import bench, harness, limit_chain, verilog
 
 LIBERTY     = "build/lib/sweep5v__{corner}.lib"
 DECK        = "fast_data.sp"
-DATA_SLEW   = 0.3e-9            # 20 to 80% slew of D's constrained edge
+FAST        = 0.3e-9            # 20 to 80% slew of a fast D edge
+BETWEEN     = "between"         # D's slew geometrically midway between the tables' last two
+SETS        = (("", FAST), ("between_", BETWEEN))
 LOAD        = 0.1e-12           # on Q, the electrode load
 SHARE       = 0.05              # the safe-side offset, a share of the value
 LEAST       = 2e-12             # or this, where it is larger
@@ -21,7 +23,6 @@ SETTLE      = 60e-9
 STEP        = 10e-12
 LARGEST     = 200e-12
 TAIL        = 1e-9              # the run goes on past its last reading
-VARIABLES   = ("related_pin_transition", "constrained_pin_transition")
 CHECKS      = tuple((kind, edge) for kind in ("setup", "hold") for edge in ("rise", "fall"))
 
 
@@ -35,13 +36,15 @@ class FastDataError(RuntimeError):
 
 @dataclasses.dataclass(frozen=True)
 class Check:
-    kind:   str         # setup or hold
-    edge:   str         # D's constrained edge, rise or fall
-    value:  float       # the table's value at the clock slew and D's slew, s
+    kind:       str     # setup or hold
+    edge:       str     # D's constrained edge, rise or fall
+    value:      float   # the table's value at the clock slew and D's slew, s
+    data_slew:  float   # 20 to 80% slew of D's edges, s
+    prefix:     str = ""
 
     @property
     def name(self):
-        return f"{self.kind}_{self.edge}"
+        return f"{self.prefix}{self.kind}_{self.edge}"
 
     @property
     def captured(self):
@@ -85,36 +88,25 @@ def interpolated(index, values, point, what):
     return values[-1]
 
 
-def template_variables(library, group, name, where):
-    """The variables of a constraint table's template, as far as it names them."""
-    tables = group.get_groups(name)
-    if len(tables) != 1 or not tables[0].args:
-        raise FastDataError(f"{where} has {len(tables)} {name} tables with a template where one is expected")
-    templates = library.get_groups("lu_table_template", verilog.text(tables[0].args[0]))
-    if len(templates) != 1:
-        raise FastDataError(f"{where} {name}: its template is defined {len(templates)} times")
-    found = [verilog.attribute(templates[0], f"variable_{number}", where) for number in (1, 2, 3)]
-    return tuple(verilog.text(variable) for variable in found if variable is not None)
-
-
 def table_value(library, group, name, data_slew, where):
-    """A constraint table's last related index, and its value there at D's slew.
+    """A constraint table's last related index, D's slew and the table's value there, in its units.
 
-    A table whose template has only the related pin's transition holds
-    one value for every D, as a timer reads it.
+    A table without D's transition as an index holds one value for every
+    D, as a timer reads it, and has no slews to lie between.
     """
-    variables = template_variables(library, group, name, where)
-    if variables not in (VARIABLES, VARIABLES[:1]):
-        raise FastDataError(f"{where} {name}: template variables {', '.join(variables) or 'none'} are neither "
-                            f"{VARIABLES[0]} alone nor {VARIABLES[0]} then {VARIABLES[1]}")
-    table = verilog.read_table(library, group, name, variables, where)
-    if len(variables) == 1:
-        return table.indices[0][-1], table.rows[0][-1]
-    return table.indices[0][-1], interpolated(table.indices[1], table.rows[-1], data_slew, f"{where} {name}")
+    what = f"{where} {name}"
+    table = verilog.read_constraint(library, group, name, where)
+    if data_slew == BETWEEN:
+        if len(table.indices) == 1 or len(table.indices[1]) < 2:
+            raise FastDataError(f"{what} has no two D slews to lie between")
+        data_slew = math.sqrt(table.indices[1][-2] * table.indices[1][-1])
+    if len(table.indices) == 1:
+        return table.indices[0][-1], data_slew, table.rows[0][-1]
+    return table.indices[0][-1], data_slew, interpolated(table.indices[1], table.rows[-1], data_slew, what)
 
 
-def read_constraints(path, cell, data_slew=DATA_SLEW):
-    """The four constraints at the largest CLK_N slew of a cell's tables, read for D's slew."""
+def read_constraints(path, cell, sets=SETS):
+    """The four constraints at the largest CLK_N slew of a cell's tables, for each (prefix, D slew) set."""
     try:
         library = verilog.read_library(path)
         group = verilog.select_cell(library, cell, path)
@@ -124,13 +116,15 @@ def read_constraints(path, cell, data_slew=DATA_SLEW):
         pins = {verilog.text(pin.args[0]): pin for pin in group.get_groups("pin") if pin.args}
         where = f"{path} cell {cell} pin {flop.data}"
         clocks, checks = set(), []
-        for kind, edge in CHECKS:
-            timing_type = f"{kind}_{'falling' if flop.edge == 'negedge' else 'rising'}"
-            timing = verilog.timing_group(pins[flop.data], flop.clock, timing_type, where)
-            clock, value = table_value(library, timing, f"{edge}_constraint", data_slew / seconds,
-                                       f"{where} {timing_type}")
-            clocks.add(clock)
-            checks.append(Check(kind, edge, value * seconds))
+        for prefix, slew in sets:
+            for kind, edge in CHECKS:
+                timing_type = f"{kind}_{'falling' if flop.edge == 'negedge' else 'rising'}"
+                timing = verilog.timing_group(pins[flop.data], flop.clock, timing_type, where)
+                wanted = slew if slew == BETWEEN else slew / seconds
+                clock, data_slew, value = table_value(library, timing, f"{edge}_constraint", wanted,
+                                                      f"{where} {timing_type}")
+                clocks.add(clock)
+                checks.append(Check(kind, edge, value * seconds, data_slew * seconds, prefix))
     except (verilog.VerilogError, limit_chain.LimitError) as error:
         raise FastDataError(str(error)) from None
     if len(clocks) != 1:
@@ -176,13 +170,12 @@ def trial_points(check, clock_ramp, data_ramp):
     return clock, data, capture - clock_ramp / 2 - 1e-9, stop
 
 
-def deck(cell, corner, constraints, data_slew=DATA_SLEW):
+def deck(cell, corner, constraints):
     clock_ramp = constraints.clock / constraints.span
-    data_ramp = data_slew / constraints.span
     lines = [
         f"fast data of {cell} at {corner}",
         "* " + "=" * 70,
-        f"* {DECK}  setup and hold of {cell} with a fast D",
+        f"* {DECK}  setup and hold of {cell} with fast and slow D edges",
         "* " + "=" * 70,
         "",
         *bench.SOURCES,
@@ -193,12 +186,13 @@ def deck(cell, corner, constraints, data_slew=DATA_SLEW):
         ".control",
         "set num_threads=1",
         *bench.OPTIONS,
-        f"* CLK_N ramps of {clock_ramp * 1e9:.4f} ns and D ramps of {data_ramp * 1e9:.4f} ns",
+        f"* CLK_N ramps of {clock_ramp * 1e9:.4f} ns",
     ]
     for check in constraints.checks:
+        data_ramp = check.data_slew / constraints.span
         clock, data, before, after = trial_points(check, clock_ramp, data_ramp)
-        lines += ["", f"* {check.kind} of D {check.edge}, the table's {check.value * 1e9:.4f} ns "
-                      f"placed at {check.placed * 1e9:.4f} ns",
+        lines += ["", f"* {check.kind} of D {check.edge} with D ramps of {data_ramp * 1e9:.4f} ns, "
+                      f"the table's {check.value * 1e9:.4f} ns placed at {check.placed * 1e9:.4f} ns",
                   bench._alter("vclock", clock),
                   bench._alter("vdata", data),
                   f"tran {bench._number(STEP)} {bench._number(after + TAIL)} 0 {bench._number(LARGEST)} uic",
@@ -215,7 +209,7 @@ def deck(cell, corner, constraints, data_slew=DATA_SLEW):
 # ----------------------------------------------------------------------
 
 def figures(folder, constraints, temp=None):
-    """A wrong capture (1) or a right one (0) for each check, and their sum."""
+    """A wrong capture (1) or a right one (0) for each check, and their sum for each set."""
     log = os.path.join(folder, "run.log")
     try:
         text = Path(log).read_text()
@@ -242,7 +236,9 @@ def figures(folder, constraints, temp=None):
                                 "so the first edge did not store the opposite level")
         right = (after > 0.5) == bool(check.captured) and not 0.1 < after < 0.9
         result[f"{check.name}_errors"] = 0 if right else 1
-    result["wrong_captures"] = sum(result.values())
+    for prefix in dict.fromkeys(check.prefix for check in constraints.checks):
+        result[f"{prefix}wrong_captures"] = sum(result[f"{check.name}_errors"] for check in constraints.checks
+                                                if check.prefix == prefix)
     return result
 
 

@@ -110,11 +110,12 @@ def header(writer, figures, command):
 
     slew_axis = (slews, NS)
     load_axis = (figures["loads"], PF)
+    constraint_axis = (figures["constraint_slews"], NS)
     for kind, name, axes in (
             ("lu_table_template",  "delay_template",         [("input_net_transition", slew_axis),
                                                                ("total_output_net_capacitance", load_axis)]),
-            ("lu_table_template",  "constraint_template",    [("related_pin_transition",
-                                                                (figures["constraint_slews"], NS))]),
+            ("lu_table_template",  "constraint_template",    [("related_pin_transition", constraint_axis),
+                                                               ("constrained_pin_transition", constraint_axis)]),
             ("power_lut_template", "output_energy_template", [("input_transition_time", slew_axis),
                                                                ("total_output_net_capacitance", load_axis)]),
             ("power_lut_template", "input_energy_template",  [("input_transition_time", slew_axis)])):
@@ -199,7 +200,7 @@ def cell(writer, figures, area):
         writer.attribute("timing_type", f'"{kind}_falling"')
         for edge in ("rise", "fall"):
             table(writer, f"{edge}_constraint", "constraint_template",
-                  [(figures["constraint_slews"], NS)], figures[kind][edge], NS)
+                  [(figures["constraint_slews"], NS)] * 2, figures[kind][edge], NS)
         writer.close()
     writer.close()
 
@@ -268,7 +269,7 @@ def check(figures):
             _numbers(figures["clock_energy"][edge], len(slews), f"the {edge} clock energy")
             _numbers([figures["data_energy"][edge]], 1, f"the {edge} data energy")
             for kind in ("setup", "hold"):
-                _numbers(figures[kind][edge], len(constraint), f"the {edge} {kind} table")
+                _numbers(figures[kind][edge], (len(constraint), len(constraint)), f"the {edge} {kind} table")
             for pin in ("CLK_N", "D"):
                 _numbers([figures["capacitance"][pin][edge]], 1, f"the {edge} capacitance of {pin}")
         leakage = figures["leakage"]

@@ -19,7 +19,8 @@ STATED_ENTRY = (
     "The clock-to-Q rise and fall delays are the cell_rise and cell_fall "
     "entries at the smallest clock transition index and at the 0.1 pF "
     "output load index, the electrode load. Setup and hold are the entries "
-    "at the smallest clock transition index, each the greater of "
+    "at the smallest clock transition index, and at the smallest D "
+    "transition index where the tables have one, each the greater of "
     "rise_constraint and fall_constraint."
 )
 
@@ -27,7 +28,7 @@ TIME_UNITS_NS = {"1ps": 0.001, "10ps": 0.01, "100ps": 0.1, "1ns": 1.0}
 LOAD_UNITS_PF = {"ff": 0.001, "pf": 1.0}
 
 DELAY_VARIABLES      = ("input_net_transition", "total_output_net_capacitance")
-CONSTRAINT_VARIABLES = ("related_pin_transition",)
+CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
 
 
 class VerilogError(ValueError):
@@ -191,6 +192,20 @@ def read_table(library, group, name, variables, where):
     return Table(name, indices, rows)
 
 
+def read_constraint(library, group, name, where):
+    """A setup or hold table over the clock's transition, and over D's where its template adds it."""
+    tables = group.get_groups(name)
+    if len(tables) != 1 or not tables[0].args:
+        raise VerilogError(f"{where} has {len(tables)} {name} tables naming a template where one is expected")
+    templates = library.get_groups("lu_table_template", text(tables[0].args[0]))
+    if len(templates) != 1:
+        raise VerilogError(f"{where} {name}: template {text(tables[0].args[0])} is defined "
+                           f"{len(templates)} times")
+    second = attribute(templates[0], "variable_2", f"{where} {name}")
+    variables = CONSTRAINT_VARIABLES if second is not None else CONSTRAINT_VARIABLES[:1]
+    return read_table(library, group, name, variables, where)
+
+
 def timing_group(pin, related, kind, where):
     groups = [group for group in pin.get_groups("timing")
               if text(attribute(group, "related_pin", where, "")) == related
@@ -303,18 +318,20 @@ def read_timing(library, group, flop, path):
     for check in ("setup", "hold"):
         kind = f"{check}_{'falling' if falling else 'rising'}"
         timing = timing_group(pins[flop.data], flop.clock, kind, f"{where} pin {flop.data}")
-        tables = [read_table(library, timing, name, CONSTRAINT_VARIABLES, f"{where} pin {flop.data} {kind}")
+        tables = [read_constraint(library, timing, name, f"{where} pin {flop.data} {kind}")
                   for name in ("rise_constraint", "fall_constraint")]
         limits.append(max(table.rows[0][0] for table in tables) * nanoseconds)
         constraints += tables
     setup, hold = limits
 
-    # The banner names one clock transition, so all six tables must start at it.
+    # The banner names one transition, so all six tables must start at it,
+    # and so must D's index where the constraints have one.
     transitions = {table.indices[0][0] for table in delays + constraints}
+    transitions |= {table.indices[1][0] for table in constraints if len(table.indices) == 2}
     if len(transitions) != 1:
         shown = ", ".join(f"{transition:g}" for transition in sorted(transitions))
         raise VerilogError(f"{where}: the delay and constraint tables start at different "
-                           f"clock transitions ({shown})")
+                           f"clock or D transitions ({shown})")
 
     for name, value in (("clock-to-Q rise", rise), ("clock-to-Q fall", fall)):
         if value <= 0:
@@ -364,7 +381,7 @@ def model(flop, timing, command, source, library):
         "//",
         f"//     {command}",
         "//",
-        *comment(STATED_ENTRY + f" For this cell they are read at a clock transition of "
+        *comment(STATED_ENTRY + f" For this cell they are read at a transition of "
                  f"{timing.transition:g} ns and a load of {timing.load:g} pF."),
         "",
         "`timescale 1ns/1ps",

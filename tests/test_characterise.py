@@ -290,10 +290,12 @@ def test_tables_read_every_job_result_into_place():
     timing = timing_results(SLEWS)
     timing["s2_l3_rise_delay"] = 0.777e-9
     setup = constraint_results(SLEWS, "setup")
-    setup["setup_s3_fall_value"] = 0.333e-9
+    setup["setup_s3_d0_fall_value"] = 0.333e-9
+    setup["setup_s0_d3_fall_value"] = 0.444e-9
     found = run_tables(timing=timing, setup=setup)
     assert found["delay"]["rise"][2][3] == 0.777e-9
-    assert found["setup"]["fall"][2] == 0.333e-9
+    assert found["setup"]["fall"][2][0] == 0.333e-9
+    assert found["setup"]["fall"][0][2] == 0.444e-9
     assert found["max_transition"] == SLEWS[-1]
 
 
@@ -315,8 +317,8 @@ def test_stage_that_never_switches_raises():
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 def test_unbracketed_constraint_raises(kind):
     found = constraint_results(SLEWS, kind)
-    found[f"{kind}_s2_fall_bracketed"] = 0.0
-    with pytest.raises(characterise.CharacteriseError, match=f"tt_025C_5v00: {kind}_s2_fall is not bracketed"):
+    found[f"{kind}_s2_d3_fall_bracketed"] = 0.0
+    with pytest.raises(characterise.CharacteriseError, match=f"tt_025C_5v00: {kind}_s2_d3_fall is not bracketed"):
         run_tables(**{kind: found})
 
 
@@ -327,7 +329,7 @@ def test_unbracketed_constraint_raises(kind):
 def test_constraint_search_runs_the_passing_end_and_its_bisection():
     control, _ = characterise.constraint_block(CORNER, SLEWS, "setup")
     items = "\n".join(control).split("* setup of D")[1:]
-    assert len(items) == 6
+    assert len(items) == 18
     for item in items:
         assert len(re.findall(r"^\s*tran ", item, re.M)) == 2
         assert f"repeat {characterise.CONSTRAINT_STEPS}" in item
@@ -344,7 +346,7 @@ def searched(tmp_path, monkeypatch, threshold):
                 "setplot const"]
 
     monkeypatch.setattr(characterise, "constraint_trial", trial)
-    item = characterise.Constraint("setup", 0.1e-9, "rise", "setup_s0_rise")
+    item = characterise.Constraint("setup", 0.1e-9, "rise", "setup_s0_rise", 0.1e-9)
     lines = ["search", "V1 a 0 1", "R1 a 0 1k", ".control", "option numdgt=12", "op"]
     lines += characterise.constraint_measures(item, 5.0) + [".endc", ".end", ""]
     (tmp_path / "search.sp").write_text("\n".join(lines))
@@ -359,7 +361,7 @@ def searched(tmp_path, monkeypatch, threshold):
 @pytest.mark.parametrize("threshold", [0.0101e-9, -1.2345e-9])
 def test_search_ends_one_step_past_the_threshold(tmp_path, monkeypatch, threshold):
     figures = searched(tmp_path, monkeypatch, threshold)
-    fail, good = characterise.Constraint("setup", 0.1e-9, "rise", "x").bounds()
+    fail, good = characterise.Constraint("setup", 0.1e-9, "rise", "x", 0.1e-9).bounds()
     assert figures["bracketed"] == 1.0
     assert figures["reference"] == pytest.approx(1e-9)
     assert figures["step"] == pytest.approx((good - fail) / 2 ** characterise.CONSTRAINT_STEPS)
@@ -371,6 +373,83 @@ def test_search_ends_one_step_past_the_threshold(tmp_path, monkeypatch, threshol
 @pytest.mark.parametrize("threshold", [-6e-9, 6e-9], ids=["works-everywhere", "fails-everywhere"])
 def test_search_without_a_failing_and_a_working_trial_is_not_bracketed(tmp_path, monkeypatch, threshold):
     assert searched(tmp_path, monkeypatch, threshold)["bracketed"] == 0.0
+
+
+# ----------------------------------------------------------------------
+# Constraint trials with D's own slew
+# ----------------------------------------------------------------------
+
+def pwl_points(line, value):
+    """The (time, level) points of an alter line, with the offset vector set to value."""
+    text = line.split("= [", 1)[1].rsplit("]", 1)[0].split()
+    return list(zip(*[iter(text)] * 2))
+
+
+def trial_edges(item, value):
+    """CLK_N and D points of one trial at an offset, with the let vectors worked out."""
+    lines = characterise.constraint_trial(item, 5.0, "value")
+    lets = {}
+    for line in lines:
+        if line.startswith("let edge_"):
+            name, expression = line[4:].split(" = ")
+            base, sign = expression.rsplit(" ", 2)[0], expression.rsplit(" ", 2)[1]
+            lets[name] = float(base) + (value if sign == "+" else -value)
+    points = {}
+    for line in lines:
+        if line.startswith("alter @v"):
+            source = line[len("alter @v"):].split("[")[0]
+            pairs = pwl_points(line, value)
+            points[source] = [(lets[time[2:]] if time.startswith("$&") else float(time), float(level))
+                              for time, level in pairs]
+    return points["clock"], points["data"]
+
+
+def last_middle(points):
+    moves = [(first, second) for first, second in zip(points, points[1:]) if first[1] != second[1]]
+    (start, _), (stop, _) = moves[-1]
+    return (start + stop) / 2, stop - start
+
+
+# Both slews at each end of the axis, so that either pin may be the slower.
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("slew, data_slew", [(0.1e-9, 22.05e-9), (22.05e-9, 0.1e-9), (5.2e-9, 5.2e-9)])
+def test_trial_keeps_d_edges_in_order_at_both_ends_of_the_search(kind, slew, data_slew):
+    item = characterise.Constraint(kind, slew, "fall", "trial", data_slew)
+    for value in item.bounds():
+        clock, data = trial_edges(item, value)
+        times = [time for time, _ in data]
+        assert all(later > earlier for earlier, later in zip(times, times[1:]))
+        capture, clock_ramp = last_middle(clock)
+        middle, data_ramp = last_middle(data)
+        assert clock_ramp == pytest.approx(slew / 0.6)
+        assert data_ramp == pytest.approx(data_slew / 0.6)
+        assert middle == pytest.approx(capture + (value if kind == "hold" else -value))
+
+        # Past either bound D's edge clears the clock's, by the margin.
+        gap = abs(middle - capture) - (clock_ramp + data_ramp) / 2
+        assert gap == pytest.approx(characterise.CONSTRAINT_MARGIN)
+
+        # Hold's early edge into the captured level ends before the clock falls.
+        if kind == "hold":
+            assert times[2] < capture - clock_ramp / 2
+        assert times[0] == 0.0 and times[-1] < item.timing()[2]
+
+
+def test_tied_slews_keep_the_phases_of_the_clock():
+    item = characterise.Constraint("hold", 5.2e-9, "rise", "trial", 5.2e-9)
+    full = 5.2e-9 / 0.6
+    rise, capture, stop = item.timing()
+    assert rise == pytest.approx(1e-9 + full + characterise.SETTLE)
+    assert capture == pytest.approx(rise + 4.5 * full + characterise.SETTLE + characterise.CONSTRAINT_MARGIN)
+    assert stop == pytest.approx(capture + 2 * full + characterise.SETTLE + characterise.CONSTRAINT_MARGIN)
+
+
+def test_constraint_items_cover_each_clock_and_d_slew():
+    items = characterise.constraint_items(SLEWS, "hold")
+    pairs = {(item.slew, item.data_slew, item.data) for item in items}
+    at = [SLEWS[index] for index in characterise.CONSTRAINT_AT]
+    assert pairs == {(clock, data, edge) for clock in at for data in at for edge in ("rise", "fall")}
+    assert len(items) == len(pairs)
 
 
 # ----------------------------------------------------------------------
@@ -386,7 +465,7 @@ def test_search_without_a_failing_and_a_working_trial_is_not_bracketed(tmp_path,
     ("hold",  "fall", 1.0),
 ])
 def test_constraint_captures_the_right_value(kind, data, captured):
-    assert characterise.Constraint(kind, 1e-9, data, "trial").captured == captured
+    assert characterise.Constraint(kind, 1e-9, data, "trial", 1e-9).captured == captured
 
 
 # ----------------------------------------------------------------------
@@ -809,7 +888,7 @@ def test_comparison_keeps_each_cell_in_its_column(swap):
     first = report_tables()
     second = json.loads(json.dumps(first))
     second["max_transition"] = 1.891e-9
-    second["hold"]["rise"][0], second["hold"]["fall"][0] = -0.045e-9, -0.06e-9
+    second["hold"]["rise"][0][0], second["hold"]["fall"][0][0] = -0.045e-9, -0.06e-9
     second["delay"]["rise"][0][3] = 2.765e-9
     if swap:
         first, second = second, first
@@ -817,10 +896,10 @@ def test_comparison_keeps_each_cell_in_its_column(swap):
     table = {figure: values for figure, _, values in rows}
     assert table["Area (um2)"] == ["110.59", "100.00"]
     limits = [f"{first['max_transition'] * 1e9:.3f}", "1.891"]
-    holds = [f"{max(first['hold']['rise'][0], first['hold']['fall'][0]) * 1e9:.3f}", "-0.045"]
+    holds = [f"{max(first['hold']['rise'][0][0], first['hold']['fall'][0][0]) * 1e9:.3f}", "-0.045"]
     if swap:
         limits, holds = [limits[1], f"{second['max_transition'] * 1e9:.3f}"], \
-            ["-0.045", f"{max(second['hold']['rise'][0], second['hold']['fall'][0]) * 1e9:.3f}"]
+            ["-0.045", f"{max(second['hold']['rise'][0][0], second['hold']['fall'][0][0]) * 1e9:.3f}"]
     assert table["max_transition on CLK_N (ns)"] == limits
     assert table["Hold, the greater of D rising and falling (ns)"] == holds
 

@@ -23,8 +23,15 @@ def edited(tmp_path, case, old, new):
     return path
 
 
+FAST_ONLY = (("", fast_data.FAST),)
+
+
 def values(constraints):
     return {check.name: check.value for check in constraints.checks}
+
+
+def fast(slew):
+    return (("", slew),)
 
 
 # ----------------------------------------------------------------------
@@ -32,7 +39,7 @@ def values(constraints):
 # ----------------------------------------------------------------------
 
 def test_one_axis_tables_give_their_last_value_to_any_d():
-    constraints = fast_data.read_constraints(ONE_AXIS, CELL)
+    constraints = fast_data.read_constraints(ONE_AXIS, CELL, FAST_ONLY)
     assert constraints.clock == pytest.approx(1.0e-9)
     assert constraints.span == pytest.approx(0.6)
     assert values(constraints) == pytest.approx({"setup_rise": 0.93e-9, "setup_fall": 0.88e-9,
@@ -41,28 +48,43 @@ def test_one_axis_tables_give_their_last_value_to_any_d():
 
 def test_two_axis_tables_are_read_between_d_slews():
     found = values(fast_data.read_constraints(TWO_AXES, CELL))
+    middle = (0.5 ** 0.5 - 0.5) / 0.5
     assert found == pytest.approx({"setup_rise": 0.915e-9, "setup_fall": 0.84e-9,
-                                   "hold_rise": 0.38e-9, "hold_fall": 0.51e-9})
+                                   "hold_rise": 0.38e-9, "hold_fall": 0.51e-9,
+                                   "between_setup_rise": (0.93 + middle * 0.08) * 1e-9,
+                                   "between_setup_fall": (0.88 + middle * 0.09) * 1e-9,
+                                   "between_hold_rise": (0.35 - middle * 0.05) * 1e-9,
+                                   "between_hold_fall": (0.39 - middle * 0.60) * 1e-9})
+
+
+def test_between_lies_midway_between_the_last_two_d_slews():
+    slews = [check.data_slew for check in fast_data.read_constraints(TWO_AXES, CELL).checks if check.prefix]
+    assert slews == pytest.approx([0.5 ** 0.5 * 1e-9] * 4)
+
+
+def test_between_needs_a_d_axis():
+    with pytest.raises(fast_data.FastDataError, match="no two D slews"):
+        fast_data.read_constraints(ONE_AXIS, CELL)
 
 
 @pytest.mark.parametrize("slew, hold_fall", [(0.1e-9, 0.63e-9), (0.5e-9, 0.39e-9), (1.0e-9, -0.21e-9)])
 def test_two_axis_tables_at_their_d_slews(slew, hold_fall):
-    assert values(fast_data.read_constraints(TWO_AXES, CELL, slew))["hold_fall"] == pytest.approx(hold_fall)
+    assert values(fast_data.read_constraints(TWO_AXES, CELL, fast(slew)))["hold_fall"] == pytest.approx(hold_fall)
 
 
 # D's slew just inside, then just outside, each end of the index.
 @pytest.mark.parametrize("slew, inside", [(0.1e-9, True), (0.0999e-9, False), (1.0e-9, True), (1.0001e-9, False)])
 def test_d_slew_must_lie_inside_the_index(slew, inside):
     if inside:
-        fast_data.read_constraints(TWO_AXES, CELL, slew)
+        fast_data.read_constraints(TWO_AXES, CELL, fast(slew))
     else:
         with pytest.raises(fast_data.FastDataError, match="outside the index"):
-            fast_data.read_constraints(TWO_AXES, CELL, slew)
+            fast_data.read_constraints(TWO_AXES, CELL, fast(slew))
 
 
 def test_time_unit_scales_the_values(tmp_path):
     path = edited(tmp_path, TWO_AXES, 'time_unit : "1ns";', 'time_unit : "1ps";')
-    constraints = fast_data.read_constraints(path, CELL, 0.3e-12)
+    constraints = fast_data.read_constraints(path, CELL, fast(0.3e-12))
     assert constraints.clock == pytest.approx(1.0e-12)
     assert values(constraints)["hold_fall"] == pytest.approx(0.51e-12)
 
@@ -83,7 +105,7 @@ def test_time_unit_scales_the_values(tmp_path):
         "no table", "tables end at different slews", "no hold of the clock's edge", "unequal thresholds"])
 def test_missing_or_garbled_table_fails(tmp_path, case, old, new):
     with pytest.raises(fast_data.FastDataError):
-        fast_data.read_constraints(edited(tmp_path, case, old, new), CELL)
+        fast_data.read_constraints(edited(tmp_path, case, old, new), CELL, FAST_ONLY)
 
 
 def test_missing_library_fails(tmp_path):
@@ -98,14 +120,14 @@ def test_missing_library_fails(tmp_path):
 @pytest.mark.parametrize("kind, edge, captured", [("setup", "rise", 1.0), ("setup", "fall", 0.0),
                                                   ("hold", "rise", 0.0), ("hold", "fall", 1.0)])
 def test_captured_level(kind, edge, captured):
-    assert fast_data.Check(kind, edge, 0.0).captured == captured
+    assert fast_data.Check(kind, edge, 0.0, 0.3e-9).captured == captured
 
 
 # 5% of the value passes 2 ps at 40 ps, in either sign.
 @pytest.mark.parametrize("value, placed", [(39e-12, 41e-12), (41e-12, 43.05e-12), (-39e-12, -37e-12),
                                            (-41e-12, -38.95e-12), (-2.4e-9, -2.28e-9), (0.0, 2e-12)])
 def test_placed_on_the_safe_side(value, placed):
-    assert fast_data.Check("hold", "fall", value).placed == pytest.approx(placed)
+    assert fast_data.Check("hold", "fall", value, 0.3e-9).placed == pytest.approx(placed)
 
 
 def level_at(points, time):
@@ -123,7 +145,7 @@ def middle_of_last_edge(points):
 @pytest.mark.parametrize("kind, sign", [("setup", -1), ("hold", 1)])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_trial_places_d_from_the_clock_middle(kind, sign, edge):
-    check = fast_data.Check(kind, edge, -2.4e-9)
+    check = fast_data.Check(kind, edge, -2.4e-9, 0.3e-9)
     clock, data, before, after = fast_data.trial_points(check, 8.66e-9, 0.5e-9)
     capture = middle_of_last_edge(clock)
     assert middle_of_last_edge(data) == pytest.approx(capture + sign * check.placed)
@@ -135,7 +157,7 @@ def test_trial_places_d_from_the_clock_middle(kind, sign, edge):
 
 def test_hold_past_the_early_d_edge_fails():
     with pytest.raises(fast_data.FastDataError, match="out of order"):
-        fast_data.trial_points(fast_data.Check("hold", "fall", -200e-9), 8.66e-9, 0.5e-9)
+        fast_data.trial_points(fast_data.Check("hold", "fall", -200e-9, 0.3e-9), 8.66e-9, 0.5e-9)
 
 
 def test_deck_runs_each_check():
@@ -143,15 +165,19 @@ def test_deck_runs_each_check():
     deck = fast_data.deck(CELL, "tt_025C_5v00", constraints)
     for check in constraints.checks:
         assert deck.count(f"meas tran {check.name}_after ") == 1
-    assert deck.count("\ntran ") == 4
-    assert "ramps of 1.6667 ns and D ramps of 0.5000 ns" in deck
+    assert deck.count("\ntran ") == 8
+    assert "CLK_N ramps of 1.6667 ns" in deck
+    assert deck.count("with D ramps of 0.5000 ns") == 4
+    assert deck.count(f"with D ramps of {0.5 ** 0.5 / 0.6:.4f} ns") == 4
 
 
 # ----------------------------------------------------------------------
 # Measurement
 # ----------------------------------------------------------------------
 
-RIGHT = {"setup_rise": (0.0, 5.0), "setup_fall": (5.0, 0.0), "hold_rise": (5.0, 0.0), "hold_fall": (0.0, 5.0)}
+RIGHT = {f"{prefix}{name}": levels for prefix in ("", "between_")
+         for name, levels in {"setup_rise": (0.0, 5.0), "setup_fall": (5.0, 0.0),
+                              "hold_rise": (5.0, 0.0), "hold_fall": (0.0, 5.0)}.items()}
 
 
 def write_log(folder, readings, head=LOG):
@@ -167,16 +193,17 @@ def measured(folder):
 
 def test_right_captures_count_none(tmp_path):
     write_log(tmp_path, RIGHT)
-    assert measured(tmp_path) == {"setup_rise_errors": 0, "setup_fall_errors": 0, "hold_rise_errors": 0,
-                                  "hold_fall_errors": 0, "wrong_captures": 0}
+    found = measured(tmp_path)
+    assert found == dict({f"{name}_errors": 0 for name in RIGHT}, wrong_captures=0, between_wrong_captures=0)
 
 
 @pytest.mark.parametrize("name", list(RIGHT))
-def test_each_wrong_capture_counts_once(tmp_path, name):
+def test_each_wrong_capture_counts_once_in_its_set(tmp_path, name):
     readings = dict(RIGHT, **{name: (RIGHT[name][0], RIGHT[name][0])})
     write_log(tmp_path, readings)
     found = measured(tmp_path)
-    assert found[f"{name}_errors"] == 1 and found["wrong_captures"] == 1
+    wrong, right = ("between_wrong_captures", "wrong_captures")[::1 if name.startswith("between_") else -1]
+    assert found[f"{name}_errors"] == 1 and found[wrong] == 1 and found[right] == 0
 
 
 # Q just short of and just past a tenth of VPWR from the captured rail.

@@ -149,14 +149,25 @@ def test_output_tables_are_the_report_grids(cell, figures, name, source, edge):
     assert values(arc, name) == [pytest.approx(row, rel=1e-5) for row in expected]
 
 
-# The report's rise and fall lists differ in every entry and in sign, so
-# a swap of edges or of setup and hold shows.
+# The report's rise and fall grids differ in every entry, and none is
+# symmetric, so a swap of edges, of setup and hold or of the axes shows.
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 def test_constraints_take_the_report_edges(cell, figures, kind):
     arc = timing(pin(cell, "D"), f"{kind}_falling")
     for edge in ("rise", "fall"):
-        expected = [value * NS for value in figures[kind][edge]]
-        assert values(arc, f"{edge}_constraint")[0] == pytest.approx(expected, rel=1e-5)
+        grid = figures[kind][edge]
+        assert grid != [list(column) for column in zip(*grid)]
+        expected = [[value * NS for value in row] for row in grid]
+        assert values(arc, f"{edge}_constraint") == [pytest.approx(row, rel=1e-5) for row in expected]
+
+
+def test_constraint_axes_are_the_clock_and_d_slews(library, figures):
+    template = library.get_group("lu_table_template", "constraint_template")
+    assert text(template["variable_1"]) == "related_pin_transition"
+    assert text(template["variable_2"]) == "constrained_pin_transition"
+    slews = [value * NS for value in figures["constraint_slews"]]
+    for index in ("index_1", "index_2"):
+        assert [float(field) for field in text(template[index][0]).split(",")] == pytest.approx(slews, rel=1e-5)
 
 
 def test_leakage_group_per_state(cell, figures):
@@ -234,6 +245,17 @@ def test_a_short_row_fails(figures):
     broken = copy.deepcopy(figures)
     broken["delay"]["fall"][1] = broken["delay"]["fall"][1][:3]
     with pytest.raises(liberty.LibertyError, match="fall delay"):
+        liberty.library([(broken, AREA)], "test")
+
+
+# A hold over the clock's slews alone, as the tables were before D had
+# an axis, and a grid one D slew short.
+@pytest.mark.parametrize("shorten", ["one row", "short column"])
+def test_a_constraint_needs_a_d_slew_axis(figures, shorten):
+    broken = copy.deepcopy(figures)
+    grid = broken["hold"]["rise"]
+    broken["hold"]["rise"] = [row[0] for row in grid] if shorten == "one row" else [row[:-1] for row in grid]
+    with pytest.raises(liberty.LibertyError, match="rise hold table"):
         liberty.library([(broken, AREA)], "test")
 
 

@@ -180,3 +180,26 @@ def test_negative_hold_goes_to_setuphold(tmp_path, hold):
     text = generated(tmp_path, lib)
     assert f"$setuphold(negedge CLK_N, D, {SETUP}, {float(hold)});" in text
     assert "$setup(" not in text and "$hold(" not in text
+
+
+# ----------------------------------------------------------------------
+# Constraints over D's transition too
+# ----------------------------------------------------------------------
+
+TWO_AXES = CASES / "fast_data_flop.lib"
+
+
+def two_axes(tmp_path, first_d):
+    path = tmp_path / "two_axes.lib"
+    path.write_text(TWO_AXES.read_text().replace('"0.1, 0.5, 1.0"', f'"{first_d}, 0.5, 1.0"'))
+    return path
+
+
+def test_two_axis_constraints_give_their_first_entry(tmp_path):
+    text = generated(tmp_path, two_axes(tmp_path, "0.2"))
+    assert "$setup(D, negedge CLK_N, 0.52);" in text
+    assert "$hold(negedge CLK_N, D, 0.25);" in text
+
+
+def test_d_index_from_another_transition_fails(tmp_path):
+    assert "start at different clock or D transitions (0.1, 0.2)" in fails(tmp_path, two_axes(tmp_path, "0.1"))

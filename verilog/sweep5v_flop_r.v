@@ -11,9 +11,10 @@
 // The clock-to-Q rise and fall delays are the cell_rise and cell_fall
 // entries at the smallest clock transition index and at the 0.1 pF
 // output load index, the electrode load. Setup and hold are the
-// entries at the smallest clock transition index, each the greater of
+// entries at the smallest clock transition index, and at the smallest
+// D transition index where the tables have one, each the greater of
 // rise_constraint and fall_constraint. For this cell they are read at
-// a clock transition of 0.1 ns and a load of 0.1 pF.
+// a transition of 0.1 ns and a load of 0.1 pF.
 
 `timescale 1ns/1ps
 

@@ -8,7 +8,7 @@ sweep5v_flop_ii datasheet
 
 sweep5v_flop_ii is a 5 V static D flip-flop slice of circuit II of the study, at the study's sizing with long keepers N1 and N3 and a wider N3, which let its NMOS pass pairs write a high level at 3 V with cold slow transistors and keep the study sizing's slow clock edges at 5 V. It captures D on the falling edge of CLK_N, and one 15.36 x 7.20 um slice drives one scan electrode of a display row. The slice has 16 transistors, each a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5, and its schematic cells/flop_ii.cdl gives L = 0.50 um except XN1 and XN3 at 1.46 um. As 2 um context, Table 1 of the study gives 16 transistors and a maximum operating frequency of 200 MHz for this circuit.
 
-The numbers come from the working tree at commit b45c736-dirty.
+The numbers come from the working tree at commit 64f337a-dirty.
 
 2. Pins
 -------
@@ -46,7 +46,7 @@ The table gives the pins in port order, with the pin capacitance of D and CLK_N 
 3. Timing
 ---------
 
-The table gives the Liberty figures of each CI corner from build/lib/sweep5v__CORNER.lib, written by make liberty (python3 -m sweepflop.characterise). Clock-to-Q is read at the first CLK_N slew and 0.1 pF on Q. Setup and hold are read at the first CLK_N slew, and each gives the larger of its D rising and D falling constraints with the edge that sets it. max_transition comes from a chain of three slices at 10 MHz that shifts every bit with 0.005 pF and with 0.15 pF on each Q, the ends of the tables' load range.
+The table gives the Liberty figures of each CI corner from build/lib/sweep5v__CORNER.lib, written by make liberty (python3 -m sweepflop.characterise). Clock-to-Q is read at the first CLK_N slew and 0.1 pF on Q. Setup and hold are read at the first CLK_N slew and the first D slew, and each gives the larger of its D rising and D falling constraints with the edge that sets it. Their Liberty tables have D's slew as a second axis. max_transition comes from a chain of three slices at 10 MHz that shifts every bit with 0.005 pF and with 0.15 pF on each Q, the ends of the tables' load range.
 
 .. list-table::
    :header-rows: 1

@@ -115,7 +115,7 @@ More targets renew committed views and serve the study of the circuits. CI runs 
 
 One bench runs on a schematic with `signoff sim signoff/sweep5v.toml slice_i --schematic`, and another reading is swapped in with `-D reading_i=readings/flop_i_b`.
 
-The Verilog model's specify block comes from the Liberty of tt_025C_5v00. Its clock-to-Q rise and fall delays are the cell_rise and cell_fall entries at the smallest CLK_N transition, 0.1 ns, and the 0.1 pF load of one electrode. Its setup and hold are the entries at the smallest CLK_N transition, each the greater of rise_constraint and fall_constraint.
+The Verilog model's specify block comes from the Liberty of tt_025C_5v00. Its clock-to-Q rise and fall delays are the cell_rise and cell_fall entries at the smallest CLK_N transition, 0.1 ns, and the 0.1 pF load of one electrode. The Liberty's setup and hold tables run over both the CLK_N and the D transition, and the model's setup and hold are their entries at 0.1 ns on both axes, each the greater of rise_constraint and fall_constraint.
 
 `make check` fails when the sign-off verdict is SIGNOFF FAIL or SIGNOFF ERROR. It passes on SIGNOFF OPEN, but only SIGNOFF PASS means the library is signed off.
 
