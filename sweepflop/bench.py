@@ -421,6 +421,68 @@ def simulation_faults(log_text, temp=None):
     return faults
 
 
+@dataclasses.dataclass(frozen=True)
+class CommandBench:
+    prog:     str
+    title:    str
+    liberty:  str           # Liberty of the corner, with {corner} in its name
+    deck:     str           # file name of the deck in the run folder
+    read:     object        # (lib, cell) to what the deck needs from the Liberty
+    write:    object        # (cell, corner, that) to the deck's text
+    measure:  object        # (folder, that, temp) to the figures
+    failure:  type          # what read, write and measure raise
+
+    def main(self, argv=None):
+        return command_bench(self, argv)
+
+
+def clean_log(folder, temp, failure):
+    """The text of a run folder's run.log, or failure where it is missing or the run is void."""
+    log = os.path.join(folder, "run.log")
+    try:
+        with open(log) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise failure(f"can't read {log}: {error.strerror}") from None
+    faults = simulation_faults(text, temp)
+    if faults:
+        raise failure("; ".join(faults))
+    return text
+
+
+def command_bench(command, argv=None):
+    """Command line of a bench that signoff runs for one cell at each corner; prints its figures or exits 1."""
+    parser = argparse.ArgumentParser(prog=command.prog)
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--lib", default=command.liberty, help="Liberty of the corner, with {corner} in its name")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not args.folder or not corner:
+        parser.error("run in signoff's run folder: SIGNOFF_DIR and SIGNOFF_CORNER must be set")
+    try:
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        parser.error("the corner's temperature must be in SIGNOFF_TEMP, as signoff sets it")
+
+    try:
+        found = command.read(args.lib.format(corner=corner), args.cell)
+        path = os.path.join(args.folder, command.deck)
+        with open(path, "w") as handle:
+            handle.write(command.write(args.cell, corner, found))
+        status = simulate(path, args.folder)
+        if status:
+            raise command.failure(f"ngspice exited {status}")
+        figures = command.measure(args.folder, found, temp)
+    except command.failure as error:
+        print(f"{command.title} of {args.cell} at {corner}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(format_figure(name, value))
+    return 0
+
+
 # ----------------------------------------------------------------------
 # Measurement
 # ----------------------------------------------------------------------

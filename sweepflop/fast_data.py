@@ -2,12 +2,9 @@
 # fast_data.py  a Liberty's setup and hold against fast and slow D
 # ======================================================================
 
-import argparse
 import dataclasses
 import math
-import os
 import sys
-from pathlib import Path
 
 from sweepflop import bench, harness, limit_chain, verilog
 
@@ -210,17 +207,10 @@ def deck(cell, corner, constraints):
 
 def figures(folder, constraints, temp=None):
     """A wrong capture (1) or a right one (0) for each check, and their sum for each set."""
-    log = os.path.join(folder, "run.log")
-    try:
-        text = Path(log).read_text()
-    except OSError as error:
-        raise FastDataError(f"can't read {log}: {error.strerror}") from None
-    faults = bench.simulation_faults(text, temp)
-    if faults:
-        raise FastDataError("; ".join(faults))
+    text = bench.clean_log(folder, temp, FastDataError)
     names = [f"{check.name}_{reading}" for check in constraints.checks for reading in ("before", "after", "supply")]
     try:
-        found = harness.parse(text, names, log)
+        found = harness.parse(text, names, f"{folder}/run.log")
     except harness.JobError as error:
         raise FastDataError(str(error)) from None
 
@@ -246,35 +236,9 @@ def figures(folder, constraints, temp=None):
 # Command line
 # ----------------------------------------------------------------------
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m sweepflop.fast_data")
-    parser.add_argument("--cell", required=True)
-    parser.add_argument("--lib", default=LIBERTY, help="Liberty of the corner, with {corner} in its name")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    args = parser.parse_args(argv)
-
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if not args.folder or not corner:
-        parser.error("run in signoff's run folder: SIGNOFF_DIR and SIGNOFF_CORNER must be set")
-    try:
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError):
-        parser.error("the corner's temperature must be in SIGNOFF_TEMP, as signoff sets it")
-
-    try:
-        constraints = read_constraints(args.lib.format(corner=corner), args.cell)
-        path = os.path.join(args.folder, DECK)
-        Path(path).write_text(deck(args.cell, corner, constraints))
-        status = bench.simulate(path, args.folder)
-        if status:
-            raise FastDataError(f"ngspice exited {status}")
-        found = figures(args.folder, constraints, temp)
-    except FastDataError as error:
-        print(f"fast data of {args.cell} at {corner}: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(bench.format_figure(name, value))
-    return 0
+COMMAND = bench.CommandBench("python3 -m sweepflop.fast_data", "fast data", LIBERTY, DECK,
+                             read_constraints, deck, figures, FastDataError)
+main    = COMMAND.main
 
 
 if __name__ == "__main__":

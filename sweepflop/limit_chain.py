@@ -2,12 +2,10 @@
 # limit_chain.py  the chain at a Liberty's CLK_N and load limits
 # ======================================================================
 
-import argparse
 import dataclasses
 import math
 import os
 import sys
-from pathlib import Path
 
 from sweepflop import bench, measure, verilog
 
@@ -125,14 +123,7 @@ def deck(cell, corner, limits):
 
 def figures(folder, limits, temp=None):
     """Wrong bits at each end of the load range; raises where the run can't be read."""
-    log = os.path.join(folder, "run.log")
-    try:
-        text = Path(log).read_text()
-    except OSError as error:
-        raise LimitError(f"can't read {log}: {error.strerror}") from None
-    faults = bench.simulation_faults(text, temp)
-    if faults:
-        raise LimitError("; ".join(faults))
+    text = bench.clean_log(folder, temp, LimitError)
 
     found = {}
     for name in RUNS:
@@ -153,35 +144,9 @@ def figures(folder, limits, temp=None):
 # Command line
 # ----------------------------------------------------------------------
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m sweepflop.limit_chain")
-    parser.add_argument("--cell", required=True)
-    parser.add_argument("--lib", default=LIBERTY, help="Liberty of the corner, with {corner} in its name")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    args = parser.parse_args(argv)
-
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if not args.folder or not corner:
-        parser.error("run in signoff's run folder: SIGNOFF_DIR and SIGNOFF_CORNER must be set")
-    try:
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError):
-        parser.error("the corner's temperature must be in SIGNOFF_TEMP, as signoff sets it")
-
-    try:
-        limits = read_limits(args.lib.format(corner=corner), args.cell)
-        path = os.path.join(args.folder, DECK)
-        Path(path).write_text(deck(args.cell, corner, limits))
-        status = bench.simulate(path, args.folder)
-        if status:
-            raise LimitError(f"ngspice exited {status}")
-        found = figures(args.folder, limits, temp)
-    except LimitError as error:
-        print(f"limit chain of {args.cell} at {corner}: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(bench.format_figure(name, value))
-    return 0
+COMMAND = bench.CommandBench("python3 -m sweepflop.limit_chain", "limit chain", LIBERTY, DECK,
+                             read_limits, deck, figures, LimitError)
+main    = COMMAND.main
 
 
 if __name__ == "__main__":

@@ -441,3 +441,52 @@ def test_simulate_runs_the_deck_with_its_includes_in_the_folder(tmp_path, monkey
     log = (run / "run.log").read_text()
     assert log.startswith(bench.run_text((ROOT / "benches" / "slice_r.sp").read_text()))
     assert log.endswith("threads 1\n")
+
+
+# ----------------------------------------------------------------------
+# Command benches
+# ----------------------------------------------------------------------
+
+class Refused(RuntimeError):
+    pass
+
+
+def command(measured=None):
+    """A command bench whose reading passes the Liberty path on, and whose figures are given."""
+    def measure(folder, found, temp):
+        if measured is None:
+            raise Refused("no figures")
+        return dict(measured, temp=temp)
+    return bench.CommandBench("python3 -m test", "test bench", "lib_{corner}.lib", "test.sp",
+                              lambda lib, cell: lib, lambda cell, corner, lib: f"{cell} {corner} {lib}\n",
+                              measure, Refused)
+
+
+def signoff_environment(monkeypatch, folder, status=0):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_025C_5v00")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    monkeypatch.setattr(bench, "simulate", lambda deck, folder: status)
+
+
+def test_command_bench_writes_its_deck_and_prints_its_figures(tmp_path, monkeypatch, capsys):
+    signoff_environment(monkeypatch, tmp_path)
+    assert bench.command_bench(command({"wrong": 0}), ["--cell", "flop"]) == 0
+    assert (tmp_path / "test.sp").read_text() == "flop tt_025C_5v00 lib_tt_025C_5v00.lib\n"
+    assert capsys.readouterr().out.splitlines() == ["wrong = 0", "temp = 25.0000"]
+
+
+@pytest.mark.parametrize("status, measured", [(1, {"wrong": 0}), (0, None)], ids=["ngspice fails", "unreadable"])
+def test_command_bench_failure_prints_nothing_and_exits_1(tmp_path, monkeypatch, capsys, status, measured):
+    signoff_environment(monkeypatch, tmp_path, status)
+    assert bench.command_bench(command(measured), ["--cell", "flop"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and captured.err.startswith("test bench of flop at tt_025C_5v00: ")
+
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_DIR"])
+def test_command_bench_outside_a_signoff_run_is_refused(tmp_path, monkeypatch, missing):
+    signoff_environment(monkeypatch, tmp_path)
+    monkeypatch.delenv(missing)
+    with pytest.raises(SystemExit):
+        bench.command_bench(command({"wrong": 0}), ["--cell", "flop"])

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from sweepflop import fast_data
+from sweepflop import bench, fast_data
 
 ROOT     = Path(__file__).resolve().parent.parent
 ONE_AXIS = ROOT / "tests" / "cases" / "limit_flop.lib"
@@ -240,3 +240,42 @@ def test_unreadable_run_fails(tmp_path, change):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(fast_data.FastDataError, match="can't read"):
         measured(tmp_path)
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+def corner_environment(monkeypatch, folder):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_025C_5v00")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+
+
+def fake_simulation(readings, status=0):
+    def simulate(deck, folder):
+        write_log(Path(folder), readings)
+        return status
+    return simulate
+
+
+def test_command_prints_each_figure(tmp_path, monkeypatch, capsys):
+    corner_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(bench, "simulate", fake_simulation(dict(RIGHT, between_hold_fall=(0.0, 0.0))))
+    assert fast_data.main(["--cell", CELL, "--lib", str(TWO_AXES)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert "wrong_captures = 0" in printed and "between_wrong_captures = 1" in printed
+    assert (tmp_path / fast_data.DECK).is_file()
+
+
+def test_command_fails_when_ngspice_fails(tmp_path, monkeypatch, capsys):
+    corner_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(bench, "simulate", fake_simulation(RIGHT, status=1))
+    assert fast_data.main(["--cell", CELL, "--lib", str(TWO_AXES)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_command_fails_without_the_corner_liberty(tmp_path, monkeypatch):
+    corner_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(bench, "simulate", fake_simulation(RIGHT))
+    assert fast_data.main(["--cell", CELL, "--lib", str(tmp_path / "nokit_{corner}.lib")]) == 1

@@ -224,11 +224,3 @@ def test_command_names_the_corner_liberty(tmp_path, monkeypatch):
     copy = tmp_path / "lib_tt_025C_5v00.lib"
     copy.write_text(CASE.read_text())
     assert limit_chain.main(["--cell", CELL, "--lib", str(tmp_path / "lib_{corner}.lib")]) == 0
-
-
-@pytest.mark.parametrize("missing", ["SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_DIR"])
-def test_command_outside_a_signoff_run_is_refused(tmp_path, monkeypatch, missing):
-    corner_environment(monkeypatch, tmp_path)
-    monkeypatch.delenv(missing)
-    with pytest.raises(SystemExit):
-        limit_chain.main(["--cell", CELL, "--lib", str(CASE)])
