@@ -982,8 +982,8 @@ def render(sheet):
     y = page.heading(y + 0.02, "3  Timing")
     y = page.paragraph(y, "Liberty figures at each CI corner, at the first CLK_N slew and 0.1 pF on Q. "
                           "Setup and hold, read at the first D slew too, give the larger of the D rising "
-                          "and D falling constraints and name that edge. max_transition comes from a 10 MHz chain with 0.005 pF and with "
-                          "0.15 pF on each Q.")
+                          "and D falling constraints and name that edge. max_transition comes from a "
+                          "10 MHz chain with 0.005 pF and with 0.15 pF on each Q.")
     y = page.table(y, [wrapped(title, 13) for title in TIMING_COLUMNS], sheet.timing,
                    [0.95, 0.75, 0.95, 0.95, 1.3, 1.3, 1.1])
 

@@ -77,12 +77,10 @@ def interpolated(index, values, point, what):
             point = end
     if not index[0] <= point <= index[-1]:
         raise FastDataError(f"{what}: D's slew of {point:g} lies outside the index {index[0]:g} to {index[-1]:g}")
-    for number in range(len(index) - 1):
-        low, high = index[number], index[number + 1]
-        if point <= high:
-            share = (point - low) / (high - low)
-            return values[number] + share * (values[number + 1] - values[number])
-    return values[-1]
+    number = next(number for number in range(len(index) - 1) if point <= index[number + 1])
+    low, high = index[number], index[number + 1]
+    share = (point - low) / (high - low)
+    return values[number] + share * (values[number + 1] - values[number])
 
 
 def table_value(library, group, name, data_slew, where):
