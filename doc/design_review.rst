@@ -305,6 +305,9 @@ The table below lists what was run or read for this document, and what it showed
    * - Setup and hold against D's slew
      - ``signoff sim`` of fast_data_CELL
      - Tied to CLK_N's slew, a 0.3 ns D failed hold in every cell. With its own axis that passes, but R and II fail between the two largest D slews.
+   * - Edge shape and load
+     - Copies of the limit and edges benches
+     - RC-shaped edges of max_transition's 20 to 80% time shifted every cell. With 0.005 pF, R's, I's and II's 10 kHz edges at tt_025C_5v00 fell to 10.66, 3.27 and 34.82 ns.
    * - Integration method of the slice benches
      - Level runs of R, i_a, ii_one and ii_two at the corners and ramps where a first run had crossed mid-supply more than once, repeated with the trapezoidal rule, with Gear at default tolerances and with Gear at reltol = 1e-4 and trtol = 1, each with 250, 1000 and 2000 points per ramp. The waveforms around each crossing were printed and read.
      - The extra crossings with the trapezoidal rule were ringing after a flip, and those with Gear at default tolerances were jumps between states within one step. Gear at reltol = 1e-4 and trtol = 1 with 1000 points per ramp crossed once in every repeated case, and the benches use it.

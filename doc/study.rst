@@ -137,7 +137,7 @@ The worst-case dead band of a slice is the least quasi-static dead band over tho
 5.1 Longest tolerated edge
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The table gives the longest clock edge, from 0 to 100%, at which a chain of each slice shifted every bit. The edge figures come from the spec check of ``make check`` on the 8-core machine on the working tree of the change that lengthened II's keepers, with each search at the time step of Section 8, a thousandth of the period at 10 kHz and 100 MHz and a fiftieth at 1 MHz, and are read by the bench's post from build/signoff/sweep5v/spec/edges_CIRCUIT/CORNER/post.log. R's and I's figures equal those of the run on the change that narrowed I's XN4, whose 1 MHz search stepped at a thousandth of its period. The study's Table 1 gives, in us, 0.15 at 10 kHz, "90" at 1 MHz and no limit at 100 MHz for R, 1.5 at 10 kHz and no limit at 1 MHz and 100 MHz for I, and no limit at any of the three for II.
+The table gives the longest clock edge, from 0 to 100%, at which a chain of each slice with 0.1 pF on each Q shifted every bit. The edge figures come from the spec check of ``make check`` on the 8-core machine on the working tree of the change that lengthened II's keepers, with each search at the time step of Section 8, a thousandth of the period at 10 kHz and 100 MHz and a fiftieth at 1 MHz, and are read by the bench's post from build/signoff/sweep5v/spec/edges_CIRCUIT/CORNER/post.log. R's and I's figures equal those of the run on the change that narrowed I's XN4, whose 1 MHz search stepped at a thousandth of its period. The study's Table 1 gives, in us, 0.15 at 10 kHz, "90" at 1 MHz and no limit at 100 MHz for R, 1.5 at 10 kHz and no limit at 1 MHz and 100 MHz for I, and no limit at any of the three for II.
 
 .. list-table::
    :header-rows: 1
@@ -225,6 +225,31 @@ The table gives the longest clock edge, from 0 to 100%, at which a chain of each
 Each limit is the lower edge of a bracket whose upper edge, about 1.2 times longer, lost bits. At 10 kHz and 1 MHz circuit I tolerates shorter clock edges than R at every corner, between 0.60 and 0.84 of R's. At 100 MHz it shifts every bit at the top edge of 5 ns at tt_025C_5v00, as R does, but loses bits from 4.999 ns at ss_100C_4v50 and from 1.223 ns at tt_025C_3v30, and at 1 ns at ss_100C_3v00, where its Q takes 6.3 ns to rise and 6.5 ns to fall at 0.1 pF against the 5 ns half period. The study's claim for I, an edge a hundred times longer than R's at low frequency, does not hold for these slices in SKY130. The finer integrator gave every count of I's searches again. The last column is the full ramp at max_transition, three quarters of the longest good ramp at 10 MHz with 0.005 pF and with 0.15 pF on each Q (doc/characterisation.rst, Section 3.2), and it lies below every 10 kHz and 1 MHz figure of its cell and corner. The lighter load binds at every bracket, and I's column is 0.26 to 0.31 of R's. The column comes from the 10 MHz bisection at the 2 ns step of Section 8, in the characteriser's run on the change that ran that search at both ends of the load axis, and the comparison of Section 8 found both ramps of every bracket alike at 2 ns and at 100 ps. The 10 MHz chain's clock is a piecewise-linear source whose points the control block computes from each ramp. With a PULSE clock, R's rerun of 43.13 ns at tt_025C_3v30, at 50 ps and reltol 1e-5, stopped with ngspice's time step too small at 1.82156 us, the end of the 18th falling ramp, where two of the pulse's own breakpoints fell 6e-23 s apart. A piecewise-linear clock has no breakpoints but its points, which lie at least the flat time apart, and with it every bisection deck of R and I runs. The edges searches keep the PULSE clock. ngspice writes a computed vector into a command with six significant digits, so at 10 kHz both points of a 1 ns ramp late in the run would land on the same time, and a first CI run with a piecewise-linear clock there stopped every edges deck in its first run.
 
 Circuit II answers the study's question the other way. At 10 kHz its chain shifts edges 10.7 times longer than R's at tt_025C_5v00, 35 times at ss_100C_4v50 and 68 and 189 times at the 3 V corners. At 1 MHz it shifts edges 10.3 times longer than R's at tt_025C_5v00 and every bit at the top edge of 500 ns, half the period, at the other three corners. At 10 MHz it shifts every bit at the bisection's longest ramp of 49 ns with either load at three corners, so its max_transition there is the search's top. At tt_025C_5v00 the chain with 0.005 pF loses bits from 40.92 ns, 3.3 times R's failing ramp, and one of the four mismatch samples loses bits at the check's ramp of 30.14 ns (doc/characterisation.rst, Section 4). At 100 MHz it shifts every bit at the top edge of 5 ns at three corners and loses bits from 2.73 ns at ss_100C_3v00, where its Q takes 4.5 ns to fall at 0.1 pF against the 5 ns half period. The study's claim for II, no limit at any frequency, does not hold in full, since a limit of 159 ns to 10.9 us remains at 10 kHz, but II's gain over R is at least the tenfold that the study's conclusion gives. At 10 kHz at the 3 V corners the finer integrator shifted every bit at the failing ramps, so those limits are ranges. II's keepers N1 and N3 are 1.46 um long and N3 is 0.63 um wide (doc/readings.rst, Section 5.6), and at tt_025C_5v00 the chain keeps the edges of the study's sizing at 10 kHz and 1 MHz, 159.46 and 155.92 ns.
+
+A lighter load tolerates shorter edges, since a light Q switches sooner and races through the next slice's master while a slow edge still holds it open. One-off runs of each edges deck with 0.005 pF on each Q in place of 0.1 pF, at tt_025C_5v00 alone, gave the limits of the next table beside those of the table above. They were ``signoff sim`` runs of a copy of each edges bench on the slices of the change that lengthened II's keepers, and the finer integrator agreed at every bracket but II's at 10 kHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - Cell
+     - 10 kHz, 0.005 / 0.1 pF (ns)
+     - 1 MHz, 0.005 / 0.1 pF (ns)
+     - 100 MHz, 0.005 / 0.1 pF (ns)
+   * - R
+     - 10.66 / 14.95
+     - 10.28 / 15.16
+     - no limit / no limit
+   * - I
+     - 3.27 / 9.00
+     - 3.21 / 10.28
+     - 3.34 / no limit
+   * - II
+     - 34.82 to 41.24, the integrators disagree / 159.46
+     - 40.04 / 155.92
+     - no limit / no limit
+
+With 0.005 pF II's chain still shifts edges 3.3 and 3.9 times longer than R's at 10 kHz and 1 MHz, where with 0.1 pF it shifts 10.7 and 10.3 times longer, and I's edges fall to 0.31 of R's at both frequencies. No other corner and no load between the two was run.
 
 5.2 Switching levels and dead bands
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^

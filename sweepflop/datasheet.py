@@ -13,6 +13,7 @@ import subprocess
 import sys
 import textwrap
 import time
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -34,6 +35,10 @@ SCHEMATICS = ROOT / "cells"
 COMMAND    = "python3 -m sweepflop.datasheet"
 GENERATED  = f"Written by {COMMAND}; change the generator, not this file."
 MONTECARLO = "doc/montecarlo_figures.rst"
+COLD       = "signoff/sweep5v_cold.toml"
+EDGE_LOAD  = f"{bench.LOAD * 1e12:g} pF"
+SHAPE      = ("Characterisation of the sweep5v slices, Section 3.2, gives one-off runs of an RC-shaped "
+              "edge of the same 20 to 80% time.")
 
 # The pin table and the level plot are read at this corner.
 TYPICAL = "tt_025C_5v00"
@@ -103,7 +108,8 @@ NOTES = {
     "ninety": ("(b)", "Table 1 of the study prints 90 for R at 1 MHz in a column headed in us, which is "
                       "longer than the 0.5 us half period. It is shown as printed."),
     "edges": ("", "An edge that shifts every bit at half the period means no limit. The edges are in ns, "
-                  "the study's in us."),
+                  f"the study's in us. The edges benches run the chain with {EDGE_LOAD} on each Q, one "
+                  "electrode, and a lighter load tolerates shorter edges."),
     "disagree": ("", f"{DISAGREE} marks an edge on which the finer integrator disagreed. A limit then lies "
                      "between the two ramps shown, and an edge of no limit lost bits when run again with "
                      "the step halved."),
@@ -153,6 +159,7 @@ class Sheet:
     cell:      Cell
     corners:   list     # harness.Corner of each CI corner
     pins:      list     # rows of the pin table
+    operating: str      # where the supply and temperature ranges come from, in words
     timing:    list     # rows of the timing table, one per corner
     figures:   list     # Row of each study figure
     notes:     list
@@ -298,8 +305,16 @@ TIMING_COLUMNS = ("Corner", "CLK_N slew (ns)", "Clock-to-Q, Q rising (ns)", "Clo
 PIN_COLUMNS = ("Pin", "Direction", "Use", "Capacitance (fF)")
 
 
-def pin_rows(found, corners):
-    supply = f"supply, {min(corner.vdd for corner in corners):.2f} to {max(corner.vdd for corner in corners):.2f} V"
+def degrees(value):
+    return f"{value:g}"
+
+
+def pin_rows(found, corners, every):
+    """every holds each corner that any run of the project uses, for the temperature range."""
+    volts = [corner.vdd for corner in corners]
+    temps = [corner.temp for corner in every]
+    supply = (f"supply, {min(volts):.2f} to {max(volts):.2f} V, "
+              f"{degrees(min(temps))} to {degrees(max(temps))} C")
     return [
         ["D",     "input",  "data, captured on the falling CLK_N edge", f"{found['capacitance']['D']:.2f}"],
         ["CLK_N", "input",  "clock, acting on its falling edge",        f"{found['capacitance']['CLK_N']:.2f}"],
@@ -307,6 +322,46 @@ def pin_rows(found, corners):
         ["VPWR",  "power",  supply,                                     "supply"],
         ["VGND",  "ground", "ground",                                   "supply"],
     ]
+
+
+# ----------------------------------------------------------------------
+# Operating range
+# ----------------------------------------------------------------------
+
+def cold_runs(cell, path=None):
+    """The corners of make cold and the rows that it runs for one cell."""
+    path = Path(path or ROOT / COLD)
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+        corners = [harness.Corner(row["name"], row["process"], float(row["vdd"]), float(row["temp"]))
+                   for row in data["corner"]]
+        rows = [row["name"] for row in data.get("spec", []) if row["cell"] == cell]
+    except OSError as error:
+        raise DatasheetError(f"can't read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path} is not TOML: {error}") from None
+    except (KeyError, TypeError, ValueError) as error:
+        raise DatasheetError(f"{path}: a corner or row lacks or garbles {error}") from None
+    if not corners:
+        raise DatasheetError(f"{path} lists no corner")
+    return corners, rows
+
+
+def operating_words(cell, corners, cold, rows):
+    """Which runs stand behind the pin table's supply and temperature ranges."""
+    coldest = min(corner.temp for corner in harness.OTHER_CORNERS)
+    colder = [corner.name for corner in harness.OTHER_CORNERS if corner.temp == coldest]
+    volts = sorted({corner.vdd for corner in cold})
+    words = (f"VPWR's supply range is that of the CI corners, which run at "
+             f"{listed([degrees(temp) for temp in sorted({corner.temp for corner in corners})])} C. "
+             f"Its temperature range reaches {degrees(coldest)} C through the Liberty that make corners "
+             f"writes at {listed(colder)}. ")
+    where = (f"{listed([corner.name for corner in cold])}, the cold or slow corners at "
+             f"{volts[0]:.1f} to {volts[-1]:.1f} V")
+    if rows:
+        return words + f"make cold runs its rows {listed(rows)} at {where} ({COLD})."
+    return words + f"make cold runs no row of {cell} at {where}."
 
 
 # ----------------------------------------------------------------------
@@ -657,7 +712,8 @@ def study_rows(cell, data, table, edges, corners, path):
                     [agreement_text(figure_of(runs[corner.name], "agreement_frac", path)) for corner in corners],
                     NOT_GIVEN))
     for key, title, _ in FREQUENCIES:
-        rows.append(Row(f"Longest tolerated edge, {title} (ns)", f"signoff edges_{cell.circuit}",
+        rows.append(Row(f"Longest tolerated edge, {title}, {EDGE_LOAD} on Q (ns)",
+                        f"signoff edges_{cell.circuit}",
                         [edges[corner.name][key].text() for corner in corners], cell.edges[key]))
     for row, title in ((f"energy_{cell.circuit}", "Energy per cycle, D toggling (pJ)"),
                        (f"clock_energy_{cell.circuit}", "Energy per cycle, D constant (pJ)")):
@@ -696,7 +752,9 @@ def gather(name, inputs, cells=tuple(CELLS)):
 
     found = {corner.name: liberty_figures(inputs.lib, cell.name, corner.name) for corner in corners}
     timing = [timing_row(corner.name, found[corner.name]) for corner in corners]
-    pins = pin_rows(found[TYPICAL], corners)
+    cold, cold_rows = cold_runs(cell.name)
+    pins = pin_rows(found[TYPICAL], corners, corners + list(harness.OTHER_CORNERS) + cold)
+    operating = operating_words(cell.name, corners, cold, cold_rows)
 
     data = read_json(inputs.deadband)
     table = values_table(inputs.signoff)
@@ -732,9 +790,9 @@ def gather(name, inputs, cells=tuple(CELLS)):
              "values":    str(spec / "values.csv"),
              "gds":       str(Path(inputs.gds) / f"{cell.name}.gds"),
              "schematic": shown_path(path)}
-    return Sheet(cell, corners, pins, timing, rows, notes, misses_of(data, cell, inputs.deadband), failures,
-                 searches[cell.name], paths, describe(), waves, edges, layout_shapes(inputs.gds, cell), lengths,
-                 in_spread(cell))
+    return Sheet(cell, corners, pins, operating, timing, rows, notes, misses_of(data, cell, inputs.deadband),
+                 failures, searches[cell.name], paths, describe(), waves, edges, layout_shapes(inputs.gds, cell),
+                 lengths, in_spread(cell))
 
 
 # ----------------------------------------------------------------------
@@ -820,10 +878,10 @@ def figure_cells(sheet):
     rows = []
     for row in sheet.figures:
         if len(row.values) == len(sheet.corners):
-            values = [wrapped(value, 18) for value in row.values]
+            values = [wrapped(value, 17) for value in row.values]
         else:
             values = [row.values[0]] + [""] * (len(sheet.corners) - 1)
-        rows.append([wrapped(row.figure, 40), row.run] + values + [row.study])
+        rows.append([wrapped(row.figure, 50), row.run] + values + [row.study])
     return rows
 
 
@@ -859,7 +917,7 @@ def circuits(sheet):
 
 
 def edge_title(sheet):
-    return f"Longest tolerated edge, {circuits(sheet)}"
+    return f"Longest tolerated edge, {circuits(sheet)}\nwith {EDGE_LOAD} on each Q"
 
 
 def edge_plot(axes, sheet):
@@ -975,6 +1033,7 @@ def render(sheet):
     top = y
     y = page.paragraph(y, f"Pins in port order, with pin capacitance from the Liberty of {TYPICAL}.", width=4.0)
     y = page.table(y, list(PIN_COLUMNS), sheet.pins, [0.5, 0.6, 1.95, 1.0])
+    y = page.paragraph(y + 0.03, sheet.operating, width=4.3, size=SMALL - 0.4)
     layout_plot(page.axes(4.95, top - 0.05, 2.25, 1.34), sheet)
     y = max(y, top + 1.62)
 
@@ -983,7 +1042,8 @@ def render(sheet):
     y = page.paragraph(y, "Liberty figures at each CI corner, at the first CLK_N slew and 0.1 pF on Q. "
                           "Setup and hold, read at the first D slew too, give the larger of the D rising "
                           "and D falling constraints and name that edge. max_transition comes from a "
-                          "10 MHz chain with 0.005 pF and with 0.15 pF on each Q.")
+                          "10 MHz chain with 0.005 pF and with 0.15 pF on each Q, and it is the 20 to 80% "
+                          f"time of a straight CLK_N ramp. {SHAPE}")
     y = page.table(y, [wrapped(title, 13) for title in TIMING_COLUMNS], sheet.timing,
                    [0.95, 0.75, 0.95, 0.95, 1.3, 1.3, 1.1])
 
@@ -992,7 +1052,7 @@ def render(sheet):
     y = page.paragraph(y, "Figures of the plan at each CI corner, each row naming the run that made it, with "
                           "the study's figure beside it as 2 um context at 5 V.")
     y = page.table(y, ["Figure", "Run"] + corners + ["Study, 2 um"], figure_cells(sheet),
-                   [2.05, 0.95] + [0.92] * len(corners) + [0.7])
+                   [2.45, 0.9] + [0.83] * len(corners) + [0.7])
     for mark, note in sheet.notes:
         y = page.paragraph(y, f"{mark} {note}".strip(), size=SMALL - 0.4)
     if sheet.misses:
@@ -1055,6 +1115,7 @@ def rst(sheet, pdf):
               f"the Liberty of {TYPICAL}, {sheet.paths['lib'].replace('CORNER', TYPICAL)}, written by "
               "make liberty (python3 -m sweepflop.characterise).", ""]
     lines += list_table(PIN_COLUMNS, sheet.pins)
+    lines += [sheet.operating, ""]
 
     lines += section(3, "Timing")
     lines += [f"The table gives the Liberty figures of each CI corner from {sheet.paths['lib']}, written by "
@@ -1063,7 +1124,8 @@ def rst(sheet, pdf):
               "each gives the larger of its D rising and D falling constraints with the edge that sets it. "
               "Their Liberty tables have D's slew as a second axis. max_transition comes "
               "from a chain of three slices at 10 MHz that shifts every bit with 0.005 pF and with 0.15 pF "
-              "on each Q, the ends of the tables' load range.", ""]
+              "on each Q, the ends of the tables' load range. The search runs straight CLK_N ramps only, so "
+              f"max_transition is the 20 to 80% time of a straight ramp. {SHAPE}", ""]
     lines += list_table(TIMING_COLUMNS, sheet.timing)
 
     lines += section(4, "The study's figures")
@@ -1098,8 +1160,9 @@ def rst(sheet, pdf):
     lines += section(5, "Plots")
     lines += [f"The plots are in the PDF only, {pdf}. They show each stage's "
               f"output against the clock level on the 25 ns edges of the nominal {TYPICAL} run "
-              f"({sheet.paths['levels']}), the longest tolerated edge against clock frequency at each "
-              f"corner for {circuits(sheet)}, and the slice's layout drawn from {sheet.paths['gds']}.", ""]
+              f"({sheet.paths['levels']}), the longest tolerated edge with {EDGE_LOAD} on each Q against "
+              f"clock frequency at each corner for {circuits(sheet)}, and the slice's layout drawn from "
+              f"{sheet.paths['gds']}.", ""]
     return "\n".join(lines)
 
 
@@ -1136,7 +1199,7 @@ def pdf_problems(path, sheet):
         return [f"{path} is not a readable PDF: {error}"]
     problems = [] if pages == 1 else [f"{path} has {pages} pages, not one"]
     words = shown(sheet) + list(PLOT_WORDS) + [edge_title(sheet), f"Layout of {sheet.cell.name}",
-                                               sheet.cell.name, devices(sheet)]
+                                               sheet.cell.name, devices(sheet), sheet.operating]
     problems += [f"{path} lacks {word!r}" for word in words if squeezed(word) not in text]
     return problems
 
@@ -1151,6 +1214,8 @@ def rst_problems(path, sheet):
     problems = [] if text.startswith(f".. {GENERATED}\n") else [f"{path} does not begin by naming its generator"]
     if devices(sheet) not in text:
         problems.append(f"{path} lacks the gate lengths of {sheet.paths['schematic']}")
+    if sheet.operating not in text:
+        problems.append(f"{path} lacks the runs behind its operating range")
     titles = ["1. Design", "2. Pins", "3. Timing", "4. The study's figures", "5. Plots"]
     places = [text.find(f"\n{title}\n") for title in titles]
     if -1 in places or places != sorted(places):

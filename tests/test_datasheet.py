@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt
 import pytest
 from matplotlib.backends.backend_pdf import PdfPages
 
-from sweepflop import datasheet, measure
+from sweepflop import datasheet, harness, measure
 
 CASES  = Path(__file__).resolve().parent / "cases" / "datasheet"
 
@@ -211,6 +211,83 @@ def test_liberty_figures_at_the_first_slew_and_electrode_load(sheets):
                                                                    "supply"]
 
 
+# ----------------------------------------------------------------------
+# Operating range
+# ----------------------------------------------------------------------
+
+COLD = """[[corner]]
+name    = "ss_n40C_3v00"
+process = "ss"
+vdd     = 3.0
+temp    = -40
+
+[[spec]]
+name    = "shift_i"
+cell    = "sweep5v_flop_i"
+"""
+
+
+def test_supply_and_temperature_stand_beside_vpwr(sheets):
+    assert sheets["sweep5v_flop_r"].pins[3][2] == "supply, 3.00 to 5.00 V, -40 to 100 C"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_temperature_range_takes_the_least_and_greatest(sheets, order):
+    typical = harness.Corner("tt_025C_5v00", "tt", 5.0, 25.0)
+    every = [typical, harness.Corner("hot", "ss", 3.0, 125.0), harness.Corner("cold", "ss", 3.0, -55.0)][::order]
+    found = {"capacitance": {"D": 1.0, "CLK_N": 1.0}, "max_load": 150.0}
+    assert datasheet.pin_rows(found, [typical], every)[3][2] == "supply, 5.00 to 5.00 V, -55 to 125 C"
+
+
+def test_operating_words_name_the_cold_runs_of_each_cell(sheets, written):
+    words = sheets["sweep5v_flop_i"].operating
+    assert "make cold runs its rows shift_i and retention_i at ss_025C_3v00, tt_n40C_3v30 and " \
+           "ss_n40C_3v00, the cold or slow corners at 3.0 to 3.3 V" in words
+    assert "reaches -40 C through the Liberty that make corners writes at ff_n40C_5v50 and ff_n40C_3v60" in words
+    assert "make cold runs no row of sweep5v_flop_r at" in sheets["sweep5v_flop_r"].operating
+    assert words in (written / "rst" / "sweep5v_flop_i.rst").read_text()
+
+
+def test_text_without_its_operating_words_is_a_problem(sheets, written, tmp_path):
+    sheet = sheets["sweep5v_flop_i"]
+    path = tmp_path / "copy.rst"
+    path.write_text((written / "rst" / "sweep5v_flop_i.rst").read_text().replace(sheet.operating, ""))
+    assert datasheet.rst_problems(path, sheet) == [f"{path} lacks the runs behind its operating range"]
+
+
+def test_cold_runs_of_one_cell(tmp_path):
+    path = tmp_path / "cold.toml"
+    path.write_text(COLD)
+    corners, rows = datasheet.cold_runs("sweep5v_flop_i", path)
+    assert [corner.name for corner in corners] == ["ss_n40C_3v00"] and rows == ["shift_i"]
+    assert datasheet.cold_runs("sweep5v_flop_r", path)[1] == []
+
+
+@pytest.mark.parametrize("text, message", [
+    (COLD.replace("temp    = -40\n", ""),        "lacks or garbles 'temp'"),
+    (COLD.replace("-40", '"cold"'),               "lacks or garbles"),
+    (COLD.replace('cell    = "sweep5v_flop_i"\n', ""), "lacks or garbles 'cell'"),
+    (COLD.replace("[[corner]]", "[[corner"),      "is not TOML"),
+    ('corner = []\n',                             "lists no corner"),
+])
+def test_garbled_cold_runs_fail(tmp_path, text, message):
+    path = tmp_path / "cold.toml"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.cold_runs("sweep5v_flop_i", path)
+
+
+def test_missing_cold_runs_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="can't read"):
+        datasheet.cold_runs("sweep5v_flop_i", tmp_path / "none.toml")
+
+
+def test_timing_and_edges_name_the_ramp_and_the_load(written):
+    text = (written / "rst" / "sweep5v_flop_r.rst").read_text()
+    assert "max_transition is the 20 to 80% time of a straight ramp" in text
+    assert "The edges benches run the chain with 0.1 pF on each Q" in text
+
+
 def test_levels_come_from_the_nominal_runs(sheets):
     sheet = sheets["sweep5v_flop_r"]
     assert row(sheet, "Master level, D rising (V)").values == ["3.11", "2.80", "2.05", "1.87"]
@@ -259,9 +336,9 @@ def test_agreement_at_its_failing_value_is_failed(value, text):
 
 def test_study_figures_beside_each_row(sheets):
     sheet = sheets["sweep5v_flop_r"]
-    assert [row(sheet, f"Longest tolerated edge, {title} (ns)").study
+    assert [row(sheet, f"Longest tolerated edge, {title}, 0.1 pF on Q (ns)").study
             for title in ("10 kHz", "1 MHz", "100 MHz")] == ["0.15 us", "90 (b)", "no limit"]
-    assert [row(sheets["sweep5v_flop_i"], f"Longest tolerated edge, {title} (ns)").study
+    assert [row(sheets["sweep5v_flop_i"], f"Longest tolerated edge, {title}, 0.1 pF on Q (ns)").study
             for title in ("10 kHz", "1 MHz", "100 MHz")] == ["1.5 us", "no limit", "no limit"]
     for title in ("Energy per cycle, D toggling (pJ)", "Energy per cycle, D constant (pJ)", "Area (um2)",
                   "Quasi-static dead band (V)", "Worst-case dead band, every corner and sample (V)"):
@@ -292,11 +369,11 @@ def test_significant_digits(value, text):
 # ----------------------------------------------------------------------
 
 def test_edges_print_their_cases_in_words(sheets):
-    edges = row(sheets["sweep5v_flop_r"], "Longest tolerated edge, 10 kHz (ns)").values
+    edges = row(sheets["sweep5v_flop_r"], "Longest tolerated edge, 10 kHz, 0.1 pF on Q (ns)").values
     assert edges == ["111", f"156 to 167 {datasheet.DISAGREE}", "211", "fails at 1.00 ns"]
-    assert row(sheets["sweep5v_flop_r"], "Longest tolerated edge, 100 MHz (ns)").values == \
+    assert row(sheets["sweep5v_flop_r"], "Longest tolerated edge, 100 MHz, 0.1 pF on Q (ns)").values == \
         ["no limit (5.00 ns shifts)"] * 4
-    assert row(sheets["sweep5v_flop_i"], "Longest tolerated edge, 1 MHz (ns)").values[1] == \
+    assert row(sheets["sweep5v_flop_i"], "Longest tolerated edge, 1 MHz, 0.1 pF on Q (ns)").values[1] == \
         f"no limit (500 ns shifts) {datasheet.DISAGREE}"
 
 
@@ -384,7 +461,7 @@ def legend_sizes(plot, sheet):
 def test_edge_plot_shows_both_cells_of_the_cases(sheets, written):
     sheet = sheets["sweep5v_flop_r"]
     assert list(sheet.edges) == CELLS
-    assert drawn(datasheet.edge_plot, sheet)[0] == "Longest tolerated edge, R and I"
+    assert drawn(datasheet.edge_plot, sheet)[0] == "Longest tolerated edge, R and I\nwith 0.1 pF on each Q"
     assert "at each corner for R and I," in (written / "rst" / "sweep5v_flop_r.rst").read_text()
 
 
@@ -398,7 +475,7 @@ def test_edge_plot_shows_every_cell_with_a_datasheet(tmp_path):
     assert list(sheet.edges) == list(datasheet.CELLS)
 
     title, legend = drawn(datasheet.edge_plot, sheet)
-    assert title == "Longest tolerated edge, R, I and II"
+    assert title == "Longest tolerated edge, R, I and II\nwith 0.1 pF on each Q"
     assert {"R, filled, left", "I, open, middle", "II, half filled, right"} <= {text for text, _ in legend}
     assert "at each corner for R, I and II," in datasheet.rst(sheet, "sweep5v_flop_r.pdf")
     styles = datasheet.CELL_STYLES.values()

@@ -8,7 +8,7 @@ sweep5v_flop_ii datasheet
 
 sweep5v_flop_ii is a 5 V static D flip-flop slice of circuit II of the study, at the study's sizing with long keepers N1 and N3 and a wider N3, which let its NMOS pass pairs write a high level at 3 V with cold slow transistors and keep the study sizing's slow clock edges at 5 V. It captures D on the falling edge of CLK_N, and one 15.36 x 7.20 um slice drives one scan electrode of a display row. The slice has 16 transistors, each a sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5, and its schematic cells/flop_ii.cdl gives L = 0.50 um except XN1 and XN3 at 1.46 um. As 2 um context, Table 1 of the study gives 16 transistors and a maximum operating frequency of 200 MHz for this circuit.
 
-The numbers come from the working tree at commit 64f337a-dirty.
+The numbers come from the working tree at commit 88c6bfd-dirty.
 
 2. Pins
 -------
@@ -36,17 +36,19 @@ The table gives the pins in port order, with the pin capacitance of D and CLK_N 
      - load up to 150.00
    * - VPWR
      - power
-     - supply, 3.00 to 5.00 V
+     - supply, 3.00 to 5.00 V, -40 to 100 C
      - supply
    * - VGND
      - ground
      - ground
      - supply
 
+VPWR's supply range is that of the CI corners, which run at 25 and 100 C. Its temperature range reaches -40 C through the Liberty that make corners writes at ff_n40C_5v50 and ff_n40C_3v60. make cold runs its rows shift_ii and retention_ii at ss_025C_3v00, tt_n40C_3v30 and ss_n40C_3v00, the cold or slow corners at 3.0 to 3.3 V (signoff/sweep5v_cold.toml).
+
 3. Timing
 ---------
 
-The table gives the Liberty figures of each CI corner from build/lib/sweep5v__CORNER.lib, written by make liberty (python3 -m sweepflop.characterise). Clock-to-Q is read at the first CLK_N slew and 0.1 pF on Q. Setup and hold are read at the first CLK_N slew and the first D slew, and each gives the larger of its D rising and D falling constraints with the edge that sets it. Their Liberty tables have D's slew as a second axis. max_transition comes from a chain of three slices at 10 MHz that shifts every bit with 0.005 pF and with 0.15 pF on each Q, the ends of the tables' load range.
+The table gives the Liberty figures of each CI corner from build/lib/sweep5v__CORNER.lib, written by make liberty (python3 -m sweepflop.characterise). Clock-to-Q is read at the first CLK_N slew and 0.1 pF on Q. Setup and hold are read at the first CLK_N slew and the first D slew, and each gives the larger of its D rising and D falling constraints with the edge that sets it. Their Liberty tables have D's slew as a second axis. max_transition comes from a chain of three slices at 10 MHz that shifts every bit with 0.005 pF and with 0.15 pF on each Q, the ends of the tables' load range. The search runs straight CLK_N ramps only, so max_transition is the 20 to 80% time of a straight ramp. Characterisation of the sweep5v slices, Section 3.2, gives one-off runs of an RC-shaped edge of the same 20 to 80% time.
 
 .. list-table::
    :header-rows: 1
@@ -151,21 +153,21 @@ The table gives every figure of architecture Section 7 at each CI corner, with t
      - failed
      - failed
      - not given
-   * - Longest tolerated edge, 10 kHz (ns)
+   * - Longest tolerated edge, 10 kHz, 0.1 pF on Q (ns)
      - signoff edges_ii
      - 159
      - 617
      - 2824 to 3344 †
      - 10919 to 12930 †
      - no limit
-   * - Longest tolerated edge, 1 MHz (ns)
+   * - Longest tolerated edge, 1 MHz, 0.1 pF on Q (ns)
      - signoff edges_ii
      - 156
      - no limit (500 ns shifts)
      - no limit (500 ns shifts)
      - no limit (500 ns shifts)
      - no limit
-   * - Longest tolerated edge, 100 MHz (ns)
+   * - Longest tolerated edge, 100 MHz, 0.1 pF on Q (ns)
      - signoff edges_ii
      - no limit (5.00 ns shifts)
      - no limit (5.00 ns shifts)
@@ -207,7 +209,7 @@ The next table gives the figures that are one number for the cell.
 
 Note (a). The study's dead band by the plan's definition, from the levels of its Table 1 (R 2.70 - 2.13 V, I 4.06 - 1.00 V, II 4.50 - 0.30 V). The study's own text gives 0.53 V for R beside the same pair and 3.36 V for I from 4.06 - 0.70 V, which pairs the master's D-rising level with the slave's Q-falling one.
 
-An edge that shifts every bit at half the period means no limit. The edges are in ns, the study's in us.
+An edge that shifts every bit at half the period means no limit. The edges are in ns, the study's in us. The edges benches run the chain with 0.1 pF on each Q, one electrode, and a lighter load tolerates shorter edges.
 
 † marks an edge on which the finer integrator disagreed. A limit then lies between the two ramps shown, and an edge of no limit lost bits when run again with the step halved.
 
@@ -253,4 +255,4 @@ The dead band runs found these binding misses, each held in signoff/pending.
 5. Plots
 --------
 
-The plots are in the PDF only, build/datasheet/sweep5v_flop_ii.pdf. They show each stage's output against the clock level on the 25 ns edges of the nominal tt_025C_5v00 run (build/deadband/nominal/spec/slice_ii/tt_025C_5v00/levels_25ns.txt), the longest tolerated edge against clock frequency at each corner for R, I and II, and the slice's layout drawn from build/gds/sweep5v_flop_ii.gds.
+The plots are in the PDF only, build/datasheet/sweep5v_flop_ii.pdf. They show each stage's output against the clock level on the 25 ns edges of the nominal tt_025C_5v00 run (build/deadband/nominal/spec/slice_ii/tt_025C_5v00/levels_25ns.txt), the longest tolerated edge with 0.1 pF on each Q against clock frequency at each corner for R, I and II, and the slice's layout drawn from build/gds/sweep5v_flop_ii.gds.

@@ -50,7 +50,7 @@ def test_text_holds_the_same_numbers(name, sheets):
 def test_page_is_newer_than_its_inputs(name):
     written = page(name).stat().st_mtime
     inputs = [Path(INPUTS.deadband), Path(INPUTS.signoff) / "spec" / "values.csv", Path(INPUTS.gds) / f"{name}.gds",
-              datasheet.schematic(datasheet.CELLS[name])]
+              datasheet.schematic(datasheet.CELLS[name]), ROOT / datasheet.COLD]
     inputs += sorted(Path(INPUTS.lib).glob("*.lib"))
     for path in inputs:
         assert path.is_file(), f"no input {path}"

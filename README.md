@@ -23,7 +23,7 @@ The library now builds the following cells.
 
 Every slice is 15.36 um by 7.20 um, drawn in the one frame of doc/frame.rst. The CP-SAT placer and router give each slice its column order and track plan, and doc/layout.rst describes the flow and its results. Every slice has Liberty at the four CI corners in lib/, one file per corner named as the kit names its libraries (for example lib/sweep5v__tt_025C_5v00.lib), and a Verilog model each with specify timing in verilog/. doc/characterisation.rst describes how they were made and gives their figures. The arrays have functional Verilog models and no Liberty.
 
-The study's question is whether circuits I and II tolerate slow clock edges better than R. In SKY130 circuit I does not: at 10 kHz and 1 MHz its chain loses bits from shorter clock edges than R's at every CI corner, 0.60 to 0.84 of R's, and at 100 MHz it shifts as R does only at tt_025C_5v00. Circuit II does: at 10 kHz and 1 MHz its chain shifts edges at least ten times longer than R's at every CI corner. At 10 MHz, with 0.005 pF or 0.15 pF on each Q, it shifts every bit at the longest ramp tried, 49 ns, at three CI corners, and up to 40.19 ns at tt_025C_5v00, where R's shifts up to 11.55 ns. The table below sets the three slices beside the study's Table 1 at tt_025C_5v00, the study's 5 V condition, and names the run behind each figure. The study's figures come from a 2 um process and are context only. doc/study.rst gives every corner, the methods and the causes, and doc/datasheet/ holds one datasheet per slice.
+The study's question is whether circuits I and II tolerate slow clock edges better than R. The edges benches answer it with 0.1 pF on each Q, one electrode. In SKY130 circuit I does not: at 10 kHz and 1 MHz its chain loses bits from shorter clock edges than R's at every CI corner, 0.60 to 0.84 of R's, and at 100 MHz it shifts as R does only at tt_025C_5v00. Circuit II does: at 10 kHz and 1 MHz its chain shifts edges at least ten times longer than R's at every CI corner, and at least 3.3 times longer with 0.005 pF at tt_025C_5v00 (doc/study.rst, Section 5.1). At 10 MHz, with 0.005 pF or 0.15 pF on each Q, it shifts every bit at the longest ramp tried, 49 ns, at three CI corners, and up to 40.19 ns at tt_025C_5v00, where R's shifts up to 11.55 ns. The table below sets the three slices beside the study's Table 1 at tt_025C_5v00, the study's 5 V condition, and names the run behind each figure. The study's figures come from a 2 um process and are context only. doc/study.rst gives every corner, the methods and the causes, and doc/datasheet/ holds one datasheet per slice.
 
 | Figure at tt_025C_5v00 | sweep5v_flop_r | R in the study | sweep5v_flop_i | I in the study | sweep5v_flop_ii | II in the study | Run |
 |--------|----------------|----------------|----------------|----------------|-----------------|-----------------|-----|
@@ -31,13 +31,13 @@ The study's question is whether circuits I and II tolerate slow clock edges bett
 | Slave level, Q rising / falling (V) | 1.66 / 2.03 | 2.06 / 2.13 | 0.69 / 1.95 | 1.00 / 0.70 | 1.57 / 1.30 | 0.3 / 0 | `make deadband`, nominal runs |
 | Dead band at 25 ns edges (V) | -0.16 | 0.57 from Table 1 | -0.61 | 3.06 from Table 1 | 0.36 | 4.20 from Table 1 | `make deadband`, nominal runs |
 | Worst-case quasi-static dead band (V) | -0.26 | not given | failed, the levels never settle | not given | failed, the levels never settle | not given | `make deadband`, 12 runs a slice |
-| Longest tolerated edge at 10 kHz | 14.95 ns | 0.15 us | 9.00 ns | 1.5 us | 159.46 ns | no limit | `make check`, edges benches of signoff's spec check |
-| Longest tolerated edge at 1 MHz | 15.16 ns | "90", as printed | 10.28 ns | no limit | 155.92 ns | no limit | `make check`, edges benches of signoff's spec check |
-| Longest tolerated edge at 100 MHz | no limit, 5 ns shifts | no limit | no limit, 5 ns shifts | no limit | no limit, 5 ns shifts | no limit | `make check`, edges benches of signoff's spec check |
+| Longest tolerated edge at 10 kHz, 0.1 pF on each Q | 14.95 ns | 0.15 us | 9.00 ns | 1.5 us | 159.46 ns | no limit | `make check`, edges benches of signoff's spec check |
+| Longest tolerated edge at 1 MHz, 0.1 pF on each Q | 15.16 ns | "90", as printed | 10.28 ns | no limit | 155.92 ns | no limit | `make check`, edges benches of signoff's spec check |
+| Longest tolerated edge at 100 MHz, 0.1 pF on each Q | no limit, 5 ns shifts | no limit | no limit, 5 ns shifts | no limit | no limit, 5 ns shifts | no limit | `make check`, edges benches of signoff's spec check |
 | Energy per 10 MHz cycle, D toggling / D low (pJ) | 2.712 / 0.498 | not given | 2.899 / 0.00003 | not given | 3.335 / 0.497 | not given | `make check`, energy benches of signoff's spec check |
 | Area (um2) | 110.59 | not given | 110.59 | not given | 110.59 | not given | the slices' LEF |
 
-Every figure of the table comes from `make check` on the 8-core machine on the working tree of the change that lengthened II's keepers N1 and N3. Each edge figure is the lower edge of a bracket whose upper edge, about 1.2 times longer, lost bits. The reruns on a finer integrator agreed at every bracket of the table. II's 25 ns dead band is positive where R's and I's are negative, but like I its quasi-static levels never settle, so both miss the agreement row. I's Q falls slowly through its narrow XN4, and I draws 7% more energy than R per toggling cycle. Having no clock inverter, I draws 32 aJ a cycle from VPWR with D held low. II's clock inverter draws 0.497 pJ a cycle with D held low, as much as R's.
+Every figure of the table comes from `make check` on the 8-core machine on the working tree of the change that lengthened II's keepers N1 and N3. Each edge figure is the lower edge of a bracket whose upper edge, about 1.2 times longer, lost bits. The reruns on a finer integrator agreed at every bracket of the table. A lighter load than the edges benches' 0.1 pF tolerates shorter edges. II's 25 ns dead band is positive where R's and I's are negative, but like I its quasi-static levels never settle, so both miss the agreement row. I's Q falls slowly through its narrow XN4, and I draws 7% more energy than R per toggling cycle. Having no clock inverter, I draws 32 aJ a cycle from VPWR with D held low. II's clock inverter draws 0.497 pJ a cycle with D held low, as much as R's.
 
 A second table sets the three slices' Liberty figures side by side at each CI corner, at the 0.1 ns CLK_N slew. It repeats the comparison table of doc/characterisation_figures.rst, which `make liberty` and `make lib` wrote from the characteriser's runs on the extracted netlists on the 8-core machine, and the areas are those of the slices' LEF. I's Q rises in 2.0 times R's clock-to-Q and falls in 5.8 times R's at tt_025C_5v00, and in 3.7 and 6.2 times at tt_025C_3v30, and its max_transition is 0.26 to 0.31 of R's at each corner. Each max_transition comes from the chain with 0.005 pF and with 0.15 pF on each Q, the ends of the Liberty's load range, and the lighter load binds at every corner. II's Q rises 1.2 times slower than R's and falls 2.5 times slower at tt_025C_5v00 and 4.8 times slower at ss_100C_3v00. II's max_transition is the search's top, 22.050 ns, at three corners and 18.084 ns at tt_025C_5v00, where one of the four mismatch samples loses bits at the check's ramp with 0.005 pF, a miss that stands in signoff/pending. doc/characterisation.rst, Section 4, gives the causes.
 
@@ -80,8 +80,10 @@ The flip-flop slice has these ports, in the order of its schematic.
 | D | input | data, captured on the falling edge of CLK_N |
 | CLK_N | input | clock, with the master transparent while it is high and the slave while it is low |
 | Q | output | data out, to the electrode and to the next slice's D |
-| VPWR | supply | 5 V rail |
+| VPWR | supply | rail of 3.0 to 5.0 V, at -40 to 100 C |
 | VGND | ground | ground rail |
+
+The supply range is that of the CI corners, which run at 25 and 100 C. The temperature range reaches -40 C through the Liberty that `make corners` writes at ff_n40C_5v50 and ff_n40C_3v60, and `make cold` runs the chain and retention rows of I and II at ss_025C_3v00, tt_n40C_3v30 and ss_n40C_3v00, the cold or slow corners at 3.0 to 3.3 V. It runs no row of R.
 
 The three-slice array has the ports D, CLK_N, OUT[0], OUT[1], OUT[2], VPWR and VGND, where OUT[n] is the Q of slice n.
 
