@@ -332,19 +332,13 @@ def cold_runs(cell, path=None):
     """The corners of make cold and the rows that it runs for one cell."""
     path = Path(path or ROOT / COLD)
     try:
+        corners = list(harness.read_corners(path))
         with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-        corners = [harness.Corner(row["name"], row["process"], float(row["vdd"]), float(row["temp"]))
-                   for row in data["corner"]]
-        rows = [row["name"] for row in data.get("spec", []) if row["cell"] == cell]
-    except OSError as error:
-        raise DatasheetError(f"can't read {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{path} is not TOML: {error}") from None
-    except (KeyError, TypeError, ValueError) as error:
-        raise DatasheetError(f"{path}: a corner or row lacks or garbles {error}") from None
-    if not corners:
-        raise DatasheetError(f"{path} lists no corner")
+            rows = [row["name"] for row in tomllib.load(handle).get("spec", []) if row["cell"] == cell]
+    except harness.JobError as error:
+        raise DatasheetError(str(error)) from None
+    except (KeyError, TypeError) as error:
+        raise DatasheetError(f"{path}: a row lacks or garbles {error}") from None
     return corners, rows
 
 

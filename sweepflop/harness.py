@@ -39,6 +39,11 @@ class Corner:
 
 def ci_corners(path=LIMITS):
     """The CI corners of the locked limits, in their order."""
+    return read_corners(path)
+
+
+def read_corners(path):
+    """The corners of a signoff configuration, in their order."""
     try:
         with open(path, "rb") as handle:
             data = tomllib.load(handle)
