@@ -436,14 +436,19 @@ class CommandBench:
         return command_bench(self, argv)
 
 
-def clean_log(folder, temp, failure):
-    """The text of a run folder's run.log, or failure where it is missing or the run is void."""
+def read_log(folder, failure):
+    """The text of a run folder's run.log, or failure where it is missing."""
     log = os.path.join(folder, "run.log")
     try:
         with open(log) as handle:
-            text = handle.read()
+            return handle.read()
     except OSError as error:
         raise failure(f"can't read {log}: {error.strerror}") from None
+
+
+def clean_log(folder, temp, failure):
+    """The text of a run folder's run.log, or failure where it is missing or the run is void."""
+    text = read_log(folder, failure)
     faults = simulation_faults(text, temp)
     if faults:
         raise failure("; ".join(faults))

@@ -157,18 +157,13 @@ def figures(results):
 
 def read_run(folder):
     """Figures and notes of one finished run of an edges deck."""
-    log = os.path.join(folder, "run.log")
-    try:
-        with open(log) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise EdgesError(f"can't read {log}: {error.strerror}") from None
+    text = bench.read_log(folder, EdgesError)
     line = harness.fallback(text)
     if line:
         raise EdgesError(f"ngspice fell back from a direct operating point: {line}")
     names = control()[1]
     try:
-        results = harness.parse(text, names, log)
+        results = harness.parse(text, names, os.path.join(folder, "run.log"))
     except harness.JobError as error:
         raise EdgesError(str(error)) from None
     return figures(results)
