@@ -308,6 +308,9 @@ The table below lists what was run or read for this document, and what it showed
    * - Edge shape and load
      - Copies of the limit and edges benches
      - RC-shaped edges of max_transition's 20 to 80% time shifted every cell. With 0.005 pF, R's, I's and II's 10 kHz edges at tt_025C_5v00 fell to 10.66, 3.27 and 34.82 ns.
+   * - I's 25 ns levels at 3 V
+     - tests/study/test_ramp_agreement.py, copies of slice_i
+     - I's 25 ns dead band lies 0.34 and 0.23 of VPWR from the 250 us ramp's, against 0.16. Sizes that agree lost bits at ss_n40C_3v00.
    * - Integration method of the slice benches
      - Level runs of R, i_a, ii_one and ii_two at the corners and ramps where a first run had crossed mid-supply more than once, repeated with the trapezoidal rule, with Gear at default tolerances and with Gear at reltol = 1e-4 and trtol = 1, each with 250, 1000 and 2000 points per ramp. The waveforms around each crossing were printed and read.
      - The extra crossings with the trapezoidal rule were ringing after a flip, and those with Gear at default tolerances were jumps between states within one step. Gear at reltol = 1e-4 and trtol = 1 with 1000 points per ramp crossed once in every repeated case, and the benches use it.

@@ -70,14 +70,16 @@ The bench prints the figures in the following table.
      - The 25 ns dead band less the quasi-static one, in magnitude, as a share of VPWR.
    * - static_*_v, static_ramp_us
      - The quasi-static levels and the ramp at which they settled.
+   * - deadband_250us_v, agreement_250us_frac
+     - The dead band of the 250 us ramp alone, settled or not, and its agreement with the 25 ns dead band.
    * - held_cases, static_current_na
      - Retention cases that held, and the largest static supply current of the chain in a held state.
 
-The levels are read in two windows. D rises in the low phase after a first falling edge has preset both stages to 0, and falls one cycle later. In each window each stage output must cross VPWR/2 exactly once, and the CLK_N level at that moment is its level, on whichever edge it falls. The quasi-static levels come from the same sequence with clock ramps of 2.5 us, 25 us, 250 us and 2.5 ms and flat phases of 200 ns. All four ramps are run and read. The levels are taken at the first ramp whose four levels lie within 0.02 V of the ramp ten times shorter. No .dc sweep is used.
+The levels are read in two windows. D rises in the low phase after a first falling edge has preset both stages to 0, and falls one cycle later. In each window each stage output must cross VPWR/2 exactly once, and the CLK_N level at that moment is its level, on whichever edge it falls. The quasi-static levels come from the same sequence with clock ramps of 2.5 us, 25 us, 250 us and 2.5 ms and flat phases of 200 ns. All four ramps are run and read. The levels are taken at the first ramp whose four levels lie within 0.02 V of the ramp ten times shorter. The levels of the 250 us ramp are also read alone, settled or not, for a second agreement figure that still measures where the sequence never settles. No .dc sweep is used.
 
 Retention is run for each stored value with CLK_N parked high and low. Two clock cycles write the value, CLK_N is parked, and D then moves to the other value, so that the open stage carries the opposite data. After 250 ns the static supply current is averaged over 100 ns. Then 10 nA pulls every storage node of slice 1 (the internal nodes of both stages and Q) towards the opposite rail for 5 us, and each node then gets 10 fC towards the opposite rail within 0.1 ns, one node every 50 ns. The case holds when every node is on its own side of VPWR/2 at the end of the 5 us and 50 ns after each kick, Q stays within 10% of its rail throughout, and the static current is at most 0.1 uA per slice.
 
-A level measurement fails when a stage output crosses VPWR/2 more than once in a window, at 25 ns edges or on any quasi-static ramp, when a stage never switches on one of the quasi-static ramps, or when the quasi-static levels are still moving at 2.5 ms. Its levels then take their failing values, -2 VPWR for a master and 3 VPWR for a slave, and its agreement takes 3, above any measured share. The post step prints them with every other figure of the run and writes the cause on a line of its own, so the chain and retention figures of the same run still stand and the agreement row fails. A stage that never switches at 25 ns edges takes the same failing level. Only a failure of the simulation itself voids the run, when ngspice falls back to gmin or source stepping or leaves a waveform that can't be read, and the post step then exits with an error.
+A level measurement fails when a stage output crosses VPWR/2 more than once in a window, at 25 ns edges or on any quasi-static ramp, when a stage never switches on one of the quasi-static ramps, or when the quasi-static levels are still moving at 2.5 ms. Its levels then take their failing values, -2 VPWR for a master and 3 VPWR for a slave, and its agreement takes 3, above any measured share. The post step prints them with every other figure of the run and writes the cause on a line of its own, so the chain and retention figures of the same run still stand and the agreement row fails. A stage that never switches at 25 ns edges takes the same failing level, and a second crossing or a stage that stays put on the 250 us ramp gives agreement_250us_frac its failing value of 3 in the same way. Only a failure of the simulation itself voids the run, when ngspice falls back to gmin or source stepping or leaves a waveform that can't be read, and the post step then exits with an error.
 
 Every run starts without an operating point (uic), because an operating point of a latch lands on either state, and its preset phase writes the state. All runs use Gear integration with reltol = 1e-4 and trtol = 1. With the trapezoidal rule, circuit ii_two at tt_025C_5v00 rang rail to rail on M after its flip on a 2.5 us ramp, and the supply current of a held slice rang by up to 1.4 uA from step to step. With Gear at the default tolerances, R at ss_100C_4v50 jumped between states within one step of a 2.5 ms ramp. Each would have read as a second crossing.
 

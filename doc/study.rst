@@ -319,6 +319,30 @@ The levels below are those of the nominal runs of ``make deadband`` (``python3 -
 
 The study's dead bands are computed here from its Table 1 levels by the plan's definition, the lowest master level less the highest slave level. Its own text gives 0.53 V for R and 3.36 V for I from other pairs of levels, and nothing for II. At the 3 V corners I's slave crosses mid-supply for a rising Q only after the falling clock edge has ended, so its level there reads 0 V. I's quasi-static levels never settle: the slave's level for Q rising still moves by 0.05 to 1.73 V between the 250 us and 2.5 ms ramps in every one of its twelve runs, so every quasi-static figure of I takes its failing value and the agreement row misses (signoff/pending). R's worst-case dead band is -0.255 V, at tt_025C_5v00 in sample 4, and R meets shift, retention and agreement in all twelve of its runs. II's 25 ns dead band is positive, 0.36 V, where R's and I's are negative, since the lower of its master's levels, 1.93 V for a falling D, lies above the higher of its slave's, 1.57 V for a rising Q. The study's band for II by the same definition is 4.20 V, about twelve times II's in SKY130. II's quasi-static levels never settle either. Between the 250 us and 2.5 ms ramps the slave's level for Q rising moves 1.20 V in the nominal run at tt_025C_5v00, and a master or slave level moves 0.038 to 0.173 V in every other run at tt_025C_5v00, ss_100C_4v50 and tt_025C_3v30. At ss_100C_3v00 the master's output crosses mid-supply four times on the 2.5 ms ramp. So every quasi-static figure of II takes its failing value and agreement_ii misses (signoff/pending). II meets shift and retention in all twelve of its runs.
 
+At the 3 V corners the dead bands of I's 25 us and 250 us ramps agree within 2 mV, so the 250 us ramp read alone is a quasi-static reference there even though the 2.5 ms ramp still moves. Against it I's 25 ns dead band misses the agreement row's 0.16 of VPWR at both corners, as the table gives for the runs of ``make deadband`` in ``make check`` on the change that added the figure agreement_250us_frac.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 20 20 20
+
+   * - Corner
+     - Runs
+     - Dead band at 25 ns edges (V)
+     - Dead band of the 250 us ramp (V)
+     - agreement_250us_frac
+   * - ss_100C_3v00
+     - nominal
+     - 1.017
+     - 0.000
+     - 0.339
+   * - tt_025C_3v30
+     - nominal and samples 1 to 4
+     - 0.768 to 0.777
+     - 0.000
+     - 0.233 to 0.235
+
+The cause is I's Q pull-down XN4, 0.42 um wide and 1.46 um long so that the slave writes a 1 at ss_n40C_3v00. On a falling 25 ns edge the keeper N3 holds SB low until the pass pair's overdrive beats it, and XN4 then takes the 0.1 pF of Q down slowly, so Q crosses mid-supply only as CLK_N reaches 0.18 V at ss_100C_3v00 and 0.42 V at tt_025C_3v30. On the 250 us ramp the slave follows the master as CLK_N rises through 0.91 and 0.95 V. A wider or shorter XN4 that agrees there conducts enough at ss_n40C_3v00, with its gate a PMOS threshold above the low M, to hold Q low against XP5, and none of the sizes tried in the frame met both. tests/study/test_ramp_agreement.py holds the figure at the two 3 V corners, and both stand in signoff/pending as misses.
+
 5.3 Energy per cycle
 ^^^^^^^^^^^^^^^^^^^^
 

@@ -55,6 +55,12 @@ RAMP_HOLD   = 200e-9                # flat clock time beside each quasi-static r
 RAMPS       = (2.5e-6, 25e-6, 250e-6, 2.5e-3)
 RAMP_POINTS = 1000                  # least points per ramp
 
+# The levels of one quasi-static ramp, read whether or not the sequence
+# has settled, give a second agreement figure. Where the levels never
+# settle, the agreement row only shows its failing value, and this one
+# still tells how far the 25 ns levels lie from the slow ones.
+AGREEMENT_RAMP = 250e-6
+
 KICK_CHARGE   = 10e-15
 KICK_FLAT     = 80e-12
 KICK_SLOPE    = 10e-12              # the kick lasts 0.1 ns in all
@@ -521,7 +527,7 @@ def run_levels(folder, name, ramp, hold):
 
 
 def level_figures(folder):
-    """Levels at 25 ns edges, then the quasi-static ones and the agreement, and what failed.
+    """Levels at 25 ns edges, the quasi-static ones, both agreements, and what failed.
 
     A level measurement that fails gives its levels their failing values
     and a message, and the agreement then fails too. A run that can't be
@@ -546,10 +552,19 @@ def level_figures(folder):
         static = measure.failed_levels(vdd)
         failures.append(f"quasi-static levels: {error}")
 
+    label = ramp_name(AGREEMENT_RAMP)
+    try:
+        one_ramp = run_levels(folder, f"levels_{label}", AGREEMENT_RAMP, RAMP_HOLD)[1]
+    except measure.LevelError as error:
+        one_ramp = measure.failed_levels(vdd)
+        failures.append(f"levels on the {ramp_words(AGREEMENT_RAMP)} ramp: {error}")
+
     figures = {f"{name}_v": fast[name].volts for name in measure.LEVEL_NAMES}
     figures["deadband_v"] = measure.dead_band(fast)
     figures["static_deadband_v"] = measure.dead_band(static)
     figures["agreement_frac"] = measure.agreement(fast, static, vdd)
+    figures[f"deadband_{label}_v"] = measure.dead_band(one_ramp)
+    figures[f"agreement_{label}_frac"] = measure.agreement(fast, one_ramp, vdd)
     figures.update({f"static_{name}_v": static[name].volts for name in measure.LEVEL_NAMES})
     if ramp is not None:
         figures["static_ramp_us"] = ramp * 1e6

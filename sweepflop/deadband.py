@@ -29,7 +29,8 @@ TYPICAL  = "tt"
 
 # Every run must print these, since the tables and the judgement read them.
 NEEDED = ("shift_errors", "shift_errors_25ns", "held", "master_high_v", "master_low_v",
-          "slave_high_v", "slave_low_v", "deadband_v", "static_deadband_v", "agreement_frac")
+          "slave_high_v", "slave_low_v", "deadband_v", "static_deadband_v", "agreement_frac",
+          "agreement_250us_frac")
 
 
 # ----------------------------------------------------------------------

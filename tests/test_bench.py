@@ -270,6 +270,7 @@ def test_synthetic_run_meets_every_figure(tmp_path):
     assert report.figures["slave_low_v"] == pytest.approx(0.4 * VDD, abs=1e-3)
     assert report.figures["static_ramp_us"] == pytest.approx(25)
     assert report.figures["agreement_frac"] == pytest.approx(0.0, abs=1e-3)
+    assert report.figures["agreement_250us_frac"] == pytest.approx(0.0, abs=1e-3)
 
 
 LEVEL_FAILURES = {
@@ -314,12 +315,54 @@ def test_failed_quasi_static_levels_take_their_failing_values(tmp_path):
     assert found["master_high_v"] == pytest.approx(0.6 * VDD, abs=1e-3)
 
 
+# ----------------------------------------------------------------------
+# Agreement with the 250 us ramp alone
+# ----------------------------------------------------------------------
+
+# The 25 ns run flips the master at 0.6 and the slave at 0.4 of VPWR, a
+# dead band of 0.2 VPWR, and the 250 us ramp moves its slave by shift.
+@pytest.mark.parametrize("shift,within", [(0.159, True), (0.161, False), (-0.159, True), (-0.161, False)])
+def test_agreement_of_the_one_ramp_against_the_limit(tmp_path, shift, within):
+    write_run(tmp_path, bench.CIRCUITS["i"], {"levels_250us": {"slave": 0.4 + shift}})
+    found = bench.figures(tmp_path, bench.CIRCUITS["i"]).figures
+    assert found["deadband_250us_v"] == pytest.approx((0.2 - shift) * VDD, abs=2e-3)
+    assert found["agreement_250us_frac"] == pytest.approx(abs(shift), abs=4e-4)
+    assert (found["agreement_250us_frac"] <= 0.16) == within
+
+
+def test_one_ramp_is_read_where_the_levels_never_settle(tmp_path):
+    levels = {name: {"master": 0.6 + 0.03 * number} for number, name in
+              enumerate(["levels_2p5us", "levels_25us", "levels_250us", "levels_2500us"])}
+    write_run(tmp_path, bench.CIRCUITS["i"], levels)
+    found = bench.figures(tmp_path, bench.CIRCUITS["i"]).figures
+    assert found["agreement_frac"] == measure.AGREEMENT_FAILED
+    assert found["agreement_250us_frac"] == pytest.approx(0.06, abs=4e-4)
+
+
+def test_slave_stuck_on_the_one_ramp_takes_the_failing_value(tmp_path):
+    write_run(tmp_path, bench.CIRCUITS["i"], {"levels_250us": {"stuck": True}})
+    found = bench.figures(tmp_path, bench.CIRCUITS["i"]).figures
+    assert found["agreement_250us_frac"] == measure.AGREEMENT_FAILED
+    assert found["deadband_250us_v"] == pytest.approx(0.6 * VDD - measure.SLAVE_FAILED * VDD, abs=2e-3)
+
+
+def test_second_crossing_on_the_one_ramp_is_a_failed_level(tmp_path):
+    write_run(tmp_path, bench.CIRCUITS["i"], {"levels_250us": {"extra": [(0, 0.9), (0, 0.95)]}})
+    report = bench.figures(tmp_path, bench.CIRCUITS["i"])
+    assert report.void == []
+    assert any(text.startswith("levels on the 250 us ramp") and "crosses mid-supply 3 times" in text
+               for text in report.levels)
+    assert report.figures["agreement_250us_frac"] == measure.AGREEMENT_FAILED
+    assert report.figures["deadband_250us_v"] == (measure.MASTER_FAILED - measure.SLAVE_FAILED) * VDD
+
+
 def test_unreadable_level_table_voids_the_run(tmp_path, capsys):
     write_run(tmp_path, bench.CIRCUITS["i"])
     (tmp_path / "levels_250us.txt").write_text("time v(vpwr)\n0 5\n1e-9 nan-ish\n")
     report = bench.figures(tmp_path, bench.CIRCUITS["i"])
     assert len(report.void) == 1 and "levels_250us.txt" in report.void[0]
     assert "agreement_frac" not in report.figures and report.figures["held"] == 1
+    assert "agreement_250us_frac" not in report.figures
     assert bench.main(["measure", "--circuit", "i", "--folder", str(tmp_path)]) == 1
 
 

@@ -15,7 +15,8 @@ VDD = 5.0
 GOOD = {
     "shift_errors": 0, "shift_errors_25ns": 14, "master_high_v": 2.1644, "master_low_v": 1.8663,
     "slave_high_v": 1.6501, "slave_low_v": 2.0276, "deadband_v": -0.1613, "static_deadband_v": -0.2434,
-    "agreement_frac": 0.0164, "static_master_high_v": 1.9308, "static_master_low_v": 1.6876,
+    "agreement_frac": 0.0164, "deadband_250us_v": -0.2434, "agreement_250us_frac": 0.0164,
+    "static_master_high_v": 1.9308, "static_master_low_v": 1.6876,
     "static_slave_high_v": 1.9310, "static_slave_low_v": 1.6876, "static_ramp_us": 25.0,
     "levels_unswitched": 0, "held": 1, "held_cases": 4, "static_current_na": 0.314,
 }
