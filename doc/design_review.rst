@@ -311,6 +311,9 @@ The table below lists what was run or read for this document, and what it showed
    * - I's 25 ns levels at 3 V
      - tests/study/test_ramp_agreement.py, copies of slice_i
      - I's 25 ns dead band lies 0.34 and 0.23 of VPWR from the 250 us ramp's, against 0.16. Sizes that agree lost bits at ss_n40C_3v00.
+   * - HVI and implant edges at the taps
+     - A scratch KLayout check of the kit's periphery rules for 5 V devices on the eight built cells, tests/test_frame.py
+     - On the cells of commit 9a1bc68 the P tap lay 0.125 um inside the HVI edge against 0.18 (hvdifftap.22), and the P row's PSDM ended 0.125 um from the N tap against 0.13 (psd.7), in every slice. On the cells drawn now both rules hold and every other rule of the check passes, with the N row unchanged.
    * - Integration method of the slice benches
      - Level runs of R, i_a, ii_one and ii_two at the corners and ramps where a first run had crossed mid-supply more than once, repeated with the trapezoidal rule, with Gear at default tolerances and with Gear at reltol = 1e-4 and trtol = 1, each with 250, 1000 and 2000 points per ramp. The waveforms around each crossing were printed and read.
      - The extra crossings with the trapezoidal rule were ringing after a flip, and those with Gear at default tolerances were jumps between states within one step. Gear at reltol = 1e-4 and trtol = 1 with 1000 points per ramp crossed once in every repeated case, and the benches use it.

@@ -171,6 +171,8 @@ The project's own check, sweepflop/gridcheck.py, judges only what drc and lvs do
    * - pins
      - VGND and VPWR on the rails, CLK_N across the full width on the clock row, D from the left edge and Q to the right edge on the data row, each with one label on its shape
 
+signoff's drc, which runs the kit's KLayout deck and Magic's rules, does not report a 5 V diffusion or tap closer than 0.18 um to the HVI edge (hvdifftap.22) or an implant closer than 0.13 um to a tap of the other type (psd.7). The frame module's relations hold both spacings at the tap strips, and the grid check holds each tap strip and implant band at its frame edge, so that together they stand in for these two rules.
+
 The generator itself checks the plan against the schematic before it draws. It refuses a device left out, a fold of the wrong count, neighbours that meet on two nets, a gate contact without its track and a track with fewer than two points. It does not judge spacing between shapes of different nets, which is signoff's part, so a plan that breaks spacing is drawn as given and fails there.
 
 7. Result for sweep5v_flop_r

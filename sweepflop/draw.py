@@ -25,6 +25,7 @@ PAD_HALF_X, PAD_HALF_Y = 0.16, 0.145                   # met1 under a via1, via.
 TRACK_HALF = frames.TRACK_WIDTH / 2
 LI_PAD_HALF = 0.17                                     # poly contact li1 pad, li.6 area
 MET3_HALF  = 0.20
+GROUND_LI_BOTTOM = 0.125                               # VGND li1 strip, 0.03 below its mcon row
 
 
 class DrawError(ValueError):
@@ -99,7 +100,7 @@ def draw_frame(sketch, frame):
     sketch.pin("met1", "VPWR", 0, height - frames.RAIL, width, height, GRID, rail_power)
     sketch.box("tap", frame.ptap_inset, frame.ptap_bottom, width - frame.ptap_inset, frame.ptap_top)
     sketch.box("tap", frame.ntap_inset, frame.ntap_bottom, width - frame.ntap_inset, frame.ntap_top)
-    sketch.box("li1", 0, frame.ptap_bottom, width, frame.ptap_top, "VGND")
+    sketch.box("li1", 0, GROUND_LI_BOTTOM, width, frame.ptap_top, "VGND")
     sketch.box("li1", 0, frame.ntap_bottom, width, rail_power + HALF + rule("licon.5a"), "VPWR")
     ptap_y = (frame.ptap_bottom + frame.ptap_top) / 2
     ntap_y = (frame.ntap_bottom + frame.ntap_top) / 2

@@ -92,7 +92,8 @@ GATE_LENGTH = rule("hvpoly.13")
 CLOCK_WIDTH = 0.28      # CLK_N track, met2
 DATA_WIDTH  = 0.28      # D and Q stubs, met2
 TRACK_WIDTH = 0.23      # met1 channel tracks, mcon plus met1.4 each side
-TAP_HEIGHT  = 0.33      # tap strips, contact plus li.5 each side
+TAP_HEIGHT  = 0.33      # N tap strip, contact plus li.5 each side
+PTAP_TOP    = 0.455     # P tap strip's top edge, which sets the N row
 ELECTRODE_X = PITCH / 2 # Q reaches met3 here
 STEP_REACH  = rule("licon.1") / 2 + rule("licon.5a")   # wide diffusion past a contact column
 END_REACH   = rule("licon.1") / 2 + rule("licon.5c")   # row-end diffusion past its contact column
@@ -109,6 +110,15 @@ def snap(value, step=0.005, up=True):
     count = value / step
     count = math.ceil(count - 1e-6) if up else math.floor(count + 1e-6)
     return round(count * step, 4)
+
+
+def centred_bottom(top, least):
+    """Lowest strip bottom at or above least whose centre lies on the grid."""
+    step = rule("x.1")
+    bottom = snap(least)
+    if round((top + bottom) / step) % 2:
+        bottom = round(bottom + step, 4)
+    return bottom
 
 
 def gate_x(column):
@@ -178,9 +188,11 @@ def build():
     n_width, p_width, channel_rows = frame.n_width, frame.p_width, frame.channel_rows
     contact = rule("licon.1")
 
-    # VGND side
-    frame.ptap_bottom = rule("psd.5b")
-    frame.ptap_top = round(frame.ptap_bottom + TAP_HEIGHT, 4)
+    # VGND side. The P tap's top edge puts the N row at 0.825 to 1.665, where
+    # architecture Section 3 has it. Its bottom edge clears the HVI edge at the
+    # outline by hvdifftap.22, one grid step more so that its contacts centre.
+    frame.ptap_top = PTAP_TOP
+    frame.ptap_bottom = centred_bottom(frame.ptap_top, max(rule("hvdifftap.22"), rule("psd.5b")))
     frame.hvntm_bottom = round(frame.ptap_top + rule("hvntm.6a"), 4)
     frame.psdm_top = frame.hvntm_bottom
     frame.n_bottom = snap(max(frame.ptap_top + rule("hvdifftap.15b"), frame.hvntm_bottom + rule("hvntm.3"),
@@ -202,11 +214,11 @@ def build():
     frame.psdm_p_bottom = round(frame.p_bottom - rule("psd.5a"), 4)
     frame.p_top = round(frame.p_bottom + p_width, 4)
     frame.nwell_bottom = round(frame.p_bottom - rule("hvdifftap.17"), 4)
-    top = frame.p_top + max(rule("difftap.3"), rule("nsd.7") + rule("nsd.5b")) + TAP_HEIGHT + rule("hvdifftap.19")
+    top = frame.p_top + max(rule("difftap.3"), rule("nsd.7") + max(rule("nsd.5b"), rule("psd.7"))) + TAP_HEIGHT + rule("hvdifftap.19")
     frame.height = round(math.ceil(top / GRID - 1e-6) * GRID, 4)
     frame.ntap_top = round(frame.height - rule("hvdifftap.19"), 4)
     frame.ntap_bottom = round(frame.ntap_top - TAP_HEIGHT, 4)
-    frame.nsdm_tap_bottom = round(frame.ntap_bottom - rule("nsd.5b"), 4)
+    frame.nsdm_tap_bottom = round(frame.ntap_bottom - max(rule("nsd.5b"), rule("psd.7")), 4)
 
     # Taps stop short of the side edges, so that an array's end slices are clean too.
     frame.ptap_inset = max(rule("hvdifftap.22"), rule("psd.5b"))
@@ -225,6 +237,7 @@ def relations(frame):
         ("pitch is whole grid columns",        PITCH / GRID % 1,                                   0.0, "==", "routing grid"),
         ("height is whole grid rows",          round(frame.height / GRID % 1, 6) % 1,              0.0, "==", "routing grid"),
         ("P tap inside PSDM",                  frame.ptap_bottom,                                  rule("psd.5b"), ">=", "psd.5b"),
+        ("HVI below P tap",                    frame.ptap_bottom,                                  rule("hvdifftap.22"), ">=", "hvdifftap.22"),
         ("P tap holds its contact",            frame.ptap_top - frame.ptap_bottom,                 contact, ">=", "licon.1"),
         ("PSDM above P tap",                   frame.psdm_top - frame.ptap_top,                    rule("psd.5b"), ">=", "psd.5b"),
         ("N diffusion to P tap",               frame.n_bottom - frame.ptap_top,                    rule("hvdifftap.15b"), ">=", "hvdifftap.15b"),
@@ -246,7 +259,9 @@ def relations(frame):
         ("P diffusion to N tap",               frame.ntap_bottom - frame.p_top,                    rule("difftap.3"), ">=", "difftap.3"),
         ("NSDM band to P diffusion",           frame.nsdm_tap_bottom - frame.p_top,                rule("nsd.7"), ">=", "nsd.7"),
         ("NSDM below N tap",                   frame.ntap_bottom - frame.nsdm_tap_bottom,          rule("nsd.5b"), ">=", "nsd.5b"),
+        ("PSDM band to N tap",                 frame.ntap_bottom - frame.nsdm_tap_bottom,          rule("psd.7"), ">=", "psd.7"),
         ("n-well above N tap",                 frame.height - frame.ntap_top,                      rule("hvdifftap.19"), ">=", "hvdifftap.19"),
+        ("HVI above N tap",                    frame.height - frame.ntap_top,                      rule("hvdifftap.22"), ">=", "hvdifftap.22"),
         ("n-well beside N tap",                frame.ntap_inset,                                   rule("hvdifftap.19"), ">=", "hvdifftap.19"),
         ("HVI beside P tap",                   frame.ptap_inset,                                   rule("hvdifftap.22"), ">=", "hvdifftap.22"),
         ("PSDM beside P tap",                  frame.ptap_inset,                                   rule("psd.5b"), ">=", "psd.5b"),
@@ -339,7 +354,7 @@ def table(frame):
         ("Slice pitch (width)",            f"{PITCH:.2f}",                  "32 routing columns"),
         ("Slice height H",                 f"{frame.height:.2f}",           f"{round(frame.height / GRID)} routing rows, the same for every slice"),
         ("VGND rail, met1",                f"0 to {RAIL:.2f}",              "full width"),
-        ("P tap strip",                    f"{frame.ptap_bottom:.3f} to {frame.ptap_top:.3f}", f"inset {frame.ptap_inset:.3f} from the side edges (hvdifftap.22, psd.5b)"),
+        ("P tap strip",                    f"{frame.ptap_bottom:.3f} to {frame.ptap_top:.3f}", f"inset {frame.ptap_inset:.3f} from the side edges and {frame.ptap_bottom:.3f} from the bottom edge (hvdifftap.22, psd.5b)"),
         ("PSDM band at VGND",              f"0 to {frame.psdm_top:.3f}",    "full width (psd.5b)"),
         ("HVNTM and NSDM band",            f"{frame.hvntm_bottom:.3f} to {frame.hvntm_top:.3f}", "full width (hvntm.3, hvntm.6a)"),
         ("N diffusion row",                f"{frame.n_bottom:.3f} to {frame.n_top:.3f}", f"devices aligned to the top edge, at most {frame.n_width:.2f} wide (hvdifftap.15b)"),
@@ -351,7 +366,7 @@ def table(frame):
         ("P diffusion row",                f"{frame.p_bottom:.3f} to {frame.p_top:.3f}", f"devices aligned to the bottom edge, at most {frame.p_width:.2f} wide (licon.9, psd.5a)"),
         ("PSDM band of the P row",         f"{frame.psdm_p_bottom:.3f} to {frame.nsdm_tap_bottom:.3f}", "full width (psd.5a)"),
         ("N tap strip",                    f"{frame.ntap_bottom:.3f} to {frame.ntap_top:.3f}", f"inset {frame.ntap_inset:.2f} from the side edges (hvdifftap.19)"),
-        ("NSDM band at VPWR",              f"{frame.nsdm_tap_bottom:.3f} to {frame.height:.2f}", "full width (nsd.5b)"),
+        ("NSDM band at VPWR",              f"{frame.nsdm_tap_bottom:.3f} to {frame.height:.2f}", "full width (nsd.5b, psd.7)"),
         ("VPWR rail, met1",                f"{frame.height - RAIL:.2f} to {frame.height:.2f}", "full width"),
         ("HVI",                            "whole outline",                 "merges across seams (hvi.2a)"),
         ("Gate columns",                   "x = 0.48 (2k + 1)",             f"k = {FIRST_GATE} to {LAST_GATE} usable, gate spacing {GATE_PITCH - GATE_LENGTH:.2f} (poly.2)"),

@@ -352,8 +352,8 @@ def check_routes(shapes, grid):
         count += 1
 
     # Cut away the li1 over the tap strips, which carries the stubs of both supplies, and
-    # judge what is left as stubs. li1 over the VPWR rail then remains full width and so
-    # sits at the slice centre, a grid column.
+    # judge what is left as stubs. li1 over the two rails' mcon rows then remains full
+    # width and so sits at the slice centre, a grid column.
     stubs = shapes.region("li1").merged() - db.Region(grid.strips())
     for piece in ordered(stubs):
         x, _ = centre(piece.bbox())

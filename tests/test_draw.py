@@ -105,6 +105,21 @@ def test_tap_strips_stop_at_their_insets(circuit, layout):
     assert (upper.left, upper.right) == (draw.um(frame.ntap_inset), draw.um(draw.PITCH - frame.ntap_inset))
 
 
+@pytest.mark.parametrize("net, bottom, top, rail", [
+    ("VGND", "ptap_bottom", "ptap_top", 0.24),
+    ("VPWR", "ntap_bottom", "ntap_top", 6.96),
+])
+def test_supply_li1_covers_its_tap_strip_and_mcon_row(circuit, layout, net, bottom, top, rail):
+    sketch, frame = draw.slice_sketch(circuit, layout)
+    strips = [box for box, other in sketch.nets["li1"] if other == net and box.width() == draw.um(draw.PITCH)]
+    assert len(strips) == 1
+    strip = strips[0]
+    assert strip.bottom <= draw.um(getattr(frame, bottom)) and strip.top >= draw.um(getattr(frame, top))
+    mcons = [box for box in sketch.shapes["mcon"] if box.center().y == draw.um(rail)]
+    assert len(mcons) == 31
+    assert all(strip.contains(box.p1) and strip.contains(box.p2) for box in mcons)
+
+
 def test_tracks_and_electrode_sit_on_the_frame_rows(circuit, layout):
     sketch, frame = draw.slice_sketch(circuit, layout)
     clock = [box for box, net in sketch.nets["met2"] if net == "CLK_N"]

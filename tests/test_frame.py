@@ -21,6 +21,7 @@ KNOBS = {
     "pitch is whole grid columns":        "PITCH",
     "height is whole grid rows":          "height",
     "P tap inside PSDM":                  "ptap_bottom",
+    "HVI below P tap":                    "ptap_bottom",
     "P tap holds its contact":            "ptap_top",
     "PSDM above P tap":                   "psdm_top",
     "N diffusion to P tap":               "n_bottom",
@@ -42,7 +43,9 @@ KNOBS = {
     "P diffusion to N tap":               "ntap_bottom",
     "NSDM band to P diffusion":           "nsdm_tap_bottom",
     "NSDM below N tap":                   "nsdm_tap_bottom",
+    "PSDM band to N tap":                 "nsdm_tap_bottom",
     "n-well above N tap":                 "ntap_top",
+    "HVI above N tap":                    "ntap_top",
     "n-well beside N tap":                "ntap_inset",
     "HVI beside P tap":                   "ptap_inset",
     "PSDM beside P tap":                  "ptap_inset",
@@ -128,6 +131,24 @@ def test_frame_has_the_plan_s_bands(built):
     assert (built.clock_y, built.data_y) == pytest.approx((2.40, 3.36))
     assert built.nwell_bottom == pytest.approx(4.79)
     assert (built.ntap_bottom, built.ntap_top) == pytest.approx((6.54, 6.87))
+
+
+def test_p_tap_clears_the_hvi_edge_and_centres_its_contacts(built):
+    assert (built.ptap_bottom, built.ptap_top) == pytest.approx((0.185, 0.455))
+    centre = (built.ptap_bottom + built.ptap_top) / 2
+    for edge in (centre - 0.085, centre + 0.085):
+        assert edge / STEP == pytest.approx(round(edge / STEP), abs=1e-6)
+
+
+@pytest.mark.parametrize("top, least, bottom", [
+    (0.455, 0.18,   0.185),
+    (0.45,  0.18,   0.18),
+    (0.455, 0.1801, 0.185),
+    (0.45,  0.1801, 0.19),
+    (0.455, 0.185,  0.185),
+])
+def test_strip_bottom_rises_to_the_next_centred_grid_step(top, least, bottom):
+    assert frames.centred_bottom(top, least) == pytest.approx(bottom, abs=1e-9)
 
 
 def test_fixed_frame_is_the_built_one(built):
